@@ -1,0 +1,64 @@
+"""What every bench shares: the deck frame around a block's netlist and its control script.
+
+A bench = an ngspice control-script template + a Python measure function. The block under test
+arrives as SPICE subcircuit text (schematic from dicml.circuits, or the extracted netlist from
+build/pex), so the same bench runs on both views unchanged.
+"""
+from __future__ import annotations
+
+from dicml.corners import Corner
+
+# Conservative transient options for CML: tight enough for ps-level delays, without gmin games.
+OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6"
+
+
+def deck(title: str, corner: Corner, subckts: str, body: str, control: str,
+         mismatch: bool = False, options: str = OPTIONS) -> str:
+    """Assemble a deck. `body` instantiates the block and the ideal bench stimulus and supply;
+    `control` is the .control script (without .control/.endc). VDD's value is corner.vdd and
+    is available to templates as {vdd}."""
+    return "\n".join([
+        f"* {title} @ {corner}",
+        corner.lib_line(mismatch),
+        f".temp {corner.temp_c:g}",
+        options,
+        subckts.strip(),
+        body.strip(),
+        ".control",
+        control.strip(),
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from dicml import BUILD
+
+VIEWS = ("schematic", "extracted")
+
+
+@dataclass(frozen=True)
+class Measurement:
+    """One measured figure, in the unit of its spec row."""
+    row: str            # spec row key, e.g. 'clk_to_q_tt'
+    block: str          # topology or cell name
+    corner: str         # str(Corner), or 'mc' for a Monte Carlo summary
+    value: float
+    view: str = "schematic"
+    note: str = ""      # how it was measured / bias used, one short phrase
+
+
+def block_netlist(circuit, view: str = "schematic") -> str:
+    """Subcircuit text of a block in the given view. The extracted view is the Magic R-C netlist
+    built by `make pex TOP=<cell>`; it has the same subckt name and port order."""
+    if view == "schematic":
+        return circuit.spice()
+    if view == "extracted":
+        path = BUILD / "pex" / circuit.name / f"{circuit.name}.pex.spice"
+        if not path.exists():
+            raise FileNotFoundError(f"{path}: no extracted netlist for {circuit.name}; run `make pex TOP={circuit.name}` first")
+        return path.read_text()
+    raise ValueError(f"view {view!r}: expected one of {VIEWS}")

@@ -1,0 +1,77 @@
+"""The one circuit data model: devices with named nets, written out as a SPICE subcircuit.
+
+Schematic netlists, layout generators and LVS all start from a `Circuit`. Sizes are in µm
+(the kit's model library sets `.option scale=1.0u`).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from dicml import pdk
+
+
+@dataclass(frozen=True)
+class Device:
+    """One transistor or resistor.
+
+    kind: 'nfet' | 'pfet' | 'res'.
+    nets: for MOS (d, g, s, b); for res (a, b, body).
+    w, l: µm (for res: w is one of pdk.RES_HIGH_PO_WIDTHS_UM, l is the body length).
+    nf: fingers (MOS only); w is the total width over all fingers.
+    role: a placement hint used by layout ('tail', 'clock', 'data', 'hold', 'load', 'mirror', ...);
+          devices that share a role and size form matched groups (pairs, common centroid).
+    """
+
+    name: str
+    kind: str
+    nets: tuple[str, ...]
+    w: float
+    l: float
+    nf: int = 1
+    role: str = ""
+
+    def __post_init__(self):
+        if self.kind not in ("nfet", "pfet", "res"):
+            raise ValueError(f"device {self.name}: unknown kind {self.kind!r}")
+        want = 3 if self.kind == "res" else 4
+        if len(self.nets) != want:
+            raise ValueError(f"device {self.name}: {self.kind} needs {want} nets, got {self.nets}")
+
+    @property
+    def model(self) -> str:
+        if self.kind == "nfet":
+            return pdk.NFET
+        if self.kind == "pfet":
+            return pdk.PFET
+        return pdk.res_model_name(self.w)
+
+    def spice(self) -> str:
+        nets = " ".join(self.nets)
+        if self.kind == "res":
+            # Fixed-width model name, as Magic extracts it; only l is a parameter.
+            return f"X{self.name} {nets} {self.model} l={self.l:g}"
+        return f"X{self.name} {nets} {self.model} w={self.w:g} l={self.l:g} nf={self.nf}"
+
+
+@dataclass
+class Circuit:
+    name: str
+    pins: list[str]
+    devices: list[Device] = field(default_factory=list)
+    instances: list[tuple[str, str, tuple[str, ...]]] = field(default_factory=list)  # (name, subckt, nets)
+
+    def add(self, *devices: Device) -> None:
+        self.devices.extend(devices)
+
+    def nets(self) -> set[str]:
+        out = set(self.pins)
+        for d in self.devices:
+            out.update(d.nets)
+        return out
+
+    def spice(self) -> str:
+        lines = [f".subckt {self.name} {' '.join(self.pins)}"]
+        lines += [d.spice() for d in self.devices]
+        lines += [f"X{n} {' '.join(nets)} {sub}" for n, sub, nets in self.instances]
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
