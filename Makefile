@@ -7,7 +7,7 @@ N       ?= 200
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: venv study test check report hand mc bench sim clean
+.PHONY: venv study test check report review hand mc bench sim clean
 .DEFAULT_GOAL := study
 
 venv: $(VENV)/.installed
@@ -48,3 +48,6 @@ include $(wildcard mk/*.mk)
 
 clean:
 	rm -rf build
+
+review: venv
+	$(PY) -m dicml review

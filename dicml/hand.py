@@ -59,6 +59,9 @@ class OpPoint:
     iss: float          # tail current, A
     rl: float           # Ω, from the load's drop at balance
     gm_hold: float      # S, hold device at the balanced hold point
+    gds_tail: float     # S
+    gm_data: float      # S, data device at balance in track
+    c_out: float        # F, capacitance on one output: next stage's data gate, own hold gate, drains
 
 
 def _dev_vec(inst: str, dev: str, kind: str, what: str) -> str:
@@ -94,6 +97,12 @@ Vckb ckb 0 {clock_cm - ck * clock_swing / 4}"""
             "vds_tail": _dev_vec("x1", tail.name, tail.kind, "vds"),
             "id_tail": _dev_vec("x1", tail.name, tail.kind, "id"),
             "gm_hold": _dev_vec("x1", hold.name, hold.kind, "gm"),
+            "gm_data": _dev_vec("x1", data.name, data.kind, "gm"),
+            "gds_tail": _dev_vec("x1", tail.name, tail.kind, "gds"),
+            "cgg_data": _dev_vec("x1", data.name, data.kind, "cgg"),
+            "cgg_hold": _dev_vec("x1", hold.name, hold.kind, "cgg"),
+            "cbd_data": _dev_vec("x1", data.name, data.kind, "capbd"),
+            "cbd_hold": _dev_vec("x1", hold.name, hold.kind, "capbd"),
         }
         lets = "\n".join(f"let {k} = {v}" for k, v in vecs.items())
         control = f"""op
@@ -117,7 +126,10 @@ def op_points(circuit: Circuit, corners: list[Corner], clock_cm, data_cm) -> lis
         rl = t["vq"] / (iss / 2.0)
         vth, vgs = abs(t["vth"]), abs(t["vgs"])
         points.append(OpPoint(corner, vth, vgs, vgs - vth, abs(t["vdsat_data"]), abs(t["vdsat_tail"]),
-                              abs(t["vds_data"]), abs(t["vds_tail"]), iss, rl, abs(hold.value("gm_hold"))))
+                              abs(t["vds_data"]), abs(t["vds_tail"]), iss, rl, abs(hold.value("gm_hold")),
+                              abs(t["gds_tail"]), abs(t["gm_data"]),
+                              # the next latch's data gate + this latch's hold gate + both drain junctions
+                              abs(t["cgg_data"]) + abs(hold.value("cgg_hold")) + abs(t["cbd_data"]) + abs(t["cbd_hold"])))
     return points
 
 
@@ -141,6 +153,11 @@ def table(topology: str, points: list[OpPoint]) -> list[dict]:
             # tail keeps its saturation margin at this corner's op
             "headroom_tail_V": p.vds_tail - p.vdsat_tail,
             "gmR_hold": loop_gain,
+            "C_out_fF": p.c_out * 1e15,
+            # output pole alone: a lower bound on clock-to-Q
+            "t_out_ps": 0.69 * p.rl * p.c_out * 1e12,
+            # swing change for a 100 mV supply step through the tail's output conductance
+            "line_pct": 100.0 * p.gds_tail * 0.1 / p.iss,
             "regenerates": ok,
         })
     return rows
@@ -153,3 +170,43 @@ def format_table(topology: str, rows: list[dict]) -> str:
     for r in rows:
         out.append("  ".join(f"{v:>15.4g}" if isinstance(v, float) else f"{str(v):>15}" for v in r.values()))
     return "\n".join(out)
+
+
+def mismatch_decks(circuit: Circuit, runs: int = 30, seed0: int = 100) -> runner.Deck:
+    """Fixed-seed mismatch MC of one data-pair device pair and one load-resistor pair (tt_mm):
+    the Pelgrom numbers behind the offset estimate."""
+    from dicml.corners import TYPICAL
+    data = _first(circuit, "data")
+    load = _first(circuit, "load")
+    body = f"""XA da g 0 0 {data.model} w={data.w:g} l={data.l:g} nf={data.nf}
+XB db g 0 0 {data.model} w={data.w:g} l={data.l:g} nf={data.nf}
+Vda da 0 0.9
+Vdb db 0 0.9
+Vg g 0 0.9
+XRA 0 ra 0 {load.model} l={load.l:g}
+XRB 0 rb 0 {load.model} l={load.l:g}
+Ira 0 ra 50u
+Irb 0 rb 50u"""
+    control = f"""let run = 0
+let dvth = vector({runs})
+let dr = vector({runs})
+while run < {runs}
+  let s = {seed0} + run
+  setseed $&s
+  mc_source
+  op
+  let dvth[run] = @m.xa.m{data.model}[vth] - @m.xb.m{data.model}[vth]
+  let dr[run] = (v(ra) - v(rb)) / v(ra)
+  let run = run + 1
+end
+let sigma_dvth = sqrt(mean(dvth * dvth) - mean(dvth) * mean(dvth))
+let sigma_dr = sqrt(mean(dr * dr) - mean(dr) * mean(dr))
+print sigma_dvth sigma_dr"""
+    return runner.Deck(f"hand mismatch {circuit.name}", deck("hand mismatch", TYPICAL, "", body, control, mismatch=True))
+
+
+def offset_estimate(p: OpPoint, sigma_dvth: float, sigma_dr: float) -> float:
+    """3σ input-referred offset (V): threshold mismatch of the pair, plus the load mismatch
+    (Iss/2)·ΔR divided by the stage gain gm·RL, in quadrature."""
+    sigma = (sigma_dvth ** 2 + ((p.iss / 2) * sigma_dr / p.gm_data) ** 2) ** 0.5
+    return 3 * sigma

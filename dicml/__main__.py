@@ -1,0 +1,3 @@
+from dicml.cli import main
+
+raise SystemExit(main())

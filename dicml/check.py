@@ -1,0 +1,112 @@
+"""Hold measured figures against the spec table; one table, one exit code.
+
+Every figure carries its row key; the row supplies our limit and the brief's figure. A figure
+without a row, or a required (row, corner) with no measurement, is a failure, never a skip.
+"""
+from __future__ import annotations
+
+import importlib
+import json
+from dataclasses import asdict
+from pathlib import Path
+
+from dicml import BUILD
+from dicml.benches.common import Measurement
+from dicml.corners import Corner
+from dicml.spec import Spec
+
+# bench module -> the spec rows it measures. Latch benches take a topology; bias benches do not.
+LATCH_BENCHES = {
+    "swing": ("diff_swing", "tail_current"),
+    "toggle": ("toggle_2ghz",),
+    "clk_to_q": ("clk_to_q_tt", "clk_to_q_ss"),
+    "offset": ("offset_3sigma",),
+    "supply_current": ("supply_current_ripple",),
+    "line_rejection": ("line_rejection",),
+    "vmin": ("supply_voltage",),
+}
+BIAS_BENCHES = {
+    "bias_psrr": ("bias_psrr",),
+    "bias_loop": ("bias_phase_margin",),
+    "bias_startup": ("bias_startup",),
+    "bias_matching": ("tail_matching",),
+}
+# swing_tracking runs a latch of a topology on the bias block
+TRACKING_BENCHES = {"swing_tracking": ("swing_tracking",)}
+
+
+def bench_corners(spec: Spec, rows, only: list[Corner] | None) -> list[Corner]:
+    """Union of the rows' corners, in spec order; restricted to `only` when given."""
+    out: list[Corner] = []
+    for r in rows:
+        for c in spec.rows[r].corners:
+            if c not in out and (only is None or c in only):
+                out.append(c)
+    return out
+
+
+def run_benches(spec: Spec, topology: str, view: str, short: bool, only: list[Corner] | None,
+                benches: dict | None = None) -> list[Measurement]:
+    out: list[Measurement] = []
+    groups = [(LATCH_BENCHES, "latch"), (TRACKING_BENCHES, "tracking"), (BIAS_BENCHES, "bias")]
+    for table, kind in groups:
+        for name, rows in table.items():
+            if benches is not None and name not in benches:
+                continue
+            corners = bench_corners(spec, rows, only)
+            if not corners:
+                continue
+            print(f"bench {name} ({kind}, {view}, {'short' if short else 'full'}) at {len(corners)} corner(s)", flush=True)
+            mod = importlib.import_module(f"dicml.benches.{name}")
+            if kind == "bias":
+                out += mod.run(corners, view=view, short=short)
+            else:
+                out += mod.run(topology, corners, view=view, short=short)
+    return out
+
+
+def evaluate(spec: Spec, measurements: list[Measurement]) -> list[dict]:
+    lines = []
+    for m in measurements:
+        if m.row not in spec.rows:
+            lines.append({**asdict(m), "limit": "-", "brief": "-", "margin": float("nan"), "passed": False,
+                          "why": f"no spec row {m.row!r}"})
+            continue
+        row = spec.rows[m.row]
+        passed, margin = row.check(m.value)
+        lines.append({**asdict(m), "unit": row.unit, "limit": row.limit_text(), "brief": row.brief_text(),
+                      "margin": margin, "passed": passed, "why": ""})
+    return lines
+
+
+def missing(spec: Spec, measurements: list[Measurement], rows, only: list[Corner] | None, block: str) -> list[dict]:
+    """Required (row, corner) pairs with no measurement: each is a failure line."""
+    have = {(m.row, m.corner) for m in measurements if m.block == block}
+    out = []
+    for r in rows:
+        for c in spec.rows[r].corners:
+            if (only is None or c in only) and (r, str(c)) not in have and (r, "mc") not in have:
+                out.append({"row": r, "block": block, "corner": str(c), "value": float("nan"), "view": "",
+                            "note": "", "unit": spec.rows[r].unit, "limit": spec.rows[r].limit_text(),
+                            "brief": spec.rows[r].brief_text(), "margin": float("nan"), "passed": False,
+                            "why": "not measured"})
+    return out
+
+
+def format_table(lines: list[dict]) -> str:
+    head = ["block", "view", "figure", "our limit", "brief's figure", "corner", "measured", "margin", "result"]
+    rows = [head]
+    for l in lines:
+        rows.append([l["block"], l["view"], l["row"], l["limit"], l["brief"], l["corner"],
+                     f"{l['value']:.4g} {l.get('unit', '')}".strip(), f"{l['margin']:.3g}",
+                     "PASS" if l["passed"] else f"FAIL {l['why']}".strip()])
+    widths = [max(len(str(r[i])) for r in rows) for i in range(len(head))]
+    return "\n".join("  ".join(str(c).ljust(w) for c, w in zip(r, widths)) for r in rows)
+
+
+def save(lines: list[dict], name: str) -> Path:
+    """Keep the measured lines under build/ for the report (never in git)."""
+    path = BUILD / "check" / f"{name}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(lines, indent=1, default=str))
+    return path

@@ -1,0 +1,53 @@
+# dicml
+
+```sh
+make study    # set-up (venv in .venv/) + the default study on specs/dicml.yaml -> reports/comparison.md
+make test     # set-up + the tests (the short form of every bench; what CI runs)
+```
+
+dicml sizes, simulates, lays out and verifies current-mode-logic (CML) latches and their shared
+replica-bias block on SkyWater SKY130 (sky130A), to answer which CML latch a SoC team should put in
+dividers and retimers so that it stays quiet next to sky130_fd_sc_hd logic. The customer's brief is
+binding: `../shared/reference/customer-brief.txt`.
+
+Inputs: a YAML spec (`specs/dicml.yaml`), a topology name (`conventional`, `folded`, `lvfolded`,
+`boosted`) and a corner list (`tt,ss:1.62:125,ff:1.98:-40`). Outputs: ngspice netlists, GDS built by
+make under `build/`, Magic-extracted netlists and a comparison report (`reports/comparison.md`).
+
+## Needs
+
+On PATH: ngspice, magic, netgen, klayout, xschem, iverilog; the kit at `$PDK_ROOT/sky130A`
+(default `/opt/pdk`). Python 3.11; `make` creates `.venv/` and installs the package with numpy,
+scipy, klayout, spicelib, pytest, PyYAML and matplotlib from PyPI. All are served; none was replaced.
+
+spicelib: decks are run by dicml's own runner (`dicml/runner.py`), which calls `ngspice -b`
+directly, because it needs a working folder per job keyed by the deck's content (the cache), a timeout
+per run and ngspice's error text verbatim; spicelib's `RawRead` reads binary raw files where a bench
+wants whole waveforms.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `dicml hand --topology conventional --corners tt,ss:1.62:125` | hand analysis: swing 2·Iss·RL, headroom, V_DD,min = V_swing/4 + V_TH + n·V_ov, gm·R, with V_TH, V_ov, gm read from ngspice op of the sized latch |
+| `dicml review` / `make review` | writes `docs/spec-review.md` (the first milestone) from the hand-analysis code |
+| `dicml check --topology T [--view extracted] [--full]` | runs the benches, holds every figure against the spec at tt, ss:1.62:125, ff:1.98:-40; exit 1 on any failure |
+| `dicml size --topology T ...` | sizes a topology to the table; writes `build/size/T.yaml` (`--write` to replace `designs/T.yaml`) |
+| `dicml report` | writes `reports/comparison.md` from the last checks |
+| `make mc N=200` | offset Monte Carlo with N runs |
+| `make bench` | runner benchmark: dicml's runner vs bare `ngspice -b` under `xargs -P` |
+| `make gds/drc/lvs/pex TOP=<cell>` | layout views (see `mk/`) |
+
+Progress: every ngspice job prints `[k/N] bench corner: time`. Jobs run in parallel over all cores
+(`DICML_JOBS=n` to limit). Results are cached under `build/sim/<hash of the deck>/`.
+
+## Layout of the repository
+
+See `docs/architecture.md`. Sources, designs (`designs/*.yaml`), the spec, small views, datasheets
+and short reports are committed; everything built (GDS, raw files, extraction, logs) lives in `build/`,
+which git ignores.
+
+## Tests
+
+`tests/`: inputs the project writes itself in `tests/cases/`, files from elsewhere in `tests/fixtures/`.
+CI (`.ci/run`) runs `make test` on a clean clone.
