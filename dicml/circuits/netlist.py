@@ -50,7 +50,10 @@ class Device:
         if self.kind == "res":
             # Fixed-width model name, as Magic extracts it; only l is a parameter.
             return f"X{self.name} {nets} {self.model} l={self.l:g}"
-        return f"X{self.name} {nets} {self.model} w={self.w:g} l={self.l:g} nf={self.nf}"
+        # Fingers as m parallel devices of the finger width: this is what Magic extracts, and the
+        # kit's binned models give the same current for it (the `w=total nf=N` form differs by up to
+        # 12 %, and at ff/-40 °C lands in a bin with negative u0; see docs/notes.md).
+        return f"X{self.name} {nets} {self.model} w={self.w / self.nf:g} l={self.l:g} nf=1 m={self.nf}"
 
 
 @dataclass
