@@ -53,10 +53,10 @@ class OpPoint:
     vgs: float
     vov: float
     vdsat_data: float
-    vdsat_tail: float
+    vdsat_tail: float   # the device under the data pair (clock device, or the folded tail)
     vds_data: float
     vds_tail: float
-    iss: float          # tail current, A
+    iss: float          # current steered between the outputs (2 × one load's current at balance), A
     rl: float           # Ω, from the load's drop at balance
     gm_hold: float      # S, hold device at the balanced hold point
     gds_tail: float     # S
@@ -78,7 +78,9 @@ def _first(circuit: Circuit, role: str):
 
 def op_decks(circuit: Circuit, corner: Corner, clock_cm: float, data_cm: float, clock_swing: float = 0.4):
     """Two op decks: track (CK > CKB) and hold (CK < CKB), inputs balanced."""
-    data, hold, tail = _first(circuit, "data"), _first(circuit, "hold"), _first(circuit, "tail")
+    data, hold = _first(circuit, "data"), _first(circuit, "hold")
+    # the device that carries the data pair's current under it: its V_DSsat is the eq. (7) term
+    tail = _first(circuit, "fold_tail") if any(d.role == "fold_tail" for d in circuit.devices) else _first(circuit, "clock")
     out = []
     for mode, ck in (("track", +1), ("hold", -1)):
         body = f"""X1 d db ck ckb q qb ibias vdd 0 {circuit.name}
@@ -95,7 +97,8 @@ Vckb ckb 0 {clock_cm - ck * clock_swing / 4}"""
             "vdsat_data": _dev_vec("x1", data.name, data.kind, "vdsat"),
             "vdsat_tail": _dev_vec("x1", tail.name, tail.kind, "vdsat"),
             "vds_tail": _dev_vec("x1", tail.name, tail.kind, "vds"),
-            "id_tail": _dev_vec("x1", tail.name, tail.kind, "id"),
+            "id_data": _dev_vec("x1", data.name, data.kind, "id"),
+            "id_hold": _dev_vec("x1", hold.name, hold.kind, "id"),
             "gm_hold": _dev_vec("x1", hold.name, hold.kind, "gm"),
             "gm_data": _dev_vec("x1", data.name, data.kind, "gm"),
             "gds_tail": _dev_vec("x1", tail.name, tail.kind, "gds"),
@@ -121,9 +124,10 @@ def op_points(circuit: Circuit, corners: list[Corner], clock_cm, data_cm) -> lis
     for i, corner in enumerate(corners):
         track, hold = results[2 * i], results[2 * i + 1]
         t = track.values
-        iss = abs(t["id_tail"])
-        # At balance each load carries Iss/2 (all current through the loads: resistor loads only).
-        rl = t["vq"] / (iss / 2.0)
+        # At balance one load carries the current of the data and hold devices on its output: Iss/2.
+        i_load = abs(t["id_data"]) + abs(t["id_hold"])
+        iss = 2.0 * i_load
+        rl = t["vq"] / i_load
         vth, vgs = abs(t["vth"]), abs(t["vgs"])
         points.append(OpPoint(corner, vth, vgs, vgs - vth, abs(t["vdsat_data"]), abs(t["vdsat_tail"]),
                               abs(t["vds_data"]), abs(t["vds_tail"]), iss, rl, abs(hold.value("gm_hold")),

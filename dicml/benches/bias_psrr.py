@@ -1,0 +1,154 @@
+"""Bias-block benches' shared frame, and the PSRR bench (row bias_psrr).
+
+Frame: the block `dicml_bias` (through block_netlist, so the extracted view drops in), an ideal
+supply, the reference current and eight latch loads, one on each IBk output through a 0 V ammeter
+(VIBk), each latch's VSS through an ammeter (VSSk: diode + tail current).
+
+IREF models the on-chip reference as a bandgap current V_BG/R_poly: an ideal V_BG across a bench
+res_high_po resistor (N_BG series units of the latch load), copied by a CCCS into IREF. So IREF
+moves with the poly sheet resistance and temperature like a real V_BG/R reference; iref='const'
+gives a fixed ideal 25 µA instead. Both are bench elements; the block itself has no ideal element.
+
+Latch loads (bias rows): "a latch's input mirror and tail held at its operating point", i.e. the
+stand-in of dicml.circuits.bias.standin_latch built from the latch sizes copied in designs/bias.yaml
+(IBIAS diode, 1:4 tail, steered pair, RL loads). frame(topology=...) puts the real latch there
+instead (dicml/circuits/registry.py); swing_tracking and shift_register use the real latches.
+"""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+
+from dicml import BUILD, runner
+from dicml.benches.common import Measurement, block_netlist, deck
+from dicml.circuits import bias
+from dicml.corners import CHECK_CORNERS, Corner, parse_corners
+
+N_BG = 20                       # bench reference resistor: N_BG latch-load units in series
+UNIT_R_NOM = 1985.0             # ohm, one res_unit at tt/27 °C (w=0.69, l=3.1: 525 + 471/µm)
+DEFAULT_TOPOLOGY = "conventional"
+
+
+def latch_circuit(topology: str | None, sizes: dict):
+    """(circuit, clock_cm function or None). The real latch of `topology` (default conventional) if
+    dicml/circuits/registry.py exists; topology='standin' or no registry: the stand-in."""
+    topology = topology or DEFAULT_TOPOLOGY
+    if topology != "standin":
+        try:
+            from dicml.circuits.registry import TOPOLOGIES  # noqa: PLC0415
+        except ImportError:
+            TOPOLOGIES = None
+        if TOPOLOGIES is not None:
+            entry = TOPOLOGIES[topology]
+            return entry.circuit(), getattr(entry, "clock_cm", None)
+    return bias.standin_latch(sizes), None
+
+
+def iref_lines(sizes: dict, iref: str = "vbg") -> str:
+    i_nom = float(sizes.get("iref_ua", 25)) * 1e-6
+    if iref == "const":
+        return f"IREF0 0 iref {i_nom:g}"
+    u = sizes["res_unit"]
+    model = bias.Device("x", "res", ("a", "b", "c"), float(u["w"]), float(u["l"])).model
+    vbg = i_nom * N_BG * UNIT_R_NOM
+    nets = ["nbg"] + [f"nbg{i}" for i in range(1, N_BG)] + ["nbgm"]
+    lines = [f"VBG nbg 0 {vbg:g}"]
+    lines += [f"XRBG{i} {nets[i]} {nets[i+1]} 0 {model} l={float(u['l']):g}" for i in range(N_BG)]
+    lines += ["VAMBG nbgm 0 0", "FIREF 0 iref VAMBG 1"]
+    return "\n".join(lines)
+
+
+def frame(corner: Corner, sizes: dict, view: str, *, topology: str | None = "standin", iref: str = "vbg",
+          vdd_src: str | None = None, latch_vdd: str = "vdd", block=None, extra_pins: str = "") -> tuple[str, str]:
+    """(subckts, body). vdd_src overrides the block supply source line; latch_vdd names the net
+    that feeds the latches' VDD (a separate quiet supply 'vddl' is added when it is not 'vdd')."""
+    blk = block or bias.bias_block(sizes)
+    lat, clock_cm = latch_circuit(topology, sizes)
+    subckts = block_netlist(blk, view) + lat.spice()
+    v = corner.vdd
+    body = [vdd_src or f"VDD vdd 0 {v:g}"]
+    if latch_vdd != "vdd":
+        body.append(f"VDDL {latch_vdd} 0 {v:g}")
+    body.append(iref_lines(sizes, iref))
+    # static CML levels: D high (VDD) / DB low (VDD - 0.2), clock in track around its common mode
+    cm = clock_cm(v) if clock_cm else v - 0.1
+    # Data (and a high-CM clock) come from CML stages whose loads hang on VDD: referenced to VDD,
+    # so they move with the supply as on chip. A low clock common mode is referenced to VSS.
+    lv = latch_vdd
+    body += [f"VDH {lv} dh 0", f"VDL {lv} dl 0.2"]
+    if cm > v / 2:
+        body += [f"VCKH {lv} ckh {v - cm - 0.1:g}", f"VCKL {lv} ckl {v - cm + 0.1:g}"]
+    else:
+        body += [f"VCKH ckh 0 {cm + 0.1:g}", f"VCKL ckl 0 {cm - 0.1:g}"]
+    pins = " ".join(["iref"] + [f"ib{k}" for k in range(bias.N_OUT)] + ["vdd", "0"]) + (" " + extra_pins if extra_pins else "")
+    body.append(f"XB {pins} {blk.name}")
+    for k in range(bias.N_OUT):
+        body.append(f"VIB{k} ib{k} lb{k} 0")
+        body.append(f"VSS{k} ls{k} 0 0")
+        # D DB CK CKB Q QB IBIAS VDD VSS; clock held in track (CK high), D steered
+        body.append(f"XL{k} dh dl ckh ckl q{k} qb{k} lb{k} {latch_vdd} ls{k} {lat.name}")
+    return subckts, "\n".join(body)
+
+
+def ac_decks(corners, sizes, view, topology):
+    decks = []
+    for c in corners:
+        # latches on their own quiet supply: their input mirror and tail held at the operating point,
+        # so the figure is the block's (the latch tail's own drain sensitivity is the latch's row)
+        sub, body = frame(c, sizes, view, topology=topology, vdd_src=f"VDD vdd 0 dc {c.vdd:g} ac 1",
+                          latch_vdd="vddl")
+        ctl = f"""
+op
+let itail0 = i(vss0) - i(vib0)
+print itail0
+ac dec 20 1k 1G
+let rel = mag(i(vss0) - i(vib0))/abs(op1.itail0)*{c.vdd:g}
+let psrr = -20*log10(rel)
+let relib = mag(i(vib0))/abs(op1.i(vib0))*{c.vdd:g}
+let psrr_ib = -20*log10(relib)
+wrdata psrr.txt psrr psrr_ib
+meas ac psrr10m find psrr at=10e6
+meas ac psrr_ib10m find psrr_ib at=10e6
+"""
+        decks.append(runner.Deck(f"bias_psrr {c}", deck("bias psrr", c, sub, body, ctl)))
+    return decks
+
+
+def run(corners=None, view: str = "schematic", short: bool = True, topology: str | None = None,
+        sizes: dict | None = None, plot: bool = True) -> list[Measurement]:
+    topology = topology or "standin"
+    corners = parse_corners(corners) if corners else list(CHECK_CORNERS)
+    sizes = sizes or bias.load_sizes()
+    results = runner.run(ac_decks(corners, sizes, view, topology))
+    out, curves = [], []
+    for c, r in zip(corners, results):
+        val = r.value("psrr10m")
+        out.append(Measurement("bias_psrr", bias.NAME, str(c), val, view,
+                               f"latch 0 tail current vs VDD, .ac; IB0 alone {r.value('psrr_ib10m'):.1f} dB"))
+        d = np.loadtxt(r.file("psrr.txt"))
+        curves.append((str(c), d[:, 0], d[:, 1]))
+    if plot:
+        write_plot(curves, BUILD / "plots" / f"bias_psrr_{view}.png")
+    return out
+
+
+def write_plot(curves, path):
+    import matplotlib  # noqa: PLC0415
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt  # noqa: PLC0415
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig, ax = plt.subplots(figsize=(7, 4))
+    for name, f, p in curves:
+        ax.semilogx(f, p, label=name)
+    ax.axhline(30, color="k", ls="--", lw=0.8, label="limit 30 dB")
+    ax.axvline(10e6, color="gray", ls=":", lw=0.8)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("tail-current PSRR (dB)")
+    ax.set_title("dicml_bias: tail-current PSRR")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend()
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+    return path

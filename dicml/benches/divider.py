@@ -1,0 +1,163 @@
+"""Shared bench fixtures: a divide-by-2 of two latches, and a single latch driving a load latch.
+
+Both return the netlist *body* (instances + ideal stimulus) or a whole deck, around a latch's
+subcircuit text taken through `block_netlist`, so the same fixture runs on the extracted view.
+
+Nets of the divide-by-2 (`divider_body`):
+  master XM: D=qb DB=q CK=ck CKB=ckb Q=mq QB=mqb IBIAS=ib0 VSS=vss0
+  slave  XS: D=mq DB=mqb CK=ckb CKB=ck Q=q QB=qb IBIAS=ib1 VSS=vss1
+  supply VDD: vdd (source `VDD`), each latch's VSS through its own 0 V source VSS0/VSS1 so a bench can
+  read one latch's ground current as i(VSS0). The bias is a parameter: `bias(nets, corner) -> text`
+  (default: ideal 25 µA sources from their own ideal supply `vbsup`, so they are not in i(VDD)).
+Single-latch fixture (`latch_with_load_body`): DUT XD (D=d DB=db, CK=ck CKB=ckb, Q=q QB=qb, ib0, vss0)
+  loaded by XL (D=q DB=qb, same clock, Q=lq QB=lqb, ib1, vss1).
+"""
+from __future__ import annotations
+
+from typing import Callable
+
+from dicml.benches.common import block_netlist, deck
+from dicml.circuits import registry
+from dicml.corners import Corner
+
+IBIAS_A = 25e-6
+CLOCK_DIFF_PP = 0.8      # V, CK-CKB peak-to-peak differential (each side ±0.2 V); see docs in report
+EDGE_S = 10e-12
+BIAS_NOTE = "ideal 25 µA IBIAS"
+
+BiasFn = Callable[[list[str], Corner], str]
+
+
+def ideal_bias(nets: list[str], corner: Corner) -> str:
+    """Ideal 25 µA into each IBIAS net, from a separate ideal supply (kept out of i(VDD))."""
+    lines = [f"VBSUP vbsup 0 {corner.vdd:g}"]
+    lines += [f"IB_{n} vbsup {n} {IBIAS_A:g}" for n in nets]
+    return "\n".join(lines)
+
+
+def clock_sources(cm: float, f_hz: float, delay_s: float = 0.0, diff_pp: float = CLOCK_DIFF_PP,
+                  edge_s: float = EDGE_S, ck: str = "ck", ckb: str = "ckb") -> str:
+    """Ideal differential clock; CK starts high (track) after `delay_s`."""
+    per = 1.0 / f_hz
+    a = diff_pp / 4          # each side swings ±a around cm, so CK-CKB swings ±2a
+    pw = per / 2 - edge_s
+    return (f"VCK {ck} 0 PULSE({cm - a:.6g} {cm + a:.6g} {delay_s:.6g} {edge_s:g} {edge_s:g} {pw:.6g} {per:.6g})\n"
+            f"VCKB {ckb} 0 PULSE({cm + a:.6g} {cm - a:.6g} {delay_s:.6g} {edge_s:g} {edge_s:g} {pw:.6g} {per:.6g})")
+
+
+def _circuit_text(topology: str, view: str, sizes: dict | None = None):
+    topo = registry.get(topology)
+    c = topo.circuit(sizes)
+    return topo, c, block_netlist(c, view)
+
+
+def divider_body(subckt: str, corner: Corner, clock_cm: float, f_clk: float, bias: BiasFn = ideal_bias,
+                 vdd_source: str | None = None, clock_delay_s: float = 0.0, data_cm: float | None = None) -> str:
+    """Instances and stimulus of a divide-by-2 (see module doc for nets). `vdd_source` replaces the
+    plain `VDD vdd 0 <corner.vdd>` line (e.g. a supply square wave)."""
+    vdd = corner.vdd
+    dcm = data_cm if data_cm is not None else registry.data_cm_default(vdd)
+    lines = [
+        vdd_source or f"VDD vdd 0 {vdd:g}",
+        "VSS0 vss0 0 0",
+        "VSS1 vss1 0 0",
+        bias(["ib0", "ib1"], corner),
+        clock_sources(clock_cm, f_clk, clock_delay_s),
+        f"XM qb q ck ckb mq mqb ib0 vdd vss0 {subckt}",
+        f"XS mq mqb ckb ck q qb ib1 vdd vss1 {subckt}",
+        # break the symmetric start-up: slave outputs begin in one state
+        f".ic v(q)={dcm - 0.1:.4g} v(qb)={dcm + 0.1:.4g} v(mq)={dcm - 0.1:.4g} v(mqb)={dcm + 0.1:.4g}",
+    ]
+    return "\n".join(lines)
+
+
+def divider_deck(topology: str, corner: Corner, f_clk: float, control: str, view: str = "schematic",
+                 bias: BiasFn = ideal_bias, vdd_source: str | None = None, sizes: dict | None = None,
+                 title: str = "divide-by-2") -> str:
+    """A whole deck: the topology's latch (through block_netlist, so `view` selects schematic or
+    extracted) in a divide-by-2 at f_clk, with the given .control script (no .control/.endc)."""
+    topo, c, text = _circuit_text(topology, view, sizes)
+    body = divider_body(c.name, corner, topo.clock_cm(corner.vdd), f_clk, bias, vdd_source,
+                        data_cm=topo.data_cm(corner.vdd))
+    return deck(f"{title} {topology} {view}", corner, text, body, control)
+
+
+def latch_with_load_body(subckt: str, corner: Corner, clock_cm: float, data_cm: float, f_clk: float,
+                         data_period_s: float, data_delay_s: float, swing_se: float = registry.SWING_SE,
+                         bias: BiasFn = ideal_bias) -> str:
+    """DUT latch with ideal settled differential data (levels VDD-Iss·RL and VDD, i.e. data_cm ± swing/2)
+    toggling every data_period_s/2 from data_delay_s, loaded by an identical latch's D input."""
+    vdd = corner.vdd
+    hi, lo = data_cm + swing_se / 2, data_cm - swing_se / 2
+    pw = data_period_s / 2 - EDGE_S
+    return "\n".join([
+        f"VDD vdd 0 {vdd:g}",
+        "VSS0 vss0 0 0",
+        "VSS1 vss1 0 0",
+        bias(["ib0", "ib1"], corner),
+        clock_sources(clock_cm, f_clk),
+        f"VD d 0 PULSE({lo:.6g} {hi:.6g} {data_delay_s:.6g} {EDGE_S:g} {EDGE_S:g} {pw:.6g} {data_period_s:.6g})",
+        f"VDB db 0 PULSE({hi:.6g} {lo:.6g} {data_delay_s:.6g} {EDGE_S:g} {EDGE_S:g} {pw:.6g} {data_period_s:.6g})",
+        f"XD d db ck ckb q qb ib0 vdd vss0 {subckt}",
+        f"XL q qb ck ckb lq lqb ib1 vdd vss1 {subckt}",
+    ])
+
+
+def latch_with_load_deck(topology: str, corner: Corner, f_clk: float, data_period_s: float,
+                         data_delay_s: float, control: str, view: str = "schematic",
+                         bias: BiasFn = ideal_bias, sizes: dict | None = None, title: str = "latch+load") -> str:
+    topo, c, text = _circuit_text(topology, view, sizes)
+    body = latch_with_load_body(c.name, corner, topo.clock_cm(corner.vdd), topo.data_cm(corner.vdd),
+                                f_clk, data_period_s, data_delay_s, bias=bias)
+    return deck(f"{title} {topology} {view}", corner, text, body, control)
+
+
+def op_deck(topology: str, corner: Corner, view: str = "schematic", sizes: dict | None = None,
+            track: bool = True, extra_print: str = "") -> str:
+    """Single latch at its DC operating point: clock static (track if `track`), D high, loaded by a
+    load latch (the fixture above with a static clock). Prints every node voltage."""
+    topo, c, text = _circuit_text(topology, view, sizes)
+    vdd = corner.vdd
+    cm, dcm = topo.clock_cm(vdd), topo.data_cm(vdd)
+    a = CLOCK_DIFF_PP / 4 * (1 if track else -1)
+    body = "\n".join([
+        f"VDD vdd 0 {vdd:g}", "VSS0 vss0 0 0", "VSS1 vss1 0 0", ideal_bias(["ib0", "ib1"], corner),
+        f"VCK ck 0 {cm + a:.6g}", f"VCKB ckb 0 {cm - a:.6g}",
+        f"VD d 0 {dcm + 0.1:.6g}", f"VDB db 0 {dcm - 0.1:.6g}",
+        f"XD d db ck ckb q qb ib0 vdd vss0 {c.name}",
+        f"XL q qb ck ckb lq lqb ib1 vdd vss1 {c.name}",
+    ])
+    control = "op\nprint all\nlet ivss0 = i(VSS0)\nlet ivdd = -i(VDD)\nprint ivss0 ivdd\n" + extra_print
+    return deck(f"op {topology} {view}", corner, text, body, control)
+
+
+# ---------------------------------------------------------------------------------------------
+# waveform helpers shared by the toggle / clk_to_q / swing benches
+
+def read_wrdata(path, ncols: int):
+    """ngspice `wrdata` file with `ncols` vectors -> (t, [v1..vn]) numpy arrays."""
+    import numpy as np
+    a = np.loadtxt(path, ndmin=2)
+    if a.shape[1] < 2 * ncols:
+        raise ValueError(f"{path}: expected {2 * ncols} columns (t,v pairs), got {a.shape[1]}")
+    return a[:, 0], [a[:, 2 * k + 1] for k in range(ncols)]
+
+
+def crossings(t, v, level: float = 0.0, direction: int = 0):
+    """Linearly interpolated times where v crosses `level` (direction +1 rising, -1 falling, 0 both)."""
+    import numpy as np
+    t, v = np.asarray(t, float), np.asarray(v, float) - level
+    up = (v[:-1] < 0) & (v[1:] >= 0)
+    dn = (v[:-1] > 0) & (v[1:] <= 0)
+    m = up if direction > 0 else dn if direction < 0 else (up | dn)
+    i = np.nonzero(m)[0]
+    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def spec_row(key: str):
+    from dicml.spec import load_spec
+    return load_spec().rows[key]
+
+
+def row_corners(key: str):
+    return list(spec_row(key).corners)

@@ -1,0 +1,139 @@
+"""Minimum supply of the divide-by-2 (row supply_voltage), printed beside the hand formula.
+
+Definition (specs/dicml.yaml, supply_voltage): the lowest supply at which the divide-by-2 still
+toggles correctly at the row's clock (tt, 27 °C, 2 GHz); it must lie at or below 1.62 V.
+
+"Toggles correctly" is row toggle_2ghz's test (supply_current.toggle_errors): after 4 ns, each of the
+next N output periods (short 16, full 64) is two clock periods long, with V(Q)-V(QB) crossing zero
+and reaching 70 % of the diff_swing minimum peak-to-peak. The stimulus common modes follow the
+supply under test (registry clock_cm(vdd), data_cm(vdd)).
+
+Search, parallel bisection: a coarse grid of supplies is simulated at once, then a fine grid
+inside the bracket [highest failing, lowest passing]; each round is one runner.run call. The result
+is the lowest passing supply at the fine resolution, provided every grid point above it passes too.
+
+Hand value: dicml.hand (V_DD,min = V_swing/4 + V_TH + n·V_ov, with V_TH and V_ov from the sized
+latch's ngspice op at tt) through `formula_vdd_min`; the hook returns None if dicml.hand is absent.
+"""
+from __future__ import annotations
+
+import numpy as np
+
+from dicml import runner
+from dicml.benches.common import Measurement, block_netlist, deck
+from dicml.benches.supply_current import F_CLK, SETTLE_S, divider_body, min_pp, resolve, toggle_errors
+from dicml.corners import Corner
+
+ROW = "supply_voltage"
+CORNER = Corner("tt", 1.8, 27.0)
+N_SHORT, N_FULL = 16, 64
+MAX_STEP_S = 2e-12
+COARSE = tuple(np.round(np.arange(0.9, 1.81, 0.1), 3))
+FINE_STEP = 0.01
+
+CONTROL = """set wr_singlescale
+tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}
+let vout = v(q) - v(qb)
+wrdata vout.txt vout
+"""
+
+
+def passes(vmin_v: float, limit_v: float | None = None) -> bool:
+    """Row supply_voltage holds the *measured V_DD,min* against its lower supply limit: it must lie at
+    or below row.min (1.62 V). (Row.check would test it against the 1.62..1.98 V range instead.)"""
+    if limit_v is None:
+        from dicml.spec import load_spec
+        limit_v = load_spec().rows[ROW].min
+    return vmin_v == vmin_v and vmin_v <= limit_v
+
+
+def toggle_deck(entry, vdd: float, n_periods: int, view: str = "schematic", f_clk: float = F_CLK,
+                corner: Corner = CORNER) -> runner.Deck:
+    c = corner.with_vdd(round(float(vdd), 4))
+    circuit = entry.circuit()
+    body = divider_body(circuit.name, c, entry.clock_cm(c.vdd), f_clk, data_cm=entry.data_cm(c.vdd))
+    tstop = SETTLE_S + (2 * n_periods + 2) / f_clk
+    ctrl = CONTROL.format(tmax=MAX_STEP_S, tstop=tstop)
+    text = deck(f"vmin toggle {circuit.name} ({view})", c, block_netlist(circuit, view), body, ctrl)
+    return runner.Deck(f"vmin {circuit.name} {view} {c}", text)
+
+
+def errors_of(result, n_periods: int, f_clk: float = F_CLK) -> int:
+    data = np.loadtxt(result.file("vout.txt"))
+    return toggle_errors(data[:, 0], data[:, 1], f_clk, SETTLE_S, n_periods, min_pp())
+
+
+def lowest_passing(vdds, passes) -> float | None:
+    """Lowest supply of a grid above which (inclusive) every point passes; None if the top fails."""
+    order = np.argsort(vdds)[::-1]
+    low = None
+    for i in order:
+        if not passes[i]:
+            break
+        low = float(vdds[i])
+    return low
+
+
+def search(entry, view: str = "schematic", n_periods: int = N_SHORT, f_clk: float = F_CLK,
+           coarse=COARSE, fine_step: float = FINE_STEP, corner: Corner = CORNER):
+    """(vmin, {vdd: errors}) by two parallel rounds; vmin None when even the top of the grid fails."""
+    tried: dict[float, int] = {}
+
+    def round_(vdds):
+        vdds = [v for v in vdds if v not in tried]
+        res = runner.run([toggle_deck(entry, v, n_periods, view, f_clk, corner) for v in vdds])
+        for v, r in zip(vdds, res):
+            tried[v] = errors_of(r, n_periods, f_clk)
+
+    round_([float(v) for v in coarse])
+    vs = np.array(sorted(tried))
+    low = lowest_passing(vs, [tried[v] == 0 for v in vs])
+    if low is None:
+        return None, tried
+    below = vs[vs < low]
+    if below.size:
+        fail = float(below.max())
+        fine = np.round(np.arange(fail + fine_step, low - fine_step / 2, fine_step), 4)
+        round_([float(v) for v in fine])
+        vs = np.array(sorted(tried))
+        low = lowest_passing(vs, [tried[v] == 0 for v in vs])
+    return low, tried
+
+
+def formula_vdd_min(topology_name: str, entry, corner: Corner = CORNER):
+    """Hand value of V_DD,min (V) at `corner`, or None if dicml.hand is not there (hook)."""
+    try:
+        from dicml import hand
+    except ImportError:
+        return None
+    pts = hand.op_points(entry.circuit(), [corner], entry.clock_cm, entry.data_cm)
+    rows = hand.table(topology_name, pts)
+    return float(rows[0]["VDD_min_V"])
+
+
+def run(topology, corners=None, view: str = "schematic", short: bool = True, f_clk: float = F_CLK,
+        extras: bool = True) -> list[Measurement]:
+    """supply_voltage: measured V_DD,min (tt, 27 °C, 2 GHz), one Measurement at corner 'tt:1.8:27',
+    with the formula value in its note and (with `extras`) as informational row
+    'supply_voltage.formula'. Hold it with `passes()` (value <= row.min), not Row.check. `corners`:
+    only the first one's process and temperature are used (the row defines tt, 27 °C); None = tt."""
+    name, entry = resolve(topology)
+    corner = CORNER
+    if corners:
+        from dicml.benches.supply_current import corners_of
+        c0 = corners_of(corners, ROW)[0]
+        corner = Corner(c0.process, CORNER.vdd, c0.temp_c)
+    n = N_SHORT if short else N_FULL
+    vmin, tried = search(entry, view, n, f_clk, corner=corner)
+    formula = formula_vdd_min(name, entry, corner)
+    grid = ", ".join(f"{v:g}:{'ok' if e == 0 else e}" for v, e in sorted(tried.items()))
+    ftxt = f"formula {formula:.3f} V" if formula is not None else "formula: dicml.hand not available"
+    if vmin is None:
+        value, note = float("nan"), f"does not toggle even at {max(tried):g} V; {ftxt}; grid {grid}"
+    else:
+        value, note = vmin, f"{ftxt}; {n} output periods at 2 GHz; grid (V:errors) {grid}"
+    out = [Measurement(ROW, name, str(corner), value, view, note)]
+    if formula is not None and extras:
+        out.append(Measurement(ROW + ".formula", name, str(corner), formula, view,
+                               "hand: V_swing/4 + V_TH + n*V_ov from ngspice op"))
+    return out

@@ -1,0 +1,142 @@
+"""The four CML latch topologies, each `(sizes) -> Circuit`.
+
+Pin contract (docs/architecture.md): ``D DB CK CKB Q QB IBIAS VDD VSS``. Transparent (track) while
+CK > CKB. IBIAS sinks the bias block's 25 µA into a diode-connected nfet; every tail current of the
+latch is mirrored from it, and all of them together stay at or below 100 µA.
+
+`sizes` is the dict of designs/<topology>.yaml (see `dicml.circuits.registry.load_sizes`). Each device
+group is ``{w: µm total width, l: µm, nf: fingers}``; the load is ``rl: {w: 0.69, l: µm}`` (res_high_po,
+fixed widths only). Current ratios are integers (the mirrored device is `ratio` copies of the unit).
+
+Device names follow the paper's numbering where there is one (lvf-mcml-dlatch-45nm-paper, Fig. 1-3)
+so a reviewer can read the netlist beside the captions. Roles (Device.role) are placement hints for
+layout: devices sharing a role and size form a matched group (pairs -> common centroid).
+"""
+from __future__ import annotations
+
+from dicml.circuits.netlist import Circuit, Device
+
+PINS = ["D", "DB", "CK", "CKB", "Q", "QB", "IBIAS", "VDD", "VSS"]
+IBIAS_NOMINAL_UA = 25.0
+
+
+def _g(sizes: dict, key: str) -> tuple[float, float, int]:
+    try:
+        g = sizes[key]
+        return float(g["w"]), float(g["l"]), int(g.get("nf", 1))
+    except KeyError as e:
+        raise KeyError(f"sizes: device group {key!r} needs w, l (and optional nf); missing {e}") from None
+
+
+def _n(name, d, g, s, grp, role, mult=1.0, nfmult=1):
+    w, l, nf = grp
+    return Device(name, "nfet", (d, g, s, "VSS"), round(w * mult, 4), l, nf * nfmult, role)
+
+
+def _p(name, d, g, s, grp, role, mult=1.0, nfmult=1):
+    w, l, nf = grp
+    return Device(name, "pfet", (d, g, s, "VDD"), round(w * mult, 4), l, nf * nfmult, role)
+
+
+def _loads(c: Circuit, sizes: dict) -> None:
+    rw, rl = float(sizes["rl"]["w"]), float(sizes["rl"]["l"])
+    c.add(Device("RL1", "res", ("VDD", "QB", "VSS"), rw, rl, role="load"),
+          Device("RL2", "res", ("VDD", "Q", "VSS"), rw, rl, role="load"))
+
+
+def _nmirror(c: Circuit, sizes: dict, outputs: list[tuple[str, str, int]]) -> None:
+    """IBIAS diode (unit) and nfet mirror outputs [(name, drain, ratio)], each `ratio` unit copies."""
+    unit = _g(sizes, "mirror")
+    div = int(sizes.get("bias_div", 1))   # the diode is `bias_div` units: each unit carries 25/div µA
+    c.add(_n("MB", "IBIAS", "IBIAS", "VSS", unit, "bias_mirror", div, div))
+    for name, drain, ratio in outputs:
+        c.add(_n(name, drain, "IBIAS", "VSS", unit, "tail", ratio, ratio))
+
+
+def _track_hold(c: Circuit, sizes: dict, src_track: str, src_hold: str) -> None:
+    """Track (data) pair and cross-coupled hold pair onto the loads. Q = D when transparent."""
+    c.add(_n("M4", "QB", "D", src_track, _g(sizes, "data"), "data"),
+          _n("M5", "Q", "DB", src_track, _g(sizes, "data"), "data"),
+          _n("M6", "QB", "Q", src_hold, _g(sizes, "hold"), "hold"),
+          _n("M7", "Q", "QB", src_hold, _g(sizes, "hold"), "hold"))
+
+
+def conventional(sizes: dict) -> Circuit:
+    """Fig. 1: clock pair M2/M3 on the nfet tail M1, track pair M4/M5 and hold pair M6/M7 above."""
+    c = Circuit("dicml_latch_conventional", list(PINS))
+    _loads(c, sizes)
+    _track_hold(c, sizes, "ST", "SH")
+    ck = _g(sizes, "clock")
+    c.add(_n("M2", "ST", "CK", "TAIL", ck, "clock"),
+          _n("M3", "SH", "CKB", "TAIL", ck, "clock"))
+    _nmirror(c, sizes, [("M1", "TAIL", int(sizes.get("tail_ratio", 4)))])
+    return c
+
+
+def _folded_core(c: Circuit, sizes: dict, lvf: bool) -> None:
+    """Folded latch (Fig. 2): a pfet tail M13 and pfet clock pair M1/M2 (low clock common mode) steer
+    the current into nfet diodes M7/M8, mirrored by M9/M10 into the track pair M3/M4 and the hold
+    pair M5/M6. The pfet tail's gate comes from a pfet diode MPB fed by an nfet mirror MN0 of IBIAS.
+    lvf adds (Fig. 3) M14/M15 in series with the diodes (gates at VDD, near the data common mode) so
+    the diodes' drains sit near the mirror outputs' drains (as far as headroom lets them: see the
+    report), and stacks the mirror: outputs M16/M9 and M17/M10, diodes M7/M18 and M8/M19 (stacked
+    tail devices sharing the mirror gate, so the mirror ratio is kept)."""
+    _loads(c, sizes)
+    # data pair M3/M4 onto track node, hold pair M5/M6 onto hold node (paper numbering)
+    dg, hg = _g(sizes, "data"), _g(sizes, "hold")
+    c.add(_n("M3", "QB", "D", "ST", dg, "data"), _n("M4", "Q", "DB", "ST", dg, "data"),
+          _n("M5", "QB", "Q", "SH", hg, "hold"), _n("M6", "Q", "QB", "SH", hg, "hold"))
+    # bias: IBIAS diode -> nfet MN0 (ratio r0) -> pfet diode MPB -> pfet tail M13 (ratio rp)
+    r0 = int(sizes.get("conv_ratio", 1))
+    rp = int(sizes.get("ptail_ratio", 1))
+    _nmirror(c, sizes, [("MN0", "PB", r0)])
+    pm = _g(sizes, "pmirror")
+    c.add(_p("MPB", "PB", "PB", "VDD", pm, "bias_mirror"),
+          _p("M13", "PT", "PB", "VDD", pm, "tail", rp, rp))
+    ck = _g(sizes, "clock")
+    # CK high -> M1 (gate CKB, lower) conducts -> track diode M7 -> track tail M9
+    c.add(_p("M1", "GT", "CKB", "PT", ck, "clock"), _p("M2", "GH", "CK", "PT", ck, "clock"))
+    fm = _g(sizes, "fmirror")
+    rf = int(sizes.get("fold_ratio", 1))
+    if lvf:
+        eq = _g(sizes, "equalizer")
+        c.add(_n("M14", "GT", "VDD", "DT", eq, "equalizer"), _n("M15", "GH", "VDD", "DH", eq, "equalizer"))
+        # diodes M7/M8 stacked on M18/M19, mirror outputs M16/M17 stacked on M9/M10: matched stacks
+        c.add(_n("M7", "DT", "GT", "YT", fm, "mirror"), _n("M18", "YT", "GT", "VSS", fm, "mirror"),
+              _n("M8", "DH", "GH", "YH", fm, "mirror"), _n("M19", "YH", "GH", "VSS", fm, "mirror"))
+        c.add(_n("M16", "ST", "GT", "XT", fm, "fold_tail", rf, rf), _n("M9", "XT", "GT", "VSS", fm, "fold_tail", rf, rf),
+              _n("M17", "SH", "GH", "XH", fm, "fold_tail", rf, rf), _n("M10", "XH", "GH", "VSS", fm, "fold_tail", rf, rf))
+    else:
+        c.add(_n("M7", "GT", "GT", "VSS", fm, "mirror"), _n("M8", "GH", "GH", "VSS", fm, "mirror"))
+        c.add(_n("M9", "ST", "GT", "VSS", fm, "fold_tail", rf, rf), _n("M10", "SH", "GH", "VSS", fm, "fold_tail", rf, rf))
+
+
+def folded(sizes: dict) -> Circuit:
+    c = Circuit("dicml_latch_folded", list(PINS))
+    _folded_core(c, sizes, lvf=False)
+    return c
+
+
+def lvfolded(sizes: dict) -> Circuit:
+    c = Circuit("dicml_latch_lvfolded", list(PINS))
+    _folded_core(c, sizes, lvf=True)
+    return c
+
+
+def boosted(sizes: dict) -> Circuit:
+    """sky130-cml-latch-note: conventional buffer (clock pair on the main tail M1) plus a clocked
+    boost: MBK (gate CKB) in series with mirror MT2 adds current to the regenerating (hold) pair's
+    source node during hold. A lone clocked device on a mirrored source never turns off (its source
+    follows its gate down), so the boost current is steered rather than switched: MBD (gate CK) takes it
+    to VDD during track. Main tail tail_ratio + boost boost_ratio units of 25 µA, ≤ 100 µA, and the
+    supply current stays constant."""
+    c = Circuit("dicml_latch_boosted", list(PINS))
+    _loads(c, sizes)
+    _track_hold(c, sizes, "ST", "SH")
+    ck = _g(sizes, "clock")
+    c.add(_n("M2", "ST", "CK", "TAIL", ck, "clock"), _n("M3", "SH", "CKB", "TAIL", ck, "clock"))
+    c.add(_n("MBK", "SH", "CKB", "BT", _g(sizes, "boost"), "boost"),
+          _n("MBD", "VDD", "CK", "BT", _g(sizes, "boost"), "boost"))
+    _nmirror(c, sizes, [("M1", "TAIL", int(sizes.get("tail_ratio", 3))),
+                        ("MT2", "BT", int(sizes.get("boost_ratio", 1)))])
+    return c

@@ -1,0 +1,82 @@
+"""Topology registry: name -> how to build it, where its committed sizes live, and the bench stimulus
+common modes it wants. Tests and benches iterate over TOPOLOGIES, so a new topology is tested by
+registering it here.
+
+Roles on devices (Device.role), for layout: 'tail', 'clock', 'data', 'hold', 'load', 'bias_mirror',
+plus 'mirror', 'fold_tail', 'equalizer' (folded types) and 'boost' (boosted). Devices with the same
+role and size are one matched group (pairs -> common centroid with dummies).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable
+
+import yaml
+
+from dicml import ROOT
+from dicml.circuits import latches
+from dicml.circuits.netlist import Circuit
+
+DESIGNS = ROOT / "designs"
+# Nominal single-ended swing Iss·RL (V); the data common mode of a CML stage is VDD - swing/2 per side
+# average, i.e. VDD - Vswing_diff/4 (paper eq. 5).
+SWING_SE = 0.2
+
+
+def data_cm_default(vdd: float) -> float:
+    return vdd - SWING_SE / 2
+
+
+@dataclass(frozen=True)
+class Topology:
+    name: str
+    build: Callable[[dict], Circuit]
+    clock_cm: Callable[[float], float]
+    data_cm: Callable[[float], float] = data_cm_default
+    description: str = ""
+
+    @property
+    def sizes_path(self) -> Path:
+        return DESIGNS / f"{self.name}.yaml"
+
+    def load_sizes(self, path: Path | None = None) -> dict:
+        path = Path(path) if path else self.sizes_path
+        if not path.exists():
+            raise FileNotFoundError(f"{path}: no sizes for topology {self.name}; run `python -m dicml.size --topology {self.name}`")
+        doc = yaml.safe_load(path.read_text()) or {}
+        sizes = doc.get("sizes", doc)
+        if not isinstance(sizes, dict):
+            raise ValueError(f"{path}: expected a mapping under 'sizes'")
+        return sizes
+
+    def circuit(self, sizes: dict | None = None) -> Circuit:
+        return self.build(sizes if sizes is not None else self.load_sizes())
+
+
+TOPOLOGIES: dict[str, Topology] = {
+    "conventional": Topology(
+        "conventional", latches.conventional,
+        # clock pair sources must leave the mirror tail its Vdsat; clock CM sits a Vgs + ~0.25 V above VSS
+        clock_cm=lambda vdd: vdd - 0.55,
+        description="clock pair under track and hold pairs, nfet tail (paper Fig. 1)"),
+    "folded": Topology(
+        "folded", latches.folded,
+        clock_cm=lambda vdd: 0.2,          # paper eq. 6 wants Vswing/4 = 0.1 V; 0.2 keeps the ±0.2 V clock above VSS
+        description="pfet clock pair steering the tail into nfet mirrors (paper Fig. 2)"),
+    "lvfolded": Topology(
+        "lvfolded", latches.lvfolded,
+        clock_cm=lambda vdd: 0.2,
+        description="folded + Vds-equalising M14/M15 and stacked mirror outputs (paper Fig. 3)"),
+    "boosted": Topology(
+        "boosted", latches.boosted,
+        clock_cm=lambda vdd: vdd - 0.55,
+        description="conventional buffer + clocked boost of the regenerating pair's tail (sky130 note)"),
+}
+
+
+def get(name: str) -> Topology:
+    try:
+        return TOPOLOGIES[name]
+    except KeyError:
+        raise KeyError(f"unknown topology {name!r}; expected one of {', '.join(TOPOLOGIES)}") from None

@@ -1,0 +1,1 @@
+"""Layout generation with klayout.db: layers, design rules, device primitives, placement, routing."""

@@ -1,0 +1,221 @@
+"""Circuit -> klayout cell: place, route, label the pins.
+
+    layout, top = layout_circuit(circuit)
+    write_gds(circuit, "build/gds/<name>.gds")
+
+Pins: each Circuit pin gets a met1 text label (68/5) over a met1 pin-purpose box (68/16) on one of
+its net's terminals, so Magic extracts it as a port.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as db
+
+from dicml.circuits.netlist import Circuit
+from dicml.layout import layers as L
+from dicml.layout import primitives as P
+from dicml.layout import rules as R
+from dicml.layout.place import Placement, place
+from dicml.layout.router import MET1, Routed, RoutingError, Terminal, route
+
+
+def _met1_obstacles(pl: Placement):
+    """Every met1 box of every placed cell, tagged with the net of the pin it is connected to."""
+    out = []
+    ly = pl.top.layout()
+    li = ly.find_layer(*L.MET1)
+    for p in pl.placed + pl.rings:
+        boxes = []
+        it = p.cell.begin_shapes_rec(li)
+        while not it.at_end():
+            boxes.append(p.trans * it.shape().dbbox().transformed(it.dtrans()))
+            it.next()
+        merged = db.Region()
+        for b in boxes:
+            merged.insert(b.to_itype(ly.dbu))
+        merged.merge()
+        polys = list(merged.each())
+        tag = [None] * len(polys)
+        for pin, pboxes in p.pin_boxes().items():
+            for pb in pboxes:
+                pr = db.Region(pb.to_itype(ly.dbu))
+                for k, poly in enumerate(polys):
+                    if not (db.Region(poly) & pr).is_empty():
+                        tag[k] = p.nets[pin]
+        groups = [[] for _ in polys]
+        for b in boxes:
+            br = db.Region(b.to_itype(ly.dbu))
+            for k, poly in enumerate(polys):
+                if not (db.Region(poly) & br).is_empty():
+                    groups[k].append(b)
+                    break
+        for k, grp in enumerate(groups):
+            out.append((MET1, grp, tag[k]))
+    return out
+
+
+def layout_netlist(circuit: Circuit, pl: Placement) -> Circuit:
+    """The circuit as laid out: the schematic devices plus the placer's tied dummies (for LVS)."""
+    c = Circuit(circuit.name, list(circuit.pins), list(circuit.devices), list(circuit.instances))
+    c.add(*pl.dummies)
+    return c
+
+
+# (channel between rows, extra space inside the substrate ring, inside the n-tap ring), tried in
+# order: the most compact style that routes wins
+STYLES = [(2 * R.ROUTE_PITCH, R.ROUTE_PITCH, 0.0), (2 * R.ROUTE_PITCH, R.ROUTE_PITCH, R.ROUTE_PITCH),
+          (3 * R.ROUTE_PITCH, R.ROUTE_PITCH, R.ROUTE_PITCH),
+          (3 * R.ROUTE_PITCH, 3 * R.ROUTE_PITCH, 3 * R.ROUTE_PITCH),
+          (5 * R.ROUTE_PITCH, 4 * R.ROUTE_PITCH, 4 * R.ROUTE_PITCH)]
+
+
+ROW_WIDTH_FACTORS = (0.5, 0.65, 0.8, 1.0, 1.3, 1.7, 2.2, 3.0)     # row wrap widths tried, relative to a square block
+
+
+def layout_circuit(circuit: Circuit, verbose: bool = True, styles=None, factors=ROW_WIDTH_FACTORS):
+    """Place and route `circuit`; returns (layout, top cell). Prints the block area.
+
+    For the most compact placement style that routes, tries a few row widths and keeps the
+    smallest block; raises the last RoutingError (naming the nets) if nothing routes.
+    """
+    from dicml.layout.place import _Cells, _square_width, fold
+    err = None
+    for channel, ring_space, nring_space in (styles or STYLES):
+        best = None
+        probe = P.new_layout()
+        w0 = _square_width(_Cells(probe), [fold(d) for d in circuit.devices], channel)
+        has_pfet = any(d.kind == "pfet" for d in circuit.devices)
+        for f, side in [(f, s) for f in factors for s in ((False, True) if has_pfet else (False,))]:
+            ly = P.new_layout()
+            pl = place(ly, circuit, channel=channel, ring_space=ring_space, row_max_w=w0 * f,
+                       nring_space=nring_space, pfet_side=side)
+            terms = [Terminal(net, label, boxes) for net, label, boxes in pl.terminals()]
+            try:
+                routes = route(pl.top, terms, pl.ring_box, obstacles=_met1_obstacles(pl))
+            except RoutingError as e:
+                err = e
+                continue
+            a = area_um2(pl.top)
+            if best is None or a < best[0] - 1e-6:
+                best = (a, ly, pl, terms, routes)
+        if best is None:
+            if verbose:
+                print(f"  route: channel {channel:g} ring {ring_space:g}: {err}; widening")
+            continue
+        a, ly, pl, terms, routes = best
+        _label_pins(pl, circuit, terms, routes)
+        bb = pl.top.dbbox()
+        if verbose:
+            print(f"AREA {pl.top.name}: {bb.width():.2f} x {bb.height():.2f} um = {a:.1f} um2")
+        pl.top.set_property("dicml_area_um2", a)
+        layout_circuit.last_placement = pl
+        return ly, pl.top
+    raise err
+
+
+def _label_pins(pl: Placement, circuit: Circuit, terms: list[Terminal], routes: list[Routed]):
+    ly = pl.top.layout()
+    h = R.VIA_PAD / 2
+    for pin in circuit.pins:
+        cands = [t for t in terms if t.net == pin]
+        if not cands:
+            raise ValueError(f"{circuit.name}: pin {pin} has no device terminal in the layout")
+        # prefer a ring for supplies, else the first terminal; label the centre of its first box
+        t = cands[0]
+        b = t.boxes[0]
+        c = b.center()
+        if b.width() > b.height():
+            pb = db.DBox(b.left, c.y - h, min(b.right, b.left + 2 * h), c.y + h)
+        else:
+            pb = db.DBox(c.x - h, b.bottom, c.x + h, min(b.top, b.bottom + 2 * h))
+        pl.top.shapes(L.index(ly, L.PIN["met1"])).insert(pb)
+        pl.top.shapes(L.index(ly, L.LABEL["met1"])).insert(db.DText(pin, db.DTrans(pb.center().x, pb.center().y)))
+
+
+def area_um2(cell: db.Cell) -> float:
+    bb = cell.dbbox()
+    return bb.width() * bb.height()
+
+
+def write_gds(circuit: Circuit, path) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    ly, top = layout_circuit(circuit)
+    ly.write(str(path))
+    return path
+
+
+# ---------------------------------------------------------------- CLI: make gds
+def known_circuits() -> dict[str, "callable"]:
+    """Buildable cells: registered latch topologies (by topology and by cell name) and the bias block."""
+    out = {}
+    try:
+        from dicml.circuits.registry import TOPOLOGIES
+        for name, topo in TOPOLOGIES.items():
+            if topo.sizes_path.exists():
+                out[name] = topo.circuit
+    except ImportError:
+        pass
+    try:
+        from dicml.circuits import bias
+        if bias.DESIGN.exists():
+            out[bias.NAME] = bias.bias_block
+    except ImportError:
+        pass
+    return out
+
+
+def build(name: str, outdir: Path) -> tuple[Path, str]:
+    """Write <outdir>/<cell>.gds and <outdir>/<cell>.spice (schematic as laid out, dummies included)."""
+    makers = known_circuits()
+    circ = None
+    if name in makers:
+        circ = makers[name]()
+    else:
+        for maker in makers.values():
+            c = maker()
+            if c.name == name:
+                circ = c
+                break
+    if circ is None:
+        raise KeyError(f"unknown cell {name!r}; known: {', '.join(makers)}")
+    ly, top = layout_circuit(circ)
+    outdir.mkdir(parents=True, exist_ok=True)
+    gds = outdir / f"{circ.name}.gds"
+    ly.write(str(gds))
+    full = layout_netlist(circ, layout_circuit.last_placement)
+    (outdir / f"{circ.name}.spice").write_text(full.spice())
+    print(f"GDS {gds} (top {circ.name})")
+    return gds, circ.name
+
+
+def main(argv=None) -> int:
+    import argparse
+    import sys
+    ap = argparse.ArgumentParser(description="Place and route dicml cells into GDS")
+    ap.add_argument("--top", help="topology or cell name; default: all known cells")
+    ap.add_argument("--out", default="build/gds")
+    ap.add_argument("--list", action="store_true", help="print the known cell names")
+    ap.add_argument("--cell-name", action="store_true", help="print the cell name of --top and exit")
+    a = ap.parse_args(argv)
+    if a.list:
+        print(" ".join(known_circuits()))
+        return 0
+    names = [a.top] if a.top else list(known_circuits())
+    if a.cell_name:
+        m = known_circuits()
+        print(m[a.top]().name if a.top in m else a.top)
+        return 0
+    bad = []
+    for n in names:
+        try:
+            build(n, Path(a.out))
+        except Exception as e:   # report every failing cell, then fail
+            print(f"GDS FAIL {n}: {e}", file=sys.stderr)
+            bad.append(n)
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,289 @@
+"""dicml's own grid router: met1 (preferred horizontal) and met2 (preferred vertical) with via1.
+
+A Lee/Dijkstra maze router on a uniform track grid (rules.ROUTE_PITCH). Wires are as wide as a
+via landing pad (rules.VIA_PAD), so a wire, a pad and a via all occupy one grid node and two nodes
+of different nets on neighbouring tracks are always rules.M1_S / M2_S apart:
+  pitch 0.50 - pad 0.32 = 0.18 >= 0.14 (m1.2, m2.2); via pitch 0.50 - 0.15 >= 0.17 (via.2).
+A node is usable by net N on a layer only if every existing shape within spacing + pad/2 of it
+belongs to N and overlaps the pad (so no same-net slivers or notches either). A device pin is
+reached at grid nodes whose met1 pad lies inside the pin's met1 box. li1 is used only inside the
+primitives (contacts, gate straps); routing is met1/met2.
+
+`route(...)` raises RoutingError naming every net it could not connect.
+"""
+from __future__ import annotations
+
+import heapq
+from dataclasses import dataclass, field
+
+import numpy as np
+import klayout.db as db
+
+from dicml.layout import layers as L
+from dicml.layout import rules as R
+from dicml.layout.rules import snap
+
+MET1, MET2 = 0, 1
+LAYERS = (L.MET1, L.MET2)
+COST_PREF, COST_NONPREF, COST_VIA = 1.0, 4.0, 3.0
+EPS = 1e-6
+
+
+class RoutingError(RuntimeError):
+    def __init__(self, nets, detail=""):
+        self.nets = list(nets)
+        super().__init__(f"unroutable nets: {', '.join(self.nets)}" + (f" ({detail})" if detail else ""))
+
+
+@dataclass
+class Terminal:
+    net: str
+    label: str
+    boxes: list          # met1 DBoxes
+
+
+@dataclass
+class Routed:
+    net: str
+    nodes: list = field(default_factory=list)     # (layer, i, j) path nodes
+    edges: list = field(default_factory=list)     # ((l,i,j),(l,i,j))
+
+
+class Grid:
+    def __init__(self, bbox: db.DBox, pitch: float = R.ROUTE_PITCH):
+        self.p = pitch
+        self.x0 = snap(round(bbox.left / pitch) * pitch)
+        self.y0 = snap(round(bbox.bottom / pitch) * pitch)
+        self.nx = int(round((bbox.right - self.x0) / pitch)) + 1
+        self.ny = int(round((bbox.top - self.y0) / pitch)) + 1
+        self.xs = self.x0 + np.arange(self.nx) * pitch
+        self.ys = self.y0 + np.arange(self.ny) * pitch
+
+    def xy(self, i, j):
+        return snap(self.x0 + i * self.p), snap(self.y0 + j * self.p)
+
+    def irange(self, lo, hi, coords):
+        """indices k with lo < coords[k] < hi (open interval)."""
+        a = int(np.searchsorted(coords, lo + EPS, side="left"))
+        b = int(np.searchsorted(coords, hi - EPS, side="right"))
+        return a, b
+
+
+class Router:
+    def __init__(self, grid: Grid, nets: list[str]):
+        self.g = grid
+        self.nets = list(nets)
+        self.nid = {n: k + 1 for k, n in enumerate(self.nets)}   # 0 = unknown / foreign
+        shape = (2, grid.nx, grid.ny)
+        self.near = np.zeros(shape, np.int32)                   # shapes within clearance
+        self.ok = {n: np.zeros(shape, np.int32) for n in self.nets}   # ... of which same net + overlapping
+        self.occ = np.full(shape, -1, np.int32)                 # routed owner (net id) or -1
+        self.access = {}                                        # label -> set of met1 nodes
+
+    # ------------------------------------------------------------ obstacles
+    def add_shape(self, layer: int, boxes, net: str | None):
+        """One connected piece of metal (a box or a list of boxes that touch) owned by `net`.
+
+        Nodes within spacing of it are usable by `net` only where the pad overlaps it (merges).
+        """
+        if isinstance(boxes, db.DBox):
+            boxes = [boxes]
+        g = self.g
+        d = R.M1_S + R.VIA_PAD / 2          # m1.2 == m2.2
+        h = R.VIA_PAD / 2
+        near = np.zeros((g.nx, g.ny), bool)
+        over = np.zeros((g.nx, g.ny), bool)
+        for b in boxes:
+            i0, i1 = g.irange(b.left - d, b.right + d, g.xs)
+            j0, j1 = g.irange(b.bottom - d, b.top + d, g.ys)
+            if i0 < i1 and j0 < j1:
+                near[i0:i1, j0:j1] = True
+            k0, k1 = g.irange(b.left - h, b.right + h, g.xs)
+            m0, m1 = g.irange(b.bottom - h, b.top + h, g.ys)
+            if k0 < k1 and m0 < m1:
+                over[k0:k1, m0:m1] = True
+        self.near[layer] += near
+        if net in self.ok:
+            self.ok[net][layer] += near & over
+
+    def add_terminal(self, t: Terminal):
+        g = self.g
+        h = R.VIA_PAD / 2
+        nodes = set()
+        for b in t.boxes:
+            i0, i1 = g.irange(b.left + h - EPS * 2, b.right - h + EPS * 2, g.xs)
+            j0, j1 = g.irange(b.bottom + h - EPS * 2, b.top - h + EPS * 2, g.ys)
+            for i in range(i0, i1):
+                for j in range(j0, j1):
+                    nodes.add((MET1, i, j))
+        self.access[t.label] = nodes
+
+    def usable(self, net, node) -> bool:
+        l, i, j = node
+        o = self.occ[l, i, j]
+        if o != -1 and o != self.nid[net]:
+            return False
+        if o == self.nid[net]:
+            return True
+        return self.near[l, i, j] == self.ok[net][l, i, j]
+
+    # ------------------------------------------------------------ search
+    def _neighbours(self, node):
+        l, i, j = node
+        g = self.g
+        for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            ni, nj = i + di, j + dj
+            if 0 <= ni < g.nx and 0 <= nj < g.ny:
+                pref = (dj == 0) if l == MET1 else (di == 0)
+                yield (l, ni, nj), COST_PREF if pref else COST_NONPREF
+        yield (1 - l, i, j), COST_VIA
+
+    def _search(self, net, sources, targets):
+        """A* from the tree to the nearest target node (heuristic: distance to the targets' bbox)."""
+        ti = [t[1] for t in targets]
+        tj = [t[2] for t in targets]
+        i0, i1, j0, j1 = min(ti), max(ti), min(tj), max(tj)
+
+        def h(n):
+            di = i0 - n[1] if n[1] < i0 else (n[1] - i1 if n[1] > i1 else 0)
+            dj = j0 - n[2] if n[2] < j0 else (n[2] - j1 if n[2] > j1 else 0)
+            return (di + dj) * COST_PREF
+
+        dist = {}
+        prev = {}
+        pq = []
+        for s in sources:
+            if self.usable(net, s):
+                dist[s] = 0.0
+                heapq.heappush(pq, (h(s), 0.0, s))
+        while pq:
+            f, d, u = heapq.heappop(pq)
+            if d > dist.get(u, 1e18):
+                continue
+            if u in targets:
+                path = [u]
+                while path[-1] in prev:
+                    path.append(prev[path[-1]])
+                return path[::-1]
+            for v, c in self._neighbours(u):
+                if v[0] != u[0] and not self.usable(net, (v[0], u[1], u[2])):
+                    continue
+                nd = d + c
+                if nd >= dist.get(v, 1e18):
+                    continue
+                if not self.usable(net, v):
+                    continue
+                dist[v] = nd
+                prev[v] = u
+                heapq.heappush(pq, (nd + h(v), nd, v))
+        return None
+
+    def route_net(self, net, labels) -> Routed:
+        r = Routed(net)
+        labels = [lb for lb in labels if self.access.get(lb)]
+        if not labels:
+            return r
+        tree = set(n for n in self.access[labels[0]] if self.usable(net, n))
+        if not tree:
+            raise RoutingError([net], f"pin {labels[0]} has no free access node")
+        todo = list(labels[1:])
+        while todo:
+            targets = {}
+            for lb in todo:
+                for n in self.access[lb]:
+                    targets.setdefault(n, lb)
+            # a pin that already touches the tree is connected
+            hit = [lb for lb in todo if self.access[lb] & tree]
+            if hit:
+                for lb in hit:
+                    todo.remove(lb)
+                    tree |= {n for n in self.access[lb] if self.usable(net, n)}
+                continue
+            path = self._search(net, tree, set(targets))
+            if path is None:
+                raise RoutingError([net], f"cannot reach {', '.join(todo)}")
+            lb = targets[path[-1]]
+            todo.remove(lb)
+            for a, b in zip(path, path[1:]):
+                r.edges.append((a, b))
+            for n in path:
+                r.nodes.append(n)
+                self.occ[n] = self.nid[net]
+            tree |= set(path)
+            tree |= {n for n in self.access[lb] if self.usable(net, n)}
+        return r
+
+    def release(self, r: Routed):
+        for n in r.nodes:
+            self.occ[n] = -1
+
+
+def draw(cell: db.Cell, grid: Grid, routes: list[Routed]) -> None:
+    """Draw routed nets: pads at every used node, wires between neighbours, via1 at layer changes."""
+    ly = cell.layout()
+    h = R.VIA_PAD / 2
+    hv = R.VIA_W / 2
+    for r in routes:
+        regs = [db.Region(), db.Region()]
+        for (l, i, j) in set(r.nodes):
+            x, y = grid.xy(i, j)
+            regs[l].insert(db.DBox(x - h, y - h, x + h, y + h).to_itype(ly.dbu))
+        for a, b in r.edges:
+            if a[0] != b[0]:
+                x, y = grid.xy(a[1], a[2])
+                cell.shapes(L.index(ly, L.VIA1)).insert(db.DBox(x - hv, y - hv, x + hv, y + hv))
+                continue
+            xa, ya = grid.xy(a[1], a[2])
+            xb, yb = grid.xy(b[1], b[2])
+            regs[a[0]].insert(db.DBox(min(xa, xb) - h, min(ya, yb) - h, max(xa, xb) + h,
+                                      max(ya, yb) + h).to_itype(ly.dbu))
+        for l in (MET1, MET2):
+            cell.shapes(L.index(ly, LAYERS[l])).insert(regs[l].merged())
+
+
+def route(cell: db.Cell, terminals: list[Terminal], area: db.DBox, obstacles=(),
+          attempts: int = 6) -> list[Routed]:
+    """Connect every net's terminals inside `area`.
+
+    terminals: device pins (met1 boxes, net). obstacles: extra (layer index 0/1, DBox, net|None).
+    All met1 shapes of the pins count as obstacles for other nets. Routes are drawn into `cell`.
+    """
+    by_net: dict[str, list[Terminal]] = {}
+    for t in terminals:
+        by_net.setdefault(t.net, []).append(t)
+    nets = [n for n, ts in by_net.items() if len(ts) > 1]
+    grid = Grid(area)
+
+    def fresh():
+        rt = Router(grid, list(by_net))
+        for t in terminals:
+            for b in t.boxes:
+                rt.add_shape(MET1, b, t.net)
+        for l, b, n in obstacles:      # b: a DBox or a list of touching DBoxes
+            rt.add_shape(l, b, n)
+        for t in terminals:
+            rt.add_terminal(t)
+        return rt
+
+    def span(n):
+        bb = db.DBox()
+        for t in by_net[n]:
+            for b in t.boxes:
+                bb += b
+        return bb.width() + bb.height()
+
+    order = sorted(nets, key=span)
+    failed: list[str] = []
+    for _ in range(attempts):
+        rt = fresh()
+        routes, failed = [], []
+        for n in order:
+            try:
+                routes.append(rt.route_net(n, [t.label for t in by_net[n]]))
+            except RoutingError:
+                failed.append(n)
+        if not failed:
+            draw(cell, grid, routes)
+            return routes
+        order = failed + [n for n in order if n not in failed]
+    raise RoutingError(failed)

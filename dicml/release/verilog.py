@@ -1,0 +1,145 @@
+"""Behavioural Verilog models, generated from the design's Circuit (module ports = Circuit.pins, in
+order; directions from the pin contract). Two kinds:
+
+* `dicml_latch` (latch pin contract D DB CK CKB Q QB IBIAS VDD VSS): a differential D latch,
+  transparent while {CK,CKB}=10, holding while {CK,CKB}=01 (architecture.md). Q and QB are X when
+  - CK or CKB is X/Z, or CK==CKB after the skew tolerance SKEW (default: the end of the same time
+    step); X is then held until the latch tracks valid data again,
+  - transparent with D==DB (or D/DB X/Z): no differential data,
+  - D/DB change in the same time step as the closing edge (a hold race): X is captured and held,
+  - supply or bias not good: VDD!==1, VSS!==0 or IBIAS!==1 (IBIAS is 1 when driven by a good
+    `dicml_bias` output).
+  The normal differential clock edge (CK and CKB change in opposite directions in one time step) is
+  not an error; any pair state CK==CKB that is still there at the end of the time step (+SKEW) is. Q follows after TCQ (ps, inertial).
+* `dicml_bias` (IREF IB0..IBn VDD VSS): power-good style. IBk = 1 ('bias good') TSETTLE ps after
+  VDD===1, VSS===0 and IREF===1; 0 when VDD or IREF is 0; X otherwise.
+
+    python -m dicml.release.verilog --kind latch|bias --out build/release/verilog/<module>.v
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+LATCH_PINS = ["D", "DB", "CK", "CKB", "Q", "QB", "IBIAS", "VDD", "VSS"]
+
+
+def kind_of(pins: list[str]) -> str:
+    if sorted(pins) == sorted(LATCH_PINS):
+        return "latch"
+    if "IREF" in pins and any(re.fullmatch(r"IB\d+", p) for p in pins):
+        return "bias"
+    raise ValueError(f"pins {pins}: neither the latch nor the bias block contract")
+
+
+def port_direction(pin: str, kind: str) -> str:
+    p = pin.upper()
+    if p in ("VDD", "VSS", "IBIAS"):
+        return "inout"
+    if p in ("Q", "QB") or re.fullmatch(r"IB\d+", p):
+        return "output"
+    return "input"
+
+
+def _ports(pins: list[str], kind: str) -> str:
+    decl = []
+    for p in pins:
+        d = port_direction(p, kind)
+        t = "output reg" if d == "output" and kind == "bias" else f"{d} wire"
+        decl.append(f"    {t} {p}")
+    return ",\n".join(decl)
+
+
+LATCH_BODY = """\
+  // ---- clock pair state, settled at the end of the time step (differential edges are not errors)
+  localparam [1:0] TRACK = 2'b10, HOLD = 2'b01;
+  // functions, not wires: a process woken by D must see this D, not a wire not yet updated
+  function automatic logic supply_ok(); return (VDD === 1'b1) && (VSS === 1'b0) && (IBIAS === 1'b1); endfunction
+  function automatic logic data_ok(); return (D === 1'b1 && DB === 1'b0) || (D === 1'b0 && DB === 1'b1); endfunction
+  reg  st;                 // internal state (0, 1 or x)
+  reg  [1:0] ck_now;       // clock pair as settled
+  time t_close = -1;       // time of the last TRACK -> HOLD edge
+  time t_data = -1;        // time of the last D/DB change
+
+  initial begin st = 1'bx; ck_now = 2'bxx; end
+
+  always @(CK or CKB) begin : clock_settle
+    // let every CK/CKB change of this time step land, then (after SKEW) look at the pair
+    if (SKEW == 0) #0; else #(SKEW);
+    if ({CK, CKB} !== ck_now) begin
+      if (ck_now === TRACK && {CK, CKB} === HOLD) begin
+        t_close = $time;
+        if (t_data == $time) st = 1'bx;          // data moved with the closing edge: hold race
+      end
+      ck_now = {CK, CKB};
+    end
+    evaluate();
+  end
+
+  always @(D or DB) begin : data_change
+    t_data = $time;
+    if (ck_now === HOLD && t_close == $time) st = 1'bx;   // closing edge came first in this step
+    evaluate();
+  end
+
+  always @(VDD or VSS or IBIAS) evaluate();
+
+  task evaluate;
+    begin
+      if (!supply_ok()) st = 1'bx;
+      else if (ck_now === TRACK) st = data_ok() ? D : 1'bx;
+      else if (ck_now === HOLD) st = st;          // hold (keeps an X it captured)
+      else st = 1'bx;                             // X/Z clock or CK==CKB
+    end
+  endtask
+
+  assign #(TCQ) Q  = st;
+  assign #(TCQ) QB = ~st;
+"""
+
+
+def _bias_body(outs: list[str]) -> str:
+    lines = [
+        "  wire good = (VDD === 1'b1) && (VSS === 1'b0) && (IREF === 1'b1);",
+        "  wire off  = (VDD === 1'b0) || (IREF === 1'b0);",
+        "  reg  state;",
+        "  initial begin state = 1'bx; end",
+        "  always @(good or off) begin",
+        "    if (good) #(TSETTLE);",
+        "    state = good ? 1'b1 : (off ? 1'b0 : 1'bx);",
+        "  end",
+        "  always @(state) begin",
+    ]
+    lines += [f"    {o} = state;" for o in outs]
+    lines.append("  end")
+    return "\n".join(lines) + "\n"
+
+
+def verilog_text(pins: list[str], module: str | None = None, source: str = "",
+                 tcq_ps: int = 40, tsettle_ps: int = 1000) -> str:
+    kind = kind_of(pins)
+    module = module or ("dicml_latch" if kind == "latch" else "dicml_bias")
+    head = [
+        f"// {module}: behavioural model, generated by dicml.release.verilog"
+        + (f" from {source}" if source else "") + ". Do not edit.",
+        f"// Ports = Circuit.pins in order: {' '.join(pins)}",
+        "`timescale 1ps/1ps",
+        f"module {module} #(",
+    ]
+    if kind == "latch":
+        head += [f"    parameter integer TCQ = {tcq_ps},    // clock/data to Q (ps)",
+                 "    parameter integer SKEW = 0     // CK/CKB skew tolerated before CK==CKB is an error (ps)",
+                 ") ("]
+        body = LATCH_BODY
+    else:
+        head += [f"    parameter integer TSETTLE = {tsettle_ps}   // bias settling after power-good (ps)",
+                 ") ("]
+        body = _bias_body([p for p in pins if re.fullmatch(r"IB\d+", p)])
+    return "\n".join(head) + "\n" + _ports(pins, kind) + "\n);\n" + body + "endmodule\n"
+
+
+def write_verilog(circuit, out: str | Path, module: str | None = None) -> Path:
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(verilog_text(list(circuit.pins), module, source=f"cell {circuit.name}"))
+    return out

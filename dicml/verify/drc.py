@@ -1,0 +1,164 @@
+"""DRC with the kit's KLayout deck (sky130A_mr.drc) and with Magic's full DRC.
+
+Each run deletes its old report, runs the tool, reads the new report and ends with ONE line
+`DRC PASS <cell>` or `DRC FAIL <cell>: N violations`.
+
+    python -m dicml.verify.drc --gds build/gds/X.gds --top X [--magic] [--both]
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from dicml import pdk
+
+
+@dataclass
+class DrcResult:
+    tool: str
+    cell: str
+    counts: Counter = field(default_factory=Counter)   # rule ID -> violations
+    report: Path | None = None
+    log: str = ""
+
+    @property
+    def total(self) -> int:
+        return sum(self.counts.values())
+
+    @property
+    def passed(self) -> bool:
+        return self.total == 0
+
+    def summary(self, final: bool = True) -> str:
+        lines = [f"  [{self.tool}] {rule:<28s} {n}" for rule, n in sorted(self.counts.items())]
+        if not final:
+            pass
+        elif self.passed:
+            lines.append(f"DRC PASS {self.cell}")
+        else:
+            lines.append(f"DRC FAIL {self.cell}: {self.total} violations")
+        return "\n".join(lines)
+
+
+def _report_dir(gds: Path) -> Path:
+    """build/drc next to build/gds (or a drc folder beside the GDS)."""
+    gds = gds.resolve()
+    base = gds.parent.parent if gds.parent.name == "gds" else gds.parent
+    d = base / "drc"
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def run_klayout_drc(gds, top: str, report: Path | None = None, verbose: bool = True) -> DrcResult:
+    """Full FEOL+BEOL KLayout DRC (offgrid, floating metal) of `top` in `gds`."""
+    import klayout.rdb as rdb
+
+    gds = Path(gds).resolve()
+    if not gds.is_file():
+        raise FileNotFoundError(gds)
+    report = Path(report).resolve() if report else _report_dir(gds) / f"{top}.klayout.lyrdb"
+    if report.exists():
+        report.unlink()
+    cmd = ["klayout", "-b", "-r", str(pdk.klayout_drc_deck()),
+           "-rd", f"input={gds}", "-rd", f"report={report}", "-rd", f"top_cell={top}",
+           "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "floating_met=1"]
+    proc = subprocess.run(cmd, capture_output=True, text=True)
+    res = DrcResult("klayout", top, report=report, log=proc.stdout + proc.stderr)
+    if not report.is_file():
+        raise RuntimeError(f"KLayout DRC wrote no report (rc {proc.returncode}):\n{res.log[-3000:]}")
+    db = rdb.ReportDatabase("")
+    db.load(str(report))
+    for item in db.each_item():
+        cat = db.category_by_id(item.category_id())
+        res.counts[cat.name().strip("'")] += 1
+    if verbose:
+        print(f"[klayout] {report}")
+        print(res.summary())
+    return res
+
+
+_MAGIC_TCL = """
+gds read {gds}
+load {top}
+select top cell
+drc euclidean on
+drc style drc(full)
+drc check
+drc catchup
+set why [drc listall why]
+foreach {{msg boxes}} $why {{ puts "DICMLDRC [llength $boxes] $msg" }}
+puts "DICMLDRC_TOTAL [drc list count total]"
+quit -noprompt
+"""
+
+
+def run_magic_drc(gds, top: str, report: Path | None = None, verbose: bool = True) -> DrcResult:
+    """Magic full DRC (drc(full) style) of `top`; counts per rule message (rule ID in brackets)."""
+    gds = Path(gds).resolve()
+    if not gds.is_file():
+        raise FileNotFoundError(gds)
+    rdir = _report_dir(gds)
+    report = Path(report).resolve() if report else rdir / f"{top}.magic.drc.txt"
+    if report.exists():
+        report.unlink()
+    work = rdir / f"{top}.magic"
+    work.mkdir(exist_ok=True)
+    script = work / "drc.tcl"
+    script.write_text(_MAGIC_TCL.format(gds=gds, top=top))
+    env = dict(os.environ)
+    cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(pdk.magicrc()), str(script)]
+    proc = subprocess.run(cmd, capture_output=True, text=True, cwd=work, env=env,
+                          stdin=subprocess.DEVNULL, timeout=600)
+    out = proc.stdout + proc.stderr
+    report.write_text(out)
+    res = DrcResult("magic", top, report=report, log=out)
+    seen_total = False
+    for line in out.splitlines():
+        m = re.match(r"DICMLDRC (\d+) (.*)", line)
+        if m:
+            msg = m.group(2).strip()
+            rid = re.search(r"\(([^()]*)\)\s*$", msg)
+            res.counts[rid.group(1) if rid else msg] += int(m.group(1))
+        elif line.startswith("DICMLDRC_TOTAL"):
+            seen_total = True
+    if not seen_total:
+        raise RuntimeError(f"Magic DRC did not finish (rc {proc.returncode}):\n{out[-3000:]}")
+    if verbose:
+        print(f"[magic] {report}")
+        print(res.summary())
+    return res
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--gds", required=True)
+    ap.add_argument("--top", required=True)
+    ap.add_argument("--magic", action="store_true", help="run Magic's DRC instead of KLayout's")
+    ap.add_argument("--both", action="store_true", help="run KLayout and Magic; pass only if both pass")
+    a = ap.parse_args(argv)
+    results = []
+    if a.both or not a.magic:
+        results.append(run_klayout_drc(a.gds, a.top, verbose=False))
+    if a.both or a.magic:
+        results.append(run_magic_drc(a.gds, a.top, verbose=False))
+    if not a.both:
+        print(results[0].summary())
+    else:
+        for r in results:
+            print(f"[{r.tool}] {r.report}: {r.total} violations")
+            s = r.summary(final=False)
+            if s:
+                print(s)
+        total = sum(r.total for r in results)
+        print(f"DRC PASS {a.top}" if total == 0 else f"DRC FAIL {a.top}: {total} violations")
+    return 0 if all(r.passed for r in results) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

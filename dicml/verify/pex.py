@@ -1,0 +1,375 @@
+"""PEX: Magic R-C extraction to a subcircuit that benches swap in for the schematic one.
+
+    python -m dicml.verify.pex --gds build/gds/X.gds --top X --schematic build/netlists/X.spice
+
+Flow (files under build/pex/<cell>/):
+  1. Magic (tcl/rc.tcl): `extract do resistance/capacitance/coupling`, `extract all`, `ext2sim`,
+     `extresist tolerance 10`, `extresist all`, then `ext2spice hierarchy off`,
+     `subcircuit top on`, `cthresh 0`, `extresist on` -> <cell>.rc.raw.spice (flat: every device,
+     every coupling C (fF), the extresist R networks).
+  2. Post-processing -> <cell>.pex.spice:
+     - the `.subckt <cell>` port list is put in the schematic's order (Magic orders ports as it
+       finds the labels), so `X... <cell>` lines written for the schematic work unchanged;
+     - every device model must be one the combined ngspice lib defines
+       (sky130_fd_pr__nfet_01v8 / pfet_01v8 / res_high_po_0pXX ...);
+     - units: the kit magicrc sets `ext2spice scale off` and the extract style has `lambda 1E6`,
+       so Magic writes w/l/pd/ps in µm and ad/as in µm² (w=1, ad=0.53), which is what the model
+       lib's `.option scale=1.0u` expects. Should a netlist come out in SI units (w=1e-06, e.g.
+       extract style ngspice(si)), lengths are multiplied by 1e6 and areas by 1e12 and the
+       fix is noted in the header.
+  3. ngspice check: a tiny `op` deck (`.lib <combined>/sky130.lib.spice tt`) instantiates the
+     PEX subckt with supply pins tied to 0 / VDD and every other pin driven to VDD/2 through
+     10 kΩ; it must converge. With a schematic, the same deck runs on the schematic subckt too
+     and the source currents are compared (reported, not judged).
+
+Ends with one line: `PEX PASS <cell>: <n> devices, <r> R, <c> C, ...` or `PEX FAIL <cell>: <reason>`.
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from dicml import pdk
+from dicml.verify.lvs import (REPO, VerifyError, fresh, run_magic, spice_lines, subckt_pins, tool_env,
+                              unlink)
+
+GROUND_PINS = {"vss", "gnd", "vgnd", "vnb", "sub", "0", "vsubs", "avss", "dvss"}
+SUPPLY_PINS = {"vdd", "vpwr", "vpb", "vcc", "avdd", "dvdd"}
+VDD_NOMINAL = 1.8
+LEN_PARAMS = ("w", "l", "pd", "ps")
+AREA_PARAMS = ("ad", "as")
+
+
+@dataclass
+class PexResult:
+    cell: str
+    passed: bool
+    reason: str = ""
+    netlist: Path | None = None
+    raw_netlist: Path | None = None
+    ports: list[str] = field(default_factory=list)
+    n_devices: int = 0
+    n_r: int = 0
+    n_c: int = 0
+    c_total_ff: float = 0.0
+    r_total_ohm: float = 0.0
+    models: dict[str, int] = field(default_factory=dict)
+    unit_fix: str = ""
+    warnings: list[str] = field(default_factory=list)
+    sim_ok: bool = False
+    sim_currents: dict[str, float] = field(default_factory=dict)
+    sch_currents: dict[str, float] = field(default_factory=dict)
+    seconds: float = 0.0
+
+    def line(self) -> str:
+        if not self.passed:
+            return f"PEX FAIL {self.cell}: {self.reason}"
+        s = (f"PEX PASS {self.cell}: {self.n_devices} devices, {self.n_r} R, {self.n_c} C "
+             f"(total C {self.c_total_ff:.3f} fF), ngspice op ok")
+        d = self.max_current_delta()
+        if d is not None:
+            s += f", max |ΔI| vs schematic {d * 1e6:.3g} µA"
+        return s
+
+    def max_current_delta(self) -> float | None:
+        keys = set(self.sim_currents) & set(self.sch_currents)
+        if not keys:
+            return None
+        return max(abs(self.sim_currents[k] - self.sch_currents[k]) for k in keys)
+
+    def __bool__(self) -> bool:
+        return self.passed
+
+
+# ---------------------------------------------------------------- model library
+
+_LIB_MODELS: set[str] | None = None
+
+
+def lib_models() -> set[str]:
+    """Subcircuit names the combined ngspice library (tt section files) defines, lower case."""
+    global _LIB_MODELS
+    if _LIB_MODELS is None:
+        root = pdk.model_lib().parent
+        names: set[str] = set()
+        files = list((root / "continuous").glob("*.spice")) + list((root / "rescap").glob("*.spice"))
+        files += [root / "corners" / "tt.spice"] + list((root / "corners" / "tt").glob("*.spice"))
+        pat = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
+        for f in files:
+            try:
+                names.update(m.group(1).lower() for m in pat.finditer(f.read_text(errors="replace")))
+            except OSError:
+                pass
+        _LIB_MODELS = names
+    return _LIB_MODELS
+
+
+def _num(v: str) -> float:
+    """SPICE number with optional scale suffix."""
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?\w*", v.strip().lower())
+    if not m:
+        raise ValueError(v)
+    mult = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+            "f": 1e-15, "a": 1e-18, None: 1.0}[m.group(2)]
+    return float(m.group(1)) * mult
+
+
+# ---------------------------------------------------------------- post-processing
+
+def postprocess(raw_text: str, top: str, pins: list[str] | None, src: str = "") -> tuple[str, dict]:
+    """Return (netlist text, stats). Raises VerifyError for a netlist that cannot be used."""
+    lines = raw_text.splitlines()
+    # join continuations so each element is one line
+    joined: list[str] = []
+    for ln in lines:
+        if ln.startswith("+") and joined:
+            joined[-1] += " " + ln[1:].strip()
+        else:
+            joined.append(ln)
+    stats = dict(n_r=0, n_c=0, n_dev=0, c_ff=0.0, r_ohm=0.0, models={}, unit_fix="", ports=[])
+    si_units = None
+    out: list[str] = []
+    found = False
+    known = lib_models()
+    for ln in joined:
+        s = ln.strip()
+        low = s.lower()
+        if low.startswith(".subckt"):
+            tok = s.split()
+            if len(tok) > 1 and tok[1].lower() == top.lower():
+                found = True
+                ports = tok[2:]
+                if pins is not None:
+                    lp = {p.lower(): p for p in ports}
+                    missing = [p for p in pins if p.lower() not in lp]
+                    extra = [p for p in ports if p.lower() not in {q.lower() for q in pins}]
+                    if missing or extra:
+                        raise VerifyError(
+                            "ports differ from schematic pins"
+                            + (f"; missing in layout: {' '.join(missing)}" if missing else "")
+                            + (f"; extra in layout: {' '.join(extra)}" if extra else ""))
+                    ports = [lp[p.lower()] for p in pins]
+                stats["ports"] = ports
+                out.append(f".subckt {top} {' '.join(ports)}")
+                continue
+            raise VerifyError(f"unexpected nested .subckt in flat PEX netlist: {s}")
+        if not s or s.startswith("*") or low.startswith(".ends") or low.startswith("."):
+            out.append(ln)
+            continue
+        kind = low[0]
+        tok = s.split("$")[0].split()
+        if kind == "r":
+            stats["n_r"] += 1
+            try:
+                stats["r_ohm"] += _num(tok[3])
+            except (IndexError, ValueError):
+                pass
+        elif kind == "c":
+            stats["n_c"] += 1
+            try:
+                stats["c_ff"] += _num(tok[3]) * 1e15
+            except (IndexError, ValueError):
+                pass
+        elif kind == "x":
+            stats["n_dev"] += 1
+            names = [t for t in tok[1:] if "=" not in t]
+            model = names[-1] if names else "?"
+            if model.lower() not in known:
+                raise VerifyError(f"device model {model} is not defined by the combined ngspice lib ({s})")
+            stats["models"][model] = stats["models"].get(model, 0) + 1
+            params = {k.lower(): v for k, v in (t.split("=", 1) for t in tok if "=" in t)}
+            if "w" in params or "l" in params:
+                try:
+                    ref = _num(params.get("l") or params.get("w"))
+                except ValueError:
+                    raise VerifyError(f"cannot read l/w of {s}")
+                is_si = ref < 1e-3
+                if si_units is None:
+                    si_units = is_si
+                elif si_units != is_si:
+                    raise VerifyError(f"mixed units among devices ({s})")
+                if is_si:
+                    new = []
+                    for t in tok:
+                        if "=" in t:
+                            k, v = t.split("=", 1)
+                            if k.lower() in LEN_PARAMS:
+                                t = f"{k}={_num(v) * 1e6:.6g}"
+                            elif k.lower() in AREA_PARAMS:
+                                t = f"{k}={_num(v) * 1e12:.6g}"
+                        new.append(t)
+                    ln = " ".join(new)
+        elif kind in "mqd":
+            raise VerifyError(f"primitive device line {s}: the kit models are subcircuits (X)")
+        out.append(ln)
+    if not found:
+        raise VerifyError(f"no .subckt {top} in the extracted netlist")
+    if si_units:
+        stats["unit_fix"] = "SI lengths (m) converted to µm (x1e6), areas to µm² (x1e12)"
+    head = [f"* dicml PEX of {top}: Magic R-C extraction (coupling C, extresist R), flat",
+            f"* source: {src}",
+            f"* ports in schematic order; units µm/µm² for `.option scale=1.0u` (combined lib)",
+            f"* {stats['n_dev']} devices, {stats['n_r']} R, {stats['n_c']} C"]
+    if stats["unit_fix"]:
+        head.append(f"* unit fix: {stats['unit_fix']}")
+    return "\n".join(head + out) + "\n", stats
+
+
+# ---------------------------------------------------------------- ngspice check
+
+def op_deck(top: str, ports: list[str], include: Path, vdd: float = VDD_NOMINAL, corner: str = "tt",
+            bias: dict[str, float] | None = None) -> str:
+    """op deck: pins named in `bias` are driven hard to that voltage; ground/supply names to 0/vdd;
+    every other pin to vdd/2 through 10 kΩ."""
+    bias = {k.lower(): v for k, v in (bias or {}).items()}
+    lines = [f"* dicml PEX op check of {top}", f".lib {pdk.model_lib()} {corner}", f".include {include}"]
+    nodes = []
+    for i, p in enumerate(ports):
+        n = f"n_{i}"
+        nodes.append(n)
+        pl = p.lower()
+        if pl in bias:
+            lines.append(f"Vp{i} {n} 0 {bias[pl]}")
+        elif pl in GROUND_PINS:
+            lines.append(f"Vp{i} {n} 0 0")
+        elif pl in SUPPLY_PINS:
+            lines.append(f"Vp{i} {n} 0 {vdd}")
+        else:
+            lines.append(f"Rp{i} {n} m_{i} 10k")
+            lines.append(f"Vp{i} m_{i} 0 {vdd / 2}")
+    lines.append(f"Xdut {' '.join(nodes)} {top}")
+    lines += [".control", "op"] + [f"print i(vp{i})" for i in range(len(ports))] + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_op(deck: Path, ports: list[str], timeout: float = 600) -> dict[str, float]:
+    t0 = time.time()
+    log = deck.with_suffix(".log")
+    unlink(log)
+    try:
+        p = subprocess.run(["ngspice", "-b", deck.name], cwd=str(deck.parent), env=tool_env(),
+                           stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                           text=True, errors="replace", timeout=timeout)
+    except FileNotFoundError as e:
+        raise VerifyError(f"ngspice not found: {e}") from e
+    except subprocess.TimeoutExpired as e:
+        raise VerifyError(f"ngspice timed out after {timeout} s") from e
+    log.write_text(p.stdout)
+    if not fresh(log, t0):
+        raise VerifyError("ngspice log not written")
+    cur = {}
+    for i, port in enumerate(ports):
+        m = re.search(rf"^i\(vp{i}\)\s*=\s*(\S+)", p.stdout, re.M | re.I)
+        if m:
+            cur[port] = float(m.group(1))
+    bad = re.search(r"^(?:Error|.*fatal|.*singular matrix|.*Timestep too small|"
+                    r".*unknown subckt|.*could not find a valid modelname).*$", p.stdout, re.M | re.I)
+    if bad or len(cur) != len(ports):
+        why = bad.group(0).strip() if bad else f"op printed {len(cur)} of {len(ports)} currents"
+        raise VerifyError(f"ngspice op failed: {why} (see {log})")
+    return cur
+
+
+# ---------------------------------------------------------------- entry point
+
+def run_pex(gds, top: str, schematic_spice=None, outdir=None, *, simulate: bool = True,
+            rtol: float = 10, magic: str = "magic", bias: dict[str, float] | None = None,
+            tie_substrate: bool = True) -> PexResult:
+    t_start = time.time()
+    out = Path(outdir) if outdir else REPO / "build" / "pex" / top
+    out.mkdir(parents=True, exist_ok=True)
+    res = PexResult(cell=top, passed=False)
+    res.netlist = out / f"{top}.pex.spice"
+    res.raw_netlist = out / f"{top}.rc.raw.spice"
+    unlink(res.netlist, res.raw_netlist)
+
+    def fail(reason: str) -> PexResult:
+        res.reason = reason
+        res.seconds = time.time() - t_start
+        return res
+
+    pins = None
+    if schematic_spice is not None:
+        sch = Path(schematic_spice)
+        if not sch.is_file():
+            return fail(f"no schematic netlist at {sch}")
+        pins = subckt_pins(sch.read_text(errors="replace"), top)
+        if pins is None:
+            return fail(f"schematic {sch} has no .subckt {top}")
+    try:
+        run_magic("rc.tcl", Path(gds), top, res.raw_netlist, out / "ext", out / "magic_rc.log", magic=magic,
+                  extra_env={"DICML_RTOL": str(rtol)})
+        text, st = postprocess(res.raw_netlist.read_text(errors="replace"), top, pins, src=str(gds))
+    except VerifyError as e:
+        return fail(str(e))
+    res.ports, res.n_r, res.n_c, res.n_devices = st["ports"], st["n_r"], st["n_c"], st["n_dev"]
+    res.c_total_ff, res.r_total_ohm, res.models, res.unit_fix = st["c_ff"], st["r_ohm"], st["models"], st["unit_fix"]
+    log = (out / "magic_rc.log").read_text(errors="replace")
+    res.warnings = sorted(set(re.findall(r"^Error in extracting node \S+", log, re.M)))
+    if tie_substrate and "vsubs" not in {p.lower() for p in res.ports} and re.search(r"\bVSUBS\b", text):
+        # Magic's substrate node with no labelled tap: in a flat subckt it would float (singular
+        # matrix in op). The chip substrate is ground, so tie it to the global node 0.
+        text = re.sub(r"(?<=\s)VSUBS(?=\s|$)", "0", text, flags=re.M)
+        res.warnings.append("substrate node VSUBS is not a port (no labelled p-tap): tied to global 0")
+    res.netlist.write_text(text)
+    if res.n_devices == 0:
+        return fail("no devices extracted")
+    if simulate:
+        simdir = out / "sim"
+        simdir.mkdir(exist_ok=True)
+        deck = simdir / "op_pex.sp"
+        deck.write_text(op_deck(top, res.ports, res.netlist.resolve(), bias=bias))
+        try:
+            res.sim_currents = run_op(deck, res.ports)
+        except VerifyError as e:
+            return fail(str(e))
+        res.sim_ok = True
+        if schematic_spice is not None:
+            deck = simdir / "op_sch.sp"
+            deck.write_text(op_deck(top, res.ports, Path(schematic_spice).resolve(), bias=bias))
+            try:
+                res.sch_currents = run_op(deck, res.ports)
+            except VerifyError as e:
+                return fail(f"schematic op (for comparison): {e}")
+    res.passed = True
+    res.seconds = time.time() - t_start
+    return res
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m dicml.verify.pex", description=__doc__.splitlines()[0])
+    ap.add_argument("--gds", required=True)
+    ap.add_argument("--top", required=True)
+    ap.add_argument("--schematic", default=None, help="SPICE file with .subckt <top> (port order, op compare)")
+    ap.add_argument("--outdir", default=None, help="default build/pex/<top>")
+    ap.add_argument("--no-sim", action="store_true", help="skip the ngspice op check")
+    ap.add_argument("--bias", action="append", default=[], metavar="PIN=V",
+                    help="drive PIN to V volts in the op check (repeatable)")
+    ap.add_argument("--rtol", type=float, default=10, help="extresist tolerance (default 10)")
+    a = ap.parse_args(argv)
+    try:
+        bias = {k: float(v) for k, v in (b.split("=", 1) for b in a.bias)}
+        res = run_pex(a.gds, a.top, a.schematic, a.outdir, simulate=not a.no_sim, rtol=a.rtol, bias=bias)
+    except pdk.PdkError as e:
+        res = PexResult(cell=a.top, passed=False, reason=str(e))
+    if res.netlist and res.netlist.exists():
+        print(f"netlist: {res.netlist}")
+        print(f"models: {', '.join(f'{k} x{v}' for k, v in sorted(res.models.items()))}")
+        if res.unit_fix:
+            print(f"unit fix: {res.unit_fix}")
+    for w in res.warnings:
+        print(f"warning: {w}")
+    for k, v in res.sim_currents.items():
+        ref = res.sch_currents.get(k)
+        print(f"  I({k}) pex {v:.6g} A" + (f"  schematic {ref:.6g} A" if ref is not None else ""))
+    print(res.line())
+    return 0 if res.passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,31 @@
+# dicml release views (issue 8). Included from the root Makefile (which sets PY).
+#   make release [RELEASE_TOP=conventional] [RELEASE_COPY=release] [RELEASE_ARGS=...]
+#     builds the layouts (make gds TOP=<topology> and TOP=dicml_bias), then every view into
+#     build/release/: xschem symbols + divide-by-2 test bench (netlisted by xschem, simulated by
+#     ngspice), LEF (read back with KLayout), behavioural Verilog (checked with iverilog); copies the
+#     small views (.sym .lef .v) to $(RELEASE_COPY) (set RELEASE_COPY= to skip). Last line
+#     RELEASE PASS / RELEASE FAIL.
+#   make release-views   the same without rebuilding the GDS (needs build/gds/<cell>.gds)
+PY ?= .venv/bin/python
+RELEASE_TOP  ?= conventional
+RELEASE_BIAS ?= dicml_bias
+RELEASE_COPY ?= release
+RELEASE_ARGS ?=
+
+.PHONY: release release-gds release-views
+
+release: venv release-gds
+	$(MAKE) --no-print-directory release-views
+
+# The LEF is written from the layout: run the layout target when it exists, else name what is missing.
+release-gds:
+	@if $(MAKE) -n gds TOP=$(RELEASE_TOP) >/dev/null 2>&1; then \
+	  $(MAKE) --no-print-directory gds TOP=$(RELEASE_TOP) && \
+	  $(MAKE) --no-print-directory gds TOP=$(RELEASE_BIAS); \
+	else \
+	  echo "release: missing prerequisite: no 'make gds' target (mk/layout.mk + dicml/layout) to build build/gds/<cell>.gds for the LEF" >&2; \
+	  exit 2; \
+	fi
+
+release-views:
+	$(PY) -m dicml.release --topology $(RELEASE_TOP) $(if $(RELEASE_COPY),--copy-to $(RELEASE_COPY),) $(RELEASE_ARGS)

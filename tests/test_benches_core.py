@@ -1,0 +1,52 @@
+"""Core benches: measure functions on synthetic waveforms, and a planted fault caught by a row."""
+import numpy as np
+
+from dicml.benches import clk_to_q, swing, toggle
+from dicml.circuits import registry
+from dicml.spec import load_spec
+
+
+def _square(t, period, delay=0.0, amp=1.0, edge=10e-12):
+    ph = ((t - delay) % period) / period
+    return np.where(ph < 0.5, amp, -amp)
+
+
+def test_clk_to_q_on_synthetic_waveform():
+    t = np.arange(0, 8e-9, 0.5e-12)
+    per = 1e-9
+    vck = np.interp(t % per, [0, 10e-12, 0.5e-9, 0.51e-9, per], [-0.4, 0.4, 0.4, -0.4, -0.4])
+    # Q changes 40 ps (rising) / 55 ps (falling) after the opening edges at 3 ns and 5 ns
+    vq = np.full_like(t, -0.2)
+    vq[t >= 3e-9 + 5e-12 + 40e-12] = 0.2
+    vq[t >= 5e-9 + 5e-12 + 55e-12] = -0.2
+    rise, fall = clk_to_q.clk_to_q_delays(t, vck, vq)
+    assert rise.size == 1 and fall.size == 1
+    assert abs(rise[0] - 40e-12) < 1e-12 and abs(fall[0] - 55e-12) < 1e-12
+
+
+def test_toggle_errors_synthetic():
+    f = 2e9
+    t = np.arange(0, 40e-9, 1e-12)
+    good = 0.2 * np.sin(2 * np.pi * (f / 2) * t)
+    assert toggle.toggle_errors(t, good, f, 4e-9, 16) == 0
+    assert toggle.toggle_errors(t, 0.2 * np.sin(2 * np.pi * f * t), f, 4e-9, 16) == 16   # divides by 1
+    assert toggle.toggle_errors(t, 0.05 * np.sin(2 * np.pi * (f / 2) * t), f, 4e-9, 16) == 16  # too small
+    assert toggle.toggle_errors(t, np.full_like(t, 0.2), f, 4e-9, 16) == 16                  # stuck
+
+
+def test_swing_levels_synthetic():
+    t = np.arange(0, 24e-9, 5e-12)
+    v = np.where(((t - 2e-9) % 8e-9) < 4e-9, 0.2, -0.19)      # changes at CK falling edges (2, 6, ... ns)
+    hi, lo = swing.swing_levels(t, v)
+    assert abs(hi - 0.2) < 1e-9 and abs(lo + 0.19) < 1e-9
+
+
+def test_planted_fault_tail_half_width_fails_swing():
+    topo = registry.get("conventional")
+    sizes = topo.load_sizes()
+    row = load_spec().rows["diff_swing"]
+    good = [m for m in swing.run("conventional", ["tt"], sizes=sizes) if m.row == "diff_swing"][0]
+    assert row.check(good.value)[0], good
+    bad_sizes = dict(sizes, tail_ratio=sizes.get("tail_ratio", 4) // 2)   # tail device at half width
+    bad = [m for m in swing.run("conventional", ["tt"], sizes=bad_sizes) if m.row == "diff_swing"][0]
+    assert not row.check(bad.value)[0], bad

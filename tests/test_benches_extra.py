@@ -1,0 +1,185 @@
+"""Offset MC, supply current, line rejection and Vmin benches: measure functions on synthetic
+waveforms, plus short real simulations on a small stand-in latch (built here from Device/Circuit, so
+these tests do not depend on any topology's committed sizes)."""
+from __future__ import annotations
+
+import shutil
+
+import numpy as np
+import pytest
+
+from dicml.benches import line_rejection, offset, supply_current, vmin
+from dicml.circuits.netlist import Circuit, Device
+from dicml.corners import Corner
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+TT = Corner("tt", 1.8, 27)
+
+
+class StandIn:
+    """A small conventional stacked CML latch (pins D DB CK CKB Q QB IBIAS VDD VSS): 25 µA into an
+    IBIAS diode mirrored 1:4 to the tail, clock pair, track and hold pairs, res_high_po loads.
+    Toggles a 2 GHz divide-by-2 at tt with about 370 mV differential peak-to-peak."""
+    name = "standin"
+
+    def circuit(self, sizes=None):
+        c = Circuit("dicml_test_standin", ["D", "DB", "CK", "CKB", "Q", "QB", "IBIAS", "VDD", "VSS"])
+        c.add(Device("RL1", "res", ("VDD", "Q", "VSS"), 1.41, 8, role="load"),
+              Device("RL2", "res", ("VDD", "QB", "VSS"), 1.41, 8, role="load"),
+              Device("M4", "nfet", ("QB", "D", "T1", "VSS"), 3, 0.15, 2, "data"),
+              Device("M5", "nfet", ("Q", "DB", "T1", "VSS"), 3, 0.15, 2, "data"),
+              Device("M6", "nfet", ("QB", "Q", "T2", "VSS"), 5, 0.15, 2, "hold"),
+              Device("M7", "nfet", ("Q", "QB", "T2", "VSS"), 5, 0.15, 2, "hold"),
+              Device("M2", "nfet", ("T1", "CK", "TAIL", "VSS"), 16, 0.15, 4, "clock"),
+              Device("M3", "nfet", ("T2", "CKB", "TAIL", "VSS"), 16, 0.15, 4, "clock"),
+              Device("M1", "nfet", ("TAIL", "IBIAS", "VSS", "VSS"), 8, 1, 4, "tail"),
+              Device("MB", "nfet", ("IBIAS", "IBIAS", "VSS", "VSS"), 2, 1, 1, "bias_mirror"))
+        return c
+
+    def clock_cm(self, vdd):
+        return vdd - 0.6
+
+    def data_cm(self, vdd):
+        return vdd - 0.1
+
+
+# ------------------------------------------------------------------ synthetic: supply current
+
+def test_ripple_of_a_sine():
+    t = np.linspace(0, 10e-9, 20001)
+    i = 200e-6 + 10e-6 * np.sin(2 * np.pi * 2e9 * t)
+    assert supply_current.ripple_pct(t, i, 4e-9, 8e-9) == pytest.approx(10.0, rel=1e-3)
+    assert supply_current.mean_current(t, i, 4e-9, 8e-9) == pytest.approx(200e-6, rel=1e-4)
+
+
+def test_ripple_uses_only_the_window():
+    t = np.linspace(0, 10e-9, 10001)
+    i = np.where(t < 4e-9, 1e-3, 100e-6)       # a start-up spike before the window is ignored
+    assert supply_current.ripple_pct(t, i, 4.1e-9, 8e-9) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_peak_didt_of_a_ramp_and_a_sine():
+    t = np.linspace(0, 1e-9, 1001)
+    assert supply_current.peak_didt(t, 1e-3 * t / 1e-9, 0.1e-9, 0.9e-9) == pytest.approx(1e6, rel=1e-6)
+    # non-uniform raw points (as a simulator writes them) are interpolated onto the 1 ps grid
+    tn = np.sort(np.concatenate([np.linspace(0, 4e-9, 300), np.linspace(1e-9, 1.2e-9, 500)]))
+    a, f = 10e-6, 2e9
+    got = supply_current.peak_didt(tn, a * np.sin(2 * np.pi * f * tn), 0.5e-9, 3.5e-9)
+    assert got == pytest.approx(a * 2 * np.pi * f, rel=0.03)
+
+
+# ------------------------------------------------------------------ synthetic: offset
+
+def test_zero_crossing_linear_and_nearest():
+    x = np.linspace(-0.1, 0.1, 401)
+    assert offset.zero_crossing(x, 3.0 * (x - 0.0071)) == pytest.approx(0.0071, abs=1e-9)
+    assert offset.zero_crossing(x, np.tanh(20 * (x + 0.004))) == pytest.approx(-0.004, abs=2e-5)
+    # three crossings (a wiggly sweep): the one nearest zero input
+    y = (x - 0.05) * (x - 0.002) * (x + 0.08)
+    assert offset.zero_crossing(x, y) == pytest.approx(0.002, abs=1e-5)
+    with pytest.raises(ValueError, match="no zero crossing"):
+        offset.zero_crossing(x, x + 1.0)
+
+
+def test_summarize_three_sigma_plus_mean():
+    s = offset.summarize([0.001, 0.003, -0.001, 0.001])
+    assert s["mean_mV"] == pytest.approx(1.0)
+    assert s["sigma_mV"] == pytest.approx(np.std([1, 3, -1, 1], ddof=1))
+    assert s["figure_mV"] == pytest.approx(3 * s["sigma_mV"] + 1.0)
+
+
+def test_seed_chunks_cover_the_runs_once():
+    assert offset.seed_chunks(12, 5) == [(100, 105), (105, 110), (110, 112)]
+    seeds = [s for a, b in offset.seed_chunks(200) for s in range(a, b)]
+    assert seeds == list(range(100, 300))
+
+
+# ------------------------------------------------------------------ synthetic: divider waveforms
+
+def _divider_wave(f_clk=2e9, t_end=24e-9, amp=lambda t: 0.2):
+    """Ideal divide-by-2 output: flips 20 ps after each CK falling edge (T/2 + 5 ps + kT)."""
+    per = 1 / f_clk
+    t = np.arange(0, t_end, 1e-12)
+    k = np.floor((t - per / 2 - 25e-12) / per)
+    state = np.where(k.astype(int) % 2 == 0, 1.0, -1.0)
+    return t, state * np.vectorize(amp)(t)
+
+
+def test_toggle_errors_on_ideal_and_broken_outputs():
+    t, v = _divider_wave()
+    assert supply_current.toggle_errors(t, v, 2e9, 4e-9, 16, 0.238) == 0
+    # too small a swing: every period fails the 70 % amplitude test
+    assert supply_current.toggle_errors(t, 0.5 * v, 2e9, 4e-9, 16, 0.238) == 16
+    # divide-by-1 (output at the clock rate) and a stuck output
+    t1 = np.arange(0, 24e-9, 1e-12)
+    assert supply_current.toggle_errors(t1, 0.2 * np.sign(np.sin(2 * np.pi * 2e9 * t1)), 2e9, 4e-9, 16, 0.238) == 16
+    assert supply_current.toggle_errors(t1, 0.2 + 0 * t1, 2e9, 4e-9, 16, 0.238) == 16
+
+
+def test_half_period_swings_and_line_rejection():
+    # swing 400 mV that steps to 420 mV while VDD is high (a 5 % line sensitivity)
+    sq = lambda t: 0.21 if (t > 4e-9 and ((t - 4e-9) % 10e-9) < 5e-9) else 0.2
+    t, v = _divider_wave(amp=sq)
+    edges = supply_current.falling_edges(2e9, 4e-9, 24e-9) - 2e-12
+    sw = line_rejection.half_period_swings(t, v, edges)
+    assert len(sw) == len(edges) - 1
+    assert set(np.round(sw * 1e3, 3)) <= {400.0, 410.0, 420.0}
+    t0, v0 = _divider_wave()
+    ref = line_rejection.half_period_swings(t0, v0, edges)
+    assert line_rejection.line_rejection_pct(sw, ref) == pytest.approx(5.0, rel=1e-6)
+
+
+def test_lowest_passing_needs_every_point_above():
+    v = np.array([1.0, 1.1, 1.2, 1.3])
+    assert vmin.lowest_passing(v, [False, True, True, True]) == 1.1
+    assert vmin.lowest_passing(v, [True, False, True, True]) == 1.2   # a pass below a failure does not count
+    assert vmin.lowest_passing(v, [True, True, True, False]) is None
+
+
+# ------------------------------------------------------------------ real simulations (short)
+
+@needs_ngspice
+def test_short_mc_has_spread_and_is_reproducible():
+    """6 runs, split 3+3 and 6 in one deck: the same seeds give the same offsets, whatever the split."""
+    from dicml import runner
+    st = StandIn()
+    split = offset.static_offsets(runner.run(offset.static_decks(st, TT, 6, chunk=3)))
+    whole = offset.static_offsets(runner.run(offset.static_decks(st, TT, 6, chunk=6)))
+    assert sorted(split) == list(range(100, 106))
+    assert split == pytest.approx(whole, abs=1e-9)
+    s = offset.summarize(list(split.values()))
+    assert 0.1 < s["sigma_mV"] < 30
+    assert len(set(np.round(list(split.values()), 9))) == 6
+
+
+@needs_ngspice
+def test_offset_run_reports_rows_and_plot(tmp_path, monkeypatch):
+    monkeypatch.setattr(offset, "PLOTS", tmp_path)
+    ms = offset.run(StandIn(), ["tt"], n=6, chunk=3, decision=False)
+    rows = {m.row: m for m in ms}
+    assert set(rows) == {"offset_3sigma", "offset_3sigma.mean", "offset_3sigma.sigma"}
+    assert rows["offset_3sigma"].value == pytest.approx(3 * rows["offset_3sigma.sigma"].value
+                                                        + abs(rows["offset_3sigma.mean"].value))
+    assert list(tmp_path.glob("offset_standin_*N6.png"))
+    # the checker's form: spec rows only, same decks (cached), same figure; `runs=` as cli.py passes it
+    only = offset.run(StandIn(), ["tt"], runs=6, chunk=3, extras=False, plot=False)
+    assert [m.row for m in only] == ["offset_3sigma"]
+    assert only[0].value == rows["offset_3sigma"].value
+
+
+@needs_ngspice
+def test_stdcell_divider_simulates_and_toggles():
+    from dicml import runner
+    r = runner.run([supply_current.stdcell_deck(TT, settle_s=1e-9, n_window=4)])[0]
+    m = supply_current.measure(r, settle_s=1e-9, n_window=4)
+    assert supply_current.toggle_errors(m["t"], m["vout"], 2e9, 1e-9, 1, 0.9) == 0
+    assert m["mean"] > 0 and m["ripple"] > 15 and m["didt"] > 0
+
+
+@needs_ngspice
+def test_cml_divider_supply_current():
+    ms = supply_current.run(StandIn(), ["tt"], stdcell=False)
+    rows = {m.row: m for m in ms}
+    assert 0 < rows["supply_current_ripple"].value < 100
+    assert rows["supply_current_ripple.didt"].value > 0
+    assert "NOT TOGGLING" not in rows["supply_current_ripple"].note

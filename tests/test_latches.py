@@ -1,0 +1,49 @@
+"""Latch topologies: every registered topology builds, keeps the pin contract and the allowed device
+set, and simulates an operating point at tt; the conventional latch divides by 2 at tt."""
+import re
+
+import pytest
+
+from dicml import pdk, runner
+from dicml.benches import divider, toggle
+from dicml.circuits import registry
+from dicml.circuits.latches import PINS
+from dicml.corners import Corner
+
+TOPOS = sorted(registry.TOPOLOGIES)
+ALLOWED = {pdk.NFET, pdk.PFET} | {pdk.res_model_name(w) for w in pdk.RES_HIGH_PO_WIDTHS_UM}
+ROLES = {"tail", "clock", "data", "hold", "load", "bias_mirror", "mirror", "fold_tail", "equalizer", "boost"}
+TT = Corner("tt", 1.8, 27)
+
+
+@pytest.mark.parametrize("name", TOPOS)
+def test_builds_with_contract(name):
+    c = registry.get(name).circuit()
+    assert c.name == f"dicml_latch_{name}"
+    assert c.pins == PINS
+    assert not c.instances
+    for d in c.devices:
+        assert d.model in ALLOWED, d
+        assert d.role in ROLES, d
+        if d.kind == "nfet":
+            assert d.nets[3] == "VSS"
+        if d.kind == "pfet":
+            assert d.nets[3] == "VDD"
+    roles = {d.role for d in c.devices}
+    assert {"tail", "clock", "data", "hold", "load", "bias_mirror"} <= roles
+    text = c.spice()
+    assert not re.search(r"^\s*[VIEGBHFS]", text, re.M), "ideal element inside a latch"
+
+
+@pytest.mark.parametrize("name", TOPOS)
+def test_op_at_tt(name):
+    res = runner.run([runner.Deck(f"test op {name}", divider.op_deck(name, TT))], progress=False)[0]
+    ivss = res.value("ivss0")           # IBIAS 25 µA + all tails
+    assert 60e-6 < ivss - 25e-6 <= 101e-6, f"{name}: tail current {1e6*(ivss-25e-6):.1f} µA"
+    vq, vqb = res.value("q"), res.value("qb")
+    assert vq > vqb + 0.1, f"{name}: track with D high must give Q high (q={vq:.3f}, qb={vqb:.3f})"
+
+
+def test_conventional_divides_by_two_at_tt():
+    (m,) = toggle.run("conventional", ["tt"], short=True)
+    assert m.row == "toggle_2ghz" and m.value == 0, m

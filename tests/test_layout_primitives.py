@@ -1,0 +1,259 @@
+"""Layout primitives, placement and routing: KLayout deck and Magic DRC clean, Magic extracts the kit
+devices with the drawn sizes, the router connects a small Circuit and names unroutable nets.
+
+GDS goes to build/test/layout/ (git-ignored). Each DRC run holds several instances (one GDS per
+device kind) to keep the run short.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+db = pytest.importorskip("klayout.db")
+
+from dicml import pdk  # noqa: E402
+from dicml.circuits.netlist import Circuit, Device  # noqa: E402
+from dicml.layout import primitives as P  # noqa: E402
+from dicml.layout import rules as R  # noqa: E402
+from dicml.layout.cells import layout_circuit, layout_netlist  # noqa: E402
+from dicml.layout.place import guard_block  # noqa: E402
+from dicml.layout.router import Grid, RoutingError, Terminal, route  # noqa: E402
+from dicml.verify.drc import run_klayout_drc, run_magic_drc  # noqa: E402
+from dicml.verify.guardring import check_guard_rings  # noqa: E402
+
+REPO = Path(__file__).resolve().parents[1]
+OUT = REPO / "build" / "test" / "layout"
+HAVE_PDK = bool(os.environ.get("PDK_ROOT")) and Path(os.environ.get("PDK_ROOT", "/x"), "sky130A").is_dir()
+needs_klayout = pytest.mark.skipif(not (shutil.which("klayout") and HAVE_PDK), reason="needs klayout + PDK")
+needs_magic = pytest.mark.skipif(not (shutil.which("magic") and HAVE_PDK), reason="needs magic + PDK")
+
+# (kind, list of parameter tuples) -- one GDS per kind
+CASES = {
+    "nfet": [(0.42, 0.15, 1), (1.0, 0.15, 1), (2.0, 0.5, 2), (4.0, 0.15, 4), (3.0, 1.0, 3)],
+    "pfet": [(1.0, 0.15, 1), (2.0, 0.15, 2), (1.5, 0.5, 3)],
+    "res": [(0.35, 1.0), (0.69, 3.0), (0.69, 10.0), (1.41, 5.0), (2.85, 2.0)],
+    "dummy": [(1.0, 0.15, 1), (2.0, 0.5, 2)],
+}
+
+
+_BUILT: dict[str, tuple[Path, str, list[str]]] = {}
+
+
+def build_block(kind: str) -> tuple[Path, str, list[str]]:
+    """One guarded block per kind, written once per test session: (gds, top, primitive cell names)."""
+    if kind in _BUILT:
+        return _BUILT[kind]
+    ly = P.new_layout()
+    cells = []
+    for par in CASES[kind]:
+        if kind == "nfet":
+            cells.append(P.nfet(ly, *par))
+        elif kind == "pfet":
+            cells.append(P.pfet(ly, *par))
+        elif kind == "res":
+            cells.append(P.res_high_po(ly, *par))
+        else:
+            cells.append(P.dummy_nfet(ly, *par))
+    top = f"prim_{kind}"
+    guard_block(ly, cells, top, nwell=(kind == "pfet"))
+    OUT.mkdir(parents=True, exist_ok=True)
+    gds = OUT / f"{top}.gds"
+    ly.write(str(gds))
+    _BUILT[kind] = (gds, top, [c.name for c in cells])
+    return _BUILT[kind]
+
+
+def test_rules_have_ids_and_grid():
+    assert R.RULES["poly.2"].value == 0.21
+    assert R.RULES["rpm.1a"].value == 1.27
+    assert R.snap(0.1234) == 0.125 and R.snap(-0.0026) == -0.005
+    for r in R.RULES.values():
+        assert r.id and r.value > 0
+
+
+@pytest.mark.parametrize("kind", list(CASES))
+def test_pins_exposed_on_met1(kind):
+    ly = P.new_layout()
+    c = {"nfet": P.nfet, "pfet": P.pfet, "res": P.res_high_po, "dummy": P.dummy_nfet}[kind](ly, *CASES[kind][0])
+    pins = P.pins(c)
+    want = {"nfet": {"D", "G", "S"}, "pfet": {"D", "G", "S"}, "res": {"A", "B"}, "dummy": {"B"}}[kind]
+    assert set(pins) == want
+    m1 = db.Region(c.begin_shapes_rec(ly.find_layer(68, 20)))
+    for boxes in pins.values():
+        for b in boxes:
+            assert min(b.width(), b.height()) >= R.VIA_PAD - 1e-9      # a via1 lands on every pin
+            assert (db.Region(b.to_itype(ly.dbu)) - m1).is_empty()     # pin box is drawn met1
+
+
+@needs_klayout
+@pytest.mark.parametrize("kind", list(CASES))
+def test_primitives_klayout_drc_clean(kind, capsys):
+    gds, top, _ = build_block(kind)
+    res = run_klayout_drc(gds, top)
+    assert res.passed, res.summary()
+    assert capsys.readouterr().out.strip().splitlines()[-1] == f"DRC PASS {top}"
+
+
+@needs_magic
+@pytest.mark.parametrize("kind", list(CASES))
+def test_primitives_magic_drc_clean(kind):
+    gds, top, _ = build_block(kind)
+    res = run_magic_drc(gds, top, verbose=False)
+    assert res.passed, res.summary()
+
+
+def _magic_extract(gds: Path, top: str) -> str:
+    d = OUT / f"{top}.ext"
+    d.mkdir(parents=True, exist_ok=True)
+    script = d / "ext.tcl"
+    script.write_text(f"gds read {gds}\nload {top}\nselect top cell\nextract path {d}\nextract all\n"
+                      f"ext2spice lvs\next2spice -p {d} -o {d}/{top}.spice\nquit -noprompt\n")
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(pdk.magicrc()), str(script)],
+                   cwd=d, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
+    return (d / f"{top}.spice").read_text()
+
+
+def _subckt_devices(text: str) -> dict[str, list[str]]:
+    out, cur = {}, None
+    for line in text.splitlines():
+        if line.startswith(".subckt"):
+            cur = line.split()[1]
+            out[cur] = []
+        elif line.startswith(".ends"):
+            cur = None
+        elif cur and line.startswith("X"):
+            out[cur].append(line)
+    return out
+
+
+@needs_magic
+@pytest.mark.parametrize("kind", ["nfet", "pfet", "res"])
+def test_magic_extracts_kit_devices(kind):
+    gds, top, cells = build_block(kind)
+    subs = _subckt_devices(_magic_extract(gds, top))
+    for c, par in zip(cells, CASES[kind]):
+        devs = subs[c]
+        if kind == "res":
+            w, l = par
+            assert len(devs) == 1
+            assert f"{pdk.res_model_name(w)} l={l:g}" in devs[0], devs
+            continue
+        w, l, nf = par
+        model = pdk.NFET if kind == "nfet" else pdk.PFET
+        assert len(devs) == nf, devs                      # Magic writes one device per finger
+        for line in devs:
+            assert model in line
+            assert float(re.search(r" w=([\d.]+)", line).group(1)) == pytest.approx(w / nf)
+            assert float(re.search(r" l=([\d.]+)", line).group(1)) == pytest.approx(l)
+
+
+# ------------------------------------------------------------------ place + route a small circuit
+def diffpair() -> Circuit:
+    c = Circuit("t_diffpair", ["INP", "INN", "OUTP", "OUTN", "IBIAS", "VDD", "VSS"])
+    c.add(Device("M1", "nfet", ("OUTN", "INP", "TAIL", "VSS"), 2, 0.15, 2, "data"),
+          Device("M2", "nfet", ("OUTP", "INN", "TAIL", "VSS"), 2, 0.15, 2, "data"),
+          Device("M3", "nfet", ("TAIL", "IBIAS", "VSS", "VSS"), 4, 0.5, 4, "tail"),
+          Device("MB", "nfet", ("IBIAS", "IBIAS", "VSS", "VSS"), 1, 0.5, 1, "bias_mirror"),
+          Device("MP", "pfet", ("OUTP", "OUTN", "VDD", "VDD"), 1, 0.15, 1, "load"),
+          Device("R1", "res", ("VDD", "OUTN", "VSS"), 0.69, 3.0, role="load"),
+          Device("R2", "res", ("VDD", "OUTP", "VSS"), 0.69, 3.0, role="load"))
+    return c
+
+
+@pytest.fixture(scope="module")
+def routed_diffpair():
+    c = diffpair()
+    ly, top = layout_circuit(c)
+    OUT.mkdir(parents=True, exist_ok=True)
+    gds = OUT / f"{top.name}.gds"
+    ly.write(str(gds))
+    return c, gds, top.name, layout_circuit.last_placement
+
+
+def test_common_centroid_and_dummies(routed_diffpair):
+    c, gds, top, pl = routed_diffpair
+    row = sorted((p for p in pl.placed if p.device is not None and p.device.kind == "nfet"
+                  and p.trans.disp.y < 4), key=lambda p: p.trans.disp.x)
+    names = [p.name for p in row]
+    i = names.index("M1_a")
+    assert names[i:i + 4] == ["M1_a", "M2_a", "M2_b", "M1_b"]          # A B B A
+    assert names[0].startswith("DUMMY") and names[-1].startswith("DUMMY")
+    assert all(d.nets == ("VSS",) * 4 for d in pl.dummies if d.kind == "nfet")
+    assert all(d.nets == ("VDD",) * 4 for d in pl.dummies if d.kind == "pfet")
+
+
+@needs_klayout
+def test_routed_circuit_klayout_drc_and_guardring(routed_diffpair):
+    c, gds, top, pl = routed_diffpair
+    assert run_klayout_drc(gds, top, verbose=False).passed
+    ly = db.Layout()
+    ly.read(str(gds))
+    assert check_guard_rings(ly.cell(top)).passed
+
+
+@needs_magic
+def test_routed_circuit_magic_drc_and_ports(routed_diffpair):
+    c, gds, top, pl = routed_diffpair
+    assert run_magic_drc(gds, top, verbose=False).passed
+    text = _magic_extract(gds, top)
+    head = next(line for line in text.splitlines() if line.startswith(f".subckt {top} "))
+    assert set(head.split()[2:]) == set(c.pins)
+
+
+@needs_magic
+def test_routed_circuit_lvs(routed_diffpair):
+    lvs = pytest.importorskip("dicml.verify.lvs")
+    if not shutil.which("netgen"):
+        pytest.skip("needs netgen")
+    c, gds, top, pl = routed_diffpair
+    sch = OUT / f"{top}.spice"
+    sch.write_text(layout_netlist(c, pl).spice())
+    r = lvs.run_lvs(gds, top, sch, workdir=OUT / "lvs")
+    assert r.passed, r.reason
+
+
+def test_unroutable_net_is_named():
+    ly = P.new_layout()
+    cell = ly.create_cell("blocked")
+    # net A's second pin is walled in by a foreign met1 ring: no free access node
+    ta = Terminal("A", "p1", [db.DBox(0.34, 0.34, 1.16, 0.66)])
+    tb = Terminal("A", "p2", [db.DBox(4.34, 4.34, 5.16, 4.66)])
+    wall = [db.DBox(3.5, 3.5, 6.0, 3.7), db.DBox(3.5, 5.3, 6.0, 5.5),
+            db.DBox(3.5, 3.5, 3.7, 5.5), db.DBox(5.8, 3.5, 6.0, 5.5)]
+    tc = Terminal("B", "q1", wall)
+    # the wall also on met2 so nothing passes over it
+    obst = [(1, wall, None)]
+    with pytest.raises(RoutingError) as e:
+        route(cell, [ta, tb, tc], db.DBox(0, 0, 7, 7), obstacles=obst)
+    assert "A" in e.value.nets and "B" not in e.value.nets
+
+
+# ------------------------------------------------------------------ registered cells (make gds)
+def _registered():
+    try:
+        from dicml.layout.cells import known_circuits
+        return [n for n in known_circuits() if n != "dicml_bias"]    # the bias block: make drc
+    except Exception:
+        return []
+
+
+@needs_klayout
+@needs_magic
+@pytest.mark.parametrize("name", _registered() or ["none"])
+def test_registered_latch_layout_clean(name):
+    if name == "none":
+        pytest.skip("no registered topology with committed sizes")
+    from dicml.layout.cells import build
+    gds, top = build(name, OUT / "cells")
+    k = run_klayout_drc(gds, top, verbose=False)
+    m = run_magic_drc(gds, top, verbose=False)
+    assert k.passed, k.summary()
+    assert m.passed, m.summary()
+    ly = db.Layout()
+    ly.read(str(gds))
+    assert check_guard_rings(ly.cell(top)).passed
