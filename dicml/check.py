@@ -24,12 +24,14 @@ LATCH_BENCHES = {
     "supply_current": ("supply_current_ripple",),
     "line_rejection": ("line_rejection",),
     "vmin": ("supply_voltage",),
+    "area": ("area_latch",),
 }
 BIAS_BENCHES = {
     "bias_psrr": ("bias_psrr",),
     "bias_loop": ("bias_phase_margin",),
     "bias_startup": ("bias_startup",),
     "bias_matching": ("tail_matching",),
+    "area.run_bias": ("area_bias",),
 }
 # swing_tracking runs a latch of a topology on the bias block
 TRACKING_BENCHES = {"swing_tracking": ("swing_tracking",)}
@@ -57,17 +59,29 @@ def run_benches(spec: Spec, topology: str, view: str, short: bool, only: list[Co
             if not corners:
                 continue
             print(f"bench {name} ({kind}, {view}, {'short' if short else 'full'}) at {len(corners)} corner(s)", flush=True)
-            mod = importlib.import_module(f"dicml.benches.{name}")
+            module, _, func = name.partition(".")
+            fn = getattr(importlib.import_module(f"dicml.benches.{module}"), func or "run")
             if kind == "bias":
-                out += mod.run(corners, view=view, short=short)
+                out += fn(corners, view=view, short=short)
             else:
-                out += mod.run(topology, corners, view=view, short=short)
+                out += fn(topology, corners, view=view, short=short)
     return out
 
 
 def evaluate(spec: Spec, measurements: list[Measurement]) -> list[dict]:
     lines = []
     for m in measurements:
+        base = m.row.split(".")[0]
+        if m.block.startswith("sky130_fd_sc_hd"):
+            # the standard-cell latch is the comparison reference the customer asked for, not our block
+            lines.append({**asdict(m), "unit": spec.rows[base].unit if "." not in m.row else "", "limit": "(reference)",
+                          "brief": "-", "margin": float("nan"), "passed": True, "why": ""})
+            continue
+        if m.row not in spec.rows and base in spec.rows:
+            # an informational figure beside a row (e.g. 'offset_3sigma.sigma'): shown, not judged
+            lines.append({**asdict(m), "unit": "", "limit": "(info)", "brief": "-",
+                          "margin": float("nan"), "passed": True, "why": ""})
+            continue
         if m.row not in spec.rows:
             lines.append({**asdict(m), "limit": "-", "brief": "-", "margin": float("nan"), "passed": False,
                           "why": f"no spec row {m.row!r}"})

@@ -79,7 +79,7 @@ def cmd_mc(args) -> int:
     spec = load_spec(args.spec)
     lines = []
     for name in _topologies(args.topology):
-        lines += check.evaluate(spec, offset.run(name, list(spec.rows["offset_3sigma"].corners), runs=args.runs))
+        lines += check.evaluate(spec, offset.run(name, list(spec.rows["offset_3sigma"].corners), short=False, n=args.runs))
     print(check.format_table(lines))
     return 0 if all(l["passed"] for l in lines) else 1
 

@@ -96,6 +96,7 @@ class Planted:
     spice: Path | None = None     # its schematic (the clean one, copied)
     sizes: Path | None = None
     clean_sizes: Path | None = None
+    circuit_edit: bool = False    # tail_half_width done on the Circuit (no sizes key halves it)
     what: str = ""
 
 
@@ -161,9 +162,10 @@ def _copy_layout(p: Planted, topology: str):
 
 def _find_inst(top, placed):
     """The instance of `top` that realises a Placed (same cell name and placement)."""
+    import klayout.db as db
+    want = db.DCplxTrans(placed.trans)
     for inst in top.each_inst():
-        if inst.cell.name == placed.cell.name and inst.dcplx_trans.to_trans() == \
-                __import__("klayout.db", fromlist=["x"]).DCplxTrans(placed.trans).to_trans():
+        if inst.cell.name == placed.cell.name and inst.dcplx_trans == want:
             return inst
     raise FaultError(f"instance {placed.name} ({placed.cell.name} at {placed.trans}) not found in the GDS copy")
 
@@ -215,19 +217,51 @@ def plant_tail_half_width(p: Planted) -> Planted:
             cand["tail"]["w"] = float(sizes["tail"]["w"]) / 2
             tried.append("tail.w")
         if cand is None or not halved(cand):
-            raise FaultError(f"{clean.name}: no sizes key halves the tail width alone (tried {tried})")
+            cand = None
+    if cand is None:
+        # no sizes key halves the tail alone (e.g. a ratio of 1): edit the Circuit itself, through a
+        # fault topology registered for this run (sizes unchanged, sizes.yaml is their copy)
+        p.circuit_edit = True
+        cand = copy.deepcopy(sizes)
+        tried.append("Circuit edit")
     p.clean_sizes = p.dir / "clean_sizes.yaml"
     p.sizes = p.dir / "sizes.yaml"
     p.clean_sizes.write_text(yaml.safe_dump({"topology": p.topology, "sizes": sizes}, sort_keys=False))
     p.sizes.write_text(yaml.safe_dump({"topology": p.topology, "fault": p.name, "sizes": cand}, sort_keys=False))
-    fc = topo.circuit(cand)
+    fc = fault_topology(p).circuit(cand) if p.circuit_edit else topo.circuit(cand)
     (p.dir / f"{fc.name}.spice").write_text(fc.spice())
     (p.dir / f"{fc.name}.clean.spice").write_text(clean.spice())
     p.spice = p.dir / f"{fc.name}.spice"
     ft = {d.name: d for d in fc.devices if d.role == "tail"}
     p.what = "; ".join(f"tail {k}: w {tails[k].w:g} -> {ft[k].w:g} um (nf {tails[k].nf} -> {ft[k].nf})"
-                       for k in tails) + f" via sizes key {tried[-1]}"
+                       for k in tails) + (" by editing the Circuit" if p.circuit_edit else f" via sizes key {tried[-1]}")
     return p
+
+
+def half_tail(c):
+    """The Circuit with every role-'tail' device at half width (half the fingers when even)."""
+    from dicml.circuits.netlist import Device
+    devs = []
+    for d in c.devices:
+        if d.role == "tail":
+            nf = d.nf // 2 if d.nf % 2 == 0 else d.nf
+            d = Device(d.name, d.kind, d.nets, round(d.w / 2, 4), d.l, nf, d.role)
+        devs.append(d)
+    c.devices = devs
+    return c
+
+
+def fault_topology(p: Planted):
+    """A registry entry '<topology>__<fault>' whose circuit is the topology's with half-width tails,
+    registered for this process only (the benches look topologies up by name)."""
+    from dicml.circuits import registry
+    base = registry.get(p.topology)
+    name = f"{p.topology}__{p.name}"
+    if name not in registry.TOPOLOGIES:
+        registry.TOPOLOGIES[name] = registry.Topology(
+            name, lambda sz, _b=base: half_tail(_b.build(sz)), base.clock_cm, base.data_cm,
+            f"{base.description} [fault {p.name}]")
+    return registry.TOPOLOGIES[name]
 
 
 def plant_cross_coupled_open(p: Planted) -> Planted:
@@ -718,10 +752,11 @@ def check_fault(name: str, top: str = "conventional", p: Planted | None = None) 
         from dicml.circuits import registry
         clean_sz = registry.get(t).load_sizes(p.clean_sizes)
         fault_sz = registry.get(t).load_sizes(p.sizes)
+        ft = fault_topology(p).name if p.circuit_edit else t
         for mod, row in (("swing", "diff_swing"), ("toggle", "toggle_2ghz"), ("clk_to_q", "clk_to_q_tt")):
             c, f = _pair(("bench", t, mod, row),
                          lambda: guarded(lambda: spec_verdict(_bench(mod, row, t, clean_sz))),
-                         lambda: guarded(lambda: spec_verdict(_bench(mod, row, t, fault_sz))))
+                         lambda: guarded(lambda: spec_verdict(_bench(mod, row, ft, fault_sz))))
             add(f"spec {row}", c, f)
     elif name in ("cross_coupled_open", "output_short_vdd"):
         c, f = _pair(("lvs", cell),

@@ -17,6 +17,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -100,34 +101,45 @@ def default_jobs() -> int:
     return int(os.environ.get("DICML_JOBS", os.cpu_count() or 1))
 
 
+
+
+
 def _run_one(deck: Deck, use_cache: bool) -> Result:
     folder = SIM_DIR / deck.key
-    ok = folder / "ok"
-    if use_cache and ok.exists():
+    if use_cache and (folder / "ok").exists():
         out = (folder / "stdout.txt").read_text()
         return Result(deck, folder, out, 0.0, True)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(deck.text)
+    # Run in a private folder and move it into place when done, so two processes (or threads)
+    # running the same deck never delete each other's files.
+    SIM_DIR.mkdir(parents=True, exist_ok=True)
+    work = Path(tempfile.mkdtemp(prefix=f"{deck.key}.", dir=SIM_DIR))
+    (work / "deck.sp").write_text(deck.text)
     start = time.monotonic()
     try:
-        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True,
                               text=True, timeout=deck.timeout_s)
     except subprocess.TimeoutExpired:
-        raise SimError(f"{folder/'deck.sp'}: ngspice did not finish within {deck.timeout_s:g} s ({deck.name})") from None
+        raise SimError(f"{work/'deck.sp'}: ngspice did not finish within {deck.timeout_s:g} s ({deck.name})") from None
     elapsed = time.monotonic() - start
     out = proc.stdout + "\n" + proc.stderr
-    (folder / "stdout.txt").write_text(out)
+    (work / "stdout.txt").write_text(out)
     errors = ngspice_errors(out)
     if proc.returncode != 0 and not errors:
         errors = [f"ngspice exited with code {proc.returncode}"]
-    result = Result(deck, folder, out, elapsed, False, errors)
     if errors and not deck.allow_errors:
-        raise SimError(f"{folder/'deck.sp'} ({deck.name}): ngspice reported:\n  " + "\n  ".join(errors[:8])
+        raise SimError(f"{work/'deck.sp'} ({deck.name}): ngspice reported:\n  " + "\n  ".join(errors[:8])
                        + f"\n--- last lines ---\n{tail(out)}")
-    ok.write_text("")
-    return result
+    (work / "ok").write_text("")
+    if (folder / "ok").exists():
+        # another process finished the same deck first: leave its folder alone, use ours
+        folder = work
+    else:
+        shutil.rmtree(folder, ignore_errors=True)   # a stale, unfinished run
+        try:
+            work.rename(folder)
+        except OSError:
+            folder = work
+    return Result(deck, folder, out, elapsed, False, errors)
 
 
 def run(decks: list[Deck], jobs: int | None = None, use_cache: bool = True, progress: bool = True) -> list[Result]:

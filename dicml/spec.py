@@ -37,7 +37,11 @@ PROJECT_ROWS = {
     "swing_tracking": "mV",
 }
 REQUIRED_KEYS = {"brief", "origin", "applies_to", "unit", "corners", "definition"}
-OPTIONAL_KEYS = {"min", "max", "brief_min", "brief_max", "reason"}
+OPTIONAL_KEYS = {"min", "max", "brief_min", "brief_max", "reason", "compare"}
+# How a measured value is held against the limits: 'within' min..max (default), or
+# 'lowest_working': the value is the lowest condition at which the block works, so it must lie
+# at or below `min` (the supply row: the measured minimum supply must be ≤ the range's bottom).
+COMPARE = ("within", "lowest_working")
 BLOCKS = {"latch", "bias"}
 
 
@@ -59,6 +63,7 @@ class Row:
     brief_min: float | None = None
     brief_max: float | None = None
     reason: str | None = None
+    compare: str = "within"
 
     @property
     def revised(self) -> bool:
@@ -75,6 +80,9 @@ class Row:
     def check(self, value: float) -> tuple[bool, float]:
         """(passed, margin): margin is the distance to the nearest limit in the row's unit,
         negative when the limit is violated."""
+        if self.compare == "lowest_working":
+            margin = self.min - value
+            return margin >= 0, margin
         margins = []
         if self.min is not None:
             margins.append(value - self.min)
@@ -171,6 +179,11 @@ def _row(path: Path, key: str, raw, unit: str) -> Row:
                             f"{_limit_text(vals['brief_min'], vals['brief_max'], unit)}: a 'reason' (hand analysis, with numbers) is required")
     elif vals["brief_min"] is not None or vals["brief_max"] is not None:
         raise SpecError(f"{path}: rows.{key}: a project row has no brief_min/brief_max")
+    compare = raw.get("compare", "within")
+    if compare not in COMPARE:
+        raise SpecError(f"{path}: rows.{key}.compare: expected one of {', '.join(COMPARE)}, got {compare!r}")
+    if compare == "lowest_working" and vals["min"] is None:
+        raise SpecError(f"{path}: rows.{key}: compare 'lowest_working' needs 'min'")
     corners_raw = raw["corners"]
     if not isinstance(corners_raw, list) or not corners_raw:
         raise SpecError(f"{path}: rows.{key}.corners: expected a non-empty list like [tt, ss:1.62:125]")
@@ -179,4 +192,4 @@ def _row(path: Path, key: str, raw, unit: str) -> Row:
     except CornerError as e:
         raise SpecError(str(e)) from None
     return Row(key=key, brief=brief, origin=origin, applies_to=tuple(applies), unit=unit, corners=corners,
-               definition=str(raw["definition"]).strip(), reason=raw.get("reason"), **vals)
+               definition=str(raw["definition"]).strip(), reason=raw.get("reason"), compare=compare, **vals)

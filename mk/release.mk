@@ -11,17 +11,18 @@ RELEASE_TOP  ?= conventional
 RELEASE_BIAS ?= dicml_bias
 RELEASE_COPY ?= release
 RELEASE_ARGS ?=
+RELEASE_MAKE = $(MAKE) --no-print-directory -f $(firstword $(MAKEFILE_LIST))
 
 .PHONY: release release-gds release-views
 
 release: venv release-gds
-	$(MAKE) --no-print-directory release-views
+	$(RELEASE_MAKE) release-views
 
 # The LEF is written from the layout: run the layout target when it exists, else name what is missing.
 release-gds:
-	@if $(MAKE) -n gds TOP=$(RELEASE_TOP) >/dev/null 2>&1; then \
-	  $(MAKE) --no-print-directory gds TOP=$(RELEASE_TOP) && \
-	  $(MAKE) --no-print-directory gds TOP=$(RELEASE_BIAS); \
+	@if $(RELEASE_MAKE) -n gds TOP=$(RELEASE_TOP) >/dev/null 2>&1; then \
+	  $(RELEASE_MAKE) gds TOP=$(RELEASE_TOP) && \
+	  $(RELEASE_MAKE) gds TOP=$(RELEASE_BIAS); \
 	else \
 	  echo "release: missing prerequisite: no 'make gds' target (mk/layout.mk + dicml/layout) to build build/gds/<cell>.gds for the LEF" >&2; \
 	  exit 2; \

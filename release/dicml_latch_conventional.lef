@@ -7,16 +7,16 @@ END UNITS
 
 MACRO dicml_latch_conventional
   CLASS BLOCK ;
-  FOREIGN dicml_latch_conventional 1.830 1.830 ;
+  FOREIGN dicml_latch_conventional 1.830 1.330 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 20.660 BY 20.660 ;
+  SIZE 28.160 BY 11.660 ;
   SYMMETRY X Y ;
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 3.305 8.170 3.625 8.490 ;
+        RECT 3.245 7.170 3.565 7.490 ;
     END
   END D
   PIN DB
@@ -24,7 +24,7 @@ MACRO dicml_latch_conventional
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 5.095 8.170 5.415 8.490 ;
+        RECT 4.565 7.170 4.885 7.490 ;
     END
   END DB
   PIN CK
@@ -32,7 +32,7 @@ MACRO dicml_latch_conventional
     USE CLOCK ;
     PORT
       LAYER met1 ;
-        RECT 3.245 16.170 3.565 16.490 ;
+        RECT 13.805 7.170 14.125 7.490 ;
     END
   END CK
   PIN CKB
@@ -40,7 +40,7 @@ MACRO dicml_latch_conventional
     USE CLOCK ;
     PORT
       LAYER met1 ;
-        RECT 4.565 16.170 4.885 16.490 ;
+        RECT 15.125 7.170 15.445 7.490 ;
     END
   END CKB
   PIN Q
@@ -48,7 +48,7 @@ MACRO dicml_latch_conventional
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 5.270 7.670 5.590 7.990 ;
+        RECT 4.565 6.670 4.885 6.990 ;
     END
   END Q
   PIN QB
@@ -56,7 +56,7 @@ MACRO dicml_latch_conventional
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 3.480 7.670 3.800 7.990 ;
+        RECT 3.245 6.670 3.565 6.990 ;
     END
   END QB
   PIN IBIAS
@@ -64,7 +64,7 @@ MACRO dicml_latch_conventional
     USE ANALOG ;
     PORT
       LAYER met1 ;
-        RECT 8.700 15.670 9.020 15.990 ;
+        RECT 19.260 6.670 19.580 6.990 ;
     END
   END IBIAS
   PIN VDD
@@ -72,7 +72,7 @@ MACRO dicml_latch_conventional
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 7.165 18.170 7.485 18.490 ;
+        RECT 7.665 9.170 7.985 9.490 ;
     END
   END VDD
   PIN VSS
@@ -80,283 +80,237 @@ MACRO dicml_latch_conventional
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 1.925 2.670 2.245 2.990 ;
+        RECT 1.925 3.670 2.245 3.990 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 0.165 0.165 20.495 0.495 ;
-      RECT 0.165 0.495 0.495 20.165 ;
-      RECT 20.165 0.495 20.495 20.495 ;
-      RECT 1.830 2.165 18.480 2.495 ;
-      RECT 2.015 3.485 2.185 7.215 ;
-      RECT 2.485 3.485 2.655 7.215 ;
-      RECT 3.335 3.485 3.505 7.215 ;
-      RECT 3.805 3.485 3.975 7.215 ;
-      RECT 4.275 3.485 4.445 7.215 ;
-      RECT 5.125 3.485 5.295 7.215 ;
-      RECT 5.595 3.485 5.765 7.215 ;
-      RECT 6.065 3.485 6.235 7.215 ;
-      RECT 6.915 3.485 7.085 7.215 ;
-      RECT 7.385 3.485 7.555 7.215 ;
-      RECT 7.855 3.485 8.025 7.215 ;
-      RECT 8.705 3.485 8.875 7.215 ;
-      RECT 9.175 3.485 9.345 7.215 ;
-      RECT 9.645 3.485 9.815 7.215 ;
-      RECT 10.495 3.485 10.665 7.215 ;
-      RECT 10.965 3.485 11.135 7.215 ;
-      RECT 11.435 3.485 11.605 7.215 ;
-      RECT 12.285 3.485 12.455 7.215 ;
-      RECT 12.755 3.485 12.925 7.215 ;
-      RECT 13.225 3.485 13.395 7.215 ;
-      RECT 14.075 3.485 14.245 7.215 ;
-      RECT 14.545 3.485 14.715 7.215 ;
-      RECT 15.015 3.485 15.185 7.215 ;
-      RECT 15.865 3.485 16.035 7.215 ;
-      RECT 16.335 3.485 16.505 7.215 ;
-      RECT 16.805 3.485 16.975 7.215 ;
-      RECT 17.655 3.485 17.825 7.215 ;
-      RECT 18.125 3.485 18.295 7.215 ;
-      RECT 2.170 7.500 2.500 7.830 ;
-      RECT 3.960 7.500 4.290 7.830 ;
-      RECT 5.750 7.500 6.080 7.830 ;
-      RECT 7.540 7.500 7.870 7.830 ;
-      RECT 9.330 7.500 9.660 7.830 ;
-      RECT 11.120 7.500 11.450 7.830 ;
-      RECT 12.910 7.500 13.240 7.830 ;
-      RECT 14.700 7.500 15.030 7.830 ;
-      RECT 16.490 7.500 16.820 7.830 ;
-      RECT 17.810 7.500 18.140 7.830 ;
-      RECT 2.250 7.830 2.420 8.165 ;
-      RECT 4.040 7.830 4.210 8.165 ;
-      RECT 5.830 7.830 6.000 8.165 ;
-      RECT 7.620 7.830 7.790 8.165 ;
-      RECT 9.410 7.830 9.580 8.165 ;
-      RECT 11.200 7.830 11.370 8.165 ;
-      RECT 12.990 7.830 13.160 8.165 ;
-      RECT 14.780 7.830 14.950 8.165 ;
-      RECT 16.570 7.830 16.740 8.165 ;
-      RECT 17.890 7.830 18.060 8.165 ;
-      RECT 2.170 8.165 2.500 8.495 ;
-      RECT 3.960 8.165 4.290 8.495 ;
-      RECT 5.750 8.165 6.080 8.495 ;
-      RECT 7.540 8.165 7.870 8.495 ;
-      RECT 9.330 8.165 9.660 8.495 ;
-      RECT 11.120 8.165 11.450 8.495 ;
-      RECT 12.910 8.165 13.240 8.495 ;
-      RECT 14.700 8.165 15.030 8.495 ;
-      RECT 16.490 8.165 16.820 8.495 ;
-      RECT 17.810 8.165 18.140 8.495 ;
-      RECT 1.830 10.165 18.480 10.495 ;
-      RECT 2.015 11.485 2.185 15.215 ;
-      RECT 2.485 11.485 2.655 15.215 ;
-      RECT 3.335 11.485 3.505 15.215 ;
-      RECT 3.805 11.485 3.975 15.215 ;
-      RECT 4.655 11.485 4.825 15.215 ;
-      RECT 5.125 11.485 5.295 15.215 ;
-      RECT 5.975 11.485 6.145 15.215 ;
-      RECT 6.445 11.485 6.615 15.215 ;
-      RECT 7.295 11.485 7.465 15.215 ;
-      RECT 7.765 11.485 7.935 15.215 ;
-      RECT 8.615 12.495 8.785 15.205 ;
-      RECT 9.435 12.495 9.605 15.205 ;
-      RECT 10.285 12.495 10.455 15.205 ;
-      RECT 11.105 12.495 11.275 15.205 ;
-      RECT 11.925 12.495 12.095 15.205 ;
-      RECT 12.745 12.495 12.915 15.205 ;
-      RECT 13.565 12.495 13.735 15.205 ;
-      RECT 14.415 12.495 14.585 15.205 ;
-      RECT 15.235 12.495 15.405 15.205 ;
-      RECT 2.170 15.500 2.500 15.830 ;
-      RECT 3.490 15.500 3.820 15.830 ;
-      RECT 4.810 15.500 5.140 15.830 ;
-      RECT 6.130 15.500 6.460 15.830 ;
-      RECT 7.450 15.500 7.780 15.830 ;
-      RECT 8.945 15.500 9.275 15.830 ;
-      RECT 12.255 15.500 12.585 15.830 ;
-      RECT 14.745 15.500 15.075 15.830 ;
-      RECT 2.250 15.830 2.420 16.165 ;
-      RECT 3.570 15.830 3.740 16.165 ;
-      RECT 4.890 15.830 5.060 16.165 ;
-      RECT 6.210 15.830 6.380 16.165 ;
-      RECT 7.530 15.830 7.700 16.165 ;
-      RECT 9.025 15.830 9.195 16.165 ;
-      RECT 12.335 15.830 12.505 16.165 ;
-      RECT 14.825 15.830 14.995 16.165 ;
-      RECT 2.170 16.165 2.500 16.495 ;
-      RECT 3.490 16.165 3.820 16.495 ;
-      RECT 4.810 16.165 5.140 16.495 ;
-      RECT 6.130 16.165 6.460 16.495 ;
-      RECT 7.450 16.165 7.780 16.495 ;
-      RECT 8.945 16.165 9.275 16.495 ;
-      RECT 12.255 16.165 12.585 16.495 ;
-      RECT 14.745 16.165 15.075 16.495 ;
-      RECT 2.030 17.985 4.190 18.675 ;
-      RECT 7.130 17.985 9.290 18.675 ;
-      RECT 10.060 17.985 12.220 18.675 ;
-      RECT 15.160 17.985 17.320 18.675 ;
-      RECT 0.165 20.165 20.165 20.495 ;
+      RECT 0.165 0.165 27.995 0.495 ;
+      RECT 0.165 0.495 0.495 11.165 ;
+      RECT 27.665 0.495 27.995 11.495 ;
+      RECT 8.615 2.485 8.785 6.215 ;
+      RECT 9.085 2.485 9.255 6.215 ;
+      RECT 9.935 2.485 10.105 6.215 ;
+      RECT 10.405 2.485 10.575 6.215 ;
+      RECT 11.255 2.485 11.425 6.215 ;
+      RECT 11.725 2.485 11.895 6.215 ;
+      RECT 12.575 2.485 12.745 6.215 ;
+      RECT 13.045 2.485 13.215 6.215 ;
+      RECT 19.175 3.495 19.345 6.205 ;
+      RECT 19.995 3.495 20.165 6.205 ;
+      RECT 20.845 3.495 21.015 6.205 ;
+      RECT 21.665 3.495 21.835 6.205 ;
+      RECT 22.485 3.495 22.655 6.205 ;
+      RECT 23.305 3.495 23.475 6.205 ;
+      RECT 24.125 3.495 24.295 6.205 ;
+      RECT 24.975 3.495 25.145 6.205 ;
+      RECT 25.795 3.495 25.965 6.205 ;
+      RECT 2.015 4.280 2.185 6.310 ;
+      RECT 2.485 4.280 2.655 6.310 ;
+      RECT 3.335 4.280 3.505 6.310 ;
+      RECT 3.805 4.280 3.975 6.310 ;
+      RECT 4.655 4.280 4.825 6.310 ;
+      RECT 5.125 4.280 5.295 6.310 ;
+      RECT 5.975 4.280 6.145 6.310 ;
+      RECT 6.445 4.280 6.615 6.310 ;
+      RECT 7.295 4.280 7.465 6.310 ;
+      RECT 7.765 4.280 7.935 6.310 ;
+      RECT 13.895 4.280 14.065 6.310 ;
+      RECT 14.365 4.280 14.535 6.310 ;
+      RECT 15.215 4.280 15.385 6.310 ;
+      RECT 15.685 4.280 15.855 6.310 ;
+      RECT 16.535 4.280 16.705 6.310 ;
+      RECT 17.005 4.280 17.175 6.310 ;
+      RECT 17.855 4.280 18.025 6.310 ;
+      RECT 18.325 4.280 18.495 6.310 ;
+      RECT 2.170 6.500 2.500 6.830 ;
+      RECT 3.490 6.500 3.820 6.830 ;
+      RECT 4.810 6.500 5.140 6.830 ;
+      RECT 6.130 6.500 6.460 6.830 ;
+      RECT 7.450 6.500 7.780 6.830 ;
+      RECT 8.770 6.500 9.100 6.830 ;
+      RECT 10.090 6.500 10.420 6.830 ;
+      RECT 11.410 6.500 11.740 6.830 ;
+      RECT 12.730 6.500 13.060 6.830 ;
+      RECT 14.050 6.500 14.380 6.830 ;
+      RECT 15.370 6.500 15.700 6.830 ;
+      RECT 16.690 6.500 17.020 6.830 ;
+      RECT 18.010 6.500 18.340 6.830 ;
+      RECT 19.505 6.500 19.835 6.830 ;
+      RECT 22.815 6.500 23.145 6.830 ;
+      RECT 25.305 6.500 25.635 6.830 ;
+      RECT 2.250 6.830 2.420 7.165 ;
+      RECT 3.570 6.830 3.740 7.165 ;
+      RECT 4.890 6.830 5.060 7.165 ;
+      RECT 6.210 6.830 6.380 7.165 ;
+      RECT 7.530 6.830 7.700 7.165 ;
+      RECT 8.850 6.830 9.020 7.165 ;
+      RECT 10.170 6.830 10.340 7.165 ;
+      RECT 11.490 6.830 11.660 7.165 ;
+      RECT 12.810 6.830 12.980 7.165 ;
+      RECT 14.130 6.830 14.300 7.165 ;
+      RECT 15.450 6.830 15.620 7.165 ;
+      RECT 16.770 6.830 16.940 7.165 ;
+      RECT 18.090 6.830 18.260 7.165 ;
+      RECT 19.585 6.830 19.755 7.165 ;
+      RECT 22.895 6.830 23.065 7.165 ;
+      RECT 25.385 6.830 25.555 7.165 ;
+      RECT 2.170 7.165 2.500 7.495 ;
+      RECT 3.490 7.165 3.820 7.495 ;
+      RECT 4.810 7.165 5.140 7.495 ;
+      RECT 6.130 7.165 6.460 7.495 ;
+      RECT 7.450 7.165 7.780 7.495 ;
+      RECT 8.770 7.165 9.100 7.495 ;
+      RECT 10.090 7.165 10.420 7.495 ;
+      RECT 11.410 7.165 11.740 7.495 ;
+      RECT 12.730 7.165 13.060 7.495 ;
+      RECT 14.050 7.165 14.380 7.495 ;
+      RECT 15.370 7.165 15.700 7.495 ;
+      RECT 16.690 7.165 17.020 7.495 ;
+      RECT 18.010 7.165 18.340 7.495 ;
+      RECT 19.505 7.165 19.835 7.495 ;
+      RECT 22.815 7.165 23.145 7.495 ;
+      RECT 25.305 7.165 25.635 7.495 ;
+      RECT 2.030 8.985 4.190 9.675 ;
+      RECT 7.630 8.985 9.790 9.675 ;
+      RECT 10.560 8.985 12.720 9.675 ;
+      RECT 16.160 8.985 18.320 9.675 ;
+      RECT 0.165 11.165 27.665 11.495 ;
     LAYER met1 ;
-      RECT 0.170 0.170 20.490 0.490 ;
-      RECT 0.170 0.490 0.490 10.490 ;
-      RECT 20.170 0.490 20.490 20.490 ;
-      RECT 5.670 1.670 11.490 1.990 ;
-      RECT 1.830 2.170 18.480 2.490 ;
-      RECT 2.170 2.490 2.490 2.670 ;
-      RECT 17.670 2.490 17.990 2.670 ;
-      RECT 0.490 2.670 1.925 2.990 ;
-      RECT 2.245 2.670 2.745 2.990 ;
-      RECT 3.305 2.670 4.490 2.990 ;
-      RECT 5.095 2.670 8.055 2.990 ;
-      RECT 8.670 2.670 9.845 2.990 ;
-      RECT 10.465 2.670 11.635 2.990 ;
-      RECT 12.170 2.670 13.490 2.990 ;
-      RECT 14.045 2.670 17.005 2.990 ;
-      RECT 17.565 2.670 18.385 2.990 ;
-      RECT 1.985 2.990 2.215 7.670 ;
-      RECT 3.305 2.990 3.535 7.115 ;
-      RECT 4.245 2.990 4.475 7.115 ;
-      RECT 5.095 2.990 5.325 7.115 ;
-      RECT 6.035 2.990 6.265 7.115 ;
-      RECT 6.885 2.990 7.115 7.115 ;
-      RECT 7.825 2.990 8.055 7.115 ;
-      RECT 8.675 2.990 8.905 7.115 ;
-      RECT 9.615 2.990 9.845 7.115 ;
-      RECT 10.465 2.990 10.695 7.115 ;
-      RECT 11.405 2.990 11.635 7.115 ;
-      RECT 12.255 2.990 12.485 7.115 ;
-      RECT 13.195 2.990 13.425 7.115 ;
-      RECT 14.045 2.990 14.275 7.115 ;
-      RECT 14.985 2.990 15.215 7.115 ;
-      RECT 15.835 2.990 16.065 7.115 ;
-      RECT 16.775 2.990 17.005 7.115 ;
-      RECT 17.625 2.990 17.855 7.670 ;
-      RECT 2.455 3.585 2.685 7.670 ;
-      RECT 3.775 3.585 4.005 7.670 ;
-      RECT 5.565 3.585 5.795 7.670 ;
-      RECT 7.355 3.585 7.585 7.670 ;
-      RECT 9.145 3.585 9.375 7.670 ;
-      RECT 10.935 3.585 11.165 7.670 ;
-      RECT 12.725 3.585 12.955 7.670 ;
-      RECT 14.515 3.585 14.745 7.670 ;
-      RECT 16.305 3.585 16.535 7.670 ;
-      RECT 18.095 3.585 18.325 7.670 ;
-      RECT 1.925 7.670 2.745 7.990 ;
-      RECT 3.170 7.670 3.480 7.990 ;
-      RECT 3.800 7.670 4.300 7.990 ;
-      RECT 5.590 7.670 6.090 7.990 ;
-      RECT 7.060 7.670 7.880 7.990 ;
-      RECT 8.850 7.670 9.670 7.990 ;
-      RECT 10.170 7.670 11.990 7.990 ;
-      RECT 12.430 7.670 15.040 7.990 ;
-      RECT 16.010 7.670 16.830 7.990 ;
-      RECT 17.565 7.670 18.385 7.990 ;
-      RECT 1.985 7.990 2.215 8.170 ;
-      RECT 17.625 7.990 17.855 8.170 ;
-      RECT 1.925 8.170 2.745 8.490 ;
-      RECT 3.625 8.170 4.170 8.490 ;
-      RECT 4.170 8.170 4.490 8.670 ;
-      RECT 5.415 8.170 8.055 8.490 ;
-      RECT 8.675 8.170 9.845 8.490 ;
-      RECT 10.465 8.170 11.635 8.490 ;
-      RECT 12.170 8.170 13.490 8.490 ;
-      RECT 14.045 8.170 15.490 8.490 ;
-      RECT 15.835 8.170 17.005 8.490 ;
-      RECT 17.565 8.170 18.385 8.490 ;
-      RECT 9.170 8.490 9.490 8.990 ;
-      RECT 10.670 8.490 10.990 8.670 ;
-      RECT 16.170 8.490 16.490 8.990 ;
-      RECT 4.170 8.670 9.170 8.990 ;
-      RECT 10.670 8.670 10.990 9.490 ;
-      RECT 10.990 8.670 16.170 8.990 ;
-      RECT 7.170 9.170 10.670 9.490 ;
-      RECT 3.170 9.670 9.490 9.990 ;
-      RECT 0.490 10.170 18.480 10.490 ;
-      RECT 0.170 10.490 0.490 20.170 ;
-      RECT 2.170 10.490 2.490 10.670 ;
-      RECT 1.925 10.670 2.745 10.990 ;
-      RECT 3.245 10.670 4.065 10.990 ;
-      RECT 4.565 10.670 11.490 10.990 ;
-      RECT 1.985 10.990 2.215 15.670 ;
-      RECT 3.305 10.990 3.535 15.115 ;
-      RECT 4.625 10.990 4.855 15.115 ;
-      RECT 5.945 10.990 6.175 15.115 ;
-      RECT 7.265 10.990 7.495 15.115 ;
-      RECT 2.455 11.585 2.685 15.670 ;
-      RECT 3.775 11.585 4.005 15.670 ;
-      RECT 5.095 11.585 5.325 15.670 ;
-      RECT 6.415 11.585 6.645 15.670 ;
-      RECT 7.735 11.585 7.965 15.670 ;
-      RECT 8.585 11.670 15.320 11.990 ;
-      RECT 8.585 11.990 8.815 15.255 ;
-      RECT 10.255 11.990 10.485 15.255 ;
-      RECT 11.895 11.990 12.125 15.255 ;
-      RECT 13.535 11.990 13.765 15.255 ;
-      RECT 14.385 11.990 14.615 15.670 ;
-      RECT 9.405 12.445 9.635 15.670 ;
-      RECT 11.075 12.445 11.305 15.670 ;
-      RECT 12.715 12.445 12.945 15.670 ;
-      RECT 15.205 12.445 15.435 15.670 ;
-      RECT 1.925 15.670 2.745 15.990 ;
-      RECT 3.245 15.670 4.065 15.990 ;
-      RECT 4.565 15.670 6.705 15.990 ;
-      RECT 7.205 15.670 8.025 15.990 ;
-      RECT 9.020 15.670 9.635 15.990 ;
-      RECT 11.075 15.670 12.945 15.990 ;
-      RECT 14.385 15.670 14.615 16.170 ;
-      RECT 14.615 15.670 15.435 15.990 ;
-      RECT 1.985 15.990 2.215 16.170 ;
-      RECT 9.170 15.990 9.490 16.670 ;
-      RECT 1.925 16.170 2.745 16.490 ;
-      RECT 3.565 16.170 4.065 16.490 ;
-      RECT 4.885 16.170 6.705 16.490 ;
-      RECT 7.205 16.170 8.025 16.490 ;
-      RECT 8.585 16.170 9.170 16.490 ;
-      RECT 9.490 16.170 9.635 16.490 ;
-      RECT 10.255 16.170 13.765 16.490 ;
-      RECT 14.385 16.170 15.435 16.490 ;
-      RECT 3.670 16.490 3.990 16.670 ;
-      RECT 7.670 16.490 7.990 16.990 ;
-      RECT 10.670 16.490 10.990 16.990 ;
-      RECT 3.670 16.670 7.670 16.990 ;
-      RECT 9.170 16.670 10.670 16.990 ;
-      RECT 3.670 17.170 7.990 17.490 ;
-      RECT 9.170 17.170 15.990 17.490 ;
-      RECT 2.065 18.035 4.155 18.625 ;
-      RECT 7.165 18.035 9.255 18.170 ;
-      RECT 10.095 18.035 12.185 18.625 ;
-      RECT 15.195 18.035 17.285 18.625 ;
-      RECT 7.485 18.170 9.490 18.490 ;
-      RECT 7.165 18.490 9.255 18.625 ;
-      RECT 0.170 20.170 20.170 20.490 ;
+      RECT 0.170 0.170 27.990 0.490 ;
+      RECT 0.170 0.490 0.490 11.170 ;
+      RECT 27.670 0.490 27.990 11.490 ;
+      RECT 7.670 0.670 14.490 0.990 ;
+      RECT 10.170 1.170 11.490 1.490 ;
+      RECT 10.170 1.490 10.490 1.670 ;
+      RECT 11.170 1.490 11.490 1.670 ;
+      RECT 8.525 1.670 10.665 1.990 ;
+      RECT 11.165 1.670 15.490 1.990 ;
+      RECT 8.585 1.990 8.815 6.115 ;
+      RECT 9.905 1.990 10.135 6.115 ;
+      RECT 11.225 1.990 11.455 6.115 ;
+      RECT 12.545 1.990 12.775 6.115 ;
+      RECT 18.170 2.170 21.990 2.490 ;
+      RECT 9.055 2.585 9.285 6.670 ;
+      RECT 10.375 2.585 10.605 6.670 ;
+      RECT 11.695 2.585 11.925 6.670 ;
+      RECT 13.015 2.585 13.245 6.670 ;
+      RECT 14.170 2.670 17.990 2.990 ;
+      RECT 19.145 2.670 20.080 2.990 ;
+      RECT 20.815 2.670 25.880 2.990 ;
+      RECT 19.145 2.990 19.375 6.255 ;
+      RECT 20.815 2.990 21.045 6.255 ;
+      RECT 22.455 2.990 22.685 6.255 ;
+      RECT 24.095 2.990 24.325 6.255 ;
+      RECT 24.945 2.990 25.175 6.670 ;
+      RECT 3.670 3.170 4.990 3.490 ;
+      RECT 14.170 3.170 15.490 3.490 ;
+      RECT 19.965 3.445 20.195 6.670 ;
+      RECT 21.635 3.445 21.865 6.670 ;
+      RECT 23.275 3.445 23.505 6.670 ;
+      RECT 25.765 3.445 25.995 6.670 ;
+      RECT 3.670 3.490 3.990 3.670 ;
+      RECT 4.670 3.490 4.990 3.670 ;
+      RECT 14.170 3.490 14.490 3.670 ;
+      RECT 15.170 3.490 15.490 3.670 ;
+      RECT 0.490 3.670 1.925 3.990 ;
+      RECT 2.245 3.670 2.745 3.990 ;
+      RECT 3.245 3.670 4.065 3.990 ;
+      RECT 4.565 3.670 8.025 3.990 ;
+      RECT 13.805 3.670 14.625 3.990 ;
+      RECT 15.125 3.670 18.585 3.990 ;
+      RECT 1.985 3.990 2.215 6.670 ;
+      RECT 3.305 3.990 3.535 6.340 ;
+      RECT 4.625 3.990 4.855 6.340 ;
+      RECT 5.945 3.990 6.175 6.340 ;
+      RECT 7.265 3.990 7.495 6.340 ;
+      RECT 13.865 3.990 14.095 6.340 ;
+      RECT 15.185 3.990 15.415 6.340 ;
+      RECT 16.505 3.990 16.735 6.340 ;
+      RECT 17.825 3.990 18.055 6.340 ;
+      RECT 2.455 4.250 2.685 6.670 ;
+      RECT 3.775 4.250 4.005 6.670 ;
+      RECT 5.095 4.250 5.325 6.670 ;
+      RECT 6.415 4.250 6.645 6.670 ;
+      RECT 7.735 4.250 7.965 6.670 ;
+      RECT 14.335 4.250 14.565 6.670 ;
+      RECT 15.655 4.250 15.885 6.670 ;
+      RECT 16.975 4.250 17.205 6.670 ;
+      RECT 18.295 4.250 18.525 6.670 ;
+      RECT 1.925 6.670 2.745 6.990 ;
+      RECT 3.565 6.670 4.065 6.990 ;
+      RECT 4.885 6.670 6.990 6.990 ;
+      RECT 7.170 6.670 8.025 6.990 ;
+      RECT 8.525 6.670 9.345 6.990 ;
+      RECT 9.845 6.670 10.665 6.990 ;
+      RECT 11.165 6.670 11.985 6.990 ;
+      RECT 12.170 6.670 13.305 6.990 ;
+      RECT 13.805 6.670 14.625 6.990 ;
+      RECT 15.125 6.670 17.265 6.990 ;
+      RECT 17.670 6.670 18.585 6.990 ;
+      RECT 19.580 6.670 20.195 6.990 ;
+      RECT 21.635 6.670 23.505 6.990 ;
+      RECT 24.945 6.670 27.670 6.990 ;
+      RECT 1.985 6.990 2.215 7.170 ;
+      RECT 19.670 6.990 19.990 7.170 ;
+      RECT 24.945 6.990 25.175 7.490 ;
+      RECT 1.925 7.170 2.745 7.490 ;
+      RECT 3.565 7.170 4.065 7.490 ;
+      RECT 4.885 7.170 6.705 7.490 ;
+      RECT 7.205 7.170 8.025 7.490 ;
+      RECT 8.525 7.170 9.345 7.490 ;
+      RECT 9.670 7.170 10.665 7.490 ;
+      RECT 11.165 7.170 11.990 7.490 ;
+      RECT 12.485 7.170 13.305 7.490 ;
+      RECT 14.125 7.170 14.625 7.490 ;
+      RECT 15.445 7.170 17.265 7.490 ;
+      RECT 17.765 7.170 18.585 7.490 ;
+      RECT 19.145 7.170 24.325 7.490 ;
+      RECT 25.175 7.170 25.995 7.490 ;
+      RECT 3.670 7.490 3.990 7.670 ;
+      RECT 7.670 7.490 7.990 7.990 ;
+      RECT 8.670 7.490 8.990 7.670 ;
+      RECT 12.670 7.490 12.990 7.990 ;
+      RECT 14.170 7.490 14.490 7.670 ;
+      RECT 18.170 7.490 18.490 7.990 ;
+      RECT 3.670 7.670 7.670 7.990 ;
+      RECT 8.670 7.670 8.990 8.490 ;
+      RECT 8.990 7.670 12.670 7.990 ;
+      RECT 14.170 7.670 18.170 7.990 ;
+      RECT 3.670 8.170 6.170 8.490 ;
+      RECT 6.170 8.170 6.490 8.990 ;
+      RECT 6.670 8.170 8.670 8.490 ;
+      RECT 9.670 8.170 16.990 8.490 ;
+      RECT 6.490 8.670 7.490 8.990 ;
+      RECT 2.065 9.035 4.155 9.625 ;
+      RECT 7.665 9.035 9.755 9.170 ;
+      RECT 10.595 9.035 12.685 9.625 ;
+      RECT 16.195 9.035 18.285 9.625 ;
+      RECT 7.985 9.170 9.990 9.490 ;
+      RECT 7.665 9.490 9.755 9.625 ;
+      RECT 0.170 11.170 27.670 11.490 ;
     LAYER met2 ;
-      RECT 5.670 1.670 5.990 7.170 ;
-      RECT 11.170 1.670 11.490 2.670 ;
-      RECT 4.170 2.670 5.490 2.990 ;
-      RECT 7.670 2.670 8.990 2.990 ;
-      RECT 11.170 2.670 12.490 2.990 ;
-      RECT 13.170 2.670 14.490 2.990 ;
-      RECT 7.670 2.990 7.990 17.490 ;
-      RECT 5.170 7.170 5.990 7.490 ;
-      RECT 5.170 7.490 5.490 15.990 ;
-      RECT 3.170 7.670 3.490 18.490 ;
-      RECT 5.670 7.670 7.170 7.990 ;
-      RECT 7.170 7.670 7.490 9.490 ;
-      RECT 9.170 7.670 10.490 7.990 ;
-      RECT 11.670 7.670 11.990 8.170 ;
-      RECT 12.670 7.670 12.990 8.990 ;
-      RECT 15.170 7.670 15.490 8.490 ;
-      RECT 15.490 7.670 16.490 7.990 ;
-      RECT 9.170 7.990 9.490 9.990 ;
-      RECT 11.670 8.170 12.490 8.490 ;
-      RECT 13.170 8.170 14.490 8.490 ;
-      RECT 10.170 9.170 10.490 18.490 ;
-      RECT 8.670 10.170 8.990 11.990 ;
-      RECT 3.670 10.670 4.990 10.990 ;
-      RECT 11.170 10.670 11.490 15.990 ;
-      RECT 3.670 15.670 3.990 17.490 ;
-      RECT 9.170 17.170 9.490 18.490 ;
-      RECT 15.670 17.170 15.990 18.490 ;
+      RECT 19.170 0.170 19.490 2.990 ;
+      RECT 7.670 0.670 7.990 3.990 ;
+      RECT 14.170 0.670 14.490 6.990 ;
+      RECT 15.170 1.670 15.490 6.990 ;
+      RECT 18.170 2.170 18.490 3.990 ;
+      RECT 21.670 2.170 21.990 6.990 ;
+      RECT 17.670 2.670 17.990 6.990 ;
+      RECT 9.670 6.170 11.670 6.490 ;
+      RECT 11.670 6.170 11.990 7.490 ;
+      RECT 9.670 6.490 9.990 7.490 ;
+      RECT 3.670 6.670 3.990 9.490 ;
+      RECT 6.670 6.670 6.990 8.490 ;
+      RECT 7.170 6.670 7.490 8.990 ;
+      RECT 7.670 6.670 8.670 6.990 ;
+      RECT 8.670 6.670 8.990 7.170 ;
+      RECT 10.170 6.670 10.490 7.990 ;
+      RECT 11.170 6.670 11.490 9.490 ;
+      RECT 11.990 6.670 12.490 6.990 ;
+      RECT 8.670 7.170 9.670 7.490 ;
+      RECT 9.670 8.170 9.990 9.490 ;
+      RECT 16.670 8.170 16.990 9.490 ;
   END
 END dicml_latch_conventional
 

@@ -88,6 +88,16 @@ def test_summarize_three_sigma_plus_mean():
     assert s["figure_mV"] == pytest.approx(3 * s["sigma_mV"] + 1.0)
 
 
+def test_expand_multipliers_gives_one_instance_per_unit():
+    text = (".subckt a D Q VSS\nXM1 Q D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=3\n"
+            "XM2 Q D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=1\n"
+            "XR1 D Q VSS sky130_fd_pr__res_high_po_0p69 l=3\n.ends a\n")
+    got = offset.expand_multipliers(text).splitlines()
+    assert got[1:4] == [f"XM1_{i} Q D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1" for i in (1, 2, 3)]
+    assert got[4] == "XM2 Q D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1"
+    assert got[5] == "XR1 D Q VSS sky130_fd_pr__res_high_po_0p69 l=3" and got[-1] == ".ends a"
+
+
 def test_seed_chunks_cover_the_runs_once():
     assert offset.seed_chunks(12, 5) == [(100, 105), (105, 110), (110, 112)]
     seeds = [s for a, b in offset.seed_chunks(200) for s in range(a, b)]

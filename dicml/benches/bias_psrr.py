@@ -6,8 +6,10 @@ supply, the reference current and eight latch loads, one on each IBk output thro
 
 IREF models the on-chip reference as a bandgap current V_BG/R_poly: an ideal V_BG across a bench
 res_high_po resistor (N_BG series units of the latch load), copied by a CCCS into IREF. So IREF
-moves with the poly sheet resistance and temperature like a real V_BG/R reference; iref='const'
-gives a fixed ideal 25 µA instead. Both are bench elements; the block itself has no ideal element.
+moves with the poly sheet resistance and temperature like a real V_BG/R reference, and the block's
+reference drop 4*IREF*RL = 4*V_BG/N_BG does not. V_BG is chosen for swing_se_mv (200 mV); with the
+latch's RL (2.22 kΩ) that makes IREF 22.5 µA at tt. iref='const' gives that current as a fixed
+ideal source instead. Both are bench elements; the block itself has no ideal element.
 
 Latch loads (bias rows): "a latch's input mirror and tail held at its operating point", i.e. the
 stand-in of dicml.circuits.bias.standin_latch built from the latch sizes copied in designs/bias.yaml
@@ -26,7 +28,6 @@ from dicml.circuits import bias
 from dicml.corners import CHECK_CORNERS, Corner, parse_corners
 
 N_BG = 20                       # bench reference resistor: N_BG latch-load units in series
-UNIT_R_NOM = 1985.0             # ohm, one res_unit at tt/27 °C (w=0.69, l=3.1: 525 + 471/µm)
 DEFAULT_TOPOLOGY = "conventional"
 
 
@@ -45,13 +46,25 @@ def latch_circuit(topology: str | None, sizes: dict):
     return bias.standin_latch(sizes), None
 
 
+def unit_r_nom(sizes: dict) -> float:
+    """One res_unit at tt/27 °C: 325 Ω/sq body plus ~525 Ω of heads at w = 0.69 µm (scaled by width)."""
+    u = sizes["res_unit"]
+    w, l = float(u["w"]), float(u["l"])
+    return 325.0 * l / w + 525.0 * 0.69 / w
+
+
+def iref_nominal_a(sizes: dict) -> float:
+    """The reference current for a swing_se_mv single-ended swing at tt: drop = 4 * IREF * RL."""
+    return float(sizes.get("swing_se_mv", 200)) * 1e-3 / (4 * unit_r_nom(sizes))
+
+
 def iref_lines(sizes: dict, iref: str = "vbg") -> str:
-    i_nom = float(sizes.get("iref_ua", 25)) * 1e-6
+    i_nom = iref_nominal_a(sizes)
     if iref == "const":
-        return f"IREF0 0 iref {i_nom:g}"
+        return f"IREF0 0 iref {i_nom:.6g}"
     u = sizes["res_unit"]
     model = bias.Device("x", "res", ("a", "b", "c"), float(u["w"]), float(u["l"])).model
-    vbg = i_nom * N_BG * UNIT_R_NOM
+    vbg = float(sizes.get("swing_se_mv", 200)) * 1e-3 * N_BG / 4      # drop = 4*VBG/N_BG, sheet-free
     nets = ["nbg"] + [f"nbg{i}" for i in range(1, N_BG)] + ["nbgm"]
     lines = [f"VBG nbg 0 {vbg:g}"]
     lines += [f"XRBG{i} {nets[i]} {nets[i+1]} 0 {model} l={float(u['l']):g}" for i in range(N_BG)]

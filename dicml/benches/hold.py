@@ -48,6 +48,7 @@ FLIP_AFTER_S = 0.2e-9  # data flips this long after the latch closes
 EDGE_S = 10e-12
 KEEP_FRACTION = 0.7
 RSHUNT = 1e12          # ohm, every node to ground (only matters for nodes with no DC path)
+TIMEOUT_S = 300.0      # per deck (an extracted netlist that ngspice cannot step through fails, not hangs)
 
 
 @dataclass
@@ -164,7 +165,7 @@ def hold_test(subckt_text: str, corner: Corner, clock_cm: float, data_cm: float,
               view: str) -> HoldResult:
     title = f"hold {block} {view}"
     text = make_deck(subckt_text, corner, clock_cm, data_cm, title)
-    d = runner.Deck(f"hold {block} {corner} {view}", text)
+    d = runner.Deck(f"hold {block} {corner} {view}", text, timeout_s=TIMEOUT_S)
     r = runner.run([d], progress=False)[0]
     t, (vq,) = read_wrdata(r.file("hold.txt"), 1)
     thr = threshold_v()

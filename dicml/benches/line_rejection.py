@@ -103,7 +103,7 @@ def run(topology, corners=None, view: str = "schematic", short: bool = True, f_c
         if errs or errs_ref:
             # swing change of a divider that does not toggle is not the figure
             fig = float("nan")
-            note = (f"NOT TOGGLING ({errs_ref}/{n_out} output periods fail the toggle_2ghz test without, "
+            note = (f"TOGGLE ERRORS ({errs_ref}/{n_out} output periods fail the toggle_2ghz test without, "
                     f"{errs}/{n_out} with the square wave): figure invalid; " + note)
         else:
             fig = line_rejection_pct(sw, ref)

@@ -10,17 +10,21 @@ Monte Carlo (verified in shared/TOOLCHAIN.md): for run i the deck does `setseed 
 cut into decks of CHUNK consecutive seeds, run in parallel by dicml.runner; the result does not depend
 on the core count or the chunking.
 
+Devices with a multiplier `m=K` are written as K instances first (`expand_multipliers`): the kit's
+mismatch model does not scale with m, so a multiplied device would carry the mismatch of one unit.
+
 Each run's DC sweep (vid = D-DB from -SPAN to +SPAN, D/DB = data_cm ± vid/2) is appended to
 sweep.txt beside the deck (columns vid, V(Q)-V(QB), seed); `zero_crossing` finds the offset.
 
 Decision offset (extra figure 'offset_3sigma.decision', reported beside): the DC input at which the
 latch, tracking and then switched to hold by a 10 ps clock edge, is left balanced (regenerates to
-neither side), found per run by bisection of 12 short transients; it adds the clock feed-through and
+neither side), found per run by bisection of 10 short transients (±100 mV to 0.2 mV); it adds the clock feed-through and
 the hold pair's kick-back to the static offset.
 """
 from __future__ import annotations
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -68,7 +72,9 @@ end
 # Decision offset: clock in track until T_EDGE, then hold; sign of V(Q)-V(QB) at T_END.
 T_EDGE = 0.3e-9
 T_END = 0.8e-9
-BISECT = 12
+BISECT = 10
+DECISION_CHUNK = 2       # runs per decision deck (each run is BISECT transients)
+DECISION_TIMEOUT_S = 1800.0
 DECISION_BODY = """{bias}
 VDD vdd 0 {vdd:.6g}
 VCK ck 0 PULSE({ck:.6g} {ckb:.6g} {tedge:.6g} 10p 10p 10n 20n)
@@ -106,6 +112,30 @@ while run < {stop}
   let run = run + 1
 end
 """
+
+
+_M_RE = re.compile(r"\s+m=(\d+)\b", re.IGNORECASE)
+
+
+def expand_multipliers(subckt_text: str) -> str:
+    """Write every `X... m=K` device as K separate instances (X..._1 .. X..._K, no m).
+
+    The kit's mismatch model draws one sample per instance and does not scale it with `m`: a
+    w=2 m=4 device shows the mismatch of a single w=2 device (measured: identical ΔVth per seed),
+    where w=8 (or w=8 nf=4) shows about half of it. The layout draws m separate devices, each with
+    its own mismatch, so K instances are the faithful netlist for Monte Carlo. nf is left alone
+    (the model scales mismatch with the total width over fingers)."""
+    out = []
+    for line in subckt_text.splitlines():
+        m = _M_RE.search(line) if line[:1] in "Xx" else None
+        k = int(m.group(1)) if m else 1
+        if k <= 1:
+            out.append(_M_RE.sub("", line) if m else line)
+            continue
+        name, rest = line.split(None, 1)
+        rest = _M_RE.sub("", rest)
+        out += [f"{name}_{i} {rest}" for i in range(1, k + 1)]
+    return "\n".join(out) + ("\n" if subckt_text.endswith("\n") else "")
 
 
 def zero_crossing(x, y) -> float:
@@ -146,12 +176,12 @@ def static_decks(entry, corner: Corner, n: int, view: str = "schematic", chunk: 
     for first, stop in seed_chunks(n, chunk):
         ctrl = CONTROL.format(first=first, stop=stop, lo=-SPAN, hi=SPAN, step=STEP)
         text = deck(f"static offset MC seeds {first}..{stop - 1} {circuit.name} ({view})", corner,
-                    block_netlist(circuit, view), body, ctrl, mismatch=True)
+                    expand_multipliers(block_netlist(circuit, view)), body, ctrl, mismatch=True)
         decks.append(runner.Deck(f"offset MC {circuit.name} {view} {corner} seeds {first}-{stop - 1}", text))
     return decks
 
 
-def decision_decks(entry, corner: Corner, n: int, view: str = "schematic", chunk: int = CHUNK) -> list[runner.Deck]:
+def decision_decks(entry, corner: Corner, n: int, view: str = "schematic", chunk: int = DECISION_CHUNK) -> list[runner.Deck]:
     circuit = entry.circuit()
     body = DECISION_BODY.format(bias=divider.ideal_bias(["ib0", "ib1"], corner), subckt=circuit.name,
                                 tedge=T_EDGE, **_stimulus(entry, corner))
@@ -159,8 +189,9 @@ def decision_decks(entry, corner: Corner, n: int, view: str = "schematic", chunk
     for first, stop in seed_chunks(n, chunk):
         ctrl = DECISION_CONTROL.format(first=first, stop=stop, lo=-SPAN, hi=SPAN, bisect=BISECT, tend=T_END)
         text = deck(f"decision offset MC seeds {first}..{stop - 1} {circuit.name} ({view})", corner,
-                    block_netlist(circuit, view), body, ctrl, mismatch=True)
-        decks.append(runner.Deck(f"decision offset MC {circuit.name} {view} {corner} seeds {first}-{stop - 1}", text))
+                    expand_multipliers(block_netlist(circuit, view)), body, ctrl, mismatch=True)
+        decks.append(runner.Deck(f"decision offset MC {circuit.name} {view} {corner} seeds {first}-{stop - 1}", text,
+                                 timeout_s=DECISION_TIMEOUT_S))
     return decks
 
 
@@ -234,7 +265,7 @@ def run(topology, corners=None, view: str = "schematic", short: bool = True, n: 
     for c in cs:
         jobs.append(("static", c, static_decks(entry, c, n, view, chunk)))
         if decision:
-            jobs.append(("decision", c, decision_decks(entry, c, n, view, chunk)))
+            jobs.append(("decision", c, decision_decks(entry, c, n, view)))
     results = runner.run([d for _, _, ds in jobs for d in ds])
     out, k = [], 0
     per_corner: dict[str, dict] = {}

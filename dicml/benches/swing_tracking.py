@@ -58,3 +58,32 @@ def run(topology: str = "conventional", corners=None, view: str = "schematic", s
             note += f"; ideal 25 uA: {1e3*(h2-l2):.0f} mV"
         out.append(Measurement("swing_tracking", topology, str(c), 1e3 * (hi - lo), view, note))
     return out
+
+
+# ---------------------------------------------------------------------------------------------
+# Fast static check (tests, planted faults): one op of the block driving eight stand-ins.
+
+def op_deck(corner, sizes, block=None, view="schematic"):
+    """Deck printing the replica's set swing (2*(VDD-VR), the loop's target 2*Iss*RL), the
+    reference swing 2*(VDD-VREF), and every IBk current."""
+    from dicml.benches.bias_psrr import frame
+    from dicml.benches.common import deck
+    sub, body = frame(corner, sizes, view, block=block)
+    lines = ["op", f"let swing_rep = 2*({corner.vdd:g} - v(xb.vr))", f"let swing_ref = 2*({corner.vdd:g} - v(xb.vref))",
+             "print swing_rep", "print swing_ref"]
+    for k in range(bias.N_OUT):
+        lines += [f"let ib{k}_a = i(vib{k})", f"print ib{k}_a", f"let tail{k}_a = i(vss{k}) - i(vib{k})", f"print tail{k}_a"]
+    return runner.Deck(f"bias op {corner} {block.name if block else bias.NAME}", deck("bias op", corner, sub, body, "\n".join(lines)))
+
+
+def op_summary(result) -> dict:
+    ib = [result.value(f"ib{k}_a") for k in range(bias.N_OUT)]
+    tails = [result.value(f"tail{k}_a") for k in range(bias.N_OUT)]
+    return {"swing_rep_mv": 1e3 * result.value("swing_rep"), "swing_ref_mv": 1e3 * result.value("swing_ref"),
+            "ib_ua": [1e6 * x for x in ib], "tail_ua": [1e6 * x for x in tails]}
+
+
+def static_tracking_ok(summary: dict, lo_mv: float = 340.0, hi_mv: float = 460.0) -> bool:
+    """The replica holds 2*Iss*RL inside the swing limits and equal to the reference."""
+    s = summary["swing_rep_mv"]
+    return lo_mv <= s <= hi_mv and abs(s - summary["swing_ref_mv"]) < 5.0

@@ -13,15 +13,18 @@ Principle (sizes in designs/bias.yaml):
 * A folded-cascode OTA (nfet pair at the VDD-200 mV common mode; a 5-transistor OTA cannot
   work there with |Vth,p| = 1 V) compares VR with VREF and drives the gate PD of the cascoded pfet
   sources: the replica leg and IB0..IB7 (all the same leg, all in one matched group).
-  The loop holds Iss*RL = 4*IREF*RREF, i.e. swing = 8*IREF*RL, whatever the nfet mirrors do.
+  The loop holds Iss*RL = ref_ratio*IREF*RREF = 4*IREF*RL, i.e. swing = 8*IREF*RL (0.4 V at
+  25 µA and RL ~ 2 kΩ), whatever the nfet mirrors do.
   If IREF is a bandgap current V_BG/R_poly (as the benches model it), the swing is independent of
   the sheet resistance and the tail current tracks 1/RL.
 * Compensation: a pfet MOS capacitor from PD to VDD (dominant pole). It also makes PD follow VDD
   above the loop bandwidth, so the pfet sources' Vsg and the output currents reject the supply.
 * The replica tail's drain is cascoded at a VSS-referenced voltage so the loop's set point does not
   move with VDD through the tail's channel-length modulation.
-* Start-up: no zero-current state. The OTA runs on IREF alone; with no output current VR = VDD >
-  VREF, so the OTA output PD falls and turns the pfet sources on. bias_startup checks it.
+* Start-up: the loop has no zero-current state (with no output current VR = VDD > VREF, so the OTA
+  output PD falls and turns the pfet sources on); the IREF diode's cascode needs NCG, which needs
+  IREF, so a narrow diode-connected nfet MNSU bypasses the cascode until NCG is up (off afterwards).
+  bias_startup checks it with a supply ramp from 0 V.
 
 Only nfet_01v8, pfet_01v8 and res_high_po devices; no ideal element inside.
 """
@@ -68,7 +71,13 @@ def bias_block(sizes: dict | None = None, *, loop_break: bool = False, name: str
     vri = "VRI" if loop_break else "VR"
     ngo = "PD"
     # reference
-    c.add(_mos("MNREF", "nfet", "IREF", "IREF", "VSS", s["n_ref_diode"], "mirror"))
+    # IREF diode with a cascode in series (gate NCG, like the reference sink's) so the diode's Vds
+    # equals the sink's and the 4*IREF*RL reference drop is exact
+    c.add(_mos("MNREF", "nfet", "RD", "IREF", "VSS", s["n_ref_diode"], "mirror"))
+    c.add(_mos("MNREFC", "nfet", "IREF", "NCG", "RD", s["n_ref_casc"], "cascode"))
+    # start-up: before NCG exists the cascode is off; this narrow diode-connected nfet then carries
+    # IREF into the diode (pin at RD + Vth). In operation its Vgs = Vgs(MNREF) - Vds(MNREF) < Vth: off.
+    c.add(_mos("MNSU", "nfet", "IREF", "IREF", "RD", s["n_startup"], "startup"))
     # reference sink, cascoded (gate NCG) so VREF's drop does not follow VDD through its Vds
     # The sink is ref_ratio copies of the IREF diode (RREF = n_ref load units, ref_ratio*n_ref = 4).
     k = int(s.get("ref_ratio", 1))
@@ -131,6 +140,17 @@ def bias_block(sizes: dict | None = None, *, loop_break: bool = False, name: str
     if s.get("c_vr"):
         cv = s["c_vr"]
         c.add(Device("MCVR", "nfet", ("VSS", "VR", "VSS", "VSS"), float(cv["w"]), float(cv["l"]), int(cv.get("nf", 1)), "cap"))
+    # supply-rejection capacitors: IREF (the nfet mirror gates) held to VSS, PCB (the pfet cascode
+    # gates) held to VDD at high frequency
+    if s.get("c_iref"):
+        cv = s["c_iref"]
+        c.add(Device("MCIREF", "nfet", ("VSS", "IREF", "VSS", "VSS"), float(cv["w"]), float(cv["l"]), int(cv.get("nf", 1)), "cap"))
+    if s.get("c_pcb"):
+        cv = s["c_pcb"]
+        c.add(Device("MCPCB", "pfet", ("VDD", "PCB", "VDD", "VDD"), float(cv["w"]), float(cv["l"]), int(cv.get("nf", 1)), "cap"))
+    if s.get("c_vref"):
+        cv = s["c_vref"]
+        c.add(Device("MCVREF", "nfet", ("VSS", "VREF", "VSS", "VSS"), float(cv["w"]), float(cv["l"]), int(cv.get("nf", 1)), "cap"))
     c.add(*_res_chain("RRL", "VDD", "VR", int(s["n_rl"]), s["res_unit"], "load"))
     return c
 

@@ -58,7 +58,9 @@ def xschem_netlist(sch: Path, outdir: Path) -> Path:
     r = subprocess.run([_need("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(xschemrc), "-o", str(outdir),
                         str(Path(sch).resolve())], capture_output=True, text=True, timeout=60,
                        cwd=Path(sch).resolve().parent)
-    if r.returncode != 0 or not out.exists():
+    # xschem's exit code is not a netlist status (3.4.7 returns 10 for some clean netlists, with no
+    # message): judge by the fresh netlist and the absence of error messages.
+    if not out.exists() or re.search(r"error", r.stdout + r.stderr, re.I):
         raise ReleaseError(f"xschem failed on {sch} (rc {r.returncode}):\n{r.stdout}\n{r.stderr}")
     return out
 

@@ -9,6 +9,7 @@ the missing file otherwise. Ends with one line: RELEASE PASS or RELEASE FAIL.
 from __future__ import annotations
 
 import argparse
+import os
 import shutil
 import sys
 from pathlib import Path
@@ -38,8 +39,10 @@ def build_xschem(topo, latch, blk, out: Path, *, clock_pp: float, f_clk: float, 
     if not inc.exists():
         inc = sdir / f"{latch.name}.spice"
     sch = xdir / "tb_divider.sch"
+    # relative to the netlist's folder, where ngspice runs (keeps build/release relocatable)
+    inc_rel = os.path.relpath(inc.resolve(), xdir.resolve())
     sch.write_text(symbol.divider_schematic(
-        latch.name, list(latch.pins), str(inc.resolve()), vdd=vdd, clock_cm=topo.clock_cm(vdd),
+        latch.name, list(latch.pins), inc_rel, vdd=vdd, clock_cm=topo.clock_cm(vdd),
         data_cm=topo.data_cm(vdd), f_clk=f_clk, clock_diff_pp=clock_pp, corner=corner,
         t_stop_s=t_stop or 12 / f_clk))
     net = R.xschem_netlist(sch, xdir)
