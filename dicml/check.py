@@ -47,9 +47,25 @@ def bench_corners(spec: Spec, rows, only: list[Corner] | None) -> list[Corner]:
     return out
 
 
+def prepare_extracted(cells: list[str], rtol: float = 10) -> None:
+    """Lay out and R-C extract each cell (latch topology or 'dicml_bias') into build/pex/<cell>/,
+    the netlist the benches' extracted view reads. Rebuilt every time: the designs may have moved."""
+    from dicml.layout import cells as layout
+    from dicml.verify.pex import run_pex
+    for i, name in enumerate(cells, 1):
+        print(f"extract {i}/{len(cells)}: {name}", flush=True)
+        gds, cell = layout.build(name, BUILD / "gds")
+        res = run_pex(gds, cell, gds.with_suffix(".spice"), simulate=False, rtol=rtol)
+        print(res.line(), flush=True)
+        if not res.passed:
+            raise RuntimeError(f"R-C extraction of {cell} failed: {res.reason}")
+
+
 def run_benches(spec: Spec, topology: str, view: str, short: bool, only: list[Corner] | None,
                 benches: dict | None = None) -> list[Measurement]:
     out: list[Measurement] = []
+    if view == "extracted":
+        prepare_extracted([topology, "dicml_bias"])
     groups = [(LATCH_BENCHES, "latch"), (TRACKING_BENCHES, "tracking"), (BIAS_BENCHES, "bias")]
     for table, kind in groups:
         for name, rows in table.items():

@@ -62,6 +62,16 @@ def cmd_report(args) -> int:
     return report.main(args)
 
 
+def cmd_fault(args) -> int:
+    from dicml import faults
+    return faults.main(args.rest)
+
+
+def cmd_datasheet(args) -> int:
+    from dicml import datasheet
+    return datasheet.main(["--block", args.block])
+
+
 def cmd_review(args) -> int:
     from dicml import review
     print(f"wrote {review.write(spec_path=args.spec)}")
@@ -109,6 +119,14 @@ def main(argv=None) -> int:
     p = sub.add_parser("report", help="write reports/comparison.md from the measured figures")
     p.add_argument("--out", default=None)
     p.set_defaults(fn=cmd_report)
+
+    p = sub.add_parser("fault", help="plant a fault into a copy under build/faults and check it (see dicml.faults)")
+    p.add_argument("rest", nargs=argparse.REMAINDER)
+    p.set_defaults(fn=cmd_fault)
+
+    p = sub.add_parser("datasheet", help="write docs/datasheet-<cell>.md from the last checks")
+    p.add_argument("--block", required=True, help="topology name or dicml_bias")
+    p.set_defaults(fn=cmd_datasheet)
 
     p = sub.add_parser("review", help="write docs/spec-review.md from the hand-analysis code")
     p.set_defaults(fn=cmd_review)

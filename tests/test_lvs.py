@@ -243,7 +243,9 @@ def test_hierarchical_pair_pass():
 def test_width_20pct_is_property_error():
     r = lvs_case("nfet_w20", draw_nfet, dict(nf=2), nfet_circuit("tnfetw", w=2.4, nf=2))
     assert not r.passed
-    assert "property errors" in r.reason and "w circuit1: 2 circuit2: 2.4" in r.reason
+    # the schematic writes fingers as m parallel devices of the finger width (netlist.Device.spice),
+    # so netgen compares per-finger widths: 1 µm drawn against 1.2 µm
+    assert "property errors" in r.reason and "w circuit1: 1 circuit2: 1.2" in r.reason
     assert r.line().startswith("LVS FAIL tnfetw: property errors")
 
 

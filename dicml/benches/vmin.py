@@ -38,13 +38,11 @@ wrdata vout.txt vout
 """
 
 
-def passes(vmin_v: float, limit_v: float | None = None) -> bool:
-    """Row supply_voltage holds the *measured V_DD,min* against its lower supply limit: it must lie at
-    or below row.min (1.62 V). (Row.check would test it against the 1.62..1.98 V range instead.)"""
-    if limit_v is None:
-        from dicml.spec import load_spec
-        limit_v = load_spec().rows[ROW].min
-    return vmin_v == vmin_v and vmin_v <= limit_v
+def passes(vmin_v: float) -> bool:
+    """Row supply_voltage holds the *measured V_DD,min* against its lower supply limit (spec
+    `compare: lowest_working`: value <= row.min = 1.62 V); NaN (never toggles) fails."""
+    from dicml.spec import load_spec
+    return vmin_v == vmin_v and load_spec().rows[ROW].check(vmin_v)[0]
 
 
 def toggle_deck(entry, vdd: float, n_periods: int, view: str = "schematic", f_clk: float = F_CLK,
@@ -115,7 +113,7 @@ def run(topology, corners=None, view: str = "schematic", short: bool = True, f_c
         extras: bool = True) -> list[Measurement]:
     """supply_voltage: measured V_DD,min (tt, 27 °C, 2 GHz), one Measurement at corner 'tt:1.8:27',
     with the formula value in its note and (with `extras`) as informational row
-    'supply_voltage.formula'. Hold it with `passes()` (value <= row.min), not Row.check. `corners`:
+    'supply_voltage.formula'. Held by Row.check with the row's `compare: lowest_working` (value <= row.min), as `passes()`. `corners`:
     only the first one's process and temperature are used (the row defines tt, 27 °C); None = tt."""
     name, entry = resolve(topology)
     corner = CORNER

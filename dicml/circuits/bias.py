@@ -60,6 +60,12 @@ def _res_chain(prefix, top, bottom, n, unit, role):
             for i in range(n)]
 
 
+def _cap(name, kind, net, sz):
+    """MOS capacitor: gate on `net`, drain/source/body on the rail of its kind."""
+    rail = "VSS" if kind == "nfet" else "VDD"
+    return Device(name, kind, (rail, net, rail, rail), float(sz["w"]), float(sz["l"]), int(sz.get("nf", 1)), "cap")
+
+
 def bias_block(sizes: dict | None = None, *, loop_break: bool = False, name: str = NAME) -> Circuit:
     """The block as a Circuit. loop_break=True (phase-margin bench only) splits the replica node VR
     from the OTA input gate VRI and adds both as pins after the standard ones."""
@@ -69,89 +75,60 @@ def bias_block(sizes: dict | None = None, *, loop_break: bool = False, name: str
     # loop break (phase-margin bench): replica node VR (low impedance, RL) | OTA input gate VRI
     # (high impedance), so every capacitance stays on its own side
     vri = "VRI" if loop_break else "VR"
-    ngo = "PD"
-    # reference
-    # IREF diode with a cascode in series (gate NCG, like the reference sink's) so the diode's Vds
-    # equals the sink's and the 4*IREF*RL reference drop is exact
-    c.add(_mos("MNREF", "nfet", "RD", "IREF", "VSS", s["n_ref_diode"], "mirror"))
-    c.add(_mos("MNREFC", "nfet", "IREF", "NCG", "RD", s["n_ref_casc"], "cascode"))
-    # start-up: before NCG exists the cascode is off; this narrow diode-connected nfet then carries
-    # IREF into the diode (pin at RD + Vth). In operation its Vgs = Vgs(MNREF) - Vds(MNREF) < Vth: off.
-    c.add(_mos("MNSU", "nfet", "IREF", "IREF", "RD", s["n_startup"], "startup"))
-    # reference sink, cascoded (gate NCG) so VREF's drop does not follow VDD through its Vds
-    # The sink is ref_ratio copies of the IREF diode (RREF = n_ref load units, ref_ratio*n_ref = 4).
-    k = int(s.get("ref_ratio", 1))
-    u = s["n_ref_sink"]
-    sink = {"w": float(u["w"]) * k, "l": u["l"], "nf": int(u.get("nf", 1)) * k}
-    c.add(_mos("MNRS", "nfet", "RS", "IREF", "VSS", sink, "mirror"))
-    c.add(_mos("MNRC", "nfet", "VREF", "NCG", "RS", s["n_ref_casc"], "cascode"))
-    c.add(*_res_chain("RREF", "VDD", "VREF", int(s["n_ref"]), s["res_unit"], "load"))
-    # folded-cascode OTA: nfet pair (VREF, VR), pfet sources at 25 µA, pfet fold cascodes, nfet mirror.
-    # Its output drives the pfet mirror gate PD directly (VR high = too little current -> PD down).
-    c.add(_mos("MOTAIL", "nfet", "OT", "IREF", "VSS", s["n_ota_tail"], "mirror"))
-    c.add(_mos("MIN1", "nfet", "F1", "VREF", "OT", s["ota_in"], "data"))
-    c.add(_mos("MIN2", "nfet", "F2", vri, "OT", s["ota_in"], "data"))
-    c.add(_mos("MOS1", "pfet", "F1", "PBI", "VDD", s["p_top"], "tail"))
-    c.add(_mos("MOS2", "pfet", "F2", "PBI", "VDD", s["p_top"], "tail"))
-    c.add(_mos("MOC1", "pfet", "OM", "PCB", "F1", s["ota_fold_casc"], "cascode"))
-    c.add(_mos("MOC2", "pfet", ngo, "PCB", "F2", s["ota_fold_casc"], "cascode"))
-    # low-voltage cascoded nfet mirror (cascode gates at NCG): the OTA output follows VDD (it is the
-    # pfet gate), so an uncascoded mirror's channel-length modulation would be an input offset
-    # proportional to VDD, i.e. poor supply rejection of the loop
-    c.add(_mos("MOM1", "nfet", "OMS1", "OM", "VSS", s["ota_nmir"], "mirror"))
-    c.add(_mos("MOM2", "nfet", "OMS2", "OM", "VSS", s["ota_nmir"], "mirror"))
-    c.add(_mos("MOMC1", "nfet", "OM", "NCG", "OMS1", s["ota_ncasc"], "cascode"))
-    c.add(_mos("MOMC2", "nfet", ngo, "NCG", "OMS2", s["ota_ncasc"], "cascode"))
-    # compensation: pfet MOS capacitor from the OTA output to VDD (dominant pole; at high frequency it
-    # ties the mirror gate to VDD, so the pfet sources' Vsg -- and the output currents -- hold still)
-    cc = s["c_comp"]
-    c.add(Device("MCC", "pfet", ("VDD", ngo, "VDD", "VDD"), float(cc["w"]), float(cc["l"]), int(cc.get("nf", 1)), "cap"))
-    # OTA source bias PBI: IREF copy into a cascoded pfet diode (same structure as the outputs)
-    c.add(_mos("MNPB", "nfet", "PBI", "IREF", "VSS", s["n_ref_sink"], "mirror"))
-    c.add(_mos("MPBT", "pfet", "XB", "PBI", "VDD", s["p_top"], "tail"))
-    c.add(_mos("MPBC", "pfet", "PBI", "PCB", "XB", s["p_casc"], "cascode"))
-    # cascode bias: IREF copy into a long pfet diode
-    c.add(_mos("MNCS", "nfet", "PCB", "IREF", "VSS", s["n_ref_sink"], "mirror"))
-    c.add(_mos("MPCB", "pfet", "PCB", "PCB", "VDD", s["p_casc_bias"], "mirror"))
-    # outputs
-    for k in range(N_OUT):
-        c.add(_mos(f"MPT{k}", "pfet", f"X{k}", "PD", "VDD", s["p_top"], "tail"))
-        c.add(_mos(f"MPC{k}", "pfet", f"IB{k}", "PCB", f"X{k}", s["p_casc"], "cascode"))
-    # replica leg + replica latch bias path and load
+    k = int(s["ref_ratio"])
+    # Reference. IREF flows through a wide nfet diode MNG (pin IREF = NCR) into a copy of the latch's
+    # IBIAS diode MNREF (node RD). Every VSS-referenced bias comes from this quiet stack, never from
+    # a pfet source on VDD: RD gates the nfet copies and the OTA mirror cascodes, NCR the two 100 µA
+    # cascodes. The reference leg is the replica leg by construction: a 1:k copy of the latch tail
+    # (gate RD) under a cascode at NCR, one latch load RL: VREF = VDD - k*IREF*RL.
+    c.add(_mos("MNG", "nfet", "IREF", "IREF", "RD", s["n_cr_diode"], "bias"))
+    c.add(_mos("MNREF", "nfet", "RD", "RD", "VSS", s["latch_diode"], "mirror"))
+    c.add(_mos("MNRS", "nfet", "RS", "RD", "VSS", s["latch_tail"], "tail"))
+    c.add(_mos("MNRC", "nfet", "VREF", "IREF", "RS", s["replica_casc"], "cascode"))
+    c.add(*_res_chain("RREF", "VDD", "VREF", 1, s["res_unit"], "load"))
+    # Replica: an output-style pfet leg into a copy of the latch IBIAS diode (RN), 1:k to a copy of
+    # the latch tail, cascoded at NCR (drain near the latch tail's), one RL: VDD - VR = Iss*RL.
     c.add(_mos("MPTR", "pfet", "XR", "PD", "VDD", s["p_top"], "tail"))
     c.add(_mos("MPCR", "pfet", "RN", "PCB", "XR", s["p_casc"], "cascode"))
     c.add(_mos("MRD", "nfet", "RN", "RN", "VSS", s["latch_diode"], "mirror"))
-    # A cascode holds the replica tail's drain at a VSS-referenced voltage near the latch tail's
-    # (NCR = two stacked nfet diodes fed from a PBI leg, minus one Vgs), so the replica -- and the
-    # current the loop sets -- does not follow VDD through the tail's channel-length modulation.
-    # NCG (a lower diode) biases the OTA's nfet mirror cascodes.
-    c.add(_mos("MRC", "nfet", "VR", "NCR", "RT", s["replica_casc"], "cascode"))
     c.add(_mos("MRT", "nfet", "RT", "RN", "VSS", s["latch_tail"], "tail"))
-    c.add(_mos("MPTG", "pfet", "XG", "PBI", "VDD", s["p_top"], "tail"))
-    c.add(_mos("MPCG", "pfet", "NCG", "PCB", "XG", s["p_casc"], "cascode"))
-    c.add(_mos("MNG1", "nfet", "NCG", "NCG", "VSS", s["n_cg_diode"], "mirror"))
-    # replica cascode gate NCR: two stacked wide nfet diodes (low impedance, so the uncascoded pfet
-    # source's supply dependence hardly moves it) on a plain pfet source (no headroom for a cascode)
-    c.add(_mos("MPTN", "pfet", "NCR", "PBI", "VDD", s["p_top"], "tail"))
-    c.add(_mos("MNG2", "nfet", "NCR", "NCR", "NCRM", s["n_cr_diode"], "mirror"))
-    c.add(_mos("MNG3", "nfet", "NCRM", "NCRM", "VSS", s["n_cr_diode"], "mirror"))
-    # VR's time constant (RL x C) matched to VREF's (RREF x C) with an nfet MOS capacitor on VR, so
-    # a supply step reaches both OTA inputs alike (high-frequency supply rejection)
+    c.add(_mos("MRC", "nfet", "VR", "IREF", "RT", s["replica_casc"], "cascode"))
+    c.add(*_res_chain("RRL", "VDD", "VR", 1, s["res_unit"], "load"))
+    # Folded-cascode OTA: nfet pair at the VDD - 200 mV common mode (|Vth,p| ~ 1 V rules out a pfet
+    # pair), pfet sources (PBI) and fold cascodes (PCB), a low-voltage cascoded nfet mirror (cascode
+    # gates at RD). Output = PD, the pfet sources' gate: VR high (too little current) -> PD falls.
+    c.add(_mos("MOTAIL", "nfet", "OT", "RD", "VSS", s["n_copy"], "mirror"))
+    c.add(_mos("MIN1", "nfet", "F1", "VREF", "OT", s["ota_in"], "data"))
+    c.add(_mos("MIN2", "nfet", "F2", vri, "OT", s["ota_in"], "data"))
+    c.add(_mos("MOS1", "pfet", "F1", "PBI", "VDD", s["ota_src"], "tail"))
+    c.add(_mos("MOS2", "pfet", "F2", "PBI", "VDD", s["ota_src"], "tail"))
+    c.add(_mos("MOC1", "pfet", "OM", "PCB", "F1", s["ota_fold_casc"], "cascode"))
+    c.add(_mos("MOC2", "pfet", "PD", "PCB", "F2", s["ota_fold_casc"], "cascode"))
+    c.add(_mos("MOM1", "nfet", "OMS1", "OM", "VSS", s["ota_nmir"], "mirror"))
+    c.add(_mos("MOM2", "nfet", "OMS2", "OM", "VSS", s["ota_nmir"], "mirror"))
+    c.add(_mos("MOMC1", "nfet", "OM", "RD", "OMS1", s["ota_ncasc"], "cascode"))
+    c.add(_mos("MOMC2", "nfet", "PD", "RD", "OMS2", s["ota_ncasc"], "cascode"))
+    # Compensation: pfet MOS capacitor from PD to VDD (dominant pole; above the loop bandwidth it
+    # holds the pfet sources' Vsg, so the output currents reject the supply).
+    if s.get("c_comp"):
+        c.add(_cap("MCC", "pfet", "PD", s["c_comp"]))
+    # VDD-referenced biases: PBI (OTA pfet sources) and PCB (pfet cascode gates), pfet diodes fed by
+    # RD copies.
+    c.add(_mos("MNPB", "nfet", "PBI", "RD", "VSS", s["n_copy"], "mirror"))
+    c.add(_mos("MPBD", "pfet", "PBI", "PBI", "VDD", s["ota_src"], "tail"))
+    c.add(_mos("MNCS", "nfet", "PCB", "RD", "VSS", s.get("n_pcb_sink", s["n_copy"]), "mirror"))
+    c.add(_mos("MPCB", "pfet", "PCB", "PCB", "VDD", s["p_casc_bias"], "bias"))
+    # optional input-node capacitors (MOS caps to VSS) on VR / VREF
     if s.get("c_vr"):
-        cv = s["c_vr"]
-        c.add(Device("MCVR", "nfet", ("VSS", "VR", "VSS", "VSS"), float(cv["w"]), float(cv["l"]), int(cv.get("nf", 1)), "cap"))
-    # supply-rejection capacitors: IREF (the nfet mirror gates) held to VSS, PCB (the pfet cascode
-    # gates) held to VDD at high frequency
-    if s.get("c_iref"):
-        cv = s["c_iref"]
-        c.add(Device("MCIREF", "nfet", ("VSS", "IREF", "VSS", "VSS"), float(cv["w"]), float(cv["l"]), int(cv.get("nf", 1)), "cap"))
-    if s.get("c_pcb"):
-        cv = s["c_pcb"]
-        c.add(Device("MCPCB", "pfet", ("VDD", "PCB", "VDD", "VDD"), float(cv["w"]), float(cv["l"]), int(cv.get("nf", 1)), "cap"))
+        c.add(_cap("MCVR", "nfet", "VR", s["c_vr"]))
     if s.get("c_vref"):
-        cv = s["c_vref"]
-        c.add(Device("MCVREF", "nfet", ("VSS", "VREF", "VSS", "VSS"), float(cv["w"]), float(cv["l"]), int(cv.get("nf", 1)), "cap"))
-    c.add(*_res_chain("RRL", "VDD", "VR", int(s["n_rl"]), s["res_unit"], "load"))
+        c.add(_cap("MCVREF", "nfet", "VREF", s["c_vref"]))
+    if s.get("c_pcb"):
+        c.add(_cap("MCPCB", "pfet", "PCB", s["c_pcb"]))
+    # Outputs: the replica's cascoded pfet leg, eight times (one matched group with the replica).
+    for j in range(N_OUT):
+        c.add(_mos(f"MPT{j}", "pfet", f"X{j}", "PD", "VDD", s["p_top"], "tail"))
+        c.add(_mos(f"MPC{j}", "pfet", f"IB{j}", "PCB", f"X{j}", s["p_casc"], "cascode"))
     return c
 
 
@@ -165,6 +142,6 @@ def standin_latch(sizes: dict | None = None, name: str = "bias_standin") -> Circ
     pair = s["latch_pair"]
     c.add(_mos("MP1", "nfet", "QB", "D", "T", pair, "data"))
     c.add(_mos("MP2", "nfet", "Q", "DB", "T", pair, "data"))
-    c.add(*_res_chain("RQ", "VDD", "Q", int(s["n_rl"]), s["res_unit"], "load"))
-    c.add(*_res_chain("RQB", "VDD", "QB", int(s["n_rl"]), s["res_unit"], "load"))
+    c.add(*_res_chain("RQ", "VDD", "Q", 1, s["res_unit"], "load"))
+    c.add(*_res_chain("RQB", "VDD", "QB", 1, s["res_unit"], "load"))
     return c

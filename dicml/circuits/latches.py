@@ -48,7 +48,10 @@ def _nmirror(c: Circuit, sizes: dict, outputs: list[tuple[str, str, int]]) -> No
     """IBIAS diode (unit) and nfet mirror outputs [(name, drain, ratio)], each `ratio` unit copies."""
     unit = _g(sizes, "mirror")
     div = int(sizes.get("bias_div", 1))   # the diode is `bias_div` units: each unit carries 25/div µA
-    c.add(_n("MB", "IBIAS", "IBIAS", "VSS", unit, "bias_mirror", div, div))
+    # diode_scale (>1) widens the diode alone so the mirrored tails sit a few % under the 100 µA limit
+    # over corners (measured tail at ff:1.98:125 with scale 1: 100.2 µA, from output-resistance gain)
+    scale = float(sizes.get("diode_scale", 1.0))
+    c.add(_n("MB", "IBIAS", "IBIAS", "VSS", unit, "bias_mirror", div * scale, div))
     for name, drain, ratio in outputs:
         c.add(_n(name, drain, "IBIAS", "VSS", unit, "tail", ratio, ratio))
 
