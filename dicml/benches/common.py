@@ -6,7 +6,27 @@ build/pex), so the same bench runs on both views unchanged.
 """
 from __future__ import annotations
 
+import re
+
 from dicml.corners import Corner
+
+_M_RE = re.compile(r"\s+m=(\d+)\b", re.IGNORECASE)
+
+
+def expand_multipliers(text: str) -> str:
+    """Write every `X... m=K` device as K separate instances (X..._1 .. X..._K, no m)."""
+    out = []
+    for line in text.splitlines():
+        m = _M_RE.search(line) if line[:1] in "Xx" else None
+        k = int(m.group(1)) if m else 1
+        if k <= 1:
+            out.append(_M_RE.sub("", line) if m else line)
+            continue
+        name, rest = line.split(None, 1)
+        rest = _M_RE.sub("", rest)
+        out += [f"{name}_{i} {rest}" for i in range(1, k + 1)]
+    return "\n".join(out) + ("\n" if text.endswith("\n") else "")
+
 
 # Conservative transient options for CML: tight enough for ps-level delays, without gmin games.
 OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6"
@@ -15,8 +35,14 @@ OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6"
 def deck(title: str, corner: Corner, subckts: str, body: str, control: str,
          mismatch: bool = False, options: str = OPTIONS) -> str:
     """Assemble a deck. `body` instantiates the block and the ideal bench stimulus and supply;
-    `control` is the .control script (without .control/.endc). VDD's value is corner.vdd and
-    is available to templates as {vdd}."""
+    `control` is the .control script (without .control/.endc).
+
+    With `mismatch`, devices written with m=K become K instances: the kit's mismatch model draws one
+    sample per instance and does not scale it with m (docs/notes.md), while the layout draws K
+    devices with K independent draws."""
+    if mismatch:
+        subckts = expand_multipliers(subckts)
+        body = expand_multipliers(body)
     return "\n".join([
         f"* {title} @ {corner}",
         corner.lib_line(mismatch),

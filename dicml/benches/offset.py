@@ -31,7 +31,7 @@ import numpy as np
 
 from dicml import BUILD, runner
 from dicml.benches import divider
-from dicml.benches.common import Measurement, block_netlist, deck
+from dicml.benches.common import expand_multipliers, Measurement, block_netlist, deck
 from dicml.benches.supply_current import corners_of, resolve
 from dicml.corners import Corner
 
@@ -112,30 +112,6 @@ while run < {stop}
   let run = run + 1
 end
 """
-
-
-_M_RE = re.compile(r"\s+m=(\d+)\b", re.IGNORECASE)
-
-
-def expand_multipliers(subckt_text: str) -> str:
-    """Write every `X... m=K` device as K separate instances (X..._1 .. X..._K, no m).
-
-    The kit's mismatch model draws one sample per instance and does not scale it with `m`: a
-    w=2 m=4 device shows the mismatch of a single w=2 device (measured: identical ΔVth per seed),
-    where w=8 (or w=8 nf=4) shows about half of it. The layout draws m separate devices, each with
-    its own mismatch, so K instances are the faithful netlist for Monte Carlo. nf is left alone
-    (the model scales mismatch with the total width over fingers)."""
-    out = []
-    for line in subckt_text.splitlines():
-        m = _M_RE.search(line) if line[:1] in "Xx" else None
-        k = int(m.group(1)) if m else 1
-        if k <= 1:
-            out.append(_M_RE.sub("", line) if m else line)
-            continue
-        name, rest = line.split(None, 1)
-        rest = _M_RE.sub("", rest)
-        out += [f"{name}_{i} {rest}" for i in range(1, k + 1)]
-    return "\n".join(out) + ("\n" if subckt_text.endswith("\n") else "")
 
 
 def zero_crossing(x, y) -> float:
@@ -248,7 +224,7 @@ def histogram(offsets_mv, title: str, path: Path, extra=None) -> Path:
 
 
 def run(topology, corners=None, view: str = "schematic", short: bool = True, n: int | None = None,
-        decision: bool = True, plot: bool = True, chunk: int = CHUNK, runs: int | None = None,
+        decision: bool | None = None, plot: bool = True, chunk: int = CHUNK, runs: int | None = None,
         extras: bool = True) -> list[Measurement]:
     """offset_3sigma per corner (default: the row's corners) from an N-run fixed-seed mismatch MC
     (N = `n` or `runs`, 30 unless given; `short` does not change N: the definition's CI form is 30 runs).
@@ -256,7 +232,8 @@ def run(topology, corners=None, view: str = "schematic", short: bool = True, n: 
     'offset_3sigma.mean' (mV) and, with `decision`, 'offset_3sigma.decision' (3σ+|mean| of the
     track-to-hold decision offset, mV)."""
     n = int(n or runs or N_DEFAULT)
-    decision = decision and extras
+    # the decision offset (informational, bisection transients) runs in the full form unless asked for
+    decision = (not short if decision is None else decision) and extras
     if n < 2:
         raise ValueError("offset MC needs at least 2 runs for a standard deviation")
     name, entry = resolve(topology)

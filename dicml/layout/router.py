@@ -5,7 +5,8 @@ via landing pad (rules.VIA_PAD), so a wire, a pad and a via all occupy one grid 
 of different nets on neighbouring tracks are always rules.M1_S / M2_S apart:
   pitch 0.50 - pad 0.32 = 0.18 >= 0.14 (m1.2, m2.2); via pitch 0.50 - 0.15 >= 0.17 (via.2).
 A node is usable by net N on a layer only if every existing shape within spacing + pad/2 of it
-belongs to N and overlaps the pad (so no same-net slivers or notches either). A device pin is
+belongs to N and overlaps the pad, or the pad lies inside it (so no same-net slivers or notches
+either); this holds box by box, also inside one multi-box piece of metal (see add_shape). A device pin is
 reached at grid nodes whose met1 pad lies inside the pin's met1 box. li1 is used only inside the
 primitives (contacts, gate straps); routing is met1/met2.
 
@@ -84,7 +85,12 @@ class Router:
     def add_shape(self, layer: int, boxes, net: str | None):
         """One connected piece of metal (a box or a list of boxes that touch) owned by `net`.
 
-        Nodes within spacing of it are usable by `net` only where the pad overlaps it (merges).
+        Nodes within spacing of it are unusable by other nets. For `net` a node is usable only if
+        its pad merges cleanly with the piece: the pad lies inside one box of the piece (adds no
+        metal), or it overlaps *every* box of the piece that it comes within spacing of. Overlapping
+        one box of a piece is not enough: the pad could still face another box of the same piece
+        across a gap below m1.2 (a notch in the merged polygon), e.g. a pad on a tied dummy's drain
+        column 0.135 from its source column.
         """
         if isinstance(boxes, db.DBox):
             boxes = [boxes]
@@ -93,18 +99,59 @@ class Router:
         h = R.VIA_PAD / 2
         near = np.zeros((g.nx, g.ny), bool)
         over = np.zeros((g.nx, g.ny), bool)
+        bad = np.zeros((g.nx, g.ny), bool)      # near a box of the piece without overlapping it
+        inside = np.zeros((g.nx, g.ny), bool)   # pad entirely inside one box of the piece
         for b in boxes:
+            nb = np.zeros((g.nx, g.ny), bool)
+            ob = np.zeros((g.nx, g.ny), bool)
             i0, i1 = g.irange(b.left - d, b.right + d, g.xs)
             j0, j1 = g.irange(b.bottom - d, b.top + d, g.ys)
             if i0 < i1 and j0 < j1:
-                near[i0:i1, j0:j1] = True
+                nb[i0:i1, j0:j1] = True
             k0, k1 = g.irange(b.left - h, b.right + h, g.xs)
             m0, m1 = g.irange(b.bottom - h, b.top + h, g.ys)
             if k0 < k1 and m0 < m1:
-                over[k0:k1, m0:m1] = True
+                ob[k0:k1, m0:m1] = True
+            a0, a1 = g.irange(b.left + h - EPS * 2, b.right - h + EPS * 2, g.xs)
+            c0, c1 = g.irange(b.bottom + h - EPS * 2, b.top - h + EPS * 2, g.ys)
+            if a0 < a1 and c0 < c1:
+                inside[a0:a1, c0:c1] = True
+            near |= nb
+            over |= ob
+            bad |= nb & ~ob
         self.near[layer] += near
         if net in self.ok:
-            self.ok[net][layer] += near & over
+            good = near & (inside | (over & ~bad))
+            # a pad that overlaps one box and comes near another of the same piece is not always a
+            # notch (e.g. it sits on a bar beside a column that rises from that bar): decide those
+            # few nodes exactly, by a spacing check of the piece with the pad merged in
+            amb = near & over & bad & ~inside
+            if amb.any():
+                good |= self._exact_ok(boxes, amb)
+            self.ok[net][layer] += good
+
+    def _exact_ok(self, boxes, cand):
+        """Nodes of `cand` where piece + pad has no m1.2/m2.2 space or notch error near the pad."""
+        g = self.g
+        dbu = 0.001
+        h = R.VIA_PAD / 2
+        d = int(round(R.M1_S / dbu))
+        piece = db.Region()
+        for b in boxes:
+            piece.insert(db.Box(int(round(b.left / dbu)), int(round(b.bottom / dbu)),
+                                int(round(b.right / dbu)), int(round(b.top / dbu))))
+        piece.merge()
+        out = np.zeros(cand.shape, bool)
+        for i, j in zip(*np.nonzero(cand)):
+            x, y = g.xy(i, j)
+            pad = db.Box(int(round((x - h) / dbu)), int(round((y - h) / dbu)),
+                         int(round((x + h) / dbu)), int(round((y + h) / dbu)))
+            merged = (piece + db.Region(pad)).merged()
+            viol = merged.space_check(d)
+            window = db.Region(pad.enlarged(d, d))
+            if viol.edges().interacting(window).is_empty():
+                out[i, j] = True
+        return out
 
     def add_terminal(self, t: Terminal):
         g = self.g

@@ -1,0 +1,58 @@
+"""The checker judges measured lines against the spec rows; the report's winner rule."""
+import math
+
+from dicml import check, report
+from dicml.benches.common import Measurement
+from dicml.corners import CHECK_CORNERS
+from dicml.spec import load_spec
+
+SPEC = load_spec()
+
+
+def test_pass_fail_and_margin_from_the_row():
+    lines = check.evaluate(SPEC, [
+        Measurement("clk_to_q_tt", "t", "tt:1.8:27", 55.0),
+        Measurement("clk_to_q_tt", "t", "tt:1.8:27", 61.0),
+    ])
+    assert [l["passed"] for l in lines] == [True, False]
+    assert lines[1]["margin"] == -1.0
+    assert lines[0]["brief"] == "≤60 ps" and lines[0]["limit"] == "≤60 ps"
+
+
+def test_minimum_supply_is_held_at_or_below_the_bottom_of_the_range():
+    ok, bad = check.evaluate(SPEC, [Measurement("supply_voltage", "t", "tt:1.8:27", 1.33),
+                                    Measurement("supply_voltage", "t", "tt:1.8:27", 1.70)])
+    assert ok["passed"] and not bad["passed"]
+
+
+def test_unknown_row_fails_and_informational_rows_are_not_judged():
+    unknown, info, ref = check.evaluate(SPEC, [
+        Measurement("jitter", "t", "tt:1.8:27", 1.0),
+        Measurement("offset_3sigma.sigma", "t", "tt:1.8:27", 99.0),
+        Measurement("supply_current_ripple", "sky130_fd_sc_hd__dlxtp_1", "tt:1.8:27", 335.0),
+    ])
+    assert not unknown["passed"] and "no spec row" in unknown["why"]
+    assert info["passed"] and info["limit"] == "(info)"
+    assert ref["passed"] and ref["limit"] == "(reference)"
+
+
+def test_a_required_corner_without_a_measurement_is_a_failure():
+    measured = [Measurement("clk_to_q_tt", "t", "tt:1.8:27", 50.0)]
+    lines = check.missing(SPEC, measured, ["clk_to_q_tt", "clk_to_q_ss"], list(CHECK_CORNERS), "t")
+    assert [(l["row"], l["corner"], l["why"]) for l in lines] == [("clk_to_q_ss", "ss:1.62:125", "not measured")]
+    assert not lines[0]["passed"] and math.isnan(lines[0]["value"])
+
+
+def test_bench_corners_are_the_union_of_the_rows_restricted_to_the_check_corners():
+    corners = check.bench_corners(SPEC, ("clk_to_q_tt", "clk_to_q_ss"), list(CHECK_CORNERS))
+    assert [str(c) for c in corners] == ["tt:1.8:27", "ss:1.62:125"]
+
+
+def test_winner_rule_meets_every_row_then_lowest_ripple():
+    def line(block, row, value, passed=True):
+        return {"block": block, "row": row, "value": value, "margin": 1.0, "passed": passed, "corner": "tt:1.8:27"}
+    lines = [line("a", "supply_current_ripple", 12.0), line("b", "supply_current_ripple", 8.0),
+             line("c", "supply_current_ripple", 2.0), line("c", "clk_to_q_tt", 70.0, passed=False)]
+    winner, notes = report.choose_winner(lines, ["a", "b", "c", "d"])
+    assert winner == "b"
+    assert any(n.startswith("c: fails 1 line") for n in notes) and "d: not measured" in notes
