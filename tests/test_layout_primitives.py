@@ -22,7 +22,7 @@ from dicml.layout import primitives as P  # noqa: E402
 from dicml.layout import rules as R  # noqa: E402
 from dicml.layout.cells import layout_circuit, layout_netlist  # noqa: E402
 from dicml.layout.place import guard_block  # noqa: E402
-from dicml.layout.router import Grid, RoutingError, Terminal, route  # noqa: E402
+from dicml.layout.router import MET1, Grid, Router, RoutingError, Terminal, route  # noqa: E402
 from dicml.verify.drc import run_klayout_drc, run_magic_drc  # noqa: E402
 from dicml.verify.guardring import check_guard_rings  # noqa: E402
 
@@ -231,6 +231,103 @@ def test_unroutable_net_is_named():
     with pytest.raises(RoutingError) as e:
         route(cell, [ta, tb, tc], db.DBox(0, 0, 7, 7), obstacles=obst)
     assert "A" in e.value.nets and "B" not in e.value.nets
+
+
+# ------------------------------------------------------------------ same-net notches (m1.2)
+def _met_space_errors(cell, lp=None) -> int:
+    """m1.2-style space + notch errors of the merged (flattened) met1 of `cell`, in Python."""
+    from dicml.layout import layers as L
+    ly = cell.layout()
+    r = db.Region(cell.begin_shapes_rec(ly.find_layer(*(lp or L.MET1))))
+    r.merge()
+    return r.space_check(int(round(R.M1_S / ly.dbu))).size()
+
+
+def test_router_pad_near_other_box_of_same_piece():
+    """A piece of metal made of several boxes (a tied dummy: S bar, tie column, drain column).
+
+    A pad that overlaps one box of the piece (the drain column) but faces another (the tie column)
+    0.135 away makes a notch in the merged polygon: m1.2. The router used to accept it because the
+    pad overlapped *some* box of the piece (folded latch, 1 x m1.2).
+    """
+    g = Grid(db.DBox(0, 0, 6, 4))
+    rt = Router(g, ["A"])
+    bar = db.DBox(0.415, 0.34, 1.235, 0.66)
+    tie_col = db.DBox(0.475, 0.5, 0.705, 3.0)
+    drain_col = db.DBox(0.945, 0.92, 1.175, 3.0)
+    rt.add_shape(MET1, [bar, tie_col, drain_col], "A")
+    assert not rt.usable("A", (MET1, 2, 2))      # (1.0, 1.0): on drain col, 0.135 from tie col
+    assert not rt.usable("A", (MET1, 2, 4))      # (1.0, 2.0): same
+    assert rt.usable("A", (MET1, 2, 1))          # (1.0, 0.5): inside the bar, adds no metal
+    assert rt.usable("A", (MET1, 3, 2))          # (1.5, 1.0): clear of the piece
+
+    # near a column but buried in the bar it rises from: no notch, must stay usable
+    rt2 = Router(g, ["A"])
+    rt2.add_shape(MET1, [db.DBox(0.34, 0.34, 1.6, 0.66), db.DBox(1.02, 0.5, 1.25, 3.0)], "A")
+    assert rt2.usable("A", (MET1, 3, 1))         # (1.5, 0.5): pad sticks out of the bar end
+
+
+def test_routed_tied_dummy_no_notch():
+    """Route a net that has to leave a tied dummy's bar upwards; the drawn met1 has no m1.2 error."""
+    ly = P.new_layout()
+    cell = ly.create_cell("notch")
+    bar = db.DBox(0.415, 0.34, 1.235, 0.66)
+    piece = [bar, db.DBox(0.475, 0.5, 0.705, 3.0), db.DBox(0.945, 0.92, 1.175, 3.0)]
+    for b in piece:
+        cell.shapes(ly.layer(68, 20)).insert(b)
+    ta = Terminal("A", "dummy.B", [bar])
+    tb = Terminal("A", "far", [db.DBox(3.84, 0.84, 4.66, 1.16)])
+    wall = [db.DBox(1.6, 0.0, 2.0, 0.75)]           # foreign metal: the wire cannot stay on y = 0.5
+    for b in wall:
+        cell.shapes(ly.layer(68, 20)).insert(b)
+    tc = Terminal("B", "wall", wall)
+    route(cell, [ta, tb, tc], db.DBox(0, 0, 6, 4), obstacles=[(MET1, piece, "A")])
+    assert _met_space_errors(cell) == 0
+
+
+def notch_circuit() -> Circuit:
+    """Eleven devices of the folded latch (as sized when the bug was found) whose layout had a VSS
+    route land on a tied dummy's drain column 0.135 from its tie column (1 x m1.2)."""
+    c = Circuit("t_notch", ["D", "DB", "CK", "CKB", "Q", "QB", "IBIAS", "VDD", "VSS"])
+    c.add(Device("M3", "nfet", ("QB", "D", "ST", "VSS"), 2.0, 0.15, 1, "data"),
+          Device("M4", "nfet", ("Q", "DB", "ST", "VSS"), 2.0, 0.15, 1, "data"),
+          Device("M6", "nfet", ("Q", "QB", "SH", "VSS"), 4.0, 0.15, 2, "hold"),
+          Device("MB", "nfet", ("IBIAS", "IBIAS", "VSS", "VSS"), 8.0, 0.5, 4, "bias_mirror"),
+          Device("MN0", "nfet", ("PB", "IBIAS", "VSS", "VSS"), 2.0, 0.5, 1, "tail"),
+          Device("M1", "pfet", ("GT", "CKB", "PT", "VDD"), 4.0, 0.15, 2, "clock"),
+          Device("M2", "pfet", ("GH", "CK", "PT", "VDD"), 4.0, 0.15, 2, "clock"),
+          Device("M7", "nfet", ("GT", "GT", "VSS", "VSS"), 2.0, 0.15, 1, "mirror"),
+          Device("M8", "nfet", ("GH", "GH", "VSS", "VSS"), 2.0, 0.15, 1, "mirror"),
+          Device("M9", "nfet", ("ST", "GT", "VSS", "VSS"), 2.0, 0.15, 1, "fold_tail"),
+          Device("M10", "nfet", ("SH", "GH", "VSS", "VSS"), 2.0, 0.15, 1, "fold_tail"))
+    return c
+
+
+@pytest.fixture(scope="module")
+def routed_notch():
+    c = notch_circuit()
+    ly, top = layout_circuit(c, verbose=False)
+    OUT.mkdir(parents=True, exist_ok=True)
+    gds = OUT / f"{top.name}.gds"
+    ly.write(str(gds))
+    yield c, gds, top, ly          # keep the layout alive with its cell
+
+
+def test_notch_circuit_met_spacing(routed_notch):
+    from dicml.layout import layers as L
+    c, gds, top, ly = routed_notch
+    assert _met_space_errors(top) == 0
+    assert _met_space_errors(top, L.MET2) == 0
+
+
+@needs_klayout
+@needs_magic
+def test_notch_circuit_drc_clean(routed_notch):
+    c, gds, top, ly = routed_notch
+    k = run_klayout_drc(gds, top.name, verbose=False)
+    m = run_magic_drc(gds, top.name, verbose=False)
+    assert k.passed, k.summary()
+    assert m.passed, m.summary()
 
 
 # ------------------------------------------------------------------ registered cells (make gds)

@@ -89,7 +89,7 @@ def bias_block(sizes: dict | None = None, *, loop_break: bool = False, name: str
     # Replica: an output-style pfet leg into a copy of the latch IBIAS diode (RN), 1:k to a copy of
     # the latch tail, cascoded at NCR (drain near the latch tail's), one RL: VDD - VR = Iss*RL.
     c.add(_mos("MPTR", "pfet", "XR", "PD", "VDD", s["p_top"], "tail"))
-    c.add(_mos("MPCR", "pfet", "RN", "PCB", "XR", s["p_casc"], "cascode"))
+    c.add(_mos("MPCR", "pfet", "RN", "PB", "XR", s["p_casc"], "cascode"))
     c.add(_mos("MRD", "nfet", "RN", "RN", "VSS", s["latch_diode"], "mirror"))
     c.add(_mos("MRT", "nfet", "RT", "RN", "VSS", s["latch_tail"], "tail"))
     c.add(_mos("MRC", "nfet", "VR", "IREF", "RT", s["replica_casc"], "cascode"))
@@ -97,13 +97,13 @@ def bias_block(sizes: dict | None = None, *, loop_break: bool = False, name: str
     # Folded-cascode OTA: nfet pair at the VDD - 200 mV common mode (|Vth,p| ~ 1 V rules out a pfet
     # pair), pfet sources (PBI) and fold cascodes (PCB), a low-voltage cascoded nfet mirror (cascode
     # gates at RD). Output = PD, the pfet sources' gate: VR high (too little current) -> PD falls.
-    c.add(_mos("MOTAIL", "nfet", "OT", "RD", "VSS", s["n_copy"], "mirror"))
+    c.add(_mos("MOTAIL", "nfet", "OT", "RD", "VSS", s["latch_diode"], "mirror"))
     c.add(_mos("MIN1", "nfet", "F1", "VREF", "OT", s["ota_in"], "data"))
     c.add(_mos("MIN2", "nfet", "F2", vri, "OT", s["ota_in"], "data"))
-    c.add(_mos("MOS1", "pfet", "F1", "PBI", "VDD", s["ota_src"], "tail"))
-    c.add(_mos("MOS2", "pfet", "F2", "PBI", "VDD", s["ota_src"], "tail"))
-    c.add(_mos("MOC1", "pfet", "OM", "PCB", "F1", s["ota_fold_casc"], "cascode"))
-    c.add(_mos("MOC2", "pfet", "PD", "PCB", "F2", s["ota_fold_casc"], "cascode"))
+    c.add(_mos("MOS1", "pfet", "F1", "PB", "VDD", s["ota_src"], "tail"))
+    c.add(_mos("MOS2", "pfet", "F2", "PB", "VDD", s["ota_src"], "tail"))
+    c.add(_mos("MOC1", "pfet", "OM", "PB", "F1", s["ota_fold_casc"], "cascode"))
+    c.add(_mos("MOC2", "pfet", "PD", "PB", "F2", s["ota_fold_casc"], "cascode"))
     c.add(_mos("MOM1", "nfet", "OMS1", "OM", "VSS", s["ota_nmir"], "mirror"))
     c.add(_mos("MOM2", "nfet", "OMS2", "OM", "VSS", s["ota_nmir"], "mirror"))
     c.add(_mos("MOMC1", "nfet", "OM", "RD", "OMS1", s["ota_ncasc"], "cascode"))
@@ -112,23 +112,20 @@ def bias_block(sizes: dict | None = None, *, loop_break: bool = False, name: str
     # holds the pfet sources' Vsg, so the output currents reject the supply).
     if s.get("c_comp"):
         c.add(_cap("MCC", "pfet", "PD", s["c_comp"]))
-    # VDD-referenced biases: PBI (OTA pfet sources) and PCB (pfet cascode gates), pfet diodes fed by
-    # RD copies.
-    c.add(_mos("MNPB", "nfet", "PBI", "RD", "VSS", s["n_copy"], "mirror"))
-    c.add(_mos("MPBD", "pfet", "PBI", "PBI", "VDD", s["ota_src"], "tail"))
-    c.add(_mos("MNCS", "nfet", "PCB", "RD", "VSS", s.get("n_pcb_sink", s["n_copy"]), "mirror"))
-    c.add(_mos("MPCB", "pfet", "PCB", "PCB", "VDD", s["p_casc_bias"], "bias"))
+    # VDD-referenced bias PB: an RD copy into a pfet diode of the OTA source's size. It gates the
+    # OTA pfet sources and, as it sits where the cascode gates need to be, the fold cascodes and the
+    # output cascodes too (one leg instead of two).
+    c.add(_mos("MNPB", "nfet", "PB", "RD", "VSS", s["latch_diode"], "mirror"))
+    c.add(_mos("MPBD", "pfet", "PB", "PB", "VDD", s["ota_src"], "tail"))
     # optional input-node capacitors (MOS caps to VSS) on VR / VREF
     if s.get("c_vr"):
         c.add(_cap("MCVR", "nfet", "VR", s["c_vr"]))
     if s.get("c_vref"):
         c.add(_cap("MCVREF", "nfet", "VREF", s["c_vref"]))
-    if s.get("c_pcb"):
-        c.add(_cap("MCPCB", "pfet", "PCB", s["c_pcb"]))
     # Outputs: the replica's cascoded pfet leg, eight times (one matched group with the replica).
     for j in range(N_OUT):
         c.add(_mos(f"MPT{j}", "pfet", f"X{j}", "PD", "VDD", s["p_top"], "tail"))
-        c.add(_mos(f"MPC{j}", "pfet", f"IB{j}", "PCB", f"X{j}", s["p_casc"], "cascode"))
+        c.add(_mos(f"MPC{j}", "pfet", f"IB{j}", "PB", f"X{j}", s["p_casc"], "cascode"))
     return c
 
 

@@ -36,7 +36,12 @@ wants whole waveforms.
 | `dicml report` | writes `reports/comparison.md` from the last checks |
 | `make mc N=200` | offset Monte Carlo with N runs |
 | `make bench` | runner benchmark: dicml's runner vs bare `ngspice -b` under `xargs -P` |
-| `make gds/drc/lvs/pex TOP=<cell>` | layout views (see `mk/`) |
+| `make gds/drc TOP=<topology or cell>` | layout (own primitives, placer, router) and DRC: KLayout `sky130A_mr.drc` + Magic full DRC + dicml's guard-ring rule |
+| `make lvs/pex TOP=<cell>` | Magic extraction + netgen LVS; Magic R-C extraction into `build/pex/` |
+| `dicml check --view extracted` | every bench again on the R-C extracted netlists of the latch and the bias block |
+| `make faults` | plants the five faults into copies under `build/faults/` and shows each is caught |
+| `make release` | symbol, LEF (read back), behavioural Verilog (iverilog test), xschem test bench |
+| `dicml datasheet --block T` | `docs/datasheet-<cell>.md` from the last checks |
 
 Progress: every ngspice job prints `[k/N] bench corner: time`. Jobs run in parallel over all cores
 (`DICML_JOBS=n` to limit). Results are cached under `build/sim/<hash of the deck>/`.
