@@ -33,13 +33,13 @@ def sizes():
 def results(sizes):
     good = bias.bias_block(sizes)
     # planted faults: OTA feedback input disconnected from VR (its gate tied to VREF: loop open);
-    # reference resistor halved
+    # reference sink at half width (reference drop halved)
     open_in = _with_device(good, "MIN2", nets=("F2", "VREF", "OT", "VSS"))
-    half = dict(sizes, n_ref=sizes["n_ref"] // 2)
-    half_ref = bias.bias_block(half)
+    t = sizes["latch_tail"]
+    half_ref = _with_device(good, "MNRS", w=t["w"] / 2, nf=t["nf"] // 2)
     decks = [swing_tracking.op_deck(TYPICAL, sizes),
              swing_tracking.op_deck(TYPICAL, sizes, block=open_in),
-             swing_tracking.op_deck(TYPICAL, half, block=half_ref)]
+             swing_tracking.op_deck(TYPICAL, sizes, block=half_ref)]
     decks += bias_psrr.ac_decks([TYPICAL], sizes, "schematic", "standin")
     res = runner.run(decks)
     return {"good": swing_tracking.op_summary(res[0]), "open_in": res[1], "half_ref": swing_tracking.op_summary(res[2]),
@@ -61,7 +61,8 @@ def test_replica_copies_the_latch(sizes):
     lat = registry.get("conventional").load_sizes()
     assert sizes["res_unit"] == lat["rl"]
     m = lat["mirror"]
-    assert (sizes["latch_diode"]["w"], sizes["latch_diode"]["l"]) == (m["w"], m["l"])
+    scale = float(lat.get("diode_scale", 1.0))
+    assert sizes["latch_diode"]["w"] == pytest.approx(m["w"] * scale) and sizes["latch_diode"]["l"] == m["l"]
     r = int(lat.get("tail_ratio", 4))
     assert (sizes["latch_tail"]["w"], sizes["latch_tail"]["l"], sizes["latch_tail"]["nf"]) == (m["w"] * r, m["l"], r)
 
@@ -75,7 +76,7 @@ def test_op_eight_outputs_near_nominal(sizes, results):
     assert abs(nominal / 25.0 - 1) < 0.15
     assert max(ib) - min(ib) < 1e-3 * nominal                       # identical without mismatch
     assert swing_tracking.static_tracking_ok(results["good"]), results["good"]
-    assert abs(results["good"]["swing_rep_mv"] - 2 * sizes["swing_se_mv"]) < 15
+    assert abs(results["good"]["swing_rep_mv"] / (2 * sizes["swing_se_mv"]) - 1) < 0.06   # RL vs its nominal estimate
 
 
 def test_psrr_measured(results):

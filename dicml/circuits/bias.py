@@ -2,29 +2,28 @@
 
 Principle (sizes in designs/bias.yaml):
 
-* IREF (25 µA into the pin) flows into a diode nfet MNREF; nfet copies of it
-  - sink ref_ratio x IREF through RREF (n_ref latch-load units RL in series, ref_ratio*n_ref = 4)
-    from VDD, cascoded: VREF = VDD - 4*IREF*RL;
-  - bias the OTA tail;
-  - bias the pfet cascode gate PCB (a long pfet diode).
-* A replica of one latch's bias path: a cascoded pfet leg identical to the eight outputs feeds a
-  copy of the latch's IBIAS diode, which mirrors 1:4 into a copy of the latch's tail, whose drain VR
-  hangs on n_rl latch-load units from VDD. Its drop is Iss*RL, the latch's single-ended swing.
-* A folded-cascode OTA (nfet pair at the VDD-200 mV common mode; a 5-transistor OTA cannot
-  work there with |Vth,p| = 1 V) compares VR with VREF and drives the gate PD of the cascoded pfet
-  sources: the replica leg and IB0..IB7 (all the same leg, all in one matched group).
-  The loop holds Iss*RL = ref_ratio*IREF*RREF = 4*IREF*RL, i.e. swing = 8*IREF*RL (0.4 V at
-  25 µA and RL ~ 2 kΩ), whatever the nfet mirrors do.
+* Quiet reference stack: IREF (about 23 µA into the pin) flows through a wide nfet diode MNG into a
+  copy of the latch's IBIAS diode MNREF (node RD). Every VSS-referenced bias comes from this stack and
+  none from a pfet source on VDD (whose current moves with the supply at 10 MHz): RD gates the nfet
+  copies (OTA tail, PB leg, reference sink) and the OTA mirror cascodes; the IREF pin (NCR) gates the
+  two 100 µA cascodes.
+* Reference leg = replica leg by construction: a copy of the latch tail (gate RD) under a cascode at
+  NCR sinks 4*IREF through one latch load RL: VREF = VDD - 4*IREF*RL. The replica: a pfet leg
+  identical to the eight outputs feeds a copy of the latch's IBIAS diode (RN), mirrored 1:4 into a
+  copy of the latch tail under the same cascode, through one RL: VDD - VR = Iss*RL. Both OTA inputs
+  thus see the same R, C and supply coupling, at every corner.
+* A folded-cascode OTA (nfet pair at the VDD-200 mV common mode; a pfet pair cannot work there with
+  |Vth,p| ~ 1 V) compares VR with VREF and drives the gate PD of the cascoded pfet sources: replica
+  leg and IB0..IB7, one matched group. The loop holds Iss*RL = 4*IREF*RL, i.e. swing = 8*IREF*RL.
   If IREF is a bandgap current V_BG/R_poly (as the benches model it), the swing is independent of
   the sheet resistance and the tail current tracks 1/RL.
-* Compensation: a pfet MOS capacitor from PD to VDD (dominant pole). It also makes PD follow VDD
-  above the loop bandwidth, so the pfet sources' Vsg and the output currents reject the supply.
-* The replica tail's drain is cascoded at a VSS-referenced voltage so the loop's set point does not
-  move with VDD through the tail's channel-length modulation.
-* Start-up: the loop has no zero-current state (with no output current VR = VDD > VREF, so the OTA
-  output PD falls and turns the pfet sources on); the IREF diode's cascode needs NCG, which needs
-  IREF, so a narrow diode-connected nfet MNSU bypasses the cascode until NCG is up (off afterwards).
-  bias_startup checks it with a supply ramp from 0 V.
+* VDD-referenced bias PB: an RD copy into a pfet diode; it gates the OTA pfet sources, the fold
+  cascodes and the output cascodes.
+* Compensation: the nine pfet gates on PD (capacitance to VDD) are the dominant pole; they also make
+  PD follow VDD above the loop bandwidth. A small MOS capacitor on VR trims the remaining 10 MHz
+  error of the pfet sources.
+* Start-up: no zero-current state (with no output current VR = VDD > VREF, so PD falls and turns the
+  sources on); the reference stack needs only IREF. bias_startup checks it with a supply ramp.
 
 Only nfet_01v8, pfet_01v8 and res_high_po devices; no ideal element inside.
 """
@@ -75,18 +74,17 @@ def bias_block(sizes: dict | None = None, *, loop_break: bool = False, name: str
     # loop break (phase-margin bench): replica node VR (low impedance, RL) | OTA input gate VRI
     # (high impedance), so every capacitance stays on its own side
     vri = "VRI" if loop_break else "VR"
-    k = int(s["ref_ratio"])
     # Reference. IREF flows through a wide nfet diode MNG (pin IREF = NCR) into a copy of the latch's
     # IBIAS diode MNREF (node RD). Every VSS-referenced bias comes from this quiet stack, never from
     # a pfet source on VDD: RD gates the nfet copies and the OTA mirror cascodes, NCR the two 100 µA
-    # cascodes. The reference leg is the replica leg by construction: a 1:k copy of the latch tail
-    # (gate RD) under a cascode at NCR, one latch load RL: VREF = VDD - k*IREF*RL.
+    # cascodes. The reference leg is the replica leg by construction: a copy of the latch tail (1:4 to
+    # RD) under a cascode at NCR, one latch load RL: VREF = VDD - 4*IREF*RL.
     c.add(_mos("MNG", "nfet", "IREF", "IREF", "RD", s["n_cr_diode"], "bias"))
     c.add(_mos("MNREF", "nfet", "RD", "RD", "VSS", s["latch_diode"], "mirror"))
     c.add(_mos("MNRS", "nfet", "RS", "RD", "VSS", s["latch_tail"], "tail"))
     c.add(_mos("MNRC", "nfet", "VREF", "IREF", "RS", s["replica_casc"], "cascode"))
     c.add(*_res_chain("RREF", "VDD", "VREF", 1, s["res_unit"], "load"))
-    # Replica: an output-style pfet leg into a copy of the latch IBIAS diode (RN), 1:k to a copy of
+    # Replica: an output-style pfet leg into a copy of the latch IBIAS diode (RN), 1:4 to a copy of
     # the latch tail, cascoded at NCR (drain near the latch tail's), one RL: VDD - VR = Iss*RL.
     c.add(_mos("MPTR", "pfet", "XR", "PD", "VDD", s["p_top"], "tail"))
     c.add(_mos("MPCR", "pfet", "RN", "PB", "XR", s["p_casc"], "cascode"))
@@ -95,7 +93,7 @@ def bias_block(sizes: dict | None = None, *, loop_break: bool = False, name: str
     c.add(_mos("MRC", "nfet", "VR", "IREF", "RT", s["replica_casc"], "cascode"))
     c.add(*_res_chain("RRL", "VDD", "VR", 1, s["res_unit"], "load"))
     # Folded-cascode OTA: nfet pair at the VDD - 200 mV common mode (|Vth,p| ~ 1 V rules out a pfet
-    # pair), pfet sources (PBI) and fold cascodes (PCB), a low-voltage cascoded nfet mirror (cascode
+    # pair), pfet sources and fold cascodes (both gate PB), a low-voltage cascoded nfet mirror (cascode
     # gates at RD). Output = PD, the pfet sources' gate: VR high (too little current) -> PD falls.
     c.add(_mos("MOTAIL", "nfet", "OT", "RD", "VSS", s["latch_diode"], "mirror"))
     c.add(_mos("MIN1", "nfet", "F1", "VREF", "OT", s["ota_in"], "data"))
@@ -108,8 +106,7 @@ def bias_block(sizes: dict | None = None, *, loop_break: bool = False, name: str
     c.add(_mos("MOM2", "nfet", "OMS2", "OM", "VSS", s["ota_nmir"], "mirror"))
     c.add(_mos("MOMC1", "nfet", "OM", "RD", "OMS1", s["ota_ncasc"], "cascode"))
     c.add(_mos("MOMC2", "nfet", "PD", "RD", "OMS2", s["ota_ncasc"], "cascode"))
-    # Compensation: pfet MOS capacitor from PD to VDD (dominant pole; above the loop bandwidth it
-    # holds the pfet sources' Vsg, so the output currents reject the supply).
+    # Optional compensation capacitor PD -> VDD (pfet MOS cap); the nine pfet gates on PD are enough.
     if s.get("c_comp"):
         c.add(_cap("MCC", "pfet", "PD", s["c_comp"]))
     # VDD-referenced bias PB: an RD copy into a pfet diode of the OTA source's size. It gates the
@@ -117,7 +114,7 @@ def bias_block(sizes: dict | None = None, *, loop_break: bool = False, name: str
     # output cascodes too (one leg instead of two).
     c.add(_mos("MNPB", "nfet", "PB", "RD", "VSS", s["latch_diode"], "mirror"))
     c.add(_mos("MPBD", "pfet", "PB", "PB", "VDD", s["ota_src"], "tail"))
-    # optional input-node capacitors (MOS caps to VSS) on VR / VREF
+    # 10 MHz supply-rejection trim: small nfet MOS capacitor on VR (optional one on VREF)
     if s.get("c_vr"):
         c.add(_cap("MCVR", "nfet", "VR", s["c_vr"]))
     if s.get("c_vref"):
