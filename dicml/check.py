@@ -65,7 +65,8 @@ def run_benches(spec: Spec, topology: str, view: str, short: bool, only: list[Co
                 benches: dict | None = None) -> list[Measurement]:
     out: list[Measurement] = []
     if view == "extracted":
-        prepare_extracted([topology, "dicml_bias"])
+        wants_bias = benches is None or any(b in benches for b in (*BIAS_BENCHES, *TRACKING_BENCHES))
+        prepare_extracted([topology] + (["dicml_bias"] if wants_bias else []))
     groups = [(LATCH_BENCHES, "latch"), (TRACKING_BENCHES, "tracking"), (BIAS_BENCHES, "bias")]
     for table, kind in groups:
         for name, rows in table.items():
@@ -86,6 +87,8 @@ def run_benches(spec: Spec, topology: str, view: str, short: bool, only: list[Co
 
 def evaluate(spec: Spec, measurements: list[Measurement]) -> list[dict]:
     lines = []
+    # benches may hand numpy scalars: make every figure a plain float so the kept JSON is exact
+    measurements = [Measurement(m.row, m.block, m.corner, float(m.value), m.view, m.note) for m in measurements]
     for m in measurements:
         base = m.row.split(".")[0]
         if m.block.startswith("sky130_fd_sc_hd"):

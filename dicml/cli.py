@@ -44,7 +44,8 @@ def cmd_check(args) -> int:
             rows = [r for tbl in (check.LATCH_BENCHES, check.TRACKING_BENCHES) for rs in tbl.values() for r in rs]
             lines += check.missing(spec, ms, rows, only, name)
         all_lines += lines
-    path = check.save(all_lines, f"check-{args.view}-{args.topology}")
+    subset = f"-{args.bench.replace(',', '+')}" if args.bench else ""
+    path = check.save(all_lines, f"check-{args.view}-{args.topology}{subset}")
     print(check.format_table(all_lines))
     failed = [l for l in all_lines if not l["passed"]]
     print(f"(measured lines kept in {path})")

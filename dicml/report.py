@@ -28,10 +28,13 @@ WINNER_RULE = ("meets every row at every check corner; then the lowest supply-cu
 
 
 def load_lines(view: str) -> list[dict]:
-    lines = []
-    for path in sorted((BUILD / "check").glob(f"check-{view}-*.json")):
-        lines += json.loads(path.read_text())
-    return lines
+    """Every line the checks kept for this view; where several runs measured the same
+    (block, row, corner), the newest run wins."""
+    latest: dict[tuple, dict] = {}
+    for path in sorted((BUILD / "check").glob(f"check-{view}-*.json"), key=lambda p: p.stat().st_mtime):
+        for line in json.loads(path.read_text()):
+            latest[(line["block"], line["row"], line["corner"])] = line
+    return list(latest.values())
 
 
 def choose_winner(lines: list[dict], topologies: list[str]) -> tuple[str | None, list[str]]:
@@ -62,12 +65,14 @@ def write(path: Path = OUT) -> Path:
     sch = load_lines("schematic")
     ext = load_lines("extracted")
     topologies = list(TOPOLOGIES)
-    winner, notes = choose_winner(sch if not ext else ext, topologies)
+    # a topology wins only if every line it has, schematic and extracted, passes
+    winner, notes = choose_winner(sch + ext, topologies)
     ext_index = {(l["block"], l["row"], l["corner"]): l for l in ext}
     out = [
         "# CML latch comparison on SKY130",
         "",
-        "Produced by `make study` (= `dicml study`: `dicml check --full` per topology, then `dicml report`).",
+        "Produced by `dicml check --topology T [--view extracted] [--full]` per topology and view, then",
+        "`dicml report` (`make study` runs the full form for every topology and writes this file).",
         "Every number below was measured by the benches in `dicml/benches/`; the limits and the brief's",
         "figures come from `specs/dicml.yaml`.",
         "",

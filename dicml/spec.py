@@ -81,15 +81,15 @@ class Row:
         """(passed, margin): margin is the distance to the nearest limit in the row's unit,
         negative when the limit is violated."""
         if self.compare == "lowest_working":
-            margin = self.min - value
-            return margin >= 0, margin
+            margin = float(self.min - value)
+            return bool(margin >= 0), margin
         margins = []
         if self.min is not None:
             margins.append(value - self.min)
         if self.max is not None:
             margins.append(self.max - value)
-        margin = min(margins)
-        return margin >= 0, margin
+        margin = float(min(margins))
+        return bool(margin >= 0), margin
 
 
 def _limit_text(lo, hi, unit) -> str:
