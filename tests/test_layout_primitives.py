@@ -330,27 +330,4 @@ def test_notch_circuit_drc_clean(routed_notch):
     assert m.passed, m.summary()
 
 
-# ------------------------------------------------------------------ registered cells (make gds)
-def _registered():
-    try:
-        from dicml.layout.cells import known_circuits
-        return [n for n in known_circuits() if n != "dicml_bias"]    # the bias block: make drc
-    except Exception:
-        return []
-
-
-@needs_klayout
-@needs_magic
-@pytest.mark.parametrize("name", _registered() or ["none"])
-def test_registered_latch_layout_clean(name):
-    if name == "none":
-        pytest.skip("no registered topology with committed sizes")
-    from dicml.layout.cells import build
-    gds, top = build(name, OUT / "cells")
-    k = run_klayout_drc(gds, top, verbose=False)
-    m = run_magic_drc(gds, top, verbose=False)
-    assert k.passed, k.summary()
-    assert m.passed, m.summary()
-    ly = db.Layout()
-    ly.read(str(gds))
-    assert check_guard_rings(ly.cell(top)).passed
+# The registered cells (four latches and the bias block) are signed off in tests/test_signoff.py.
