@@ -7,11 +7,12 @@ Principle (sizes in designs/bias.yaml):
   none from a pfet source on VDD (whose current moves with the supply at 10 MHz): RD gates the nfet
   copies (OTA tail, PB leg, reference sink) and the OTA mirror cascodes; the IREF pin (NCR) gates the
   two 100 µA cascodes.
-* Reference leg = replica leg by construction: a copy of the latch tail (gate RD) under a cascode at
-  NCR sinks 4*IREF through one latch load RL: VREF = VDD - 4*IREF*RL. The replica: a pfet leg
+* Reference leg = replica leg in structure: a copy of the latch tail (gate RD) under an nfet cascode
+  at NCR sinks 4*IREF through one latch load RL: VREF = VDD - 4*IREF*RL. The replica: a pfet leg
   identical to the eight outputs feeds a copy of the latch's IBIAS diode (RN), mirrored 1:4 into a
-  copy of the latch tail under the same cascode, through one RL: VDD - VR = Iss*RL. Both OTA inputs
-  thus see the same R, C and supply coupling, at every corner.
+  copy of the latch tail under a narrower cascode (its drain near the real latch tail's, so the
+  replica sees the latch tail's compression), through one RL: VDD - VR = Iss*RL. Both OTA inputs
+  thus see the same R, nearly the same C and the same supply coupling, at every corner.
 * A folded-cascode OTA (nfet pair at the VDD-200 mV common mode; a pfet pair cannot work there with
   |Vth,p| ~ 1 V) compares VR with VREF and drives the gate PD of the cascoded pfet sources: replica
   leg and IB0..IB7, one matched group. The loop holds Iss*RL = 4*IREF*RL, i.e. swing = 8*IREF*RL.
@@ -77,12 +78,13 @@ def bias_block(sizes: dict | None = None, *, loop_break: bool = False, name: str
     # Reference. IREF flows through a wide nfet diode MNG (pin IREF = NCR) into a copy of the latch's
     # IBIAS diode MNREF (node RD). Every VSS-referenced bias comes from this quiet stack, never from
     # a pfet source on VDD: RD gates the nfet copies and the OTA mirror cascodes, NCR the two 100 µA
-    # cascodes. The reference leg is the replica leg by construction: a copy of the latch tail (1:4 to
-    # RD) under a cascode at NCR, one latch load RL: VREF = VDD - 4*IREF*RL.
+    # cascodes. The reference leg has the replica leg's structure: a copy of the latch tail (1:4 to
+    # RD) under a cascode at NCR (wider: sink drain out of compression), one latch load RL:
+    # VREF = VDD - 4*IREF*RL.
     c.add(_mos("MNG", "nfet", "IREF", "IREF", "RD", s["n_cr_diode"], "bias"))
     c.add(_mos("MNREF", "nfet", "RD", "RD", "VSS", s["latch_diode"], "mirror"))
     c.add(_mos("MNRS", "nfet", "RS", "RD", "VSS", s["latch_tail"], "tail"))
-    c.add(_mos("MNRC", "nfet", "VREF", "IREF", "RS", s["replica_casc"], "cascode"))
+    c.add(_mos("MNRC", "nfet", "VREF", "IREF", "RS", s["ref_casc"], "cascode"))
     c.add(*_res_chain("RREF", "VDD", "VREF", 1, s["res_unit"], "load"))
     # Replica: an output-style pfet leg into a copy of the latch IBIAS diode (RN), 1:4 to a copy of
     # the latch tail, cascoded at NCR (drain near the latch tail's), one RL: VDD - VR = Iss*RL.
