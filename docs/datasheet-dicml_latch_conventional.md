@@ -52,6 +52,9 @@ Supply 1.62-1.98 V, -40 to 125 °C, process tt/ss/ff (kit corners), IBIAS 25 µA
 | supply_voltage | 1.62..1.98 V | 1.62..1.98 V | tt:1.8:27 | 1.36 V | — | PASS | `dicml check --topology conventional --full` |
 | supply_voltage.formula | - | (info) | tt:1.8:27 | 1.009  | — | PASS | `dicml check --topology conventional --full` |
 | area_latch | ≤400 um2 | ≤400 um2 | tt:1.8:27 | 381.2 um2 | — | PASS | `make gds TOP=conventional` |
+| swing_tracking | (project row) | 340..460 mV | tt:1.8:27 | 379.7 mV | — | PASS | `dicml check --topology conventional --full` |
+| swing_tracking | (project row) | 340..460 mV | ss:1.62:125 | 350.1 mV | — | PASS | `dicml check --topology conventional --full` |
+| swing_tracking | (project row) | 340..460 mV | ff:1.98:-40 | 401.8 mV | — | PASS | `dicml check --topology conventional --full` |
 
 ## Plots
 

@@ -128,6 +128,20 @@ figures come from `specs/dicml.yaml`.
 | boosted | supply_voltage | 1.62..1.98 V | 1.62..1.98 V | tt:1.8:27 | 1.31 V | — | — | PASS | formula 0.942 V; 16 output periods at 2 GHz; grid (V:errors) 0.9:16, 1:16, 1.1:16, 1.2:16, 1.3:16, 1.31:ok, 1.32:ok, 1.33:ok, 1.34:ok, 1.35:ok, 1.36:ok, 1.37:ok, 1.38:ok, 1.39:ok, 1.4:ok, 1.5:ok, 1.6:ok, 1.7:ok, 1.8:ok  |
 | boosted | supply_voltage.formula | (info) | - | tt:1.8:27 | 0.9423  | — | — | PASS | hand: V_swing/4 + V_TH + n*V_ov from ngspice op  |
 | boosted | area_latch | ≤400 um2 | ≤400 um2 | tt:1.8:27 | 353.3 um2 | — | — | PASS | bounding box incl. guard rings  |
+| conventional | swing_tracking | 340..460 mV | (project row) | tt:1.8:27 | 379.7 mV | — | — | PASS | latch conventional on bias block IB0/IB1 (IREF vbg); ideal 25 uA: 412 mV  |
+| conventional | swing_tracking | 340..460 mV | (project row) | ss:1.62:125 | 350.1 mV | — | — | PASS | latch conventional on bias block IB0/IB1 (IREF vbg); ideal 25 uA: 362 mV  |
+| conventional | swing_tracking | 340..460 mV | (project row) | ff:1.98:-40 | 401.8 mV | — | — | PASS | latch conventional on bias block IB0/IB1 (IREF vbg); ideal 25 uA: 431 mV  |
+| dicml_bias | bias_psrr | ≥30 dB | ≥30 dB | tt:1.8:27 | 34.37 dB | — | — | PASS | latch 0 tail current vs VDD, .ac; IB0 alone 34.3 dB  |
+| dicml_bias | bias_psrr | ≥30 dB | ≥30 dB | ss:1.62:125 | 37.68 dB | — | — | PASS | latch 0 tail current vs VDD, .ac; IB0 alone 37.5 dB  |
+| dicml_bias | bias_psrr | ≥30 dB | ≥30 dB | ff:1.98:-40 | 34.09 dB | — | — | PASS | latch 0 tail current vs VDD, .ac; IB0 alone 34.0 dB  |
+| dicml_bias | bias_phase_margin | ≥45 deg | (project row) | tt:1.8:27 | 70.79 deg | — | — | PASS | L/C break at OTA input; UGF 16.14 MHz, DC loop gain 48 dB  |
+| dicml_bias | bias_phase_margin | ≥45 deg | (project row) | ss:1.62:125 | 81.61 deg | — | — | PASS | L/C break at OTA input; UGF 6.44 MHz, DC loop gain 30 dB  |
+| dicml_bias | bias_phase_margin | ≥45 deg | (project row) | ff:1.98:-40 | 66.96 deg | — | — | PASS | L/C break at OTA input; UGF 22.97 MHz, DC loop gain 54 dB  |
+| dicml_bias | bias_startup | ≤2 % | (project row) | tt:1.8:27 | 3.283e-05 % | — | — | PASS | VDD 0->1.8 V in 1 us; tail at 5 us vs op (91.4 uA), worst of 8  |
+| dicml_bias | bias_startup | ≤2 % | (project row) | ss:1.62:125 | 2.119e-05 % | — | — | PASS | VDD 0->1.62 V in 1 us; tail at 5 us vs op (94.4 uA), worst of 8  |
+| dicml_bias | bias_startup | ≤2 % | (project row) | ff:1.98:-40 | 5.408e-05 % | — | — | PASS | VDD 0->1.98 V in 1 us; tail at 5 us vs op (92.5 uA), worst of 8  |
+| dicml_bias | tail_matching | ≤2 % | (project row) | tt:1.8:27 | 1.374 % | — | — | PASS | 30-run tt_mm MC seeds 100..; worst tail 5.32 %; IBk alone sigma 0.66 %, worst 2.78 %  |
+| dicml_bias | area_bias | ≤2500 um2 | ≤2500 um2 | tt:1.8:27 | 2384 um2 | — | — | PASS | bounding box incl. guard rings  |
 
 ## The 45 nm paper, for comparison only
 
