@@ -53,7 +53,8 @@ def write(block: str, cell: str, circuit, rows_for: str) -> Path:
                    f"{extracted} | {res} | `{cmd}` |")
     failed = sorted({f"{l['row']}@{l['corner']}" for l in sch if not l["passed"]}
                     | {f"{r}@{c} (extracted)" for (r, c), e in ext.items() if not e["passed"]})
-    status = ("**Status: meets every measured row, schematic and extracted.**" if not failed else
+    views = "schematic and extracted" if ext else "schematic only; the extracted view is not measured yet"
+    status = (f"**Status: meets every measured row ({views}).**" if not failed else
               "**Status: not signed off** — fails " + ", ".join(failed) + ".")
     out[out.index("STATUS")] = status
     plots = sorted((BUILD / "plots").glob(f"*{block}*.png")) if (BUILD / "plots").exists() else []
