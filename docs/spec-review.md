@@ -10,17 +10,17 @@ The swing is the peak-to-peak of the differential output V(Q) - V(QB): from -Iss
 
 | row | brief's figure | our limit | hand estimate (SKY130, 100 µA) | decision | how it is measured |
 |---|---|---|---|---|---|
-| supply_voltage | Supply: 1.8 V ±10%. | 1.62..1.98 V | V_DD,min = V_swing/4 + V_TH + n·V_ov (n = 3 stacked, 2 folded), tt/ss/ff [V]: conventional 1.03/1.08/0.968; folded 0.972/0.977/0.974; lvfolded 0.967/0.982/0.946; boosted 0.942/0.996/0.891. | kept | Every other row is checked with VDD at its corner's supply, and the check corners span 1.62-1.98 V (toggle_2ghz at ss:1.62:125 and ff:1.98:-40). The figure here is the measured minimum supply: the lowest VDD at which the divide-by-2 still toggles correctly at 2 GHz (toggle_2ghz's test) at tt, 27 °C, found by bisection; it must lie at or below 1.62 V. It is printed beside the hand formula V_swing/4 + V_TH + n·V_ov. |
-| tail_current | Tail current: ≤100 µA per latch. | ≤100 uA | Iss from the 1:4 mirror of the 25 µA bias, tt/ss/ff [µA]: conventional 92.7/88.8/94.4; folded 43.2/40/49.9; lvfolded 42.1/41.6/44; boosted 70/68/71. | kept | Mean of the current through all tail devices of one latch (the sum of every branch to VSS, clocked boost included) over 8 clock periods while toggling in a divide-by-2, bias from the bench's source at its nominal value. |
-| diff_swing | Differential swing: 400 mV ±15%, at tt, ss and ff, from -40 to 125 °C. | 340..460 mV | 2·Iss·RL, tt/ss/ff [mV]: conventional 425/421/429; folded 395/381/452; lvfolded 385/396/399; boosted 321/322/323 (ideal 25 µA bias; RL from op). | kept | Peak-to-peak differential swing: V(Q)-V(QB) settled high minus V(Q)-V(QB) settled low, so 2·Iss·RL; each output moves Iss·RL = 200 mV single-ended. Measured in hold (static), in a divide-by-2 at 250 MHz clock so both states settle: mean of the settled differential levels at the end of each half-period, high minus low. |
-| toggle_2ghz | Divide-by-2 toggle: correct at a 2 GHz clock, at ss, 1.62 V and 125 °C. | ≤0 errors | Each latch must settle within half a 2 GHz period (250 ps). Output pole 0.69·RL·C_out, tt/ss/ff [ps]: conventional 14.7/15.5/14.1; folded 14.4/15.1/14.4; lvfolded 14.4/15.1/14.2; boosted 11.1/11.8/10.7; regeneration gm·RL of the hold pair, tt/ss/ff: conventional 1.71/1.36/2.2; folded 1.45/1.11/1.95; lvfolded 1.42/1.1/1.78; boosted 1.56/1.28/2.04. | kept | Two latches in a master-slave loop (slave output crossed back to master input), clocked by an ideal differential 2 GHz clock with 10 ps edges. After 4 ns of start-up, each of the next N (short 16, full 64) output periods must be exactly two clock periods long, with Q-QB crossing zero and reaching at least 70 % of the row diff_swing minimum; errors = number of output periods that do not. |
-| clk_to_q_tt | Clock-to-Q delay: ≤60 ps at tt, ≤90 ps at ss. | ≤60 ps | Lower bound 0.69·RL·C_out at tt [ps]: conventional 14.7; folded 14.4; lvfolded 14.4; boosted 11.1; the clock pair's commutation adds about as much again. | kept | Latch driven by a settled differential D (from an identical latch stage's levels: ideal sources at VDD-Iss·RL and VDD), loaded by one identical latch's D input; clock 1 GHz, 10 ps edges. Delay from the 50 % differential crossing of CK-CKB (the opening edge) to the 50 % differential crossing of Q-QB, for Q rising and falling; the larger of the two. |
-| clk_to_q_ss | Clock-to-Q delay: ≤60 ps at tt, ≤90 ps at ss. | ≤90 ps | Lower bound 0.69·RL·C_out at ss:1.62:125 [ps]: conventional 15.5; folded 15.1; lvfolded 15.1; boosted 11.8. | kept | Latch driven by a settled differential D (from an identical latch stage's levels: ideal sources at VDD-Iss·RL and VDD), loaded by one identical latch's D input; clock 1 GHz, 10 ps edges. Delay from the 50 % differential crossing of CK-CKB (the opening edge) to the 50 % differential crossing of Q-QB, for Q rising and falling; the larger of the two. |
-| offset_3sigma | Input-referred offset: ≤20 mV at 3σ. | ≤45 mV | 3σ of the data pair's ΔV_TH and the load mismatch (Iss/2)·ΔR/R over gm, from a 30-run tt_mm MC of one pair of each: conventional σ(ΔV_TH) 10.9 mV, σ(ΔR/R) 1.78 %, 3σ offset 32.8 mV; folded σ(ΔV_TH) 17.7 mV, σ(ΔR/R) 1.14 %, 3σ offset 53 mV; lvfolded σ(ΔV_TH) 17.7 mV, σ(ΔR/R) 1.14 %, 3σ offset 53 mV; boosted σ(ΔV_TH) 10.9 mV, σ(ΔR/R) 1.78 %, 3σ offset 32.8 mV. | revised: At 100 µA and 400 mV the load is fixed (RL = 0.4 V / 200 µA ≈ 2.0-2.2 kΩ), so offset and clock-to-Q trade through the data pair's gate area. Kit mismatch (30-run tt_mm MC of one pair): σ(ΔV_TH) = 7.7 mV·µm / sqrt(W·L). 3σ ≤ 20 mV needs σ ≤ 6.7 mV, W·L ≥ 1.32 µm², a data gate of 1.32 µm² × 8.4 fF/µm² + overlap ≈ 14 fF on each output of the driving latch (against 6 fF at 4/0.15), which moves clock-to-Q from 56 ps to about 70-75 ps at tt (measured 70 ps at 6/0.25): both rows cannot hold at once. The divider and retimer inputs are full CML levels (≥340 mV p-p): an offset of 45 mV shifts the input crossing by 45 mV / (400 mV / 40 ps) = 4.5 ps, 1.8 % of the 250 ps half period at 2 GHz. We keep clock-to-Q at the brief's figure and revise the offset to 45 mV (3σ + |mean|, static, track mode). | Static track-mode offset: clock held in track, the differential input DC voltage at which V(Q)-V(QB) = 0, found by a DC sweep of D-DB at the data common mode. Fixed-seed mismatch Monte Carlo (tt_mm, seeds 100..), 30 runs in CI (make mc N=200 for more): 3·σ + |mean|. The decision offset at the track-to-hold edge adds the hold pair's kick-back and is reported beside it. |
+| supply_voltage | Supply: 1.8 V ±10%. | 1.62..1.98 V | V_DD,min = V_swing/4 + V_TH + n·V_ov (n = 3 stacked, 2 folded), tt/ss/ff [V]: conventional 1.01/1.05/0.954; folded 0.972/0.977/0.974; lvfolded 0.967/0.982/0.946; boosted 0.942/0.996/0.891. | kept | Every other row is checked with VDD at its corner's supply, and the check corners span 1.62-1.98 V (toggle_2ghz at ss:1.62:125 and ff:1.98:-40). The figure here is the measured minimum supply: the lowest VDD at which the divide-by-2 still toggles correctly at 2 GHz (toggle_2ghz's test) at tt, 27 °C, found by bisection; it must lie at or below 1.62 V. It is printed beside the hand formula V_swing/4 + V_TH + n·V_ov. |
+| tail_current | Tail current: ≤100 µA per latch. | ≤100 uA | Iss from the 1:4 mirror of the 25 µA bias, tt/ss/ff [µA]: conventional 94/85.7/95.8; folded 43.2/40/49.9; lvfolded 42.1/41.6/44; boosted 70/68/71. | kept | Mean of the current through all tail devices of one latch (the sum of every branch to VSS, clocked boost included) over 8 clock periods while toggling in a divide-by-2, bias from the bench's source at its nominal value. |
+| diff_swing | Differential swing: 400 mV ±15%, at tt, ss and ff, from -40 to 125 °C. | 340..460 mV | 2·Iss·RL, tt/ss/ff [mV]: conventional 431/406/435; folded 395/381/452; lvfolded 385/396/399; boosted 321/322/323 (ideal 25 µA bias; RL from op). | kept | Peak-to-peak differential swing: V(Q)-V(QB) settled high minus V(Q)-V(QB) settled low, so 2·Iss·RL; each output moves Iss·RL = 200 mV single-ended. Measured in hold (static), in a divide-by-2 at 250 MHz clock so both states settle: mean of the settled differential levels at the end of each half-period, high minus low. |
+| toggle_2ghz | Divide-by-2 toggle: correct at a 2 GHz clock, at ss, 1.62 V and 125 °C. | ≤0 errors | Each latch must settle within half a 2 GHz period (250 ps). Output pole 0.69·RL·C_out (device capacitances only: a lower bound), tt/ss/ff [ps]: conventional 14.2/14.8/13.9; folded 14.4/15.1/14.4; lvfolded 14.4/15.1/14.2; boosted 11.1/11.8/10.7; regeneration gm·RL of the hold pair, tt/ss/ff: conventional 1.67/1.29/2.05; folded 1.45/1.11/1.95; lvfolded 1.42/1.1/1.78; boosted 1.56/1.28/2.04. | kept | Two latches in a master-slave loop (slave output crossed back to master input), clocked by an ideal differential 2 GHz clock with 10 ps edges. After 4 ns of start-up, each of the next N (short 16, full 64) output periods must be exactly two clock periods long, with Q-QB crossing zero and reaching at least 70 % of the row diff_swing minimum; errors = number of output periods that do not. |
+| clk_to_q_tt | Clock-to-Q delay: ≤60 ps at tt, ≤90 ps at ss. | ≤60 ps | Lower bound 0.69·RL·C_out at tt [ps]: conventional 14.2; folded 14.4; lvfolded 14.4; boosted 11.1; the clock pair's commutation adds about as much again. | kept | Latch driven by a settled differential D (from an identical latch stage's levels: ideal sources at VDD-Iss·RL and VDD), loaded by one identical latch's D input; clock 1 GHz, 10 ps edges. Delay from the 50 % differential crossing of CK-CKB (the opening edge) to the 50 % differential crossing of Q-QB, for Q rising and falling; the larger of the two. |
+| clk_to_q_ss | Clock-to-Q delay: ≤60 ps at tt, ≤90 ps at ss. | ≤90 ps | Lower bound 0.69·RL·C_out at ss:1.62:125 [ps]: conventional 14.8; folded 15.1; lvfolded 15.1; boosted 11.8. | kept | Latch driven by a settled differential D (from an identical latch stage's levels: ideal sources at VDD-Iss·RL and VDD), loaded by one identical latch's D input; clock 1 GHz, 10 ps edges. Delay from the 50 % differential crossing of CK-CKB (the opening edge) to the 50 % differential crossing of Q-QB, for Q rising and falling; the larger of the two. |
+| offset_3sigma | Input-referred offset: ≤20 mV at 3σ. | ≤45 mV | 3σ of the data pair's ΔV_TH and the load mismatch (Iss/2)·ΔR/R over gm, from a 30-run tt_mm MC of one pair of each: conventional σ(ΔV_TH) 10.1 mV, σ(ΔR/R) 1.78 %, 3σ offset 30.5 mV; folded σ(ΔV_TH) 17.7 mV, σ(ΔR/R) 1.14 %, 3σ offset 53 mV; lvfolded σ(ΔV_TH) 17.7 mV, σ(ΔR/R) 1.14 %, 3σ offset 53 mV; boosted σ(ΔV_TH) 10.9 mV, σ(ΔR/R) 1.78 %, 3σ offset 32.8 mV. | revised: At 100 µA and 400 mV the load is fixed (RL = 0.4 V / 200 µA ≈ 2.0-2.2 kΩ), so offset and clock-to-Q trade through the data pair's gate area. Kit mismatch (30-run tt_mm MC of one pair): σ(ΔV_TH) = 7.7 mV·µm / sqrt(W·L). 3σ ≤ 20 mV needs σ ≤ 6.7 mV, W·L ≥ 1.32 µm², a data gate of 1.32 µm² × 8.4 fF/µm² + overlap ≈ 14 fF on each output of the driving latch (against 6 fF at 4/0.15), which moves clock-to-Q from 56 ps to about 70-75 ps at tt (measured 70 ps at 6/0.25): both rows cannot hold at once. The divider and retimer inputs are full CML levels (≥340 mV p-p): an offset of 45 mV shifts the input crossing by 45 mV / (400 mV / 40 ps) = 4.5 ps, 1.8 % of the 250 ps half period at 2 GHz. We keep clock-to-Q at the brief's figure and revise the offset to 45 mV (3σ + |mean|, static, track mode). | Static track-mode offset: clock held in track, the differential input DC voltage at which V(Q)-V(QB) = 0, found by a DC sweep of D-DB at the data common mode. Fixed-seed mismatch Monte Carlo (tt_mm, seeds 100..), 30 runs in CI (make mc N=200 for more): 3·σ + |mean|. The decision offset at the track-to-hold edge adds the hold pair's kick-back and is reported beside it. |
 | supply_current_ripple | Supply-current ripple while toggling: ≤15% of the mean. | ≤15 % | Ideal CML draws a constant Iss from VDD: the sum of the two load currents is (2·V_DD - V_Q - V_QB)/RL, so ripple comes only from the output common-mode dip while the tail commutes. A 15 mV dip gives 2·15 mV/2 kΩ = 15 µA, 7.5 % of the 200 µA of a divide-by-2; a sky130_fd_sc_hd latch draws all of its current in spikes (ripple ≫ 100 %). | kept | Peak-to-peak of the VDD pin current of one divide-by-2 (two latches and their bias mirrors; bias source outside) over its mean, over 8 clock periods at 2 GHz after 4 ns settling, with no decoupling capacitance drawn inside the cell, simulated with a 1 ps maximum step and no filtering. The sky130_fd_sc_hd__dlxtp_1 pair doing the same division is reported beside it. |
-| line_rejection | Line rejection: swing changes by ≤5% under a 100 mV, 100 MHz square wave on VDD. | ≤5 % | Swing change for 100 mV on VDD through the tail's output conductance, gds·0.1 V/Iss, tt/ss/ff [%]: conventional 7.93/5.87/10.9; folded 5.13/3.97/5.99; lvfolded 5.53/4.12/6.62; boosted 8.75/6.32/12.1 (ideal bias; a tail out of saturation shows here first). | kept | Divide-by-2 at 2 GHz; VDD = corner supply plus a 100 mV peak-to-peak, 100 MHz square wave (50 ps edges, centred on the corner's supply). Swing per output half-period measured as in diff_swing; figure = (max - min) of the settled swing over 20 ns, over the swing without the square wave, in %. |
+| line_rejection | Line rejection: swing changes by ≤5% under a 100 mV, 100 MHz square wave on VDD. | ≤5 % | Swing change for 100 mV on VDD through the tail's output conductance, gds·0.1 V/Iss, tt/ss/ff [%]: conventional 8.67/6.5/11.8; folded 5.13/3.97/5.99; lvfolded 5.53/4.12/6.62; boosted 8.75/6.32/12.1 (an upper bound: it puts the whole 100 mV on the drain of the device under the data pair; ideal bias). | kept | Divide-by-2 at 2 GHz; VDD = corner supply plus a 100 mV peak-to-peak, 100 MHz square wave (50 ps edges, centred on the corner's supply). Swing per output half-period measured as in diff_swing; figure = (max - min) of the settled swing over 20 ns, over the swing without the square wave, in %. |
 | bias_psrr | Tail-current PSRR of the bias block: ≥30 dB at 10 MHz. | ≥30 dB | A simple pfet mirror output has ΔI/I = ΔV·g_ds/I ≈ 0.1/V (λ at L = 1 µm): PSRR = -20·log10(1.8 V·0.1/V) = 15 dB; a cascode divides g_ds by g_m·r_o ≈ 20-30, giving 41-45 dB: 30 dB needs a cascoded (or regulated) distribution. | kept | .ac with a 1 V small-signal source on VDD; PSRR = -20·log10(|i_tail/I_tail| / |v_dd/V_DD|), the relative change of one latch's tail current over the relative change of the supply, at 10 MHz, with the bias block driving eight latch tails (each a latch's input mirror and tail held at its operating point). Plotted 1 kHz-1 GHz. |
-| area_latch | Area: ≤400 µm² per latch, ≤2500 µm² for the bias block. | ≤400 um2 | Drawn device area × 8 (contacts, spacing, routing, guard ring) [µm²]: conventional 184 (10 devices); folded 277 (16 devices); lvfolded 291 (22 devices); boosted 182 (13 devices). | kept | Bounding box of the latch's layout including its guard rings (prBoundary if drawn). |
+| area_latch | Area: ≤400 µm² per latch, ≤2500 µm² for the bias block. | ≤400 um2 | Drawn device area × 8 (contacts, spacing, routing, guard ring) [µm²]: conventional 306 (10 devices); folded 277 (16 devices); lvfolded 291 (22 devices); boosted 182 (13 devices). | kept | Bounding box of the latch's layout including its guard rings (prBoundary if drawn). |
 | area_bias | Area: ≤400 µm² per latch, ≤2500 µm² for the bias block. | ≤2500 um2 | Eight cascoded output mirrors at L ≥ 1 µm, the OTA, the replica and the reference resistor: about 150 µm² of devices, × 8 for a guarded analog block ≈ 1200 µm². | kept | Bounding box of the whole bias block (eight outputs) including its guard rings. |
 | bias_phase_margin | — | ≥45 deg | measured only (loop and start-up behaviour; no hand figure) | project row (bias issue) | Phase margin of the replica loop, loop broken at the amplifier output with a large L / large C (DC closed, AC open), unity-gain frequency of the loop gain. |
 | bias_startup | — | ≤2 % | measured only (loop and start-up behaviour; no hand figure) | project row (bias issue) | VDD ramped from 0 V to the corner supply in 1 µs; |I_tail/I_tail(op) - 1| at 5 µs, worst of the eight outputs. |
@@ -33,9 +33,9 @@ The swing is the peak-to-peak of the differential output V(Q) - V(QB): from -Iss
 
 | corner | Iss_uA | RL_kohm | swing_mV | VTH_V | Vov_V | VDSsat_tail_V | VDD_min_V | headroom_data_V | headroom_tail_V | gmR_hold | C_out_fF | t_out_ps | line_pct | regenerates |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt:1.8:27 | 92.72 | 2.292 | 425 | 0.8505 | 0.023 | 0.1204 | 1.026 | 0.6867 | 0.2768 | 1.709 | 9.275 | 14.67 | 7.929 | True |
-| ss:1.62:125 | 88.83 | 2.371 | 421.2 | 0.7973 | 0.06066 | 0.1574 | 1.085 | 0.6413 | 0.2326 | 1.36 | 9.462 | 15.48 | 5.874 | True |
-| ff:1.98:-40 | 94.41 | 2.273 | 429.2 | 0.8686 | -0.002598 | 0.08991 | 0.9681 | 0.7015 | 0.3154 | 2.201 | 9.012 | 14.14 | 10.9 | True |
+| tt:1.8:27 | 94 | 2.292 | 430.9 | 0.8481 | 0.01772 | 0.1116 | 1.009 | 0.6801 | 0.2739 | 1.672 | 8.952 | 14.16 | 8.673 | True |
+| ss:1.62:125 | 85.7 | 2.371 | 406.4 | 0.7953 | 0.05054 | 0.1429 | 1.049 | 0.6384 | 0.2337 | 1.293 | 9.06 | 14.82 | 6.505 | True |
+| ff:1.98:-40 | 95.78 | 2.273 | 435.4 | 0.8662 | -0.006922 | 0.08361 | 0.9543 | 0.695 | 0.3115 | 2.052 | 8.833 | 13.86 | 11.84 | True |
 
 ### folded
 
