@@ -55,4 +55,7 @@ which git ignores.
 ## Tests
 
 `tests/`: inputs the project writes itself in `tests/cases/`, files from elsewhere in `tests/fixtures/`.
-CI (`.ci/run`) runs `make test` on a clean clone.
+CI (`.ci/run`) runs `make test` on a clean clone, then `dicml check` of the winning latch's rows
+(short benches, schematic view, tt / ss:1.62:125 / ff:1.98:-40, 30-run Monte Carlo). Measured on a
+clean clone pinned to 2 cores of a busy machine: the tests took 15.6 min; the check's share is
+recorded in `docs/notes.md`. Budget: 60 min.
