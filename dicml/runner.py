@@ -26,7 +26,7 @@ from pathlib import Path
 from dicml import BUILD
 
 SIM_DIR = BUILD / "sim"
-DEFAULT_TIMEOUT_S = 600.0
+DEFAULT_TIMEOUT_S = 1800.0   # the 2 GHz supply-current decks (1 ps steps) take ~200 s on one core
 # ngspice prints these when an analysis did not complete or a measurement could not be made.
 ERROR_PATTERNS = (
     r"^Error[: ].*",
@@ -98,7 +98,8 @@ def ngspice_errors(text: str) -> list[str]:
 
 
 def default_jobs() -> int:
-    return int(os.environ.get("DICML_JOBS", os.cpu_count() or 1))
+    # the cores this process may use (taskset, CI containers), not the machine's count
+    return int(os.environ.get("DICML_JOBS", len(os.sched_getaffinity(0)) or 1))
 
 
 

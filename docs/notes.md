@@ -14,3 +14,7 @@
   so dicml reorders them to the schematic's order; R-C netlists simulate in ngspice with the
   combined library with no unit change (magicrc sets `ext2spice scale off`); a cell without a
   labelled p-tap leaves VSUBS floating (singular matrix), tied to 0 by dicml.verify.pex.
+- **CI timing (measured, clean clone pinned to 2 cores with taskset):** `make test` 15.6 min. The
+  check's supply-current decks ran 6 at once on the 2 cores (the runner then took the machine's core
+  count) and came within 5 s of the old 600 s per-deck timeout. The runner now takes the cores it
+  may use (`os.sched_getaffinity`) and the default per-deck timeout is 1800 s.
