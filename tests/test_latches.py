@@ -47,3 +47,17 @@ def test_op_at_tt(name):
 def test_conventional_divides_by_two_at_tt():
     (m,) = toggle.run("conventional", ["tt"], short=True)
     assert m.row == "toggle_2ghz" and m.value == 0, m
+
+
+@pytest.mark.parametrize("nf", [1, 2, 4])
+def test_schematic_mos_lines_carry_shared_diffusion_junctions(nf):
+    """Pre-layout junction estimate: nf fingers sharing S D S ... columns. Totals over the m=nf
+    instances give int((nf+1)/2) drain and int(nf/2)+1 source columns of DIFF_COLUMN_UM."""
+    from dicml.circuits.netlist import DIFF_COLUMN_UM, Device
+    line = Device("M1", "nfet", ("d", "g", "s", "VSS"), 2.0 * nf, 0.15, nf).spice()
+    p = {k: float(v) for k, v in re.findall(r"\b(ad|as|pd|ps|m)=([0-9.e+-]+)", line)}
+    assert p["m"] == nf
+    assert p["ad"] * nf == pytest.approx((nf + 1) // 2 * 2.0 * DIFF_COLUMN_UM, rel=1e-3)
+    assert p["as"] * nf == pytest.approx((nf // 2 + 1) * 2.0 * DIFF_COLUMN_UM, rel=1e-3)
+    assert p["pd"] * nf == pytest.approx(2 * ((nf + 1) // 2) * (2.0 + DIFF_COLUMN_UM), rel=1e-3)
+    assert 0.27 < DIFF_COLUMN_UM < 0.3      # licon.1 + 2 x licon.11

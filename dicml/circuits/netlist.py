@@ -8,6 +8,11 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from dicml import pdk
+from dicml.layout import rules as _rules
+
+# One shared diffusion column between two gates: licon (licon.1) plus licon-to-gate space on both
+# sides (licon.11): 0.17 + 2 x 0.055 = 0.28 µm.
+DIFF_COLUMN_UM = _rules.LICON_W + 2 * _rules.LICON_S_GATE
 
 
 @dataclass(frozen=True)
@@ -53,7 +58,22 @@ class Device:
         # Fingers as m parallel devices of the finger width: this is what Magic extracts, and the
         # kit's binned models give the same current for it (the `w=total nf=N` form differs by up to
         # 12 %, and at ff/-40 °C lands in a bin with negative u0; see docs/notes.md).
-        return f"X{self.name} {nets} {self.model} w={self.w / self.nf:g} l={self.l:g} nf=1 m={self.nf}"
+        wf = self.w / self.nf
+        return (f"X{self.name} {nets} {self.model} w={wf:g} l={self.l:g} nf=1 m={self.nf} "
+                + junction_params(wf, self.nf))
+
+
+def junction_params(w_finger: float, nf: int) -> str:
+    """Pre-layout drain/source junction estimate per finger instance (µm, µm²), as xschem's sky130
+    symbols write it: the nf fingers of one device share diffusion columns (S D S D ... S), so the
+    device has int((nf+1)/2) drain and int(nf/2)+1 source columns, each DIFF_COLUMN long; the
+    totals are divided over the nf instances of the `m=nf` form. Without them the schematic has no
+    junction capacitance at all (ad=as=0), which made the pre-layout clock-to-Q ~17 ps optimistic."""
+    col = DIFF_COLUMN_UM
+    n_d, n_s = (nf + 1) // 2, nf // 2 + 1
+    ad, as_ = n_d * w_finger * col / nf, n_s * w_finger * col / nf
+    pd, ps = 2 * n_d * (w_finger + col) / nf, 2 * n_s * (w_finger + col) / nf
+    return f"ad={ad:.4g} as={as_:.4g} pd={pd:.4g} ps={ps:.4g}"
 
 
 @dataclass
