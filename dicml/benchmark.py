@@ -38,7 +38,10 @@ def timed(fn) -> float:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="dicml bench", description=__doc__)
     ap.add_argument("--decks", type=int, default=32)
-    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--jobs", type=int, default=runner.default_jobs())
+    ap.add_argument("--rounds", type=int, default=2,
+                    help="alternate bare/runner this many times and keep each one's fastest wall time, so a "
+                         "burst of load from elsewhere on the machine does not land on one side only")
     args = ap.parse_args(argv)
     decks = [inverter_chain_deck(i) for i in range(args.decks)]
 
@@ -54,9 +57,14 @@ def main(argv=None) -> int:
         subprocess.run(["xargs", "-P", str(args.jobs), "-I{}", "sh", "-c", "cd {} && ngspice -b deck.sp >out.txt 2>&1"],
                        input=dirs, text=True, check=True)
 
-    print(f"{len(decks)} decks (9-stage inverter chain, 6 ns transient), {args.jobs} cores")
-    t_bare = timed(xargs)
-    t_runner = timed(lambda: runner.run(decks, jobs=args.jobs, use_cache=False, progress=False))
+    load = os.getloadavg()[0]
+    print(f"{len(decks)} decks (9-stage inverter chain, 6 ns transient), {args.jobs} cores, "
+          f"{args.rounds} alternating rounds; load average at start {load:.1f}"
+          + ("  (the machine is busy: ratios are not representative)" if load > 0.5 else ""))
+    t_bare = t_runner = float("inf")
+    for _ in range(args.rounds):
+        t_bare = min(t_bare, timed(xargs))
+        t_runner = min(t_runner, timed(lambda: runner.run(decks, jobs=args.jobs, use_cache=False, progress=False)))
     t_one = timed(lambda: runner.run(decks[: max(2, len(decks) // args.jobs * 2)], jobs=1, use_cache=False, progress=False))
     # scale the 1-core run to the full set (it ran a subset to keep the benchmark short)
     t_one *= len(decks) / max(2, len(decks) // args.jobs * 2)
