@@ -55,6 +55,23 @@ def _met1_obstacles(pl: Placement):
     return out
 
 
+def _device_boxes(pl: Placement):
+    """li1 and poly of every placed device (for the router's COST_OVER), merged per cell."""
+    ly = pl.top.layout()
+    out = []
+    for lp in (L.LI1, L.POLY):
+        li = ly.find_layer(*lp)
+        if li is None:
+            continue
+        for p in pl.placed:
+            if p.device is None:
+                continue
+            r = db.Region(p.cell.begin_shapes_rec(li)).merged()
+            for poly in r.each():
+                out.append(p.trans * poly.bbox().to_dtype(ly.dbu))
+    return out
+
+
 def layout_netlist(circuit: Circuit, pl: Placement) -> Circuit:
     """The circuit as laid out: the schematic devices plus the placer's tied dummies (for LVS)."""
     c = Circuit(circuit.name, list(circuit.pins), list(circuit.devices), list(circuit.instances))
@@ -64,7 +81,7 @@ def layout_netlist(circuit: Circuit, pl: Placement) -> Circuit:
 
 # (channel between rows, extra space inside the substrate ring, inside the n-tap ring), tried in
 # order: the most compact style that routes wins
-STYLES = [(2 * R.ROUTE_PITCH, R.ROUTE_PITCH, 0.0), (2 * R.ROUTE_PITCH, R.ROUTE_PITCH, R.ROUTE_PITCH),
+STYLES = [(2 * R.ROUTE_PITCH, 0.0, 0.0), (2 * R.ROUTE_PITCH, R.ROUTE_PITCH, 0.0), (2 * R.ROUTE_PITCH, R.ROUTE_PITCH, R.ROUTE_PITCH),
           (3 * R.ROUTE_PITCH, R.ROUTE_PITCH, R.ROUTE_PITCH),
           (3 * R.ROUTE_PITCH, 3 * R.ROUTE_PITCH, 3 * R.ROUTE_PITCH),
           (5 * R.ROUTE_PITCH, 4 * R.ROUTE_PITCH, 4 * R.ROUTE_PITCH)]
@@ -73,37 +90,58 @@ STYLES = [(2 * R.ROUTE_PITCH, R.ROUTE_PITCH, 0.0), (2 * R.ROUTE_PITCH, R.ROUTE_P
 ROW_WIDTH_FACTORS = (0.5, 0.65, 0.8, 1.0, 1.3, 1.7, 2.2, 3.0)     # row wrap widths tried, relative to a square block
 
 
+# Among the placements that route, the one with the least area + K_WIRE x signal wire wins (signal
+# wire: routed length of every net but the supplies, um). Wiring capacitance costs speed, so a
+# placement may spend up to K_WIRE um2 of area to save 1 um of signal wire. Measured on the
+# conventional latch: rows per stack level 358 um2 with 38.5 um of signal wire against packed rows
+# 303 um2 with 53.5 um (score 550 against 571); extracted clock-to-Q at tt 76.4 ps against 78.6 ps.
+K_WIRE = 5.0
+
+
+def _signal_wire(routes) -> float:
+    """Routed length (µm) of every net but the supplies (a proxy for the wiring capacitance)."""
+    return sum(R.ROUTE_PITCH for r in routes if r.net not in ("VDD", "VSS")
+               for a, b in r.edges if a[0] == b[0])
+
+
 def layout_circuit(circuit: Circuit, verbose: bool = True, styles=None, factors=ROW_WIDTH_FACTORS):
     """Place and route `circuit`; returns (layout, top cell). Prints the block area.
 
-    For the most compact placement style that routes, tries a few row widths and keeps the
-    smallest block; raises the last RoutingError (naming the nets) if nothing routes.
+    For the most compact placement style that routes, tries a few row widths, the pfet region above
+    or beside, the resistors above or beside, rows per stack level or packed; keeps the one
+    with the least area + K_WIRE x signal wire. Placements that come out the same are routed once. Raises the last RoutingError (naming the nets) if nothing routes.
     """
     from dicml.layout.place import _Cells, _square_width, fold
     err = None
     for channel, ring_space, nring_space in (styles or STYLES):
-        best = None
+        cands = []
+        seen = set()
         probe = P.new_layout()
         w0 = _square_width(_Cells(probe), [fold(d) for d in circuit.devices], channel)
         has_pfet = any(d.kind == "pfet" for d in circuit.devices)
-        for f, side in [(f, s) for f in factors for s in ((False, True) if has_pfet else (False,))]:
+        has_res = any(d.kind == "res" for d in circuit.devices)
+        for f, side, rb, pk in [(f, s, b, k) for f in factors for s in ((False, True) if has_pfet else (False,))
+                                for b in ((False, True) if has_res else (False,)) for k in (False, True)]:
             ly = P.new_layout()
             pl = place(ly, circuit, channel=channel, ring_space=ring_space, row_max_w=w0 * f,
-                       nring_space=nring_space, pfet_side=side)
+                       nring_space=nring_space, pfet_side=side, res_beside=rb, pack=pk)
+            sig = tuple(sorted((p.name, p.cell.name, str(p.trans)) for p in pl.placed + pl.rings))
+            if sig in seen:
+                continue
+            seen.add(sig)
             terms = [Terminal(net, label, boxes) for net, label, boxes in pl.terminals()]
             try:
-                routes = route(pl.top, terms, pl.ring_box, obstacles=_met1_obstacles(pl))
+                routes = route(pl.top, terms, pl.ring_box, obstacles=_met1_obstacles(pl),
+                               soft=_device_boxes(pl))
             except RoutingError as e:
                 err = e
                 continue
-            a = area_um2(pl.top)
-            if best is None or a < best[0] - 1e-6:
-                best = (a, ly, pl, terms, routes)
-        if best is None:
+            cands.append((area_um2(pl.top), _signal_wire(routes), ly, pl, terms, routes))
+        if not cands:
             if verbose:
                 print(f"  route: channel {channel:g} ring {ring_space:g}: {err}; widening")
             continue
-        a, ly, pl, terms, routes = best
+        a, wire, ly, pl, terms, routes = min(cands, key=lambda c: (c[0] + K_WIRE * c[1], c[0]))
         _label_pins(pl, circuit, terms, routes)
         bb = pl.top.dbbox()
         if verbose:

@@ -5,10 +5,11 @@ Every function takes sizes in µm and returns a klayout.db Cell. Each cell carri
 with `pins(cell)`. Pin bars are at least `rules.VIA_PAD` tall so a router can drop a via1 on them.
 
 Device conventions (Magic extracts them as the kit devices; see tests/test_layout_primitives.py):
-- MOS: vertical poly fingers over one horizontal diffusion; contact columns alternate S, D, S, ...
-  S columns join a met1 bar below the device ("S"), D columns a met1 bar above it ("D"). The gates
-  join a poly strap above the diffusion, contacted over the middle finger; an li1 riser carries the
-  gate under the D bar up to a third met1 bar ("G") above it. With `pitch`, the three bar centres
+- MOS (nfet / pfet, and mos_fingers for several devices in one diffusion): vertical poly fingers
+  over one horizontal diffusion; neighbouring fingers share their contact column (S D S D ...).
+  Columns are li1 only and run on to their met1 bar: S columns to a bar below the device ("S"), D
+  columns to a bar above it ("D"). The gates join a poly strap above the diffusion, contacted beyond
+  one end of the diffusion, and an li1 riser carries the gate to a met1 bar ("G") above. Bar centres
   are on multiples of the router pitch. pfets draw their N-well; nfet bodies are the substrate.
 - res_high_po: vertical poly body marked POLYRES/RPM/PSDM/NPC, contacted heads (0.19 x 2.0 licons,
   as Magic's xhrpoly), pins "A" (bottom head) and "B" (top head).
@@ -130,6 +131,16 @@ def _mos(layout, kind, w, l, nf, name, pitch, tie):
     if wf < min_wf:
         raise ValueError(f"finger width {wf} < {min_wf} (one licon + licon.5c)")
     base = name or f"{kind}_w{_fmt(w)}_l{_fmt(l)}_nf{nf}" + ("_dummy" if tie else "")
+    if not tie:
+        # fingers share their columns: S D S D ...; drawn by mos_fingers (li1 columns, gate contact
+        # beyond the end of the diffusion)
+        cols = ["S" if i % 2 == 0 else "D" for i in range(nf + 1)]
+        return mos_fingers(layout, kind, wf, l, cols, ["G"] * nf, name=base, bottom=("S",),
+                           extra={"w": w})
+    # dummy: every column and the gate (strap below, contacted over the middle finger) on one bar
+    # below the device; nothing above it, so routes pass over a row's end dummies
+    return mos_fingers(layout, kind, wf, l, ["B"] * (nf + 1), ["G"] * nf, name=base, bottom=("B",),
+                       extra={"w": w, "dummy": True}, tie_gate="B")
     cell = layout.create_cell(_unique(layout, base))
 
     hc = R.LICON_W / 2
@@ -358,4 +369,200 @@ def tap_strip(layout: db.Layout, length: float, ntap: bool = False, name: str | 
         box(cell, L.NWELL, -e, -t - e, length + e, t + e)
     net = "VDD" if ntap else "VSS"
     set_pins(cell, {net: [m1]}, {"kind": "tap_strip", "length": length})
+    return cell
+
+
+# ---------------------------------------------------------------- fingers of several devices in one diffusion
+def mos_fingers(layout: db.Layout, kind: str, wf: float, l: float, cols: list[str], gates: list[str],
+                name: str | None = None, pitch: float = R.ROUTE_PITCH, bottom=("S",),
+                gate_side: dict[str, str] | None = None, extra: dict | None = None,
+                tie_gate: str | None = None) -> db.Cell:
+    """Fingers of one or more devices of one kind, finger width wf and length l, in ONE diffusion.
+
+    cols: terminal label of each contact column, left to right (len(gates) + 1 of them); two
+    neighbouring fingers share the column between them, so a label that sits between two fingers
+    carries one column's junction for two fingers. gates: terminal label of each finger's gate (at
+    most two distinct labels). Labels are pin names (e.g. "S", "D", "D2", "G", "G2"); the caller
+    maps them to nets.
+
+    Pins: one met1 bar per label, on router tracks (centres `pitch` apart). Column labels in
+    `bottom` get bars below the diffusion, the others above. Columns are li1 only (no met1 beside
+    the fingers, which would couple a drain to its source neighbours) and run on past the
+    diffusion to their bar, with an mcon under it; bars of labels whose columns do not overlap in x
+    share a track, the others stack outwards. Gates: one label's strap runs above the diffusion,
+    contacted over the middle finger where the li1 pad clears the rising columns, else beyond one
+    end (`gate_side`: label -> "left" / "right"); two labels whose fingers each form one run
+    (A A B B) get two straps above, each contacted at its own end; interleaved (A B B A), the second
+    label's strap runs below. A gate's li1 riser carries it to its bar above the device.
+    tie_gate: a dummy: the one gate's strap runs below, contacted over the middle finger and joined
+    in li1 to the columns, all on the bottom label's bar; no pin above the device.
+    extra: more cell properties (with the pins).
+    """
+    if len(gates) < 1 or len(cols) != len(gates) + 1:
+        raise ValueError("cols must have one more entry than gates")
+    glabels = list(dict.fromkeys(gates))
+    if len(glabels) > 2:
+        raise ValueError(f"at most two gate labels per diffusion, got {glabels}")
+    l = snap(l)
+    wf = snap(wf)
+    if l < R.POLY_W:
+        raise ValueError(f"l={l} below poly.1a {R.POLY_W}")
+    min_wf = R.LICON_W + 2 * R.DIFF_ENC_LICON_1D
+    if wf < min_wf:
+        raise ValueError(f"finger width {wf} < {min_wf} (one licon + licon.5c)")
+    nf = len(gates)
+    base = name or f"{kind}_f{_fmt(wf)}_l{_fmt(l)}_" + "".join(c[0] + c[1:].lower() for c in cols)
+    cell = layout.create_cell(_unique(layout, base))
+    hc = R.LICON_W / 2
+    g2c = R.LICON_S_GATE                              # licon edge to gate edge (licon.11), exact
+    m1c = R.MCON_W / 2 + R.M1_ENC_MCON
+    hp = R.VIA_PAD / 2
+    bar_min = R.ROUTE_PITCH + R.VIA_PAD                 # a bar always holds one on-grid via pad
+    xc = [snap(R.DIFF_ENC_LICON_1D + hc)]
+    gl = []
+    for _ in range(nf):
+        g = snap(xc[-1] + hc + g2c)
+        gl.append(g)
+        xc.append(snap(g + l + g2c + hc))
+    dx1 = snap(xc[-1] + hc + R.DIFF_ENC_LICON_1D)
+    box(cell, L.DIFF, 0, 0, dx1, wf)
+
+    # columns: licons under li1 (the li1 is drawn with its riser below)
+    lic_y = _positions(R.DIFF_ENC_LICON_1D, wf - R.DIFF_ENC_LICON_1D, R.LICON_W, R.LICON_S)
+    li_y0 = snap(lic_y[0] - hc - R.LI_ENC_LICON_1D)
+    li_y1 = snap(lic_y[-1] + hc + R.LI_ENC_LICON_1D)
+    for x in xc:
+        _cuts_centered(cell, L.LICON, [x], lic_y, R.LICON_W)
+
+    # gate straps and their contacts beyond the ends of the diffusion
+    plicon_s = R.PLICON_S_PDIFF if kind == "pfet" else R.PLICON_S_DIFF      # licon.9 / licon.14
+    off = snap(max(hc + R.LI_S + R.LICON_PAD / 2, hc + R.DIFF_ENC_LICON_1D + plicon_s + hc) + R.SAFE)
+    sides = dict(gate_side or {})
+    two = len(glabels) == 2
+    # two gates whose fingers each form one run (A A B B): both straps above, side by side, each
+    # contacted at its own outer end; otherwise (A B B A) the second gate's strap runs below
+    runs = [g for i, g in enumerate(gates) if i == 0 or gates[i - 1] != g]
+    split = two and len(runs) == 2
+    if split:
+        side = {runs[0]: "left", runs[1]: "right"}
+    else:
+        sa = sides.get(glabels[0], "left")
+        side = {glabels[0]: sa}
+        if two:
+            side[glabels[1]] = "right" if sa == "left" else "left"
+    below = two and not split
+    # one gate: contacted over its middle finger where the li1 pad clears the columns beside it
+    # (always when no column rises past the strap, as in a dummy; else long fingers only)
+    rising = [c for c in cols if c not in set(bottom)]
+    mid_f = nf // 2
+    gcx = snap(gl[mid_f] + l / 2)
+    centre = tie_gate is not None or (not two and (not rising or
+              gcx - xc[mid_f] >= R.LICON_PAD / 2 + R.LI_S + hc + R.SAFE - 1e-9))
+    if tie_gate is not None and (two or rising or tie_gate not in cols):
+        raise ValueError("tie_gate: one gate, every column on the tied bottom label")
+    ya0 = snap(max(wf + R.POLY_EXT_GATE + (R.POLY_S if below else 0.0) + R.SAFE,
+                   wf + plicon_s + R.SAFE - (R.LICON_PAD - R.LICON_W) / 2,
+                   (li_y1 + R.LI_S + R.SAFE) if centre else 0.0))
+    ya1 = snap(ya0 + R.LICON_PAD)
+    yb1 = snap(min(-R.POLY_EXT_GATE - R.POLY_S - R.SAFE, -plicon_s - R.SAFE + (R.LICON_PAD - R.LICON_W) / 2))
+    yb0 = snap(yb1 - R.LICON_PAD)
+    on_top = {g: (k == 0 or not below) and tie_gate is None for k, g in enumerate(glabels)}
+    contact = {}
+    for g in glabels:
+        xcon = snap(xc[0] - off) if side[g] == "left" else snap(xc[-1] + off)
+        if centre:
+            xcon = gcx
+        y0, y1 = (ya0, ya1) if on_top[g] else (yb0, yb1)
+        fx = [gl[i] for i in range(nf) if gates[i] == g]
+        box(cell, L.POLY, min(fx[0], xcon - R.LICON_PAD / 2), y0, max(fx[-1] + l, xcon + R.LICON_PAD / 2), y1)
+        scy = snap((y0 + y1) / 2)
+        via_stack(cell, xcon, scy, "poly", "li1")
+        if tie_gate is not None:
+            # the contact's li1 joins the two columns beside the finger, which run down to the bar
+            box(cell, L.LI1, xc[mid_f] - hc, scy - R.LICON_PAD / 2, xc[mid_f + 1] + hc, scy + R.LICON_PAD / 2)
+            continue
+        contact[g] = (xcon, scy)
+    for i in range(nf):
+        if on_top[gates[i]]:
+            box(cell, L.POLY, gl[i], -R.POLY_EXT_GATE, gl[i] + l, ya1)
+        else:
+            box(cell, L.POLY, gl[i], yb0, gl[i] + l, wf + R.POLY_EXT_GATE)
+
+    # bars: track assignment by x overlap, nearest track first
+    bottom = set(bottom)
+    clabels = list(dict.fromkeys(cols))
+    top_l = [c for c in clabels if c not in bottom] + [g for g in glabels if g in contact]
+    bot_l = [c for c in clabels if c in bottom]
+
+    def spans(lbl):
+        """Bar candidates covering the label's columns / riser: centred, or stretched to one side."""
+        xs = [contact[lbl][0]] if lbl in contact and lbl not in clabels else [x for x, c in zip(xc, cols) if c == lbl]
+        a, b = min(xs) - m1c, max(xs) + m1c
+        if b - a >= bar_min:
+            return [(snap(a), snap(b))]
+        mid = (a + b) / 2
+        left, right = (snap(b - bar_min), snap(b)), (snap(a), snap(a + bar_min))
+        away = [left, right] if mid < (xc[0] + xc[-1]) / 2 else [right, left]
+        return [(snap(mid - bar_min / 2), snap(mid + bar_min / 2))] + away
+
+    iv: dict[str, tuple[float, float]] = {}
+
+    def assign(labels):
+        tracks: list[list[tuple[float, float]]] = []
+        out = {}
+        gap = R.M1_S + R.SAFE
+        for lbl in labels:
+            cands = spans(lbl)
+            for t in range(len(tracks) + 1):
+                if t == len(tracks):
+                    tracks.append([])
+                ok = [(a, b) for a, b in cands
+                      if all(b + gap <= c + 1e-6 or d + gap <= a + 1e-6 for c, d in tracks[t])]
+                if ok:
+                    tracks[t].append(ok[0])
+                    out[lbl], iv[lbl] = t, ok[0]
+                    break
+        return out
+
+    ttop, tbot = assign(top_l), assign(bot_l)
+    # bars clear the columns' li1 over the diffusion (no met1 over another net's li1)
+    y_t0 = snap(li_y1 + R.M1_S + R.SAFE + hp)
+    y_b0 = snap(li_y0 - R.M1_S - R.SAFE - hp)
+    y_b0 = snap(y_t0 - math.ceil((y_t0 - y_b0) / pitch - 1e-9) * pitch)
+    pinmap: dict[str, list[db.DBox]] = {}
+    for lbl, t in ttop.items():
+        y = snap(y_t0 + t * pitch)
+        a, b = iv[lbl]
+        pinmap[lbl] = [box(cell, L.MET1, a, y - hp, b, y + hp)]
+        if lbl in contact and lbl not in clabels:
+            xcon, scy = contact[lbl]
+            a, hm = R.LICON_PAD / 2, R.MCON_W / 2
+            # the riser ends at the mcon under the bar (no li1 pad beyond it, which could come near
+            # the columns' li1 when the contact sits over a finger)
+            box(cell, L.LI1, xcon - a, min(scy, y - hm), xcon + a, max(scy, y + hm))
+            _cuts_centered(cell, L.MCON, [xcon], [y], R.MCON_W)
+    for lbl, t in tbot.items():
+        y = snap(y_b0 - t * pitch)
+        a, b = iv[lbl]
+        pinmap[lbl] = [box(cell, L.MET1, a, y - hp, b, y + hp)]
+    # every column is li1 only: over the diffusion and on to its bar (mcon under the bar). No met1
+    # runs beside the fingers, so a drain column couples to its source neighbours through li1 alone
+    for x, c in zip(xc, cols):
+        if c in ttop:
+            y = snap(y_t0 + ttop[c] * pitch)
+            box(cell, L.LI1, x - hc, li_y0, x + hc, snap(y + R.MCON_W / 2))
+        else:
+            y = snap(y_b0 - tbot[c] * pitch)
+            box(cell, L.LI1, x - hc, snap(y - R.MCON_W / 2), x + hc, li_y1)
+        _cuts_centered(cell, L.MCON, [x], [y], R.MCON_W)
+
+    e = R.SDM_ENC_DIFF
+    imp = L.NSDM if kind == "nfet" else L.PSDM
+    box(cell, imp, -e, -e, dx1 + e, wf + e)
+    if kind == "pfet":
+        e = R.NWELL_ENC_PDIFF
+        bb = cell.dbbox()
+        box(cell, L.NWELL, bb.left - e, bb.bottom - e, bb.right + e, bb.top + e)
+    set_pins(cell, pinmap, {"kind": kind, "wf": wf, "l": l, "cols": list(cols), "gates": list(gates),
+                            "nf": nf, "dummy": False, **(extra or {})})
     return cell

@@ -27,6 +27,13 @@ from dicml.layout.rules import snap
 MET1, MET2 = 0, 1
 LAYERS = (L.MET1, L.MET2)
 COST_PREF, COST_NONPREF, COST_VIA = 1.0, 4.0, 3.0
+# a step onto a node whose neighbouring track holds another net's metal (a wire running alongside
+# foreign metal at minimum pitch couples to it): extra cost, so parallel runs go one track apart
+# where that is cheap
+COST_ADJ = 1.0
+# a met1 step over a device's li1 / poly (columns, gate straps): extra cost, so routes pass beside
+# devices rather than over them (met1 over li1 is the largest overlap capacitance on these layers)
+COST_OVER = 1.0
 EPS = 1e-6
 
 
@@ -78,8 +85,11 @@ class Router:
         shape = (2, grid.nx, grid.ny)
         self.near = np.zeros(shape, np.int32)                   # shapes within clearance
         self.ok = {n: np.zeros(shape, np.int32) for n in self.nets}   # ... of which same net + overlapping
+        self.adj = np.zeros(shape, np.int32)                    # shapes within one track beyond clearance
+        self.adj_own = {n: np.zeros(shape, np.int32) for n in self.nets}  # ... of which this net
         self.occ = np.full(shape, -1, np.int32)                 # routed owner (net id) or -1
         self.access = {}                                        # label -> set of met1 nodes
+        self.over = np.zeros(shape, np.float64)                 # extra cost of a node (COST_OVER)
 
     # ------------------------------------------------------------ obstacles
     def add_shape(self, layer: int, boxes, net: str | None):
@@ -120,6 +130,16 @@ class Router:
             over |= ob
             bad |= nb & ~ob
         self.near[layer] += near
+        adj = np.zeros((g.nx, g.ny), bool)
+        da = d + g.p
+        for b in boxes:
+            i0, i1 = g.irange(b.left - da, b.right + da, g.xs)
+            j0, j1 = g.irange(b.bottom - da, b.top + da, g.ys)
+            if i0 < i1 and j0 < j1:
+                adj[i0:i1, j0:j1] = True
+        self.adj[layer] += adj
+        if net in self.adj_own:
+            self.adj_own[net][layer] += adj
         if net in self.ok:
             good = near & (inside | (over & ~bad))
             # a pad that overlaps one box and comes near another of the same piece is not always a
@@ -175,6 +195,38 @@ class Router:
         return self.near[l, i, j] == self.ok[net][l, i, j]
 
     # ------------------------------------------------------------ search
+    def add_soft(self, boxes, layer: int = MET1, cost: float = COST_OVER):
+        """Nodes whose pad overlaps one of `boxes` cost `cost` more on `layer`."""
+        g = self.g
+        h = R.VIA_PAD / 2
+        for b in boxes:
+            i0, i1 = g.irange(b.left - h, b.right + h, g.xs)
+            j0, j1 = g.irange(b.bottom - h, b.top + h, g.ys)
+            if i0 < i1 and j0 < j1:
+                self.over[layer, i0:i1, j0:j1] = cost
+
+    def _adj_cost(self, net, node) -> float:
+        """COST_ADJ if another net's metal (drawn or routed) lies within one track of node, plus the
+        node's COST_OVER."""
+        l, i, j = node
+        if self.over[l, i, j]:
+            return self.over[l, i, j] + self._adj_only(net, node)
+        return self._adj_only(net, node)
+
+    def _adj_only(self, net, node) -> float:
+        l, i, j = node
+        if self.adj[l, i, j] > self.adj_own[net][l, i, j]:
+            return COST_ADJ
+        nid = self.nid[net]
+        g = self.g
+        for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            ni, nj = i + di, j + dj
+            if 0 <= ni < g.nx and 0 <= nj < g.ny:
+                o = self.occ[l, ni, nj]
+                if o != -1 and o != nid:
+                    return COST_ADJ
+        return 0.0
+
     def _neighbours(self, node):
         l, i, j = node
         g = self.g
@@ -215,7 +267,7 @@ class Router:
             for v, c in self._neighbours(u):
                 if v[0] != u[0] and not self.usable(net, (v[0], u[1], u[2])):
                     continue
-                nd = d + c
+                nd = d + c + self._adj_cost(net, v)
                 if nd >= dist.get(v, 1e18):
                     continue
                 if not self.usable(net, v):
@@ -289,11 +341,12 @@ def draw(cell: db.Cell, grid: Grid, routes: list[Routed]) -> None:
 
 
 def route(cell: db.Cell, terminals: list[Terminal], area: db.DBox, obstacles=(),
-          attempts: int = 6) -> list[Routed]:
+          attempts: int = 6, soft=()) -> list[Routed]:
     """Connect every net's terminals inside `area`.
 
     terminals: device pins (met1 boxes, net). obstacles: extra (layer index 0/1, DBox, net|None).
-    All met1 shapes of the pins count as obstacles for other nets. Routes are drawn into `cell`.
+    All met1 shapes of the pins count as obstacles for other nets. soft: DBoxes (device li1 / poly)
+    that met1 routes avoid where it is cheap (COST_OVER). Routes are drawn into `cell`.
     """
     by_net: dict[str, list[Terminal]] = {}
     for t in terminals:
@@ -310,6 +363,7 @@ def route(cell: db.Cell, terminals: list[Terminal], area: db.DBox, obstacles=(),
             rt.add_shape(l, b, n)
         for t in terminals:
             rt.add_terminal(t)
+        rt.add_soft(soft)
         return rt
 
     def span(n):

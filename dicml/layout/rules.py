@@ -101,10 +101,15 @@ RES_PSDM_ENC = _r("psd.xhrpoly", 0.11, "psdm enclosure of res_high_po poly (Magi
 RES_NPC_ENC = _r("npc.xhrpoly", 0.095, "npc enclosure of res_high_po poly (Magic tech: xpc surrounds by 0.095)")
 # latch-up
 LU_TAP_DIST = _r("LU.2", 15.0, "n-diff must be within this distance of a p-tap")
+# Magic grows the tap reach in steps no wider than an N-well (p-tap, nwell.1) or an N-well gap
+# (n-tap, nwell.2a) so the reach never jumps a well; dicml checks its placements the same way
+LU_STEP_PTAP = NWELL_W
+LU_STEP_NTAP = NWELL_S
 
 # Conventions dicml adds (not kit rules); named so generators carry no bare numbers.
 SAFE = 0.02            # extra margin added to minimum spacings that Magic and KLayout round differently
 ROUTE_PITCH = 0.5      # router track pitch
+LU_MARGIN = 1.0        # the placer keeps every diffusion this much inside the LU.2/LU.3 reach
 
 
 def snap(x: float, grid: float = GRID) -> float:

@@ -373,3 +373,135 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# ---------------------------------------------------------------- per-net parasitics
+# Used to judge a layout (wiring C of the critical nets, drain junction area) and by the tests that
+# hold it to a bound. Magic names only labelled nets; the others (ST, SH, TAIL, ...) are found by
+# matching the extracted devices against the schematic ones (model, w, l, known terminals).
+
+_RES_SUFFIX = re.compile(r"\.(?:n|t)\d+$")
+
+
+def _elements(text: str) -> list[list[str]]:
+    out: list[list[str]] = []
+    for ln in spice_lines(text):
+        s = ln.strip()
+        if s and not s.startswith("*") and not s.startswith("."):
+            out.append(s.split("$")[0].split())
+    return out
+
+
+def _devices(text: str) -> list[dict]:
+    """X lines as {nodes: [...], model, params}; fets have nodes d g s b, resistors a b body."""
+    devs = []
+    for tok in _elements(text):
+        if tok[0][0].lower() != "x":
+            continue
+        names = [t for t in tok[1:] if "=" not in t]
+        params = {k.lower(): v for k, v in (t.split("=", 1) for t in tok[1:] if "=" in t)}
+        devs.append(dict(nodes=names[:-1], model=names[-1].lower(), params=params))
+    return devs
+
+
+def _key(d: dict) -> tuple:
+    p = d["params"]
+    return (d["model"], round(_num(p.get("w", "0")), 3), round(_num(p.get("l", "0")), 3))
+
+
+def net_map(pex_text: str, schematic_text: str, top: str | None = None) -> dict[str, str]:
+    """Extracted node (extresist suffix stripped) -> schematic net name, for every node that the
+    device terminals identify. Named nodes map to themselves."""
+    sch = [d for d in _devices(schematic_text)]
+    if top is not None:
+        pass
+    ext = _devices(pex_text)
+    known: dict[str, str] = {}
+    for d in ext:
+        for n in d["nodes"]:
+            b = _RES_SUFFIX.sub("", n)
+            if "#" not in b and not b.startswith(("a_", "m1_", "m2_", "li_", "w_")):
+                known[b] = b
+    by_key: dict[tuple, list[dict]] = {}
+    for d in sch:
+        by_key.setdefault(_key(d), []).append(d)
+
+    def options(d):
+        """Candidate assignments {ext node: sch net} consistent with what is known."""
+        nodes = [_RES_SUFFIX.sub("", n) for n in d["nodes"]]
+        out = []
+        for s in by_key.get(_key(d), []):
+            sn = s["nodes"]
+            perms = [sn]
+            if "fet" in d["model"]:
+                perms.append([sn[2], sn[1], sn[0]] + sn[3:])     # drain/source swapped
+            else:
+                perms.append([sn[1], sn[0]] + sn[2:])
+            for p in perms:
+                asg, ok = {}, True
+                for e, n in zip(nodes, p):
+                    want = known.get(e, asg.get(e))
+                    if want is None:
+                        asg[e] = n
+                    elif want != n:
+                        ok = False
+                        break
+                if ok:
+                    out.append(asg)
+        return out
+
+    changed = True
+    while changed:
+        changed = False
+        for d in ext:
+            opts = options(d)
+            if not opts:
+                continue
+            for e in set(opts[0]):
+                vals = {o.get(e) for o in opts}
+                if len(vals) == 1 and None not in vals and e not in known:
+                    known[e] = vals.pop()
+                    changed = True
+    return known
+
+
+GROUND_NODES = {"0", "gnd", "vsubs"}
+
+
+def net_parasitics(pex_text: str, schematic_text: str) -> dict[str, dict]:
+    """Per schematic net: `c_ff` (all extracted C from the net to any other net or ground, fF),
+    `to` (fF per other net), `ad` / `pd` (µm², µm: drain/source junction area and perimeter on the
+    net, summed over the devices)."""
+    m = net_map(pex_text, schematic_text)
+
+    def net(n):
+        b = _RES_SUFFIX.sub("", n)
+        if b.lower() in GROUND_NODES:
+            return "0"
+        return m.get(b, b)
+
+    out: dict[str, dict] = {}
+
+    def rec(n):
+        return out.setdefault(n, dict(c_ff=0.0, to={}, ad=0.0, pd=0.0))
+
+    for tok in _elements(pex_text):
+        if tok[0][0].lower() == "c" and len(tok) >= 4:
+            a, b = net(tok[1]), net(tok[2])
+            if a == b:
+                continue
+            v = _num(tok[3]) * 1e15
+            for x, y in ((a, b), (b, a)):
+                if x != "0":
+                    r = rec(x)
+                    r["c_ff"] += v
+                    r["to"][y] = r["to"].get(y, 0.0) + v
+    for d in _devices(pex_text):
+        if "fet" not in d["model"]:
+            continue
+        p = d["params"]
+        for node, a, pp in ((d["nodes"][0], "ad", "pd"), (d["nodes"][2], "as", "ps")):
+            r = rec(net(node))
+            r["ad"] += _num(p.get(a, "0"))
+            r["pd"] += _num(p.get(pp, "0"))
+    return out
