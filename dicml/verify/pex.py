@@ -4,7 +4,8 @@
 
 Flow (files under build/pex/<cell>/):
   1. Magic (tcl/rc.tcl): `extract do resistance/capacitance/coupling`, `extract all`, `ext2sim`,
-     `extresist tolerance 10`, `extresist all`, then `ext2spice hierarchy off`,
+     `extresist tolerance 10`, `extresist ignore <supply ports>` (unless --supply-r),
+     `extresist all`, then `ext2spice hierarchy off`,
      `subcircuit top on`, `cthresh 0`, `extresist on` -> <cell>.rc.raw.spice (flat: every device,
      every coupling C (fF), the extresist R networks).
   2. Post-processing -> <cell>.pex.spice:
@@ -279,7 +280,7 @@ def run_op(deck: Path, ports: list[str], timeout: float = 600) -> dict[str, floa
 
 def run_pex(gds, top: str, schematic_spice=None, outdir=None, *, simulate: bool = True,
             rtol: float = 10, magic: str = "magic", bias: dict[str, float] | None = None,
-            tie_substrate: bool = True) -> PexResult:
+            tie_substrate: bool = True, supply_r: bool = False) -> PexResult:
     t_start = time.time()
     out = Path(outdir) if outdir else REPO / "build" / "pex" / top
     out.mkdir(parents=True, exist_ok=True)
@@ -301,9 +302,20 @@ def run_pex(gds, top: str, schematic_spice=None, outdir=None, *, simulate: bool 
         pins = subckt_pins(sch.read_text(errors="replace"), top)
         if pins is None:
             return fail(f"schematic {sch} has no .subckt {top}")
+    env = {"DICML_RTOL": str(rtol)}
+    if not supply_r:
+        # Supply nets get no extresist network: their R is irrelevant to the benches (the supplies
+        # are ideal sources at the ports and carry DC), yet on the rings and taps it was 98 % of the
+        # R elements (conventional latch: 1538 of 1566) and each R split its coupling C into
+        # per-node pieces. Measured on the conventional latch (see docs/notes.md): clock-to-Q the
+        # same within 1 ps, the deck several times faster.
+        ports = pins if pins is not None else []
+        sup = [p for p in ports if p.lower() in GROUND_PINS | SUPPLY_PINS]
+        if sup:
+            env["DICML_RIGNORE"] = " ".join(sup)
     try:
         run_magic("rc.tcl", Path(gds), top, res.raw_netlist, out / "ext", out / "magic_rc.log", magic=magic,
-                  extra_env={"DICML_RTOL": str(rtol)})
+                  extra_env=env)
         text, st = postprocess(res.raw_netlist.read_text(errors="replace"), top, pins, src=str(gds))
     except VerifyError as e:
         return fail(str(e))
@@ -351,10 +363,13 @@ def main(argv=None) -> int:
     ap.add_argument("--bias", action="append", default=[], metavar="PIN=V",
                     help="drive PIN to V volts in the op check (repeatable)")
     ap.add_argument("--rtol", type=float, default=10, help="extresist tolerance (default 10)")
+    ap.add_argument("--supply-r", action="store_true",
+                    help="also resistance-extract the supply nets (default: they are left lumped)")
     a = ap.parse_args(argv)
     try:
         bias = {k: float(v) for k, v in (b.split("=", 1) for b in a.bias)}
-        res = run_pex(a.gds, a.top, a.schematic, a.outdir, simulate=not a.no_sim, rtol=a.rtol, bias=bias)
+        res = run_pex(a.gds, a.top, a.schematic, a.outdir, simulate=not a.no_sim, rtol=a.rtol, bias=bias,
+                      supply_r=a.supply_r)
     except pdk.PdkError as e:
         res = PexResult(cell=a.top, passed=False, reason=str(e))
     if res.netlist and res.netlist.exists():

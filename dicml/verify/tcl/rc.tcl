@@ -26,6 +26,9 @@ extract all
 ext2sim labels on
 ext2sim -p $extdir
 extresist tolerance $rtol
+if {[info exists ::env(DICML_RIGNORE)]} {
+    foreach n $::env(DICML_RIGNORE) { extresist ignore $n }
+}
 extresist all
 ext2spice lvs
 # flat, one .subckt for the top cell, every coupling C, the extresist R networks
