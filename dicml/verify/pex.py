@@ -307,8 +307,8 @@ def run_pex(gds, top: str, schematic_spice=None, outdir=None, *, simulate: bool 
         # Supply nets get no extresist network: their R is irrelevant to the benches (the supplies
         # are ideal sources at the ports and carry DC), yet on the rings and taps it was 98 % of the
         # R elements (conventional latch: 1538 of 1566) and each R split its coupling C into
-        # per-node pieces. Measured on the conventional latch (see docs/notes.md): clock-to-Q the
-        # same within 1 ps, the deck several times faster.
+        # per-node pieces. Measured on the conventional latch (docs/notes.md): clock-to-Q 76.436 ps
+        # at tt and 84.264 ps at ss:1.62:125 either way; one clk_to_q deck 165 s -> 18 s.
         ports = pins if pins is not None else []
         sup = [p for p in ports if p.lower() in GROUND_PINS | SUPPLY_PINS]
         if sup:
