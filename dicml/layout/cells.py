@@ -98,6 +98,23 @@ ROW_WIDTH_FACTORS = (0.5, 0.65, 0.8, 1.0, 1.3, 1.7, 2.2, 3.0)     # row wrap wid
 K_WIRE = 5.0
 
 
+# placements routed per style, best estimated score first (routing takes seconds per placement on
+# the bias block; the estimate ranks the winner among the first few on every registered cell)
+ROUTE_TRIES = 6
+
+
+def _hpwl(pl: Placement) -> float:
+    """Half-perimeter of every signal net's terminals (µm): the wire estimate before routing."""
+    nets: dict[str, db.DBox] = {}
+    for net, _, boxes in pl.terminals():
+        if net in ("VDD", "VSS"):
+            continue
+        for b in boxes:
+            c = b.center()
+            nets[net] = nets.get(net, db.DBox()) + db.DBox(c, c)
+    return sum(b.width() + b.height() for b in nets.values())
+
+
 def _signal_wire(routes) -> float:
     """Routed length (µm) of every net but the supplies (a proxy for the wiring capacitance)."""
     return sum(R.ROUTE_PITCH for r in routes if r.net not in ("VDD", "VSS")
@@ -120,6 +137,7 @@ def layout_circuit(circuit: Circuit, verbose: bool = True, styles=None, factors=
         w0 = _square_width(_Cells(probe), [fold(d) for d in circuit.devices], channel)
         has_pfet = any(d.kind == "pfet" for d in circuit.devices)
         has_res = any(d.kind == "res" for d in circuit.devices)
+        placed = []
         for f, side, rb, pk in [(f, s, b, k) for f in factors for s in ((False, True) if has_pfet else (False,))
                                 for b in ((False, True) if has_res else (False,)) for k in (False, True)]:
             ly = P.new_layout()
@@ -129,6 +147,14 @@ def layout_circuit(circuit: Circuit, verbose: bool = True, styles=None, factors=
             if sig in seen:
                 continue
             seen.add(sig)
+            a = area_um2(pl.top)
+            placed.append((a + K_WIRE * _hpwl(pl), a, ly, pl))
+        # route in order of the score estimated with half-perimeter wire, at most ROUTE_TRIES that
+        # route; a placement whose area alone reaches the best score cannot win
+        best_score = None
+        for _, a, ly, pl in sorted(placed, key=lambda t: t[0]):
+            if best_score is not None and (a >= best_score or len(cands) >= ROUTE_TRIES):
+                break
             terms = [Terminal(net, label, boxes) for net, label, boxes in pl.terminals()]
             try:
                 routes = route(pl.top, terms, pl.ring_box, obstacles=_met1_obstacles(pl),
@@ -136,7 +162,10 @@ def layout_circuit(circuit: Circuit, verbose: bool = True, styles=None, factors=
             except RoutingError as e:
                 err = e
                 continue
-            cands.append((area_um2(pl.top), _signal_wire(routes), ly, pl, terms, routes))
+            w = _signal_wire(routes)
+            cands.append((a, w, ly, pl, terms, routes))
+            score = a + K_WIRE * w
+            best_score = score if best_score is None else min(best_score, score)
         if not cands:
             if verbose:
                 print(f"  route: channel {channel:g} ring {ring_space:g}: {err}; widening")

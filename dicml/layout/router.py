@@ -205,18 +205,16 @@ class Router:
             if i0 < i1 and j0 < j1:
                 self.over[layer, i0:i1, j0:j1] = cost
 
-    def _adj_cost(self, net, node) -> float:
-        """COST_ADJ if another net's metal (drawn or routed) lies within one track of node, plus the
-        node's COST_OVER."""
-        l, i, j = node
-        if self.over[l, i, j]:
-            return self.over[l, i, j] + self._adj_only(net, node)
-        return self._adj_only(net, node)
+    def _step_costs(self, net):
+        """Nodes next to another net's drawn metal (for `net`)."""
+        return self.adj > self.adj_own[net]
 
-    def _adj_only(self, net, node) -> float:
+    def _adj_cost(self, net, node, static) -> float:
+        """COST_OVER of the node, plus COST_ADJ next to another net's drawn or routed metal."""
         l, i, j = node
-        if self.adj[l, i, j] > self.adj_own[net][l, i, j]:
-            return COST_ADJ
+        c = self.over[l, i, j]
+        if static[l, i, j]:
+            return c + COST_ADJ
         nid = self.nid[net]
         g = self.g
         for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
@@ -224,8 +222,8 @@ class Router:
             if 0 <= ni < g.nx and 0 <= nj < g.ny:
                 o = self.occ[l, ni, nj]
                 if o != -1 and o != nid:
-                    return COST_ADJ
-        return 0.0
+                    return c + COST_ADJ
+        return c
 
     def _neighbours(self, node):
         l, i, j = node
@@ -237,8 +235,10 @@ class Router:
                 yield (l, ni, nj), COST_PREF if pref else COST_NONPREF
         yield (1 - l, i, j), COST_VIA
 
-    def _search(self, net, sources, targets):
+    def _search(self, net, sources, targets, static=None):
         """A* from the tree to the nearest target node (heuristic: distance to the targets' bbox)."""
+        if static is None:
+            static = self._step_costs(net)
         ti = [t[1] for t in targets]
         tj = [t[2] for t in targets]
         i0, i1, j0, j1 = min(ti), max(ti), min(tj), max(tj)
@@ -267,7 +267,7 @@ class Router:
             for v, c in self._neighbours(u):
                 if v[0] != u[0] and not self.usable(net, (v[0], u[1], u[2])):
                     continue
-                nd = d + c + self._adj_cost(net, v)
+                nd = d + c + self._adj_cost(net, v, static)
                 if nd >= dist.get(v, 1e18):
                     continue
                 if not self.usable(net, v):
@@ -286,6 +286,7 @@ class Router:
         if not tree:
             raise RoutingError([net], f"pin {labels[0]} has no free access node")
         todo = list(labels[1:])
+        static = self._step_costs(net)
         while todo:
             targets = {}
             for lb in todo:
@@ -298,7 +299,7 @@ class Router:
                     todo.remove(lb)
                     tree |= {n for n in self.access[lb] if self.usable(net, n)}
                 continue
-            path = self._search(net, tree, set(targets))
+            path = self._search(net, tree, set(targets), static)
             if path is None:
                 raise RoutingError([net], f"cannot reach {', '.join(todo)}")
             lb = targets[path[-1]]
