@@ -175,16 +175,98 @@ def routed_diffpair():
     return c, gds, top.name, layout_circuit.last_placement
 
 
-def test_common_centroid_and_dummies(routed_diffpair):
-    c, gds, top, pl = routed_diffpair
+def _dev(name, nets, role, nf=2, w=2.0):
+    return Device(name, "nfet", nets + ("VSS",), w, 0.15, nf, role)
+
+
+def test_pair_fingers_share_columns():
+    """A matched pair sharing a net is planned as one diffusion: other roles in two-finger units
+    with every drain column between two fingers; clock/tail roles finger by finger, A B B A."""
+    from dicml.layout.place import pair_fingers
+    a, b = _dev("M1", ("OUTN", "INP", "TAIL"), "data"), _dev("M2", ("OUTP", "INN", "TAIL"), "data")
+    cols, gates, lab, bottom = pair_fingers(a, b)
+    assert cols == ["S", "D", "S", "D2", "S"] and gates == ["G", "G", "G2", "G2"]
+    assert (lab["D"], lab["D2"], lab["S"], lab["G"], lab["G2"]) == ("OUTN", "OUTP", "TAIL", "INP", "INN")
+    assert bottom == {"S", "S2"}
+    # four fingers a side: the two-finger units go A B B A, drains still shared
+    a4, b4 = _dev("M1", a.nets[:3], "data", nf=4, w=4.0), _dev("M2", b.nets[:3], "data", nf=4, w=4.0)
+    cols, gates, _, _ = pair_fingers(a4, b4)
+    assert cols == ["S", "D", "S", "D2", "S", "D2", "S", "D", "S"]
+    assert gates == ["G", "G", "G2", "G2", "G2", "G2", "G", "G"]
+    # the brief's common-centroid pairs
+    c, d = _dev("M2", ("ST", "CK", "TAIL"), "clock"), _dev("M3", ("SH", "CKB", "TAIL"), "clock")
+    cols, gates, _, _ = pair_fingers(c, d)
+    assert gates == ["G", "G2", "G2", "G"] and cols == ["D", "S", "D2", "S", "D"]
+    # nothing shared: no single diffusion
+    assert pair_fingers(_dev("M5", ("A", "G", "B"), "cascode"), _dev("M6", ("C", "G2", "E"), "cascode")) is None
+
+
+def clock_pair() -> Circuit:
+    c = Circuit("t_ckpair", ["CK", "CKB", "ST", "SH", "IBIAS", "VDD", "VSS"])
+    c.add(Device("M2", "nfet", ("ST", "CK", "TAIL", "VSS"), 5, 0.15, 2, "clock"),
+          Device("M3", "nfet", ("SH", "CKB", "TAIL", "VSS"), 5, 0.15, 2, "clock"),
+          Device("M1", "nfet", ("TAIL", "IBIAS", "VSS", "VSS"), 12, 1.5, 4, "tail"),
+          Device("MB", "nfet", ("IBIAS", "IBIAS", "VSS", "VSS"), 3, 1.5, 1, "bias_mirror"),
+          Device("R1", "res", ("VDD", "ST", "VSS"), 0.69, 3.0, role="load"),
+          Device("R2", "res", ("VDD", "SH", "VSS"), 0.69, 3.0, role="load"))
+    return c
+
+
+def test_common_centroid_and_dummies():
+    """The clock pair is one diffusion A B B A (common centroid), with a tied dummy at each end of
+    its row; every dummy is tied to its rail."""
+    c = clock_pair()
+    ly, top = layout_circuit(c, verbose=False)
+    pl = layout_circuit.last_placement
+    ck = [p for p in pl.placed if p.device is not None and p.device.role == "clock"]
+    assert len(ck) == 1, [p.name for p in ck]                  # both devices in one cell
+    info = P.info(ck[0].cell)
+    assert info["gates"] == ["G", "G2", "G2", "G"]
+    assert {ck[0].nets[g] for g in ("G", "G2")} == {"CK", "CKB"}
+    y = (ck[0].trans * ck[0].cell.dbbox()).center().y
     row = sorted((p for p in pl.placed if p.device is not None and p.device.kind == "nfet"
-                  and p.trans.disp.y < 4), key=lambda p: p.trans.disp.x)
+                  and (p.trans * p.cell.dbbox()).contains(db.DPoint((p.trans * p.cell.dbbox()).center().x, y))),
+                 key=lambda p: p.trans.disp.x)
     names = [p.name for p in row]
-    i = names.index("M1_a")
-    assert names[i:i + 4] == ["M1_a", "M2_a", "M2_b", "M1_b"]          # A B B A
-    assert names[0].startswith("DUMMY") and names[-1].startswith("DUMMY")
+    assert names[0].startswith("DUMMY") and names[-1].startswith("DUMMY") and ck[0].name in names, names
     assert all(d.nets == ("VSS",) * 4 for d in pl.dummies if d.kind == "nfet")
     assert all(d.nets == ("VDD",) * 4 for d in pl.dummies if d.kind == "pfet")
+
+
+@needs_magic
+def test_pair_extracts_with_one_shared_drain_column():
+    """A two-finger-a-side pair in one diffusion: Magic extracts four devices, and each drain net's
+    junction is one contact column shared by two fingers (not two end columns of separate cells)."""
+    from dicml.verify.pex import net_parasitics, run_pex
+    wf = 2.0
+    ly = P.new_layout()
+    cell = P.mos_fingers(ly, "nfet", wf, 0.15, ["S", "D", "S", "D2", "S"], ["G", "G", "G2", "G2"])
+    top = guard_block(ly, [cell], "t_pairdiff")
+    inst = next(top.each_inst())
+    for lbl, boxes in P.pins(cell).items():
+        b = inst.dcplx_trans * boxes[0]
+        top.shapes(ly.layer(68, 16)).insert(b)
+        top.shapes(ly.layer(68, 5)).insert(db.DText(lbl, db.DTrans(b.center().x, b.center().y)))
+    d = OUT / "pairdiff"
+    d.mkdir(parents=True, exist_ok=True)
+    gds = d / "t_pairdiff.gds"
+    ly.write(str(gds))
+    sch = d / "t_pairdiff.spice"
+    sch.write_text(".subckt t_pairdiff D D2 G G2 S\n"
+                   "XM1 D G S VSUBS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=2\n"
+                   "XM2 D2 G2 S VSUBS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=2\n.ends\n")
+    r = run_pex(gds, "t_pairdiff", sch, outdir=d / "pex", simulate=False)
+    assert r.passed, r.line()
+    assert r.n_devices == 4
+    text = r.netlist.read_text()
+    assert text.count(f" w={wf:g} ") == 4
+    par = net_parasitics(text, sch.read_text())
+    column = (R.LICON_W + 2 * R.LICON_S_GATE) * wf           # one interior contact column
+    for n in ("D", "D2"):
+        assert par[n]["ad"] == pytest.approx(column, rel=1e-3), (n, par[n])
+    # three source columns: two at the ends, one shared in the middle
+    end = (R.DIFF_ENC_LICON_1D + R.LICON_W + R.LICON_S_GATE) * wf
+    assert par["S"]["ad"] == pytest.approx(column + 2 * end, rel=1e-3)
 
 
 @needs_klayout

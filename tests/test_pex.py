@@ -166,3 +166,38 @@ def test_finger_forms_in_ngspice():
     p = pex.run_pex(gds, "pm", d / "m.spice", outdir=d / "pex", bias=bias)
     assert p.passed, p.line()
     assert 0.8 < p.sim_currents["D"] / cur["layout"] <= 1.0, (p.sim_currents, cur)
+
+
+# ------------------------------------------------------------------ the winning latch's parasitics
+
+# Bounds on the extracted wiring C (fF, to every other net and the substrate) of the conventional
+# latch's critical nets, set from the layout of this change with room for resizing (measured at
+# the time: Q 3.72, QB 4.04, ST 2.75, SH 3.12, TAIL 2.72 fF; before it, Q 10.6 and QB 8.3 fF).
+WIRING_C_BOUND_FF = {"Q": 4.5, "QB": 4.5, "ST": 4.0, "SH": 4.0, "TAIL": 4.0}
+
+
+@needs_tools
+def test_conventional_latch_wiring_c_and_drain_junction_bounds():
+    """The conventional latch as `make gds` builds it: the wiring C of Q, QB and the pair / tail
+    source nodes stays under WIRING_C_BOUND_FF, and the output drain junction is no more than one
+    contact column per two fingers (the columns shared), as the kit rules draw them."""
+    from dicml.circuits.registry import TOPOLOGIES
+    from dicml.layout import rules as R
+    from dicml.layout.cells import build
+    from dicml.layout.place import fold
+    d = case_dir("conventional")
+    gds, top = build("conventional", d)
+    r = pex.run_pex(gds, top, gds.with_suffix(".spice"), outdir=d / "out", simulate=False)
+    assert r.passed, r.line()
+    par = pex.net_parasitics(r.netlist.read_text(), gds.with_suffix(".spice").read_text())
+    for net, bound in WIRING_C_BOUND_FF.items():
+        assert par[net]["c_ff"] <= bound, f"{net}: wiring C {par[net]['c_ff']:.2f} fF > {bound} fF"
+    circ = TOPOLOGIES["conventional"].circuit()
+    col = R.LICON_W + 2 * R.LICON_S_GATE
+    end = R.DIFF_ENC_LICON_1D + R.LICON_W + R.LICON_S_GATE
+    for net in ("Q", "QB"):
+        shared = 0.0
+        for dv in (fold(x) for x in circ.devices if x.kind == "nfet" and x.nets[0] == net):
+            wf = dv.w / dv.nf
+            shared += (dv.nf // 2) * col * wf + (dv.nf % 2) * end * wf
+        assert par[net]["ad"] <= shared * (1 + 1e-3), (net, par[net]["ad"], shared)
