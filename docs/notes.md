@@ -18,3 +18,22 @@
   check's supply-current decks ran 6 at once on the 2 cores (the runner then took the machine's core
   count) and came within 5 s of the old 600 s per-deck timeout. The runner now takes the cores it
   may use (`os.sched_getaffinity`) and the default per-deck timeout is 1800 s.
+- **Layout parasitics of the conventional latch (layout-compact branch, extracted at tt).** The first
+  layout put every finger in a cell of its own (no shared diffusion) in one 31 um row: Q 10.6 fF and
+  QB 8.3 fF of wiring C, Q drain junction 3.5 um2, clock-to-Q 110.3 ps (schematic 55.8). What each
+  parasitic costs was measured by deleting it from the extracted netlist of the new layout (clk_to_q
+  bench, tt, 76.4 ps with all): all wiring C -12.6 ps, all ad/as/pd/ps -7.8 ps; C on Q/QB -9.0 ps
+  (7.8 fF: ~1.2 ps/fF), C on ST/SH -5.8 ps (5.9 fF), C on the data / clock inputs (the load
+  latch's D/DB hang on Q/QB) -1.9 ps, C on TAIL and IBIAS 0; junctions of ST/SH -5.7 ps, of Q/QB
+  -2.2 ps, of TAIL 0. So after Q/QB, the pair source nodes ST/SH matter most, and TAIL not at all. Lessons, each measured with Magic on a
+  cell alone: (1) met1 over the contact columns couples a drain to its source neighbours: 1.06 fF
+  for one 3.5 um drain column between two source columns; li1-only columns 0.45 fF. (2) A gate strap
+  below the diffusion with its li1 riser up the side: 1.52 fF on that gate; two straps side by side
+  above the diffusion (A A B B): 0.74 fF. (3) A res_high_po head is 0.70 fF to the substrate (its
+  poly, licons 0.19 x 2.0 and pads); the resistor body has no capacitance in the model or the
+  extraction. (4) Rows per stack level (tail, clock pair, pairs) with the resistors standing beside
+  the top row: 358 um2, clock-to-Q 76.4 ps; the same devices packed into fewer rows: 303 um2, 78.6 ps.
+- **PEX supply nets.** Magic's extresist put 1538 of the conventional latch's 1566 R elements on VSS
+  (rings, taps) and split every coupling C to VSS into per-node pieces (999 C). With `extresist
+  ignore` on the supply ports: 28 R, 87 C, the same per-net C, clock-to-Q 76.436 ps at tt and 84.264
+  ps at ss:1.62:125 both ways; one clk_to_q deck 165 s -> 18 s (3 jobs on a shared 8-core machine).
