@@ -37,3 +37,11 @@
   (rings, taps) and split every coupling C to VSS into per-node pieces (999 C). With `extresist
   ignore` on the supply ports: 28 R, 87 C, the same per-net C, clock-to-Q 76.436 ps at tt and 84.264
   ps at ss:1.62:125 both ways; one clk_to_q deck 165 s -> 18 s (3 jobs on a shared 8-core machine).
+- **Magic junction areas across subcells.** In a trial layout of the conventional latch with the
+  data pair split into two instances of one two-finger cell around the hold pair, ext2spice
+  (hierarchy off) gave one data device the whole QB node's area (ad=1.61 = its own 0.63 + the hold
+  pair's 0.98 um2) while the hold devices kept their own 0.49 + 0.49: QB carried 2.59 um2 in the
+  netlist against 1.61 drawn (ST: 6.70 against about 4.0). The layouts that make gds builds now
+  (pairs in one diffusion) extract with each node counted once (Q 1.61, ST 3.34, SH 3.68 um2, the
+  sums of the drawn columns). Check `dicml.verify.pex.net_parasitics` against the drawn columns
+  when a net's devices sit in several instances of one cell.
