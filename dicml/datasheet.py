@@ -16,7 +16,9 @@ PIN_TEXT = {
     "CK": "clock: transparent while CK > CKB", "CKB": "clock, complement",
     "Q": "output (resistor load to VDD)", "QB": "output, complement",
     "IBIAS": "bias current input: 25 µA sourced into the pin (from dicml_bias IBk)",
-    "IREF": "reference current input", "VDD": "supply 1.62-1.98 V", "VSS": "ground / substrate",
+    "IREF": ("reference current input, about 23 µA sourced into the pin from VDD by a pfet-type source; "
+             "the pin sits at 1.25-1.33 V, leaving the source >= 0.29 V (row iref_compliance >= 0.25 V)"),
+    "VDD": "supply 1.62-1.98 V", "VSS": "ground / substrate",
 }
 # bench command per row (what reproduces the figure)
 COMMAND = {
@@ -36,7 +38,8 @@ def write(block: str, cell: str, circuit, rows_for: str) -> Path:
            f"(`{check_cmd} [--view extracted] [--full]`).", "",
            "STATUS", "",
            "## Pins", "", "| pin | function |", "|---|---|"]
-    out += [f"| {p} | {PIN_TEXT.get(p, 'bias output: sources 25 µA into one latch IBIAS')} |" for p in circuit.pins]
+    out += [f"| {p} | {PIN_TEXT.get(p, 'bias output: sources the latch bias (nominal 25 µA) into one latch IBIAS')} |"
+            for p in circuit.pins]
     out += ["", "## Operating conditions", "",
             "Supply 1.62-1.98 V, -40 to 125 °C, process tt/ss/ff (kit corners), IBIAS 25 µA.", "",
             "## Figures", "",

@@ -35,6 +35,7 @@ PROJECT_ROWS = {
     "bias_startup": "%",
     "tail_matching": "%",
     "swing_tracking": "mV",
+    "iref_compliance": "V",
 }
 REQUIRED_KEYS = {"brief", "origin", "applies_to", "unit", "corners", "definition"}
 OPTIONAL_KEYS = {"min", "max", "brief_min", "brief_max", "reason", "compare"}

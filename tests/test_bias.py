@@ -9,10 +9,10 @@ import math
 import pytest
 
 from dicml import BUILD, runner
-from dicml.benches import bias_psrr, swing_tracking
+from dicml.benches import bias_compliance, bias_psrr, divider, swing_tracking
 from dicml.circuits import bias
 from dicml.circuits.netlist import Circuit
-from dicml.corners import TYPICAL
+from dicml.corners import TYPICAL, Corner
 
 pytestmark = pytest.mark.filterwarnings("ignore")
 
@@ -41,9 +41,14 @@ def results(sizes):
              swing_tracking.op_deck(TYPICAL, sizes, block=open_in),
              swing_tracking.op_deck(TYPICAL, sizes, block=half_ref)]
     decks += bias_psrr.ac_decks([TYPICAL], sizes, "schematic", "standin")
+    decks += bias_compliance.decks([TYPICAL, WORST_COMPLIANCE], sizes)
     res = runner.run(decks)
     return {"good": swing_tracking.op_summary(res[0]), "open_in": res[1], "half_ref": swing_tracking.op_summary(res[2]),
-            "psrr": res[3]}
+            "psrr": res[3], "compliance": res[4:6]}
+
+
+# low supply, cold, slow: the highest pin voltage against the lowest VDD
+WORST_COMPLIANCE = Corner("ss", 1.62, -40)
 
 
 def test_block_netlist(sizes):
@@ -76,7 +81,11 @@ def test_op_eight_outputs_near_nominal(sizes, results):
     assert abs(nominal / 25.0 - 1) < 0.15
     assert max(ib) - min(ib) < 1e-3 * nominal                       # identical without mismatch
     assert swing_tracking.static_tracking_ok(results["good"]), results["good"]
-    assert abs(results["good"]["swing_rep_mv"] / (2 * sizes["swing_se_mv"]) - 1) < 0.06   # RL vs its nominal estimate
+    # RL vs its nominal estimate, and the reference sink's compression: its drain sits at ~0.4 V under
+    # the pin-gated cascode (the pin must stay >= 0.25 V below VDD), so it carries 3.74 instead of
+    # 3.90 x IREF (-4 %); static drop 395 vs 424 mV at tt. The latch swing itself is held by the
+    # swing_tracking row (the target swing_se_mv was set from it).
+    assert abs(results["good"]["swing_rep_mv"] / (2 * sizes["swing_se_mv"]) - 1) < 0.09
 
 
 def test_psrr_measured(results):
@@ -101,3 +110,31 @@ def test_fault_input_open_fails_tracking(results):
     except runner.SimError:
         return                                     # no valid operating point at all: caught
     assert not swing_tracking.static_tracking_ok(s), s
+
+
+def test_iref_pin_leaves_a_pfet_source_its_headroom(results):
+    """The IREF pin (current sourced into it from VDD) sits well inside the rails: >= 0.25 V below
+    VDD at tt and at the worst corner (the former diode stack put it at 1.78 V, above 1.62 V)."""
+    for corner, r in zip((TYPICAL, WORST_COMPLIANCE), results["compliance"]):
+        vpin = r.value("vpin")
+        assert 0.5 < vpin < corner.vdd - 0.25, (corner, vpin)
+        assert 15e-6 < abs(r.value("ipin")) < 35e-6
+
+
+def test_block_bias_feeds_the_bench_nets_and_loads_the_spare_outputs(sizes):
+    """BlockBias: one dicml_bias instance, IBIAS nets through ammeters, six IBIAS-like dummies, the
+    bench's reference; on the latches' VDD unless made separate (then on its own source)."""
+    b = divider.BlockBias(sizes)
+    text = b(["ib0", "ib1"], TYPICAL)
+    assert text.count("XBKBIAS ") == 1 and ".subckt dicml_bias " in text
+    assert "VIBA_ib0 bk_ib0 ib0 0" in text and "VIBA_ib1 bk_ib1 ib1 0" in text
+    assert sum(1 for l in text.splitlines() if l.startswith("XBKD")) == 6
+    assert " vdd 0 dicml_bias" in text and "VBSUPB" not in text
+    sep = b.separate()(["ib0", "ib1"], TYPICAL)
+    assert "VBSUPB bk_vdd 0 1.8" in sep and " bk_vdd 0 dicml_bias" in sep
+    assert b.ibias_expr("ib1") == "i(VIBA_ib1)" and "dicml_bias" in b.note
+    assert divider.make_bias("ideal") is divider.ideal_bias
+    with pytest.raises(ValueError, match="9 IBIAS nets"):
+        b([f"n{k}" for k in range(9)], TYPICAL)
+    d = bias.ibias_dummy(sizes)
+    assert d.pins == ["IBIAS", "VSS"] and {x.kind for x in d.devices} == {"nfet"}

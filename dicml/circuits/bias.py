@@ -2,17 +2,19 @@
 
 Principle (sizes in designs/bias.yaml):
 
-* Quiet reference stack: IREF (about 23 µA into the pin) flows through a wide nfet diode MNG into a
-  copy of the latch's IBIAS diode MNREF (node RD). Every VSS-referenced bias comes from this stack and
-  none from a pfet source on VDD (whose current moves with the supply at 10 MHz): RD gates the nfet
-  copies (OTA tail, PB leg, reference sink) and the OTA mirror cascodes; the IREF pin (NCR) gates the
-  two 100 µA cascodes.
+* Quiet reference stack: IREF (about 23 µA, sourced into the pin) flows through ncr_units latch
+  loads' worth of res_high_po into a copy of the latch's IBIAS diode MNREF (node RD). Every VSS-referenced
+  bias comes from this stack and none from a pfet source on VDD (whose current moves with the
+  supply at 10 MHz): RD gates the nfet copies (OTA tail, PB leg, reference sink) and the OTA mirror
+  cascodes; the IREF pin (top of the resistors) gates the reference cascode, the tap NRC the replica
+  cascode. The pin sits a diode Vgs plus ncr_units*IREF*RL above VSS (1.25-1.33 V), so a
+  reference source on VDD keeps >= 0.29 V of compliance at 1.62 V (bench iref_compliance).
 * Reference leg = replica leg in structure: a copy of the latch tail (gate RD) under an nfet cascode
-  at NCR sinks 4*IREF through one latch load RL: VREF = VDD - 4*IREF*RL. The replica: a pfet leg
-  identical to the eight outputs feeds a copy of the latch's IBIAS diode (RN), mirrored 1:4 into a
-  copy of the latch tail under a narrower cascode (its drain near the real latch tail's, so the
-  replica sees the latch tail's compression), through one RL: VDD - VR = Iss*RL. Both OTA inputs
-  thus see the same R, nearly the same C and the same supply coupling, at every corner.
+  (gate: the pin) sinks 4*IREF through one latch load RL: VREF = VDD - 4*IREF*RL. The replica: a pfet
+  leg identical to the eight outputs feeds a copy of the latch's IBIAS diode (RN), mirrored 1:4 into
+  a copy of the latch tail under a cascode of the same size, gated ncr_gap units lower on the resistors
+  (its drain near the real latch tail's, so the replica sees the latch tail's compression), through
+  one RL: VDD - VR = Iss*RL. Both OTA inputs see the same R, the same C and the same supply coupling.
 * A folded-cascode OTA (nfet pair at the VDD-200 mV common mode; a pfet pair cannot work there with
   |Vth,p| ~ 1 V) compares VR with VREF and drives the gate PD of the cascoded pfet sources: replica
   leg and IB0..IB7, one matched group. The loop holds Iss*RL = 4*IREF*RL, i.e. swing = 8*IREF*RL.
@@ -20,11 +22,12 @@ Principle (sizes in designs/bias.yaml):
   the sheet resistance and the tail current tracks 1/RL.
 * VDD-referenced bias PB: an RD copy into a pfet diode; it gates the OTA pfet sources, the fold
   cascodes and the output cascodes.
-* Compensation: the nine pfet gates on PD (capacitance to VDD) are the dominant pole; they also make
-  PD follow VDD above the loop bandwidth. A small MOS capacitor on VR trims the remaining 10 MHz
-  error of the pfet sources.
+* Compensation: the nine pfet gates on PD and c_comp (capacitance to VDD) are the dominant pole; they
+  also make PD follow VDD above the loop bandwidth. A small MOS capacitor on VR (c_vr) cancels part
+  of the remaining 10 MHz error of the pfet sources (their drain-source voltage follows VDD only
+  about 80-95 %: at 1.62 V the cascode bias cannot be made exact); see designs/bias.yaml for its spread.
 * Start-up: no zero-current state (with no output current VR = VDD > VREF, so PD falls and turns the
-  sources on); the reference stack needs only IREF. bias_startup checks it with a supply ramp.
+  sources on); the reference stack and both cascode gates need only IREF. bias_startup checks it with a supply ramp.
 
 Only nfet_01v8, pfet_01v8 and res_high_po devices; no ideal element inside.
 """
@@ -60,6 +63,16 @@ def _res_chain(prefix, top, bottom, n, unit, role):
             for i in range(n)]
 
 
+def _seg_l(s, units: int) -> float:
+    """Body length of one res_high_po with the resistance of `units` latch loads in series (the model's
+    heads, ~525 Ω at w = 0.69 µm, counted once instead of `units` times)."""
+    u = s["res_unit"]
+    w, l = float(u["w"]), float(u["l"])
+    head = 525.0 * 0.69 / w
+    r = units * (325.0 * l / w + head)
+    return round((r - head) * w / 325.0, 2)
+
+
 def _cap(name, kind, net, sz):
     """MOS capacitor: gate on `net`, drain/source/body on the rail of its kind."""
     rail = "VSS" if kind == "nfet" else "VDD"
@@ -75,24 +88,33 @@ def bias_block(sizes: dict | None = None, *, loop_break: bool = False, name: str
     # loop break (phase-margin bench): replica node VR (low impedance, RL) | OTA input gate VRI
     # (high impedance), so every capacitance stays on its own side
     vri = "VRI" if loop_break else "VR"
-    # Reference. IREF flows through a wide nfet diode MNG (pin IREF = NCR) into a copy of the latch's
-    # IBIAS diode MNREF (node RD). Every VSS-referenced bias comes from this quiet stack, never from
-    # a pfet source on VDD: RD gates the nfet copies and the OTA mirror cascodes, NCR the two 100 µA
-    # cascodes. The reference leg has the replica leg's structure: a copy of the latch tail (1:4 to
-    # RD) under a cascode at NCR (wider: sink drain out of compression), one latch load RL:
-    # VREF = VDD - 4*IREF*RL.
-    c.add(_mos("MNG", "nfet", "IREF", "IREF", "RD", s["n_cr_diode"], "bias"))
+    # Reference. IREF (sourced into the pin by the reference, e.g. a pfet mirror on VDD) flows through
+    # ncr_units latch loads' worth of res_high_po (RNCA: pin -> NRC, RNCB: NRC -> RD; one resistor
+    # per segment, which lays out smaller than a string of units) into a copy of the
+    # latch's IBIAS diode MNREF (node RD). The string lifts the pin by ncr_units*IREF*RL (424 mV for
+    # 8 units) above the diode: the pin is the reference cascode's gate, the tap NRC (ncr_gap units
+    # lower) the replica cascode's. Every VSS-referenced bias comes from this quiet stack and none
+    # from a pfet source on VDD: RD gates the nfet copies and the OTA mirror cascodes. With IREF =
+    # V_BG/R_poly the lift is sheet-free; the pin sits at 1.25-1.33 V, leaving a reference source
+    # >= 0.29 V below VDD at every corner (row iref_compliance).
+    # The reference leg has the replica leg's structure: a copy of the latch tail (1:4 to RD) under
+    # a cascode (the replica's size: both OTA inputs see the same drain capacitance), one latch load
+    # RL: VREF = VDD - 4*IREF*RL.
+    gap = int(s["ncr_gap"])
+    w = float(s["res_unit"]["w"])
+    c.add(Device("RNCA", "res", ("IREF", "NRC", "VSS"), w, _seg_l(s, gap), 1, "bias"))
+    c.add(Device("RNCB", "res", ("NRC", "RD", "VSS"), w, _seg_l(s, int(s["ncr_units"]) - gap), 1, "bias"))
     c.add(_mos("MNREF", "nfet", "RD", "RD", "VSS", s["latch_diode"], "mirror"))
     c.add(_mos("MNRS", "nfet", "RS", "RD", "VSS", s["latch_tail"], "tail"))
     c.add(_mos("MNRC", "nfet", "VREF", "IREF", "RS", s["ref_casc"], "cascode"))
     c.add(*_res_chain("RREF", "VDD", "VREF", 1, s["res_unit"], "load"))
     # Replica: an output-style pfet leg into a copy of the latch IBIAS diode (RN), 1:4 to a copy of
-    # the latch tail, cascoded at NCR (drain near the latch tail's), one RL: VDD - VR = Iss*RL.
+    # the latch tail, cascoded from the tap NRC (drain near the latch tail's), one RL: VDD - VR = Iss*RL.
     c.add(_mos("MPTR", "pfet", "XR", "PD", "VDD", s["p_top"], "tail"))
     c.add(_mos("MPCR", "pfet", "RN", "PB", "XR", s["p_casc"], "cascode"))
     c.add(_mos("MRD", "nfet", "RN", "RN", "VSS", s["latch_diode"], "mirror"))
     c.add(_mos("MRT", "nfet", "RT", "RN", "VSS", s["latch_tail"], "tail"))
-    c.add(_mos("MRC", "nfet", "VR", "IREF", "RT", s["replica_casc"], "cascode"))
+    c.add(_mos("MRC", "nfet", "VR", "NRC", "RT", s["replica_casc"], "cascode"))
     c.add(*_res_chain("RRL", "VDD", "VR", 1, s["res_unit"], "load"))
     # Folded-cascode OTA: nfet pair at the VDD - 200 mV common mode (|Vth,p| ~ 1 V rules out a pfet
     # pair), pfet sources and fold cascodes (both gate PB), a low-voltage cascoded nfet mirror (cascode
@@ -108,7 +130,8 @@ def bias_block(sizes: dict | None = None, *, loop_break: bool = False, name: str
     c.add(_mos("MOM2", "nfet", "OMS2", "OM", "VSS", s["ota_nmir"], "mirror"))
     c.add(_mos("MOMC1", "nfet", "OM", "RD", "OMS1", s["ota_ncasc"], "cascode"))
     c.add(_mos("MOMC2", "nfet", "PD", "RD", "OMS2", s["ota_ncasc"], "cascode"))
-    # Optional compensation capacitor PD -> VDD (pfet MOS cap); the nine pfet gates on PD are enough.
+    # Compensation capacitor PD -> VDD (pfet MOS cap) beside the nine pfet gates: lowers the loop's
+    # unity-gain frequency a little and ties PD to VDD above it (10 MHz PSRR at ss, see c_comp).
     if s.get("c_comp"):
         c.add(_cap("MCC", "pfet", "PD", s["c_comp"]))
     # VDD-referenced bias PB: an RD copy into a pfet diode of the OTA source's size. It gates the
@@ -140,4 +163,14 @@ def standin_latch(sizes: dict | None = None, name: str = "bias_standin") -> Circ
     c.add(_mos("MP2", "nfet", "Q", "DB", "T", pair, "data"))
     c.add(*_res_chain("RQ", "VDD", "Q", 1, s["res_unit"], "load"))
     c.add(*_res_chain("RQB", "VDD", "QB", 1, s["res_unit"], "load"))
+    return c
+
+
+def ibias_dummy(sizes: dict | None = None, name: str = "dicml_ibias_dummy") -> Circuit:
+    """A load like one latch's IBIAS input, for a bias output no latch uses in a bench: the latch's
+    IBIAS diode and its 1:4 tail device's gate (drain, source and body on VSS). Pins IBIAS VSS."""
+    s = sizes or load_sizes()
+    c = Circuit(name, ["IBIAS", "VSS"])
+    c.add(_mos("MD", "nfet", "IBIAS", "IBIAS", "VSS", s["latch_diode"], "mirror"))
+    c.add(_mos("MT", "nfet", "VSS", "IBIAS", "VSS", s["latch_tail"], "tail"))
     return c

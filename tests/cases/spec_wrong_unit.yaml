@@ -211,3 +211,18 @@ rows:
     definition: >-
       diff_swing measured with the latch biased by the bias block (one of its eight outputs) instead
       of an ideal current; the hh/ll corners move RL by its process spread, which the replica must track.
+
+  iref_compliance:
+    brief: ""
+    origin: project
+    applies_to: [bias]
+    unit: V
+    min: 0.25
+    corners: [tt:1.8:27, ss:1.62:125, ff:1.98:-40, hh:1.8:125, ll:1.8:-40, ss:1.62:-40, ff:1.62:125, ss:1.8:-40, tt:1.8:-40, tt:1.8:125, ss:1.98:27, ff:1.8:27]
+    definition: >-
+      Headroom the bias block leaves to its reference: VDD - V(IREF) at the DC operating point, with
+      IREF (the bandgap-model reference current, bias_psrr) sourced into the IREF pin from VDD and the
+      block driving its eight latch loads. The pin expects a pfet-type source on VDD (mirror output or
+      cascoded pfet), which needs about 250 mV below VDD to stay in saturation. Checked at every
+      corner where a bench runs the block (the supply range, both temperature ends, hh/ll), with
+      ss:1.62:-40 the worst case.

@@ -39,8 +39,20 @@ dicml/cli.py              `dicml <verb>`
 
 ## Bias block contract
 
-`IREF IB0 IB1 IB2 IB3 IB4 IB5 IB6 IB7 VDD VSS` — IREF is the reference current input (a bench
-drives it from an ideal source); IB0..IB7 each source 25 µA into one latch's IBIAS pin.
+`IREF IB0 IB1 IB2 IB3 IB4 IB5 IB6 IB7 VDD VSS` — IB0..IB7 each source the latch bias (nominal
+25 µA; 24 µA at tt with the committed swing target) into one latch's IBIAS pin.
+
+- IREF: reference current input, about 23 µA (swing target / (4·RL); a bandgap current V_BG/R_poly,
+  so the swing is sheet-resistance free), **sourced into the pin from VDD** by a pfet-type source
+  (pfet mirror output, or cascoded pfet). The pin sits one nfet Vgs plus 8·IREF·RL above VSS
+  (1.25-1.33 V) and leaves the source at least 0.29 V below VDD at every corner, 1.62-1.98 V,
+  -40..125 °C (row `iref_compliance` ≥ 0.25 V, held at every corner where a bench runs the block).
+  A current sunk out of the pin, or a source that needs more than 250 mV, does not fit.
+- The benches drive IREF from an ideal bandgap model (`bias_psrr.iref_lines`); inside the block there
+  is no ideal element.
+- The latch benches take their IBIAS from one dicml_bias instance (IB0, IB1 for the two latches of
+  a divider; spare outputs into IBIAS-like dummy loads: `divider.BlockBias`); `dicml check --bias ideal`
+  selects ideal 25 µA sources instead, for comparison. Every latch figure's note says which.
 
 ## Units
 
