@@ -6,6 +6,7 @@ without a row, or a required (row, corner) with no measurement, is a failure, ne
 from __future__ import annotations
 
 import importlib
+import inspect
 import json
 from dataclasses import asdict
 from pathlib import Path
@@ -32,7 +33,12 @@ BIAS_BENCHES = {
     "bias_startup": ("bias_startup",),
     "bias_matching": ("tail_matching",),
     "area.run_bias": ("area_bias",),
+    "bias_compliance": ("iref_compliance",),
 }
+# Cheap DC benches held at every corner of their row even when the check is restricted to its
+# default corners (the compliance must hold wherever a bench runs the block).
+EVERY_ROW_CORNER = {"bias_compliance"}
+BIASES = ("block", "ideal")
 # swing_tracking runs a latch of a topology on the bias block
 TRACKING_BENCHES = {"swing_tracking": ("swing_tracking",)}
 
@@ -62,7 +68,13 @@ def prepare_extracted(cells: list[str], rtol: float = 10) -> None:
 
 
 def run_benches(spec: Spec, topology: str, view: str, short: bool, only: list[Corner] | None,
-                benches: dict | None = None) -> list[Measurement]:
+                benches: dict | None = None, bias: str = "block", default_corners: bool = False) -> list[Measurement]:
+    """Every bench (or those in `benches`) at the rows' corners restricted to `only`. The latch
+    benches take their IBIAS from `bias`: 'block' (one dicml_bias instance, schematic view, IREF from
+    the bench: the default) or 'ideal' (ideal 25 µA sources, for comparison). `default_corners`:
+    `only` is the checker's default set, so EVERY_ROW_CORNER benches run at all their row's corners."""
+    from dicml.benches.divider import make_bias
+    bias_fn = make_bias(bias)
     out: list[Measurement] = []
     if view == "extracted":
         wants_bias = benches is None or any(b in benches for b in (*BIAS_BENCHES, *TRACKING_BENCHES))
@@ -72,7 +84,7 @@ def run_benches(spec: Spec, topology: str, view: str, short: bool, only: list[Co
         for name, rows in table.items():
             if benches is not None and name not in benches:
                 continue
-            corners = bench_corners(spec, rows, only)
+            corners = bench_corners(spec, rows, None if (default_corners and name in EVERY_ROW_CORNER) else only)
             if not corners:
                 continue
             print(f"bench {name} ({kind}, {view}, {'short' if short else 'full'}) at {len(corners)} corner(s)", flush=True)
@@ -80,6 +92,8 @@ def run_benches(spec: Spec, topology: str, view: str, short: bool, only: list[Co
             fn = getattr(importlib.import_module(f"dicml.benches.{module}"), func or "run")
             if kind == "bias":
                 out += fn(corners, view=view, short=short)
+            elif kind == "latch" and "bias" in inspect.signature(fn).parameters:
+                out += fn(topology, corners, view=view, short=short, bias=bias_fn)
             else:
                 out += fn(topology, corners, view=view, short=short)
     return out

@@ -38,14 +38,18 @@ def cmd_check(args) -> int:
     all_lines = []
     for name in _topologies(args.topology):
         ms = check.run_benches(spec, name, args.view, not args.full, only,
-                               set(args.bench.split(",")) if args.bench else None)
+                               set(args.bench.split(",")) if args.bench else None, bias=args.bias,
+                               default_corners=not args.corners)
         lines = check.evaluate(spec, ms)
+        for l in lines:
+            l["bias"] = args.bias
         if not args.bench:
             rows = [r for tbl in (check.LATCH_BENCHES, check.TRACKING_BENCHES) for rs in tbl.values() for r in rs]
             lines += check.missing(spec, ms, rows, only, name)
         all_lines += lines
     subset = f"-{args.bench.replace(',', '+')}" if args.bench else ""
-    path = check.save(all_lines, f"check-{args.view}-{args.topology}{subset}")
+    tag = "" if args.bias == "block" else f"-{args.bias}bias"
+    path = check.save(all_lines, f"check-{args.view}-{args.topology}{subset}{tag}")
     print(check.format_table(all_lines))
     failed = [l for l in all_lines if not l["passed"]]
     print(f"(measured lines kept in {path})")
@@ -111,6 +115,8 @@ def main(argv=None) -> int:
     p.add_argument("--corners", help="restrict to these corners (default: tt, ss:1.62:125, ff:1.98:-40)")
     p.add_argument("--full", action="store_true", help="full form of every bench (default: short)")
     p.add_argument("--bench", help="comma-separated bench names (default: all)")
+    p.add_argument("--bias", choices=("block", "ideal"), default="block",
+                   help="IBIAS of the latch benches: one dicml_bias block (default) or ideal 25 µA sources")
     p.set_defaults(fn=cmd_check)
 
     p = sub.add_parser("size", help="size a topology to the table (see dicml.size)")

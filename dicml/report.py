@@ -27,11 +27,14 @@ WINNER_RULE = ("meets every row at every check corner; then the lowest supply-cu
                "worst-case normalised margin")
 
 
-def load_lines(view: str) -> list[dict]:
-    """Every line the checks kept for this view; where several runs measured the same
-    (block, row, corner), the newest run wins."""
+def load_lines(view: str, bias: str = "block") -> list[dict]:
+    """Every line the checks kept for this view and latch bias ('block': the default `dicml check`,
+    latches biased by dicml_bias; 'ideal': `dicml check --bias ideal`, kept in *-idealbias.json);
+    where several runs measured the same (block, row, corner), the newest run wins."""
     latest: dict[tuple, dict] = {}
     for path in sorted((BUILD / "check").glob(f"check-{view}-*.json"), key=lambda p: p.stat().st_mtime):
+        if path.stem.endswith("-idealbias") != (bias == "ideal"):
+            continue
         for line in json.loads(path.read_text()):
             latest[(line["block"], line["row"], line["corner"])] = line
     return list(latest.values())
@@ -68,6 +71,7 @@ def write(path: Path = OUT) -> Path:
     # a topology wins only if every line it has, schematic and extracted, passes
     winner, notes = choose_winner(sch + ext, topologies)
     ext_index = {(l["block"], l["row"], l["corner"]): l for l in ext}
+    ideal_index = {(l["block"], l["row"], l["corner"]): l for l in load_lines("schematic", "ideal")}
     out = [
         "# CML latch comparison on SKY130",
         "",
@@ -76,6 +80,12 @@ def write(path: Path = OUT) -> Path:
         "Every number below was measured by the benches in `dicml/benches/`; the limits and the brief's",
         "figures come from `specs/dicml.yaml`.",
         "",
+        "**Bias:** the latch figures are measured with the latches biased by one `dicml_bias` block (IREF",
+        "from the bench's bandgap model; the block on the latches' VDD, except for the supply-current",
+        "ripple, whose definition keeps the bias source outside: there the block has its own supply and",
+        "its current is reported beside the row). The column *ideal bias* repeats the schematic figure",
+        "with ideal 25 µA IBIAS sources (`dicml check --bias ideal`) where that run exists.",
+        "",
         f"**Winner rule:** {WINNER_RULE}.",
         "",
         f"**Winner:** {winner or 'none: no topology meets every row (see below)'}",
@@ -83,15 +93,17 @@ def write(path: Path = OUT) -> Path:
     ]
     out += [f"- {n}" for n in notes]
     out += ["", "## Figures", "",
-            "| topology | figure | our limit | brief's figure | corner | schematic | extracted | degradation | result | note |",
-            "|---|---|---|---|---|---|---|---|---|---|"]
+            "| topology | figure | our limit | brief's figure | corner | schematic | ideal bias | extracted | degradation | result | note |",
+            "|---|---|---|---|---|---|---|---|---|---|---|"]
     for l in sch:
         e = ext_index.get((l["block"], l["row"], l["corner"]))
         ev = f"{e['value']:.4g}" if e else "—"
+        i = ideal_index.get((l["block"], l["row"], l["corner"]))
+        iv = f"{i['value']:.4g}" if i and i.get("bias") == "ideal" else "—"
         deg = (f"{100 * (e['value'] - l['value']) / l['value']:+.1f} %" if e and l["value"] else "—")
         res = "PASS" if l["passed"] and (e is None or e["passed"]) else "FAIL"
         out.append(f"| {l['block']} | {l['row']} | {l['limit']} | {l['brief']} | {l['corner']} | "
-                   f"{l['value']:.4g} {l.get('unit', '')} | {ev} | {deg} | {res} | {l.get('note', '')} {l.get('why', '')} |")
+                   f"{l['value']:.4g} {l.get('unit', '')} | {iv} | {ev} | {deg} | {res} | {l.get('note', '')} {l.get('why', '')} |")
     out += ["", "## The 45 nm paper, for comparison only", ""]
     out += [f"- {t}: {v}" for t, v in PAPER_45NM.items()]
     out += ["", "Hand values beside measured ones: `docs/spec-review.md` (regenerate with `dicml review`).", ""]

@@ -56,3 +56,34 @@ def test_winner_rule_meets_every_row_then_lowest_ripple():
     winner, notes = report.choose_winner(lines, ["a", "b", "c", "d"])
     assert winner == "b"
     assert any(n.startswith("c: fails 1 line") for n in notes) and "d: not measured" in notes
+
+
+def test_every_latch_bench_but_area_takes_the_bias_and_block_bias_is_the_default():
+    import importlib
+    import inspect
+    for name in check.LATCH_BENCHES:
+        module, _, func = name.partition(".")
+        fn = getattr(importlib.import_module(f"dicml.benches.{module}"), func or "run")
+        takes = "bias" in inspect.signature(fn).parameters
+        assert takes == (name != "area"), name
+    assert inspect.signature(check.run_benches).parameters["bias"].default == "block"
+    assert check.BIASES == ("block", "ideal")
+
+
+def test_compliance_is_held_at_every_row_corner_by_default():
+    rows = check.BIAS_BENCHES["bias_compliance"]
+    assert "bias_compliance" in check.EVERY_ROW_CORNER
+    every = check.bench_corners(SPEC, rows, None)
+    assert len(every) == len(SPEC.rows["iref_compliance"].corners) > 3
+    assert {"hh:1.8:125", "ll:1.8:-40", "ss:1.62:-40"} <= {str(c) for c in every}
+
+
+def test_report_keeps_ideal_bias_runs_apart(tmp_path, monkeypatch):
+    import json
+    monkeypatch.setattr(report, "BUILD", tmp_path)
+    (tmp_path / "check").mkdir()
+    line = {"block": "t", "row": "diff_swing", "corner": "tt:1.8:27", "value": 1.0}
+    (tmp_path / "check" / "check-schematic-t.json").write_text(json.dumps([{**line, "bias": "block"}]))
+    (tmp_path / "check" / "check-schematic-t-idealbias.json").write_text(json.dumps([{**line, "value": 2.0, "bias": "ideal"}]))
+    assert [l["value"] for l in report.load_lines("schematic")] == [1.0]
+    assert [l["value"] for l in report.load_lines("schematic", "ideal")] == [2.0]

@@ -58,17 +58,20 @@ def iref_nominal_a(sizes: dict) -> float:
     return float(sizes.get("swing_se_mv", 200)) * 1e-3 / (4 * unit_r_nom(sizes))
 
 
-def iref_lines(sizes: dict, iref: str = "vbg") -> str:
+def iref_lines(sizes: dict, iref: str = "vbg", node: str = "iref", prefix: str = "") -> str:
+    """The bench's reference current into `node` (element names get `prefix` after their type letter
+    and internal nodes its lower case, so a second copy can sit in a deck that has one already)."""
     i_nom = iref_nominal_a(sizes)
     if iref == "const":
-        return f"IREF0 0 iref {i_nom:.6g}"
+        return f"I{prefix}REF0 0 {node} {i_nom:.6g}"
     u = sizes["res_unit"]
     model = bias.Device("x", "res", ("a", "b", "c"), float(u["w"]), float(u["l"])).model
     vbg = float(sizes.get("swing_se_mv", 200)) * 1e-3 * N_BG / 4      # drop = 4*VBG/N_BG, sheet-free
-    nets = ["nbg"] + [f"nbg{i}" for i in range(1, N_BG)] + ["nbgm"]
-    lines = [f"VBG nbg 0 {vbg:g}"]
-    lines += [f"XRBG{i} {nets[i]} {nets[i+1]} 0 {model} l={float(u['l']):g}" for i in range(N_BG)]
-    lines += ["VAMBG nbgm 0 0", "FIREF 0 iref VAMBG 1"]
+    p = prefix.lower()
+    nets = [f"{p}nbg"] + [f"{p}nbg{i}" for i in range(1, N_BG)] + [f"{p}nbgm"]
+    lines = [f"V{prefix}BG {p}nbg 0 {vbg:g}"]
+    lines += [f"X{prefix}RBG{i} {nets[i]} {nets[i+1]} 0 {model} l={float(u['l']):g}" for i in range(N_BG)]
+    lines += [f"V{prefix}AMBG {p}nbgm 0 0", f"F{prefix}IREF 0 {node} V{prefix}AMBG 1"]
     return "\n".join(lines)
 
 

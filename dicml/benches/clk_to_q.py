@@ -12,7 +12,7 @@ import numpy as np
 
 from dicml import runner
 from dicml.benches.common import Measurement
-from dicml.benches.divider import BIAS_NOTE, crossings, ideal_bias, latch_with_load_deck, read_wrdata
+from dicml.benches.divider import bias_note, crossings, ideal_bias, latch_with_load_deck, read_wrdata
 from dicml.corners import Corner, parse_corners
 
 ROWS = {"tt": "clk_to_q_tt", "ss": "clk_to_q_ss"}
@@ -76,9 +76,9 @@ def run(topology: str, corners=None, view: str = "schematic", short: bool = True
         t, (vck, vq) = read_wrdata(r.file("c2q.txt"), 2)
         rise, fall = clk_to_q_delays(t, vck, vq)
         if rise.size == 0 or fall.size == 0:
-            val, note = float("inf"), f"Q did not follow D (rising {rise.size}, falling {fall.size} edges); {BIAS_NOTE}"
+            val, note = float("inf"), f"Q did not follow D (rising {rise.size}, falling {fall.size} edges); {bias_note(bias)}"
         else:
             val = 1e12 * max(rise.max(), fall.max())
-            note = f"rise {1e12*rise.max():.1f} ps, fall {1e12*fall.max():.1f} ps; 1 GHz clock, load latch; {BIAS_NOTE}"
+            note = f"rise {1e12*rise.max():.1f} ps, fall {1e12*fall.max():.1f} ps; 1 GHz clock, load latch; {bias_note(bias)}"
         out.append(Measurement(row_for(c), topology, str(c), val, view, note))
     return out

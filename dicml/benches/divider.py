@@ -7,8 +7,9 @@ Nets of the divide-by-2 (`divider_body`):
   master XM: D=qb DB=q CK=ck CKB=ckb Q=mq QB=mqb IBIAS=ib0 VSS=vss0
   slave  XS: D=mq DB=mqb CK=ckb CKB=ck Q=q QB=qb IBIAS=ib1 VSS=vss1
   supply VDD: vdd (source `VDD`), each latch's VSS through its own 0 V source VSS0/VSS1 so a bench can
-  read one latch's ground current as i(VSS0). The bias is a parameter: `bias(nets, corner) -> text`
-  (default: ideal 25 µA sources from their own ideal supply `vbsup`, so they are not in i(VDD)).
+  read one latch's ground current as i(VSS0). The bias is a parameter: `bias(nets, corner) -> text`:
+  `ideal_bias` (ideal 25 µA sources from their own ideal supply `vbsup`, so they are not in i(VDD)) or
+  a `BlockBias` (one dicml_bias instance, IREF from the bench; what `dicml check` uses by default).
 Single-latch fixture (`latch_with_load_body`): DUT XD (D=d DB=db, CK=ck CKB=ckb, Q=q QB=qb, ib0, vss0)
   loaded by XL (D=q DB=qb, same clock, Q=lq QB=lqb, ib1, vss1).
 """
@@ -35,6 +36,83 @@ def ideal_bias(nets: list[str], corner: Corner) -> str:
     lines = [f"VBSUP vbsup 0 {corner.vdd:g}"]
     lines += [f"IB_{n} vbsup {n} {IBIAS_A:g}" for n in nets]
     return "\n".join(lines)
+
+
+ideal_bias.note = BIAS_NOTE
+ideal_bias.kind = "ideal"
+
+
+def ibias_expr(bias, net: str) -> str:
+    """ngspice expression of the current flowing into IBIAS net `net` from `bias`."""
+    fn = getattr(bias, "ibias_expr", None)
+    return fn(net) if fn else f"{IBIAS_A:g}"
+
+
+def bias_note(bias) -> str:
+    return getattr(bias, "note", "bias: " + getattr(bias, "__name__", "custom"))
+
+
+class BlockBias:
+    """A BiasFn: one dicml_bias instance biases the bench's latches, IBIAS net k from output IBk
+    (through a 0 V ammeter VIBA_<net>, read by `ibias_expr`); the unused outputs each drive a dummy
+    load like a latch's IBIAS input (its diode, and its tail device's gate). IREF is the bench's
+    ideal reference (bandgap model, bias_psrr.iref_lines).
+
+    own_supply=False: the block hangs on the latches' supply `vdd` (as on chip, so a disturbance on
+    VDD reaches it). own_supply=True: it hangs on its own ideal source VBSUPB at the corner supply,
+    so i(VDD) is the latches' current only ("bias source outside", row supply_current_ripple) and the
+    block's own current is i(VBSUPB).
+
+    The block is netlisted in `view` (default schematic: the extracted block is ~30k R, too slow for
+    the latch transients)."""
+
+    kind = "block"
+    SUPPLY_SOURCE = "VBSUPB"
+
+    def __init__(self, sizes: dict | None = None, view: str = "schematic", iref: str = "vbg",
+                 own_supply: bool = False):
+        from dicml.circuits import bias as B
+        self.sizes = sizes or B.load_sizes()
+        self.view, self.iref, self.own_supply = view, iref, own_supply
+        self._block = B.bias_block(self.sizes)
+        self._dummy = B.ibias_dummy(self.sizes)
+
+    def separate(self) -> "BlockBias":
+        return BlockBias(self.sizes, self.view, self.iref, own_supply=True)
+
+    @property
+    def note(self) -> str:
+        where = "own supply" if self.own_supply else "on VDD"
+        v = "" if self.view == "schematic" else f" ({self.view})"
+        return f"bias: dicml_bias{v} IBk, {where}, IREF {self.iref}"
+
+    def ibias_expr(self, net: str) -> str:
+        return f"i(VIBA_{net})"
+
+    def __call__(self, nets: list[str], corner: Corner) -> str:
+        from dicml.benches.bias_psrr import iref_lines
+        from dicml.circuits import bias as B
+        if len(nets) > B.N_OUT:
+            raise ValueError(f"{len(nets)} IBIAS nets but dicml_bias has {B.N_OUT} outputs")
+        sup = "bk_vdd" if self.own_supply else "vdd"
+        outs = [f"bk_{n}" for n in nets] + [f"bk_spare{k}" for k in range(len(nets), B.N_OUT)]
+        lines = [block_netlist(self._block, self.view).strip(), self._dummy.spice().strip()]
+        if self.own_supply:
+            lines.append(f"{self.SUPPLY_SOURCE} bk_vdd 0 {corner.vdd:g}")
+        lines.append(iref_lines(self.sizes, self.iref, node="bk_iref", prefix="BK"))
+        lines.append(f"XBKBIAS bk_iref {' '.join(outs)} {sup} 0 {self._block.name}")
+        lines += [f"VIBA_{n} bk_{n} {n} 0" for n in nets]
+        lines += [f"XBKD{k} bk_spare{k} 0 {self._dummy.name}" for k in range(len(nets), B.N_OUT)]
+        return "\n".join(lines)
+
+
+def make_bias(kind: str = "block", **kw):
+    """'block' (default for dicml check): a BlockBias; 'ideal': ideal_bias."""
+    if kind == "ideal":
+        return ideal_bias
+    if kind == "block":
+        return BlockBias(**kw)
+    raise ValueError(f"bias {kind!r}: expected 'block' or 'ideal'")
 
 
 def clock_sources(cm: float, f_hz: float, delay_s: float = 0.0, diff_pp: float = CLOCK_DIFF_PP,
@@ -115,7 +193,7 @@ def latch_with_load_deck(topology: str, corner: Corner, f_clk: float, data_perio
 
 
 def op_deck(topology: str, corner: Corner, view: str = "schematic", sizes: dict | None = None,
-            track: bool = True, extra_print: str = "") -> str:
+            track: bool = True, extra_print: str = "", bias: BiasFn = ideal_bias) -> str:
     """Single latch at its DC operating point: clock static (track if `track`), D high, loaded by a
     load latch (the fixture above with a static clock). Prints every node voltage."""
     topo, c, text = _circuit_text(topology, view, sizes)
@@ -123,7 +201,7 @@ def op_deck(topology: str, corner: Corner, view: str = "schematic", sizes: dict 
     cm, dcm = topo.clock_cm(vdd), topo.data_cm(vdd)
     a = CLOCK_DIFF_PP / 4 * (1 if track else -1)
     body = "\n".join([
-        f"VDD vdd 0 {vdd:g}", "VSS0 vss0 0 0", "VSS1 vss1 0 0", ideal_bias(["ib0", "ib1"], corner),
+        f"VDD vdd 0 {vdd:g}", "VSS0 vss0 0 0", "VSS1 vss1 0 0", bias(["ib0", "ib1"], corner),
         f"VCK ck 0 {cm + a:.6g}", f"VCKB ckb 0 {cm - a:.6g}",
         f"VD d 0 {dcm + 0.1:.6g}", f"VDB db 0 {dcm - 0.1:.6g}",
         f"XD d db ck ckb q qb ib0 vdd vss0 {c.name}",

@@ -19,6 +19,7 @@ from dicml import runner
 from dicml.benches.common import Measurement, block_netlist, deck
 from dicml.benches.supply_current import (EDGE_S, F_CLK, SETTLE_S, corners_of, divider_body,
                                           falling_edges, min_pp, resolve, toggle_errors)
+from dicml.benches.divider import bias_note, ideal_bias
 from dicml.corners import Corner
 
 ROW = "line_rejection"
@@ -60,7 +61,8 @@ def line_rejection_pct(swings_wave, swings_ref) -> float:
     return 100.0 * (np.max(swings_wave) - np.min(swings_wave)) / ref
 
 
-def decks(entry, corner: Corner, view: str = "schematic", f_clk: float = F_CLK, window_s: float = WINDOW_S):
+def decks(entry, corner: Corner, view: str = "schematic", f_clk: float = F_CLK, window_s: float = WINDOW_S,
+          bias=ideal_bias):
     circuit = entry.circuit()
     sub = block_netlist(circuit, view)
     ctrl = CONTROL.format(tmax=MAX_STEP_S, tstop=SETTLE_S + window_s + 2 * EDGE_S)
@@ -70,7 +72,7 @@ def decks(entry, corner: Corner, view: str = "schematic", f_clk: float = F_CLK, 
         # the square wave is centred on the corner supply: the latch's stimulus common modes follow
         # the nominal supply (they come from ideal sources, as in every bench)
         body = divider_body(circuit.name, corner, entry.clock_cm(corner.vdd), f_clk, vdd_source=src,
-                            data_cm=entry.data_cm(corner.vdd))
+                            data_cm=entry.data_cm(corner.vdd), bias=bias)
         tag = "square wave" if wave else "reference"
         text = deck(f"line rejection ({tag}) {circuit.name} ({view})", corner, sub, body, ctrl)
         out.append(runner.Deck(f"line_rejection {circuit.name} {view} {corner} {tag}", text))
@@ -85,12 +87,13 @@ def measure(result, f_clk: float = F_CLK, window_s: float = WINDOW_S):
     return half_period_swings(t, v, edges - 2e-12), t, v
 
 
-def run(topology, corners=None, view: str = "schematic", short: bool = True, f_clk: float = F_CLK) -> list[Measurement]:
+def run(topology, corners=None, view: str = "schematic", short: bool = True, f_clk: float = F_CLK,
+        bias=ideal_bias) -> list[Measurement]:
     """line_rejection per corner (default: the row's corners). `short` keeps the definition's 20 ns
     window (two square-wave periods); there is nothing shorter that is still the figure."""
     name, entry = resolve(topology)
     cs = corners_of(corners, ROW)
-    results = runner.run([d for c in cs for d in decks(entry, c, view, f_clk)])
+    results = runner.run([d for c in cs for d in decks(entry, c, view, f_clk, bias=bias)])
     out = []
     for k, c in enumerate(cs):
         sw, t, v = measure(results[2 * k], f_clk)
@@ -99,7 +102,7 @@ def run(topology, corners=None, view: str = "schematic", short: bool = True, f_c
         errs = toggle_errors(t, v, f_clk, SETTLE_S, n_out, min_pp())
         errs_ref = toggle_errors(tr, vr, f_clk, SETTLE_S, n_out, min_pp())
         note = (f"swing {np.min(sw)*1e3:.1f}..{np.max(sw)*1e3:.1f} mV with 100 mV/100 MHz on VDD, "
-                f"{np.mean(ref)*1e3:.1f} mV without; {len(sw)} half-periods")
+                f"{np.mean(ref)*1e3:.1f} mV without; {len(sw)} half-periods; {bias_note(bias)}")
         if errs or errs_ref:
             # swing change of a divider that does not toggle is not the figure
             fig = float("nan")

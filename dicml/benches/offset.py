@@ -145,9 +145,10 @@ def _stimulus(entry, corner: Corner) -> dict:
     return dict(vdd=corner.vdd, ck=cm + a, ckb=cm - a, dcm=entry.data_cm(corner.vdd))
 
 
-def static_decks(entry, corner: Corner, n: int, view: str = "schematic", chunk: int = CHUNK) -> list[runner.Deck]:
+def static_decks(entry, corner: Corner, n: int, view: str = "schematic", chunk: int = CHUNK,
+                 bias=divider.ideal_bias) -> list[runner.Deck]:
     circuit = entry.circuit()
-    body = BODY.format(bias=divider.ideal_bias(["ib0"], corner), subckt=circuit.name, **_stimulus(entry, corner))
+    body = BODY.format(bias=bias(["ib0"], corner), subckt=circuit.name, **_stimulus(entry, corner))
     decks = []
     for first, stop in seed_chunks(n, chunk):
         ctrl = CONTROL.format(first=first, stop=stop, lo=-SPAN, hi=SPAN, step=STEP)
@@ -157,9 +158,10 @@ def static_decks(entry, corner: Corner, n: int, view: str = "schematic", chunk: 
     return decks
 
 
-def decision_decks(entry, corner: Corner, n: int, view: str = "schematic", chunk: int = DECISION_CHUNK) -> list[runner.Deck]:
+def decision_decks(entry, corner: Corner, n: int, view: str = "schematic", chunk: int = DECISION_CHUNK,
+                   bias=divider.ideal_bias) -> list[runner.Deck]:
     circuit = entry.circuit()
-    body = DECISION_BODY.format(bias=divider.ideal_bias(["ib0", "ib1"], corner), subckt=circuit.name,
+    body = DECISION_BODY.format(bias=bias(["ib0", "ib1"], corner), subckt=circuit.name,
                                 tedge=T_EDGE, **_stimulus(entry, corner))
     decks = []
     for first, stop in seed_chunks(n, chunk):
@@ -225,7 +227,7 @@ def histogram(offsets_mv, title: str, path: Path, extra=None) -> Path:
 
 def run(topology, corners=None, view: str = "schematic", short: bool = True, n: int | None = None,
         decision: bool | None = None, plot: bool = True, chunk: int = CHUNK, runs: int | None = None,
-        extras: bool = True) -> list[Measurement]:
+        extras: bool = True, bias=divider.ideal_bias) -> list[Measurement]:
     """offset_3sigma per corner (default: the row's corners) from an N-run fixed-seed mismatch MC
     (N = `n` or `runs`, 30 unless given; `short` does not change N: the definition's CI form is 30 runs).
     With `extras`, informational rows beside it (not spec rows): 'offset_3sigma.sigma',
@@ -240,9 +242,9 @@ def run(topology, corners=None, view: str = "schematic", short: bool = True, n: 
     cs = corners_of(corners, ROW)
     jobs = []
     for c in cs:
-        jobs.append(("static", c, static_decks(entry, c, n, view, chunk)))
+        jobs.append(("static", c, static_decks(entry, c, n, view, chunk, bias)))
         if decision:
-            jobs.append(("decision", c, decision_decks(entry, c, n, view)))
+            jobs.append(("decision", c, decision_decks(entry, c, n, view, bias=bias)))
     results = runner.run([d for _, _, ds in jobs for d in ds])
     out, k = [], 0
     per_corner: dict[str, dict] = {}
@@ -258,7 +260,7 @@ def run(topology, corners=None, view: str = "schematic", short: bool = True, n: 
         s = summarize(list(st.values()))
         seeds = f"seeds {SEED0}..{SEED0 + n - 1}"
         note = (f"mismatch MC ({c.process}_mm) N={n} {seeds}: mean {s['mean_mV']:+.2f} mV, "
-                f"sigma {s['sigma_mV']:.2f} mV, static track-mode DC sweep")
+                f"sigma {s['sigma_mV']:.2f} mV, static track-mode DC sweep; {divider.bias_note(bias)}")
         out.append(Measurement(ROW, name, str(c), s["figure_mV"], view, note))
         if extras:
             out.append(Measurement(ROW + ".mean", name, str(c), s["mean_mV"], view, f"N={n} {seeds}"))

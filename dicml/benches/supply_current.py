@@ -2,8 +2,9 @@
 with the sky130_fd_sc_hd__dlxtp_1 divide-by-2 beside it as the comparison reference.
 
 Definition (specs/dicml.yaml, supply_current_ripple): peak-to-peak of the VDD pin current of one
-divide-by-2 (two latches and their bias mirrors; the bias source is outside: an ideal current source
-from ground into each IBIAS pin) over its mean, over 8 clock periods at 2 GHz after 4 ns settling,
+divide-by-2 (two latches and their bias mirrors; the bias source is outside: ideal 25 µA sources, or
+one dicml_bias block on its own supply source VBSUPB, whose mean current is reported beside the row as
+'supply_current_ripple.bias_block_ua') over its mean, over 8 clock periods at 2 GHz after 4 ns settling,
 no decoupling capacitance, 1 ps maximum step, no filtering. The peak |di/dt| over the same window
 (waveform interpolated onto a 1 ps grid, first difference) is reported as an extra figure.
 
@@ -64,8 +65,8 @@ def corners_of(corners, row_key: str):
 
 
 def divider_body(subckt: str, corner: Corner, clock_cm: float, f_clk: float = F_CLK,
-                 vdd_source: str | None = None, data_cm: float | None = None) -> str:
-    return divider.divider_body(subckt, corner, clock_cm, f_clk, vdd_source=vdd_source, data_cm=data_cm)
+                 vdd_source: str | None = None, data_cm: float | None = None, bias=divider.ideal_bias) -> str:
+    return divider.divider_body(subckt, corner, clock_cm, f_clk, bias=bias, vdd_source=vdd_source, data_cm=data_cm)
 
 
 def falling_edges(f_clk: float, t0: float, t1: float) -> np.ndarray:
@@ -152,10 +153,17 @@ def _tstop(f_clk, settle_s=SETTLE_S, n_window=N_WINDOW):
     return settle_s + n_window / f_clk + 20e-12
 
 
-def cml_deck(entry, corner: Corner, view: str = "schematic", f_clk: float = F_CLK) -> runner.Deck:
+def cml_deck(entry, corner: Corner, view: str = "schematic", f_clk: float = F_CLK, bias=divider.ideal_bias) -> runner.Deck:
+    """The CML divider; a bias source on its own supply (ideal_bias's vbsup, or a BlockBias made
+    `separate()`), so i(VDD) holds the two latches and their bias mirrors only. A block's own supply
+    current is written beside it (ibias_sup)."""
     circuit = entry.circuit()
-    body = divider_body(circuit.name, corner, entry.clock_cm(corner.vdd), f_clk, data_cm=entry.data_cm(corner.vdd))
+    body = divider_body(circuit.name, corner, entry.clock_cm(corner.vdd), f_clk, data_cm=entry.data_cm(corner.vdd),
+                        bias=bias)
     ctrl = CONTROL.format(tstep=MAX_STEP_S, tstop=_tstop(f_clk), tmax=MAX_STEP_S)
+    sup = getattr(bias, "SUPPLY_SOURCE", None)
+    if sup:
+        ctrl += f"let ibsup = -i({sup})\nwrdata biassup.txt ibsup\n"
     text = deck(f"supply current, divide-by-2 of {circuit.name} ({view})", corner,
                 block_netlist(circuit, view), body, ctrl)
     return runner.Deck(f"supply_current {circuit.name} {view} {corner}", text)
@@ -192,8 +200,17 @@ def measure(result, f_clk: float = F_CLK, settle_s: float = SETTLE_S, n_window: 
                 pp=float(np.ptp(i[(t >= t0) & (t <= t1)])), t=t, i=i, vout=vout)
 
 
+def bias_supply(result, f_clk: float = F_CLK, settle_s: float = SETTLE_S, n_window: int = N_WINDOW) -> dict:
+    """Mean and peak-to-peak of the bias block's own supply current over the ripple window (A)."""
+    data = np.loadtxt(result.file("biassup.txt"))
+    t, i = data[:, 0], data[:, 1]
+    t0, t1 = settle_s, settle_s + n_window / f_clk
+    m = (t >= t0) & (t <= t1)
+    return dict(mean=mean_current(t, i, t0, t1), pp=float(np.ptp(i[m])))
+
+
 def run(topology, corners=None, view: str = "schematic", short: bool = True, f_clk: float = F_CLK,
-        stdcell: bool = True, extras: bool = True) -> list[Measurement]:
+        stdcell: bool = True, extras: bool = True, bias=divider.ideal_bias) -> list[Measurement]:
     """Ripple (%) of the CML divider per corner; with `extras`, its peak di/dt (A/s, informational
     row 'supply_current_ripple.didt') and, with `stdcell` too, the dlxtp_1 divider's ripple and di/dt
     beside it (block 'sky130_fd_sc_hd__dlxtp_1': a comparison reference, not held to the limit).
@@ -201,7 +218,9 @@ def run(topology, corners=None, view: str = "schematic", short: bool = True, f_c
     stdcell = stdcell and extras
     name, entry = resolve(topology)
     cs = corners_of(corners, ROW)
-    decks = [cml_deck(entry, c, view, f_clk) for c in cs]
+    if hasattr(bias, "separate"):
+        bias = bias.separate()       # the bias source is outside the measured supply (row definition)
+    decks = [cml_deck(entry, c, view, f_clk, bias) for c in cs]
     if stdcell:
         decks += [stdcell_deck(c, f_clk) for c in cs]
     results = runner.run(decks)
@@ -210,7 +229,8 @@ def run(topology, corners=None, view: str = "schematic", short: bool = True, f_c
         m = measure(results[k], f_clk)
         n_out = N_WINDOW // 2 - 1
         errs = toggle_errors(m["t"], m["vout"], f_clk, SETTLE_S, n_out, min_pp())
-        note = f"2 GHz div-2, mean {m['mean']*1e6:.1f} uA, p-p {m['pp']*1e6:.1f} uA, 4-8 ns, 1 ps step"
+        note = (f"2 GHz div-2, mean {m['mean']*1e6:.1f} uA, p-p {m['pp']*1e6:.1f} uA, 4-8 ns, 1 ps step; "
+                f"{divider.bias_note(bias)} (not in i(VDD))")
         value = m["ripple"]
         if errs:
             # the row is defined while toggling: a divider that does not toggle has no valid figure
@@ -221,6 +241,11 @@ def run(topology, corners=None, view: str = "schematic", short: bool = True, f_c
         if extras:
             out.append(Measurement(ROW + ".didt", name, str(c), m["didt"], view,
                                    "peak |di/dt| A/s on a 1 ps grid"))
+            if getattr(bias, "SUPPLY_SOURCE", None):
+                b = bias_supply(results[k], f_clk)
+                out.append(Measurement(ROW + ".bias_block_ua", name, str(c), b["mean"] * 1e6, view,
+                                       f"dicml_bias supply current (own supply, 8 outputs: 2 latches + 6 dummies), "
+                                       f"mean uA; p-p {b['pp']*1e6:.1f} uA over the same window; not in the ripple"))
         if stdcell:
             s = measure(results[len(cs) + k], f_clk)
             toggles = toggle_errors(s["t"], s["vout"], f_clk, SETTLE_S, 3, 0.5 * c.vdd) == 0

@@ -15,7 +15,7 @@ import numpy as np
 
 from dicml import runner
 from dicml.benches.common import Measurement
-from dicml.benches.divider import (BIAS_NOTE, EDGE_S, IBIAS_A, divider_deck, ideal_bias, read_wrdata,
+from dicml.benches.divider import (EDGE_S, bias_note, divider_deck, ibias_expr, ideal_bias, read_wrdata,
                                    row_corners)
 from dicml.corners import Corner, parse_corners
 
@@ -27,7 +27,8 @@ CONTROL = """
 tran {tstep:g} {tstop:g} 0 {tmax:g}
 let vout = v(q) - v(qb)
 let ivss = i(VSS1)
-wrdata swing.txt vout ivss
+let ibias = 0*ivss + {ibias}
+wrdata swing.txt vout ivss ibias
 """
 
 
@@ -54,7 +55,7 @@ def make_deck(topology: str, corner: Corner, view: str = "schematic", short: boo
               sizes: dict | None = None) -> str:
     n = 4 if short else 8
     tstop = (SETTLE_PERIODS + n) / F_CLK
-    control = CONTROL.format(tstep=5e-12, tstop=tstop, tmax=20e-12)
+    control = CONTROL.format(tstep=5e-12, tstop=tstop, tmax=20e-12, ibias=ibias_expr(bias, "ib1"))
     return divider_deck(topology, corner, F_CLK, control, view, bias=bias, sizes=sizes, title="swing")
 
 
@@ -69,12 +70,14 @@ def run(topology: str, corners=None, view: str = "schematic", short: bool = True
     out = []
     t0 = SETTLE_PERIODS / F_CLK
     for c, r in zip(corners, runner.run(decks)):
-        t, (v, i) = read_wrdata(r.file("swing.txt"), 2)
+        t, (v, i, ib) = read_wrdata(r.file("swing.txt"), 3)
         hi, lo = swing_levels(t, v)
         out.append(Measurement("diff_swing", topology, str(c), 1e3 * (hi - lo), view,
-                               f"hold levels {1e3*hi:+.0f}/{1e3*lo:+.0f} mV, divide-by-2 at 250 MHz; {BIAS_NOTE}"))
+                               f"hold levels {1e3*hi:+.0f}/{1e3*lo:+.0f} mV, divide-by-2 at 250 MHz; {bias_note(bias)}"))
         m = t >= t0
-        itail = float(np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0])) - IBIAS_A
+        span = t[m][-1] - t[m][0]
+        ibias = float(np.trapezoid(ib[m], t[m]) / span)
+        itail = float(np.trapezoid(i[m], t[m]) / span) - ibias
         out.append(Measurement("tail_current", topology, str(c), 1e6 * itail, view,
-                               f"mean i(VSS) of one latch minus IBIAS while toggling; {BIAS_NOTE}"))
+                               f"mean i(VSS) of one latch minus its IBIAS ({1e6*ibias:.1f} uA) while toggling; {bias_note(bias)}"))
     return out

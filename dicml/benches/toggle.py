@@ -13,7 +13,7 @@ import numpy as np
 
 from dicml import runner
 from dicml.benches.common import Measurement
-from dicml.benches.divider import (BIAS_NOTE, crossings, divider_deck, ideal_bias, read_wrdata, row_corners,
+from dicml.benches.divider import (bias_note, crossings, divider_deck, ideal_bias, read_wrdata, row_corners,
                                    spec_row)
 from dicml.corners import Corner, parse_corners
 
@@ -80,5 +80,5 @@ def run(topology: str, corners=None, view: str = "schematic", short: bool = True
         t, (v,) = read_wrdata(r.file("toggle.txt"), 1)
         e = toggle_errors(t, v, f_clk, SETTLE_S, n)
         out.append(Measurement(ROW, topology, str(c), float(e), view,
-                               f"{e}/{n} output periods wrong at {f_clk/1e9:g} GHz; {BIAS_NOTE}"))
+                               f"{e}/{n} output periods wrong at {f_clk/1e9:g} GHz; {bias_note(bias)}"))
     return out

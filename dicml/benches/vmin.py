@@ -22,6 +22,7 @@ import numpy as np
 from dicml import runner
 from dicml.benches.common import Measurement, block_netlist, deck
 from dicml.benches.supply_current import F_CLK, SETTLE_S, divider_body, min_pp, resolve, toggle_errors
+from dicml.benches.divider import bias_note, ideal_bias
 from dicml.corners import Corner
 
 ROW = "supply_voltage"
@@ -46,10 +47,10 @@ def passes(vmin_v: float) -> bool:
 
 
 def toggle_deck(entry, vdd: float, n_periods: int, view: str = "schematic", f_clk: float = F_CLK,
-                corner: Corner = CORNER) -> runner.Deck:
+                corner: Corner = CORNER, bias=ideal_bias) -> runner.Deck:
     c = corner.with_vdd(round(float(vdd), 4))
     circuit = entry.circuit()
-    body = divider_body(circuit.name, c, entry.clock_cm(c.vdd), f_clk, data_cm=entry.data_cm(c.vdd))
+    body = divider_body(circuit.name, c, entry.clock_cm(c.vdd), f_clk, data_cm=entry.data_cm(c.vdd), bias=bias)
     tstop = SETTLE_S + (2 * n_periods + 2) / f_clk
     ctrl = CONTROL.format(tmax=MAX_STEP_S, tstop=tstop)
     text = deck(f"vmin toggle {circuit.name} ({view})", c, block_netlist(circuit, view), body, ctrl)
@@ -73,13 +74,13 @@ def lowest_passing(vdds, passes) -> float | None:
 
 
 def search(entry, view: str = "schematic", n_periods: int = N_SHORT, f_clk: float = F_CLK,
-           coarse=COARSE, fine_step: float = FINE_STEP, corner: Corner = CORNER):
+           coarse=COARSE, fine_step: float = FINE_STEP, corner: Corner = CORNER, bias=ideal_bias):
     """(vmin, {vdd: errors}) by two parallel rounds; vmin None when even the top of the grid fails."""
     tried: dict[float, int] = {}
 
     def round_(vdds):
         vdds = [v for v in vdds if v not in tried]
-        res = runner.run([toggle_deck(entry, v, n_periods, view, f_clk, corner) for v in vdds])
+        res = runner.run([toggle_deck(entry, v, n_periods, view, f_clk, corner, bias) for v in vdds])
         for v, r in zip(vdds, res):
             tried[v] = errors_of(r, n_periods, f_clk)
 
@@ -110,7 +111,7 @@ def formula_vdd_min(topology_name: str, entry, corner: Corner = CORNER):
 
 
 def run(topology, corners=None, view: str = "schematic", short: bool = True, f_clk: float = F_CLK,
-        extras: bool = True) -> list[Measurement]:
+        extras: bool = True, bias=ideal_bias) -> list[Measurement]:
     """supply_voltage: measured V_DD,min (tt, 27 °C, 2 GHz), one Measurement at corner 'tt:1.8:27',
     with the formula value in its note and (with `extras`) as informational row
     'supply_voltage.formula'. Held by Row.check with the row's `compare: lowest_working` (value <= row.min), as `passes()`. `corners`:
@@ -122,14 +123,14 @@ def run(topology, corners=None, view: str = "schematic", short: bool = True, f_c
         c0 = corners_of(corners, ROW)[0]
         corner = Corner(c0.process, CORNER.vdd, c0.temp_c)
     n = N_SHORT if short else N_FULL
-    vmin, tried = search(entry, view, n, f_clk, corner=corner)
+    vmin, tried = search(entry, view, n, f_clk, corner=corner, bias=bias)
     formula = formula_vdd_min(name, entry, corner)
     grid = ", ".join(f"{v:g}:{'ok' if e == 0 else e}" for v, e in sorted(tried.items()))
     ftxt = f"formula {formula:.3f} V" if formula is not None else "formula: dicml.hand not available"
     if vmin is None:
-        value, note = float("nan"), f"does not toggle even at {max(tried):g} V; {ftxt}; grid {grid}"
+        value, note = float("nan"), f"does not toggle even at {max(tried):g} V; {ftxt}; grid {grid}; {bias_note(bias)}"
     else:
-        value, note = vmin, f"{ftxt}; {n} output periods at 2 GHz; grid (V:errors) {grid}"
+        value, note = vmin, f"{ftxt}; {n} output periods at 2 GHz; grid (V:errors) {grid}; {bias_note(bias)}"
     out = [Measurement(ROW, name, str(corner), value, view, note)]
     if formula is not None and extras:
         out.append(Measurement(ROW + ".formula", name, str(corner), formula, view,
