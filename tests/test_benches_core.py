@@ -50,3 +50,16 @@ def test_planted_fault_tail_half_width_fails_swing():
     bad_sizes = dict(sizes, tail_ratio=sizes.get("tail_ratio", 4) // 2)   # tail device at half width
     bad = [m for m in swing.run("conventional", ["tt"], sizes=bad_sizes) if m.row == "diff_swing"][0]
     assert not row.check(bad.value)[0], bad
+
+
+def test_swing_on_the_bias_block_measures_its_ibias():
+    """The latch on one dicml_bias block: swing within the row, the tail current computed with the
+    IBIAS the block really delivers (not the nominal 25 µA), and the note names the bias."""
+    from dicml.benches.divider import BlockBias
+    ms = {m.row: m for m in swing.run("conventional", ["tt"], bias=BlockBias())}
+    sw, tail = ms["diff_swing"], ms["tail_current"]
+    assert load_spec().rows["diff_swing"].check(sw.value)[0], sw
+    assert "dicml_bias" in sw.note and "dicml_bias" in tail.note
+    ib = float(tail.note.split("IBIAS (")[1].split(" uA")[0])
+    assert 18 < ib < 30 and abs(ib - 25.0) > 0.05          # measured, not the ideal constant
+    assert 70 < tail.value < 100

@@ -193,3 +193,27 @@ def test_cml_divider_supply_current():
     assert 0 < rows["supply_current_ripple"].value < 100
     assert rows["supply_current_ripple.didt"].value > 0
     assert "NOT TOGGLING" not in rows["supply_current_ripple"].note
+
+
+@needs_ngspice
+def test_cml_divider_supply_current_on_the_bias_block():
+    """Block bias: the block sits on its own supply (not in i(VDD)); its current is reported beside
+    the ripple, and the note says which bias was used."""
+    from dicml.benches.divider import BlockBias
+    ms = supply_current.run(StandIn(), ["tt"], stdcell=False, bias=BlockBias())
+    rows = {m.row: m for m in ms}
+    r = rows["supply_current_ripple"]
+    assert 0 < r.value < 100 and "NOT TOGGLING" not in r.note
+    assert "dicml_bias" in r.note and "own supply" in r.note and "not in i(VDD)" in r.note
+    assert 200 < rows["supply_current_ripple.bias_block_ua"].value < 900      # 8 x ~24 uA outputs + overhead
+
+
+def test_line_rejection_and_vmin_decks_take_the_bias():
+    from dicml.benches.divider import BlockBias
+    b = BlockBias()
+    d = line_rejection.decks(StandIn(), TT, bias=b)
+    assert all("XBKBIAS " in x.text and "VIBA_ib0" in x.text for x in d)
+    assert "XBKBIAS " in vmin.toggle_deck(StandIn(), 1.5, 4, bias=b).text
+    assert "XBKBIAS " not in vmin.toggle_deck(StandIn(), 1.5, 4).text
+    st = offset.static_decks(StandIn(), TT, 2, chunk=2, bias=b)[0].text
+    assert "XBKBIAS " in st and "VIBA_ib0" in st

@@ -138,3 +138,22 @@ def test_block_bias_feeds_the_bench_nets_and_loads_the_spare_outputs(sizes):
         b([f"n{k}" for k in range(9)], TYPICAL)
     d = bias.ibias_dummy(sizes)
     assert d.pins == ["IBIAS", "VSS"] and {x.kind for x in d.devices} == {"nfet"}
+
+
+def test_loop_break_in_an_extracted_netlist(sizes):
+    """break_extracted finds VR by the c_vr capacitor (through parasitic R) and moves the OTA input
+    gates to the new port VRI."""
+    from dicml.benches import bias_loop
+    cap, ota = sizes["c_vr"], sizes["ota_in"]
+    text = "\n".join([
+        ".subckt dicml_bias IREF IB0 IB1 IB2 IB3 IB4 IB5 IB6 IB7 VDD VSS",
+        f"X1 VSS a_vr# VSS VSS sky130_fd_pr__nfet_01v8 w={cap['w']} l={cap['l']}",
+        "R1 a_vr# a_vr#.n1 12.5",
+        f"X2 f2 a_vr#.n1 ot VSS sky130_fd_pr__nfet_01v8 w=4 l={ota['l']}",
+        f"X3 f1 vref ot VSS sky130_fd_pr__nfet_01v8 w=4 l={ota['l']}",
+        ".ends dicml_bias", ""])
+    out = bias_loop.break_extracted(text, sizes)
+    assert out.splitlines()[0].endswith(" VSS a_vr# VRI") and ".subckt dicml_bias_lb " in out
+    assert "X2 f2 VRI ot" in out and "X3 f1 vref ot" in out and ".ends dicml_bias_lb" in out
+    with pytest.raises(ValueError, match="c_vr"):
+        bias_loop.break_extracted(text.replace(f"w={cap['w']} l={cap['l']}", "w=9 l=9"), sizes)

@@ -6,8 +6,11 @@ closes them with a 1 GH inductor (DC closed, AC open) and injects a 1 V AC sourc
 1 F capacitor (AC closed, DC open). The loop gain is T = -V(VR)/V(VRI); unity-gain frequency where |T| = 1, phase margin = 180° + arg(T) there.
 Bench-only ideal elements; the block keeps its transistors.
 
-The extracted view has no break point: this bench runs on the schematic only (view='extracted'
-raises).
+Extracted view: the R-C netlist has no break point, so `break_extracted` makes one in its text: the
+replica node VR is the gate net of the c_vr MOS capacitor (the only gate on VR with drain, source and
+body on VSS) together with everything parasitic resistors tie to it; the other gates on that network
+are the OTA input MIN2 (its fingers). Those gates are moved to a new port VRI and the VR node
+becomes a port, as in the schematic's loop_break netlist.
 """
 from __future__ import annotations
 
@@ -15,18 +18,67 @@ import numpy as np
 
 from dicml import runner
 from dicml.benches.bias_psrr import frame
-from dicml.benches.common import Measurement, deck
+from dicml.benches.common import Measurement, block_netlist, deck
 from dicml.circuits import bias
 from dicml.corners import CHECK_CORNERS, parse_corners
 
 
+def break_extracted(text: str, sizes: dict, name: str = bias.NAME) -> str:
+    """The extracted `.subckt <name>` text with the replica loop broken at the OTA input (see the
+    module doc): subckt renamed <name>_lb, ports + [VR node, VRI]. Raises ValueError naming what it
+    could not find."""
+    cap = sizes.get("c_vr")
+    if not cap:
+        raise ValueError("bias_loop extracted: needs the c_vr capacitor (designs/bias.yaml) to find VR")
+    lines = text.splitlines()
+    adj: dict[str, set] = {}
+    devs = []
+    for i, ln in enumerate(lines):
+        f = ln.split()
+        if not f:
+            continue
+        if f[0][:1] in "Rr" and len(f) >= 4:
+            adj.setdefault(f[1], set()).add(f[2])
+            adj.setdefault(f[2], set()).add(f[1])
+        elif f[0][:1] in "Xx" and len(f) >= 6 and f[5].endswith("nfet_01v8"):
+            p = dict(kv.split("=", 1) for kv in f[6:] if "=" in kv)
+            devs.append((i, f[1:5], float(p.get("w", "nan")), float(p.get("l", "nan"))))
+    caps = [d for d in devs if d[1][0] == d[1][2] == d[1][3] == "VSS" and d[1][1] != "VSS"
+            and abs(d[3] - float(cap["l"])) < 1e-6 and abs(d[2] * 1 - float(cap["w"]) / int(cap.get("nf", 1))) < 1e-6]
+    if len(caps) != 1:
+        raise ValueError(f"bias_loop extracted: expected one c_vr capacitor, found {len(caps)}")
+    vr = caps[0][1][1]
+    comp, todo = {vr}, [vr]
+    while todo:
+        for n in adj.get(todo.pop(), ()):
+            if n not in comp:
+                comp.add(n)
+                todo.append(n)
+    ins = [d for d in devs if d[1][1] in comp and d is not caps[0]]
+    if not ins or any(abs(d[3] - float(sizes["ota_in"]["l"])) > 1e-6 for d in ins):
+        raise ValueError(f"bias_loop extracted: gates on VR other than the OTA input: {[lines[d[0]] for d in ins]}")
+    for i, nets, _, _ in ins:
+        f = lines[i].split()
+        f[2] = "VRI"
+        lines[i] = " ".join(f)
+    for i, ln in enumerate(lines):
+        if ln.lower().startswith(f".subckt {name.lower()} "):
+            lines[i] = ln.replace(f".subckt {name} ", f".subckt {name}_lb ", 1) + f" {vr} VRI"
+        elif ln.lower().startswith(".ends"):
+            lines[i] = f".ends {name}_lb"
+    return "\n".join(lines) + "\n"
+
+
 def decks(corners, sizes, view="schematic"):
-    if view != "schematic":
-        raise ValueError("bias_loop: the loop can only be broken in the schematic view")
     blk = bias.bias_block(sizes, loop_break=True)
+    text = None
+    if view == "extracted":
+        text = break_extracted(block_netlist(bias.bias_block(sizes), view), sizes)
+    elif view != "schematic":
+        raise ValueError(f"bias_loop: view {view!r}")
     out = []
     for c in corners:
-        sub, body = frame(c, sizes, view, block=blk, extra_pins="vr vri")
+        sub, body = frame(c, sizes, view, block=blk, extra_pins="vr vri", block_text=text)
         body += "\nLBRK vr vri 1G\nCINJ pinj vri 1\nVINJ pinj 0 dc 0 ac 1\n"
         ctl = """
 op
@@ -35,7 +87,7 @@ let tre = real(-v(vr)/v(vri))
 let tim = imag(-v(vr)/v(vri))
 wrdata loop.txt tre tim
 """
-        out.append(runner.Deck(f"bias_loop {c}", deck("bias loop gain", c, sub, body, ctl)))
+        out.append(runner.Deck(f"bias_loop {c} {view}", deck("bias loop gain", c, sub, body, ctl)))
     return out
 
 

@@ -76,12 +76,14 @@ def iref_lines(sizes: dict, iref: str = "vbg", node: str = "iref", prefix: str =
 
 
 def frame(corner: Corner, sizes: dict, view: str, *, topology: str | None = "standin", iref: str = "vbg",
-          vdd_src: str | None = None, latch_vdd: str = "vdd", block=None, extra_pins: str = "") -> tuple[str, str]:
+          vdd_src: str | None = None, latch_vdd: str = "vdd", block=None, extra_pins: str = "",
+          block_text: str | None = None) -> tuple[str, str]:
     """(subckts, body). vdd_src overrides the block supply source line; latch_vdd names the net
-    that feeds the latches' VDD (a separate quiet supply 'vddl' is added when it is not 'vdd')."""
+    that feeds the latches' VDD (a separate quiet supply 'vddl' is added when it is not 'vdd').
+    block_text: the block's subckt text (instead of `block` in `view`)."""
     blk = block or bias.bias_block(sizes)
     lat, clock_cm = latch_circuit(topology, sizes)
-    subckts = block_netlist(blk, view) + lat.spice()
+    subckts = (block_text or block_netlist(blk, view)) + lat.spice()
     v = corner.vdd
     body = [vdd_src or f"VDD vdd 0 {v:g}"]
     if latch_vdd != "vdd":
@@ -131,8 +133,60 @@ meas ac psrr_ib10m find psrr_ib at=10e6
     return decks
 
 
+MC_RUNS = 30
+MC_SEED0 = 100
+
+
+def mc_decks(corner, sizes, view="schematic", n=MC_RUNS, chunk=10, topology="standin", block=None):
+    """The PSRR deck under the fixed-seed mismatch Monte Carlo (`<process>_mm`, seeds 100..): per run
+    an op and a single-frequency .ac at 10 MHz; prints 'PSRRMC <seed> <dB>'."""
+    sub, body = frame(corner, sizes, view, topology=topology, vdd_src=f"VDD vdd 0 dc {corner.vdd:g} ac 1",
+                      latch_vdd="vddl", block=block)
+    out = []
+    for start in range(MC_SEED0, MC_SEED0 + n, chunk):
+        stop = min(start + chunk, MC_SEED0 + n)
+        ctl = f"""
+let s = {start}
+while s < {stop}
+  setseed $&s
+  mc_source
+  op
+  let it0 = i(vss0) - i(vib0)
+  echo PSRROP $&s $&it0
+  ac lin 1 10e6 10e6
+  let m = mag(i(vss0) - i(vib0))
+  echo PSRRAC $&s $&m
+  let s = s + 1
+end
+"""
+        out.append(runner.Deck(f"bias_psrr mc {corner} seeds {start}-{stop-1}",
+                               deck("bias psrr mc", corner, sub, body, ctl, mismatch=True)))
+    return out
+
+
+def run_mc(corner, sizes: dict | None = None, view: str = "schematic", n: int = MC_RUNS, block=None) -> list[Measurement]:
+    """Informational lines beside bias_psrr: min, mean and sigma of the 10 MHz PSRR over the MC."""
+    sizes = sizes or bias.load_sizes()
+    ops, acs = {}, {}
+    for r in runner.run(mc_decks(corner, sizes, view, n, block=block)):
+        for line in r.stdout.splitlines():
+            f = line.split()
+            if len(f) >= 3 and f[0] in ("PSRROP", "PSRRAC"):
+                (ops if f[0] == "PSRROP" else acs)[int(float(f[1]))] = float(f[2])
+    # the PSRR definition: -20 log10(|i_tail / I_tail| / |v_dd / V_DD|), v_dd = 1 V
+    vals = {k: -20 * math.log10(acs[k] / abs(ops[k]) * corner.vdd) for k in acs if k in ops}
+    if len(vals) != n:
+        raise RuntimeError(f"bias_psrr MC {corner}: {len(vals)} of {n} runs reported")
+    a = np.array([vals[k] for k in sorted(vals)])
+    note = f"{n}-run {corner.process}_mm MC seeds {MC_SEED0}..: mean {a.mean():.1f} dB, sigma {a.std(ddof=1):.2f} dB"
+    return [Measurement("bias_psrr.mc_min", bias.NAME, str(corner), float(a.min()), view, note),
+            Measurement("bias_psrr.mc_mean", bias.NAME, str(corner), float(a.mean()), view, note)]
+
+
 def run(corners=None, view: str = "schematic", short: bool = True, topology: str | None = None,
-        sizes: dict | None = None, plot: bool = True) -> list[Measurement]:
+        sizes: dict | None = None, plot: bool = True, mc: int | None = None) -> list[Measurement]:
+    """bias_psrr at each corner; with `mc` runs (default: MC_RUNS in the full form, none in the
+    short form), informational MC lines at the first corner (bias_psrr.mc_min / .mc_mean)."""
     topology = topology or "standin"
     corners = parse_corners(corners) if corners else list(CHECK_CORNERS)
     sizes = sizes or bias.load_sizes()
@@ -146,6 +200,9 @@ def run(corners=None, view: str = "schematic", short: bool = True, topology: str
         curves.append((str(c), d[:, 0], d[:, 1]))
     if plot:
         write_plot(curves, BUILD / "plots" / f"bias_psrr_{view}.png")
+    n_mc = (0 if short else MC_RUNS) if mc is None else mc
+    if n_mc:
+        out += run_mc(corners[0], sizes, view, n_mc)
     return out
 
 
