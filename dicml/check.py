@@ -43,6 +43,10 @@ BIASES = ("block", "ideal")
 TRACKING_BENCHES = {"swing_tracking": ("swing_tracking",)}
 
 
+def all_bench_names() -> set[str]:
+    return set(LATCH_BENCHES) | set(BIAS_BENCHES) | set(TRACKING_BENCHES)
+
+
 def bench_corners(spec: Spec, rows, only: list[Corner] | None) -> list[Corner]:
     """Union of the rows' corners, in spec order; restricted to `only` when given."""
     out: list[Corner] = []

@@ -35,10 +35,15 @@ def cmd_check(args) -> int:
     from dicml import check
     spec = load_spec(args.spec)
     only = parse_corners(args.corners) if args.corners else list(CHECK_CORNERS)
+    benches = set(args.bench.split(",")) if args.bench else None
+    known = check.all_bench_names()
+    if benches is not None and benches - known:
+        print(f"dicml check: unknown bench {', '.join(sorted(benches - known))}; expected some of "
+              f"{', '.join(sorted(known))}", file=sys.stderr)
+        return 2
     all_lines = []
     for name in _topologies(args.topology):
-        ms = check.run_benches(spec, name, args.view, not args.full, only,
-                               set(args.bench.split(",")) if args.bench else None, bias=args.bias,
+        ms = check.run_benches(spec, name, args.view, not args.full, only, benches, bias=args.bias,
                                default_corners=not args.corners)
         lines = check.evaluate(spec, ms)
         for l in lines:
@@ -53,6 +58,10 @@ def cmd_check(args) -> int:
     print(check.format_table(all_lines))
     failed = [l for l in all_lines if not l["passed"]]
     print(f"(measured lines kept in {path})")
+    if not all_lines:
+        # nothing measured (e.g. no bench row has a corner among --corners) is not a pass
+        print("CHECK FAIL: nothing was measured")
+        return 1
     print(f"CHECK {'FAIL' if failed else 'PASS'}: {len(all_lines) - len(failed)} passed, {len(failed)} failed")
     return 1 if failed else 0
 

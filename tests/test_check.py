@@ -87,3 +87,13 @@ def test_report_keeps_ideal_bias_runs_apart(tmp_path, monkeypatch):
     (tmp_path / "check" / "check-schematic-t-idealbias.json").write_text(json.dumps([{**line, "value": 2.0, "bias": "ideal"}]))
     assert [l["value"] for l in report.load_lines("schematic")] == [1.0]
     assert [l["value"] for l in report.load_lines("schematic", "ideal")] == [2.0]
+
+
+def test_check_refuses_an_unknown_bench_and_an_empty_run(capsys):
+    """A misspelt bench (area_bias for area.run_bias) once printed CHECK PASS: 0 passed, 0 failed."""
+    from dicml.cli import main
+    assert main(["check", "--bench", "area_bias"]) == 2
+    assert "unknown bench area_bias" in capsys.readouterr().err
+    # a bench whose rows have no corner among --corners measures nothing: that is a failure
+    assert main(["check", "--bench", "bias_psrr", "--corners", "sf"]) == 1
+    assert "CHECK FAIL: nothing was measured" in capsys.readouterr().out
