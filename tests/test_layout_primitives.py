@@ -37,11 +37,27 @@ CASES = {
     "nfet": [(0.42, 0.15, 1), (1.0, 0.15, 1), (2.0, 0.5, 2), (4.0, 0.15, 4), (3.0, 1.0, 3)],
     "pfet": [(1.0, 0.15, 1), (2.0, 0.15, 2), (1.5, 0.5, 3)],
     "res": [(0.35, 1.0), (0.69, 3.0), (0.69, 10.0), (1.41, 5.0), (2.85, 2.0)],
-    "dummy": [(1.0, 0.15, 1), (2.0, 0.5, 2)],
+    "dummy": [(1.0, 0.15, 1), (2.0, 0.5, 2), (1.5, 0.15, 1)],
 }
 
 
 _BUILT: dict[str, tuple[Path, str, list[str]]] = {}
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_dummy_is_one_piece_at_every_finger_width(kind):
+    """A tied dummy's gate contact, columns and bar are one piece of li1 + met1 at every finger
+    width on the grid (w = 1.5 um once left the gate contact's li1 0.02 um below the columns: a
+    floating gate and an li.3 error, found by the extracted clock-to-Q going singular)."""
+    bad = []
+    for k in range(0, 80):
+        wf = R.snap(0.29 + 0.05 * k)
+        ly = P.new_layout()
+        c = P.nfet(ly, wf, 0.15, 1, tie=True) if kind == "nfet" else P.pfet(ly, wf, 0.15, 1, tie=True)
+        li = db.Region(c.begin_shapes_rec(ly.layer(67, 20))).merged()
+        if li.count() != 1:
+            bad.append(wf)
+    assert not bad, f"dummy li1 in more than one piece at wf = {bad}"
 
 
 def build_block(kind: str) -> tuple[Path, str, list[str]]:

@@ -128,7 +128,7 @@ def _mos(layout, kind, w, l, nf, name, pitch, tie):
     if l < R.POLY_W:
         raise ValueError(f"l={l} below poly.1a {R.POLY_W}")
     min_wf = R.LICON_W + 2 * R.DIFF_ENC_LICON_1D
-    if wf < min_wf:
+    if wf < min_wf - 1e-9:
         raise ValueError(f"finger width {wf} < {min_wf} (one licon + licon.5c)")
     base = name or f"{kind}_w{_fmt(w)}_l{_fmt(l)}_nf{nf}" + ("_dummy" if tie else "")
     if not tie:
@@ -285,10 +285,15 @@ def res_high_po(layout: db.Layout, w: float, l: float, name: str | None = None) 
             box(cell, L.LICON, x - R.LICON_RES_W / 2, y0, x + R.LICON_RES_W / 2, y1)
         ly0, ly1 = y0 - R.LI_ENC_LICON_1D, y1 + R.LI_ENC_LICON_1D
         box(cell, L.LI1, -hw, ly0, hw, ly1)
-        mc_y = _positions(ly0, ly1, R.MCON_W, R.MCON_S)
+        # met1 only at the outer end of the head, as long as a bar (one router track always lies
+        # inside it, wherever the placer puts the resistor): a met1 plate over the whole head added
+        # 0.14 fF to the substrate (Magic, one resistor alone: head 0.703 -> 0.565 fF with a single
+        # via pad); the li1 over the licon slot carries the current to it (about 20 ohm)
+        bar = snap(R.ROUTE_PITCH + R.VIA_PAD)
+        m0, m1_ = (ly0, snap(ly0 + bar)) if pin == "A" else (snap(ly1 - bar), ly1)
+        mc_y = _positions(m0 + R.M1_ENC_MCON_1D, m1_ - R.M1_ENC_MCON_1D, R.MCON_W, R.MCON_S)
         _cuts_centered(cell, L.MCON, mc_x, mc_y, R.MCON_W)
-        m1 = box(cell, L.MET1, -m1hw, mc_y[0] - R.MCON_W / 2 - R.M1_ENC_MCON_1D,
-                 m1hw, mc_y[-1] + R.MCON_W / 2 + R.M1_ENC_MCON_1D)
+        m1 = box(cell, L.MET1, -m1hw, m0, m1hw, m1_)
         pinmap[pin] = [m1]
     set_pins(cell, pinmap, {"kind": "res", "w": w, "l": l})
     return cell
@@ -408,7 +413,7 @@ def mos_fingers(layout: db.Layout, kind: str, wf: float, l: float, cols: list[st
     if l < R.POLY_W:
         raise ValueError(f"l={l} below poly.1a {R.POLY_W}")
     min_wf = R.LICON_W + 2 * R.DIFF_ENC_LICON_1D
-    if wf < min_wf:
+    if wf < min_wf - 1e-9:
         raise ValueError(f"finger width {wf} < {min_wf} (one licon + licon.5c)")
     nf = len(gates)
     base = name or f"{kind}_f{_fmt(wf)}_l{_fmt(l)}_" + "".join(c[0] + c[1:].lower() for c in cols)
@@ -468,6 +473,7 @@ def mos_fingers(layout: db.Layout, kind: str, wf: float, l: float, cols: list[st
     yb0 = snap(yb1 - R.LICON_PAD)
     on_top = {g: (k == 0 or not below) and tie_gate is None for k, g in enumerate(glabels)}
     contact = {}
+    tie_pad = None
     for g in glabels:
         xcon = snap(xc[0] - off) if side[g] == "left" else snap(xc[-1] + off)
         if centre:
@@ -480,6 +486,7 @@ def mos_fingers(layout: db.Layout, kind: str, wf: float, l: float, cols: list[st
         if tie_gate is not None:
             # the contact's li1 joins the two columns beside the finger, which run down to the bar
             box(cell, L.LI1, xc[mid_f] - hc, scy - R.LICON_PAD / 2, xc[mid_f + 1] + hc, scy + R.LICON_PAD / 2)
+            tie_pad = snap(scy)
             continue
         contact[g] = (xcon, scy)
     for i in range(nf):
@@ -553,7 +560,12 @@ def mos_fingers(layout: db.Layout, kind: str, wf: float, l: float, cols: list[st
             box(cell, L.LI1, x - hc, li_y0, x + hc, snap(y + R.MCON_W / 2))
         else:
             y = snap(y_b0 - tbot[c] * pitch)
-            box(cell, L.LI1, x - hc, snap(y - R.MCON_W / 2), x + hc, li_y1)
+            y_lo = snap(y - R.MCON_W / 2)
+            if tie_pad is not None:
+                # a dummy's columns reach down to the gate contact's li1 that joins them (the bar's
+                # track can lie above it: w = 1.5 um left the gate 0.02 um short of the columns)
+                y_lo = min(y_lo, tie_pad)
+            box(cell, L.LI1, x - hc, y_lo, x + hc, li_y1)
         _cuts_centered(cell, L.MCON, [x], [y], R.MCON_W)
 
     e = R.SDM_ENC_DIFF

@@ -279,7 +279,11 @@ class Router:
 
     def route_net(self, net, labels) -> Routed:
         r = Routed(net)
-        labels = [lb for lb in labels if self.access.get(lb)]
+        # a terminal that no grid node can reach (its met1 holds no via pad on a track) would be
+        # left unconnected without a word: refuse the placement instead
+        blind = [lb for lb in labels if not self.access.get(lb)]
+        if blind:
+            raise RoutingError([net], f"pin {', '.join(blind)} lies on no router track")
         if not labels:
             return r
         tree = set(n for n in self.access[labels[0]] if self.usable(net, n))
