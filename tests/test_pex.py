@@ -93,6 +93,44 @@ def test_port_mismatch_fails():
     assert not r.netlist.exists()
 
 
+# Magic's negative junction share (seen on the bias block: `X3 ... as=-76.7 ps=-329.7` on a VSS dummy)
+RAW_NEG = """* NGSPICE file created from t.ext - technology: sky130A
+
+.subckt t D G VSS
+X0 D G VSS VSS sky130_fd_pr__nfet_01v8 ad=0.6 pd=4.2 as=0.6 ps=4.2 w=2 l=0.15
+X3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 ad=0.4 pd=3 as=-76.7 ps=-329.7 w=2 l=0.15
+.ends
+"""
+
+
+@pytest.mark.skipif(not __import__("os").environ.get("PDK_ROOT"), reason="needs PDK_ROOT (model names)")
+def test_postprocess_clamps_negative_junction_on_a_shorted_terminal():
+    """A negative as/ps on a terminal that sits on the device's own body net (a tied dummy) is
+    clamped to 0 and reported: that junction is shorted, its capacitance changes nothing."""
+    text, st = pex.postprocess(RAW_NEG, "t", ["D", "G", "VSS"])
+    x3 = next(ln for ln in text.splitlines() if ln.startswith("X3 "))
+    assert "as=0" in x3.split() and "ps=0" in x3.split() and "ad=0.4" in x3, x3
+    assert "-76.7" not in text and "-329.7" not in text
+    assert len(st["clamped"]) == 1 and st["clamped"][0].startswith("X3:")
+    assert "as=-76.7" in st["clamped"][0] and "ps=-329.7" in st["clamped"][0]
+    x0 = next(ln for ln in text.splitlines() if ln.startswith("X0 "))
+    assert "as=0.6" in x0 and "ad=0.6" in x0
+
+
+@pytest.mark.skipif(not __import__("os").environ.get("PDK_ROOT"), reason="needs PDK_ROOT (model names)")
+def test_postprocess_fails_on_negative_junction_of_a_signal_net():
+    """The same on a signal terminal (drain on D, body VSS) cannot be repaired: the true share is
+    unknown and a clamp would hide capacitance, so the extraction fails and names the device."""
+    bad = RAW_NEG.replace("X0 D G VSS VSS sky130_fd_pr__nfet_01v8 ad=0.6 pd=4.2",
+                          "X0 D G VSS VSS sky130_fd_pr__nfet_01v8 ad=-0.6 pd=-4.2")
+    with pytest.raises(VerifyError, match=r"negative junction ad=-0.6 on X0 \(drain net D"):
+        pex.postprocess(bad, "t", ["D", "G", "VSS"])
+    # a suffixed body node (extresist) is still the body net
+    ok = RAW_NEG.replace("X3 VSS VSS VSS VSS", "X3 VSS.t2 VSS VSS.n1 VSS")
+    text, st = pex.postprocess(ok, "t", ["D", "G", "VSS"])
+    assert len(st["clamped"]) == 1
+
+
 @needs_tools
 def test_cli():
     d = case_dir("cli")

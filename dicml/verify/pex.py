@@ -122,6 +122,54 @@ def _num(v: str) -> float:
 
 # ---------------------------------------------------------------- post-processing
 
+JUNCTION_PARAMS = {"ad": ("pd", 0), "as": ("ps", 2), "pd": ("ad", 0), "ps": ("as", 2)}
+_NODE_SUFFIX = re.compile(r"\.(?:n|t)\d+$")
+
+
+def _junction_guard(line: str, names: list[str], stats: dict) -> str:
+    """Negative junction area / perimeter (ad, as, pd, ps) on a fet line from ext2spice.
+
+    Magic (ext2spice, hierarchy off) shares a node's junction area and perimeter out among the
+    devices on it and can leave one device a negative share (seen on the bias block: a VSS dummy
+    with `as=-76.7 ps=-329.7`). ngspice takes it as a negative junction capacitance.
+    - Clamped to 0 (and listed in stats["clamped"], a warning of the run) when that terminal is
+      on the device's body net: the junction is then shorted, so its capacitance changes nothing
+      the netlist can show (every tied dummy, D = S = G = bulk rail).
+    - Anywhere else the figure of a signal net would be wrong (too little capacitance, optimistic
+      delays) and the true share is unknown: the extraction FAILS loudly (VerifyError), naming the
+      device, the terminal net and the values.
+    names: the line's nodes and model (d, g, s, b, model), without the device name."""
+    tok = line.split()
+    params = {t.split("=", 1)[0].lower(): i for i, t in enumerate(tok) if "=" in t}
+    neg = {}
+    for k, i in params.items():
+        if k in JUNCTION_PARAMS:
+            try:
+                v = _num(tok[i].split("=", 1)[1])
+            except ValueError:
+                continue
+            if v < 0:
+                neg[k] = v
+    if not neg:
+        return line
+    if len(names) < 5:
+        raise VerifyError(f"negative junction parameter on a line without d g s b nodes: {line}")
+    dev, d, s, b = tok[0], names[0], names[2], names[3]
+    bare = lambda n: _NODE_SUFFIX.sub("", n).lower()  # noqa: E731
+    for k in neg:
+        node = d if JUNCTION_PARAMS[k][1] == 0 else s
+        if bare(node) != bare(b):
+            raise VerifyError(
+                f"Magic wrote a negative junction {k}={neg[k]:g} on {dev} ({'drain' if node == d else 'source'} "
+                f"net {node}, body {b}): a signal junction's capacitance would be wrong; not clamped")
+    for k in neg:
+        i = params[k]
+        tok[i] = f"{tok[i].split('=', 1)[0]}=0"
+    stats["clamped"].append(f"{dev}: " + " ".join(f"{k}={v:g}" for k, v in sorted(neg.items()))
+                            + f" -> 0 (terminal on its body net {b}: shorted junction)")
+    return " ".join(tok)
+
+
 def postprocess(raw_text: str, top: str, pins: list[str] | None, src: str = "") -> tuple[str, dict]:
     """Return (netlist text, stats). Raises VerifyError for a netlist that cannot be used."""
     lines = raw_text.splitlines()
@@ -132,7 +180,7 @@ def postprocess(raw_text: str, top: str, pins: list[str] | None, src: str = "") 
             joined[-1] += " " + ln[1:].strip()
         else:
             joined.append(ln)
-    stats = dict(n_r=0, n_c=0, n_dev=0, c_ff=0.0, r_ohm=0.0, models={}, unit_fix="", ports=[])
+    stats = dict(n_r=0, n_c=0, n_dev=0, c_ff=0.0, r_ohm=0.0, models={}, unit_fix="", ports=[], clamped=[])
     si_units = None
     out: list[str] = []
     found = False
@@ -205,6 +253,7 @@ def postprocess(raw_text: str, top: str, pins: list[str] | None, src: str = "") 
                                 t = f"{k}={_num(v) * 1e12:.6g}"
                         new.append(t)
                     ln = " ".join(new)
+                ln = _junction_guard(ln, names, stats)
         elif kind in "mqd":
             raise VerifyError(f"primitive device line {s}: the kit models are subcircuits (X)")
         out.append(ln)
@@ -323,6 +372,7 @@ def run_pex(gds, top: str, schematic_spice=None, outdir=None, *, simulate: bool 
     res.c_total_ff, res.r_total_ohm, res.models, res.unit_fix = st["c_ff"], st["r_ohm"], st["models"], st["unit_fix"]
     log = (out / "magic_rc.log").read_text(errors="replace")
     res.warnings = sorted(set(re.findall(r"^Error in extracting node \S+", log, re.M)))
+    res.warnings += [f"negative junction clamped: {c}" for c in st["clamped"]]
     if tie_substrate and "vsubs" not in {p.lower() for p in res.ports} and re.search(r"\bVSUBS\b", text):
         # Magic's substrate node with no labelled tap: in a flat subckt it would float (singular
         # matrix in op). The chip substrate is ground, so tie it to the global node 0.
