@@ -405,10 +405,6 @@ def _arrangements(blocks):
     subsets = [()]
     if n <= 4:
         subsets = [c for r in range(len(split_ok) + 1) for c in itertools.combinations(split_ok, r)]
-        import os
-        if os.environ.get("DICML_X4"):
-            want = [k for k in split_ok if blocks[k][0].device.role in os.environ["DICML_X4"].split(",")]
-            subsets = [tuple(want)]
     for shells in subsets:
         centre = [k for k in range(n) if k not in shells]
         for corder in itertools.permutations(centre):
