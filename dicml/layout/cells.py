@@ -137,12 +137,15 @@ def layout_circuit(circuit: Circuit, verbose: bool = True, styles=None, factors=
         w0 = _square_width(_Cells(probe), [fold(d) for d in circuit.devices], channel)
         has_pfet = any(d.kind == "pfet" for d in circuit.devices)
         has_res = any(d.kind == "res" for d in circuit.devices)
+        # tall long-channel fingers only where they change something
+        has_tall = any(fold(d, tall=True).nf != fold(d).nf for d in circuit.devices)
         placed = []
-        for f, side, rb, pk in [(f, s, b, k) for f in factors for s in ((False, True) if has_pfet else (False,))
-                                for b in ((False, True) if has_res else (False,)) for k in (False, True)]:
+        for f, side, rb, pk, tl in [(f, s, b, k, t) for f in factors for s in ((False, True) if has_pfet else (False,))
+                                    for b in ((False, True) if has_res else (False,)) for k in (False, True)
+                                    for t in ((False, True) if has_tall else (False,))]:
             ly = P.new_layout()
             pl = place(ly, circuit, channel=channel, ring_space=ring_space, row_max_w=w0 * f,
-                       nring_space=nring_space, pfet_side=side, res_beside=rb, pack=pk)
+                       nring_space=nring_space, pfet_side=side, res_beside=rb, pack=pk, tall=tl)
             sig = tuple(sorted((p.name, p.cell.name, str(p.trans)) for p in pl.placed + pl.rings))
             if sig in seen:
                 continue

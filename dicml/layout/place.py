@@ -48,6 +48,11 @@ ROW_MAX_W = 14.0                               # a row wraps beyond this width (
 # parity that common centroid needs is kept). LVS is unaffected: the kit's netgen setup merges
 # parallel fingers (w add) and Magic extracts one device per finger anyway.
 FOLD_MAX_W = 4.0
+# Long-channel devices (mirrors, tails: l >= LONG_L) may keep fingers up to FOLD_MAX_W_LONG (a
+# placement option, `tall`): a 1:4 mirror of 6.5 um units at l = 1.5 folded to 4 um fingers made
+# one 26 um row (8 fingers of 1.5 um gate pitch plus dummies) and a 444 um2 latch.
+LONG_L = 0.5
+FOLD_MAX_W_LONG = 8.0
 # resistors standing beside MOS rows keep this from them: poly.9 (resistor poly to diffusion) with
 # the resistor's RPM enclosure inside its box; routes to a head arrive from above or below
 RES_GAP = snap(R.RES_S_DIFF + R.SAFE)
@@ -149,8 +154,11 @@ def _bar_y(cell) -> float:
     return next(iter(P.pins(cell).values()))[0].center().y
 
 
-def fold(d: Device, max_w: float = FOLD_MAX_W) -> Device:
-    """The device as laid out: fingers no wider than max_w (nf a multiple of the schematic nf)."""
+def fold(d: Device, max_w: float = FOLD_MAX_W, tall: bool = False) -> Device:
+    """The device as laid out: fingers no wider than max_w (nf a multiple of the schematic nf);
+    tall: long-channel devices (l >= LONG_L) up to FOLD_MAX_W_LONG."""
+    if tall and d.l >= LONG_L - 1e-9:
+        max_w = max(max_w, FOLD_MAX_W_LONG)
     if d.kind == "res" or d.w / d.nf <= max_w + 1e-9:
         return d
     k = math.ceil(d.w / d.nf / max_w - 1e-9)
@@ -765,28 +773,29 @@ def lu_missing(top: db.Cell) -> db.Region:
 def place(layout: db.Layout, circuit: Circuit, name: str | None = None, channel: float = CHANNEL,
           ring_space: float = CHANNEL, row_max_w: float | None = None,
           nring_space: float | None = None, pfet_side: bool = False, strips: bool | None = None,
-          res_beside: bool = False, pack: bool = False) -> Placement:
+          res_beside: bool = False, pack: bool = False, tall: bool = False) -> Placement:
     """channel: routing space between rows; ring_space: extra routing space inside each guard ring
     (beyond rules.GUARD_MARGIN), nring_space the same for the n-tap ring (default ring_space);
     row_max_w: row wrap width (default: about a square block); pfet_side: the N-well region goes
     beside the nfet rows instead of above the resistors; strips: tap strips between MOS rows
     (default: only if the rings alone leave a diffusion outside the latch-up reach); res_beside:
     the resistors stand upright beside the nfet rows instead of lying in a block above them; pack:
-    stack levels share MOS rows while they fit (denser, the nets between levels run sideways)."""
+    stack levels share MOS rows while they fit (denser, the nets between levels run sideways);
+    tall: long-channel fingers up to FOLD_MAX_W_LONG (see fold)."""
     if strips is None:
         args = (layout, circuit, name, channel, ring_space, row_max_w, nring_space, pfet_side)
-        pl = place(*args, strips=False, res_beside=res_beside, pack=pack)
+        pl = place(*args, strips=False, res_beside=res_beside, pack=pack, tall=tall)
         if lu_missing(pl.top).is_empty():
             return pl
         _delete_tree(layout, pl.top)
-        return place(*args, strips=True, res_beside=res_beside, pack=pack)
+        return place(*args, strips=True, res_beside=res_beside, pack=pack, tall=tall)
     if nring_space is None:
         nring_space = ring_space
     top = layout.create_cell(name or circuit.name)
     cells = _Cells(layout)
     if circuit.instances:
         raise NotImplementedError(f"{circuit.name}: subcircuit instances are not placed (flatten first)")
-    circuit = Circuit(circuit.name, circuit.pins, [fold(d) for d in circuit.devices], circuit.instances)
+    circuit = Circuit(circuit.name, circuit.pins, [fold(d, tall=tall) for d in circuit.devices], circuit.instances)
     nf = [d for d in circuit.devices if d.kind == "nfet"]
     rs = [d for d in circuit.devices if d.kind == "res"]
     pf = [d for d in circuit.devices if d.kind == "pfet"]
