@@ -743,6 +743,42 @@ def _res_column(ly, cells, devs, row_boxes, placed_out, channel=CHANNEL, sides=(
     return bb_all
 
 
+# Clearance of an n-tap ring's centre line from the layers of the pfet rows it encloses (µm):
+# p-diff to tap (difftap.3), the rows' psdm off the ring's nsdm (nsd.5a on both), poly to tap
+# (poly.5), li1 and met1 to the ring's li1 / met1 (li.3, m1.2), npc to the ring's licons (licon.4).
+_T = P.TAP_RING_W / 2
+NRING_CLEAR = {
+    L.DIFF: snap(R.DIFF_S + _T + R.SAFE),
+    L.PSDM: snap(R.SDM_ENC_DIFF + _T + R.SAFE),
+    L.POLY: snap(R.POLY_S_TAP + _T + R.SAFE),
+    L.LI1: snap(R.LI_S + R.LICON_PAD / 2 + R.SAFE),
+    L.MET1: snap(R.M1_S + R.VIA_PAD / 2 + R.SAFE),
+    L.NPC: snap(R.DLICON_S_NPC + R.LICON_W / 2 + R.SAFE),
+}
+
+
+def _clear_box(layout, items, clear: dict, extra: float = 0.0) -> db.DBox:
+    """The smallest box whose edges keep `clear[layer] + extra` from every shape of `items`
+    (Placed cells and ("implant", layer, box) entries) on that layer."""
+    out = db.DBox()
+    for it in items:
+        for lp, c in clear.items():
+            if isinstance(it, Placed):
+                li = layout.find_layer(*lp)
+                if li is None:
+                    continue
+                b = it.cell.dbbox_per_layer(li)
+                if b.empty():
+                    continue
+                b = it.trans * b
+            elif it[1] == lp and not it[2].empty():
+                b = it[2]
+            else:
+                continue
+            out += b.enlarged(c + extra, c + extra)
+    return out
+
+
 def lu_missing(top: db.Cell) -> db.Region:
     """Diffusion outside the latch-up reach of the contacted taps, grown as Magic grows it
     (LU.2: n-diff within LU_TAP_DIST of a p-tap, not across an N-well; LU.3: p-diff of a well within
@@ -826,25 +862,36 @@ def place(layout: db.Layout, circuit: Circuit, name: str | None = None, channel:
 
     pl = Placement(top, dummies=dummies)
 
+    def shifted(its, dx, dy):
+        return [Placed(it.name, it.device, it.cell, db.DTrans(dx, dy) * it.trans, it.nets)
+                if isinstance(it, Placed) else (it[0], it[1], it[2].moved(dx, dy)) for it in its]
+
     def pfet_region(ring_x0, ring_y0, x_center):
-        """pfet rows in an N-well with an n-tap ring whose lower-left centre line is (ring_x0, ring_y0)."""
+        """pfet rows in an N-well with an n-tap ring whose lower-left centre line is (ring_x0, ring_y0).
+
+        The ring keeps NRING_CLEAR from the rows' own layers (not from their cells' boxes, which
+        carry each pfet's N-well: the ring's N-well holds them anyway), plus nring_space."""
         pitems: list = []
         m = R.GUARD_MARGIN + nring_space
         _mos_rows(layout, cells, pf, "pfet", "VDD", ring_y0 + m, dummies, pitems, channel, row_max_w,
                   x_center=x_center, strips=strips, pack=pack)
-        bb = extent(pitems)
+        need = _clear_box(layout, pitems, NRING_CLEAR, nring_space)
+        # rows down onto the ring as far as they may, by whole tracks (their bars stay on tracks)
+        dy = -_grid_down(need.bottom - ring_y0)
+        if dy < 0:
+            pitems = shifted(pitems, 0.0, dy)
+            need = need.moved(0, dy)
         if ring_x0 is None:
-            ring_x0 = _grid_down(bb.left - m)
+            ring_x0 = _grid_down(need.left)
         else:
             # shift the rows right so they clear the ring's left side
-            dx = snap(max(0.0, ring_x0 + m - bb.left))
+            dx = _grid_up(max(0.0, ring_x0 - need.left))
             if dx:
-                pitems = [Placed(it.name, it.device, it.cell, db.DTrans(dx, 0) * it.trans, it.nets)
-                          if isinstance(it, Placed) else (it[0], it[1], it[2].moved(dx, 0)) for it in pitems]
-                bb = extent(pitems)
-        x0 = min(ring_x0, _grid_down(bb.left - m))
-        x1 = _grid_up(bb.right + m)
-        y1 = _grid_up(bb.top + m)
+                pitems = shifted(pitems, dx, 0.0)
+                need = need.moved(dx, 0)
+        x0 = min(ring_x0, _grid_down(need.left))
+        x1 = _grid_up(need.right)
+        y1 = _grid_up(need.top)
         ring = P.ntap_ring(layout, x1 - x0, y1 - ring_y0)
         pl.rings.append(Placed("NTAP_RING", None, ring, db.DTrans(x0, ring_y0), {"VDD": "VDD"}))
         items.extend(pitems)
@@ -876,9 +923,25 @@ def place(layout: db.Layout, circuit: Circuit, name: str | None = None, channel:
                 P.box(top, lp, b.left, b.bottom, b.right, b.top)
     for r in pl.rings:
         top.insert(db.DCellInstArray(r.cell.cell_index(), r.trans))
-    # substrate ring around everything
+    # substrate ring around everything: GUARD_MARGIN from everything outside the N-well regions,
+    # the p-tap rule (difftap.11) from the N-well edges
     bb = top.dbbox()
     m = R.GUARD_MARGIN + ring_space
+    wells = [it for it in items if isinstance(it, Placed) and it.device is not None and it.device.kind == "pfet"]
+    if pl.rings:
+        well = db.DBox()
+        for r in pl.rings:
+            well += r.trans * r.cell.dbbox_per_layer(layout.find_layer(*L.NWELL))
+        inside = [it for it in items if (isinstance(it, Placed) and it in wells)
+                  or (not isinstance(it, Placed) and well.contains(it[2].center()))]
+        outside = [it for it in items if not any(it is x for x in inside)]
+        bb = extent(outside) if any(isinstance(it, Placed) for it in outside) else db.DBox()
+        for it in outside:
+            if not isinstance(it, Placed) and not it[2].empty():
+                bb += it[2]
+        bb = bb.enlarged(m, m) if not bb.empty() else bb
+        bb += well.enlarged(*(2 * [R.PTAP_S_NWELL + P.TAP_RING_W / 2 + R.SAFE + ring_space]))
+        m = 0.0
     x0, y0 = _grid_down(bb.left - m), _grid_down(bb.bottom - m)
     x1, y1 = _grid_up(bb.right + m), _grid_up(bb.top + m)
     ring = P.ptap_ring(layout, x1 - x0, y1 - y0)

@@ -41,6 +41,7 @@ DIFF_S = _r("difftap.3", 0.27, "min diff/tap spacing")
 POLY_W = _r("poly.1a", 0.15, "min poly width (= min L)")
 POLY_S = _r("poly.2", 0.21, "min poly spacing")
 POLY_S_DIFF = _r("poly.4", 0.075, "poly on field spacing to diff")
+POLY_S_TAP = _r("poly.5", 0.055, "poly spacing to diffusion tap")
 DIFF_EXT_GATE = _r("poly.7", 0.25, "diff extension beyond gate")
 POLY_EXT_GATE = _r("poly.8", 0.13, "poly endcap beyond diff")
 # licon
