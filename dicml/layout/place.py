@@ -254,10 +254,6 @@ def pair_fingers(a: Device, b: Device):
         if k % 2:
             units = ["A"] + units + ["B"]
         orders.append(units)
-    elif k % 4 == 0:
-        # common centroid in two-finger units (A A B B B B A A): every drain column is shared by
-        # its device's two fingers and the common net takes the ends (see CC_SPLIT)
-        orders.append([x for u in _cc(k // 2) for x in (u, u)])
     orders.append(_cc(k))
     for order in orders:
         cols = _chain(order, term, bottom)
@@ -314,33 +310,11 @@ def _levels(devs: list[Device], rail: str) -> dict[str, int]:
     return lvl
 
 
-def _cc_split(g: list[Device]) -> list[Device]:
-    """A common-centroid pair (CC_ROLES) of 2 (6, ...) fingers a side that shares a net: drawn with
-    twice the fingers at half the width, so its fingers go in two-finger units A A B B B B A A.
-
-    Finger by finger (A B B A) the drains of one device take both ends of the diffusion: end
-    columns, and one bar spanning the whole cell. In units each drain column is shared by two
-    fingers of one device and the common net (a tail, on no critical path) takes the ends.
-    Measured on the conventional latch (clock pair M2/M3 w=5 nf=2 -> 4 fingers of 1.25 um):
-    ST junction 3.34 -> 2.61 um2, wiring C 2.75 -> 2.52 fF, extracted clock-to-Q at tt
-    76.44 -> 75.14 ps, at ss:1.62:125 84.26 -> 82.70 ps, area 357.5 -> 329.5 um2. LVS is unaffected
-    (the kit's netgen setup merges parallel fingers, w add). Other pairs stay as they are: the data
-    and hold pairs drawn in four fingers a side came out slower (78.3 and 82.2 ps: two more gate
-    straps and source columns per pair)."""
-    if len(g) != 2 or g[0].role not in CC_ROLES or g[0].nf % 4 != 2 or g[0].nf != g[1].nf:
-        return g
-    min_wf = R.LICON_W + 2 * R.DIFF_ENC_LICON_1D
-    if snap(g[0].w / g[0].nf / 2) < min_wf - 1e-9 or not set(g[0].nets[::2]) & set(g[1].nets[::2]):
-        return g
-    return [Device(d.name, d.kind, d.nets, d.w, d.l, 2 * d.nf, d.role) for d in g]
-
-
 def _units(ly, cells, devs: list[Device], rail: str) -> list[_Unit]:
     """Cells to place for devs: merged pairs where a pair shares a net, else halves / devices."""
     lvl = _levels(devs, rail)
     out: list[_Unit] = []
     for gi, g in enumerate(_groups(devs)):
-        g = _cc_split(g)
         plan = pair_fingers(g[0], g[1]) if len(g) == 2 else None
         if plan is not None:
             cols, gates, lab, bottom = plan
