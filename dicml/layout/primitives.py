@@ -285,15 +285,10 @@ def res_high_po(layout: db.Layout, w: float, l: float, name: str | None = None) 
             box(cell, L.LICON, x - R.LICON_RES_W / 2, y0, x + R.LICON_RES_W / 2, y1)
         ly0, ly1 = y0 - R.LI_ENC_LICON_1D, y1 + R.LI_ENC_LICON_1D
         box(cell, L.LI1, -hw, ly0, hw, ly1)
-        # met1 only at the outer end of the head, as long as a bar (one router track always lies
-        # inside it, wherever the placer puts the resistor): a met1 plate over the whole head added
-        # 0.14 fF to the substrate (Magic, one resistor alone: head 0.703 -> 0.565 fF with a single
-        # via pad); the li1 over the licon slot carries the current to it (about 20 ohm)
-        bar = snap(R.ROUTE_PITCH + R.VIA_PAD)
-        m0, m1_ = (ly0, snap(ly0 + bar)) if pin == "A" else (snap(ly1 - bar), ly1)
-        mc_y = _positions(m0 + R.M1_ENC_MCON_1D, m1_ - R.M1_ENC_MCON_1D, R.MCON_W, R.MCON_S)
+        mc_y = _positions(ly0, ly1, R.MCON_W, R.MCON_S)
         _cuts_centered(cell, L.MCON, mc_x, mc_y, R.MCON_W)
-        m1 = box(cell, L.MET1, -m1hw, m0, m1hw, m1_)
+        m1 = box(cell, L.MET1, -m1hw, mc_y[0] - R.MCON_W / 2 - R.M1_ENC_MCON_1D,
+                 m1hw, mc_y[-1] + R.MCON_W / 2 + R.M1_ENC_MCON_1D)
         pinmap[pin] = [m1]
     set_pins(cell, pinmap, {"kind": "res", "w": w, "l": l})
     return cell
