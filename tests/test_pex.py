@@ -210,8 +210,8 @@ def test_finger_forms_in_ngspice():
 
 # Bounds on the extracted wiring C (fF, to every other net and the substrate) of the conventional
 # latch's critical nets, set from the layout of this change with room for resizing (measured at
-# the time: Q 3.72, QB 4.04, ST 2.75, SH 3.12, TAIL 2.72 fF; before it, Q 10.6 and QB 8.3 fF;
-# layout-2: Q 3.60, QB 3.95, ST 2.51, SH 3.13). TAIL is not bounded: its C costs no clock-to-Q
+# the time: Q 3.72, QB 4.04, ST 2.75, SH 3.12, TAIL 2.72 fF; before it, Q 10.6 and QB 8.3 fF).
+# TAIL is not bounded: its C costs no clock-to-Q
 # (deleting it from the extracted netlist moved nothing), and a larger mirror gives it more
 # (4.2 fF at mirror unit 6.5 um).
 WIRING_C_BOUND_FF = {"Q": 4.5, "QB": 4.5, "ST": 4.0, "SH": 4.0}

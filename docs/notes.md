@@ -45,3 +45,62 @@
   (pairs in one diffusion) extract with each node counted once (Q 1.61, ST 3.34, SH 3.68 um2, the
   sums of the drawn columns). Check `dicml.verify.pex.net_parasitics` against the drawn columns
   when a net's devices sit in several instances of one cell.
+- **Layout-2: capacitance on Q/QB and ST/SH of the conventional latch (extracted, `--bias ideal`,
+  committed sizes): nothing kept.** Start and end (main 5fdb021): Q 3.72, QB 4.04, ST 2.75, SH
+  3.12 fF wiring C; junction ST 3.34, SH 3.68, Q/QB 1.61 um2; 357.5 um2; clock-to-Q 76.44 ps tt,
+  84.26 ps ss:1.62:125; line rejection ss 5.03 %. Sensitivities re-measured by deleting parasitics
+  from the netlist: C on Q/QB 8.8 ps (1.17 ps/fF), C on ST/SH 6.0 ps, junction ST/SH 4.6 ps,
+  junction Q/QB 2.2 ps. Where the C sits (each cell extracted alone): Q gets 1.5 fF from the hold
+  pair (its drain column beside the SH columns 0.48, the Q gate's strap, riser and bar 0.43 to
+  substrate), 0.6 from the data pair, 0.6-0.7 from the resistor head, ~0.9 from routes; ST gets 1.3
+  from the clock pair (its two end columns and the bar joining them) and 1.2 from the data pair,
+  ~0.25 from routes. Most of it is inside the cells. Tried, each measured, none kept:
+  * resistor heads with met1 only at the outer end (head alone 0.703 -> 0.565 fF; Q 3.60, QB 3.95
+    fF; 76.25 / 84.07 ps; line rejection 4.97 %): the routes then cross the load column between the
+    heads and test_faults' planted Q-VDD short finds no straight path; keeping routes off the
+    resistor bodies (a met1/met2 cost) sent the top-row dummies' VSS ties across Q/QB (76.68 ps);
+    the pad at the inner end of the head (76.33 ps) blocks the planter too;
+  * clock pair as 4 half-width fingers a side in units A A B B B B A A (TAIL at the ends, ST junction
+    3.34 -> 2.61 um2, 74.92 ps tt with the heads above, 329.5 um2): w = 1.25 um is another model bin
+    than the schematic's 2.5 um, swing 312.7 -> 303.2 mV and line rejection 4.97 -> 6.24 % at ss;
+  * data and hold pairs in 4 fingers a side (78.3, 82.2 ps); both resistors on one side (77.0); the
+    data pair split around the hold pair (81.1: the split devices' end columns, and Magic's
+    double-counted junction on QB); one bar per group of drain columns (80.9); SH's bar below the
+    clock pair (+0.7 ps); CKB's bar below (ST-CKB 0.27 fF gone, +0.09 ps: that coupling was not
+    costing delay); router COST_ADJ / COST_OVER 3 and 0.3 (75.0-76.9 against 74.9, 1/1 is best);
+    K_WIRE 10 and 20 (same placement).
+  Not tried (a different core): data and hold pairs in one diffusion sharing the Q/QB columns, which
+  by column count takes SH's two end columns away, with the loads abutting it.
+- **Folding changes the model bin.** The layout's `w=<finger>` is what the extracted netlist
+  simulates, so a layout finger narrower than the schematic's changes the device, not only its
+  parasitics (clock pair above: -9 mV swing, +1.3 % line rejection). FOLD_MAX_W = 4 um still folds
+  the boosted latch's hold pair (5 um fingers -> 2.5) and most of the bias block's long devices
+  (8 and 12 um fingers at l 0.5-2 -> 4 um). Long-channel fingers now stay up to 8 um as a placement
+  option (`tall`), which the conventional latch takes at mirror units of 6.5 um (schematic w=6.5
+  m=4): at hold 5.5 / clock 4 / data 3 / mirror 6.5, 394.8 um2 against 470.8 um2 folded,
+  clock-to-Q 62.95 / 68.78 ps against 63.38 / 69.17, line rejection ss 5.18 % against 5.24 %.
+  Mirror units of 8 um give 426-436 um2 even so (the 1:4 mirror is 48 um2 of gate).
+- **Stacked series devices (uncontacted diffusion between two gates).** A two-gate stack with a
+  bare 0.28 um island (S | G1 | island | G2 | D, l 0.15, w 2): KLayout and Magic DRC clean (poly.7
+  wants 0.25), Magic extracts the island as an internal node shared out once (ad 0.28 on one
+  device, as 0.28 on the other = the drawn 0.56 um2), netgen LVS (kit setup) matches two series
+  devices. It does not fit ST/SH of this latch: ST joins three devices (clock M2 and the pair
+  M4/M5) and an island lies between two gates only, the clock pair must stay common centroid (so
+  M2's fingers sit apart) and the fingers differ in width (a step needs poly.4 0.075 from the
+  narrower gate's poly): at least two ST islands remain, each needing a contact and a join. It
+  would fit lvfolded's two-device stacks (M7/M18, M8/M19, M16/M9, M17/M10: one gate net, the
+  middle node nowhere else).
+- **Dummy gate contact (bug found at resized sizes).** A tied dummy's gate contact li1 lay 0.02 um
+  below its columns at some finger widths (0.49, 0.54, 0.59, 1.49, ... 1.5 um): a floating gate,
+  li.3, and an extracted clock-to-Q deck that stopped on a singular matrix at mirror unit 6.5 um
+  (the MB diode's dummy). The router also skipped a pin that lay on no track without a word; it now
+  refuses the placement.
+- **N-well rings.** The n-tap ring kept GUARD_MARGIN (0.73 um) from pfet cell boxes that include each
+  pfet's own N-well (0.18 um) and the substrate ring kept it from the N-well: folded 447.8 -> 398.5,
+  lvfolded 581.5 -> 530.1, dicml_bias 2246.5 -> 2142.8 um2 with rule clearances from the layers
+  themselves (difftap.3, nsd.5a, poly.5, li.3, m1.2, licon.4 inside; difftap.11 outside).
+- **Negative junction from ext2spice.** Magic shares a node's junction out among its devices and can
+  leave one a negative share: dicml_bias X20 (VSS dummy) `as=-47.85 ps=-192.0`. dicml.verify.pex
+  clamps it to 0 where the terminal is on the device's body net (the junction is shorted: nothing
+  the netlist shows changes) and fails the extraction anywhere else (a signal junction's true share
+  is unknown; a clamp would hide capacitance).
