@@ -96,9 +96,10 @@
   (the MB diode's dummy). The router also skipped a pin that lay on no track without a word; it now
   refuses the placement.
 - **N-well rings.** The n-tap ring kept GUARD_MARGIN (0.73 um) from pfet cell boxes that include each
-  pfet's own N-well (0.18 um) and the substrate ring kept it from the N-well: folded 447.8 -> 398.5,
-  lvfolded 581.5 -> 530.1, dicml_bias 2246.5 -> 2142.8 um2 with rule clearances from the layers
-  themselves (difftap.3, nsd.5a, poly.5, li.3, m1.2, licon.4 inside; difftap.11 outside).
+  pfet's own N-well (0.18 um) and the substrate ring kept it from the N-well. With rule clearances
+  from the layers themselves (difftap.3, nsd.5a, poly.5, li.3, m1.2, licon.4 inside; difftap.11
+  outside), against main 5fdb021: folded 460.2 -> 398.5, lvfolded 594.3 -> 530.1, dicml_bias
+  2246.5 -> 2085.2 um2 (conventional 357.5 and boosted 295.9 have no N-well and are unchanged).
 - **Negative junction from ext2spice.** Magic shares a node's junction out among its devices and can
   leave one a negative share: dicml_bias X20 (VSS dummy) `as=-47.85 ps=-192.0`. dicml.verify.pex
   clamps it to 0 where the terminal is on the device's body net (the junction is shorted: nothing
