@@ -128,7 +128,7 @@ def _mos(layout, kind, w, l, nf, name, pitch, tie):
     if l < R.POLY_W:
         raise ValueError(f"l={l} below poly.1a {R.POLY_W}")
     min_wf = R.LICON_W + 2 * R.DIFF_ENC_LICON_1D
-    if wf < min_wf:
+    if wf < min_wf - 1e-9:
         raise ValueError(f"finger width {wf} < {min_wf} (one licon + licon.5c)")
     base = name or f"{kind}_w{_fmt(w)}_l{_fmt(l)}_nf{nf}" + ("_dummy" if tie else "")
     if not tie:
@@ -408,7 +408,7 @@ def mos_fingers(layout: db.Layout, kind: str, wf: float, l: float, cols: list[st
     if l < R.POLY_W:
         raise ValueError(f"l={l} below poly.1a {R.POLY_W}")
     min_wf = R.LICON_W + 2 * R.DIFF_ENC_LICON_1D
-    if wf < min_wf:
+    if wf < min_wf - 1e-9:
         raise ValueError(f"finger width {wf} < {min_wf} (one licon + licon.5c)")
     nf = len(gates)
     base = name or f"{kind}_f{_fmt(wf)}_l{_fmt(l)}_" + "".join(c[0] + c[1:].lower() for c in cols)
@@ -468,6 +468,7 @@ def mos_fingers(layout: db.Layout, kind: str, wf: float, l: float, cols: list[st
     yb0 = snap(yb1 - R.LICON_PAD)
     on_top = {g: (k == 0 or not below) and tie_gate is None for k, g in enumerate(glabels)}
     contact = {}
+    tie_pad = None
     for g in glabels:
         xcon = snap(xc[0] - off) if side[g] == "left" else snap(xc[-1] + off)
         if centre:
@@ -480,6 +481,7 @@ def mos_fingers(layout: db.Layout, kind: str, wf: float, l: float, cols: list[st
         if tie_gate is not None:
             # the contact's li1 joins the two columns beside the finger, which run down to the bar
             box(cell, L.LI1, xc[mid_f] - hc, scy - R.LICON_PAD / 2, xc[mid_f + 1] + hc, scy + R.LICON_PAD / 2)
+            tie_pad = snap(scy)
             continue
         contact[g] = (xcon, scy)
     for i in range(nf):
@@ -553,7 +555,12 @@ def mos_fingers(layout: db.Layout, kind: str, wf: float, l: float, cols: list[st
             box(cell, L.LI1, x - hc, li_y0, x + hc, snap(y + R.MCON_W / 2))
         else:
             y = snap(y_b0 - tbot[c] * pitch)
-            box(cell, L.LI1, x - hc, snap(y - R.MCON_W / 2), x + hc, li_y1)
+            y_lo = snap(y - R.MCON_W / 2)
+            if tie_pad is not None:
+                # a dummy's columns reach down to the gate contact's li1 that joins them (the bar's
+                # track can lie above it: w = 1.5 um left the gate 0.02 um short of the columns)
+                y_lo = min(y_lo, tie_pad)
+            box(cell, L.LI1, x - hc, y_lo, x + hc, li_y1)
         _cuts_centered(cell, L.MCON, [x], [y], R.MCON_W)
 
     e = R.SDM_ENC_DIFF
