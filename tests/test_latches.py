@@ -12,7 +12,7 @@ from dicml.corners import Corner
 
 TOPOS = sorted(registry.TOPOLOGIES)
 ALLOWED = {pdk.NFET, pdk.PFET} | {pdk.res_model_name(w) for w in pdk.RES_HIGH_PO_WIDTHS_UM}
-ROLES = {"tail", "clock", "data", "hold", "load", "bias_mirror", "mirror", "fold_tail", "equalizer", "boost"}
+ROLES = {"tail", "clock", "data", "hold", "load", "bias_mirror", "mirror", "fold_tail", "equalizer", "boost", "bleed"}
 TT = Corner("tt", 1.8, 27)
 
 

@@ -73,6 +73,13 @@ def conventional(sizes: dict) -> Circuit:
     c.add(_n("M2", "ST", "CK", "TAIL", ck, "clock"),
           _n("M3", "SH", "CKB", "TAIL", ck, "clock"))
     _nmirror(c, sizes, [("M1", "TAIL", int(sizes.get("tail_ratio", 4)))])
+    if "hold_bleed" in sizes:
+        # Keep-alive of the regenerating pair: a few µA from the IBIAS mirror into SH in both phases.
+        # In track the hold pair no longer floats off, so a supply step at 2 GHz (line rejection at
+        # ss:1.62:125) leaves it regenerating from where it was; measured with ideal sources on the
+        # schematic with the layout's parasitics: 3 µA took line rejection 6.2 -> 5.0 % for +1.5 ps
+        # of clock-to-Q. It counts in tail_current (every branch to VSS).
+        c.add(_n("MKH", "SH", "IBIAS", "VSS", _g(sizes, "hold_bleed"), "bleed"))
     return c
 
 

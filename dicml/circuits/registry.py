@@ -3,7 +3,8 @@ common modes it wants. Tests and benches iterate over TOPOLOGIES, so a new topol
 registering it here.
 
 Roles on devices (Device.role), for layout: 'tail', 'clock', 'data', 'hold', 'load', 'bias_mirror',
-plus 'mirror', 'fold_tail', 'equalizer' (folded types) and 'boost' (boosted). Devices with the same
+plus 'mirror', 'fold_tail', 'equalizer' (folded types), 'boost' (boosted) and 'bleed' (conventional's
+hold keep-alive). Devices with the same
 role and size are one matched group (pairs -> common centroid with dummies).
 """
 from __future__ import annotations
