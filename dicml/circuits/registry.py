@@ -58,8 +58,10 @@ class Topology:
 TOPOLOGIES: dict[str, Topology] = {
     "conventional": Topology(
         "conventional", latches.conventional,
-        # clock pair sources must leave the mirror tail its Vdsat; clock CM sits a Vgs + ~0.25 V above VSS
-        clock_cm=lambda vdd: vdd - 0.55,
+        # clock pair sources must leave the mirror tail its Vdsat, its drains their own Vdsat under the
+        # data/hold pairs' sources. VDD - 0.45 (was - 0.55): with the wider 6.5/1.5 mirror unit the
+        # tail needs less, and the extracted swing at ss:1.62:125 is 10-20 mV higher than at - 0.55.
+        clock_cm=lambda vdd: vdd - 0.45,
         description="clock pair under track and hold pairs, nfet tail (paper Fig. 1)"),
     "folded": Topology(
         "folded", latches.folded,
