@@ -119,14 +119,16 @@ def main(args) -> int:
 
 
 def study(args) -> int:
-    """The default study: the check of every topology (full form unless --short), then the report."""
+    """The default study: the check of every topology in both views, schematic and extracted (full
+    form unless --short), then the report."""
     from dicml.circuits.registry import TOPOLOGIES
     from dicml.cli import main as cli
     status = 0
     names = list(TOPOLOGIES)
-    for i, name in enumerate(names, 1):
-        print(f"=== study {i}/{len(names)}: {name} ===", flush=True)
-        rc = cli(["check", "--topology", name] + ([] if args.short else ["--full"]))
+    runs = [(name, view) for name in names for view in ("schematic", "extracted")]
+    for i, (name, view) in enumerate(runs, 1):
+        print(f"=== study {i}/{len(runs)}: {name}, {view} ===", flush=True)
+        rc = cli(["check", "--topology", name, "--view", view] + ([] if args.short else ["--full"]))
         status = status or rc
     print(f"wrote {write()}")
     # A rival failing rows is a finding of the study, not an error of the tool.
