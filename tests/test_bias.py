@@ -141,19 +141,27 @@ def test_block_bias_feeds_the_bench_nets_and_loads_the_spare_outputs(sizes):
 
 
 def test_loop_break_in_an_extracted_netlist(sizes):
-    """break_extracted finds VR by the c_vr capacitor (through parasitic R) and moves the OTA input
-    gates to the new port VRI."""
+    """break_extracted finds VR by structure (the VDD load not on the IREF-gated cascode's drain,
+    through parasitic R) and moves the OTA input gates on it to the new port VRI; a MOS capacitor
+    on VR stays."""
     from dicml.benches import bias_loop
-    cap, ota = sizes["c_vr"], sizes["ota_in"]
+    ota, u = sizes["ota_in"], sizes["res_unit"]
+    res = f"sky130_fd_pr__res_high_po_0p69 l={u['l']}"
     text = "\n".join([
         ".subckt dicml_bias IREF IB0 IB1 IB2 IB3 IB4 IB5 IB6 IB7 VDD VSS",
-        f"X1 VSS a_vr# VSS VSS sky130_fd_pr__nfet_01v8 w={cap['w']} l={cap['l']}",
+        f"X0 VDD a_ref# VSS {res}",
+        f"X1 VDD a_vr# VSS {res}",
+        "X4 a_ref# IREF.n1 rs VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5",
+        "R9 IREF IREF.n1 3.5",
+        "X5 a_vr#.n1 nrc rt VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5",
+        "X6 VSS a_vr# VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2",
         "R1 a_vr# a_vr#.n1 12.5",
         f"X2 f2 a_vr#.n1 ot VSS sky130_fd_pr__nfet_01v8 w=4 l={ota['l']}",
-        f"X3 f1 vref ot VSS sky130_fd_pr__nfet_01v8 w=4 l={ota['l']}",
+        f"X3 f1 a_ref# ot VSS sky130_fd_pr__nfet_01v8 w=4 l={ota['l']}",
         ".ends dicml_bias", ""])
     out = bias_loop.break_extracted(text, sizes)
     assert out.splitlines()[0].endswith(" VSS a_vr# VRI") and ".subckt dicml_bias_lb " in out
-    assert "X2 f2 VRI ot" in out and "X3 f1 vref ot" in out and ".ends dicml_bias_lb" in out
-    with pytest.raises(ValueError, match="c_vr"):
-        bias_loop.break_extracted(text.replace(f"w={cap['w']} l={cap['l']}", "w=9 l=9"), sizes)
+    assert "X2 f2 VRI ot" in out and "X3 f1 a_ref# ot" in out and ".ends dicml_bias_lb" in out
+    assert "X6 VSS a_vr# VSS VSS" in out
+    with pytest.raises(ValueError, match="VDD loads"):
+        bias_loop.break_extracted(text.replace("X4 a_ref# IREF.n1", "X4 a_ref# nrc"), sizes)

@@ -7,10 +7,10 @@ closes them with a 1 GH inductor (DC closed, AC open) and injects a 1 V AC sourc
 Bench-only ideal elements; the block keeps its transistors.
 
 Extracted view: the R-C netlist has no break point, so `break_extracted` makes one in its text: the
-replica node VR is the gate net of the c_vr MOS capacitor (the only gate on VR with drain, source and
-body on VSS) together with everything parasitic resistors tie to it; the other gates on that network
-are the OTA input MIN2 (its fingers). Those gates are moved to a new port VRI and the VR node
-becomes a port, as in the schematic's loop_break netlist.
+replica node VR is found by structure (`break_extracted`: of the two latch loads on VDD, the one
+not on the IREF-gated reference cascode's drain), together with everything parasitic resistors tie
+to it; the gates on that network are the OTA input MIN2 (its fingers). Those gates are moved to a
+new port VRI and the VR node becomes a port, as in the schematic's loop_break netlist.
 """
 from __future__ import annotations
 
@@ -23,16 +23,11 @@ from dicml.circuits import bias
 from dicml.corners import CHECK_CORNERS, parse_corners
 
 
-def break_extracted(text: str, sizes: dict, name: str = bias.NAME) -> str:
-    """The extracted `.subckt <name>` text with the replica loop broken at the OTA input (see the
-    module doc): subckt renamed <name>_lb, ports + [VR node, VRI]. Raises ValueError naming what it
-    could not find."""
-    cap = sizes.get("c_vr")
-    if not cap:
-        raise ValueError("bias_loop extracted: needs the c_vr capacitor (designs/bias.yaml) to find VR")
-    lines = text.splitlines()
+def _fets_and_res(lines):
+    """(adjacency of parasitic R, fets [(line index, [d, g, s, b], w, l, model)], resistor devices
+    [(line index, [a, b])]) of an extracted netlist's lines."""
     adj: dict[str, set] = {}
-    devs = []
+    fets, res = [], []
     for i, ln in enumerate(lines):
         f = ln.split()
         if not f:
@@ -40,24 +35,52 @@ def break_extracted(text: str, sizes: dict, name: str = bias.NAME) -> str:
         if f[0][:1] in "Rr" and len(f) >= 4:
             adj.setdefault(f[1], set()).add(f[2])
             adj.setdefault(f[2], set()).add(f[1])
-        elif f[0][:1] in "Xx" and len(f) >= 6 and f[5].endswith("nfet_01v8"):
+        elif f[0][:1] in "Xx" and len(f) >= 6 and f[5].endswith(("nfet_01v8", "pfet_01v8")):
             p = dict(kv.split("=", 1) for kv in f[6:] if "=" in kv)
-            devs.append((i, f[1:5], float(p.get("w", "nan")), float(p.get("l", "nan"))))
-    caps = [d for d in devs if d[1][0] == d[1][2] == d[1][3] == "VSS" and d[1][1] != "VSS"
-            and abs(d[3] - float(cap["l"])) < 1e-6 and abs(d[2] * 1 - float(cap["w"]) / int(cap.get("nf", 1))) < 1e-6]
-    if len(caps) != 1:
-        raise ValueError(f"bias_loop extracted: expected one c_vr capacitor, found {len(caps)}")
-    vr = caps[0][1][1]
-    comp, todo = {vr}, [vr]
+            fets.append((i, f[1:5], float(p.get("w", "nan")), float(p.get("l", "nan")), f[5]))
+        elif f[0][:1] in "Xx" and len(f) >= 5 and "res_high_po" in f[4]:
+            res.append((i, f[1:3]))
+    return adj, fets, res
+
+
+def _component(adj, node):
+    comp, todo = {node}, [node]
     while todo:
         for n in adj.get(todo.pop(), ()):
             if n not in comp:
                 comp.add(n)
                 todo.append(n)
-    ins = [d for d in devs if d[1][1] in comp and d is not caps[0]]
-    if not ins or any(abs(d[3] - float(sizes["ota_in"]["l"])) > 1e-6 for d in ins):
-        raise ValueError(f"bias_loop extracted: gates on VR other than the OTA input: {[lines[d[0]] for d in ins]}")
-    for i, nets, _, _ in ins:
+    return comp
+
+
+def break_extracted(text: str, sizes: dict, name: str = bias.NAME) -> str:
+    """The extracted `.subckt <name>` text with the replica loop broken at the OTA input (see the
+    module doc): subckt renamed <name>_lb, ports + [VR node, VRI]. Raises ValueError naming what it
+    could not find.
+
+    VR is found by structure: the two latch loads hang from VDD (res_high_po with one end on VDD);
+    the one whose other end (with everything parasitic R ties to it) is the drain of an nfet gated
+    by the IREF pin is VREF, the other VR. The gates on VR (nfet, drain/source not both VSS, i.e.
+    not a MOS capacitor) must be the OTA input's (length ota_in.l): they move to VRI."""
+    lines = text.splitlines()
+    adj, fets, res = _fets_and_res(lines)
+    ends = [b if a == "VDD" else a for _, (a, b) in res if "VDD" in (a, b) and a != b]
+    comps = [_component(adj, n) for n in ends]
+    iref_gate = set()
+    for _, (d, g, s_, _b), _w, _l, model in fets:
+        if model.endswith("nfet_01v8") and _component(adj, g) & {"IREF"}:
+            iref_gate |= {d, s_}
+    vr_comps = [c for c in comps if not (c & iref_gate)]
+    if len(comps) != 2 or len(vr_comps) != 1:
+        raise ValueError(f"bias_loop extracted: expected two VDD loads, one on VREF (the IREF-gated cascode's "
+                         f"drain) and one on VR; found {len(comps)} loads, {len(vr_comps)} not on VREF")
+    comp = vr_comps[0]
+    vr = sorted(comp, key=lambda n: (len(n), n))[0]
+    gates = [d for d in fets if d[1][1] in comp and not (d[1][0] == d[1][2] == "VSS")
+             and d[4].endswith("nfet_01v8")]
+    if not gates or any(abs(d[3] - float(sizes["ota_in"]["l"])) > 1e-6 for d in gates):
+        raise ValueError(f"bias_loop extracted: gates on VR other than the OTA input: {[lines[d[0]] for d in gates]}")
+    for i, _nets, _w, _l, _m in gates:
         f = lines[i].split()
         f[2] = "VRI"
         lines[i] = " ".join(f)

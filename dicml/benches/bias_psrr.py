@@ -12,7 +12,7 @@ latch's RL (2.22 kΩ) that makes IREF 22.5 µA at tt. iref='const' gives that cu
 ideal source instead. Both are bench elements; the block itself has no ideal element.
 
 Latch loads (bias rows): "a latch's input mirror and tail held at its operating point", i.e. the
-stand-in of dicml.circuits.bias.standin_latch built from the latch sizes copied in designs/bias.yaml
+stand-in of dicml.circuits.bias.standin_latch built from the latch sizes that bias.load_sizes copies from the latch
 (IBIAS diode, 1:4 tail, steered pair, RL loads). frame(topology=...) puts the real latch there
 instead (dicml/circuits/registry.py); swing_tracking and shift_register use the real latches.
 """

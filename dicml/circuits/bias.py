@@ -47,8 +47,37 @@ DESIGN = ROOT / "designs" / "bias.yaml"
 IBIAS_NOMINAL_A = 25e-6
 
 
+LATCH = "conventional"     # the latch whose bias input the replica copies (designs/<LATCH>.yaml)
+
+
+def latch_copy(topology: str = LATCH, latch_sizes: dict | None = None) -> dict:
+    """The replica's copy of one latch: its load RL (`res_unit`), IBIAS diode (`latch_diode`) and tail
+    (`latch_tail`), taken from the devices of the latch circuit itself (RL1, MB, M1), so the copy
+    follows designs/<topology>.yaml (mirror unit, diode_scale, tail_ratio, rl) without retyping."""
+    from dicml.circuits import registry  # noqa: PLC0415 (registry -> latches; bias is below neither)
+    topo = registry.get(topology)
+    lat = topo.circuit(latch_sizes if latch_sizes is not None else topo.load_sizes())
+    dev = {d.name: d for d in lat.devices}
+    missing = [n for n in ("RL1", "MB", "M1") if n not in dev]
+    if missing:
+        raise KeyError(f"latch {topology}: no device(s) {missing} to copy (load RL1, IBIAS diode MB, tail M1)")
+
+    def mos(d):
+        return {"w": float(d.w), "l": float(d.l), "nf": int(d.nf)}
+    return {"res_unit": {"w": float(dev["RL1"].w), "l": float(dev["RL1"].l)},
+            "latch_diode": mos(dev["MB"]), "latch_tail": mos(dev["M1"])}
+
+
 def load_sizes(path: Path | str | None = None) -> dict:
-    return yaml.safe_load(Path(path or DESIGN).read_text())
+    """designs/bias.yaml plus the latch copy (`latch_copy`). The copy is derived, never stored: a
+    bias.yaml that sets res_unit, latch_diode or latch_tail itself is refused."""
+    s = yaml.safe_load(Path(path or DESIGN).read_text())
+    copy = latch_copy(s.get("latch", LATCH))
+    clash = sorted(set(copy) & set(s))
+    if clash:
+        raise ValueError(f"{path or DESIGN}: {clash} are copied from the latch (latch_copy), not set here")
+    s.update(copy)
+    return s
 
 
 def _mos(name, kind, d, g, s, sz, role):
