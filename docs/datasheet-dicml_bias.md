@@ -28,17 +28,17 @@ Supply 1.62-1.98 V, -40 to 125 °C, process tt/ss/ff (kit corners), IBIAS 25 µA
 
 | figure | brief's figure | our limit | corner | schematic | extracted | result | reproduce |
 |---|---|---|---|---|---|---|---|
-| bias_psrr | ≥30 dB | ≥30 dB | tt:1.8:27 | 34.16 dB | 19.52 | FAIL | `dicml check --topology conventional --full` |
-| bias_psrr | ≥30 dB | ≥30 dB | ss:1.62:125 | 30.49 dB | 18.36 | FAIL | `dicml check --topology conventional --full` |
-| bias_psrr | ≥30 dB | ≥30 dB | ff:1.98:-40 | 34.54 dB | 20.21 | FAIL | `dicml check --topology conventional --full` |
-| bias_phase_margin | (project row) | ≥45 deg | tt:1.8:27 | 72.57 deg | 70.64 | PASS | `dicml check --topology conventional --full` |
-| bias_phase_margin | (project row) | ≥45 deg | ss:1.62:125 | 78.82 deg | 77.79 | PASS | `dicml check --topology conventional --full` |
-| bias_phase_margin | (project row) | ≥45 deg | ff:1.98:-40 | 68.29 deg | 65.28 | PASS | `dicml check --topology conventional --full` |
+| bias_psrr | ≥30 dB | ≥30 dB | tt:1.8:27 | 35.5 dB | 21.48 | FAIL | `dicml check --topology conventional --full` |
+| bias_psrr | ≥30 dB | ≥30 dB | ss:1.62:125 | 32.27 dB | 20.17 | FAIL | `dicml check --topology conventional --full` |
+| bias_psrr | ≥30 dB | ≥30 dB | ff:1.98:-40 | 35.46 dB | 21.7 | FAIL | `dicml check --topology conventional --full` |
+| bias_phase_margin | (project row) | ≥45 deg | tt:1.8:27 | 72.15 deg | 72.37 | PASS | `dicml check --topology conventional --full` |
+| bias_phase_margin | (project row) | ≥45 deg | ss:1.62:125 | 78.47 deg | 79.01 | PASS | `dicml check --topology conventional --full` |
+| bias_phase_margin | (project row) | ≥45 deg | ff:1.98:-40 | 67.83 deg | 67.44 | PASS | `dicml check --topology conventional --full` |
 | bias_startup | (project row) | ≤2 % | tt:1.8:27 | 1.061e-05 % | 0 | PASS | `dicml check --topology conventional --full` |
-| bias_startup | (project row) | ≤2 % | ss:1.62:125 | 3.209e-05 % | 0 | PASS | `dicml check --topology conventional --full` |
+| bias_startup | (project row) | ≤2 % | ss:1.62:125 | 2.139e-05 % | 1.059e-05 | PASS | `dicml check --topology conventional --full` |
 | bias_startup | (project row) | ≤2 % | ff:1.98:-40 | 4.214e-05 % | 3.15e-05 | PASS | `dicml check --topology conventional --full` |
-| tail_matching | (project row) | ≤2 % | tt:1.8:27 | 1.273 % | 1.189 | PASS | `dicml check --topology conventional --full` |
-| area_bias | ≤2500 um2 | ≤2500 um2 | tt:1.8:27 | 2485 um2 | — | PASS | `make gds TOP=dicml_bias` |
+| tail_matching | (project row) | ≤2 % | tt:1.8:27 | 1.273 % | 1.239 | PASS | `dicml check --topology conventional --full` |
+| area_bias | ≤2500 um2 | ≤2500 um2 | tt:1.8:27 | 2085 um2 | — | PASS | `make gds TOP=dicml_bias` |
 | iref_compliance | (project row) | ≥0.25 V | tt:1.8:27 | 0.5039 V | 0.5039 | PASS | `dicml check --topology conventional --full` |
 | iref_compliance | (project row) | ≥0.25 V | ss:1.62:125 | 0.3128 V | 0.3128 | PASS | `dicml check --topology conventional --full` |
 | iref_compliance | (project row) | ≥0.25 V | ff:1.98:-40 | 0.6967 V | 0.6967 | PASS | `dicml check --topology conventional --full` |
