@@ -260,7 +260,7 @@ def fault_topology(p: Planted):
     if name not in registry.TOPOLOGIES:
         registry.TOPOLOGIES[name] = registry.Topology(
             name, lambda sz, _b=base: half_tail(_b.build(sz)), base.clock_cm, base.data_cm,
-            f"{base.description} [fault {p.name}]")
+            f"{base.description} [fault {p.name}]", vbn_check=False)   # a half-width tail breaks the unit rule on purpose
     return registry.TOPOLOGIES[name]
 
 

@@ -1,9 +1,11 @@
 """Tail matching (row tail_matching): fixed-seed mismatch Monte Carlo (tt_mm; setseed + mc_source,
 seeds 100..), 30 runs (short and full alike; `n=` for more). Each run: op of the block driving eight
-latch stand-ins (IBIAS diode + 1:4 tail of the latch's sizes, see bias_psrr.frame). Figure: standard
-deviation over the mean of the eight tail currents, pooled over the runs (each current taken relative
-to its own run's mean), in %. Reported beside it: the worst single deviation, and the same statistics
-of the eight IBk currents alone (the block's share; the tails add the latches' own mirror mismatch).
+latch stand-ins (the latch's tail gated by VBNk, see bias_psrr.frame). Figure: standard deviation over
+the mean of the eight tail currents, pooled over the runs (each current taken relative to its own
+run's mean), in %. Now that the block distributes a gate voltage, the spread is each latch's own tail
+devices' mismatch plus whatever the tree adds (its branches carry no DC current, so the eight VBNk
+should be equal); reported beside it: the worst single deviation and the spread of the eight VBNk
+voltages (the tree's share), in mV.
 """
 from __future__ import annotations
 
@@ -25,7 +27,7 @@ def decks(corner, sizes, view="schematic", n=N_RUNS, topology="standin"):
     out = []
     for start in range(SEED0, SEED0 + n, CHUNK):
         stop = min(start + CHUNK, SEED0 + n)
-        lets = "\n".join(f"  let t{k} = i(vss{k}) - i(vib{k})\n  let b{k} = i(vib{k})" for k in range(bias.N_OUT))
+        lets = "\n".join(f"  let t{k} = i(vss{k})\n  let b{k} = v(vbn{k})" for k in range(bias.N_OUT))
         echo = "  echo MCROW $&s " + " ".join(f"$&t{k}" for k in range(bias.N_OUT)) + " " + \
                " ".join(f"$&b{k}" for k in range(bias.N_OUT))
         ctl = f"""
@@ -66,12 +68,12 @@ def run(corners=None, view: str = "schematic", short: bool = True, sizes: dict |
     sizes = sizes or bias.load_sizes()
     out = []
     for c in corners:
-        tails, ibs = parse(runner.run(decks(c, sizes, view, n, topology)))
+        tails, vbns = parse(runner.run(decks(c, sizes, view, n, topology)))
         if len(tails) != n:
             raise RuntimeError(f"bias_matching {c}: {len(tails)} of {n} Monte Carlo runs reported")
         s_t, w_t = stats(tails)
-        s_b, w_b = stats(ibs)
+        spread_mv = 1e3 * float((vbns.max(axis=1) - vbns.min(axis=1)).max())
         out.append(Measurement("tail_matching", bias.NAME, str(c), s_t, view,
-                               f"{n}-run tt_mm MC seeds {SEED0}..; worst tail {w_t:.2f} %; IBk alone "
-                               f"sigma {s_b:.2f} %, worst {w_b:.2f} %"))
+                               f"{n}-run tt_mm MC seeds {SEED0}..; worst tail {w_t:.2f} %; the eight VBNk "
+                               f"differ by at most {spread_mv:.3f} mV (the tree's share)"))
     return out

@@ -1,20 +1,20 @@
 """Bias-block benches' shared frame, and the PSRR bench (row bias_psrr).
 
 Frame: the block `dicml_bias` (through block_netlist, so the extracted view drops in), an ideal
-supply, the reference current and eight latch loads, one on each IBk output through a 0 V ammeter
-(VIBk), each latch's VSS through an ammeter (VSSk: diode + tail current).
+supply, the reference current and eight latch loads, output VBNk gating latch k's tail (the VBN pin
+takes no DC current), each latch's VSS through an ammeter (VSSk: that latch's whole tail current).
 
 IREF models the on-chip reference as a bandgap current V_BG/R_poly: an ideal V_BG across a bench
 res_high_po resistor (N_BG series units of the latch load), copied by a CCCS into IREF. So IREF
 moves with the poly sheet resistance and temperature like a real V_BG/R reference, and the block's
-reference drop 4*IREF*RL = 4*V_BG/N_BG does not. V_BG is chosen for swing_se_mv (200 mV); with the
-latch's RL (2.22 kΩ) that makes IREF 22.5 µA at tt. iref='const' gives that current as a fixed
-ideal source instead. Both are bench elements; the block itself has no ideal element.
+reference drop 4*IREF*RL = 4*V_BG/N_BG does not. V_BG is chosen for swing_se_mv; with the latch's RL
+(2.3 kΩ) that makes IREF about 23 µA at tt. iref='const' gives that current as a fixed ideal source
+instead. Both are bench elements; the block itself has no ideal element.
 
-Latch loads (bias rows): "a latch's input mirror and tail held at its operating point", i.e. the
-stand-in of dicml.circuits.bias.standin_latch built from the latch sizes that bias.load_sizes copies from the latch
-(IBIAS diode, 1:4 tail, steered pair, RL loads). frame(topology=...) puts the real latch there
-instead (dicml/circuits/registry.py); swing_tracking and shift_register use the real latches.
+Latch loads (bias rows): "a latch's tail driven by the block", i.e. the stand-in of
+dicml.circuits.bias.standin_latch (the latch's tail gated by VBN, a steered pair of the latch's data
+device, RL loads). frame(topology=...) puts the real latch there instead (dicml/circuits/registry.py);
+swing_tracking and shift_register use the real latches.
 """
 from __future__ import annotations
 
@@ -99,13 +99,12 @@ def frame(corner: Corner, sizes: dict, view: str, *, topology: str | None = "sta
         body += [f"VCKH {lv} ckh {v - cm - 0.1:g}", f"VCKL {lv} ckl {v - cm + 0.1:g}"]
     else:
         body += [f"VCKH ckh 0 {cm + 0.1:g}", f"VCKL ckl 0 {cm - 0.1:g}"]
-    pins = " ".join(["iref"] + [f"ib{k}" for k in range(bias.N_OUT)] + ["vdd", "0"]) + (" " + extra_pins if extra_pins else "")
+    pins = " ".join(["iref"] + [f"vbn{k}" for k in range(bias.N_OUT)] + ["vdd", "0"]) + (" " + extra_pins if extra_pins else "")
     body.append(f"XB {pins} {blk.name}")
     for k in range(bias.N_OUT):
-        body.append(f"VIB{k} ib{k} lb{k} 0")
         body.append(f"VSS{k} ls{k} 0 0")
-        # D DB CK CKB Q QB IBIAS VDD VSS; clock held in track (CK high), D steered
-        body.append(f"XL{k} dh dl ckh ckl q{k} qb{k} lb{k} {latch_vdd} ls{k} {lat.name}")
+        # D DB CK CKB Q QB VBN VDD VSS; clock held in track (CK high), D steered
+        body.append(f"XL{k} dh dl ckh ckl q{k} qb{k} vbn{k} {latch_vdd} ls{k} {lat.name}")
     return subckts, "\n".join(body)
 
 
@@ -118,16 +117,16 @@ def ac_decks(corners, sizes, view, topology):
                           latch_vdd="vddl")
         ctl = f"""
 op
-let itail0 = i(vss0) - i(vib0)
-print itail0
+let itail0 = i(vss0)
+let vbn0_op = v(vbn0)
+print itail0 vbn0_op
 ac dec 20 1k 1G
-let rel = mag(i(vss0) - i(vib0))/abs(op1.itail0)*{c.vdd:g}
+let rel = mag(i(vss0))/abs(op1.itail0)*{c.vdd:g}
 let psrr = -20*log10(rel)
-let relib = mag(i(vib0))/abs(op1.i(vib0))*{c.vdd:g}
-let psrr_ib = -20*log10(relib)
-wrdata psrr.txt psrr psrr_ib
+let vbn_db = 20*log10(mag(v(vbn0)))
+wrdata psrr.txt psrr vbn_db
 meas ac psrr10m find psrr at=10e6
-meas ac psrr_ib10m find psrr_ib at=10e6
+meas ac vbn10m find vbn_db at=10e6
 """
         decks.append(runner.Deck(f"bias_psrr {c}", deck("bias psrr", c, sub, body, ctl)))
     return decks
@@ -151,10 +150,10 @@ while s < {stop}
   setseed $&s
   mc_source
   op
-  let it0 = i(vss0) - i(vib0)
+  let it0 = i(vss0)
   echo PSRROP $&s $&it0
   ac lin 1 10e6 10e6
-  let m = mag(i(vss0) - i(vib0))
+  let m = mag(i(vss0))
   echo PSRRAC $&s $&m
   let s = s + 1
 end
@@ -195,7 +194,8 @@ def run(corners=None, view: str = "schematic", short: bool = True, topology: str
     for c, r in zip(corners, results):
         val = r.value("psrr10m")
         out.append(Measurement("bias_psrr", bias.NAME, str(c), val, view,
-                               f"latch 0 tail current vs VDD, .ac; IB0 alone {r.value('psrr_ib10m'):.1f} dB"))
+                               f"latch 0 tail (gate VBN0, {1e6 * r.value('itail0'):.1f} uA) vs VDD, .ac; "
+                               f"v(VBN0)/v(VDD) {r.value('vbn10m'):.1f} dB at 10 MHz"))
         d = np.loadtxt(r.file("psrr.txt"))
         curves.append((str(c), d[:, 0], d[:, 1]))
     if plot:

@@ -6,10 +6,10 @@ group's VDD terminals (source, body, resistor end). By superposition the groups'
 the latch-0 tail current add up to the bias_psrr figure; each is printed as a complex number in
 % of the tail current per volt, so the report shows which paths are large and which cancel.
 
-Groups (schematic device names, trailing output index dropped): MPT (the nine pfet sources, replica
-included), MPC (their cascodes), RRL (replica load) + RREF (reference load) = "sense" (VR against
-VREF), MOS / MOC (OTA pfet sources and fold cascodes), MPBD (the PB diode), MCC / MCVR ... (MOS
-capacitors), and any other device with a VDD terminal under its own name.
+Groups (schematic device names, trailing index dropped): RRL (replica load) + RREF (reference load)
+= "sense" (VR against VREF: the OTA's common-mode input), MOS / MOC (OTA pfet sources and fold
+cascodes, bodies included), MPBD (the PB diode), and any other device with a VDD terminal under its
+own name.
 
 Schematic view only: the extracted netlist has no device names to group by.
 
@@ -30,7 +30,7 @@ from dicml.corners import CHECK_CORNERS, parse_corners
 
 def group_of(name: str) -> str:
     g = re.sub(r"\d+$", "", name[1:] if name[:1] in "Xx" else name)
-    return {"MPTR": "MPT", "MPCR": "MPC", "RRL": "RRL", "RREF": "RREF"}.get(g, g)
+    return g
 
 
 def groups(text: str) -> dict[str, list[str]]:
@@ -62,10 +62,10 @@ def decks(corner, sizes: dict, freq: float = 10e6):
                           latch_vdd="vddl", block=blk, block_text=t)
         ctl = f"""
 op
-let it = i(vss0) - i(vib0)
+let it = i(vss0)
 ac lin 1 {freq:g} {freq:g}
-let re_pct = 100*real((i(vss0) - i(vib0))/op1.it)
-let im_pct = 100*imag((i(vss0) - i(vib0))/op1.it)
+let re_pct = 100*real(i(vss0)/op1.it)
+let im_pct = 100*imag(i(vss0)/op1.it)
 print re_pct im_pct
 """
         out.append((g, runner.Deck(f"bias_psrr_split {corner} {g}", deck("bias psrr split", corner, sub, body, ctl))))

@@ -4,14 +4,16 @@ Both return the netlist *body* (instances + ideal stimulus) or a whole deck, aro
 subcircuit text taken through `block_netlist`, so the same fixture runs on the extracted view.
 
 Nets of the divide-by-2 (`divider_body`):
-  master XM: D=qb DB=q CK=ck CKB=ckb Q=mq QB=mqb IBIAS=ib0 VSS=vss0
-  slave  XS: D=mq DB=mqb CK=ckb CKB=ck Q=q QB=qb IBIAS=ib1 VSS=vss1
+  master XM: D=qb DB=q CK=ck CKB=ckb Q=mq QB=mqb VBN=vbn0 VSS=vss0
+  slave  XS: D=mq DB=mqb CK=ckb CKB=ck Q=q QB=qb VBN=vbn1 VSS=vss1
   supply VDD: vdd (source `VDD`), each latch's VSS through its own 0 V source VSS0/VSS1 so a bench can
-  read one latch's ground current as i(VSS0). The bias is a parameter: `bias(nets, corner) -> text`:
-  `ideal_bias` (ideal 25 µA sources from their own ideal supply `vbsup`, so they are not in i(VDD)) or
-  a `BlockBias` (one dicml_bias instance, IREF from the bench; what `dicml check` uses by default).
-Single-latch fixture (`latch_with_load_body`): DUT XD (D=d DB=db, CK=ck CKB=ckb, Q=q QB=qb, ib0, vss0)
-  loaded by XL (D=q DB=qb, same clock, Q=lq QB=lqb, ib1, vss1).
+  read one latch's ground current as i(VSS0) (the VBN pin is a gate: that is the latch's whole current).
+  The bias is a parameter: `bias(nets, corner) -> text` driving the VBN nets:
+  `ideal_bias` (per net, an ideal 25 µA reference from its own ideal supply `vbsup` into a bench-side
+  diode-connected copy of one tail unit: the old in-latch diode moved into the bench) or a
+  `BlockBias` (one dicml_bias instance, IREF from the bench; what `dicml check` uses by default).
+Single-latch fixture (`latch_with_load_body`): DUT XD (D=d DB=db, CK=ck CKB=ckb, Q=q QB=qb, vbn0, vss0)
+  loaded by XL (D=q DB=qb, same clock, Q=lq QB=lqb, vbn1, vss1).
 """
 from __future__ import annotations
 
@@ -21,20 +23,28 @@ from dicml.benches.common import block_netlist, deck
 from dicml.circuits import registry
 from dicml.corners import Corner
 
-IBIAS_A = 25e-6
+UNIT_CURRENT_A = 25e-6    # the ideal bias: into one tail unit (docs/architecture.md, VBN contract)
 CLOCK_DIFF_PP = 0.8      # V, CK-CKB peak-to-peak differential (each side ±0.2 V around the clock CM).
 # 0.4 V p-p (each side ±0.1 V) does not steer the tail fully at 125 °C: the conventional latch's hold
 # swing fell to 272 mV at ss:1.62:125 (row min 340) with 0.4 V and is 369 mV with 0.8 V.
 EDGE_S = 10e-12
-BIAS_NOTE = "ideal 25 µA IBIAS"
+BIAS_NOTE = "ideal bias: 25 µA into a bench diode (one tail unit) per VBN"
 
 BiasFn = Callable[[list[str], Corner], str]
 
 
 def ideal_bias(nets: list[str], corner: Corner) -> str:
-    """Ideal 25 µA into each IBIAS net, from a separate ideal supply (kept out of i(VDD))."""
+    """Per VBN net: an ideal 25 µA reference from a separate ideal supply (kept out of i(VDD)) into a
+    bench-side diode-connected copy of one tail unit (the bias block's unit, the device VBN is
+    defined on; nfet, body and source at ground). So every VBN-gated tail unit of the latch carries
+    about 25 µA, as the old in-latch diode made it."""
+    from dicml.circuits import bias as B  # noqa: PLC0415
+    u = B.tail_unit()
+    diode = B.Device("x", "nfet", ("d", "d", "0", "0"), float(u["w"]), float(u["l"]), 1, "tail")
     lines = [f"VBSUP vbsup 0 {corner.vdd:g}"]
-    lines += [f"IB_{n} vbsup {n} {IBIAS_A:g}" for n in nets]
+    for n in nets:
+        lines.append(f"IREF_{n} vbsup {n} {UNIT_CURRENT_A:g}")
+        lines.append(diode.spice().replace("Xx d d 0 0", f"XDREF_{n} {n} {n} 0 0", 1))
     return "\n".join(lines)
 
 
@@ -42,29 +52,22 @@ ideal_bias.note = BIAS_NOTE
 ideal_bias.kind = "ideal"
 
 
-def ibias_expr(bias, net: str) -> str:
-    """ngspice expression of the current flowing into IBIAS net `net` from `bias`."""
-    fn = getattr(bias, "ibias_expr", None)
-    return fn(net) if fn else f"{IBIAS_A:g}"
-
-
 def bias_note(bias) -> str:
     return getattr(bias, "note", "bias: " + getattr(bias, "__name__", "custom"))
 
 
 class BlockBias:
-    """A BiasFn: one dicml_bias instance biases the bench's latches, IBIAS net k from output IBk
-    (through a 0 V ammeter VIBA_<net>, read by `ibias_expr`); the unused outputs each drive a dummy
-    load like a latch's IBIAS input (its diode, and its tail device's gate). IREF is the bench's
-    ideal reference (bandgap model, bias_psrr.iref_lines).
+    """A BiasFn: one dicml_bias instance biases the bench's latches, VBN net k from output VBNk;
+    the unused outputs each drive a dummy load like a latch's VBN input (its tail device's gate).
+    IREF is the bench's ideal reference (bandgap model, bias_psrr.iref_lines).
 
     own_supply=False: the block hangs on the latches' supply `vdd` (as on chip, so a disturbance on
     VDD reaches it). own_supply=True: it hangs on its own ideal source VBSUPB at the corner supply,
     so i(VDD) is the latches' current only ("bias source outside", row supply_current_ripple) and the
     block's own current is i(VBSUPB).
 
-    The block is netlisted in `view` (default schematic: the extracted block is ~30k R, too slow for
-    the latch transients)."""
+    The block is netlisted in `view` (default schematic: the extracted block is slow for the latch
+    transients)."""
 
     kind = "block"
     SUPPLY_SOURCE = "VBSUPB"
@@ -75,7 +78,7 @@ class BlockBias:
         self.sizes = sizes or B.load_sizes()
         self.view, self.iref, self.own_supply = view, iref, own_supply
         self._block = B.bias_block(self.sizes)
-        self._dummy = B.ibias_dummy(self.sizes)
+        self._dummy = B.vbn_dummy(self.sizes)
 
     def separate(self) -> "BlockBias":
         return BlockBias(self.sizes, self.view, self.iref, own_supply=True)
@@ -84,24 +87,20 @@ class BlockBias:
     def note(self) -> str:
         where = "own supply" if self.own_supply else "on VDD"
         v = "" if self.view == "schematic" else f" ({self.view})"
-        return f"bias: dicml_bias{v} IBk, {where}, IREF {self.iref}"
-
-    def ibias_expr(self, net: str) -> str:
-        return f"i(VIBA_{net})"
+        return f"bias: dicml_bias{v} VBNk, {where}, IREF {self.iref}"
 
     def __call__(self, nets: list[str], corner: Corner) -> str:
         from dicml.benches.bias_psrr import iref_lines
         from dicml.circuits import bias as B
         if len(nets) > B.N_OUT:
-            raise ValueError(f"{len(nets)} IBIAS nets but dicml_bias has {B.N_OUT} outputs")
+            raise ValueError(f"{len(nets)} VBN nets but dicml_bias has {B.N_OUT} outputs")
         sup = "bk_vdd" if self.own_supply else "vdd"
-        outs = [f"bk_{n}" for n in nets] + [f"bk_spare{k}" for k in range(len(nets), B.N_OUT)]
+        outs = list(nets) + [f"bk_spare{k}" for k in range(len(nets), B.N_OUT)]
         lines = [block_netlist(self._block, self.view).strip(), self._dummy.spice().strip()]
         if self.own_supply:
             lines.append(f"{self.SUPPLY_SOURCE} bk_vdd 0 {corner.vdd:g}")
         lines.append(iref_lines(self.sizes, self.iref, node="bk_iref", prefix="BK"))
         lines.append(f"XBKBIAS bk_iref {' '.join(outs)} {sup} 0 {self._block.name}")
-        lines += [f"VIBA_{n} bk_{n} {n} 0" for n in nets]
         lines += [f"XBKD{k} bk_spare{k} 0 {self._dummy.name}" for k in range(len(nets), B.N_OUT)]
         return "\n".join(lines)
 
@@ -141,10 +140,10 @@ def divider_body(subckt: str, corner: Corner, clock_cm: float, f_clk: float, bia
         vdd_source or f"VDD vdd 0 {vdd:g}",
         "VSS0 vss0 0 0",
         "VSS1 vss1 0 0",
-        bias(["ib0", "ib1"], corner),
+        bias(["vbn0", "vbn1"], corner),
         clock_sources(clock_cm, f_clk, clock_delay_s),
-        f"XM qb q ck ckb mq mqb ib0 vdd vss0 {subckt}",
-        f"XS mq mqb ckb ck q qb ib1 vdd vss1 {subckt}",
+        f"XM qb q ck ckb mq mqb vbn0 vdd vss0 {subckt}",
+        f"XS mq mqb ckb ck q qb vbn1 vdd vss1 {subckt}",
         # break the symmetric start-up: slave outputs begin in one state
         f".ic v(q)={dcm - 0.1:.4g} v(qb)={dcm + 0.1:.4g} v(mq)={dcm - 0.1:.4g} v(mqb)={dcm + 0.1:.4g}",
     ]
@@ -174,12 +173,12 @@ def latch_with_load_body(subckt: str, corner: Corner, clock_cm: float, data_cm: 
         f"VDD vdd 0 {vdd:g}",
         "VSS0 vss0 0 0",
         "VSS1 vss1 0 0",
-        bias(["ib0", "ib1"], corner),
+        bias(["vbn0", "vbn1"], corner),
         clock_sources(clock_cm, f_clk),
         f"VD d 0 PULSE({lo:.6g} {hi:.6g} {data_delay_s:.6g} {EDGE_S:g} {EDGE_S:g} {pw:.6g} {data_period_s:.6g})",
         f"VDB db 0 PULSE({hi:.6g} {lo:.6g} {data_delay_s:.6g} {EDGE_S:g} {EDGE_S:g} {pw:.6g} {data_period_s:.6g})",
-        f"XD d db ck ckb q qb ib0 vdd vss0 {subckt}",
-        f"XL q qb ck ckb lq lqb ib1 vdd vss1 {subckt}",
+        f"XD d db ck ckb q qb vbn0 vdd vss0 {subckt}",
+        f"XL q qb ck ckb lq lqb vbn1 vdd vss1 {subckt}",
     ])
 
 
@@ -201,11 +200,11 @@ def op_deck(topology: str, corner: Corner, view: str = "schematic", sizes: dict 
     cm, dcm = topo.clock_cm(vdd), topo.data_cm(vdd)
     a = CLOCK_DIFF_PP / 4 * (1 if track else -1)
     body = "\n".join([
-        f"VDD vdd 0 {vdd:g}", "VSS0 vss0 0 0", "VSS1 vss1 0 0", bias(["ib0", "ib1"], corner),
+        f"VDD vdd 0 {vdd:g}", "VSS0 vss0 0 0", "VSS1 vss1 0 0", bias(["vbn0", "vbn1"], corner),
         f"VCK ck 0 {cm + a:.6g}", f"VCKB ckb 0 {cm - a:.6g}",
         f"VD d 0 {dcm + 0.1:.6g}", f"VDB db 0 {dcm - 0.1:.6g}",
-        f"XD d db ck ckb q qb ib0 vdd vss0 {c.name}",
-        f"XL q qb ck ckb lq lqb ib1 vdd vss1 {c.name}",
+        f"XD d db ck ckb q qb vbn0 vdd vss0 {c.name}",
+        f"XL q qb ck ckb lq lqb vbn1 vdd vss1 {c.name}",
     ])
     control = "op\nprint all\nlet ivss0 = i(VSS0)\nlet ivdd = -i(VDD)\nprint ivss0 ivdd\n" + extra_print
     return deck(f"op {topology} {view}", corner, text, body, control)

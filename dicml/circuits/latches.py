@@ -1,8 +1,11 @@
 """The four CML latch topologies, each `(sizes) -> Circuit`.
 
-Pin contract (docs/architecture.md): ``D DB CK CKB Q QB IBIAS VDD VSS``. Transparent (track) while
-CK > CKB. IBIAS sinks the bias block's 25 µA into a diode-connected nfet; every tail current of the
-latch is mirrored from it, and all of them together stay at or below 100 µA.
+Pin contract (docs/architecture.md): ``D DB CK CKB Q QB VBN VDD VSS``. Transparent (track) while
+CK > CKB. VBN is the tail gate bias, a voltage referenced to VSS from the bias block (one of its
+VBN0..VBN7 outputs): every tail device of the latch is `ratio` copies of one tail unit (the `mirror`
+group) gated by VBN, so a unit carries the unit current the block's replica sets (nominally 25 µA;
+the block's replica tail is a copy of the conventional latch's tail). The latch has no bias diode
+of its own. All tail currents together stay at or below 100 µA.
 
 `sizes` is the dict of designs/<topology>.yaml (see `dicml.circuits.registry.load_sizes`). Each device
 group is ``{w: µm total width, l: µm, nf: fingers}``; the load is ``rl: {w: 0.69, l: µm}`` (res_high_po,
@@ -16,8 +19,26 @@ from __future__ import annotations
 
 from dicml.circuits.netlist import Circuit, Device
 
-PINS = ["D", "DB", "CK", "CKB", "Q", "QB", "IBIAS", "VDD", "VSS"]
-IBIAS_NOMINAL_UA = 25.0
+PINS = ["D", "DB", "CK", "CKB", "Q", "QB", "VBN", "VDD", "VSS"]
+UNIT_CURRENT_NOMINAL_UA = 25.0   # one tail unit at VBN (the ideal bench bias: 25 µA into a unit diode)
+
+# Keys of the former current-input contract (IBIAS pin, per-latch bias diode). A sizes file that
+# still sets one is refused: it no longer means anything, and silently ignoring it would change
+# the currents without a word.
+RETIRED_KEYS = {
+    "diode_scale": "the latch has no bias diode any more (pin VBN is a gate voltage from the bias "
+                   "block); the tail current is set by the block's replica loop. Remove the key",
+    "bias_div": "the latch has no bias diode any more (pin VBN is a gate voltage); a VBN-gated device "
+                "carries one unit current per mirror unit. Divide in the pfet mirror instead "
+                "(folded types: pdiode_ratio). Remove the key",
+}
+
+
+def check_sizes(sizes: dict, where: str = "sizes") -> None:
+    """Refuse keys of the retired IBIAS contract, naming the file (`where`) and the key."""
+    for key, why in RETIRED_KEYS.items():
+        if key in sizes:
+            raise ValueError(f"{where}: key {key!r} is not accepted: {why}")
 
 
 def _g(sizes: dict, key: str) -> tuple[float, float, int]:
@@ -44,16 +65,31 @@ def _loads(c: Circuit, sizes: dict) -> None:
           Device("RL2", "res", ("VDD", "Q", "VSS"), rw, rl, role="load"))
 
 
-def _nmirror(c: Circuit, sizes: dict, outputs: list[tuple[str, str, int]]) -> None:
-    """IBIAS diode (unit) and nfet mirror outputs [(name, drain, ratio)], each `ratio` unit copies."""
+def _vbn_tails(c: Circuit, sizes: dict, outputs: list[tuple[str, str, int]]) -> None:
+    """Tail devices gated by VBN [(name, drain, ratio)], each `ratio` copies of the tail unit
+    (the `mirror` group)."""
+    check_sizes(sizes)
     unit = _g(sizes, "mirror")
-    div = int(sizes.get("bias_div", 1))   # the diode is `bias_div` units: each unit carries 25/div µA
-    # diode_scale (>1) widens the diode alone so the mirrored tails sit a few % under the 100 µA limit
-    # over corners (measured tail at ff:1.98:125 with scale 1: 100.2 µA, from output-resistance gain)
-    scale = float(sizes.get("diode_scale", 1.0))
-    c.add(_n("MB", "IBIAS", "IBIAS", "VSS", unit, "bias_mirror", div * scale, div))
     for name, drain, ratio in outputs:
-        c.add(_n(name, drain, "IBIAS", "VSS", unit, "tail", ratio, ratio))
+        c.add(_n(name, drain, "VBN", "VSS", unit, "tail", ratio, ratio))
+
+
+def check_vbn_devices(c: Circuit, unit_w: float, unit_l: float, where: str = "") -> None:
+    """The VBN contract on a latch circuit: VBN is the gate voltage at which one tail unit (nfet
+    w = unit_w per finger, l = unit_l: the bias block's replica unit) carries the unit current. So
+    every VBN-gated nfet must have the unit's length (another length would carry an unknown current
+    at that VBN), and every role-'tail' one must be made of whole units (finger width unit_w). Raises
+    ValueError naming the device and `where` (the sizes file)."""
+    gated = [d for d in c.devices if d.kind == "nfet" and d.nets[1] == "VBN"]
+    if not gated:
+        raise ValueError(f"{c.name}: no nfet gated by VBN")
+    for d in gated:
+        if abs(d.l - unit_l) > 1e-9 or (d.role == "tail" and abs(d.w / d.nf - unit_w) > 1e-9):
+            what = f"finger w={d.w / d.nf:g} l={d.l:g}" if d.role == "tail" else f"l={d.l:g}"
+            want = f"w={unit_w:g} l={unit_l:g}" if d.role == "tail" else f"l={unit_l:g}"
+            raise ValueError(f"{where or c.name}: VBN-gated device {d.name} ({d.role}) has {what}; the VBN "
+                             f"contract wants the bias block's tail unit ({want}: the conventional latch's "
+                             f"`mirror`), or its current at VBN is not defined")
 
 
 def _track_hold(c: Circuit, sizes: dict, src_track: str, src_hold: str) -> None:
@@ -72,21 +108,23 @@ def conventional(sizes: dict) -> Circuit:
     ck = _g(sizes, "clock")
     c.add(_n("M2", "ST", "CK", "TAIL", ck, "clock"),
           _n("M3", "SH", "CKB", "TAIL", ck, "clock"))
-    _nmirror(c, sizes, [("M1", "TAIL", int(sizes.get("tail_ratio", 4)))])
+    _vbn_tails(c, sizes, [("M1", "TAIL", int(sizes.get("tail_ratio", 4)))])
     if "hold_bleed" in sizes:
-        # Keep-alive of the regenerating pair: a few µA from the IBIAS mirror into SH in both phases.
+        # Keep-alive of the regenerating pair: a few µA from a VBN-gated device into SH in both phases.
         # In track the hold pair no longer floats off, so a supply step at 2 GHz (line rejection at
         # ss:1.62:125) leaves it regenerating from where it was; measured with ideal sources on the
         # schematic with the layout's parasitics: 3 µA took line rejection 6.2 -> 5.0 % for +1.5 ps
         # of clock-to-Q. It counts in tail_current (every branch to VSS).
-        c.add(_n("MKH", "SH", "IBIAS", "VSS", _g(sizes, "hold_bleed"), "bleed"))
+        c.add(_n("MKH", "SH", "VBN", "VSS", _g(sizes, "hold_bleed"), "bleed"))
     return c
 
 
 def _folded_core(c: Circuit, sizes: dict, lvf: bool) -> None:
     """Folded latch (Fig. 2): a pfet tail M13 and pfet clock pair M1/M2 (low clock common mode) steer
     the current into nfet diodes M7/M8, mirrored by M9/M10 into the track pair M3/M4 and the hold
-    pair M5/M6. The pfet tail's gate comes from a pfet diode MPB fed by an nfet mirror MN0 of IBIAS.
+    pair M5/M6. The pfet tail's gate comes from a pfet diode MPB fed by MN0: conv_ratio copies of
+    the `pdiode_feed` nfet, gated by VBN (at the tail unit's length, so it carries the unit current
+    times its width over the unit's width: 1.625/6.5 x 25 = 6.25 µA).
     lvf adds (Fig. 3) M14/M15 in series with the diodes (gates at VDD, near the data common mode) so
     the diodes' drains sit near the mirror outputs' drains (as far as headroom lets them: see the
     report), and stacks the mirror: outputs M16/M9 and M17/M10, diodes M7/M18 and M8/M19 (stacked
@@ -96,10 +134,11 @@ def _folded_core(c: Circuit, sizes: dict, lvf: bool) -> None:
     dg, hg = _g(sizes, "data"), _g(sizes, "hold")
     c.add(_n("M3", "QB", "D", "ST", dg, "data"), _n("M4", "Q", "DB", "ST", dg, "data"),
           _n("M5", "QB", "Q", "SH", hg, "hold"), _n("M6", "Q", "QB", "SH", hg, "hold"))
-    # bias: IBIAS diode -> nfet MN0 (ratio r0) -> pfet diode MPB -> pfet tail M13 (ratio rp)
+    # bias: VBN -> nfet MN0 (r0 copies of pdiode_feed) -> pfet diode MPB -> pfet tail M13 (rp units)
+    check_sizes(sizes)
     r0 = int(sizes.get("conv_ratio", 1))
     rp = int(sizes.get("ptail_ratio", 1))
-    _nmirror(c, sizes, [("MN0", "PB", r0)])
+    c.add(_n("MN0", "PB", "VBN", "VSS", _g(sizes, "pdiode_feed"), "bias_feed", r0, r0))
     pm = _g(sizes, "pmirror")
     c.add(_p("MPB", "PB", "PB", "VDD", pm, "bias_mirror"),
           _p("M13", "PT", "PB", "VDD", pm, "tail", rp, rp))
@@ -147,6 +186,6 @@ def boosted(sizes: dict) -> Circuit:
     c.add(_n("M2", "ST", "CK", "TAIL", ck, "clock"), _n("M3", "SH", "CKB", "TAIL", ck, "clock"))
     c.add(_n("MBK", "SH", "CKB", "BT", _g(sizes, "boost"), "boost"),
           _n("MBD", "VDD", "CK", "BT", _g(sizes, "boost"), "boost"))
-    _nmirror(c, sizes, [("M1", "TAIL", int(sizes.get("tail_ratio", 3))),
+    _vbn_tails(c, sizes, [("M1", "TAIL", int(sizes.get("tail_ratio", 3))),
                         ("MT2", "BT", int(sizes.get("boost_ratio", 1)))])
     return c

@@ -36,6 +36,7 @@ class Topology:
     clock_cm: Callable[[float], float]
     data_cm: Callable[[float], float] = data_cm_default
     description: str = ""
+    vbn_check: bool = True      # hold circuit() to the VBN contract (off only for planted faults)
 
     @property
     def sizes_path(self) -> Path:
@@ -49,10 +50,19 @@ class Topology:
         sizes = doc.get("sizes", doc)
         if not isinstance(sizes, dict):
             raise ValueError(f"{path}: expected a mapping under 'sizes'")
+        latches.check_sizes(sizes, f"{path}: sizes")
         return sizes
 
     def circuit(self, sizes: dict | None = None) -> Circuit:
-        return self.build(sizes if sizes is not None else self.load_sizes())
+        """The latch Circuit, held to the VBN contract (latches.check_vbn_devices: every VBN-gated
+        device has the bias block's tail-unit length, tail devices are whole units)."""
+        c = self.build(sizes if sizes is not None else self.load_sizes())
+        if self.vbn_check:
+            from dicml.circuits import bias  # noqa: PLC0415 (bias -> registry at call time only)
+            u = bias.tail_unit()
+            where = f"{self.sizes_path}" if sizes is None else f"sizes of topology {self.name}"
+            latches.check_vbn_devices(c, float(u["w"]), float(u["l"]), where)
+        return c
 
 
 TOPOLOGIES: dict[str, Topology] = {
