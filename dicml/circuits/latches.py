@@ -80,6 +80,10 @@ def conventional(sizes: dict) -> Circuit:
         # schematic with the layout's parasitics: 3 µA took line rejection 6.2 -> 5.0 % for +1.5 ps
         # of clock-to-Q. It counts in tail_current (every branch to VSS).
         c.add(_n("MKH", "SH", "IBIAS", "VSS", _g(sizes, "hold_bleed"), "bleed"))
+    if "track_bleed" in sizes:
+        # The same for the track pair's source ST: in hold ST no longer floats up, so the opening
+        # edge starts the data pair from a few µA instead of from cut-off (faster clock-to-Q).
+        c.add(_n("MKT", "ST", "IBIAS", "VSS", _g(sizes, "track_bleed"), "bleed"))
     return c
 
 
