@@ -230,7 +230,8 @@ def clock_pair() -> Circuit:
 
 def test_common_centroid_and_dummies():
     """The clock pair is one diffusion A B B A (common centroid), with a tied dummy at each end of
-    its row; every dummy is tied to its rail."""
+    its row (a dummy cell, or a finger of the end cell's own diffusion where its outer column is
+    on the rail); every dummy is tied to its rail."""
     c = clock_pair()
     ly, top = layout_circuit(c, verbose=False)
     pl = layout_circuit.last_placement
@@ -244,7 +245,16 @@ def test_common_centroid_and_dummies():
                   and (p.trans * p.cell.dbbox()).contains(db.DPoint((p.trans * p.cell.dbbox()).center().x, y))),
                  key=lambda p: p.trans.disp.x)
     names = [p.name for p in row]
-    assert names[0].startswith("DUMMY") and names[-1].startswith("DUMMY") and ck[0].name in names, names
+    assert ck[0].name in names, names
+
+    def dummy_end(p, side):
+        """A tied dummy cell, or a cell whose own end-dummy finger faces that end of the row."""
+        if p.name.startswith("DUMMY"):
+            return True
+        ends = P.info(p.cell).get("end_dummies", [False, False])
+        mirrored = p.trans.is_mirror()
+        return bool(ends[(0 if side == "left" else 1) ^ int(mirrored)])
+    assert dummy_end(row[0], "left") and dummy_end(row[-1], "right"), names
     assert all(d.nets == ("VSS",) * 4 for d in pl.dummies if d.kind == "nfet")
     assert all(d.nets == ("VDD",) * 4 for d in pl.dummies if d.kind == "pfet")
 
@@ -429,3 +439,82 @@ def test_notch_circuit_drc_clean(routed_notch):
 
 
 # The registered cells (four latches and the bias block) are signed off in tests/test_signoff.py.
+
+
+# ------------------------------------------------------------------ end dummies in the diffusion
+# (wf, l, cols, gates, gate_side, end_dummies): long and short fingers, one or two ends, a pair
+END_DUMMY_CASES = [
+    (6.5, 1.5, ["S", "D", "S", "D", "S"], ["G"] * 4, {}, (True, True)),
+    (6.76, 1.5, ["D", "S"], ["G"], {}, (False, True)),
+    (0.8, 1.5, ["S", "D"], ["G"], {}, (True, False)),
+    (1.0, 0.15, ["S", "D", "S"], ["G"] * 2, {"G": "left"}, (False, True)),
+    (0.42, 0.15, ["S", "D", "S"], ["G"] * 2, {"G": "right"}, (True, False)),
+    (2.0, 0.15, ["S", "D", "S", "D2", "S"], ["G", "G", "G2", "G2"], {}, (False, False)),
+]
+
+
+def _end_dummy_block():
+    ly = P.new_layout()
+    cells = [P.mos_fingers(ly, "nfet", wf, l, cols, gates, gate_side=side, end_dummies=ed)
+             for wf, l, cols, gates, side, ed in END_DUMMY_CASES]
+    guard_block(ly, cells, "prim_enddummy")
+    OUT.mkdir(parents=True, exist_ok=True)
+    gds = OUT / "prim_enddummy.gds"
+    ly.write(str(gds))
+    return gds, "prim_enddummy", [c.name for c in cells]
+
+
+def test_end_dummies_share_the_rail_column_and_refuse_elsewhere():
+    """An end-dummy finger adds one finger pitch (not a dummy cell plus the gap between cells) and
+    its outer column takes the end column's (rail) label; a signal end column, a gate contact
+    beyond that end or a second gate's strap below are refused."""
+    ly = P.new_layout()
+    plain = P.mos_fingers(ly, "nfet", 6.5, 1.5, ["S", "D", "S"], ["G"] * 2)
+    both = P.mos_fingers(ly, "nfet", 6.5, 1.5, ["S", "D", "S"], ["G"] * 2, end_dummies=(True, True))
+    dummy = P.nfet(ly, 6.5, 1.5, 1, tie=True)
+    pitch = 1.5 + 2 * R.LICON_S_GATE + R.LICON_W
+    grow = both.dbbox().width() - plain.dbbox().width()
+    assert grow == pytest.approx(2 * pitch, abs=0.02)
+    assert grow < 2 * (dummy.dbbox().width() + 0.3)
+    assert P.info(both)["cols"] == ["S", "D", "S"] and P.info(both)["end_dummies"] == [True, True]
+    with pytest.raises(ValueError):
+        P.mos_fingers(ly, "nfet", 2.0, 0.15, ["S", "D"], ["G"], end_dummies=(False, True))   # D end
+    with pytest.raises(ValueError):
+        P.mos_fingers(ly, "nfet", 1.0, 0.15, ["S", "D", "S"], ["G"] * 2, gate_side={"G": "left"},
+                      end_dummies=(True, False))
+    with pytest.raises(ValueError):
+        P.mos_fingers(ly, "nfet", 2.0, 0.15, ["S", "D", "S2", "D", "S"], ["G", "G2", "G2", "G"],
+                      bottom=("S", "S2"), end_dummies=(True, False))
+
+
+@needs_klayout
+def test_end_dummies_klayout_drc_clean():
+    gds, top, _ = _end_dummy_block()
+    res = run_klayout_drc(gds, top, verbose=False)
+    assert res.passed, res.summary()
+
+
+@needs_magic
+def test_end_dummies_magic_drc_clean_and_extract_tied():
+    """Magic: DRC clean; each end dummy extracts as one more device of the finger size with gate,
+    drain and source on the end column's net."""
+    gds, top, cells = _end_dummy_block()
+    res = run_magic_drc(gds, top, verbose=False)
+    assert res.passed, res.summary()
+    subs = _subckt_devices(_magic_extract(gds, top))
+    for c, (wf, l, cols, gates, side, ed) in zip(cells, END_DUMMY_CASES):
+        devs = subs[c]
+        assert len(devs) == len(gates) + sum(ed), devs
+        tied = [d for d in devs if len(set(d.split()[1:4])) == 1]
+        assert len(tied) == sum(ed), devs
+        for d in devs:
+            assert float(re.search(r" w=([\d.]+)", d).group(1)) == pytest.approx(wf)
+
+
+def test_mirror_reference_kept_apart_from_the_other_rail():
+    """The router keeps a mirror's reference net (gate of a D = G device) apart from the rail its
+    diode does not sit on: IBIAS of an nfet diode from VDD (not from VSS)."""
+    from dicml.layout.cells import apart_pairs
+    c = diffpair()
+    c.add(Device("MPD", "pfet", ("PB", "PB", "VDD", "VDD"), 1, 0.5, 1, "bias_mirror"))
+    assert set(apart_pairs(c)) == {("VDD", "IBIAS"), ("VSS", "PB")}

@@ -72,6 +72,18 @@ def _device_boxes(pl: Placement):
     return out
 
 
+def _res_bodies(pl: Placement):
+    """The resistor bodies (POLYRES) of the placement: met2 keeps off them where it is cheap, so a
+    straight path from a resistor's signal head to its supply head stays clear (the planted
+    Q-VDD short of dicml.faults needs one), and supply routes leave a head beside the body."""
+    ly = pl.top.layout()
+    li = ly.find_layer(*L.POLYRES)
+    if li is None:
+        return []
+    return [p.trans * p.cell.dbbox_per_layer(li) for p in pl.placed
+            if p.device is not None and p.device.kind == "res"]
+
+
 def layout_netlist(circuit: Circuit, pl: Placement) -> Circuit:
     """The circuit as laid out: the schematic devices plus the placer's tied dummies (for LVS)."""
     c = Circuit(circuit.name, list(circuit.pins), list(circuit.devices), list(circuit.instances))
@@ -113,6 +125,43 @@ def _hpwl(pl: Placement) -> float:
             c = b.center()
             nets[net] = nets.get(net, db.DBox()) + db.DBox(c, c)
     return sum(b.width() + b.height() for b in nets.values())
+
+
+def _gate_poly(pl: Placement, nets) -> list:
+    """(net, box) of the merged poly of every placed device whose gates are all on one of `nets`."""
+    ly = pl.top.layout()
+    li = ly.find_layer(*L.POLY)
+    out = []
+    if li is None:
+        return out
+    for p in pl.placed:
+        if p.device is None or p.device.kind == "res":
+            continue
+        gl = [k for k in P.pins(p.cell) if k.startswith("G")]
+        gn = {p.nets.get(k) for k in gl}
+        if len(gn) != 1 or not gn & set(nets):
+            continue
+        for poly in db.Region(p.cell.begin_shapes_rec(li)).merged().each():
+            out.append((next(iter(gn)), p.trans * poly.bbox().to_dtype(ly.dbu)))
+    return out
+
+
+def apart_pairs(circuit: Circuit) -> list[tuple[str, str]]:
+    """(rail, net) pairs the router keeps apart: a current mirror's reference net (the gate of a
+    diode-connected device, D = G) and the rail its diode does NOT sit on. A supply step coupled
+    into the reference moves every output of the mirror: on the conventional latch 0.5 fF from a
+    VDD route beside the IBIAS bar cost 0.27 % of line rejection at ss:1.62:125 (measured by
+    deleting that capacitor from the extracted netlist). Coupling to the diode's own rail is not
+    such a path (the diode's gate-source voltage is what the mirror copies)."""
+    out = []
+    for d in circuit.devices:
+        if d.kind == "res" or d.nets[0] != d.nets[1] or d.nets[1] in ("VDD", "VSS"):
+            continue
+        src = d.nets[2]
+        for rail in ("VDD", "VSS"):
+            if rail != src and (rail, d.nets[1]) not in out:
+                out.append((rail, d.nets[1]))
+    return out
 
 
 def _signal_wire(routes) -> float:
@@ -161,7 +210,9 @@ def layout_circuit(circuit: Circuit, verbose: bool = True, styles=None, factors=
             terms = [Terminal(net, label, boxes) for net, label, boxes in pl.terminals()]
             try:
                 routes = route(pl.top, terms, pl.ring_box, obstacles=_met1_obstacles(pl),
-                               soft=_device_boxes(pl))
+                               soft=_device_boxes(pl), apart=apart_pairs(circuit),
+                               quiet=_gate_poly(pl, {b for _, b in apart_pairs(circuit)}),
+                               soft_met2=_res_bodies(pl))
             except RoutingError as e:
                 err = e
                 continue

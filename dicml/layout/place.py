@@ -111,6 +111,30 @@ class _Cells:
                 self.cache[key] = P.pfet(self.ly, w, l, nf, pitch=R.ROUTE_PITCH, tie=tie)
         return self.cache[key]
 
+    def end_dummies(self, cell, left: bool, right: bool, rail_labels):
+        """The cell redrawn with a tied dummy finger at its left / right end (sharing an end column
+        whose label is in rail_labels), or None where the primitive cannot (see
+        primitives.mos_fingers end_dummies) or the cell is not a plain finger cell."""
+        if not (left or right):
+            return cell
+        inf = P.info(cell)
+        if "cols" not in inf or inf.get("dummy") or any(inf.get("end_dummies", ())):
+            return None
+        cols = inf["cols"]
+        if (left and cols[0] not in rail_labels) or (right and cols[-1] not in rail_labels):
+            return None
+        key = ("end_dummies", cell.name, left, right)
+        if key not in self.cache:
+            extra = {k: inf[k] for k in ("w",) if k in inf}
+            try:
+                self.cache[key] = P.mos_fingers(
+                    self.ly, inf["kind"], inf["wf"], inf["l"], cols, inf["gates"], pitch=R.ROUTE_PITCH,
+                    bottom=tuple(inf["bottom"]), gate_side=inf.get("gate_side") or None, extra=extra,
+                    end_dummies=(left, right))
+            except ValueError:
+                self.cache[key] = None
+        return self.cache[key]
+
     def fingers(self, kind, wf, l, cols, gates, bottom, side):
         key = ("fingers", kind, round(wf, 4), round(l, 4), tuple(cols), tuple(gates),
                tuple(sorted(bottom)), tuple(sorted(side.items())))
@@ -338,7 +362,10 @@ def _units(ly, cells, devs: list[Device], rail: str) -> list[_Unit]:
             continue
         for name, d in _sequence(g):
             c = cells.get(d.kind, d.w, d.l, d.nf)
-            out.append(_Unit(name, d, c, _pin_nets(d), level=max(lvl[x.name] for x in g), group=gi))
+            # a device of its own may be mirrored (its rail column outwards at a row end, or its
+            # drain towards its net); matched groups' halves keep their mirror symmetry
+            out.append(_Unit(name, d, c, _pin_nets(d), level=max(lvl[x.name] for x in g), group=gi,
+                             flippable=len(g) == 1))
     for u in out:
         u.width = u.cell.dbbox().width()
         for h in (u.alt or ()):
@@ -406,10 +433,12 @@ def _arrangements(blocks):
 
 
 def _order_row(row: list[_Unit], fixed: dict[str, list[float]], x_center: float, pad: float,
-               edge_nets=()) -> list[_Unit]:
+               edge_nets=(), end_saving=None) -> list[_Unit]:
     """Order the groups of a row, mirror its merged pairs and split pairs around the rest where that
     minimises the x-extent of the signal nets over this row and the rows below (exhaustive for a
-    few groups, else pairwise swaps). The row is centred on x_center; pad: the dummies' width."""
+    few groups, else pairwise swaps). The row is centred on x_center; pad: the dummies' width.
+    end_saving(unit, mirrored, row_side): row width saved when that end cell takes its dummy as a
+    finger of its own (a rail column outwards), counted END_WEIGHT x against the nets' extent."""
     blocks: list[list[_Unit]] = []
     for u in row:
         if blocks and blocks[-1][0].group == u.group and not u.flippable:
@@ -421,7 +450,10 @@ def _order_row(row: list[_Unit], fixed: dict[str, list[float]], x_center: float,
     def cost(seq):
         total = sum(u.width for u, _ in seq) + (len(seq) - 1) * DEV_GAP
         x0 = x_center - total / 2
-        return _hpwl(fixed, seq, x0, (x0 - pad, x0 + total + pad), edge_nets)
+        c = _hpwl(fixed, seq, x0, (x0 - pad, x0 + total + pad), edge_nets)
+        if end_saving is not None:
+            c -= END_WEIGHT * (end_saving(*seq[0], "left") + end_saving(*seq[-1], "right"))
+        return c
 
     if n <= 4:
         best = min(_arrangements(blocks), key=cost)
@@ -459,6 +491,27 @@ def _order_row(row: list[_Unit], fixed: dict[str, list[float]], x_center: float,
     return out
 
 
+# Row width saved by an end cell's own dummy finger, in µm of net extent per µm of row (the widest
+# row sets the block's width: ~20 um2 per um on a latch, K_WIRE (cells.py) prices 1 um of wire 5 um2)
+END_WEIGHT = 2.0
+
+
+def _end_saving_fn(cells, kind, rail):
+    """end_saving for _order_row: dummy cell + gap less the finger the end cell grows by."""
+    memo = {}
+
+    def f(u: _Unit, mirror: bool, side: str) -> float:
+        end = 0 if (side == "left") != mirror else 1
+        key = (u.cell.name, end)
+        if key not in memo:
+            rail_labels = {k for k, n in u.nets.items() if n == rail}
+            c = cells.end_dummies(u.cell, end == 0, end == 1, rail_labels)
+            dmy = cells.get(kind, _finger_w(u), u.device.l, 1, True).dbbox().width() + DEV_GAP
+            memo[key] = 0.0 if c is None else max(0.0, dmy - (c.dbbox().width() - u.cell.dbbox().width()))
+        return memo[key]
+    return f
+
+
 def _pins_x(placed_out) -> dict[str, list[float]]:
     fixed: dict[str, list[float]] = {}
     for it in placed_out:
@@ -468,6 +521,78 @@ def _pins_x(placed_out) -> dict[str, list[float]]:
                 if net and net not in RAILS:
                     fixed.setdefault(net, []).extend(b.center().x for b in boxes)
     return fixed
+
+
+def _row_width(cells, kind, row: list[_Unit]) -> float:
+    """Width of a row of units with a tied dummy like its end fingers at each end."""
+    w = sum(u.width for u in row) + (len(row) + 1) * DEV_GAP
+    for u in (row[0], row[-1]):
+        w += cells.get(kind, _finger_w(u), u.device.l, 1, True).dbbox().width()
+    return w
+
+
+def _join_lone(rows: list[list[_Unit]], cells, kind) -> list[list[_Unit]]:
+    """A row holding one lone cell (a small device the wrap left on its own, e.g. a keep-alive
+    bleeder beside a wide mirror) joins another row of its kind where it fits without making that
+    row wider than the widest row or taller than its tallest cell: a row of its own costs a
+    channel and two dummies. It joins the row sharing most of its signal nets (then the narrowest);
+    its stack level no longer decides its row (the row's order puts it beside its nets)."""
+    if len(rows) < 2:
+        return rows
+    rows = [list(r) for r in rows]
+    changed = True
+    while changed:
+        changed = False
+        widest = max(_row_width(cells, kind, r) for r in rows)
+        for i, r in enumerate(rows):
+            if len(r) != 1 or r[0].alt is not None:
+                continue
+            u = r[0]
+            h = u.cell.dbbox().height()
+            nets = {n for n in u.nets.values() if n not in RAILS}
+            best = None
+            for j, other in enumerate(rows):
+                if j == i or h > max(x.cell.dbbox().height() for x in other) + 1e-9:
+                    continue
+                if _row_width(cells, kind, other + [u]) > widest + 1e-9:
+                    continue
+                shared = len(nets & {n for x in other for n in x.nets.values()})
+                key = (-shared, _row_width(cells, kind, other))
+                if best is None or key < best[0]:
+                    best = (key, j)
+            if best is not None:
+                rows[best[1]].append(u)
+                del rows[i]
+                changed = True
+                break
+    return rows
+
+
+def _cell_end(u: _Unit, row_side: str) -> int:
+    """Which end of u's cell (0 left, 1 right) faces `row_side` of the row (mirrored cells swap)."""
+    return 0 if (row_side == "left") != u.mirror else 1
+
+
+def _absorb_ends(cells, inner: list[_Unit], rail: str) -> set[str]:
+    """Give the row's end cells a tied dummy finger of their own where their outer column is on the
+    rail (primitives.mos_fingers end_dummies); returns the row sides ("left", "right") so served.
+    Each unit's cell is replaced by its variant (and its width updated)."""
+    ends = [("left", inner[0]), ("right", inner[-1])]
+    out: set[str] = set()
+    for u in {id(x): x for _, x in ends}.values():
+        sides = {_cell_end(u, s): s for s, x in ends if x is u}
+        rail_labels = {k for k, n in u.nets.items() if n == rail}
+        want = (0 in sides, 1 in sides)
+        for a, b in (want, (want[0], False), (False, want[1])):
+            if not (a or b):
+                continue
+            c = cells.end_dummies(u.cell, a, b, rail_labels)
+            if c is not None:
+                u.cell = c
+                u.width = c.dbbox().width()
+                out |= {sides[e] for e, on in ((0, a), (1, b)) if on}
+                break
+    return out
 
 
 def _mos_rows(ly, cells, devs, kind, rail, y0, dummies, placed_out, channel=CHANNEL, row_max_w=ROW_MAX_W,
@@ -496,6 +621,7 @@ def _mos_rows(ly, cells, devs, kind, rail, y0, dummies, placed_out, channel=CHAN
             cur_w += u.width + DEV_GAP
         if cur:
             rows.append(cur)
+    rows = _join_lone(rows, cells, kind)
     y = y0
     imp = L.NSDM if kind == "nfet" else L.PSDM
     strip_ys = []
@@ -506,18 +632,24 @@ def _mos_rows(ly, cells, devs, kind, rail, y0, dummies, placed_out, channel=CHAN
             strip_ys.append(ys)
             y = snap(ys + R.ROUTE_PITCH - R.VIA_PAD / 2)
         pad = cells.get(kind, _finger_w(row[0]), row[0].device.l, 1, True).dbbox().width() + DEV_GAP
-        inner = _order_row(row, _pins_x(placed_out), x_center, pad, edge_nets if k == len(rows) - 1 else ())
+        inner = _order_row(row, _pins_x(placed_out), x_center, pad, edge_nets if k == len(rows) - 1 else (),
+                           end_saving=_end_saving_fn(cells, kind, rail))
+        # a dummy like the finger beside it at each end: a finger of the end cell's own diffusion
+        # where its outer column is on the rail (_absorbed), else a tied dummy cell
+        absorbed = _absorb_ends(cells, inner, rail)
         du = []
-        for end in (inner[0], inner[-1]):       # a dummy like the finger beside it, at each end
+        for side, end in (("left", inner[0]), ("right", inner[-1])):
             d = Device(f"DUMMY{len(dummies)}", kind, (rail, rail, rail, rail), _finger_w(end), end.device.l, 1,
                        "dummy")
             dummies.append(d)
+            if side in absorbed:
+                continue
             du.append(_Unit(d.name, d, cells.get(kind, d.w, d.l, 1, True), {"B": rail}))
             du[-1].width = du[-1].cell.dbbox().width()
-        du[1].mirror = True          # the dummies' tie strips face outwards
-        total = sum(u.width for u in inner) + du[0].width + du[1].width + (len(inner) + 1) * DEV_GAP
+            du[-1].mirror = side == "right"          # the dummies' tie strips face outwards
+        items = ([du[0]] if "left" not in absorbed else []) + inner + ([du[-1]] if "right" not in absorbed else [])
+        total = sum(u.width for u in items) + (len(items) - 1) * DEV_GAP
         x = snap(x_center - total / 2)
-        items = [du[0]] + inner + [du[1]]
         start = len(placed_out)
         # diffusions on one baseline (cell y = 0), each cell lifted by less than a track so that its
         # bars sit on the router's tracks
@@ -925,7 +1057,7 @@ def place(layout: db.Layout, circuit: Circuit, name: str | None = None, channel:
     pl.ring_box = db.DBox(x0, y0, x1, y1)
     # cells drawn for alternatives the placement did not take (a pair's split halves, dummy sizes)
     for c in list(cells.cache.values()):
-        if c.is_top():
+        if c is not None and c.is_top():
             layout.delete_cell(c.cell_index())
     return pl
 

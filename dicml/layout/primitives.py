@@ -376,7 +376,7 @@ def tap_strip(layout: db.Layout, length: float, ntap: bool = False, name: str | 
 def mos_fingers(layout: db.Layout, kind: str, wf: float, l: float, cols: list[str], gates: list[str],
                 name: str | None = None, pitch: float = R.ROUTE_PITCH, bottom=("S",),
                 gate_side: dict[str, str] | None = None, extra: dict | None = None,
-                tie_gate: str | None = None) -> db.Cell:
+                tie_gate: str | None = None, end_dummies: tuple[bool, bool] = (False, False)) -> db.Cell:
     """Fingers of one or more devices of one kind, finger width wf and length l, in ONE diffusion.
 
     cols: terminal label of each contact column, left to right (len(gates) + 1 of them); two
@@ -397,12 +397,28 @@ def mos_fingers(layout: db.Layout, kind: str, wf: float, l: float, cols: list[st
     tie_gate: a dummy: the one gate's strap runs below, contacted over the middle finger and joined
     in li1 to the columns, all on the bottom label's bar; no pin above the device.
     extra: more cell properties (with the pins).
+    end_dummies: (left, right): a tied dummy finger added at that end of the diffusion, sharing the
+    end column, which must carry a `bottom` label (the rail the placer ties it to): its outer column
+    takes the same label and its gate is contacted below the diffusion and joined in li1 to its two
+    columns (as in a tied dummy cell). The row then needs no separate dummy cell at that end: one
+    finger pitch instead of a dummy cell plus the gap between cells. Refused (ValueError) where a
+    gate contact lies beyond that end or a second gate's strap runs below.
     """
     if len(gates) < 1 or len(cols) != len(gates) + 1:
         raise ValueError("cols must have one more entry than gates")
     glabels = list(dict.fromkeys(gates))
     if len(glabels) > 2:
         raise ValueError(f"at most two gate labels per diffusion, got {glabels}")
+    real_cols, real_gates = list(cols), list(gates)
+    dl, dr = end_dummies
+    if dl or dr:
+        if tie_gate is not None:
+            raise ValueError("end_dummies: not on a tied dummy")
+        for on, c in ((dl, cols[0]), (dr, cols[-1])):
+            if on and c not in set(bottom):
+                raise ValueError(f"end_dummies: end column {c} is not a bottom (rail) label")
+        cols = ([cols[0]] if dl else []) + list(cols) + ([cols[-1]] if dr else [])
+        gates = ([None] if dl else []) + list(gates) + ([None] if dr else [])
     l = snap(l)
     wf = snap(wf)
     if l < R.POLY_W:
@@ -411,7 +427,10 @@ def mos_fingers(layout: db.Layout, kind: str, wf: float, l: float, cols: list[st
     if wf < min_wf - 1e-9:
         raise ValueError(f"finger width {wf} < {min_wf} (one licon + licon.5c)")
     nf = len(gates)
-    base = name or f"{kind}_f{_fmt(wf)}_l{_fmt(l)}_" + "".join(c[0] + c[1:].lower() for c in cols)
+    real = [i for i in range(nf) if gates[i] is not None]       # fingers of the devices (not end dummies)
+    dums = [i for i in range(nf) if gates[i] is None]
+    base = name or f"{kind}_f{_fmt(wf)}_l{_fmt(l)}_" + "".join(c[0] + c[1:].lower() for c in real_cols) + \
+        ("_dl" if dl else "") + ("_dr" if dr else "")
     cell = layout.create_cell(_unique(layout, base))
     hc = R.LICON_W / 2
     g2c = R.LICON_S_GATE                              # licon edge to gate edge (licon.11), exact
@@ -441,7 +460,8 @@ def mos_fingers(layout: db.Layout, kind: str, wf: float, l: float, cols: list[st
     two = len(glabels) == 2
     # two gates whose fingers each form one run (A A B B): both straps above, side by side, each
     # contacted at its own outer end; otherwise (A B B A) the second gate's strap runs below
-    runs = [g for i, g in enumerate(gates) if i == 0 or gates[i - 1] != g]
+    rg = [gates[i] for i in real]
+    runs = [g for i, g in enumerate(rg) if i == 0 or rg[i - 1] != g]
     split = two and len(runs) == 2
     if split:
         side = {runs[0]: "left", runs[1]: "right"}
@@ -451,10 +471,12 @@ def mos_fingers(layout: db.Layout, kind: str, wf: float, l: float, cols: list[st
         if two:
             side[glabels[1]] = "right" if sa == "left" else "left"
     below = two and not split
+    if dums and below:
+        raise ValueError("end_dummies: a second gate's strap runs below the diffusion")
     # one gate: contacted over its middle finger where the li1 pad clears the columns beside it
     # (always when no column rises past the strap, as in a dummy; else long fingers only)
     rising = [c for c in cols if c not in set(bottom)]
-    mid_f = nf // 2
+    mid_f = real[len(real) // 2]
     gcx = snap(gl[mid_f] + l / 2)
     centre = tie_gate is not None or (not two and (not rising or
               gcx - xc[mid_f] >= R.LICON_PAD / 2 + R.LI_S + hc + R.SAFE - 1e-9))
@@ -473,6 +495,8 @@ def mos_fingers(layout: db.Layout, kind: str, wf: float, l: float, cols: list[st
         xcon = snap(xc[0] - off) if side[g] == "left" else snap(xc[-1] + off)
         if centre:
             xcon = gcx
+        elif (dl and side[g] == "left") or (dr and side[g] == "right"):
+            raise ValueError(f"end_dummies: gate {g} is contacted beyond the {side[g]} end")
         y0, y1 = (ya0, ya1) if on_top[g] else (yb0, yb1)
         fx = [gl[i] for i in range(nf) if gates[i] == g]
         box(cell, L.POLY, min(fx[0], xcon - R.LICON_PAD / 2), y0, max(fx[-1] + l, xcon + R.LICON_PAD / 2), y1)
@@ -484,8 +508,18 @@ def mos_fingers(layout: db.Layout, kind: str, wf: float, l: float, cols: list[st
             tie_pad = snap(scy)
             continue
         contact[g] = (xcon, scy)
+    dummy_pad = {}
     for i in range(nf):
-        if on_top[gates[i]]:
+        if gates[i] is None:
+            # end dummy: poly down to a contact below the diffusion, li1 across its two columns
+            x = snap(gl[i] + l / 2)
+            scy = snap((yb0 + yb1) / 2)
+            box(cell, L.POLY, gl[i], yb0, gl[i] + l, wf + R.POLY_EXT_GATE)
+            box(cell, L.POLY, min(gl[i], x - R.LICON_PAD / 2), yb0, max(gl[i] + l, x + R.LICON_PAD / 2), yb1)
+            via_stack(cell, x, scy, "poly", "li1")
+            box(cell, L.LI1, xc[i] - hc, scy - R.LICON_PAD / 2, xc[i + 1] + hc, scy + R.LICON_PAD / 2)
+            dummy_pad[i] = dummy_pad[i + 1] = scy
+        elif on_top[gates[i]]:
             box(cell, L.POLY, gl[i], -R.POLY_EXT_GATE, gl[i] + l, ya1)
         else:
             box(cell, L.POLY, gl[i], yb0, gl[i] + l, wf + R.POLY_EXT_GATE)
@@ -549,7 +583,7 @@ def mos_fingers(layout: db.Layout, kind: str, wf: float, l: float, cols: list[st
         pinmap[lbl] = [box(cell, L.MET1, a, y - hp, b, y + hp)]
     # every column is li1 only: over the diffusion and on to its bar (mcon under the bar). No met1
     # runs beside the fingers, so a drain column couples to its source neighbours through li1 alone
-    for x, c in zip(xc, cols):
+    for k, (x, c) in enumerate(zip(xc, cols)):
         if c in ttop:
             y = snap(y_t0 + ttop[c] * pitch)
             box(cell, L.LI1, x - hc, li_y0, x + hc, snap(y + R.MCON_W / 2))
@@ -560,6 +594,8 @@ def mos_fingers(layout: db.Layout, kind: str, wf: float, l: float, cols: list[st
                 # a dummy's columns reach down to the gate contact's li1 that joins them (the bar's
                 # track can lie above it: w = 1.5 um left the gate 0.02 um short of the columns)
                 y_lo = min(y_lo, tie_pad)
+            if k in dummy_pad:
+                y_lo = min(y_lo, dummy_pad[k])
             box(cell, L.LI1, x - hc, y_lo, x + hc, li_y1)
         _cuts_centered(cell, L.MCON, [x], [y], R.MCON_W)
 
@@ -570,6 +606,8 @@ def mos_fingers(layout: db.Layout, kind: str, wf: float, l: float, cols: list[st
         e = R.NWELL_ENC_PDIFF
         bb = cell.dbbox()
         box(cell, L.NWELL, bb.left - e, bb.bottom - e, bb.right + e, bb.top + e)
-    set_pins(cell, pinmap, {"kind": kind, "wf": wf, "l": l, "cols": list(cols), "gates": list(gates),
-                            "nf": nf, "dummy": False, **(extra or {})})
+    set_pins(cell, pinmap, {"kind": kind, "wf": wf, "l": l, "cols": real_cols, "gates": real_gates,
+                            "nf": len(real_gates), "dummy": False, "bottom": sorted(bottom),
+                            "gate_side": dict(gate_side or {}), "end_dummies": [bool(dl), bool(dr)],
+                            **(extra or {})})
     return cell

@@ -34,6 +34,10 @@ COST_ADJ = 1.0
 # a met1 step over a device's li1 / poly (columns, gate straps): extra cost, so routes pass beside
 # devices rather than over them (met1 over li1 is the largest overlap capacitance on these layers)
 COST_OVER = 1.0
+# a step of net A next to (one track) or over / under metal of a net that A is kept apart from
+# (route(..., apart=...): a supply beside a current mirror's reference net couples supply steps
+# into every tail the mirror feeds): extra cost on top of COST_ADJ
+COST_APART = 4.0
 EPS = 1e-6
 
 
@@ -90,6 +94,8 @@ class Router:
         self.occ = np.full(shape, -1, np.int32)                 # routed owner (net id) or -1
         self.access = {}                                        # label -> set of met1 nodes
         self.over = np.zeros(shape, np.float64)                 # extra cost of a node (COST_OVER)
+        self.apart: dict[str, set[str]] = {}                    # net -> nets it keeps apart from
+        self.quiet: dict[str, np.ndarray] = {}                  # net -> nodes near its device poly
 
     # ------------------------------------------------------------ obstacles
     def add_shape(self, layer: int, boxes, net: str | None):
@@ -205,17 +211,53 @@ class Router:
             if i0 < i1 and j0 < j1:
                 self.over[layer, i0:i1, j0:j1] = cost
 
+    def add_quiet(self, net: str, boxes):
+        """Device shapes of `net` below the metal (a mirror's gate poly): nodes within one track
+        of them count as near the net for COST_APART, on both layers."""
+        g = self.g
+        a = self.quiet.setdefault(net, np.zeros((g.nx, g.ny), bool))
+        da = R.M1_S + R.VIA_PAD / 2 + g.p
+        for b in boxes:
+            i0, i1 = g.irange(b.left - da, b.right + da, g.xs)
+            j0, j1 = g.irange(b.bottom - da, b.top + da, g.ys)
+            if i0 < i1 and j0 < j1:
+                a[i0:i1, j0:j1] = True
+
     def _step_costs(self, net):
-        """Nodes next to another net's drawn metal (for `net`)."""
-        return self.adj > self.adj_own[net]
+        """Nodes next to another net's drawn metal (for `net`), and nodes next to, over or under
+        drawn metal of the nets `net` keeps apart from."""
+        foreign = self.adj > self.adj_own[net]
+        far = np.zeros_like(foreign)
+        for o in self.apart.get(net, ()):
+            if o in self.adj_own:
+                a = self.adj_own[o] > 0
+                far |= a | a[::-1]          # either layer: met2 over met1 couples too
+            if o in self.quiet:
+                far |= self.quiet[o][None, :, :]
+        return foreign, far
 
     def _adj_cost(self, net, node, static) -> float:
-        """COST_OVER of the node, plus COST_ADJ next to another net's drawn or routed metal."""
+        """COST_OVER of the node, plus COST_ADJ next to another net's drawn or routed metal, plus
+        COST_APART next to / over metal of a net kept apart from `net`."""
         l, i, j = node
+        foreign, far = static
         c = self.over[l, i, j]
-        if static[l, i, j]:
-            return c + COST_ADJ
+        if far[l, i, j]:
+            c += COST_APART
         nid = self.nid[net]
+        keep = {self.nid[o] for o in self.apart.get(net, ()) if o in self.nid}
+        if keep:
+            if self.occ[1 - l, i, j] in keep:
+                c += COST_APART
+            else:
+                g = self.g
+                for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                    ni, nj = i + di, j + dj
+                    if 0 <= ni < g.nx and 0 <= nj < g.ny and self.occ[l, ni, nj] in keep:
+                        c += COST_APART
+                        break
+        if foreign[l, i, j]:
+            return c + COST_ADJ
         g = self.g
         for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
             ni, nj = i + di, j + dj
@@ -346,12 +388,14 @@ def draw(cell: db.Cell, grid: Grid, routes: list[Routed]) -> None:
 
 
 def route(cell: db.Cell, terminals: list[Terminal], area: db.DBox, obstacles=(),
-          attempts: int = 6, soft=()) -> list[Routed]:
+          attempts: int = 6, soft=(), apart=(), quiet=(), soft_met2=()) -> list[Routed]:
     """Connect every net's terminals inside `area`.
 
     terminals: device pins (met1 boxes, net). obstacles: extra (layer index 0/1, DBox, net|None).
     All met1 shapes of the pins count as obstacles for other nets. soft: DBoxes (device li1 / poly)
-    that met1 routes avoid where it is cheap (COST_OVER). Routes are drawn into `cell`.
+    that met1 routes avoid where it is cheap (COST_OVER); soft_met2: the same for met2. apart: net pairs (a, b) whose routes
+    keep off each other's metal where it is cheap (COST_APART, both ways); quiet: (net, DBox)
+    device shapes (gate poly) that count as that net's metal for `apart`. Routes are drawn into `cell`.
     """
     by_net: dict[str, list[Terminal]] = {}
     for t in terminals:
@@ -369,6 +413,12 @@ def route(cell: db.Cell, terminals: list[Terminal], area: db.DBox, obstacles=(),
         for t in terminals:
             rt.add_terminal(t)
         rt.add_soft(soft)
+        rt.add_soft(soft_met2, MET2)
+        for n, b in quiet:
+            rt.add_quiet(n, [b])
+        for a, b in apart:
+            rt.apart.setdefault(a, set()).add(b)
+            rt.apart.setdefault(b, set()).add(a)
         return rt
 
     def span(n):
