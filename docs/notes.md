@@ -105,3 +105,40 @@
   clamps it to 0 where the terminal is on the device's body net (the junction is shorted: nothing
   the netlist shows changes) and fails the extraction anywhere else (a signal junction's true share
   is unknown; a clamp would hide capacitance).
+- **Layout-3: the resized conventional latch (hold 5, clock 4, data 3, mirror unit 6.5/1.5, MKH
+  0.8/1.5 bleeder, RL 0.69x3.85) from 460.2 to 360.9 um2** (extracted, `--bias ideal`, main 7a6e3a3
+  -> layout-3). Where the 460 went: the 1:4 mirror row (6.5 um fingers, 8.5 um tall) set the width
+  at 15.8 um with two 2.33 um l=1.5 dummy cells, and the wrap left MKH alone in a row of its own
+  (3.1 um of height, a channel and two dummies). Three generic changes, each kept:
+  * a row holding one lone cell joins the row of its kind that shares most of its nets, where it
+    fits without making that row wider than the widest row or taller than its tallest cell
+    (place._join_lone): MKH joins the clock row beside M3's SH column (404.2 um2);
+  * a row-end cell whose outer column is on the rail takes its tied dummy as a finger of its own
+    diffusion (primitives.mos_fingers end_dummies: the gate contacted below the diffusion and
+    joined in li1 to its two columns, as in a dummy cell): one finger pitch (1.78 um at l 1.5)
+    instead of a dummy cell plus the gap (2.64 um); single devices may now be mirrored so a rail
+    column faces out (the row order counts 2 um of net extent per um of row saved). Magic extracts
+    the finger as one more tied device (netgen LVS clean), KLayout and Magic DRC clean at l 0.15 to
+    1.5. The mirror row 15.8 -> 14.1 um: 360.9 um2. Refused (a dummy cell instead) where the gate
+    contact sits beyond that end or a second gate's strap runs below (short-l pairs, the clock pair).
+    Folded 398.5 -> 382.3, lvfolded 530.1 -> 509.5 um2; boosted 295.9 and dicml_bias 2085.2 as before.
+  * the narrower block put the VDD route (the two resistors' supply heads) in the channel right
+    above the mirror's gate strap and G bar: IBIAS-VDD 0.00 -> 0.50 fF, line rejection ss 5.10 ->
+    5.26 % (tt 0.73 -> 0.98, ff 0.59 -> 0.80). Deleting that one capacitor from the extracted netlist
+    gave 4.88 % back (deleting TAIL-VDD 0.26 fF as well: 5.00 %, noise of ~0.1 %). The router now keeps
+    a mirror's reference net (gate of a D = G device) apart from the rail its diode does not sit on
+    (cells.apart_pairs; router COST_APART 4 per step beside, over or under its metal or within a
+    track of its gate poly): IBIAS-VDD 0.05 fF. VDD then runs between the clock and pair rows:
+    SH-VDD 0.65, ST-VDD 0.25 fF, worth 0.55 ps of clock-to-Q (deleted from the netlist: 63.05 ->
+    62.51 ps tt). COST_APART 2 or 1.5 sends VDD back over IBIAS (0.43-0.49 fF); a third channel track
+    (377.5 um2) does too. Left there. met2 also keeps off resistor bodies (COST_OVER): a VDD route
+    up over RL2's body had left dicml.faults' planted Q-VDD short no straight path.
+  Result, before -> after: wiring C Q 3.45 -> 3.47, QB 3.75 -> 3.78, ST 2.45 -> 2.34, SH 3.41 ->
+  3.34 fF (junctions unchanged: Q/QB 1.12, ST 2.42, SH 2.91 um2); clock-to-Q 63.43 -> 63.05 ps tt,
+  69.28 -> 68.90 ps ss; line rejection ss 5.10 -> 5.02 % (still fails 5 % by 0.02: the sizes'
+  margin, 4.74 % at RL 3.9 by the circuit engineer's run); swing 421.3 / 376.1 / 444.1 -> 421.3 /
+  376.1 / 444.2 mV. No finger is narrower than the schematic's (mirror kept at 6.5 um, `tall`).
+  The folded latch's layout changed with these rules too (398.5 -> 382.3 um2); extracted, ideal
+  bias, before -> after: clock-to-Q 142.1 -> 142.6 ps tt, 139.3 -> 138.4 ps ss, swing 351.3 / 183.7
+  / 446.4 -> 350.9 / 180.8 / 446.1 mV (tt / ss / ff), line rejection nan at tt and ss both times
+  (toggle errors), ff 25.1 -> 24.0 %.
