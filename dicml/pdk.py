@@ -42,6 +42,10 @@ def klayout_drc_deck() -> Path:
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 RES_HIGH_PO = "sky130_fd_pr__res_high_po"
+# Smallest drawn finger width and length the kit's nfet_01v8/pfet_01v8 model bins cover (µm): a
+# 0.37 µm finger stops ngspice with "could not find a valid modelname" (difftap.2 draws 0.42 too).
+MOS_MIN_W_UM = 0.42
+MOS_MIN_L_UM = 0.15
 # res_high_po comes in fixed widths (µm); Magic names an extracted resistor by its width.
 RES_HIGH_PO_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
 

@@ -61,3 +61,10 @@ def test_schematic_mos_lines_carry_shared_diffusion_junctions(nf):
     assert p["as"] * nf == pytest.approx((nf // 2 + 1) * 2.0 * DIFF_COLUMN_UM, rel=1e-3)
     assert p["pd"] * nf == pytest.approx(2 * ((nf + 1) // 2) * (2.0 + DIFF_COLUMN_UM), rel=1e-3)
     assert 0.27 < DIFF_COLUMN_UM < 0.3      # licon.1 + 2 x licon.11
+
+
+def test_a_finger_below_the_kits_bins_is_refused():
+    from dicml.circuits.netlist import Device
+    with pytest.raises(ValueError, match="below the kit's smallest 0.42/0.15"):
+        Device("MKH", "nfet", ("SH", "IBIAS", "VSS", "VSS"), 0.37, 1.5, 1)
+    Device("MKH", "nfet", ("SH", "IBIAS", "VSS", "VSS"), 0.42, 1.5, 1)

@@ -41,6 +41,9 @@ class Device:
         want = 3 if self.kind == "res" else 4
         if len(self.nets) != want:
             raise ValueError(f"device {self.name}: {self.kind} needs {want} nets, got {self.nets}")
+        if self.kind != "res" and (self.w / self.nf < pdk.MOS_MIN_W_UM - 1e-9 or self.l < pdk.MOS_MIN_L_UM - 1e-9):
+            raise ValueError(f"device {self.name}: finger {self.w / self.nf:g}/{self.l:g} µm is below the kit's "
+                             f"smallest {pdk.MOS_MIN_W_UM}/{pdk.MOS_MIN_L_UM} µm (no model bin)")
 
     @property
     def model(self) -> str:

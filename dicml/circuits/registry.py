@@ -52,7 +52,12 @@ class Topology:
         return sizes
 
     def circuit(self, sizes: dict | None = None) -> Circuit:
-        return self.build(sizes if sizes is not None else self.load_sizes())
+        if sizes is not None:
+            return self.build(sizes)
+        try:
+            return self.build(self.load_sizes())
+        except (KeyError, ValueError) as e:
+            raise ValueError(f"{self.sizes_path}: {e}") from None
 
 
 TOPOLOGIES: dict[str, Topology] = {
