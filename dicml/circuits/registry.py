@@ -55,8 +55,16 @@ class Topology:
 
     def circuit(self, sizes: dict | None = None) -> Circuit:
         """The latch Circuit, held to the VBN contract (latches.check_vbn_devices: every VBN-gated
-        device has the bias block's tail-unit length, tail devices are whole units)."""
-        c = self.build(sizes if sizes is not None else self.load_sizes())
+        device has the bias block's tail-unit length, tail devices are whole units). Errors of the
+        committed sizes file name it."""
+        if sizes is not None:
+            c = self.build(sizes)
+        else:
+            try:
+                c = self.build(self.load_sizes())
+            except (KeyError, ValueError) as e:
+                msg = str(e)
+                raise ValueError(msg if str(self.sizes_path) in msg else f"{self.sizes_path}: {msg}") from None
         if self.vbn_check:
             from dicml.circuits import bias  # noqa: PLC0415 (bias -> registry at call time only)
             u = bias.tail_unit()
