@@ -74,8 +74,9 @@ def prepare_extracted(cells: list[str], rtol: float = 10) -> None:
 def run_benches(spec: Spec, topology: str, view: str, short: bool, only: list[Corner] | None,
                 benches: dict | None = None, bias: str = "block", default_corners: bool = False) -> list[Measurement]:
     """Every bench (or those in `benches`) at the rows' corners restricted to `only`. The latch
-    benches take their IBIAS from `bias`: 'block' (one dicml_bias instance, schematic view, IREF from
-    the bench: the default) or 'ideal' (ideal 25 µA sources, for comparison). `default_corners`:
+    benches take their tail gate bias VBN from `bias`: 'block' (one dicml_bias instance, schematic view,
+    IREF from the bench: the default) or 'ideal' (per VBN net, an ideal 25 µA into a bench diode of
+    one tail unit, for comparison). `default_corners`:
     `only` is the checker's default set, so EVERY_ROW_CORNER benches run at all their row's corners."""
     from dicml.benches.divider import make_bias
     bias_fn = make_bias(bias)

@@ -15,7 +15,8 @@ PIN_TEXT = {
     "D": "data input (CML, common mode V_DD - 100 mV)", "DB": "data input, complement",
     "CK": "clock: transparent while CK > CKB", "CKB": "clock, complement",
     "Q": "output (resistor load to VDD)", "QB": "output, complement",
-    "IBIAS": "bias current input: 25 µA sourced into the pin (from dicml_bias IBk)",
+    "VBN": ("tail gate bias: a voltage referenced to VSS, from one dicml_bias output VBNk (a gate: "
+            "no DC current); every tail unit of the latch carries the unit current (nominal 25 µA) at it"),
     "IREF": ("reference current input, about 23 µA sourced into the pin from VDD by a pfet-type source; "
              "the pin sits at 1.25-1.33 V, leaving the source >= 0.29 V (row iref_compliance >= 0.25 V)"),
     "VDD": "supply 1.62-1.98 V", "VSS": "ground / substrate",
@@ -38,10 +39,10 @@ def write(block: str, cell: str, circuit, rows_for: str) -> Path:
            f"(`{check_cmd} [--view extracted] [--full]`).", "",
            "STATUS", "",
            "## Pins", "", "| pin | function |", "|---|---|"]
-    out += [f"| {p} | {PIN_TEXT.get(p, 'bias output: sources the latch bias (nominal 25 µA) into one latch IBIAS')} |"
+    out += [f"| {p} | {PIN_TEXT.get(p, 'bias output: tail gate voltage VBN for one latch (RC-filtered copy of the replica loop's VBN; drives gates only)')} |"
             for p in circuit.pins]
     out += ["", "## Operating conditions", "",
-            "Supply 1.62-1.98 V, -40 to 125 °C, process tt/ss/ff (kit corners), IBIAS 25 µA.", "",
+            "Supply 1.62-1.98 V, -40 to 125 °C, process tt/ss/ff (kit corners), bias VBN from dicml_bias (tail unit current nominal 25 µA).", "",
             "## Figures", "",
             "| figure | brief's figure | our limit | corner | schematic | extracted | result | reproduce |",
             "|---|---|---|---|---|---|---|---|"]

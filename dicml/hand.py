@@ -23,7 +23,7 @@ from dicml.benches.common import deck
 from dicml.circuits.netlist import Circuit
 from dicml.corners import Corner
 
-IBIAS_NOMINAL = 25e-6   # A, docs/architecture.md
+UNIT_CURRENT_NOMINAL = 25e-6   # A, one tail unit at VBN (docs/architecture.md)
 
 
 def swing(iss: float, rl: float) -> float:
@@ -83,9 +83,10 @@ def op_decks(circuit: Circuit, corner: Corner, clock_cm: float, data_cm: float, 
     tail = _first(circuit, "fold_tail") if any(d.role == "fold_tail" for d in circuit.devices) else _first(circuit, "clock")
     out = []
     for mode, ck in (("track", +1), ("hold", -1)):
-        body = f"""X1 d db ck ckb q qb ibias vdd 0 {circuit.name}
+        from dicml.benches.divider import ideal_bias  # noqa: PLC0415 (benches import hand's callers)
+        body = f"""X1 d db ck ckb q qb vbn vdd 0 {circuit.name}
 Vdd vdd 0 {corner.vdd}
-Ib vdd ibias {IBIAS_NOMINAL}
+{ideal_bias(["vbn"], corner)}
 Vd d 0 {data_cm}
 Vdb db 0 {data_cm}
 Vck ck 0 {clock_cm + ck * clock_swing / 4}

@@ -52,14 +52,12 @@ def test_planted_fault_tail_half_width_fails_swing():
     assert not row.check(bad.value)[0], bad
 
 
-def test_swing_on_the_bias_block_measures_its_ibias():
-    """The latch on one dicml_bias block: swing within the row, the tail current computed with the
-    IBIAS the block really delivers (not the nominal 25 µA), and the note names the bias."""
+def test_swing_on_the_bias_block_measures_its_tail_current():
+    """The latch on one dicml_bias block (tail gates on VBN0/VBN1): swing within the row, the tail
+    current is the latch's whole VSS current as the block sets it, and the note names the bias."""
     from dicml.benches.divider import BlockBias
     ms = {m.row: m for m in swing.run("conventional", ["tt"], bias=BlockBias())}
     sw, tail = ms["diff_swing"], ms["tail_current"]
     assert load_spec().rows["diff_swing"].check(sw.value)[0], sw
     assert "dicml_bias" in sw.note and "dicml_bias" in tail.note
-    ib = float(tail.note.split("IBIAS (")[1].split(" uA")[0])
-    assert 18 < ib < 30 and abs(ib - 25.0) > 0.05          # measured, not the ideal constant
     assert 70 < tail.value < 100

@@ -17,13 +17,15 @@ TT = Corner("tt", 1.8, 27)
 
 
 class StandIn:
-    """A small conventional stacked CML latch (pins D DB CK CKB Q QB IBIAS VDD VSS): 25 µA into an
-    IBIAS diode mirrored 1:4 to the tail, clock pair, track and hold pairs, res_high_po loads.
+    """A small conventional stacked CML latch (pins D DB CK CKB Q QB VBN VDD VSS): a tail of four
+    tail units (the bias block's unit) gated by VBN, clock pair, track and hold pairs, res_high_po loads.
     Toggles a 2 GHz divide-by-2 at tt with about 370 mV differential peak-to-peak."""
     name = "standin"
 
     def circuit(self, sizes=None):
-        c = Circuit("dicml_test_standin", ["D", "DB", "CK", "CKB", "Q", "QB", "IBIAS", "VDD", "VSS"])
+        from dicml.circuits.bias import tail_unit
+        u = tail_unit()
+        c = Circuit("dicml_test_standin", ["D", "DB", "CK", "CKB", "Q", "QB", "VBN", "VDD", "VSS"])
         c.add(Device("RL1", "res", ("VDD", "Q", "VSS"), 1.41, 8, role="load"),
               Device("RL2", "res", ("VDD", "QB", "VSS"), 1.41, 8, role="load"),
               Device("M4", "nfet", ("QB", "D", "T1", "VSS"), 3, 0.15, 2, "data"),
@@ -32,8 +34,7 @@ class StandIn:
               Device("M7", "nfet", ("Q", "QB", "T2", "VSS"), 5, 0.15, 2, "hold"),
               Device("M2", "nfet", ("T1", "CK", "TAIL", "VSS"), 16, 0.15, 4, "clock"),
               Device("M3", "nfet", ("T2", "CKB", "TAIL", "VSS"), 16, 0.15, 4, "clock"),
-              Device("M1", "nfet", ("TAIL", "IBIAS", "VSS", "VSS"), 8, 1, 4, "tail"),
-              Device("MB", "nfet", ("IBIAS", "IBIAS", "VSS", "VSS"), 2, 1, 1, "bias_mirror"))
+              Device("M1", "nfet", ("TAIL", "VBN", "VSS", "VSS"), 4 * float(u["w"]), float(u["l"]), 4, "tail"))
         return c
 
     def clock_cm(self, vdd):
@@ -205,15 +206,16 @@ def test_cml_divider_supply_current_on_the_bias_block():
     r = rows["supply_current_ripple"]
     assert 0 < r.value < 100 and "NOT TOGGLING" not in r.note
     assert "dicml_bias" in r.note and "own supply" in r.note and "not in i(VDD)" in r.note
-    assert 200 < rows["supply_current_ripple.bias_block_ua"].value < 900      # 8 x ~24 uA outputs + overhead
+    # reference stack (~23 uA) + reference and replica legs (~4 x 23 uA each) + OTA (a few uA)
+    assert 150 < rows["supply_current_ripple.bias_block_ua"].value < 400
 
 
 def test_line_rejection_and_vmin_decks_take_the_bias():
     from dicml.benches.divider import BlockBias
     b = BlockBias()
     d = line_rejection.decks(StandIn(), TT, bias=b)
-    assert all("XBKBIAS " in x.text and "VIBA_ib0" in x.text for x in d)
+    assert all("XBKBIAS " in x.text and "XBKBIAS bk_iref vbn0 " in x.text for x in d)
     assert "XBKBIAS " in vmin.toggle_deck(StandIn(), 1.5, 4, bias=b).text
     assert "XBKBIAS " not in vmin.toggle_deck(StandIn(), 1.5, 4).text
     st = offset.static_decks(StandIn(), TT, 2, chunk=2, bias=b)[0].text
-    assert "XBKBIAS " in st and "VIBA_ib0" in st
+    assert "XBKBIAS " in st and "XBKBIAS bk_iref vbn0 " in st

@@ -34,7 +34,7 @@ def results(sizes):
     good = bias.bias_block(sizes)
     # planted faults: OTA feedback input disconnected from VR (its gate tied to VREF: loop open);
     # reference sink at half width (reference drop halved)
-    open_in = _with_device(good, "MIN2", nets=("F2", "VREF", "OT", "VSS"))
+    open_in = _with_device(good, "MIN1", nets=("F1", "VREF", "OT", "VSS"))
     t = sizes["latch_tail"]
     half_ref = _with_device(good, "MNRS", w=t["w"] / 2, nf=t["nf"] // 2)
     decks = [swing_tracking.op_deck(TYPICAL, sizes),
@@ -54,32 +54,37 @@ WORST_COMPLIANCE = Corner("ss", 1.62, -40)
 def test_block_netlist(sizes):
     c = bias.bias_block(sizes)
     assert c.name == "dicml_bias"
-    assert c.pins == ["IREF"] + [f"IB{k}" for k in range(8)] + ["VDD", "VSS"]
+    assert c.pins == ["IREF"] + [f"VBN{k}" for k in range(8)] + ["VDD", "VSS"]
     assert {d.kind for d in c.devices} <= {"nfet", "pfet", "res"}
     text = c.spice()
     assert "sky130_fd_pr__res_high_po_0p69" in text and "\nV" not in text and "\nE" not in text
 
 
 def test_replica_copies_the_latch(sizes):
-    """The replica's load, IBIAS diode and tail are the latch's (designs/conventional.yaml)."""
+    """The replica's load, tail and tail unit are the latch's (designs/conventional.yaml); the
+    reference diode and the replica tail are made of that unit."""
     from dicml.circuits import registry
     lat = registry.get("conventional").load_sizes()
     assert sizes["res_unit"] == lat["rl"]
     m = lat["mirror"]
-    scale = float(lat.get("diode_scale", 1.0))
-    assert sizes["latch_diode"]["w"] == pytest.approx(m["w"] * scale) and sizes["latch_diode"]["l"] == m["l"]
+    assert sizes["tail_unit"] == {"w": m["w"], "l": m["l"], "nf": 1}
+    dev = {d.name: d for d in bias.bias_block(sizes).devices}
+    assert (dev["MNREF"].w, dev["MNREF"].l) == (m["w"], m["l"])
+    assert (dev["MRT"].w, dev["MRT"].l, dev["MRT"].nets[1]) == (sizes["latch_tail"]["w"], m["l"], "VBNM")
     r = int(lat.get("tail_ratio", 4))
     assert (sizes["latch_tail"]["w"], sizes["latch_tail"]["l"], sizes["latch_tail"]["nf"]) == (m["w"] * r, m["l"], r)
 
 
 def test_op_eight_outputs_near_nominal(sizes, results):
-    # nominal IBIAS for a 200 mV single-ended swing on the latch's RL: swing_se / (4 RL) (22.5 µA with
-    # RL = 2.22 kΩ; the contract's 25 µA assumes RL = 2 kΩ)
+    # nominal unit current for the target single-ended swing on the latch's RL: swing_se / (4 RL); a
+    # stand-in's tail is 4 units (the conventional latch's tail)
     nominal = bias_psrr.iref_nominal_a(sizes) * 1e6
-    ib = results["good"]["ib_ua"]
-    assert all(abs(x / nominal - 1) < 0.06 for x in ib), (nominal, ib)
     assert abs(nominal / 25.0 - 1) < 0.15
-    assert max(ib) - min(ib) < 1e-3 * nominal                       # identical without mismatch
+    tails = results["good"]["tail_ua"]
+    assert all(abs(x / (4 * nominal) - 1) < 0.08 for x in tails), (nominal, tails)
+    assert max(tails) - min(tails) < 1e-3 * nominal                 # identical without mismatch
+    vbn = results["good"]["vbn_mv"]
+    assert max(vbn) - min(vbn) < 0.01 and 400 < vbn[0] < 1000, vbn  # gates only: no DC drop in the tree
     assert swing_tracking.static_tracking_ok(results["good"]), results["good"]
     # RL vs its nominal estimate, and the reference sink's compression: its drain sits at ~0.4 V under
     # the pin-gated cascode (the pin must stay >= 0.25 V below VDD), so it carries 3.74 instead of
@@ -122,22 +127,46 @@ def test_iref_pin_leaves_a_pfet_source_its_headroom(results):
 
 
 def test_block_bias_feeds_the_bench_nets_and_loads_the_spare_outputs(sizes):
-    """BlockBias: one dicml_bias instance, IBIAS nets through ammeters, six IBIAS-like dummies, the
-    bench's reference; on the latches' VDD unless made separate (then on its own source)."""
+    """BlockBias: one dicml_bias instance driving the bench's VBN nets directly, six VBN-like dummies
+    (a tail gate each), the bench's reference; on the latches' VDD unless made separate (then on its
+    own source)."""
     b = divider.BlockBias(sizes)
-    text = b(["ib0", "ib1"], TYPICAL)
+    text = b(["vbn0", "vbn1"], TYPICAL)
     assert text.count("XBKBIAS ") == 1 and ".subckt dicml_bias " in text
-    assert "VIBA_ib0 bk_ib0 ib0 0" in text and "VIBA_ib1 bk_ib1 ib1 0" in text
+    assert "XBKBIAS bk_iref vbn0 vbn1 bk_spare2" in text
     assert sum(1 for l in text.splitlines() if l.startswith("XBKD")) == 6
     assert " vdd 0 dicml_bias" in text and "VBSUPB" not in text
-    sep = b.separate()(["ib0", "ib1"], TYPICAL)
+    sep = b.separate()(["vbn0", "vbn1"], TYPICAL)
     assert "VBSUPB bk_vdd 0 1.8" in sep and " bk_vdd 0 dicml_bias" in sep
-    assert b.ibias_expr("ib1") == "i(VIBA_ib1)" and "dicml_bias" in b.note
+    assert "dicml_bias" in b.note
     assert divider.make_bias("ideal") is divider.ideal_bias
-    with pytest.raises(ValueError, match="9 IBIAS nets"):
+    with pytest.raises(ValueError, match="9 VBN nets"):
         b([f"n{k}" for k in range(9)], TYPICAL)
-    d = bias.ibias_dummy(sizes)
-    assert d.pins == ["IBIAS", "VSS"] and {x.kind for x in d.devices} == {"nfet"}
+    d = bias.vbn_dummy(sizes)
+    assert d.pins == ["VBN", "VSS"] and {x.kind for x in d.devices} == {"nfet"}
+
+
+def test_ideal_bias_is_a_bench_diode_of_one_tail_unit():
+    """The ideal bias: 25 µA from its own supply into a diode-connected tail unit per VBN net."""
+    text = divider.ideal_bias(["vbn0"], TYPICAL)
+    u = bias.tail_unit()
+    assert "IREF_vbn0 vbsup vbn0 2.5e-05" in text
+    assert f"XDREF_vbn0 vbn0 vbn0 0 0 sky130_fd_pr__nfet_01v8 w={u['w']:g} l={u['l']:g} nf=1" in text
+
+
+def test_retired_keys_are_refused(tmp_path):
+    """A bias.yaml of the former current-output block, or a latch sizes file with the retired
+    diode keys, is refused naming the key."""
+    import yaml
+    from dicml.circuits import latches
+    s = yaml.safe_load(bias.DESIGN.read_text())
+    s["p_top"] = {"w": 12, "l": 2}
+    f = tmp_path / "bias.yaml"
+    f.write_text(yaml.safe_dump(s))
+    with pytest.raises(ValueError, match="p_top"):
+        bias.load_sizes(f)
+    with pytest.raises(ValueError, match="diode_scale"):
+        latches.check_sizes({"diode_scale": 1.04}, "x.yaml")
 
 
 def test_loop_break_in_an_extracted_netlist(sizes):
@@ -148,7 +177,7 @@ def test_loop_break_in_an_extracted_netlist(sizes):
     ota, u = sizes["ota_in"], sizes["res_unit"]
     res = f"sky130_fd_pr__res_high_po_0p69 l={u['l']}"
     text = "\n".join([
-        ".subckt dicml_bias IREF IB0 IB1 IB2 IB3 IB4 IB5 IB6 IB7 VDD VSS",
+        ".subckt dicml_bias IREF VBN0 VBN1 VBN2 VBN3 VBN4 VBN5 VBN6 VBN7 VDD VSS",
         f"X0 VDD a_ref# VSS {res}",
         f"X1 VDD a_vr# VSS {res}",
         "X4 a_ref# IREF.n1 rs VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5",

@@ -12,7 +12,8 @@ from dicml.corners import Corner
 
 TOPOS = sorted(registry.TOPOLOGIES)
 ALLOWED = {pdk.NFET, pdk.PFET} | {pdk.res_model_name(w) for w in pdk.RES_HIGH_PO_WIDTHS_UM}
-ROLES = {"tail", "clock", "data", "hold", "load", "bias_mirror", "mirror", "fold_tail", "equalizer", "boost", "bleed"}
+ROLES = {"tail", "clock", "data", "hold", "load", "bias_mirror", "bias_feed", "mirror", "fold_tail", "equalizer", "boost",
+         "bleed"}
 TT = Corner("tt", 1.8, 27)
 
 
@@ -30,7 +31,11 @@ def test_builds_with_contract(name):
         if d.kind == "pfet":
             assert d.nets[3] == "VDD"
     roles = {d.role for d in c.devices}
-    assert {"tail", "clock", "data", "hold", "load", "bias_mirror"} <= roles
+    assert {"tail", "clock", "data", "hold", "load"} <= roles
+    # the VBN contract: VBN only gates nfets (no diode on it inside the latch: the bias block's
+    # output, or the bench's ideal bias, defines it)
+    on_vbn = [d for d in c.devices if "VBN" in d.nets]
+    assert on_vbn and all(d.kind == "nfet" and d.nets[1] == "VBN" and d.nets[0] != "VBN" for d in on_vbn), on_vbn
     text = c.spice()
     assert not re.search(r"^\s*[VIEGBHFS]", text, re.M), "ideal element inside a latch"
 
@@ -38,8 +43,8 @@ def test_builds_with_contract(name):
 @pytest.mark.parametrize("name", TOPOS)
 def test_op_at_tt(name):
     res = runner.run([runner.Deck(f"test op {name}", divider.op_deck(name, TT))], progress=False)[0]
-    ivss = res.value("ivss0")           # IBIAS 25 µA + all tails
-    assert 60e-6 < ivss - 25e-6 <= 101e-6, f"{name}: tail current {1e6*(ivss-25e-6):.1f} µA"
+    ivss = res.value("ivss0")           # all tails (the ideal bias's bench diode returns to ground, not VSS0)
+    assert 60e-6 < ivss <= 101e-6, f"{name}: tail current {1e6*ivss:.1f} µA"
     vq, vqb = res.value("q"), res.value("qb")
     assert vq > vqb + 0.1, f"{name}: track with D high must give Q high (q={vq:.3f}, qb={vqb:.3f})"
 
@@ -66,5 +71,15 @@ def test_schematic_mos_lines_carry_shared_diffusion_junctions(nf):
 def test_a_finger_below_the_kits_bins_is_refused():
     from dicml.circuits.netlist import Device
     with pytest.raises(ValueError, match="below the kit's smallest 0.42/0.15"):
-        Device("MKH", "nfet", ("SH", "IBIAS", "VSS", "VSS"), 0.37, 1.5, 1)
-    Device("MKH", "nfet", ("SH", "IBIAS", "VSS", "VSS"), 0.42, 1.5, 1)
+        Device("MKH", "nfet", ("SH", "VBN", "VSS", "VSS"), 0.37, 1.5, 1)
+    Device("MKH", "nfet", ("SH", "VBN", "VSS", "VSS"), 0.42, 1.5, 1)
+
+
+def test_vbn_contract_refuses_a_foreign_length():
+    """A VBN-gated device at another length than the bias block's tail unit carries an undefined
+    current at VBN: circuit() refuses it, naming the device."""
+    topo = registry.get("conventional")
+    s = dict(topo.load_sizes())
+    s["mirror"] = dict(s["mirror"], l=1.0)
+    with pytest.raises(ValueError, match="VBN-gated device M1"):
+        topo.circuit(s)

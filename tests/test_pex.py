@@ -233,9 +233,9 @@ def test_conventional_latch_wiring_c_and_drain_junction_bounds():
     par = pex.net_parasitics(r.netlist.read_text(), gds.with_suffix(".spice").read_text())
     for net, bound in WIRING_C_BOUND_FF.items():
         assert par[net]["c_ff"] <= bound, f"{net}: wiring C {par[net]['c_ff']:.2f} fF > {bound} fF"
-    # the mirror reference keeps away from VDD (cells.apart_pairs): 0.5 fF IBIAS-VDD from a VDD
-    # route beside the mirror's gate strap cost 0.27 % of line rejection at ss:1.62:125
-    assert par["IBIAS"]["to"].get("VDD", 0.0) <= 0.15, par["IBIAS"]["to"]
+    # the tail gate bias keeps away from VDD (cells.apart_pairs): 0.5 fF from a VDD route beside
+    # the (then) mirror's gate strap cost 0.27 % of line rejection at ss:1.62:125
+    assert par["VBN"]["to"].get("VDD", 0.0) <= 0.15, par["VBN"]["to"]
     circ = TOPOLOGIES["conventional"].circuit()
     col = R.LICON_W + 2 * R.LICON_S_GATE
     end = R.DIFF_ENC_LICON_1D + R.LICON_W + R.LICON_S_GATE

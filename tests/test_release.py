@@ -28,13 +28,13 @@ def test_symbol_pin_sides(design):
     _, latch, blk = design
     g = symbol.symbol_geometry(latch.pins)
     x0, y0, x1, y1 = g["body"]
-    for p in ("D", "DB", "CK", "CKB", "IBIAS"):
+    for p in ("D", "DB", "CK", "CKB", "VBN"):
         assert g["pins"][p][0] < x0
     for p in ("Q", "QB"):
         assert g["pins"][p][0] > x1
     assert g["pins"]["VDD"][1] < y0 and g["pins"]["VSS"][1] > y1
     gb = symbol.symbol_geometry(blk.pins)
-    assert all(gb["pins"][f"IB{k}"][0] > gb["body"][2] for k in range(8))
+    assert all(gb["pins"][f"VBN{k}"][0] > gb["body"][2] for k in range(8))
     text = symbol.symbol_text(latch.name, latch.pins)
     assert "type=subcircuit" in text and 'format="@name @pinlist @symname"' in text
     assert re.findall(r"^B 5 .*\{name=(\w+) ", text, re.M) == list(latch.pins)   # @pinlist order
@@ -68,8 +68,8 @@ def test_xschem_divider_divides(design, tmp_path):
     f_clk = 1e9
     x = build_xschem(topo, latch, blk, tmp_path, clock_pp=CLOCK_DIFF_PP, f_clk=f_clk)
     net = x["netlist"].read_text()
-    assert re.search(rf"^x1 qb q ck ckb mq mqb ib0 vdd 0 {latch.name}$", net, re.M)
-    assert re.search(rf"^x2 mq mqb ckb ck q qb ib1 vdd 0 {latch.name}$", net, re.M)
+    assert re.search(rf"^x1 qb q ck ckb mq mqb vbn0 vdd 0 {latch.name}$", net, re.M)
+    assert re.search(rf"^x2 mq mqb ckb ck q qb vbn1 vdd 0 {latch.name}$", net, re.M)
     assert ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt" in net
     R.run_ngspice(x["netlist"])
     d = R.divide_check(x["netlist"].parent / "divider.wave", f_clk)
@@ -186,7 +186,7 @@ def test_verilog_ports_follow_pins(design, tmp_path):
         ports = re.findall(r"^\s+(?:input|output|inout)\s+(?:wire|reg)\s+(\w+)", text, re.M)
         assert ports == list(c.pins)
     lt = (tmp_path / "dicml_latch.v").read_text()
-    assert re.search(r"input wire D,", lt) and re.search(r"output wire Q,", lt) and "inout wire IBIAS" in lt
+    assert re.search(r"input wire D,", lt) and re.search(r"output wire Q,", lt) and "inout wire VBN" in lt
 
 
 def _models(design, tmp_path, mutate=None):

@@ -1,5 +1,5 @@
 // Test bench of the generated behavioural models (build/release/verilog/dicml_latch.v, dicml_bias.v):
-//  1. dicml_bias: IB outputs X/0 before VDD and IREF, 1 ('good') TSETTLE after both.
+//  1. dicml_bias: VBN outputs X/0 before VDD and IREF, 1 ('good') TSETTLE after both.
 //  2. divide-by-2 of two dicml_latch (master transparent on CK=1, slave on CK=0, slave outputs fed
 //     back crossed): Q must follow the expected sequence 1,0,1,0,... one value per clock period.
 //  3. the X behaviour of a single latch: unknown clock, CK==CKB, D==DB while transparent, a data
@@ -23,30 +23,30 @@ module tb_divider;
   // supplies and bias
   reg vdd_r = 1'b0, vss_r = 1'b0, iref = 1'b0;
   wire vdd = vdd_r, vss = vss_r;       // inout supply ports need nets
-  wire [7:0] ib;
-  dicml_bias #(.TSETTLE(1000)) xbias (.IREF(iref), .IB0(ib[0]), .IB1(ib[1]), .IB2(ib[2]), .IB3(ib[3]),
-      .IB4(ib[4]), .IB5(ib[5]), .IB6(ib[6]), .IB7(ib[7]), .VDD(vdd), .VSS(vss));
+  wire [7:0] vbn;
+  dicml_bias #(.TSETTLE(1000)) xbias (.IREF(iref), .VBN0(vbn[0]), .VBN1(vbn[1]), .VBN2(vbn[2]), .VBN3(vbn[3]),
+      .VBN4(vbn[4]), .VBN5(vbn[5]), .VBN6(vbn[6]), .VBN7(vbn[7]), .VDD(vdd), .VSS(vss));
 
   // divide-by-2
   reg ck = 1'b0, ckb = 1'b1;
   wire mq, mqb, q, qb;
-  dicml_latch xm (.D(qb), .DB(q), .CK(ck), .CKB(ckb), .Q(mq), .QB(mqb), .IBIAS(ib[0]), .VDD(vdd), .VSS(vss));
-  dicml_latch xs (.D(mq), .DB(mqb), .CK(ckb), .CKB(ck), .Q(q), .QB(qb), .IBIAS(ib[1]), .VDD(vdd), .VSS(vss));
+  dicml_latch xm (.D(qb), .DB(q), .CK(ck), .CKB(ckb), .Q(mq), .QB(mqb), .VBN(vbn[0]), .VDD(vdd), .VSS(vss));
+  dicml_latch xs (.D(mq), .DB(mqb), .CK(ckb), .CKB(ck), .Q(q), .QB(qb), .VBN(vbn[1]), .VDD(vdd), .VSS(vss));
 
   // single latch for the X checks
   reg d = 1'b0, db = 1'b1, c = 1'b0, cb = 1'b1;
   wire lq, lqb;
-  dicml_latch xl (.D(d), .DB(db), .CK(c), .CKB(cb), .Q(lq), .QB(lqb), .IBIAS(ib[2]), .VDD(vdd), .VSS(vss));
+  dicml_latch xl (.D(d), .DB(db), .CK(c), .CKB(cb), .Q(lq), .QB(lqb), .VBN(vbn[2]), .VDD(vdd), .VSS(vss));
 
   integer k;
   logic want;
   initial begin
     // ---- 1. bias power-good
-    #100;  check("bias: IB0 before VDD and IREF is 0", ib[0], 1'b0);
-    vdd_r = 1'b1; #100; check("bias: IB0 with VDD, no IREF is 0", ib[0], 1'b0);
-    iref = 1'bx; #2000; check("bias: IB0 with IREF unknown is X", ib[0], 1'bx);
-    iref = 1'b1; #500; check("bias: IB0 before TSETTLE is not yet good", ib[0] === 1'b1, 1'b0);
-    #600; check("bias: IB7 good after VDD, IREF and TSETTLE", ib[7], 1'b1);
+    #100;  check("bias: VBN0 before VDD and IREF is 0", vbn[0], 1'b0);
+    vdd_r = 1'b1; #100; check("bias: VBN0 with VDD, no IREF is 0", vbn[0], 1'b0);
+    iref = 1'bx; #2000; check("bias: VBN0 with IREF unknown is X", vbn[0], 1'bx);
+    iref = 1'b1; #500; check("bias: VBN0 before TSETTLE is not yet good", vbn[0] === 1'b1, 1'b0);
+    #600; check("bias: VBN7 good after VDD, IREF and TSETTLE", vbn[7], 1'b1);
     check("latch: Q is X before any valid clock/data", q, 1'bx);
 
     // ---- 2. divide-by-2. Start it: a transparent slave with the master's X output needs a known

@@ -4,7 +4,7 @@ Used after extraction (a latch whose cross-coupled gates are opened in layout st
 cannot hold) and on the schematic as its reference. Not a row of the spec table: a pass/fail test
 whose threshold comes from the diff_swing row.
 
-Stimulus (DUT latch loaded by an identical latch's D input, ideal 25 µA IBIAS, clock on the
+Stimulus (DUT latch loaded by an identical latch's D input, ideal bias on VBN, clock on the
 topology's clock common mode, data levels data_cm ± Iss·RL/2 as in every bench), two phases:
 
   phase +: track with D > DB (Q-QB > 0), close the latch (CK < CKB), 0.2 ns later flip D to D < DB,
@@ -21,7 +21,7 @@ is the diff_swing figure measured in hold, which is how a short on an output sho
 
 The block comes from the schematic (view="schematic"), from build/pex/<cell>/ (view="extracted"),
 or from any extracted netlist file (`netlist=`, e.g. the PEX of a fault under build/faults/). The
-subckt must have the latch pin order (D DB CK CKB Q QB IBIAS VDD VSS), which dicml.verify.pex writes.
+subckt must have the latch pin order (D DB CK CKB Q QB VBN VDD VSS), which dicml.verify.pex writes.
 `.option rshunt` gives a node that has no DC path (a gate cut off in layout) a defined voltage.
 
     python -m dicml.benches.hold --topology conventional [--netlist X.pex.spice] [--corners tt]
@@ -38,7 +38,7 @@ import numpy as np
 
 from dicml import runner
 from dicml.benches.common import OPTIONS, block_netlist, deck
-from dicml.benches.divider import CLOCK_DIFF_PP, IBIAS_A, ideal_bias, read_wrdata
+from dicml.benches.divider import CLOCK_DIFF_PP, ideal_bias, read_wrdata
 from dicml.circuits import registry
 from dicml.corners import Corner, TYPICAL, CHECK_CORNERS, parse_corners
 
@@ -110,7 +110,7 @@ def stimulus(corner: Corner, clock_cm: float, data_cm: float, swing_se: float = 
     db = [(t, 2 * data_cm - v) for t, v in d]
     return "\n".join([
         f"VDD vdd 0 {corner.vdd:g}", "VSS0 vss0 0 0", "VSS1 vss1 0 0",
-        ideal_bias(["ib0", "ib1"], corner),
+        ideal_bias(["vbn0", "vbn1"], corner),
         f"VCK ck 0 {_pwl(ck)}", f"VCKB ckb 0 {_pwl(ckb)}",
         f"VD d 0 {_pwl(d)}", f"VDB db 0 {_pwl(db)}",
     ])
@@ -134,8 +134,8 @@ def make_deck(subckt_text: str, corner: Corner, clock_cm: float, data_cm: float,
     name = subckt_name(subckt_text)
     body = "\n".join([
         stimulus(corner, clock_cm, data_cm),
-        f"XD d db ck ckb q qb ib0 vdd vss0 {name}",
-        f"XL q qb ck ckb lq lqb ib1 vdd vss1 {name}",
+        f"XD d db ck ckb q qb vbn0 vdd vss0 {name}",
+        f"XL q qb ck ckb lq lqb vbn1 vdd vss1 {name}",
     ])
     tstop = _schedule()[-1] + 0.05e-9
     return deck(title, corner, subckt_text, body, CONTROL.format(tstep=10e-12, tstop=tstop, tmax=20e-12),

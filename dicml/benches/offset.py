@@ -51,7 +51,7 @@ VCM cm 0 {dcm:.6g}
 VID vid 0 0
 ED d cm vid 0 0.5
 EDB db cm vid 0 -0.5
-XD d db ck ckb q qb ib0 vdd 0 {subckt}"""
+XD d db ck ckb q qb vbn0 vdd 0 {subckt}"""
 
 CONTROL = """set wr_singlescale
 set appendwrite
@@ -83,8 +83,8 @@ VCM cm 0 {dcm:.6g}
 VID vid 0 0
 ED d cm vid 0 0.5
 EDB db cm vid 0 -0.5
-XD d db ck ckb q qb ib0 vdd 0 {subckt}
-XL q qb ck ckb lq lqb ib1 vdd 0 {subckt}"""
+XD d db ck ckb q qb vbn0 vdd 0 {subckt}
+XL q qb ck ckb lq lqb vbn1 vdd 0 {subckt}"""
 
 DECISION_CONTROL = """let run = {first}
 while run < {stop}
@@ -148,7 +148,7 @@ def _stimulus(entry, corner: Corner) -> dict:
 def static_decks(entry, corner: Corner, n: int, view: str = "schematic", chunk: int = CHUNK,
                  bias=divider.ideal_bias) -> list[runner.Deck]:
     circuit = entry.circuit()
-    body = BODY.format(bias=bias(["ib0"], corner), subckt=circuit.name, **_stimulus(entry, corner))
+    body = BODY.format(bias=bias(["vbn0"], corner), subckt=circuit.name, **_stimulus(entry, corner))
     decks = []
     for first, stop in seed_chunks(n, chunk):
         ctrl = CONTROL.format(first=first, stop=stop, lo=-SPAN, hi=SPAN, step=STEP)
@@ -161,7 +161,7 @@ def static_decks(entry, corner: Corner, n: int, view: str = "schematic", chunk: 
 def decision_decks(entry, corner: Corner, n: int, view: str = "schematic", chunk: int = DECISION_CHUNK,
                    bias=divider.ideal_bias) -> list[runner.Deck]:
     circuit = entry.circuit()
-    body = DECISION_BODY.format(bias=bias(["ib0", "ib1"], corner), subckt=circuit.name,
+    body = DECISION_BODY.format(bias=bias(["vbn0", "vbn1"], corner), subckt=circuit.name,
                                 tedge=T_EDGE, **_stimulus(entry, corner))
     decks = []
     for first, stop in seed_chunks(n, chunk):

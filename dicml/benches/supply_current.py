@@ -27,7 +27,6 @@ from dicml.corners import Corner, parse_corners
 
 ROW = "supply_current_ripple"
 STDCELL = "sky130_fd_sc_hd__dlxtp_1"
-IBIAS_NOMINAL = 25e-6        # A, docs/architecture.md
 EDGE_S = divider.EDGE_S     # clock edges, 10 ps
 F_CLK = 2e9
 SETTLE_S = 4e-9
@@ -155,7 +154,7 @@ def _tstop(f_clk, settle_s=SETTLE_S, n_window=N_WINDOW):
 
 def cml_deck(entry, corner: Corner, view: str = "schematic", f_clk: float = F_CLK, bias=divider.ideal_bias) -> runner.Deck:
     """The CML divider; a bias source on its own supply (ideal_bias's vbsup, or a BlockBias made
-    `separate()`), so i(VDD) holds the two latches and their bias mirrors only. A block's own supply
+    `separate()`), so i(VDD) holds the two latches only (their VBN pins take no current). A block's own supply
     current is written beside it (ibias_sup)."""
     circuit = entry.circuit()
     body = divider_body(circuit.name, corner, entry.clock_cm(corner.vdd), f_clk, data_cm=entry.data_cm(corner.vdd),

@@ -3,8 +3,9 @@
 Divide-by-2 at a 250 MHz clock so both states settle. Swing: V(Q)-V(QB) of the slave sampled at the
 end of each output half-period (just before each slave-opening edge, CK falling), mean of the positive
 samples minus mean of the negative samples, in mV (peak-to-peak differential, 2·Iss·RL).
-Tail current: mean over 8 clock periods (short: 4) of the slave latch's ground current i(VSS1) minus the
-IBIAS current it receives (so only the mirrored tails, boost included), in µA.
+Tail current: mean over 8 clock periods (short: 4) of the slave latch's ground current i(VSS1), in µA:
+every VBN-gated tail (boost and keep-alive included). The VBN pin is a gate, so nothing of the bias
+reaches VSS1 (the ideal bias's bench diode and the block's devices return to ground elsewhere).
 Corners: short = the diff_swing row's corners; full = tt/ss/ff × -40/27/125 °C × 1.62/1.8/1.98 V.
 """
 from __future__ import annotations
@@ -15,7 +16,7 @@ import numpy as np
 
 from dicml import runner
 from dicml.benches.common import Measurement
-from dicml.benches.divider import (EDGE_S, bias_note, divider_deck, ibias_expr, ideal_bias, read_wrdata,
+from dicml.benches.divider import (EDGE_S, bias_note, divider_deck, ideal_bias, read_wrdata,
                                    row_corners)
 from dicml.corners import Corner, parse_corners
 
@@ -27,8 +28,7 @@ CONTROL = """
 tran {tstep:g} {tstop:g} 0 {tmax:g}
 let vout = v(q) - v(qb)
 let ivss = i(VSS1)
-let ibias = 0*ivss + {ibias}
-wrdata swing.txt vout ivss ibias
+wrdata swing.txt vout ivss
 """
 
 
@@ -55,7 +55,7 @@ def make_deck(topology: str, corner: Corner, view: str = "schematic", short: boo
               sizes: dict | None = None) -> str:
     n = 4 if short else 8
     tstop = (SETTLE_PERIODS + n) / F_CLK
-    control = CONTROL.format(tstep=5e-12, tstop=tstop, tmax=20e-12, ibias=ibias_expr(bias, "ib1"))
+    control = CONTROL.format(tstep=5e-12, tstop=tstop, tmax=20e-12)
     return divider_deck(topology, corner, F_CLK, control, view, bias=bias, sizes=sizes, title="swing")
 
 
@@ -70,14 +70,13 @@ def run(topology: str, corners=None, view: str = "schematic", short: bool = True
     out = []
     t0 = SETTLE_PERIODS / F_CLK
     for c, r in zip(corners, runner.run(decks)):
-        t, (v, i, ib) = read_wrdata(r.file("swing.txt"), 3)
+        t, (v, i) = read_wrdata(r.file("swing.txt"), 2)
         hi, lo = swing_levels(t, v)
         out.append(Measurement("diff_swing", topology, str(c), 1e3 * (hi - lo), view,
                                f"hold levels {1e3*hi:+.0f}/{1e3*lo:+.0f} mV, divide-by-2 at 250 MHz; {bias_note(bias)}"))
         m = t >= t0
         span = t[m][-1] - t[m][0]
-        ibias = float(np.trapezoid(ib[m], t[m]) / span)
-        itail = float(np.trapezoid(i[m], t[m]) / span) - ibias
+        itail = float(np.trapezoid(i[m], t[m]) / span)
         out.append(Measurement("tail_current", topology, str(c), 1e6 * itail, view,
-                               f"mean i(VSS) of one latch minus its IBIAS ({1e6*ibias:.1f} uA) while toggling; {bias_note(bias)}"))
+                               f"mean i(VSS) of one latch (all VBN-gated tails) while toggling; {bias_note(bias)}"))
     return out

@@ -1,6 +1,7 @@
 """Swing tracking (row swing_tracking): the diff_swing measurement (dicml.benches.swing: divide-by-2
-at a 250 MHz clock, settled hold levels) with the two latches biased by outputs IB0/IB1 of the bias
-block instead of ideal 25 µA sources; IB2..IB7 drive latch stand-ins. The same decks with the ideal
+at a 250 MHz clock, settled hold levels) with the two latches' tails gated by outputs VBN0/VBN1 of the
+bias block instead of the ideal bias (25 µA into a bench diode of one tail unit per VBN net);
+VBN2..VBN7 drive latch stand-ins. The same decks with the ideal
 bias are run beside it, so the report shows what the replica loop buys at the hh/ll resistor corners.
 
 IREF models a bandgap current V_BG/R_poly (see bias_psrr.iref_lines), so the block holds the swing
@@ -20,18 +21,18 @@ DEFAULT_CORNERS = "tt:1.8:27,ss:1.62:125,ff:1.98:-40,hh:1.8:125,ll:1.8:-40"
 
 
 def block_bias(sizes: dict, view: str = "schematic", iref: str = "vbg"):
-    """A divider.BiasFn: the bias block feeds the given IBIAS nets from IB0.. ; the spare outputs
+    """A divider.BiasFn: the bias block drives the given VBN nets from VBN0.. ; the spare outputs
     feed latch stand-ins (D high, clock in track) from the same supply."""
     blk = bias.bias_block(sizes)
     std = bias.standin_latch(sizes)
 
     def fn(nets: list[str], corner) -> str:
-        outs = list(nets) + [f"bsx_ib{k}" for k in range(len(nets), bias.N_OUT)]
+        outs = list(nets) + [f"bsx_vbn{k}" for k in range(len(nets), bias.N_OUT)]
         lines = [block_netlist(blk, view).strip(), std.spice().strip(), iref_lines(sizes, iref),
                  f"XBIAS iref {' '.join(outs)} vdd 0 {blk.name}",
                  "VBSXH vdd bsx_dh 0", "VBSXL vdd bsx_dl 0.2"]
         for k in range(len(nets), bias.N_OUT):
-            lines.append(f"XBSX{k} bsx_dh bsx_dl bsx_dh bsx_dl bsx_q{k} bsx_qb{k} bsx_ib{k} vdd 0 {std.name}")
+            lines.append(f"XBSX{k} bsx_dh bsx_dl bsx_dh bsx_dl bsx_q{k} bsx_qb{k} bsx_vbn{k} vdd 0 {std.name}")
         return "\n".join(lines)
     return fn
 
@@ -51,11 +52,11 @@ def run(topology: str = "conventional", corners=None, view: str = "schematic", s
     for i, c in enumerate(corners):
         t, (v, _) = read_wrdata(res[i].file("swing.txt"), 2)
         hi, lo = swing.swing_levels(t, v)
-        note = f"latch {topology} on bias block IB0/IB1 (IREF {iref})"
+        note = f"latch {topology} on bias block VBN0/VBN1 (IREF {iref})"
         if with_ideal:
             t2, (v2, _) = read_wrdata(res[len(corners) + i].file("swing.txt"), 2)
             h2, l2 = swing.swing_levels(t2, v2)
-            note += f"; ideal 25 uA: {1e3*(h2-l2):.0f} mV"
+            note += f"; ideal bias: {1e3*(h2-l2):.0f} mV"
         out.append(Measurement("swing_tracking", topology, str(c), 1e3 * (hi - lo), view, note))
     return out
 
@@ -65,22 +66,22 @@ def run(topology: str = "conventional", corners=None, view: str = "schematic", s
 
 def op_deck(corner, sizes, block=None, view="schematic"):
     """Deck printing the replica's set swing (2*(VDD-VR), the loop's target 2*Iss*RL), the
-    reference swing 2*(VDD-VREF), and every IBk current."""
+    reference swing 2*(VDD-VREF), every VBNk voltage and every stand-in's tail current."""
     from dicml.benches.bias_psrr import frame
     from dicml.benches.common import deck
     sub, body = frame(corner, sizes, view, block=block)
     lines = ["op", f"let swing_rep = 2*({corner.vdd:g} - v(xb.vr))", f"let swing_ref = 2*({corner.vdd:g} - v(xb.vref))",
              "print swing_rep", "print swing_ref"]
     for k in range(bias.N_OUT):
-        lines += [f"let ib{k}_a = i(vib{k})", f"print ib{k}_a", f"let tail{k}_a = i(vss{k}) - i(vib{k})", f"print tail{k}_a"]
+        lines += [f"let vbn{k}_v = v(vbn{k})", f"print vbn{k}_v", f"let tail{k}_a = i(vss{k})", f"print tail{k}_a"]
     return runner.Deck(f"bias op {corner} {block.name if block else bias.NAME}", deck("bias op", corner, sub, body, "\n".join(lines)))
 
 
 def op_summary(result) -> dict:
-    ib = [result.value(f"ib{k}_a") for k in range(bias.N_OUT)]
+    vbn = [result.value(f"vbn{k}_v") for k in range(bias.N_OUT)]
     tails = [result.value(f"tail{k}_a") for k in range(bias.N_OUT)]
     return {"swing_rep_mv": 1e3 * result.value("swing_rep"), "swing_ref_mv": 1e3 * result.value("swing_ref"),
-            "ib_ua": [1e6 * x for x in ib], "tail_ua": [1e6 * x for x in tails]}
+            "vbn_mv": [1e3 * x for x in vbn], "tail_ua": [1e6 * x for x in tails]}
 
 
 def static_tracking_ok(summary: dict, lo_mv: float = 340.0, hi_mv: float = 460.0) -> bool:

@@ -128,7 +128,7 @@ def _res_chain(prefix, top, bottom, n, unit, role):
             for i in range(n)]
 
 
-def _seg_l(s, units: int) -> float:
+def _seg_l(s, units: float) -> float:
     """Body length of one res_high_po with the resistance of `units` latch loads in series (the model's
     heads, ~525 Ω at w = 0.69 µm, counted once instead of `units` times)."""
     u = s["res_unit"]
@@ -158,10 +158,10 @@ def bias_block(sizes: dict | None = None, *, loop_break: bool = False, name: str
     # RNCB: NRC -> RD; one resistor per segment, which lays out smaller than a string of units) into
     # a diode-connected tail unit MNREF (RD). The pin is the reference cascode's gate, the tap NRC
     # (ncr_gap units lower) the replica cascode's.
-    gap = int(s["ncr_gap"])
+    gap = float(s["ncr_gap"])
     w = float(s["res_unit"]["w"])
     c.add(Device("RNCA", "res", ("IREF", "NRC", "VSS"), w, _seg_l(s, gap), 1, "bias"))
-    c.add(Device("RNCB", "res", ("NRC", "RD", "VSS"), w, _seg_l(s, int(s["ncr_units"]) - gap), 1, "bias"))
+    c.add(Device("RNCB", "res", ("NRC", "RD", "VSS"), w, _seg_l(s, float(s["ncr_units"]) - gap), 1, "bias"))
     c.add(_mos("MNREF", "nfet", "RD", "RD", "VSS", unit, "mirror"))
     # Reference leg: a latch tail copy at RD (tail_ratio x IREF) under a cascode, one latch load RL.
     c.add(_mos("MNRS", "nfet", "RS", "RD", "VSS", tail, "tail"))

@@ -152,14 +152,22 @@ def apart_pairs(circuit: Circuit) -> list[tuple[str, str]]:
     into the reference moves every output of the mirror: on the conventional latch 0.5 fF from a
     VDD route beside the IBIAS bar cost 0.27 % of line rejection at ss:1.62:125 (measured by
     deleting that capacitor from the extracted netlist). Coupling to the diode's own rail is not
-    such a path (the diode's gate-source voltage is what the mirror copies)."""
+    such a path (the diode's gate-source voltage is what the mirror copies).
+    Also every gate voltage of an nfet whose source is VSS (the latch's VBN pin, whose diode is in the
+    bias block, and the block's VBN nodes), kept apart from VDD: VDD coupled onto a tail gate moves
+    the tail current directly (bias_psrr, line rejection)."""
     out = []
     for d in circuit.devices:
-        if d.kind == "res" or d.nets[0] != d.nets[1] or d.nets[1] in ("VDD", "VSS"):
+        if d.kind == "res" or d.nets[1] in ("VDD", "VSS"):
             continue
-        src = d.nets[2]
-        for rail in ("VDD", "VSS"):
-            if rail != src and (rail, d.nets[1]) not in out:
+        if d.nets[0] == d.nets[1]:
+            rails = [r for r in ("VDD", "VSS") if r != d.nets[2]]
+        elif d.kind == "nfet" and d.nets[2] == "VSS":
+            rails = ["VDD"]
+        else:
+            continue
+        for rail in rails:
+            if (rail, d.nets[1]) not in out:
                 out.append((rail, d.nets[1]))
     return out
 

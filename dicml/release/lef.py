@@ -58,8 +58,10 @@ def lef_direction_use(pin: str) -> tuple[str, str]:
         return "INPUT", "CLOCK"
     if d == "inout":
         return "INOUT", "ANALOG"
-    if d == "out" and pin.upper().startswith("IB"):
+    if d == "out" and pin.upper().startswith("VBN"):
         return "OUTPUT", "ANALOG"
+    if pin.upper() == "VBN":          # the latch's tail gate bias: an analog voltage input
+        return "INPUT", "ANALOG"
     return ("OUTPUT" if d == "out" else "INPUT"), "SIGNAL"
 
 

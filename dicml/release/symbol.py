@@ -23,16 +23,16 @@ SUPPLY_BOTTOM = ("VSS", "VGND", "GND")
 def pin_direction(pin: str) -> str:
     """Direction of a dicml pin: 'in', 'out', 'inout' (analog current pins) or 'supply'/'ground'.
 
-    Latch: D DB CK CKB in, Q QB out, IBIAS inout (a current input). Bias block: IREF inout (a
-    current input), IB0..IB7 out (they source current)."""
+    Latch: D DB CK CKB VBN in (VBN: the tail gate voltage), Q QB out. Bias block: IREF inout (a
+    current input), VBN0..VBN7 out (tail gate voltages)."""
     p = pin.upper()
     if p in SUPPLY_TOP:
         return "supply"
     if p in SUPPLY_BOTTOM:
         return "ground"
-    if p in ("Q", "QB") or re.fullmatch(r"IB\d+", p):
+    if p in ("Q", "QB") or re.fullmatch(r"VBN\d+", p):
         return "out"
-    if p in ("IBIAS", "IREF"):
+    if p == "IREF":
         return "inout"
     return "in"
 
@@ -131,6 +131,14 @@ def _lab(net: str, x: float, y: float, side: str, k: int) -> str:
     return f"C {{devices/lab_pin.sym}} {x} {y} {rot} {flip} {{name=l{k} sig_type=std_logic lab={net}}}"
 
 
+def _bias_diodes(nets: list[str]) -> list[str]:
+    """Netlist lines of the ideal bias's bench diodes (one tail unit, diode-connected) on `nets`."""
+    from dicml.circuits import bias  # noqa: PLC0415
+    u = bias.tail_unit()
+    d = bias.Device("XDREF", "nfet", ("n", "n", "0", "0"), float(u["w"]), float(u["l"]), 1, "tail")
+    return [d.spice().replace("XDREF n n 0 0", f"XDREF_{n} {n} {n} 0 0", 1) for n in nets]
+
+
 def divider_schematic(cell: str, pins: list[str], include: str, *, vdd: float, clock_cm: float,
                       data_cm: float, f_clk: float = 1e9, ibias_a: float = 25e-6,
                       clock_diff_pp: float = 0.4, edge_s: float = 10e-12, t_stop_s: float = 12e-9,
@@ -138,15 +146,18 @@ def divider_schematic(cell: str, pins: list[str], include: str, *, vdd: float, c
     """A divide-by-2 of two `cell` symbols: master XM (D=qb DB=q CK=ck CKB=ckb Q=mq QB=mqb), slave XS
     (D=mq DB=mqb CK=ckb CKB=ck Q=q QB=qb), ideal vsource/isource from xschem's devices library, and a
     code block with the model .lib, the .include of the cell's subckt netlist and a .control script
-    that writes v(ck)-v(ckb) and v(q)-v(qb) to `wave_file`."""
-    want = ["D", "DB", "CK", "CKB", "Q", "QB", "IBIAS", "VDD", "VSS"]
+    that writes v(ck)-v(ckb) and v(q)-v(qb) to `wave_file`. The VBN nets get the ideal bias of the
+    benches (dicml.benches.divider.ideal_bias): an isource of `ibias_a` into a diode-connected tail
+    unit each (the diodes are netlist lines in the code block: xschem's devices library has no
+    sky130 symbol)."""
+    want = ["D", "DB", "CK", "CKB", "Q", "QB", "VBN", "VDD", "VSS"]
     if sorted(pins) != sorted(want):
         raise ValueError(f"{cell}: pins {pins} are not the latch contract {want}")
     conn = {
         "x1": {"D": "qb", "DB": "q", "CK": "ck", "CKB": "ckb", "Q": "mq", "QB": "mqb",
-               "IBIAS": "ib0", "VDD": "vdd", "VSS": "0"},
+               "VBN": "vbn0", "VDD": "vdd", "VSS": "0"},
         "x2": {"D": "mq", "DB": "mqb", "CK": "ckb", "CKB": "ck", "Q": "q", "QB": "qb",
-               "IBIAS": "ib1", "VDD": "vdd", "VSS": "0"},
+               "VBN": "vbn1", "VDD": "vdd", "VSS": "0"},
     }
     g = symbol_geometry(pins)
     out = [XSCHEM_HEADER, "G {}", "K {}", "V {}", "S {}", "E {}"]
@@ -168,9 +179,9 @@ def divider_schematic(cell: str, pins: list[str], include: str, *, vdd: float, c
             ("vsource", "VCK", f'"{ck}"', "ck", "0"),
             ("vsource", "VCKB", f'"{ckb}"', "ckb", "0"),
             ("vsource", "VBSUP", f"{vdd:g}", "vbsup", "0"),
-            # isource: current flows from p through the source to m, i.e. into the IBIAS pin
-            ("isource", "IB0", f"{ibias_a:g}", "vbsup", "ib0"),
-            ("isource", "IB1", f"{ibias_a:g}", "vbsup", "ib1")]
+            # isource: current flows from p through the source to m, i.e. into the bench diode on VBN
+            ("isource", "IB0", f"{ibias_a:g}", "vbsup", "vbn0"),
+            ("isource", "IB1", f"{ibias_a:g}", "vbsup", "vbn1")]
     for j, (sym, name, value, np_, nm) in enumerate(srcs):
         x, y = 120 * j, 400
         out.append(f"C {{{DEVICES}/{sym}.sym}} {x} {y} 0 0 {{name={name} value={value}}}")
@@ -181,6 +192,7 @@ def divider_schematic(cell: str, pins: list[str], include: str, *, vdd: float, c
     code = "\n".join([
         f".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {corner}",
         f".include {include}",
+        *_bias_diodes(["vbn0", "vbn1"]),
         ".option method=gear reltol=1e-4",
         ic,
         ".control",

@@ -1,17 +1,17 @@
 """Behavioural Verilog models, generated from the design's Circuit (module ports = Circuit.pins, in
 order; directions from the pin contract). Two kinds:
 
-* `dicml_latch` (latch pin contract D DB CK CKB Q QB IBIAS VDD VSS): a differential D latch,
+* `dicml_latch` (latch pin contract D DB CK CKB Q QB VBN VDD VSS): a differential D latch,
   transparent while {CK,CKB}=10, holding while {CK,CKB}=01 (architecture.md). Q and QB are X when
   - CK or CKB is X/Z, or CK==CKB after the skew tolerance SKEW (default: the end of the same time
     step); X is then held until the latch tracks valid data again,
   - transparent with D==DB (or D/DB X/Z): no differential data,
   - D/DB change in the same time step as the closing edge (a hold race): X is captured and held,
-  - supply or bias not good: VDD!==1, VSS!==0 or IBIAS!==1 (IBIAS is 1 when driven by a good
-    `dicml_bias` output).
+  - supply or bias not good: VDD!==1, VSS!==0 or VBN!==1 (VBN is 1 when driven by a good
+    `dicml_bias` output VBNk: 'bias good', the tail gate voltage settled).
   The normal differential clock edge (CK and CKB change in opposite directions in one time step) is
   not an error; any pair state CK==CKB that is still there at the end of the time step (+SKEW) is. Q follows after TCQ (ps, inertial).
-* `dicml_bias` (IREF IB0..IBn VDD VSS): power-good style. IBk = 1 ('bias good') TSETTLE ps after
+* `dicml_bias` (IREF VBN0..VBNn VDD VSS): power-good style. VBNk = 1 ('bias good') TSETTLE ps after
   VDD===1, VSS===0 and IREF===1; 0 when VDD or IREF is 0; X otherwise.
 
     python -m dicml.release.verilog --kind latch|bias --out build/release/verilog/<module>.v
@@ -21,22 +21,22 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-LATCH_PINS = ["D", "DB", "CK", "CKB", "Q", "QB", "IBIAS", "VDD", "VSS"]
+LATCH_PINS = ["D", "DB", "CK", "CKB", "Q", "QB", "VBN", "VDD", "VSS"]
 
 
 def kind_of(pins: list[str]) -> str:
     if sorted(pins) == sorted(LATCH_PINS):
         return "latch"
-    if "IREF" in pins and any(re.fullmatch(r"IB\d+", p) for p in pins):
+    if "IREF" in pins and any(re.fullmatch(r"VBN\d+", p) for p in pins):
         return "bias"
     raise ValueError(f"pins {pins}: neither the latch nor the bias block contract")
 
 
 def port_direction(pin: str, kind: str) -> str:
     p = pin.upper()
-    if p in ("VDD", "VSS", "IBIAS"):
+    if p in ("VDD", "VSS", "VBN"):
         return "inout"
-    if p in ("Q", "QB") or re.fullmatch(r"IB\d+", p):
+    if p in ("Q", "QB") or re.fullmatch(r"VBN\d+", p):
         return "output"
     return "input"
 
@@ -54,7 +54,7 @@ LATCH_BODY = """\
   // ---- clock pair state, settled at the end of the time step (differential edges are not errors)
   localparam [1:0] TRACK = 2'b10, HOLD = 2'b01;
   // functions, not wires: a process woken by D must see this D, not a wire not yet updated
-  function automatic logic supply_ok(); return (VDD === 1'b1) && (VSS === 1'b0) && (IBIAS === 1'b1); endfunction
+  function automatic logic supply_ok(); return (VDD === 1'b1) && (VSS === 1'b0) && (VBN === 1'b1); endfunction
   function automatic logic data_ok(); return (D === 1'b1 && DB === 1'b0) || (D === 1'b0 && DB === 1'b1); endfunction
   reg  st;                 // internal state (0, 1 or x)
   reg  [1:0] ck_now;       // clock pair as settled
@@ -82,7 +82,7 @@ LATCH_BODY = """\
     evaluate();
   end
 
-  always @(VDD or VSS or IBIAS) evaluate();
+  always @(VDD or VSS or VBN) evaluate();
 
   task evaluate;
     begin
@@ -134,7 +134,7 @@ def verilog_text(pins: list[str], module: str | None = None, source: str = "",
     else:
         head += [f"    parameter integer TSETTLE = {tsettle_ps}   // bias settling after power-good (ps)",
                  ") ("]
-        body = _bias_body([p for p in pins if re.fullmatch(r"IB\d+", p)])
+        body = _bias_body([p for p in pins if re.fullmatch(r"VBN\d+", p)])
     return "\n".join(head) + "\n" + _ports(pins, kind) + "\n);\n" + body + "endmodule\n"
 
 

@@ -25,34 +25,44 @@ dicml/cli.py              `dicml <verb>`
 
 ## Latch pin contract (every topology, same order)
 
-`D DB CK CKB Q QB IBIAS VDD VSS`
+`D DB CK CKB Q QB VBN VDD VSS`
 
 - D/DB: data input, CML levels (common mode about VDD - swing/4).
 - CK/CKB: clock. Transparent (track) while CK > CKB, hold while CK < CKB.
   A topology may want its clock on another common mode (folded: low CM); its registry entry says
   which (`clock_cm(vdd)`), and the benches use it.
 - Q/QB: outputs, resistor loads to VDD.
-- IBIAS: current input. The bias block (or, before it, a bench's ideal source) sources
-  `IBIAS_NOMINAL = 25 µA` into this pin; inside the latch a diode-connected nfet to VSS mirrors
-  it 1:4 to the 100 µA tail. All tail current of the latch, including any clocked boost, is ≤ 100 µA.
+- VBN: tail gate bias, a **voltage** referenced to VSS (one of the bias block's outputs VBN0..VBN7).
+  It is defined on the *tail unit*, the conventional latch's `mirror` device (nfet 6.5/1.5 µm, one
+  finger): at VBN one tail unit carries the unit current (nominal 25 µA; the block's replica loop
+  sets it so that Iss·RL meets the swing target). The latch has no bias diode of its own: every
+  VBN-gated nfet has the unit's length and every tail device is whole units
+  (`latches.check_vbn_devices`, enforced by `Topology.circuit`). VBN drives gates only (no DC
+  current). All tail current of the latch, including any clocked boost or keep-alive, is ≤ 100 µA.
+  The former current input IBIAS (and the sizes keys `diode_scale`, `bias_div`) is retired; a sizes
+  file that still sets them is refused.
 - VDD/VSS: supply. nfet bodies on VSS, pfet bodies on VDD.
 
 ## Bias block contract
 
-`IREF IB0 IB1 IB2 IB3 IB4 IB5 IB6 IB7 VDD VSS` — IB0..IB7 each source the latch bias (nominal
-25 µA; 24 µA at tt with the committed swing target) into one latch's IBIAS pin.
+`IREF VBN0 VBN1 VBN2 VBN3 VBN4 VBN5 VBN6 VBN7 VDD VSS` — VBN0..VBN7 each drive one latch's VBN pin:
+the replica loop's tail gate voltage (node VBNM), each through its own RC low-pass (res_high_po in
+series, nfet MOS capacitor to VSS at the pin). The outputs carry no DC current.
 
 - IREF: reference current input, about 23 µA (swing target / (4·RL); a bandgap current V_BG/R_poly,
   so the swing is sheet-resistance free), **sourced into the pin from VDD** by a pfet-type source
   (pfet mirror output, or cascoded pfet). The pin sits one nfet Vgs plus 8·IREF·RL above VSS
-  (1.25-1.33 V) and leaves the source at least 0.29 V below VDD at every corner, 1.62-1.98 V,
-  -40..125 °C (row `iref_compliance` ≥ 0.25 V, held at every corner where a bench runs the block).
+  and leaves the source at least 0.25 V below VDD at every corner, 1.62-1.98 V, -40..125 °C (row
+  `iref_compliance` ≥ 0.25 V, held at every corner where a bench runs the block).
   A current sunk out of the pin, or a source that needs more than 250 mV, does not fit.
+- A VBNk output is a high-impedance node (the filter resistor): route it as a quiet analog net, away
+  from VDD and from clocks, and do not load it with anything but tail gates.
 - The benches drive IREF from an ideal bandgap model (`bias_psrr.iref_lines`); inside the block there
   is no ideal element.
-- The latch benches take their IBIAS from one dicml_bias instance (IB0, IB1 for the two latches of
-  a divider; spare outputs into IBIAS-like dummy loads: `divider.BlockBias`); `dicml check --bias ideal`
-  selects ideal 25 µA sources instead, for comparison. Every latch figure's note says which.
+- The latch benches take their VBN from one dicml_bias instance (VBN0, VBN1 for the two latches of
+  a divider; spare outputs into dummy tail gates: `divider.BlockBias`); `dicml check --bias ideal`
+  selects the ideal bias instead (per VBN net an ideal 25 µA from its own supply into a bench-side
+  diode-connected tail unit), for comparison. Every latch figure's note says which.
 
 ## Units
 
