@@ -106,7 +106,7 @@ def load_sizes(path: Path | str | None = None) -> dict:
 
 
 REQUIRED_KEYS = ("swing_se_mv", "ncr_units", "ncr_gap", "replica_casc", "ref_casc", "ota_bias", "ota_in", "ota_src",
-                 "ota_fold_casc", "ota_nmir", "ota_ncasc", "filter_r", "filter_c")
+                 "ota_fold_casc", "ota_nmir", "ota_ncasc", "filter_r")
 RETIRED_KEYS = {
     "p_top": "the pfet output sources are gone: the block distributes the gate voltage VBN",
     "p_casc": "the pfet output cascodes are gone: the block distributes the gate voltage VBN",
@@ -193,10 +193,24 @@ def bias_block(sizes: dict | None = None, *, loop_break: bool = False, name: str
     if s.get("c_comp"):
         c.add(_cap("MCC", "nfet", "VBNM", s["c_comp"]))
     # Distribution tree: eight RC low-passes VBNM -> VBNk (res_high_po + nfet MOS capacitor to VSS).
+    # Shared stage (optional keys filter_rs, filter_cs): VBNM -> RFS -> VBNF with a large nfet MOS
+    # capacitor MCFS to VSS; then one res_high_po per output VBNF -> VBNk (filter_r) and, optionally,
+    # a small capacitor at each pin (filter_c). Outside the loop: the replica is gated by VBNM.
+    src = "VBNM"
+    if s.get("filter_rs"):
+        rs = s["filter_rs"]
+        n = int(rs.get("n", 1))       # in n series segments of l each (a long bar widens the block)
+        nets = ["VBNM"] + [f"VBNS{j}" for j in range(1, n)] + ["VBNF"]
+        for j in range(n):
+            c.add(Device(f"RFS{j}", "res", (nets[j], nets[j + 1], "VSS"), float(rs["w"]), float(rs["l"]), 1, "filter"))
+        src = "VBNF"
+    if s.get("filter_cs"):
+        c.add(_cap("MCFS", "nfet", src, s["filter_cs"]))
     fr = s["filter_r"]
     for k in range(N_OUT):
-        c.add(Device(f"RF{k}", "res", ("VBNM", f"VBN{k}", "VSS"), float(fr["w"]), float(fr["l"]), 1, "filter"))
-        c.add(_cap(f"MCF{k}", "nfet", f"VBN{k}", s["filter_c"]))
+        c.add(Device(f"RF{k}", "res", (src, f"VBN{k}", "VSS"), float(fr["w"]), float(fr["l"]), 1, "filter"))
+        if s.get("filter_c"):
+            c.add(_cap(f"MCF{k}", "nfet", f"VBN{k}", s["filter_c"]))
     return c
 
 

@@ -155,15 +155,19 @@ def apart_pairs(circuit: Circuit) -> list[tuple[str, str]]:
     such a path (the diode's gate-source voltage is what the mirror copies).
     Also every gate voltage of an nfet whose source is VSS (the latch's VBN pin, whose diode is in the
     bias block, and the block's VBN nodes), kept apart from VDD: VDD coupled onto a tail gate moves
-    the tail current directly (bias_psrr, line rejection)."""
+    the tail current directly (bias_psrr, line rejection). At the frequencies that matter the gate of
+    a pfet diode on VDD (e.g. the bias block's PB) moves with VDD, so such a net counts as VDD here:
+    1.4 fF from PB beside the block's VBN node was its largest path from VDD at 10 MHz in extraction."""
     out = []
+    like_vdd = ["VDD"] + sorted({d.nets[1] for d in circuit.devices
+                                 if d.kind == "pfet" and d.nets[0] == d.nets[1] and d.nets[2] == "VDD"})
     for d in circuit.devices:
         if d.kind == "res" or d.nets[1] in ("VDD", "VSS"):
             continue
         if d.nets[0] == d.nets[1]:
             rails = [r for r in ("VDD", "VSS") if r != d.nets[2]]
         elif d.kind == "nfet" and d.nets[2] == "VSS":
-            rails = ["VDD"]
+            rails = [r for r in like_vdd if r != d.nets[1]]
         else:
             continue
         for rail in rails:
