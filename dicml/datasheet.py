@@ -18,7 +18,7 @@ PIN_TEXT = {
     "VBN": ("tail gate bias: a voltage referenced to VSS, from one dicml_bias output VBNk (a gate: "
             "no DC current); every tail unit of the latch carries the unit current (nominal 25 µA) at it"),
     "IREF": ("reference current input, about 23 µA sourced into the pin from VDD by a pfet-type source; "
-             "the pin sits at 1.25-1.33 V, leaving the source >= 0.29 V (row iref_compliance >= 0.25 V)"),
+             "the pin sits one nfet Vgs plus 8 IREF RL above VSS, leaving the source >= 0.25 V below VDD (row iref_compliance)"),
     "VDD": "supply 1.62-1.98 V", "VSS": "ground / substrate",
 }
 # bench command per row (what reproduces the figure)
@@ -39,7 +39,7 @@ def write(block: str, cell: str, circuit, rows_for: str) -> Path:
            f"(`{check_cmd} [--view extracted] [--full]`).", "",
            "STATUS", "",
            "## Pins", "", "| pin | function |", "|---|---|"]
-    out += [f"| {p} | {PIN_TEXT.get(p, 'bias output: tail gate voltage VBN for one latch (RC-filtered copy of the replica loop's VBN; drives gates only)')} |"
+    out += [f"| {p} | {PIN_TEXT.get(p, 'bias output: tail gate voltage VBN for one latch (RC-filtered copy of the replica loop VBN; drives gates only)')} |"
             for p in circuit.pins]
     out += ["", "## Operating conditions", "",
             "Supply 1.62-1.98 V, -40 to 125 °C, process tt/ss/ff (kit corners), bias VBN from dicml_bias (tail unit current nominal 25 µA).", "",

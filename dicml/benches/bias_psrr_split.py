@@ -9,7 +9,11 @@ the latch-0 tail current add up to the bias_psrr figure; each is printed as a co
 Groups (schematic device names, trailing index dropped): RRL (replica load) + RREF (reference load)
 = "sense" (VR against VREF: the OTA's common-mode input), MOS / MOC (OTA pfet sources and fold
 cascodes, bodies included), MPBD (the PB diode), and any other device with a VDD terminal under its
-own name.
+own name. With the voltage-mode block (tt, 10 MHz, schematic): RRL and RREF each about 24 %/V and
+opposite (the same VDD on both OTA inputs: the pair's common-mode rejection, matched by structure,
+not by a trimmed capacitor), MOS against MPBD about 1.2 %/V each; what is left (about 0.09 %/V,
+56 dB) is divided once more by the shared RC of the VBN distribution (designs/bias.yaml filter_rs,
+filter_cs) on its way to the tails.
 
 Schematic view only: the extracted netlist has no device names to group by.
 

@@ -142,3 +142,34 @@
   bias, before -> after: clock-to-Q 142.1 -> 142.6 ps tt, 139.3 -> 138.4 ps ss, swing 351.3 / 183.7
   / 446.4 -> 350.9 / 180.8 / 446.1 mV (tt / ss / ff), line rejection nan at tt and ss both times
   (toggle errors), ff 25.1 -> 24.0 %.
+
+## Voltage-mode tail bias (branch bias-vbn)
+
+- Contract: latch pin IBIAS (25 µA into an in-latch diode) -> VBN (tail gate voltage, defined on the
+  conventional latch's tail unit, nfet 6.5/1.5); block outputs IB0..IB7 (cascoded pfet sources) ->
+  VBN0..VBN7. The ideal bench bias is now 25 µA into a bench-side diode-connected tail unit per VBN
+  net. Without the in-latch diode the old `diode_scale` (1.04) is gone, so the *ideal* bias gives
+  4 % more tail current than before: conventional, schematic, ideal bias: tail 99.7 uA ss:1.62:125,
+  102.6 uA ff:1.98:-40 (tail_current FAILS with `--bias ideal` at ff; the block, which is what the
+  check uses, sets 96.5 uA there).
+- Why: the 10 MHz PSRR of the current-mode block was a cancellation of large terms (pfet output
+  sources against OTA sources against a trimmed VR capacitor) that did not survive extraction
+  (21.4/15.3/26.9 dB). With VBN distributed as a voltage, VDD reaches a tail only through what the
+  loop's OTA pushes into its output node VBNM, and that is divided by a passive RC on the way out:
+  VBNM -> 2 x 37 kOhm (res_high_po 0.35 x 40) -> VBNF (nfet MOS cap 14 x 8.5, ~0.95 pF) -> 37 kOhm per
+  output -> VBNk. The remaining schematic split (bias_psrr_split, tt): RRL vs RREF +-24 %/V (the OTA
+  pair's common-mode rejection: both inputs see the same VDD through the same RL, by structure),
+  MOS vs MPBD +-1.2 %/V, sum 0.09 %/V.
+- 10 MHz bias_psrr tt / ss:1.62:125 / ff:1.98:-40, schematic | extracted:
+  per-output RC only (37 kOhm + 0.13 pF per output; WIP design):   47.3/49.5/44.8 | 35.4/38.0/33.3
+  same, router keeping VBN nets apart from PB as well as VDD:       — | 36.5/39.1/34.3
+  shared RC + per-output R (committed):                             56.1/55.8/55.8 | 43.3/44.8/41.8
+  Loop (extracted): UGF 12.1/2.4/21.9 MHz, phase margin 106/141/91 deg; start-up error < 0.05 %.
+  The block is 47.16 x 47.16 = 2224 um2 (one 80 um filter bar instead of two 40 um ones: 2911 um2;
+  the MOS cap as 20 x 6 in 2 or 4 fingers: 2766 um2 — the placer puts it in the nfet row).
+- ncr_gap (the replica cascode's gate tap) now may be fractional (2.5): it sets how much the replica
+  tail is compressed against the latch's and with it the tail current at ss:1.62:125, where the
+  divider's hold swing falls steeply with current. Table in designs/bias.yaml. Latch on the block,
+  schematic: swing 417.6/390.7/436.3 mV, tail 96.3/97.5/96.5 uA, line rejection 0.72/3.49/0.64 %
+  (ideal bias 0.57/3.22/0.53 %); extracted latch: line rejection 0.90/4.36/0.87 % (ideal bias at
+  ss:1.62:125: 4.11 %).
