@@ -147,11 +147,13 @@ def test_block_bias_feeds_the_bench_nets_and_loads_the_spare_outputs(sizes):
 
 
 def test_ideal_bias_is_a_bench_diode_of_one_tail_unit():
-    """The ideal bias: 25 µA from its own supply into a diode-connected tail unit per VBN net."""
+    """The ideal bias: 25 µA from its own supply into a diode-connected nfet of 1.04 tail units (the
+    former in-latch diode) per VBN net."""
     text = divider.ideal_bias(["vbn0"], TYPICAL)
     u = bias.tail_unit()
     assert "IREF_vbn0 vbsup vbn0 2.5e-05" in text
-    assert f"XDREF_vbn0 vbn0 vbn0 0 0 sky130_fd_pr__nfet_01v8 w={u['w']:g} l={u['l']:g} nf=1" in text
+    w = round(u["w"] * divider.IDEAL_DIODE_UNITS, 4)
+    assert f"XDREF_vbn0 vbn0 vbn0 0 0 sky130_fd_pr__nfet_01v8 w={w:g} l={u['l']:g} nf=1" in text
 
 
 def test_retired_keys_are_refused(tmp_path):

@@ -513,8 +513,9 @@ def test_end_dummies_magic_drc_clean_and_extract_tied():
 
 def test_mirror_reference_kept_apart_from_the_other_rail():
     """The router keeps a mirror's reference net (gate of a D = G device) apart from the rail its
-    diode does not sit on: IBIAS of an nfet diode from VDD (not from VSS)."""
+    diode does not sit on: IBIAS of an nfet diode from VDD (not from VSS); and a gate of a VSS-sourced
+    nfet (IBIAS: M3, MB) from VDD and from the gate of a pfet diode on VDD (PB, which follows VDD)."""
     from dicml.layout.cells import apart_pairs
     c = diffpair()
     c.add(Device("MPD", "pfet", ("PB", "PB", "VDD", "VDD"), 1, 0.5, 1, "bias_mirror"))
-    assert set(apart_pairs(c)) == {("VDD", "IBIAS"), ("VSS", "PB")}
+    assert set(apart_pairs(c)) == {("VDD", "IBIAS"), ("PB", "IBIAS"), ("VSS", "PB")}

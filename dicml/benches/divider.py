@@ -23,24 +23,30 @@ from dicml.benches.common import block_netlist, deck
 from dicml.circuits import registry
 from dicml.corners import Corner
 
-UNIT_CURRENT_A = 25e-6    # the ideal bias: into one tail unit (docs/architecture.md, VBN contract)
+UNIT_CURRENT_A = 25e-6    # the ideal bias's reference current (docs/architecture.md, VBN contract)
+# Width of the ideal bias's bench diode in tail units: the former in-latch IBIAS diode, moved into the
+# bench as it was (conventional: diode_scale 1.04), so the ideal bias sets the same unit current as on
+# main (25/1.04 = 24.0 uA). With a diode of exactly one unit the conventional latch drew 101.3 uA (tt
+# op) and 102.6 uA (ff:1.98:-40 toggling): its 4 units + keep-alive are sized to ~24 uA per unit, as the
+# block delivers (IREF = swing target / (4 RL), 22.7 uA at tt).
+IDEAL_DIODE_UNITS = 1.04
 CLOCK_DIFF_PP = 0.8      # V, CK-CKB peak-to-peak differential (each side ±0.2 V around the clock CM).
 # 0.4 V p-p (each side ±0.1 V) does not steer the tail fully at 125 °C: the conventional latch's hold
 # swing fell to 272 mV at ss:1.62:125 (row min 340) with 0.4 V and is 369 mV with 0.8 V.
 EDGE_S = 10e-12
-BIAS_NOTE = "ideal bias: 25 µA into a bench diode (one tail unit) per VBN"
+BIAS_NOTE = "ideal bias: 25 µA into a bench diode (1.04 tail units) per VBN"
 
 BiasFn = Callable[[list[str], Corner], str]
 
 
 def ideal_bias(nets: list[str], corner: Corner) -> str:
     """Per VBN net: an ideal 25 µA reference from a separate ideal supply (kept out of i(VDD)) into a
-    bench-side diode-connected copy of one tail unit (the bias block's unit, the device VBN is
-    defined on; nfet, body and source at ground). So every VBN-gated tail unit of the latch carries
-    about 25 µA, as the old in-latch diode made it."""
+    bench-side diode-connected nfet of IDEAL_DIODE_UNITS tail units (the bias block's unit, the device
+    VBN is defined on; body and source at ground). So every VBN-gated tail unit of the latch carries
+    about 25/1.04 = 24 µA, as the old in-latch diode made it."""
     from dicml.circuits import bias as B  # noqa: PLC0415
     u = B.tail_unit()
-    diode = B.Device("x", "nfet", ("d", "d", "0", "0"), float(u["w"]), float(u["l"]), 1, "tail")
+    diode = B.Device("x", "nfet", ("d", "d", "0", "0"), round(float(u["w"]) * IDEAL_DIODE_UNITS, 4), float(u["l"]), 1, "tail")
     lines = [f"VBSUP vbsup 0 {corner.vdd:g}"]
     for n in nets:
         lines.append(f"IREF_{n} vbsup {n} {UNIT_CURRENT_A:g}")

@@ -135,7 +135,9 @@ def _bias_diodes(nets: list[str]) -> list[str]:
     """Netlist lines of the ideal bias's bench diodes (one tail unit, diode-connected) on `nets`."""
     from dicml.circuits import bias  # noqa: PLC0415
     u = bias.tail_unit()
-    d = bias.Device("XDREF", "nfet", ("n", "n", "0", "0"), float(u["w"]), float(u["l"]), 1, "tail")
+    from dicml.benches.divider import IDEAL_DIODE_UNITS  # noqa: PLC0415
+    d = bias.Device("XDREF", "nfet", ("n", "n", "0", "0"), round(float(u["w"]) * IDEAL_DIODE_UNITS, 4), float(u["l"]), 1,
+                    "tail")
     return [d.spice().replace("XDREF n n 0 0", f"XDREF_{n} {n} {n} 0 0", 1) for n in nets]
 
 

@@ -62,7 +62,8 @@ series, nfet MOS capacitor to VSS at the pin). The outputs carry no DC current.
 - The latch benches take their VBN from one dicml_bias instance (VBN0, VBN1 for the two latches of
   a divider; spare outputs into dummy tail gates: `divider.BlockBias`); `dicml check --bias ideal`
   selects the ideal bias instead (per VBN net an ideal 25 µA from its own supply into a bench-side
-  diode-connected tail unit), for comparison. Every latch figure's note says which.
+  diode-connected nfet of 1.04 tail units: the former in-latch diode, so about 24 µA per unit as on
+  main; `divider.IDEAL_DIODE_UNITS`), for comparison. Every latch figure's note says which.
 
 ## Units
 

@@ -147,11 +147,12 @@
 
 - Contract: latch pin IBIAS (25 µA into an in-latch diode) -> VBN (tail gate voltage, defined on the
   conventional latch's tail unit, nfet 6.5/1.5); block outputs IB0..IB7 (cascoded pfet sources) ->
-  VBN0..VBN7. The ideal bench bias is now 25 µA into a bench-side diode-connected tail unit per VBN
-  net. Without the in-latch diode the old `diode_scale` (1.04) is gone, so the *ideal* bias gives
-  4 % more tail current than before: conventional, schematic, ideal bias: tail 99.7 uA ss:1.62:125,
-  102.6 uA ff:1.98:-40 (tail_current FAILS with `--bias ideal` at ff; the block, which is what the
-  check uses, sets 96.5 uA there).
+  VBN0..VBN7. The ideal bench bias is now 25 µA into a bench-side diode-connected nfet per VBN net.
+  With a diode of exactly one tail unit the conventional latch drew 101.3 uA (tt op, ideal bias) and
+  102.6 uA (ff:1.98:-40 toggling): its 4 units + keep-alive are sized for ~24 uA per unit (main's
+  diode_scale 1.04). The bench diode is therefore the former in-latch diode, 1.04 units
+  (divider.IDEAL_DIODE_UNITS), which keeps main's ideal-bias conditions; the block sets IREF per unit
+  (22.7 uA at tt) and the replica loop decides the rest.
 - Why: the 10 MHz PSRR of the current-mode block was a cancellation of large terms (pfet output
   sources against OTA sources against a trimmed VR capacitor) that did not survive extraction
   (21.4/15.3/26.9 dB). With VBN distributed as a voltage, VDD reaches a tail only through what the
@@ -171,5 +172,8 @@
   tail is compressed against the latch's and with it the tail current at ss:1.62:125, where the
   divider's hold swing falls steeply with current. Table in designs/bias.yaml. Latch on the block,
   schematic: swing 417.6/390.7/436.3 mV, tail 96.3/97.5/96.5 uA, line rejection 0.72/3.49/0.64 %
-  (ideal bias 0.57/3.22/0.53 %); extracted latch: line rejection 0.90/4.36/0.87 % (ideal bias at
-  ss:1.62:125: 4.11 %).
+  (ideal bias, 1.04-unit bench diode: swing 421.7/376.7/444.4 mV, tail 97.0/95.6/98.1 uA, line
+  rejection 0.62/4.43/0.54 %); extracted latch: line rejection 0.90/4.36/0.87 % on the block, 5.47 % at
+  ss:1.62:125 on the ideal bias (FAIL there, as on main: 5.05 %). The block now gives the latch a
+  little more current than the ideal bias where headroom is short (97.5 against 95.6 uA at ss), which
+  is what the ncr_gap choice is for; its line rejection at ss is the better of the two.
