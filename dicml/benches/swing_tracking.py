@@ -42,10 +42,10 @@ def run(topology: str = "conventional", corners=None, view: str = "schematic", s
     corners = parse_corners(corners or DEFAULT_CORNERS)
     sizes = sizes or bias.load_sizes()
     fn = block_bias(sizes, view, iref)
-    decks = [runner.Deck(f"swing_tracking {topology} {c} block", swing.make_deck(topology, c, "schematic", short, fn))
+    decks = [runner.Deck(f"swing_tracking {topology} {c} block", swing.make_deck(topology, c, view, short, fn))
              for c in corners]
     if with_ideal:
-        decks += [runner.Deck(f"swing_tracking {topology} {c} ideal", swing.make_deck(topology, c, "schematic", short, ideal_bias))
+        decks += [runner.Deck(f"swing_tracking {topology} {c} ideal", swing.make_deck(topology, c, view, short, ideal_bias))
                   for c in corners]
     res = runner.run(decks)
     out = []
