@@ -76,7 +76,7 @@ def run_benches(spec: Spec, topology: str, view: str, short: bool, only: list[Co
     """Every bench (or those in `benches`) at the rows' corners restricted to `only`. The latch
     benches take their tail gate bias VBN from `bias`: 'block' (one dicml_bias instance, schematic view,
     IREF from the bench: the default) or 'ideal' (per VBN net, an ideal 25 µA into a bench diode of
-    one tail unit, for comparison). `default_corners`:
+    1.04 tail units, for comparison). `default_corners`:
     `only` is the checker's default set, so EVERY_ROW_CORNER benches run at all their row's corners."""
     from dicml.benches.divider import make_bias
     bias_fn = make_bias(bias)

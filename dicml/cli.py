@@ -125,7 +125,7 @@ def main(argv=None) -> int:
     p.add_argument("--full", action="store_true", help="full form of every bench (default: short)")
     p.add_argument("--bench", help="comma-separated bench names (default: all)")
     p.add_argument("--bias", choices=("block", "ideal"), default="block",
-                   help="VBN of the latch benches: one dicml_bias block (default) or ideal (25 µA into a bench diode of one tail unit)")
+                   help="VBN of the latch benches: one dicml_bias block (default) or ideal (25 µA into a bench diode of 1.04 tail units)")
     p.set_defaults(fn=cmd_check)
 
     p = sub.add_parser("size", help="size a topology to the table (see dicml.size)")

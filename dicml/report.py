@@ -84,7 +84,7 @@ def write(path: Path = OUT) -> Path:
         "from the bench's bandgap model; the block on the latches' VDD, except for the supply-current",
         "ripple, whose definition keeps the bias source outside: there the block has its own supply and",
         "its current is reported beside the row). The column *ideal bias* repeats the schematic figure",
-        "with the ideal bias (25 µA into a bench diode of one tail unit per VBN net, `dicml check --bias ideal`)",
+        "with the ideal bias (25 µA into a bench diode of 1.04 tail units per VBN net, `dicml check --bias ideal`)",
         "where that run exists.",
         "",
         f"**Winner rule:** {WINNER_RULE}.",

@@ -1,6 +1,6 @@
 """Swing tracking (row swing_tracking): the diff_swing measurement (dicml.benches.swing: divide-by-2
 at a 250 MHz clock, settled hold levels) with the two latches' tails gated by outputs VBN0/VBN1 of the
-bias block instead of the ideal bias (25 µA into a bench diode of one tail unit per VBN net);
+bias block instead of the ideal bias (25 µA into a bench diode of 1.04 tail units per VBN net);
 VBN2..VBN7 drive latch stand-ins. The same decks with the ideal
 bias are run beside it, so the report shows what the replica loop buys at the hh/ll resistor corners.
 
