@@ -1,9 +1,12 @@
 """dicml's own grid router: met1 (preferred horizontal) and met2 (preferred vertical) with via1.
 
-A Lee/Dijkstra maze router on a uniform track grid (rules.ROUTE_PITCH). Wires are as wide as a
-via landing pad (rules.VIA_PAD), so a wire, a pad and a via all occupy one grid node and two nodes
-of different nets on neighbouring tracks are always rules.M1_S / M2_S apart:
+A Lee/Dijkstra maze router on a uniform track grid (rules.ROUTE_PITCH). Each grid node is reserved
+as a via landing pad (rules.VIA_PAD), so a wire, a pad and a via all occupy one grid node and two
+nodes of different nets on neighbouring tracks are always rules.M1_S / M2_S apart:
   pitch 0.50 - pad 0.32 = 0.18 >= 0.14 (m1.2, m2.2); via pitch 0.50 - 0.15 >= 0.17 (via.2).
+Drawn, only via nodes (and lone nodes) get the full pad; wires between nodes are WIRE_W (m1.1/m2.1)
+wide, which takes wiring C off the signal nets (conventional latch, extracted: Q 3.56 -> 3.39 fF,
+QB 3.78 -> 3.56 fF, clock-to-Q 61.50 -> 60.93 ps at tt).
 A node is usable by net N on a layer only if every existing shape within spacing + pad/2 of it
 belongs to N and overlaps the pad, or the pad lies inside it (so no same-net slivers or notches
 either); this holds box by box, also inside one multi-box piece of metal (see add_shape). A device pin is
@@ -39,6 +42,8 @@ COST_OVER = 1.0
 # into every tail the mirror feeds): extra cost on top of COST_ADJ
 COST_APART = 4.0
 EPS = 1e-6
+# width of a routed wire between two grid nodes (m1.1 / m2.1); via landings keep the full pad
+WIRE_W = max(R.M1_W, R.M2_W)
 
 
 class RoutingError(RuntimeError):
@@ -368,10 +373,15 @@ def draw(cell: db.Cell, grid: Grid, routes: list[Routed]) -> None:
     """Draw routed nets: pads at every used node, wires between neighbours, via1 at layer changes."""
     ly = cell.layout()
     h = R.VIA_PAD / 2
+    hw = WIRE_W / 2
     hv = R.VIA_W / 2
     for r in routes:
         regs = [db.Region(), db.Region()]
-        for (l, i, j) in set(r.nodes):
+        # a full pad only where a via lands (via.4a/5a, m2.4/5) or on a node no wire reaches;
+        # between nodes a wire of WIRE_W (less C to substrate and to the neighbouring tracks)
+        wired = {n for a, b in r.edges if a[0] == b[0] for n in (a, b)}
+        pads = {n for a, b in r.edges if a[0] != b[0] for n in (a, b)} | (set(r.nodes) - wired)
+        for (l, i, j) in pads:
             x, y = grid.xy(i, j)
             regs[l].insert(db.DBox(x - h, y - h, x + h, y + h).to_itype(ly.dbu))
         for a, b in r.edges:
@@ -381,8 +391,8 @@ def draw(cell: db.Cell, grid: Grid, routes: list[Routed]) -> None:
                 continue
             xa, ya = grid.xy(a[1], a[2])
             xb, yb = grid.xy(b[1], b[2])
-            regs[a[0]].insert(db.DBox(min(xa, xb) - h, min(ya, yb) - h, max(xa, xb) + h,
-                                      max(ya, yb) + h).to_itype(ly.dbu))
+            regs[a[0]].insert(db.DBox(min(xa, xb) - hw, min(ya, yb) - hw, max(xa, xb) + hw,
+                                      max(ya, yb) + hw).to_itype(ly.dbu))
         for l in (MET1, MET2):
             cell.shapes(L.index(ly, LAYERS[l])).insert(regs[l].merged())
 
