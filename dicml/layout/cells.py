@@ -164,6 +164,29 @@ def apart_pairs(circuit: Circuit) -> list[tuple[str, str]]:
     return out
 
 
+def complement_pairs(circuit: Circuit) -> list[tuple[str, str]]:
+    """(net, net) pairs of a differential pair's two halves: the drains of two matched devices
+    (same kind, role and size) on one source net. Such nets swing in opposite directions, so a
+    capacitor between them counts about twice (Miller) in the delay of both; the router keeps their
+    routes apart (COST_APART) where that is cheap. Conventional latch, extracted, tt: Q-QB 0.90 ->
+    0.71 fF, clock-to-Q 60.93 -> 60.30 ps (Q/QB and ST/SH; the gate pairs D/DB, CK/CKB as well
+    changed no route)."""
+    out = []
+    groups: dict[tuple, list] = {}
+    for d in circuit.devices:
+        if d.kind == "res":
+            continue
+        groups.setdefault((d.kind, d.role, round(d.w, 4), round(d.l, 4), d.nf, d.nets[2]), []).append(d)
+    for g in groups.values():
+        if len(g) != 2:
+            continue
+        a, b = g
+        p = (a.nets[0], b.nets[0])
+        if p[0] != p[1] and not set(p) & {"VDD", "VSS"} and p not in out and p[::-1] not in out:
+            out.append(p)
+    return out
+
+
 def _signal_wire(routes) -> float:
     """Routed length (µm) of every net but the supplies (a proxy for the wiring capacitance)."""
     return sum(R.ROUTE_PITCH for r in routes if r.net not in ("VDD", "VSS")
@@ -210,7 +233,7 @@ def layout_circuit(circuit: Circuit, verbose: bool = True, styles=None, factors=
             terms = [Terminal(net, label, boxes) for net, label, boxes in pl.terminals()]
             try:
                 routes = route(pl.top, terms, pl.ring_box, obstacles=_met1_obstacles(pl),
-                               soft=_device_boxes(pl), apart=apart_pairs(circuit),
+                               soft=_device_boxes(pl), apart=apart_pairs(circuit) + complement_pairs(circuit),
                                quiet=_gate_poly(pl, {b for _, b in apart_pairs(circuit)}),
                                soft_met2=_res_bodies(pl))
             except RoutingError as e:
