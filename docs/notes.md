@@ -142,3 +142,19 @@
   bias, before -> after: clock-to-Q 142.1 -> 142.6 ps tt, 139.3 -> 138.4 ps ss, swing 351.3 / 183.7
   / 446.4 -> 350.9 / 180.8 / 446.1 mV (tt / ss / ff), line rejection nan at tt and ss both times
   (toggle errors), ff 25.1 -> 24.0 %.
+- **Layout-4: wiring C of the conventional latch at the candidate sizes (data 4, hold 4.5, clock 4,
+  mirror 6.5/1.5, keep-alive 0.8 and 0.6/1.5)** (extracted, `--bias ideal`, 02dd12e -> layout-4).
+  Wiring C before -> after: Q 3.56 -> 3.46, QB 3.78 -> 3.28, ST 2.91 -> 3.01, SH 2.61 -> 2.55, TAIL
+  3.60 -> 3.58 fF; Q-QB 0.99 -> 0.71 fF; junctions and placement unchanged (419.2 um2). Clock-to-Q
+  61.50 -> 60.30 ps tt, 66.58 -> 65.32 ps ss:1.62:125; line rejection ss 4.30 -> 4.67 % (not
+  traced: ST-CKB rose 0.31 -> 0.42 fF and the routes moved); swing unchanged. Two generic router
+  changes, each kept: wires at m1.1/m2.1 width with full pads only under vias (60.93 ps), and a
+  differential pair's two drains kept apart like a mirror's reference and its rail (60.30 ps).
+  Tried, not kept: an extra cost per met1 step to push routes onto met2 (0.5 and 1.5 per step:
+  61.27 / 61.21 ps, the added vias' pads cost more than met2 saves); routing Q/QB/ST/SH first (same
+  routes). **Area: at these sizes no placement the placer builds is within 400 um2** (the least is
+  400.8 um2, with 84 um of signal wire against 50.5): the keep-alive MKT joined the clock row with
+  MKH, so the rows are wider and the resistors lie in two lines above the top row. test_signoff's
+  area checks fail for that reason at 02dd12e already. Where the rest of Q's C sits (KLayout net
+  geometry): the hold pair's cross-coupled gate contacts sit at the cell's outer ends, away from
+  their drain columns, so each gate net runs back across the cell in met1 over the other's strap.
