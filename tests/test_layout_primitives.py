@@ -519,3 +519,13 @@ def test_mirror_reference_kept_apart_from_the_other_rail():
     c = diffpair()
     c.add(Device("MPD", "pfet", ("PB", "PB", "VDD", "VDD"), 1, 0.5, 1, "bias_mirror"))
     assert set(apart_pairs(c)) == {("VDD", "IBIAS"), ("PB", "IBIAS"), ("VSS", "PB")}
+
+
+def test_tail_unit_devices_keep_the_bias_blocks_finger():
+    """A VBN-gated device is drawn with the bias block's unit finger (not folded to FOLD_MAX_W):
+    folded 6.5 um units carried 8 % less current at the same VBN. Others still fold."""
+    from dicml.layout.place import FOLD_MAX_W, fold
+    unit = Device("M1", "nfet", ("TAIL", "VBN", "VSS", "VSS"), 26.0, 1.5, 4, "tail")
+    assert fold(unit).nf == 4 and fold(unit).w / fold(unit).nf == 6.5
+    other = Device("MX", "nfet", ("X", "G", "VSS", "VSS"), 26.0, 1.5, 4, "tail")
+    assert fold(other).w / fold(other).nf <= FOLD_MAX_W

@@ -53,6 +53,8 @@ FOLD_MAX_W = 4.0
 # one 26 um row (8 fingers of 1.5 um gate pitch plus dummies) and a 444 um2 latch.
 LONG_L = 0.5
 FOLD_MAX_W_LONG = 8.0
+# gate nets of the bias's unit devices (VBN in a latch, VBN/VBNM... in the bias block)
+UNIT_GATE_PREFIX = "VBN"
 # resistors standing beside MOS rows keep this from them: poly.9 (resistor poly to diffusion) with
 # the resistor's RPM enclosure inside its box; routes to a head arrive from above or below
 RES_GAP = snap(R.RES_S_DIFF + R.SAFE)
@@ -180,7 +182,14 @@ def _bar_y(cell) -> float:
 
 def fold(d: Device, max_w: float = FOLD_MAX_W, tall: bool = False) -> Device:
     """The device as laid out: fingers no wider than max_w (nf a multiple of the schematic nf);
-    tall: long-channel devices (l >= LONG_L) up to FOLD_MAX_W_LONG."""
+    tall: long-channel devices (l >= LONG_L) up to FOLD_MAX_W_LONG.
+
+    A device gated by a tail-bias net (VBN...) is always drawn `tall`: its current at VBN is defined
+    by the bias block's unit finger, so the latch must draw the same finger width as the block does
+    (measured: the conventional latch's 6.5 um units folded to 3.25 um fingers carried 8 % less at
+    the same VBN, 90.8 against 98.8 uA, with LVS clean since the total width matches)."""
+    if d.kind != "res" and d.nets[1].upper().startswith(UNIT_GATE_PREFIX):
+        tall = True
     if tall and d.l >= LONG_L - 1e-9:
         max_w = max(max_w, FOLD_MAX_W_LONG)
     if d.kind == "res" or d.w / d.nf <= max_w + 1e-9:
