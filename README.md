@@ -31,9 +31,10 @@ wants whole waveforms.
 |---|---|
 | `dicml hand --topology conventional --corners tt,ss:1.62:125` | hand analysis: swing 2·Iss·RL, headroom, V_DD,min = V_swing/4 + V_TH + n·V_ov, gm·R, with V_TH, V_ov, gm read from ngspice op of the sized latch |
 | `dicml review` / `make review` | writes `docs/spec-review.md` (the first milestone) from the hand-analysis code |
-| `dicml check --topology T [--view extracted] [--full]` | runs the benches, holds every figure against the spec at tt, ss:1.62:125, ff:1.98:-40; exit 1 on any failure |
+| `dicml check --topology T [--view extracted] [--full] [--bias ideal]` | runs the benches, holds every figure against the spec at tt, ss:1.62:125, ff:1.98:-40; exit 1 on any failure. Latches take their tail bias VBN from one dicml_bias block (default) or from an ideal 25 µA reference into a bench diode (`--bias ideal`) |
 | `dicml size --topology T ...` | sizes a topology to the table; writes `build/size/T.yaml` (`--write` to replace `designs/T.yaml`) |
 | `dicml report` | writes `reports/comparison.md` from the last checks |
+| `dicml study` / `make study` | every topology checked in both views (schematic, extracted), then the report |
 | `make mc N=200` | offset Monte Carlo with N runs |
 | `make bench` | runner benchmark: dicml's runner vs bare `ngspice -b` under `xargs -P` |
 | `make gds/drc TOP=<topology or cell>` | layout (own primitives, placer, router) and DRC: KLayout `sky130A_mr.drc` + Magic full DRC + dicml's guard-ring rule |
@@ -55,7 +56,8 @@ which git ignores.
 ## Tests
 
 `tests/`: inputs the project writes itself in `tests/cases/`, files from elsewhere in `tests/fixtures/`.
-CI (`.ci/run`) runs `make test` on a clean clone, then `dicml check` of the winning latch's rows
-(short benches, schematic view, tt / ss:1.62:125 / ff:1.98:-40, 30-run Monte Carlo). Measured on a
-clean clone pinned to 2 cores of a busy machine: the tests took 15.6 min; the check's share is
-recorded in `docs/notes.md`. Budget: 60 min.
+CI (`.ci/run`) runs `make test` on a clean clone, then `dicml check --topology conventional --view
+extracted`: every short bench of the winning latch and of the bias block on their Magic R-C extracted
+netlists (the layouts are built, and DRC/LVS-checked by the tests, on the way), the latches biased by
+one dicml_bias block, at tt / ss:1.62:125 / ff:1.98:-40 with a 30-run fixed-seed Monte Carlo. The
+share of each part of the 60-minute budget, measured on 2 cores, is in `docs/notes.md`.
