@@ -193,3 +193,45 @@
   area checks fail for that reason at 02dd12e already. Where the rest of Q's C sits (KLayout net
   geometry): the hold pair's cross-coupled gate contacts sit at the cell's outer ends, away from
   their drain columns, so each gate net runs back across the cell in met1 over the other's strap.
+
+## Session 2026-12-16 (afternoon): voltage-mode bias merged, conventional latch resized on the extracted view
+
+- **Bias block (branch bias-vbn, merged):** the latch pin IBIAS (25 µA into an in-latch diode) became
+  VBN (the tail gate voltage), filtered in the block by one shared RC (2 x 37 kΩ res_high_po, 0.95 pF
+  nfet MOS cap, ~0.6 MHz) then 37 kΩ per output. 10 MHz tail PSRR extracted 21.4/15.3/26.9 dB ->
+  43.3/44.8/41.8 dB (tt/ss/ff), by plain attenuation instead of a balance of large OTA terms (the
+  balance had moved from 35 to 28-30 dB schematic with the latch's mirror change alone). The old
+  block also doubled the latch's line rejection at ss (9.5 % on the block vs 5.05 % ideal, extracted).
+- **Layout: units drawn as the block draws them.** The placer folded the latch's 6.5 µm tail units
+  into 3.25 µm fingers at some sizes (LVS clean: total W matches) and those carried 8 % less at the
+  same VBN (90.8 vs 98.8 µA, tt op): the ss swing fell to 265 mV and the divider stopped toggling.
+  VBN-gated devices are now always drawn `tall` (place.fold), with a test.
+- **Conventional latch sizing grid** (extracted view, block bias unless noted; main's layout of the
+  day; offset from the schematic 30-run MC). Rows: c2q tt (≤60 ps), line rejection ss (≤5 %), swing
+  ss (≥340 mV), offset (≤45 mV), area (≤400 µm²).
+
+  | data | hold | hold_bleed | track_bleed | c2q tt | lr ss | swing ss | offset | area | note |
+  |---|---|---|---|---|---|---|---|---|---|
+  | 3 | 5 | 0.8 | - | 63.5 | 9.5 | 360 | 49-54 | 361 | old block bias |
+  | 4.5 | 5 | 0.8 | - | 68.0 | 3.5 | 375 | 31.9 | | ideal bias |
+  | 4.5 | 4.5 | 0.8 | - | 65.3 | 4.1 | 360 | 31.9 | | ideal bias |
+  | 3.75 | 4.5 | 0.8 | - | 62.7 | 5.6 | 361 | 36.7 | | ideal bias |
+  | 4 | 4 (clock 3) | 0.8 | - | 59.0 | 5.0 | 329 | 34.9 | | ideal bias |
+  | 4 | 4.5 | 0.8 | - | 65.0 | 4.1 | 375 | 39.5 | | |
+  | 3.5 | 4.5 | 0.8 | - | 62.1 | 4.8 | 376 | 44.0 | | |
+  | 4 | 4.5 | 0.8 | 0.6 | 63.0 | 3.5 | 359 | 39.5 | | |
+  | 4 | 4.25 | - | 0.6 | 58.1 | 4.1 | 327 | 40.0 | 337 | units folded |
+  | 4 | 4.5 | - | 0.6 | 59.3 | 3.6 | 339 | 40.0 | 337 | units folded |
+  | 4 | 4.25 | 0.8 | 0.6 | 60.0 | 4.5 | 348 | 39.5 | 378 | |
+  | 4 | 4 | 1.0 | 0.6 | 59.3 | 5.5 | 340 | 39.4 | 385 | |
+  | 4 | 4.25 | 1.0 | 0.7 | 60.2 | 4.4 | 349 | 39.4 | 385 | tail ss 100+ |
+  | **3.75** | **4.25** | **0.8** | **0.6** | **59.2** | **4.5** | **348** | **41.6** | **378** | chosen |
+
+  Also tried and dropped: data l 0.22 (offset 30.6 but 71.5 ps), RL 0.35 µm wide (64.2 ps: the
+  wider head needs more swing at ff), clock pair 5-6 µm (+2-4 ps), clock common mode VDD-0.4 /
+  -0.35 / -0.5 (ss swing -20 mV each way from -0.45), a res_high_po RC on the latch's tail gate
+  (at ~325 Ω/sq the 10 MHz corner needed ~450 µm of 0.35 µm resistor).
+- A hand estimate of clock-to-Q (C_src·ΔV_src/Iss for the track source ST + 0.69·RL·C_out, caps
+  from the ngspice op, wiring added) gave 35 ps against 63 ps measured: the op capacitances miss
+  about half of the output's (AC-measured per side in track mode with the load latch: 14.0 fF
+  schematic, 18.7 fF extracted, against 7.3 fF from the op's cgg/capbd). Not committed.
