@@ -39,8 +39,8 @@ BIAS_BENCHES = {
 # default corners (the compliance must hold wherever a bench runs the block).
 EVERY_ROW_CORNER = {"bias_compliance"}
 BIASES = ("block", "ideal")
-# swing_tracking runs a latch of a topology on the bias block
-TRACKING_BENCHES = {"swing_tracking": ("swing_tracking",)}
+# swing_tracking and shift_register run latches of a topology on the bias block
+TRACKING_BENCHES = {"swing_tracking": ("swing_tracking",), "shift_register": ("shift_register",)}
 
 
 def all_bench_names() -> set[str]:

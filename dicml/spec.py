@@ -36,6 +36,7 @@ PROJECT_ROWS = {
     "tail_matching": "%",
     "swing_tracking": "mV",
     "iref_compliance": "V",
+    "shift_register": "errors",
 }
 REQUIRED_KEYS = {"brief", "origin", "applies_to", "unit", "corners", "definition"}
 OPTIONAL_KEYS = {"min", "max", "brief_min", "brief_max", "reason", "compare"}

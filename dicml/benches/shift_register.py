@@ -1,6 +1,6 @@
 """4-bit master-slave shift register on one bias block (transistor-level pattern test).
 
-Eight latches of one topology, all biased by the block's IB0..IB7 (IREF as in bias_psrr.iref_lines),
+Eight latches of one topology, all biased by the block's VBN0..VBN7 (IREF as in bias_psrr.iref_lines),
 wired as four master-slave stages: master k (transparent while CK high) samples at the CK falling
 edge, slave k (transparent while CK low) drives stage k+1. Clock: ideal differential 2 GHz, 10 ps
 edges, at the topology's clock common mode. D: ideal CML-level PWL (VDD / VDD-0.2 V, 10 ps edges)
@@ -63,14 +63,14 @@ def make_deck(topology, corner, sizes, n_bits, view="schematic", iref="vbg"):
     hi, lo = dcm + registry.SWING_SE / 2, dcm - registry.SWING_SE / 2
     bits = prbs7(n_bits)
     pd, pn = data_pwl(bits, hi, lo, per)
-    ib = [f"ib{k}" for k in range(bias.N_OUT)]
+    ib = [f"vbn{k}" for k in range(bias.N_OUT)]
     body = [f"VDD vdd 0 {v:g}", iref_lines(sizes, iref),
             f"XBIAS iref {' '.join(ib)} vdd 0 {blk.name}",
             clock_sources(topo.clock_cm(v), F_CLK),
             f"VDIN d1 0 {pd}", f"VDINB db1 0 {pn}"]
     for s in range(1, STAGES + 1):
-        body.append(f"XM{s} d{s} db{s} ck ckb m{s} mb{s} ib{2*s-2} vdd 0 {lat.name}")
-        body.append(f"XS{s} m{s} mb{s} ckb ck d{s+1} db{s+1} ib{2*s-1} vdd 0 {lat.name}")
+        body.append(f"XM{s} d{s} db{s} ck ckb m{s} mb{s} vbn{2*s-2} vdd 0 {lat.name}")
+        body.append(f"XS{s} m{s} mb{s} ckb ck d{s+1} db{s+1} vbn{2*s-1} vdd 0 {lat.name}")
     tstop = n_bits * per
     ctl = f"""
 tran 2p {tstop:g} 0 5p

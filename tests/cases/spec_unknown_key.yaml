@@ -213,6 +213,20 @@ rows:
       diff_swing measured with the latch biased by the bias block (one of its eight outputs) instead
       of an ideal current; the hh/ll corners move RL by its process spread, which the replica must track.
 
+  shift_register:
+    brief: ""
+    origin: project
+    applies_to: [latch, bias]
+    unit: errors
+    max: 0
+    corners: [tt:1.8:27, ss:1.62:125]
+    definition: >-
+      Pattern test (write and read): eight latches of the topology on one bias block (VBN0..VBN7),
+      wired as a 4-bit master-slave shift register, clocked by an ideal differential 2 GHz clock with
+      10 ps edges; D carries PRBS7 (x^7+x^6+1, seed all ones) at CML levels, one bit per clock period.
+      V(Q4)-V(QB4) is sampled 20 ps before each falling clock edge; errors = read bits (after 6 bits of
+      pipeline fill) that differ from the written bit four periods earlier (short 48 bits, full 143).
+
   iref_compliance:
     brief: ""
     origin: project
