@@ -10,22 +10,24 @@ The swing is the peak-to-peak of the differential output V(Q) - V(QB): from -Iss
 
 | row | brief's figure | our limit | hand estimate (SKY130, 100 µA) | decision | how it is measured |
 |---|---|---|---|---|---|
-| supply_voltage | Supply: 1.8 V ±10%. | 1.62..1.98 V | V_DD,min = V_swing/4 + V_TH + n·V_ov (n = 3 stacked, 2 folded), tt/ss/ff [V]: conventional 1.01/1.05/0.954; folded 0.972/0.977/0.974; lvfolded 0.967/0.982/0.946; boosted 0.942/0.996/0.891. | kept | Every other row is checked with VDD at its corner's supply, and the check corners span 1.62-1.98 V (toggle_2ghz at ss:1.62:125 and ff:1.98:-40). The figure here is the measured minimum supply: the lowest VDD at which the divide-by-2 still toggles correctly at 2 GHz (toggle_2ghz's test) at tt, 27 °C, found by bisection; it must lie at or below 1.62 V. It is printed beside the hand formula V_swing/4 + V_TH + n·V_ov. |
-| tail_current | Tail current: ≤100 µA per latch. | ≤100 uA | Iss from the 1:4 mirror of the 25 µA bias, tt/ss/ff [µA]: conventional 94/85.7/95.8; folded 43.2/40/49.9; lvfolded 42.1/41.6/44; boosted 70/68/71. | kept | Mean of the current through all tail devices of one latch (the sum of every branch to VSS, clocked boost included) over 8 clock periods while toggling in a divide-by-2, bias from the bench's source at its nominal value. |
-| diff_swing | Differential swing: 400 mV ±15%, at tt, ss and ff, from -40 to 125 °C. | 340..460 mV | 2·Iss·RL, tt/ss/ff [mV]: conventional 431/406/435; folded 395/381/452; lvfolded 385/396/399; boosted 321/322/323 (ideal 25 µA bias; RL from op). | kept | Peak-to-peak differential swing: V(Q)-V(QB) settled high minus V(Q)-V(QB) settled low, so 2·Iss·RL; each output moves Iss·RL = 200 mV single-ended. Measured in hold (static), in a divide-by-2 at 250 MHz clock so both states settle: mean of the settled differential levels at the end of each half-period, high minus low. |
-| toggle_2ghz | Divide-by-2 toggle: correct at a 2 GHz clock, at ss, 1.62 V and 125 °C. | ≤0 errors | Each latch must settle within half a 2 GHz period (250 ps). Output pole 0.69·RL·C_out (device capacitances only: a lower bound), tt/ss/ff [ps]: conventional 14.2/14.8/13.9; folded 14.4/15.1/14.4; lvfolded 14.4/15.1/14.2; boosted 11.1/11.8/10.7; regeneration gm·RL of the hold pair, tt/ss/ff: conventional 1.67/1.29/2.05; folded 1.45/1.11/1.95; lvfolded 1.42/1.1/1.78; boosted 1.56/1.28/2.04. | kept | Two latches in a master-slave loop (slave output crossed back to master input), clocked by an ideal differential 2 GHz clock with 10 ps edges. After 4 ns of start-up, each of the next N (short 16, full 64) output periods must be exactly two clock periods long, with Q-QB crossing zero and reaching at least 70 % of the row diff_swing minimum; errors = number of output periods that do not. |
-| clk_to_q_tt | Clock-to-Q delay: ≤60 ps at tt, ≤90 ps at ss. | ≤60 ps | Lower bound 0.69·RL·C_out at tt [ps]: conventional 14.2; folded 14.4; lvfolded 14.4; boosted 11.1; the clock pair's commutation adds about as much again. | kept | Latch driven by a settled differential D (from an identical latch stage's levels: ideal sources at VDD-Iss·RL and VDD), loaded by one identical latch's D input; clock 1 GHz, 10 ps edges. Delay from the 50 % differential crossing of CK-CKB (the opening edge) to the 50 % differential crossing of Q-QB, for Q rising and falling; the larger of the two. |
-| clk_to_q_ss | Clock-to-Q delay: ≤60 ps at tt, ≤90 ps at ss. | ≤90 ps | Lower bound 0.69·RL·C_out at ss:1.62:125 [ps]: conventional 14.8; folded 15.1; lvfolded 15.1; boosted 11.8. | kept | Latch driven by a settled differential D (from an identical latch stage's levels: ideal sources at VDD-Iss·RL and VDD), loaded by one identical latch's D input; clock 1 GHz, 10 ps edges. Delay from the 50 % differential crossing of CK-CKB (the opening edge) to the 50 % differential crossing of Q-QB, for Q rising and falling; the larger of the two. |
-| offset_3sigma | Input-referred offset: ≤20 mV at 3σ. | ≤45 mV | 3σ of the data pair's ΔV_TH and the load mismatch (Iss/2)·ΔR/R over gm, from a 30-run tt_mm MC of one pair of each: conventional σ(ΔV_TH) 10.1 mV, σ(ΔR/R) 1.78 %, 3σ offset 30.5 mV; folded σ(ΔV_TH) 17.7 mV, σ(ΔR/R) 1.14 %, 3σ offset 53 mV; lvfolded σ(ΔV_TH) 17.7 mV, σ(ΔR/R) 1.14 %, 3σ offset 53 mV; boosted σ(ΔV_TH) 10.9 mV, σ(ΔR/R) 1.78 %, 3σ offset 32.8 mV. | revised: At 100 µA and 400 mV the load is fixed (RL = 0.4 V / 200 µA ≈ 2.0-2.2 kΩ), so offset and clock-to-Q trade through the data pair's gate area. Kit mismatch (30-run tt_mm MC of one pair): σ(ΔV_TH) = 7.7 mV·µm / sqrt(W·L). 3σ ≤ 20 mV needs σ ≤ 6.7 mV, W·L ≥ 1.32 µm², a data gate of 1.32 µm² × 8.4 fF/µm² + overlap ≈ 14 fF on each output of the driving latch (against 6 fF at 4/0.15), which moves clock-to-Q from 56 ps to about 70-75 ps at tt (measured 70 ps at 6/0.25): both rows cannot hold at once. The divider and retimer inputs are full CML levels (≥340 mV p-p): an offset of 45 mV shifts the input crossing by 45 mV / (400 mV / 40 ps) = 4.5 ps, 1.8 % of the 250 ps half period at 2 GHz. We keep clock-to-Q at the brief's figure and revise the offset to 45 mV (3σ + |mean|, static, track mode). | Static track-mode offset: clock held in track, the differential input DC voltage at which V(Q)-V(QB) = 0, found by a DC sweep of D-DB at the data common mode. Fixed-seed mismatch Monte Carlo (tt_mm, seeds 100..), 30 runs in CI (make mc N=200 for more): 3·σ + |mean|. The decision offset at the track-to-hold edge adds the hold pair's kick-back and is reported beside it. |
+| supply_voltage | Supply: 1.8 V ±10%. | 1.62..1.98 V | V_DD,min = V_swing/4 + V_TH + n·V_ov (n = 3 stacked, 2 folded), tt/ss/ff [V]: conventional 1.06/1.13/0.994; folded 0.936/0.94/0.938; lvfolded 0.929/0.943/0.911; boosted 0.943/0.999/0.89. | kept | Every other row is checked with VDD at its corner's supply, and the check corners span 1.62-1.98 V (toggle_2ghz at ss:1.62:125 and ff:1.98:-40). The figure here is the measured minimum supply: the lowest VDD at which the divide-by-2 still toggles correctly at 2 GHz (toggle_2ghz's test) at tt, 27 °C, found by bisection; it must lie at or below 1.62 V. It is printed beside the hand formula V_swing/4 + V_TH + n·V_ov. |
+| tail_current | Tail current: ≤100 µA per latch. | ≤100 uA | Iss from the 1:4 mirror of the 25 µA bias, tt/ss/ff [µA]: conventional 98.2/96.1/99.6; folded 36.5/33.9/42.3; lvfolded 35.1/34.9/36.8; boosted 70.3/68.6/71. | kept | Mean of the current through all tail devices of one latch (the sum of every branch to VSS, clocked boost included) over 8 clock periods while toggling in a divide-by-2, bias from the bench's source at its nominal value. |
+| diff_swing | Differential swing: 400 mV ±15%, at tt, ss and ff, from -40 to 125 °C. | 340..460 mV | 2·Iss·RL, tt/ss/ff [mV]: conventional 459/465/462; folded 334/323/383; lvfolded 321/332/333; boosted 322/325/323 (ideal 25 µA bias; RL from op). | kept | Peak-to-peak differential swing: V(Q)-V(QB) settled high minus V(Q)-V(QB) settled low, so 2·Iss·RL; each output moves Iss·RL = 200 mV single-ended. Measured in hold (static), in a divide-by-2 at 250 MHz clock so both states settle: mean of the settled differential levels at the end of each half-period, high minus low. |
+| toggle_2ghz | Divide-by-2 toggle: correct at a 2 GHz clock, at ss, 1.62 V and 125 °C. | ≤0 errors | Each latch must settle within half a 2 GHz period (250 ps). Output pole 0.69·RL·C_out (device capacitances only: a lower bound), tt/ss/ff [ps]: conventional 11.8/12.7/11.4; folded 17.4/18.9/16.7; lvfolded 17.4/18.9/16.5; boosted 13.9/15.3/12.9; regeneration gm·RL of the hold pair, tt/ss/ff: conventional 1.47/1.21/1.76; folded 1.29/0.987/1.76; lvfolded 1.25/0.978/1.57; boosted 1.57/1.28/2.04. | kept | Two latches in a master-slave loop (slave output crossed back to master input), clocked by an ideal differential 2 GHz clock with 10 ps edges. After 4 ns of start-up, each of the next N (short 16, full 64) output periods must be exactly two clock periods long, with Q-QB crossing zero and reaching at least 70 % of the row diff_swing minimum; errors = number of output periods that do not. |
+| clk_to_q_tt | Clock-to-Q delay: ≤60 ps at tt, ≤90 ps at ss. | ≤60 ps | Lower bound 0.69·RL·C_out at tt [ps]: conventional 11.8; folded 17.4; lvfolded 17.4; boosted 13.9; the clock pair's commutation adds about as much again. | kept | Latch driven by a settled differential D (from an identical latch stage's levels: ideal sources at VDD-Iss·RL and VDD), loaded by one identical latch's D input; clock 1 GHz, 10 ps edges. Delay from the 50 % differential crossing of CK-CKB (the opening edge) to the 50 % differential crossing of Q-QB, for Q rising and falling; the larger of the two. |
+| clk_to_q_ss | Clock-to-Q delay: ≤60 ps at tt, ≤90 ps at ss. | ≤90 ps | Lower bound 0.69·RL·C_out at ss:1.62:125 [ps]: conventional 12.7; folded 18.9; lvfolded 18.9; boosted 15.3. | kept | Latch driven by a settled differential D (from an identical latch stage's levels: ideal sources at VDD-Iss·RL and VDD), loaded by one identical latch's D input; clock 1 GHz, 10 ps edges. Delay from the 50 % differential crossing of CK-CKB (the opening edge) to the 50 % differential crossing of Q-QB, for Q rising and falling; the larger of the two. |
+| offset_3sigma | Input-referred offset: ≤20 mV at 3σ. | ≤45 mV | 3σ of the data pair's ΔV_TH and the load mismatch (Iss/2)·ΔR/R over gm, from a 30-run tt_mm MC of one pair of each: conventional σ(ΔV_TH) 11.3 mV, σ(ΔR/R) 1.75 %, 3σ offset 34.2 mV; folded σ(ΔV_TH) 17.7 mV, σ(ΔR/R) 1.14 %, 3σ offset 53 mV; lvfolded σ(ΔV_TH) 17.7 mV, σ(ΔR/R) 1.14 %, 3σ offset 53 mV; boosted σ(ΔV_TH) 10.9 mV, σ(ΔR/R) 1.78 %, 3σ offset 32.8 mV. | revised: At 100 µA and 400 mV the load is fixed (RL = 0.4 V / 200 µA ≈ 2.0-2.2 kΩ), so offset and clock-to-Q trade through the data pair's gate area. Kit mismatch (30-run tt_mm MC of one pair): σ(ΔV_TH) = 7.7 mV·µm / sqrt(W·L). 3σ ≤ 20 mV needs σ ≤ 6.7 mV, W·L ≥ 1.32 µm², a data gate of 1.32 µm² × 8.4 fF/µm² + overlap ≈ 14 fF on each output of the driving latch (against 6 fF at 4/0.15), which moves clock-to-Q from 56 ps to about 70-75 ps at tt (measured 70 ps at 6/0.25): both rows cannot hold at once. The divider and retimer inputs are full CML levels (≥340 mV p-p): an offset of 45 mV shifts the input crossing by 45 mV / (400 mV / 40 ps) = 4.5 ps, 1.8 % of the 250 ps half period at 2 GHz. We keep clock-to-Q at the brief's figure and revise the offset to 45 mV (3σ + |mean|, static, track mode). | Static track-mode offset: clock held in track, the differential input DC voltage at which V(Q)-V(QB) = 0, found by a DC sweep of D-DB at the data common mode. Fixed-seed mismatch Monte Carlo (tt_mm, seeds 100..), 30 runs in CI (make mc N=200 for more): 3·σ + |mean|. The decision offset at the track-to-hold edge adds the hold pair's kick-back and is reported beside it. |
 | supply_current_ripple | Supply-current ripple while toggling: ≤15% of the mean. | ≤15 % | Ideal CML draws a constant Iss from VDD: the sum of the two load currents is (2·V_DD - V_Q - V_QB)/RL, so ripple comes only from the output common-mode dip while the tail commutes. A 15 mV dip gives 2·15 mV/2 kΩ = 15 µA, 7.5 % of the 200 µA of a divide-by-2; a sky130_fd_sc_hd latch draws all of its current in spikes (ripple ≫ 100 %). | kept | Peak-to-peak of the VDD pin current of one divide-by-2 (two latches and their bias mirrors; bias source outside) over its mean, over 8 clock periods at 2 GHz after 4 ns settling, with no decoupling capacitance drawn inside the cell, simulated with a 1 ps maximum step and no filtering. The sky130_fd_sc_hd__dlxtp_1 pair doing the same division is reported beside it. |
-| line_rejection | Line rejection: swing changes by ≤5% under a 100 mV, 100 MHz square wave on VDD. | ≤5 % | Swing change for 100 mV on VDD through the tail's output conductance, gds·0.1 V/Iss, tt/ss/ff [%]: conventional 8.67/6.5/11.8; folded 5.13/3.97/5.99; lvfolded 5.53/4.12/6.62; boosted 8.75/6.32/12.1 (an upper bound: it puts the whole 100 mV on the drain of the device under the data pair; ideal bias). | kept | Divide-by-2 at 2 GHz; VDD = corner supply plus a 100 mV peak-to-peak, 100 MHz square wave (50 ps edges, centred on the corner's supply). Swing per output half-period measured as in diff_swing; figure = (max - min) of the settled swing over 20 ns, over the swing without the square wave, in %. |
+| line_rejection | Line rejection: swing changes by ≤5% under a 100 mV, 100 MHz square wave on VDD. | ≤5 % | Swing change for 100 mV on VDD through the tail's output conductance, gds·0.1 V/Iss, tt/ss/ff [%]: conventional 8.73/7.05/11.5; folded 5.4/4.19/6.24; lvfolded 5.84/4.37/6.9; boosted 8.74/6.3/12.1 (an upper bound: it puts the whole 100 mV on the drain of the device under the data pair; ideal bias). | kept | Divide-by-2 at 2 GHz; VDD = corner supply plus a 100 mV peak-to-peak, 100 MHz square wave (50 ps edges, centred on the corner's supply). Swing per output half-period measured as in diff_swing; figure = (max - min) of the settled swing over 20 ns, over the swing without the square wave, in %. |
 | bias_psrr | Tail-current PSRR of the bias block: ≥30 dB at 10 MHz. | ≥30 dB | A simple pfet mirror output has ΔI/I = ΔV·g_ds/I ≈ 0.1/V (λ at L = 1 µm): PSRR = -20·log10(1.8 V·0.1/V) = 15 dB; a cascode divides g_ds by g_m·r_o ≈ 20-30, giving 41-45 dB: 30 dB needs a cascoded (or regulated) distribution. | kept | .ac with a 1 V small-signal source on VDD; PSRR = -20·log10(|i_tail/I_tail| / |v_dd/V_DD|), the relative change of one latch's tail current over the relative change of the supply, at 10 MHz, with the bias block driving eight latch tails (each a latch's input mirror and tail held at its operating point). Plotted 1 kHz-1 GHz. |
-| area_latch | Area: ≤400 µm² per latch, ≤2500 µm² for the bias block. | ≤400 um2 | Drawn device area × 8 (contacts, spacing, routing, guard ring) [µm²]: conventional 306 (10 devices); folded 277 (16 devices); lvfolded 291 (22 devices); boosted 182 (13 devices). | kept | Bounding box of the latch's layout including its guard rings (prBoundary if drawn). |
+| area_latch | Area: ≤400 µm² per latch, ≤2500 µm² for the bias block. | ≤400 um2 | Drawn device area × 8 (contacts, spacing, routing, guard ring) [µm²]: conventional 444 (11 devices); folded 256 (15 devices); lvfolded 271 (21 devices); boosted 434 (12 devices). | kept | Bounding box of the latch's layout including its guard rings (prBoundary if drawn). |
 | area_bias | Area: ≤400 µm² per latch, ≤2500 µm² for the bias block. | ≤2500 um2 | Eight cascoded output mirrors at L ≥ 1 µm, the OTA, the replica and the reference resistor: about 150 µm² of devices, × 8 for a guarded analog block ≈ 1200 µm². | kept | Bounding box of the whole bias block (eight outputs) including its guard rings. |
 | bias_phase_margin | — | ≥45 deg | measured only (loop and start-up behaviour; no hand figure) | project row (bias issue) | Phase margin of the replica loop, loop broken at the amplifier output with a large L / large C (DC closed, AC open), unity-gain frequency of the loop gain. |
 | bias_startup | — | ≤2 % | measured only (loop and start-up behaviour; no hand figure) | project row (bias issue) | VDD ramped from 0 V to the corner supply in 1 µs; |I_tail/I_tail(op) - 1| at 5 µs, worst of the eight outputs. |
 | tail_matching | — | ≤2 % | measured only (loop and start-up behaviour; no hand figure) | project row (bias issue) | Standard deviation over the mean of the eight tail currents, pooled over a 30-run fixed-seed mismatch Monte Carlo (tt_mm); the worst single deviation is reported beside it. |
 | swing_tracking | — | 340..460 mV | measured only (loop and start-up behaviour; no hand figure) | project row (bias issue) | diff_swing measured with the latch biased by the bias block (one of its eight outputs) instead of an ideal current; the hh/ll corners move RL by its process spread, which the replica must track. |
+| iref_compliance | — | ≥0.25 V | measured only (loop and start-up behaviour; no hand figure) | project row (bias issue) | Headroom the bias block leaves to its reference: VDD - V(IREF) at the DC operating point, with IREF (the bandgap-model reference current, bias_psrr) sourced into the IREF pin from VDD and the block driving its eight latch loads. The pin expects a pfet-type source on VDD (mirror output or cascoded pfet), which needs about 250 mV below VDD to stay in saturation. Checked at every corner where a bench runs the block (the supply range, both temperature ends, hh/ll), with ss:1.62:-40 the worst case. |
+| shift_register | — | ≤0 errors | measured only (loop and start-up behaviour; no hand figure) | project row (bias issue) | Pattern test (write and read): eight latches of the topology on one bias block (VBN0..VBN7), wired as a 4-bit master-slave shift register, clocked by an ideal differential 2 GHz clock with 10 ps edges; D carries PRBS7 (x^7+x^6+1, seed all ones) at CML levels, one bit per clock period. V(Q4)-V(QB4) is sampled 20 ps before each falling clock edge; errors = read bits (after 6 bits of pipeline fill) that differ from the written bit four periods earlier (short 48 bits, full 143). |
 
 ## Hand-analysis tables
 
@@ -33,31 +35,31 @@ The swing is the peak-to-peak of the differential output V(Q) - V(QB): from -Iss
 
 | corner | Iss_uA | RL_kohm | swing_mV | VTH_V | Vov_V | VDSsat_tail_V | VDD_min_V | headroom_data_V | headroom_tail_V | gmR_hold | C_out_fF | t_out_ps | line_pct | regenerates |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt:1.8:27 | 94 | 2.292 | 430.9 | 0.8481 | 0.01772 | 0.1116 | 1.009 | 0.6801 | 0.2739 | 1.672 | 8.952 | 14.16 | 8.673 | True |
-| ss:1.62:125 | 85.7 | 2.371 | 406.4 | 0.7953 | 0.05054 | 0.1429 | 1.049 | 0.6384 | 0.2337 | 1.293 | 9.06 | 14.82 | 6.505 | True |
-| ff:1.98:-40 | 95.78 | 2.273 | 435.4 | 0.8662 | -0.006922 | 0.08361 | 0.9543 | 0.695 | 0.3115 | 2.052 | 8.833 | 13.86 | 11.84 | True |
+| tt:1.8:27 | 98.18 | 2.339 | 459.3 | 0.8517 | 0.02988 | 0.1246 | 1.056 | 0.683 | 0.1835 | 1.466 | 7.327 | 11.83 | 8.726 | True |
+| ss:1.62:125 | 96.1 | 2.42 | 465.1 | 0.7982 | 0.07058 | 0.1637 | 1.126 | 0.6358 | 0.1386 | 1.213 | 7.604 | 12.7 | 7.05 | True |
+| ff:1.98:-40 | 99.57 | 2.32 | 461.9 | 0.8699 | 0.002798 | 0.09348 | 0.9938 | 0.6981 | 0.2221 | 1.764 | 7.096 | 11.36 | 11.53 | True |
 
 ### folded
 
 | corner | Iss_uA | RL_kohm | swing_mV | VTH_V | Vov_V | VDSsat_tail_V | VDD_min_V | headroom_data_V | headroom_tail_V | gmR_hold | C_out_fF | t_out_ps | line_pct | regenerates |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt:1.8:27 | 43.19 | 4.576 | 395.3 | 0.8516 | 0.01095 | 0.09913 | 0.9723 | 0.6877 | 0.7352 | 1.452 | 4.572 | 14.44 | 5.134 | True |
-| ss:1.62:125 | 40 | 4.757 | 380.6 | 0.7996 | 0.04122 | 0.1339 | 0.9772 | 0.6426 | 0.5425 | 1.109 | 4.61 | 15.13 | 3.972 | True |
-| ff:1.98:-40 | 49.93 | 4.528 | 452.2 | 0.8687 | -0.003853 | 0.07279 | 0.9741 | 0.6951 | 0.9385 | 1.955 | 4.593 | 14.35 | 5.986 | True |
+| tt:1.8:27 | 36.46 | 4.576 | 333.7 | 0.8524 | 0.0001964 | 0.09301 | 0.9363 | 0.6971 | 0.7516 | 1.294 | 5.519 | 17.43 | 5.404 | True |
+| ss:1.62:125 | 33.9 | 4.757 | 322.6 | 0.8009 | 0.02921 | 0.1264 | 0.94 | 0.6513 | 0.5611 | 0.9872 | 5.763 | 18.92 | 4.191 | False |
+| ff:1.98:-40 | 42.34 | 4.528 | 383.5 | 0.8692 | -0.01332 | 0.0682 | 0.9384 | 0.7062 | 0.9527 | 1.755 | 5.342 | 16.69 | 6.237 | True |
 
 ### lvfolded
 
 | corner | Iss_uA | RL_kohm | swing_mV | VTH_V | Vov_V | VDSsat_tail_V | VDD_min_V | headroom_data_V | headroom_tail_V | gmR_hold | C_out_fF | t_out_ps | line_pct | regenerates |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt:1.8:27 | 42.09 | 4.576 | 385.2 | 0.8517 | 0.009662 | 0.1006 | 0.9673 | 0.6895 | 0.6561 | 1.419 | 4.563 | 14.41 | 5.533 | True |
-| ss:1.62:125 | 41.58 | 4.757 | 395.6 | 0.7996 | 0.04162 | 0.137 | 0.9817 | 0.6391 | 0.4557 | 1.101 | 4.61 | 15.13 | 4.118 | True |
-| ff:1.98:-40 | 44.03 | 4.528 | 398.8 | 0.8691 | -0.01115 | 0.07085 | 0.9464 | 0.7038 | 0.8685 | 1.782 | 4.55 | 14.22 | 6.625 | True |
+| tt:1.8:27 | 35.08 | 4.576 | 321.1 | 0.8526 | -0.001727 | 0.09396 | 0.9294 | 0.6992 | 0.6772 | 1.25 | 5.504 | 17.38 | 5.844 | True |
+| ss:1.62:125 | 34.9 | 4.757 | 332.1 | 0.8009 | 0.0296 | 0.1293 | 0.9431 | 0.6491 | 0.4785 | 0.9776 | 5.762 | 18.92 | 4.368 | False |
+| ff:1.98:-40 | 36.81 | 4.528 | 333.3 | 0.8695 | -0.02105 | 0.06604 | 0.9107 | 0.7136 | 0.8858 | 1.573 | 5.291 | 16.53 | 6.903 | True |
 
 ### boosted
 
 | corner | Iss_uA | RL_kohm | swing_mV | VTH_V | Vov_V | VDSsat_tail_V | VDD_min_V | headroom_data_V | headroom_tail_V | gmR_hold | C_out_fF | t_out_ps | line_pct | regenerates |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt:1.8:27 | 70 | 2.292 | 320.9 | 0.8521 | 0.003328 | 0.1088 | 0.9423 | 0.702 | 0.2849 | 1.563 | 7.039 | 11.13 | 8.75 | True |
-| ss:1.62:125 | 68 | 2.371 | 322.4 | 0.7998 | 0.03857 | 0.1433 | 0.9962 | 0.6559 | 0.2428 | 1.277 | 7.193 | 11.77 | 6.318 | True |
-| ff:1.98:-40 | 71.04 | 2.273 | 323 | 0.8694 | -0.01986 | 0.08076 | 0.8906 | 0.7169 | 0.3215 | 2.042 | 6.81 | 10.68 | 12.1 | True |
+| tt:1.8:27 | 70.28 | 2.292 | 322.2 | 0.8521 | 0.003596 | 0.1089 | 0.9434 | 0.7019 | 0.2848 | 1.567 | 8.816 | 13.94 | 8.738 | True |
+| ss:1.62:125 | 68.57 | 2.371 | 325.2 | 0.7998 | 0.03923 | 0.1437 | 0.9987 | 0.6555 | 0.2425 | 1.285 | 9.334 | 15.27 | 6.302 | True |
+| ff:1.98:-40 | 71 | 2.273 | 322.8 | 0.8694 | -0.01989 | 0.08075 | 0.8904 | 0.7169 | 0.3215 | 2.04 | 8.23 | 12.91 | 12.1 | True |
 
