@@ -369,8 +369,13 @@ class Router:
             self.occ[n] = -1
 
 
-def draw(cell: db.Cell, grid: Grid, routes: list[Routed]) -> None:
-    """Draw routed nets: pads at every used node, wires between neighbours, via1 at layer changes."""
+def draw(cell: db.Cell, grid: Grid, routes: list[Routed], router: "Router | None" = None) -> None:
+    """Draw routed nets: pads at every used node, wires between neighbours, via1 at layer changes.
+
+    A node that a shape of the same net (a device pin, an obstacle) reaches within clearance also
+    keeps the full pad (`router.ok`): that shape overlaps the pad, not necessarily the narrow wire,
+    and a wire beside it would leave a same-net notch under m1.2 (seen on the boosted latch: a
+    0.06 um gap between a pin bar and a wire turning beside it)."""
     ly = cell.layout()
     h = R.VIA_PAD / 2
     hw = WIRE_W / 2
@@ -381,6 +386,8 @@ def draw(cell: db.Cell, grid: Grid, routes: list[Routed]) -> None:
         # between nodes a wire of WIRE_W (less C to substrate and to the neighbouring tracks)
         wired = {n for a, b in r.edges if a[0] == b[0] for n in (a, b)}
         pads = {n for a, b in r.edges if a[0] != b[0] for n in (a, b)} | (set(r.nodes) - wired)
+        if router is not None:
+            pads |= {n for n in r.nodes if router.ok[r.net][n] > 0}
         for (l, i, j) in pads:
             x, y = grid.xy(i, j)
             regs[l].insert(db.DBox(x - h, y - h, x + h, y + h).to_itype(ly.dbu))
@@ -449,7 +456,7 @@ def route(cell: db.Cell, terminals: list[Terminal], area: db.DBox, obstacles=(),
             except RoutingError:
                 failed.append(n)
         if not failed:
-            draw(cell, grid, routes)
+            draw(cell, grid, routes, rt)
             return routes
         order = failed + [n for n in order if n not in failed]
     raise RoutingError(failed)
