@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import re
 import shutil
+from pathlib import Path
 
 import klayout.db as db
 import numpy as np
@@ -164,9 +165,10 @@ def test_lef_label_without_pin_shape_is_an_error(tmp_path):
 @pytest.mark.parametrize("which", ["latch", "bias"])
 def test_lef_of_real_layout(design, tmp_path, which):
     c = design[1] if which == "latch" else design[2]
-    gds = BUILD / "gds" / f"{c.name}.gds"
-    if not gds.exists():
-        pytest.skip(f"{gds} not built (make gds TOP={c.name})")
+    # the layout is built here (a clean clone has no build/gds): the LEF must read back from it
+    from dicml.layout import cells
+    gds, _ = cells.build(c.name, tmp_path / "gds")
+    gds = Path(gds)
     out = lef.write_lef(gds, tmp_path / f"{c.name}.lef", c.name, pin_order=list(c.pins))
     back = lef.read_back(out)[c.name]
     assert set(back["pins"]) == set(c.pins)
