@@ -235,3 +235,10 @@
   from the ngspice op, wiring added) gave 35 ps against 63 ps measured: the op capacitances miss
   about half of the output's (AC-measured per side in track mode with the load latch: 14.0 fF
   schematic, 18.7 fF extracted, against 7.3 fF from the op's cgg/capbd). Not committed.
+- **CI share (clean clone, `.ci/run`, DICML_JOBS=3 on a shared 8-core machine, 2026-12-16):** venv +
+  `make test` 452 s (194 passed), `dicml check --topology conventional --view extracted` 761 s
+  (63 rows, CHECK PASS), total 1213 s (20 min). On 2 cores expect about 1.5x: ~30 of the 60 min.
+- The schematic view of the conventional latch fails supply-current ripple (15.7-16.8 %): the
+  schematic carries the shared-diffusion junction estimate of ST/SH (their kick at every clock edge)
+  but none of the Q/QB wiring capacitance that evens it out; extracted 13.0-14.0 %. CI holds the
+  extracted view, the sign-off view (docs/architecture.md).
