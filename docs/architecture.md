@@ -65,6 +65,20 @@ series, nfet MOS capacitor to VSS at the pin). The outputs carry no DC current.
   diode-connected nfet of 1.04 tail units: the former in-latch diode, so about 24 µA per unit as on
   main; `divider.IDEAL_DIODE_UNITS`), for comparison. Every latch figure's note says which.
 
+## What counts as a signed-off block
+
+A block is signed off when all of these hold, each shown by a command that ends in one PASS line:
+- DRC: zero errors on KLayout's sky130A_mr.drc and Magic's full deck, and dicml's guard-ring rule
+  (`make drc TOP=<cell>`);
+- LVS: netgen "Circuits match uniquely" against the schematic netlist dicml generated, pins matched
+  by name, no property error, no black box of our own cells (`make lvs TOP=<cell>`);
+- every spec row that applies to it met on the Magic R-C extracted netlist (`make pex`), at tt,
+  ss:1.62:125 and ff:1.98:-40 and under the 30-run fixed-seed Monte Carlo, with the latches biased by
+  the bias block (`dicml check --topology <t> --view extracted`: CHECK PASS).
+CI holds all three for the winning latch and the bias block (tests/test_signoff.py for DRC/LVS of
+every registered cell; `.ci/run` for the extracted check). The schematic view is a design aid: its
+figures are reported beside the extracted ones but do not sign anything off.
+
 ## Units
 
 Sizes in µm everywhere in Circuit and layout (the model library sets `.option scale=1.0u`).
