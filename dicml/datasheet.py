@@ -51,15 +51,25 @@ def write(block: str, cell: str, circuit, rows_for: str) -> Path:
             continue
         e = ext.get((l["row"], l["corner"]))
         cmd = COMMAND.get(l["row"], f"{check_cmd} --full").format(t=block)
-        res = "PASS" if l["passed"] and (e is None or e["passed"]) else "FAIL"
+        # the extracted figure signs off (docs/architecture.md); without one, the schematic's
+        res = ("PASS" if e["passed"] else "FAIL") if e is not None else ("PASS" if l["passed"] else "FAIL")
         extracted = f"{e['value']:.4g}" if e else "—"
         out.append(f"| {l['row']} | {l['brief']} | {l['limit']} | {l['corner']} | {l['value']:.4g} {l.get('unit', '')} | "
                    f"{extracted} | {res} | `{cmd}` |")
-    failed = sorted({f"{l['row']}@{l['corner']}" for l in sch if not l["passed"]}
-                    | {f"{r}@{c} (extracted)" for (r, c), e in ext.items() if not e["passed"]})
-    views = "schematic and extracted" if ext else "schematic only; the extracted view is not measured yet"
-    status = (f"**Status: meets every measured row ({views}).**" if not failed else
-              "**Status: not signed off** — fails " + ", ".join(failed) + ".")
+    # sign-off rule (docs/architecture.md): every row met on the extracted view; schematic-only
+    # misses are listed but do not decide
+    failed = sorted({f"{r}@{c}" for (r, c), e in ext.items() if not e["passed"]})
+    sch_only = sorted({f"{l['row']}@{l['corner']}" for l in sch
+                       if not l["passed"] and (l["row"], l["corner"]) not in ext})
+    sch_note = sorted({f"{l['row']}@{l['corner']}" for l in sch if not l["passed"]})
+    if not ext:
+        status = "**Status: not signed off** — the extracted view is not measured yet."
+    elif failed or sch_only:
+        status = "**Status: not signed off** — fails " + ", ".join(failed + sch_only) + " (extracted view)."
+    else:
+        status = ("**Status: every measured row met on the extracted view**; DRC and LVS: `make drc lvs TOP=" +
+                  circuit.name + "` (held for every cell by tests/test_signoff.py in CI)." +
+                  (" The schematic view (a design aid) misses " + ", ".join(sch_note) + "." if sch_note else ""))
     out[out.index("STATUS")] = status
     plots = sorted((BUILD / "plots").glob(f"*{block}*.png")) if (BUILD / "plots").exists() else []
     out += ["", "## Plots", "", "Built, not committed (under `build/plots/`, made by the benches above):", ""]

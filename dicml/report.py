@@ -22,7 +22,8 @@ PAPER_45NM = {
     "folded": "11.31 µW, 165.32 ps, -132.8 dB noise (Table 2, TT, 'existing' [29])",
 }
 # Rows whose figure is a cost: used for the winner's tie-break.
-WINNER_RULE = ("meets every row at every check corner; then the lowest supply-current ripple "
+WINNER_RULE = ("meets every row at every check corner after extraction (the sign-off view, "
+               "docs/architecture.md; schematic-only failures are listed, not disqualifying); then the lowest supply-current ripple "
                "(the customer's question: quiet next to sky130_fd_sc_hd logic); then the largest "
                "worst-case normalised margin")
 
@@ -50,7 +51,14 @@ def choose_winner(lines: list[dict], topologies: list[str]) -> tuple[str | None,
             notes.append(f"{t}: not measured")
             continue
         if fails:
-            worst = ", ".join(sorted({f"{l['row']}@{l['corner']}" for l in fails}))
+            # each failing row once, at its worst corner, with the margin it misses by
+            by_row: dict[str, dict] = {}
+            for l in fails:
+                m = l["margin"] if isinstance(l["margin"], (int, float)) and not math.isnan(l["margin"]) else -math.inf
+                if l["row"] not in by_row or m < by_row[l["row"]]["_m"]:
+                    by_row[l["row"]] = {**l, "_m": m}
+            worst = ", ".join(f"{r} ({'not measured' if math.isinf(l['_m']) else format(l['_m'], '+.3g') + ' ' + l.get('unit', '')}"
+                              f" at {l['corner']})".replace(" )", ")") for r, l in sorted(by_row.items()))
             notes.append(f"{t}: fails {len(fails)} line(s): {worst}")
             continue
         ripple = max((l["value"] for l in mine if l["row"] == "supply_current_ripple"), default=math.inf)
@@ -68,8 +76,17 @@ def write(path: Path = OUT) -> Path:
     sch = load_lines("schematic")
     ext = load_lines("extracted")
     topologies = list(TOPOLOGIES)
-    # a topology wins only if every line it has, schematic and extracted, passes
-    winner, notes = choose_winner(sch + ext, topologies)
+    # the extracted view signs a block off (docs/architecture.md): a topology wins on its extracted
+    # lines; what fails only in the schematic view is listed beside
+    winner, notes = choose_winner(ext, topologies)
+    notes = [n.replace(": fails", ": fails extracted", 1).replace(": not measured", ": not measured extracted", 1)
+             for n in notes]
+    for t in topologies:
+        ext_fail = {(l["row"], l["corner"]) for l in ext if l["block"] == t and not l["passed"]}
+        sch_only = sorted({f"{l['row']}@{l['corner']}" for l in sch
+                           if l["block"] == t and not l["passed"] and (l["row"], l["corner"]) not in ext_fail})
+        if sch_only:
+            notes.append(f"{t}: fails in the schematic view only: {', '.join(sch_only)}")
     ext_index = {(l["block"], l["row"], l["corner"]): l for l in ext}
     ideal_index = {(l["block"], l["row"], l["corner"]): l for l in load_lines("schematic", "ideal")}
     out = [

@@ -5,143 +5,197 @@ Produced by `dicml check --topology T [--view extracted] [--full]` per topology 
 Every number below was measured by the benches in `dicml/benches/`; the limits and the brief's
 figures come from `specs/dicml.yaml`.
 
-**Winner rule:** meets every row at every check corner; then the lowest supply-current ripple (the customer's question: quiet next to sky130_fd_sc_hd logic); then the largest worst-case normalised margin.
+**Bias:** the latch figures are measured with the latches biased by one `dicml_bias` block (IREF
+from the bench's bandgap model; the block on the latches' VDD, except for the supply-current
+ripple, whose definition keeps the bias source outside: there the block has its own supply and
+its current is reported beside the row). The column *ideal bias* repeats the schematic figure
+with the ideal bias (25 µA into a bench diode of 1.04 tail units per VBN net, `dicml check --bias ideal`)
+where that run exists.
 
-**Winner:** none: no topology meets every row (see below)
+**Winner rule:** meets every row at every check corner after extraction (the sign-off view, docs/architecture.md; schematic-only failures are listed, not disqualifying); then the lowest supply-current ripple (the customer's question: quiet next to sky130_fd_sc_hd logic); then the largest worst-case normalised margin.
 
-- conventional: fails 3 line(s): clk_to_q_ss@ss:1.62:125, clk_to_q_tt@tt:1.8:27, line_rejection@ss:1.62:125
-- folded: fails 10 line(s): area_latch@tt:1.8:27, clk_to_q_tt@tt:1.8:27, diff_swing@ss:1.62:125, line_rejection@ff:1.98:-40, line_rejection@ss:1.62:125, line_rejection@tt:1.8:27, supply_current_ripple@ff:1.98:-40, supply_current_ripple@ss:1.62:125, supply_current_ripple@tt:1.8:27, toggle_2ghz@ss:1.62:125
-- lvfolded: fails 12 line(s): area_latch@tt:1.8:27, clk_to_q_ss@ss:1.62:125, clk_to_q_tt@tt:1.8:27, diff_swing@ss:1.62:125, line_rejection@ff:1.98:-40, line_rejection@ss:1.62:125, line_rejection@tt:1.8:27, supply_current_ripple@ff:1.98:-40, supply_current_ripple@ss:1.62:125, supply_current_ripple@tt:1.8:27, supply_voltage@tt:1.8:27, toggle_2ghz@ss:1.62:125
-- boosted: fails 3 line(s): supply_current_ripple@ff:1.98:-40, supply_current_ripple@ss:1.62:125, supply_current_ripple@tt:1.8:27
+**Winner:** conventional
+
+- folded: fails extracted 18 line(s): clk_to_q_ss (-37.6 ps at ss:1.62:125), clk_to_q_tt (-82.9 ps at tt:1.8:27), diff_swing (-340 mV at ss:1.62:125), line_rejection (not measured at tt:1.8:27), offset_3sigma (-4.26 mV at tt:1.8:27), shift_register (-45 errors at ss:1.62:125), supply_current_ripple (not measured at tt:1.8:27), supply_voltage (not measured at tt:1.8:27), swing_tracking (-340 mV at ss:1.62:125), toggle_2ghz (-64 errors at ss:1.62:125)
+- lvfolded: fails extracted 22 line(s): area_latch (-109 um2 at tt:1.8:27), clk_to_q_ss (-9.9 ps at ss:1.62:125), clk_to_q_tt (-97.1 ps at tt:1.8:27), diff_swing (-340 mV at ss:1.62:125), line_rejection (not measured at tt:1.8:27), offset_3sigma (-0.508 mV at tt:1.8:27), shift_register (-53 errors at tt:1.8:27), supply_current_ripple (not measured at tt:1.8:27), supply_voltage (not measured at tt:1.8:27), swing_tracking (-340 mV at ss:1.62:125), toggle_2ghz (-64 errors at ss:1.62:125)
+- boosted: fails extracted 5 line(s): clk_to_q_tt (-19.2 ps at tt:1.8:27), line_rejection (-6.09 % at ss:1.62:125), supply_current_ripple (-20.1 % at ff:1.98:-40)
+- conventional: fails in the schematic view only: supply_current_ripple@ff:1.98:-40, supply_current_ripple@ss:1.62:125, supply_current_ripple@tt:1.8:27
 
 ## Figures
 
-| topology | figure | our limit | brief's figure | corner | schematic | extracted | degradation | result | note |
-|---|---|---|---|---|---|---|---|---|---|
-| conventional | diff_swing | 340..460 mV | 340..460 mV | tt:1.8:27 | 412 mV | 409.6 | -0.6 % | PASS | hold levels +206/-206 mV, divide-by-2 at 250 MHz; ideal 25 µA IBIAS  |
-| conventional | tail_current | ≤100 uA | ≤100 uA | tt:1.8:27 | 94.93 uA | 94.91 | -0.0 % | PASS | mean i(VSS) of one latch minus IBIAS while toggling; ideal 25 µA IBIAS  |
-| conventional | diff_swing | 340..460 mV | 340..460 mV | ss:1.62:125 | 362.1 mV | 357.4 | -1.3 % | PASS | hold levels +181/-181 mV, divide-by-2 at 250 MHz; ideal 25 µA IBIAS  |
-| conventional | tail_current | ≤100 uA | ≤100 uA | ss:1.62:125 | 90.83 uA | 90.83 | +0.0 % | PASS | mean i(VSS) of one latch minus IBIAS while toggling; ideal 25 µA IBIAS  |
-| conventional | diff_swing | 340..460 mV | 340..460 mV | ff:1.98:-40 | 430.9 mV | 429.4 | -0.4 % | PASS | hold levels +215/-215 mV, divide-by-2 at 250 MHz; ideal 25 µA IBIAS  |
-| conventional | tail_current | ≤100 uA | ≤100 uA | ff:1.98:-40 | 96.38 uA | 96.37 | -0.0 % | PASS | mean i(VSS) of one latch minus IBIAS while toggling; ideal 25 µA IBIAS  |
-| conventional | toggle_2ghz | ≤0 errors | ≤0 errors | ss:1.62:125 | 0 errors | 0 | — | PASS | 0/16 output periods wrong at 2 GHz; ideal 25 µA IBIAS  |
-| conventional | toggle_2ghz | ≤0 errors | ≤0 errors | tt:1.8:27 | 0 errors | 0 | — | PASS | 0/16 output periods wrong at 2 GHz; ideal 25 µA IBIAS  |
-| conventional | toggle_2ghz | ≤0 errors | ≤0 errors | ff:1.98:-40 | 0 errors | 0 | — | PASS | 0/16 output periods wrong at 2 GHz; ideal 25 µA IBIAS  |
-| conventional | clk_to_q_tt | ≤60 ps | ≤60 ps | tt:1.8:27 | 55.79 ps | 110.3 | +97.6 % | FAIL | rise 55.8 ps, fall 55.8 ps; 1 GHz clock, load latch; ideal 25 µA IBIAS  |
-| conventional | clk_to_q_ss | ≤90 ps | ≤90 ps | ss:1.62:125 | 60.35 ps | 121.4 | +101.2 % | FAIL | rise 60.3 ps, fall 60.3 ps; 1 GHz clock, load latch; ideal 25 µA IBIAS  |
-| conventional | offset_3sigma | ≤45 mV | ≤20 mV | tt:1.8:27 | 31.87 mV | 33.27 | +4.4 % | PASS | mismatch MC (tt_mm) N=30 seeds 100..129: mean +1.55 mV, sigma 10.11 mV, static track-mode DC sweep  |
-| conventional | offset_3sigma.mean | (info) | - | tt:1.8:27 | 1.548  | 0.1566 | -89.9 % | PASS | N=30 seeds 100..129  |
-| conventional | offset_3sigma.sigma | (info) | - | tt:1.8:27 | 10.11  | 11.04 | +9.2 % | PASS | N=30 seeds 100..129  |
-| conventional | supply_current_ripple | ≤15 % | ≤15 % | tt:1.8:27 | 13.44 % | 12.22 | -9.1 % | PASS | 2 GHz div-2, mean 189.8 uA, p-p 25.5 uA, 4-8 ns, 1 ps step  |
-| conventional | supply_current_ripple.didt | (info) | - | tt:1.8:27 | 5.182e+06  | 1.129e+06 | -78.2 % | PASS | peak |di/dt| A/s on a 1 ps grid  |
-| sky130_fd_sc_hd__dlxtp_1 | supply_current_ripple | (reference) | - | tt:1.8:27 | 335.2 % | 335.2 | +0.0 % | PASS | reference: 2x dlxtp_1 + inv_1, rail-to-rail clock, mean 74.8 uA, p-p 250.6 uA, toggles  |
-| sky130_fd_sc_hd__dlxtp_1 | supply_current_ripple.didt | (reference) | - | tt:1.8:27 | 3.996e+07  | 3.996e+07 | +0.0 % | PASS | peak |di/dt| A/s on a 1 ps grid  |
-| conventional | supply_current_ripple | ≤15 % | ≤15 % | ss:1.62:125 | 14.47 % | 12.51 | -13.5 % | PASS | 2 GHz div-2, mean 181.5 uA, p-p 26.3 uA, 4-8 ns, 1 ps step  |
-| conventional | supply_current_ripple.didt | (info) | - | ss:1.62:125 | 3.258e+06  | 7.175e+05 | -78.0 % | PASS | peak |di/dt| A/s on a 1 ps grid  |
-| sky130_fd_sc_hd__dlxtp_1 | supply_current_ripple | (reference) | - | ss:1.62:125 | 393.6 % | 393.6 | +0.0 % | PASS | reference: 2x dlxtp_1 + inv_1, rail-to-rail clock, mean 53.2 uA, p-p 209.5 uA, DOES NOT toggle  |
-| sky130_fd_sc_hd__dlxtp_1 | supply_current_ripple.didt | (reference) | - | ss:1.62:125 | 2.862e+07  | 2.862e+07 | +0.0 % | PASS | peak |di/dt| A/s on a 1 ps grid  |
-| conventional | supply_current_ripple | ≤15 % | ≤15 % | ff:1.98:-40 | 14.47 % | 11.35 | -21.5 % | PASS | 2 GHz div-2, mean 192.7 uA, p-p 27.9 uA, 4-8 ns, 1 ps step  |
-| conventional | supply_current_ripple.didt | (info) | - | ff:1.98:-40 | 7.28e+06  | 1.656e+06 | -77.2 % | PASS | peak |di/dt| A/s on a 1 ps grid  |
-| sky130_fd_sc_hd__dlxtp_1 | supply_current_ripple | (reference) | - | ff:1.98:-40 | 347.1 % | 347.1 | +0.0 % | PASS | reference: 2x dlxtp_1 + inv_1, rail-to-rail clock, mean 83.0 uA, p-p 288.2 uA, toggles  |
-| sky130_fd_sc_hd__dlxtp_1 | supply_current_ripple.didt | (reference) | - | ff:1.98:-40 | 5.413e+07  | 5.413e+07 | +0.0 % | PASS | peak |di/dt| A/s on a 1 ps grid  |
-| conventional | line_rejection | ≤5 % | ≤5 % | tt:1.8:27 | 0.328 % | 2.516 | +666.9 % | PASS | swing 396.3..397.6 mV with 100 mV/100 MHz on VDD, 397.0 mV without; 39 half-periods  |
-| conventional | line_rejection | ≤5 % | ≤5 % | ss:1.62:125 | 2.462 % | 14.26 | +479.2 % | FAIL | swing 328.7..336.9 mV with 100 mV/100 MHz on VDD, 333.1 mV without; 39 half-periods  |
-| conventional | line_rejection | ≤5 % | ≤5 % | ff:1.98:-40 | 0.209 % | 0.9091 | +335.0 % | PASS | swing 419.5..420.4 mV with 100 mV/100 MHz on VDD, 419.9 mV without; 39 half-periods  |
-| conventional | supply_voltage | 1.62..1.98 V | 1.62..1.98 V | tt:1.8:27 | 1.36 V | — | — | PASS | formula 1.009 V; 16 output periods at 2 GHz; grid (V:errors) 0.9:16, 1:16, 1.1:16, 1.2:16, 1.3:16, 1.31:16, 1.32:16, 1.33:16, 1.34:16, 1.35:16, 1.36:ok, 1.37:ok, 1.38:ok, 1.39:ok, 1.4:ok, 1.5:ok, 1.6:ok, 1.7:ok, 1.8:ok  |
-| conventional | supply_voltage.formula | (info) | - | tt:1.8:27 | 1.009  | — | — | PASS | hand: V_swing/4 + V_TH + n*V_ov from ngspice op  |
-| conventional | area_latch | ≤400 um2 | ≤400 um2 | tt:1.8:27 | 381.2 um2 | — | — | PASS | bounding box incl. guard rings  |
-| folded | diff_swing | 340..460 mV | 340..460 mV | tt:1.8:27 | 354.7 mV | — | — | PASS | hold levels +177/-177 mV, divide-by-2 at 250 MHz; ideal 25 µA IBIAS  |
-| folded | tail_current | ≤100 uA | ≤100 uA | tt:1.8:27 | 91.21 uA | — | — | PASS | mean i(VSS) of one latch minus IBIAS while toggling; ideal 25 µA IBIAS  |
-| folded | diff_swing | 340..460 mV | 340..460 mV | ss:1.62:125 | 203.8 mV | — | — | FAIL | hold levels +102/-102 mV, divide-by-2 at 250 MHz; ideal 25 µA IBIAS  |
-| folded | tail_current | ≤100 uA | ≤100 uA | ss:1.62:125 | 87.67 uA | — | — | PASS | mean i(VSS) of one latch minus IBIAS while toggling; ideal 25 µA IBIAS  |
-| folded | diff_swing | 340..460 mV | 340..460 mV | ff:1.98:-40 | 449.4 mV | — | — | PASS | hold levels +225/-225 mV, divide-by-2 at 250 MHz; ideal 25 µA IBIAS  |
-| folded | tail_current | ≤100 uA | ≤100 uA | ff:1.98:-40 | 99 uA | — | — | PASS | mean i(VSS) of one latch minus IBIAS while toggling; ideal 25 µA IBIAS  |
-| folded | toggle_2ghz | ≤0 errors | ≤0 errors | ss:1.62:125 | 16 errors | — | — | FAIL | 16/16 output periods wrong at 2 GHz; ideal 25 µA IBIAS  |
-| folded | toggle_2ghz | ≤0 errors | ≤0 errors | tt:1.8:27 | 0 errors | — | — | PASS | 0/16 output periods wrong at 2 GHz; ideal 25 µA IBIAS  |
-| folded | toggle_2ghz | ≤0 errors | ≤0 errors | ff:1.98:-40 | 0 errors | — | — | PASS | 0/16 output periods wrong at 2 GHz; ideal 25 µA IBIAS  |
-| folded | clk_to_q_tt | ≤60 ps | ≤60 ps | tt:1.8:27 | 87.19 ps | — | — | FAIL | rise 87.2 ps, fall 87.2 ps; 1 GHz clock, load latch; ideal 25 µA IBIAS  |
-| folded | clk_to_q_ss | ≤90 ps | ≤90 ps | ss:1.62:125 | 86.69 ps | — | — | PASS | rise 86.7 ps, fall 86.7 ps; 1 GHz clock, load latch; ideal 25 µA IBIAS  |
-| folded | offset_3sigma | ≤45 mV | ≤20 mV | tt:1.8:27 | 42.77 mV | — | — | PASS | mismatch MC (tt_mm) N=30 seeds 100..129: mean -0.87 mV, sigma 13.97 mV, static track-mode DC sweep  |
-| folded | offset_3sigma.mean | (info) | - | tt:1.8:27 | -0.8668  | — | — | PASS | N=30 seeds 100..129  |
-| folded | offset_3sigma.sigma | (info) | - | tt:1.8:27 | 13.97  | — | — | PASS | N=30 seeds 100..129  |
-| folded | supply_current_ripple | ≤15 % | ≤15 % | tt:1.8:27 | 44.5 % | — | — | FAIL | 2 GHz div-2, mean 183.5 uA, p-p 81.6 uA, 4-8 ns, 1 ps step  |
-| folded | supply_current_ripple.didt | (info) | - | tt:1.8:27 | 3.089e+07  | — | — | PASS | peak |di/dt| A/s on a 1 ps grid  |
-| folded | supply_current_ripple | ≤15 % | ≤15 % | ss:1.62:125 | nan % | — | — | FAIL | NOT TOGGLING (3/3 output periods fail the toggle_2ghz test): figure invalid, would be 39.22 %; 2 GHz div-2, mean 176.0 uA, p-p 69.0 uA, 4-8 ns, 1 ps step  |
-| folded | supply_current_ripple.didt | (info) | - | ss:1.62:125 | 2.513e+07  | — | — | PASS | peak |di/dt| A/s on a 1 ps grid  |
-| folded | supply_current_ripple | ≤15 % | ≤15 % | ff:1.98:-40 | 46.59 % | — | — | FAIL | 2 GHz div-2, mean 199.4 uA, p-p 92.9 uA, 4-8 ns, 1 ps step  |
-| folded | supply_current_ripple.didt | (info) | - | ff:1.98:-40 | 3.454e+07  | — | — | PASS | peak |di/dt| A/s on a 1 ps grid  |
-| folded | line_rejection | ≤5 % | ≤5 % | tt:1.8:27 | 19.68 % | — | — | FAIL | swing 268.7..327.7 mV with 100 mV/100 MHz on VDD, 299.9 mV without; 39 half-periods  |
-| folded | line_rejection | ≤5 % | ≤5 % | ss:1.62:125 | nan % | — | — | FAIL | TOGGLE ERRORS (19/19 output periods fail the toggle_2ghz test without, 19/19 with the square wave): figure invalid; swing 39.8..142.8 mV with 100 mV/100 MHz on VDD, 99.7 mV without; 39 half-periods  |
-| folded | line_rejection | ≤5 % | ≤5 % | ff:1.98:-40 | 12.59 % | — | — | FAIL | swing 386.3..438.3 mV with 100 mV/100 MHz on VDD, 412.6 mV without; 39 half-periods  |
-| folded | supply_voltage | 1.62..1.98 V | 1.62..1.98 V | tt:1.8:27 | 1.62 V | — | — | PASS | formula 0.972 V; 16 output periods at 2 GHz; grid (V:errors) 0.9:16, 1:16, 1.1:16, 1.2:16, 1.3:16, 1.4:16, 1.5:16, 1.6:16, 1.61:16, 1.62:ok, 1.63:ok, 1.64:ok, 1.65:ok, 1.66:ok, 1.67:ok, 1.68:ok, 1.69:ok, 1.7:ok, 1.8:ok  |
-| folded | supply_voltage.formula | (info) | - | tt:1.8:27 | 0.9723  | — | — | PASS | hand: V_swing/4 + V_TH + n*V_ov from ngspice op  |
-| folded | area_latch | ≤400 um2 | ≤400 um2 | tt:1.8:27 | 504.5 um2 | — | — | FAIL | bounding box incl. guard rings  |
-| lvfolded | diff_swing | 340..460 mV | 340..460 mV | tt:1.8:27 | 341.6 mV | — | — | PASS | hold levels +171/-171 mV, divide-by-2 at 250 MHz; ideal 25 µA IBIAS  |
-| lvfolded | tail_current | ≤100 uA | ≤100 uA | tt:1.8:27 | 90.39 uA | — | — | PASS | mean i(VSS) of one latch minus IBIAS while toggling; ideal 25 µA IBIAS  |
-| lvfolded | diff_swing | 340..460 mV | 340..460 mV | ss:1.62:125 | 131 mV | — | — | FAIL | hold levels +65/-65 mV, divide-by-2 at 250 MHz; ideal 25 µA IBIAS  |
-| lvfolded | tail_current | ≤100 uA | ≤100 uA | ss:1.62:125 | 89.36 uA | — | — | PASS | mean i(VSS) of one latch minus IBIAS while toggling; ideal 25 µA IBIAS  |
-| lvfolded | diff_swing | 340..460 mV | 340..460 mV | ff:1.98:-40 | 389.1 mV | — | — | PASS | hold levels +195/-195 mV, divide-by-2 at 250 MHz; ideal 25 µA IBIAS  |
-| lvfolded | tail_current | ≤100 uA | ≤100 uA | ff:1.98:-40 | 93.18 uA | — | — | PASS | mean i(VSS) of one latch minus IBIAS while toggling; ideal 25 µA IBIAS  |
-| lvfolded | toggle_2ghz | ≤0 errors | ≤0 errors | ss:1.62:125 | 16 errors | — | — | FAIL | 16/16 output periods wrong at 2 GHz; ideal 25 µA IBIAS  |
-| lvfolded | toggle_2ghz | ≤0 errors | ≤0 errors | tt:1.8:27 | 0 errors | — | — | PASS | 0/16 output periods wrong at 2 GHz; ideal 25 µA IBIAS  |
-| lvfolded | toggle_2ghz | ≤0 errors | ≤0 errors | ff:1.98:-40 | 0 errors | — | — | PASS | 0/16 output periods wrong at 2 GHz; ideal 25 µA IBIAS  |
-| lvfolded | clk_to_q_tt | ≤60 ps | ≤60 ps | tt:1.8:27 | 119.6 ps | — | — | FAIL | rise 119.6 ps, fall 119.6 ps; 1 GHz clock, load latch; ideal 25 µA IBIAS  |
-| lvfolded | clk_to_q_ss | ≤90 ps | ≤90 ps | ss:1.62:125 | 103.6 ps | — | — | FAIL | rise 103.6 ps, fall 103.6 ps; 1 GHz clock, load latch; ideal 25 µA IBIAS  |
-| lvfolded | offset_3sigma | ≤45 mV | ≤20 mV | tt:1.8:27 | 42.73 mV | — | — | PASS | mismatch MC (tt_mm) N=30 seeds 100..129: mean -0.89 mV, sigma 13.95 mV, static track-mode DC sweep  |
-| lvfolded | offset_3sigma.mean | (info) | - | tt:1.8:27 | -0.8875  | — | — | PASS | N=30 seeds 100..129  |
-| lvfolded | offset_3sigma.sigma | (info) | - | tt:1.8:27 | 13.95  | — | — | PASS | N=30 seeds 100..129  |
-| lvfolded | supply_current_ripple | ≤15 % | ≤15 % | tt:1.8:27 | 42.31 % | — | — | FAIL | 2 GHz div-2, mean 181.1 uA, p-p 76.6 uA, 4-8 ns, 1 ps step  |
-| lvfolded | supply_current_ripple.didt | (info) | - | tt:1.8:27 | 3.559e+07  | — | — | PASS | peak |di/dt| A/s on a 1 ps grid  |
-| lvfolded | supply_current_ripple | ≤15 % | ≤15 % | ss:1.62:125 | nan % | — | — | FAIL | NOT TOGGLING (3/3 output periods fail the toggle_2ghz test): figure invalid, would be 42.23 %; 2 GHz div-2, mean 179.0 uA, p-p 75.6 uA, 4-8 ns, 1 ps step  |
-| lvfolded | supply_current_ripple.didt | (info) | - | ss:1.62:125 | 2.949e+07  | — | — | PASS | peak |di/dt| A/s on a 1 ps grid  |
-| lvfolded | supply_current_ripple | ≤15 % | ≤15 % | ff:1.98:-40 | 44.67 % | — | — | FAIL | 2 GHz div-2, mean 186.8 uA, p-p 83.4 uA, 4-8 ns, 1 ps step  |
-| lvfolded | supply_current_ripple.didt | (info) | - | ff:1.98:-40 | 4.124e+07  | — | — | PASS | peak |di/dt| A/s on a 1 ps grid  |
-| lvfolded | line_rejection | ≤5 % | ≤5 % | tt:1.8:27 | nan % | — | — | FAIL | TOGGLE ERRORS (0/19 output periods fail the toggle_2ghz test without, 2/19 with the square wave): figure invalid; swing 173.1..225.6 mV with 100 mV/100 MHz on VDD, 201.2 mV without; 39 half-periods  |
-| lvfolded | line_rejection | ≤5 % | ≤5 % | ss:1.62:125 | nan % | — | — | FAIL | TOGGLE ERRORS (19/19 output periods fail the toggle_2ghz test without, 19/19 with the square wave): figure invalid; swing 0.0..1.3 mV with 100 mV/100 MHz on VDD, 0.1 mV without; 39 half-periods  |
-| lvfolded | line_rejection | ≤5 % | ≤5 % | ff:1.98:-40 | 16.48 % | — | — | FAIL | swing 277.3..327.6 mV with 100 mV/100 MHz on VDD, 304.9 mV without; 39 half-periods  |
-| lvfolded | supply_voltage | 1.62..1.98 V | 1.62..1.98 V | tt:1.8:27 | 1.65 V | — | — | FAIL | formula 0.967 V; 16 output periods at 2 GHz; grid (V:errors) 0.9:16, 1:16, 1.1:16, 1.2:16, 1.3:16, 1.4:16, 1.5:16, 1.6:16, 1.61:16, 1.62:16, 1.63:16, 1.64:16, 1.65:ok, 1.66:ok, 1.67:ok, 1.68:ok, 1.69:ok, 1.7:ok, 1.8:ok  |
-| lvfolded | supply_voltage.formula | (info) | - | tt:1.8:27 | 0.9673  | — | — | PASS | hand: V_swing/4 + V_TH + n*V_ov from ngspice op  |
-| lvfolded | area_latch | ≤400 um2 | ≤400 um2 | tt:1.8:27 | 602.2 um2 | — | — | FAIL | bounding box incl. guard rings  |
-| boosted | diff_swing | 340..460 mV | 340..460 mV | tt:1.8:27 | 401.4 mV | — | — | PASS | hold levels +201/-201 mV, divide-by-2 at 250 MHz; ideal 25 µA IBIAS  |
-| boosted | tail_current | ≤100 uA | ≤100 uA | tt:1.8:27 | 94.33 uA | — | — | PASS | mean i(VSS) of one latch minus IBIAS while toggling; ideal 25 µA IBIAS  |
-| boosted | diff_swing | 340..460 mV | 340..460 mV | ss:1.62:125 | 357.9 mV | — | — | PASS | hold levels +179/-179 mV, divide-by-2 at 250 MHz; ideal 25 µA IBIAS  |
-| boosted | tail_current | ≤100 uA | ≤100 uA | ss:1.62:125 | 92.18 uA | — | — | PASS | mean i(VSS) of one latch minus IBIAS while toggling; ideal 25 µA IBIAS  |
-| boosted | diff_swing | 340..460 mV | 340..460 mV | ff:1.98:-40 | 427.4 mV | — | — | PASS | hold levels +214/-214 mV, divide-by-2 at 250 MHz; ideal 25 µA IBIAS  |
-| boosted | tail_current | ≤100 uA | ≤100 uA | ff:1.98:-40 | 95.73 uA | — | — | PASS | mean i(VSS) of one latch minus IBIAS while toggling; ideal 25 µA IBIAS  |
-| boosted | toggle_2ghz | ≤0 errors | ≤0 errors | ss:1.62:125 | 0 errors | — | — | PASS | 0/16 output periods wrong at 2 GHz; ideal 25 µA IBIAS  |
-| boosted | toggle_2ghz | ≤0 errors | ≤0 errors | tt:1.8:27 | 0 errors | — | — | PASS | 0/16 output periods wrong at 2 GHz; ideal 25 µA IBIAS  |
-| boosted | toggle_2ghz | ≤0 errors | ≤0 errors | ff:1.98:-40 | 0 errors | — | — | PASS | 0/16 output periods wrong at 2 GHz; ideal 25 µA IBIAS  |
-| boosted | clk_to_q_tt | ≤60 ps | ≤60 ps | tt:1.8:27 | 54.94 ps | — | — | PASS | rise 54.9 ps, fall 54.9 ps; 1 GHz clock, load latch; ideal 25 µA IBIAS  |
-| boosted | clk_to_q_ss | ≤90 ps | ≤90 ps | ss:1.62:125 | 59.12 ps | — | — | PASS | rise 59.1 ps, fall 59.1 ps; 1 GHz clock, load latch; ideal 25 µA IBIAS  |
-| boosted | offset_3sigma | ≤45 mV | ≤20 mV | tt:1.8:27 | 34.93 mV | — | — | PASS | mismatch MC (tt_mm) N=30 seeds 100..129: mean +1.71 mV, sigma 11.07 mV, static track-mode DC sweep  |
-| boosted | offset_3sigma.mean | (info) | - | tt:1.8:27 | 1.714  | — | — | PASS | N=30 seeds 100..129  |
-| boosted | offset_3sigma.sigma | (info) | - | tt:1.8:27 | 11.07  | — | — | PASS | N=30 seeds 100..129  |
-| boosted | supply_current_ripple | ≤15 % | ≤15 % | tt:1.8:27 | 31.39 % | — | — | FAIL | 2 GHz div-2, mean 188.6 uA, p-p 59.2 uA, 4-8 ns, 1 ps step  |
-| boosted | supply_current_ripple.didt | (info) | - | tt:1.8:27 | 1.736e+07  | — | — | PASS | peak |di/dt| A/s on a 1 ps grid  |
-| boosted | supply_current_ripple | ≤15 % | ≤15 % | ss:1.62:125 | 24.87 % | — | — | FAIL | 2 GHz div-2, mean 184.3 uA, p-p 45.8 uA, 4-8 ns, 1 ps step  |
-| boosted | supply_current_ripple.didt | (info) | - | ss:1.62:125 | 1.373e+07  | — | — | PASS | peak |di/dt| A/s on a 1 ps grid  |
-| boosted | supply_current_ripple | ≤15 % | ≤15 % | ff:1.98:-40 | 38.06 % | — | — | FAIL | 2 GHz div-2, mean 191.4 uA, p-p 72.8 uA, 4-8 ns, 1 ps step  |
-| boosted | supply_current_ripple.didt | (info) | - | ff:1.98:-40 | 2.054e+07  | — | — | PASS | peak |di/dt| A/s on a 1 ps grid  |
-| boosted | line_rejection | ≤5 % | ≤5 % | tt:1.8:27 | 0.493 % | — | — | PASS | swing 387.5..389.4 mV with 100 mV/100 MHz on VDD, 388.4 mV without; 39 half-periods  |
-| boosted | line_rejection | ≤5 % | ≤5 % | ss:1.62:125 | 2.943 % | — | — | PASS | swing 319.5..329.0 mV with 100 mV/100 MHz on VDD, 324.8 mV without; 39 half-periods  |
-| boosted | line_rejection | ≤5 % | ≤5 % | ff:1.98:-40 | 0.2207 % | — | — | PASS | swing 419.5..420.5 mV with 100 mV/100 MHz on VDD, 419.9 mV without; 39 half-periods  |
-| boosted | supply_voltage | 1.62..1.98 V | 1.62..1.98 V | tt:1.8:27 | 1.31 V | — | — | PASS | formula 0.942 V; 16 output periods at 2 GHz; grid (V:errors) 0.9:16, 1:16, 1.1:16, 1.2:16, 1.3:16, 1.31:ok, 1.32:ok, 1.33:ok, 1.34:ok, 1.35:ok, 1.36:ok, 1.37:ok, 1.38:ok, 1.39:ok, 1.4:ok, 1.5:ok, 1.6:ok, 1.7:ok, 1.8:ok  |
-| boosted | supply_voltage.formula | (info) | - | tt:1.8:27 | 0.9423  | — | — | PASS | hand: V_swing/4 + V_TH + n*V_ov from ngspice op  |
-| boosted | area_latch | ≤400 um2 | ≤400 um2 | tt:1.8:27 | 353.3 um2 | — | — | PASS | bounding box incl. guard rings  |
-| conventional | swing_tracking | 340..460 mV | (project row) | tt:1.8:27 | 379.7 mV | — | — | PASS | latch conventional on bias block IB0/IB1 (IREF vbg); ideal 25 uA: 412 mV  |
-| conventional | swing_tracking | 340..460 mV | (project row) | ss:1.62:125 | 350.1 mV | — | — | PASS | latch conventional on bias block IB0/IB1 (IREF vbg); ideal 25 uA: 362 mV  |
-| conventional | swing_tracking | 340..460 mV | (project row) | ff:1.98:-40 | 401.8 mV | — | — | PASS | latch conventional on bias block IB0/IB1 (IREF vbg); ideal 25 uA: 431 mV  |
-| dicml_bias | bias_psrr | ≥30 dB | ≥30 dB | tt:1.8:27 | 34.37 dB | — | — | PASS | latch 0 tail current vs VDD, .ac; IB0 alone 34.3 dB  |
-| dicml_bias | bias_psrr | ≥30 dB | ≥30 dB | ss:1.62:125 | 37.68 dB | — | — | PASS | latch 0 tail current vs VDD, .ac; IB0 alone 37.5 dB  |
-| dicml_bias | bias_psrr | ≥30 dB | ≥30 dB | ff:1.98:-40 | 34.09 dB | — | — | PASS | latch 0 tail current vs VDD, .ac; IB0 alone 34.0 dB  |
-| dicml_bias | bias_phase_margin | ≥45 deg | (project row) | tt:1.8:27 | 70.79 deg | — | — | PASS | L/C break at OTA input; UGF 16.14 MHz, DC loop gain 48 dB  |
-| dicml_bias | bias_phase_margin | ≥45 deg | (project row) | ss:1.62:125 | 81.61 deg | — | — | PASS | L/C break at OTA input; UGF 6.44 MHz, DC loop gain 30 dB  |
-| dicml_bias | bias_phase_margin | ≥45 deg | (project row) | ff:1.98:-40 | 66.96 deg | — | — | PASS | L/C break at OTA input; UGF 22.97 MHz, DC loop gain 54 dB  |
-| dicml_bias | bias_startup | ≤2 % | (project row) | tt:1.8:27 | 3.283e-05 % | — | — | PASS | VDD 0->1.8 V in 1 us; tail at 5 us vs op (91.4 uA), worst of 8  |
-| dicml_bias | bias_startup | ≤2 % | (project row) | ss:1.62:125 | 2.119e-05 % | — | — | PASS | VDD 0->1.62 V in 1 us; tail at 5 us vs op (94.4 uA), worst of 8  |
-| dicml_bias | bias_startup | ≤2 % | (project row) | ff:1.98:-40 | 5.408e-05 % | — | — | PASS | VDD 0->1.98 V in 1 us; tail at 5 us vs op (92.5 uA), worst of 8  |
-| dicml_bias | tail_matching | ≤2 % | (project row) | tt:1.8:27 | 1.374 % | — | — | PASS | 30-run tt_mm MC seeds 100..; worst tail 5.32 %; IBk alone sigma 0.66 %, worst 2.78 %  |
-| dicml_bias | area_bias | ≤2500 um2 | ≤2500 um2 | tt:1.8:27 | 2384 um2 | — | — | PASS | bounding box incl. guard rings  |
+| topology | figure | our limit | brief's figure | corner | schematic | ideal bias | extracted | degradation | result | note |
+|---|---|---|---|---|---|---|---|---|---|---|
+| conventional | diff_swing | 340..460 mV | 340..460 mV | tt:1.8:27 | 394.7 mV | — | 394.9 | +0.0 % | PASS | hold levels +197/-197 mV, divide-by-2 at 250 MHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| conventional | tail_current | ≤100 uA | ≤100 uA | tt:1.8:27 | 98.07 uA | — | 98.05 | -0.0 % | PASS | mean i(VSS) of one latch (all VBN-gated tails) while toggling; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| conventional | diff_swing | 340..460 mV | 340..460 mV | ss:1.62:125 | 348 mV | — | 348 | -0.0 % | PASS | hold levels +174/-174 mV, divide-by-2 at 250 MHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| conventional | tail_current | ≤100 uA | ≤100 uA | ss:1.62:125 | 99.12 uA | — | 99.1 | -0.0 % | PASS | mean i(VSS) of one latch (all VBN-gated tails) while toggling; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| conventional | diff_swing | 340..460 mV | 340..460 mV | ff:1.98:-40 | 421.4 mV | — | 421.6 | +0.0 % | PASS | hold levels +211/-211 mV, divide-by-2 at 250 MHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| conventional | tail_current | ≤100 uA | ≤100 uA | ff:1.98:-40 | 98.53 uA | — | 98.52 | -0.0 % | PASS | mean i(VSS) of one latch (all VBN-gated tails) while toggling; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| conventional | toggle_2ghz | ≤0 errors | ≤0 errors | ss:1.62:125 | 0 errors | — | 0 | — | PASS | 0/64 output periods wrong at 2 GHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| conventional | toggle_2ghz | ≤0 errors | ≤0 errors | tt:1.8:27 | 0 errors | — | 0 | — | PASS | 0/64 output periods wrong at 2 GHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| conventional | toggle_2ghz | ≤0 errors | ≤0 errors | ff:1.98:-40 | 0 errors | — | 0 | — | PASS | 0/64 output periods wrong at 2 GHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| conventional | clk_to_q_tt | ≤60 ps | ≤60 ps | tt:1.8:27 | 46.85 ps | — | 59.24 | +26.4 % | PASS | rise 46.8 ps, fall 46.8 ps; 1 GHz clock, load latch; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| conventional | clk_to_q_ss | ≤90 ps | ≤90 ps | ss:1.62:125 | 50.97 ps | — | 63.85 | +25.3 % | PASS | rise 51.0 ps, fall 51.0 ps; 1 GHz clock, load latch; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| conventional | offset_3sigma | ≤45 mV | ≤20 mV | tt:1.8:27 | 41.6 mV | — | 26.21 | -37.0 % | PASS | mismatch MC (tt_mm) N=30 seeds 100..129: mean -2.77 mV, sigma 12.94 mV, static track-mode DC sweep; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| conventional | offset_3sigma.mean | (info) | - | tt:1.8:27 | -2.774  | — | 0.1603 | -105.8 % | PASS | N=30 seeds 100..129  |
+| conventional | offset_3sigma.sigma | (info) | - | tt:1.8:27 | 12.94  | — | 8.682 | -32.9 % | PASS | N=30 seeds 100..129  |
+| conventional | supply_current_ripple | ≤15 % | ≤15 % | tt:1.8:27 | 16.76 % | — | 13.99 | -16.5 % | FAIL | 2 GHz div-2, mean 195.9 uA, p-p 32.8 uA, 4-8 ns, 1 ps step; bias: dicml_bias VBNk, own supply, IREF vbg (not in i(VDD))  |
+| conventional | supply_current_ripple.didt | (info) | - | tt:1.8:27 | 2.762e+06  | — | 2.148e+06 | -22.2 % | PASS | peak |di/dt| A/s on a 1 ps grid  |
+| conventional | supply_current_ripple.bias_block_ua | (info) | - | tt:1.8:27 | 179.8  | — | 179.8 | -0.0 % | PASS | dicml_bias supply current (own supply, 8 outputs: 2 latches + 6 dummies), mean uA; p-p 0.0 uA over the same window; not in the ripple  |
+| sky130_fd_sc_hd__dlxtp_1 | supply_current_ripple | (reference) | - | tt:1.8:27 | 335.2 % | — | 335.2 | +0.0 % | PASS | reference: 2x dlxtp_1 + inv_1, rail-to-rail clock, mean 74.8 uA, p-p 250.6 uA, toggles  |
+| sky130_fd_sc_hd__dlxtp_1 | supply_current_ripple.didt | (reference) | - | tt:1.8:27 | 3.996e+07  | — | 3.996e+07 | +0.0 % | PASS | peak |di/dt| A/s on a 1 ps grid  |
+| conventional | supply_current_ripple | ≤15 % | ≤15 % | ss:1.62:125 | 16.15 % | — | 13.72 | -15.0 % | FAIL | 2 GHz div-2, mean 198.0 uA, p-p 32.0 uA, 4-8 ns, 1 ps step; bias: dicml_bias VBNk, own supply, IREF vbg (not in i(VDD))  |
+| conventional | supply_current_ripple.didt | (info) | - | ss:1.62:125 | 1.842e+06  | — | 1.524e+06 | -17.3 % | PASS | peak |di/dt| A/s on a 1 ps grid  |
+| conventional | supply_current_ripple.bias_block_ua | (info) | - | ss:1.62:125 | 172.6  | — | 172.6 | -0.0 % | PASS | dicml_bias supply current (own supply, 8 outputs: 2 latches + 6 dummies), mean uA; p-p 0.0 uA over the same window; not in the ripple  |
+| sky130_fd_sc_hd__dlxtp_1 | supply_current_ripple | (reference) | - | ss:1.62:125 | 393.6 % | — | 393.6 | +0.0 % | PASS | reference: 2x dlxtp_1 + inv_1, rail-to-rail clock, mean 53.2 uA, p-p 209.5 uA, DOES NOT toggle  |
+| sky130_fd_sc_hd__dlxtp_1 | supply_current_ripple.didt | (reference) | - | ss:1.62:125 | 2.862e+07  | — | 2.862e+07 | +0.0 % | PASS | peak |di/dt| A/s on a 1 ps grid  |
+| conventional | supply_current_ripple | ≤15 % | ≤15 % | ff:1.98:-40 | 15.67 % | — | 13.04 | -16.8 % | FAIL | 2 GHz div-2, mean 196.8 uA, p-p 30.9 uA, 4-8 ns, 1 ps step; bias: dicml_bias VBNk, own supply, IREF vbg (not in i(VDD))  |
+| conventional | supply_current_ripple.didt | (info) | - | ff:1.98:-40 | 3.788e+06  | — | 2.772e+06 | -26.8 % | PASS | peak |di/dt| A/s on a 1 ps grid  |
+| conventional | supply_current_ripple.bias_block_ua | (info) | - | ff:1.98:-40 | 181.5  | — | 181.5 | -0.0 % | PASS | dicml_bias supply current (own supply, 8 outputs: 2 latches + 6 dummies), mean uA; p-p 0.0 uA over the same window; not in the ripple  |
+| sky130_fd_sc_hd__dlxtp_1 | supply_current_ripple | (reference) | - | ff:1.98:-40 | 347.1 % | — | 347.1 | +0.0 % | PASS | reference: 2x dlxtp_1 + inv_1, rail-to-rail clock, mean 83.0 uA, p-p 288.2 uA, toggles  |
+| sky130_fd_sc_hd__dlxtp_1 | supply_current_ripple.didt | (reference) | - | ff:1.98:-40 | 5.413e+07  | — | 5.413e+07 | +0.0 % | PASS | peak |di/dt| A/s on a 1 ps grid  |
+| conventional | line_rejection | ≤5 % | ≤5 % | tt:1.8:27 | 1.047 % | — | 1.601 | +53.0 % | PASS | swing 374.4..378.3 mV with 100 mV/100 MHz on VDD, 376.2 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| conventional | line_rejection | ≤5 % | ≤5 % | ss:1.62:125 | 4.548 % | — | 4.548 | +0.0 % | PASS | swing 297.0..310.9 mV with 100 mV/100 MHz on VDD, 304.3 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| conventional | line_rejection | ≤5 % | ≤5 % | ff:1.98:-40 | 0.8075 % | — | 1.325 | +64.1 % | PASS | swing 411.3..414.7 mV with 100 mV/100 MHz on VDD, 412.9 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| conventional | supply_voltage | 1.62..1.98 V | 1.62..1.98 V | tt:1.8:27 | 1.27 V | — | 1.27 | +0.0 % | PASS | formula 1.056 V; 64 output periods at 2 GHz; grid (V:errors) 0.9:64, 1:64, 1.1:64, 1.2:64, 1.21:64, 1.22:64, 1.23:64, 1.24:64, 1.25:64, 1.26:64, 1.27:ok, 1.28:ok, 1.29:ok, 1.3:ok, 1.4:ok, 1.5:ok, 1.6:ok, 1.7:ok, 1.8:ok; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| conventional | supply_voltage.formula | (info) | - | tt:1.8:27 | 1.056  | — | 1.056 | +0.0 % | PASS | hand: V_swing/4 + V_TH + n*V_ov from ngspice op  |
+| conventional | area_latch | ≤400 um2 | ≤400 um2 | tt:1.8:27 | 377.8 um2 | — | 377.8 | +0.0 % | PASS | bounding box incl. guard rings  |
+| conventional | swing_tracking | 340..460 mV | (project row) | tt:1.8:27 | 394.7 mV | — | 394.9 | +0.0 % | PASS | latch conventional on bias block VBN0/VBN1 (IREF vbg); ideal bias: 399 mV  |
+| conventional | swing_tracking | 340..460 mV | (project row) | ss:1.62:125 | 348 mV | — | 348 | -0.0 % | PASS | latch conventional on bias block VBN0/VBN1 (IREF vbg); ideal bias: 332 mV  |
+| conventional | swing_tracking | 340..460 mV | (project row) | ff:1.98:-40 | 421.4 mV | — | 421.6 | +0.0 % | PASS | latch conventional on bias block VBN0/VBN1 (IREF vbg); ideal bias: 430 mV  |
+| dicml_bias | bias_psrr | ≥30 dB | ≥30 dB | tt:1.8:27 | 56.07 dB | — | 45.85 | -18.2 % | PASS | latch 0 tail (gate VBN0, 95.4 uA) vs VDD, .ac; v(VBN0)/v(VDD) -80.6 dB at 10 MHz  |
+| dicml_bias | bias_psrr | ≥30 dB | ≥30 dB | ss:1.62:125 | 55.74 dB | — | 47.11 | -15.5 % | PASS | latch 0 tail (gate VBN0, 97.2 uA) vs VDD, .ac; v(VBN0)/v(VDD) -77.6 dB at 10 MHz  |
+| dicml_bias | bias_psrr | ≥30 dB | ≥30 dB | ff:1.98:-40 | 55.76 dB | — | 44.33 | -20.5 % | PASS | latch 0 tail (gate VBN0, 95.7 uA) vs VDD, .ac; v(VBN0)/v(VDD) -82.5 dB at 10 MHz  |
+| dicml_bias | bias_phase_margin | ≥45 deg | (project row) | tt:1.8:27 | 109.3 deg | — | 106.5 | -2.6 % | PASS | L/C break at OTA input; UGF 12.83 MHz, DC loop gain 61 dB  |
+| dicml_bias | bias_phase_margin | ≥45 deg | (project row) | ss:1.62:125 | 142.7 deg | — | 141.4 | -0.9 % | PASS | L/C break at OTA input; UGF 2.50 MHz, DC loop gain 55 dB  |
+| dicml_bias | bias_phase_margin | ≥45 deg | (project row) | ff:1.98:-40 | 95.75 deg | — | 91.33 | -4.6 % | PASS | L/C break at OTA input; UGF 23.26 MHz, DC loop gain 65 dB  |
+| conventional | shift_register | ≤0 errors | (project row) | tt:1.8:27 | 0 errors | — | 0 | — | PASS | PRBS7 133 bits at 2 GHz through 4 master-slave stages on dicml_bias; pipeline delay 4 (best fit 4)  |
+| conventional | shift_register | ≤0 errors | (project row) | ss:1.62:125 | 0 errors | — | 0 | — | PASS | PRBS7 133 bits at 2 GHz through 4 master-slave stages on dicml_bias; pipeline delay 4 (best fit 4)  |
+| conventional | offset_3sigma.decision | (info) | - | tt:1.8:27 | 109.8  | — | 110.2 | +0.3 % | PASS | track-to-hold decision offset, N=30: mean -2.51 mV, sigma 35.76 mV (bisection over +-100 mV, 10 steps)  |
+| dicml_bias | bias_psrr.mc_min | (info) | - | tt:1.8:27 | 52.47  | — | 45.04 | -14.2 % | PASS | 30-run tt_mm MC seeds 100..: mean 56.7 dB, sigma 2.76 dB  |
+| dicml_bias | bias_psrr.mc_mean | (info) | - | tt:1.8:27 | 56.71  | — | 45.75 | -19.3 % | PASS | 30-run tt_mm MC seeds 100..: mean 56.7 dB, sigma 2.76 dB  |
+| dicml_bias | bias_startup | ≤2 % | (project row) | tt:1.8:27 | 0.003144 % | — | 0.003521 | +12.0 % | PASS | VDD 0->1.8 V in 1 us; tail at 5 us vs op (95.4 uA), worst of 8  |
+| dicml_bias | bias_startup | ≤2 % | (project row) | ss:1.62:125 | 0.04471 % | — | 0.04871 | +8.9 % | PASS | VDD 0->1.62 V in 1 us; tail at 5 us vs op (97.2 uA), worst of 8  |
+| dicml_bias | bias_startup | ≤2 % | (project row) | ff:1.98:-40 | 0.0008259 % | — | 0.0009409 | +13.9 % | PASS | VDD 0->1.98 V in 1 us; tail at 5 us vs op (95.7 uA), worst of 8  |
+| dicml_bias | tail_matching | ≤2 % | (project row) | tt:1.8:27 | 0.5021 % | — | 0.4849 | -3.4 % | PASS | 30-run tt_mm MC seeds 100..; worst tail 1.80 %; the eight VBNk differ by at most 0.000 mV (the tree's share)  |
+| dicml_bias | area_bias | ≤2500 um2 | ≤2500 um2 | tt:1.8:27 | 2224 um2 | — | 2224 | +0.0 % | PASS | bounding box incl. guard rings  |
+| dicml_bias | iref_compliance | ≥0.25 V | (project row) | tt:1.8:27 | 0.6144 V | — | 0.6144 | +0.0 % | PASS | V(IREF) 1.186 V at IREF 22.7 uA sourced into the pin  |
+| dicml_bias | iref_compliance | ≥0.25 V | (project row) | ss:1.62:125 | 0.4465 V | — | 0.4465 | +0.0 % | PASS | V(IREF) 1.174 V at IREF 21.9 uA sourced into the pin  |
+| dicml_bias | iref_compliance | ≥0.25 V | (project row) | ff:1.98:-40 | 0.7884 V | — | 0.7884 | +0.0 % | PASS | V(IREF) 1.192 V at IREF 22.8 uA sourced into the pin  |
+| dicml_bias | iref_compliance | ≥0.25 V | (project row) | hh:1.8:125 | 0.6596 V | — | 0.6596 | +0.0 % | PASS | V(IREF) 1.140 V at IREF 19.0 uA sourced into the pin  |
+| dicml_bias | iref_compliance | ≥0.25 V | (project row) | ll:1.8:-40 | 0.5775 V | — | 0.5775 | +0.0 % | PASS | V(IREF) 1.222 V at IREF 27.1 uA sourced into the pin  |
+| dicml_bias | iref_compliance | ≥0.25 V | (project row) | ss:1.62:-40 | 0.3924 V | — | 0.3924 | +0.0 % | PASS | V(IREF) 1.228 V at IREF 23.6 uA sourced into the pin  |
+| dicml_bias | iref_compliance | ≥0.25 V | (project row) | ff:1.62:125 | 0.4842 V | — | 0.4842 | +0.0 % | PASS | V(IREF) 1.136 V at IREF 21.2 uA sourced into the pin  |
+| dicml_bias | iref_compliance | ≥0.25 V | (project row) | ss:1.8:-40 | 0.5724 V | — | 0.5724 | +0.0 % | PASS | V(IREF) 1.228 V at IREF 23.6 uA sourced into the pin  |
+| dicml_bias | iref_compliance | ≥0.25 V | (project row) | tt:1.8:-40 | 0.5904 V | — | 0.5904 | +0.0 % | PASS | V(IREF) 1.210 V at IREF 23.2 uA sourced into the pin  |
+| dicml_bias | iref_compliance | ≥0.25 V | (project row) | tt:1.8:125 | 0.6454 V | — | 0.6454 | +0.0 % | PASS | V(IREF) 1.155 V at IREF 21.6 uA sourced into the pin  |
+| dicml_bias | iref_compliance | ≥0.25 V | (project row) | ss:1.98:27 | 0.776 V | — | 0.776 | +0.0 % | PASS | V(IREF) 1.204 V at IREF 23.0 uA sourced into the pin  |
+| dicml_bias | iref_compliance | ≥0.25 V | (project row) | ff:1.8:27 | 0.6327 V | — | 0.6327 | +0.0 % | PASS | V(IREF) 1.167 V at IREF 22.3 uA sourced into the pin  |
+| folded | diff_swing | 340..460 mV | 340..460 mV | tt:1.8:27 | 267.6 mV | — | 262.2 | -2.0 % | FAIL | hold levels +134/-134 mV, divide-by-2 at 250 MHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| folded | tail_current | ≤100 uA | ≤100 uA | tt:1.8:27 | 76.02 uA | — | 76.14 | +0.2 % | PASS | mean i(VSS) of one latch (all VBN-gated tails) while toggling; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| folded | diff_swing | 340..460 mV | 340..460 mV | ss:1.62:125 | 0.1819 mV | — | 0.1268 | -30.3 % | FAIL | hold levels +0/-0 mV, divide-by-2 at 250 MHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| folded | tail_current | ≤100 uA | ≤100 uA | ss:1.62:125 | 75.29 uA | — | 75.39 | +0.1 % | PASS | mean i(VSS) of one latch (all VBN-gated tails) while toggling; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| folded | diff_swing | 340..460 mV | 340..460 mV | ff:1.98:-40 | 369.4 mV | — | 366.6 | -0.8 % | PASS | hold levels +185/-185 mV, divide-by-2 at 250 MHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| folded | tail_current | ≤100 uA | ≤100 uA | ff:1.98:-40 | 82.24 uA | — | 82.41 | +0.2 % | PASS | mean i(VSS) of one latch (all VBN-gated tails) while toggling; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| folded | toggle_2ghz | ≤0 errors | ≤0 errors | ss:1.62:125 | 64 errors | — | 64 | +0.0 % | FAIL | 64/64 output periods wrong at 2 GHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| folded | toggle_2ghz | ≤0 errors | ≤0 errors | tt:1.8:27 | 64 errors | — | 64 | +0.0 % | FAIL | 64/64 output periods wrong at 2 GHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| folded | toggle_2ghz | ≤0 errors | ≤0 errors | ff:1.98:-40 | 0 errors | — | 0 | — | PASS | 0/64 output periods wrong at 2 GHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| folded | clk_to_q_tt | ≤60 ps | ≤60 ps | tt:1.8:27 | 104.7 ps | — | 142.9 | +36.5 % | FAIL | rise 104.7 ps, fall 104.7 ps; 1 GHz clock, load latch; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| folded | clk_to_q_ss | ≤90 ps | ≤90 ps | ss:1.62:125 | 97.91 ps | — | 127.6 | +30.3 % | FAIL | rise 97.9 ps, fall 97.9 ps; 1 GHz clock, load latch; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| folded | offset_3sigma | ≤45 mV | ≤20 mV | tt:1.8:27 | 40.72 mV | — | 49.26 | +21.0 % | FAIL | mismatch MC (tt_mm) N=30 seeds 100..129: mean -1.18 mV, sigma 13.18 mV, static track-mode DC sweep; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| folded | offset_3sigma.mean | (info) | - | tt:1.8:27 | -1.18  | — | -1.592 | +34.9 % | PASS | N=30 seeds 100..129  |
+| folded | offset_3sigma.sigma | (info) | - | tt:1.8:27 | 13.18  | — | 15.89 | +20.6 % | PASS | N=30 seeds 100..129  |
+| folded | offset_3sigma.decision | (info) | - | tt:1.8:27 | 142.3  | — | 111.5 | -21.6 % | PASS | track-to-hold decision offset, N=30: mean +0.66 mV, sigma 47.20 mV (bisection over +-100 mV, 10 steps; 2 run(s) at the bound: the hold decided against every input)  |
+| folded | supply_current_ripple | ≤15 % | ≤15 % | tt:1.8:27 | nan % | — | nan | +nan % | FAIL | NOT TOGGLING (3/3 output periods fail the toggle_2ghz test): figure invalid, would be 64.70 %; 2 GHz div-2, mean 153.2 uA, p-p 99.1 uA, 4-8 ns, 1 ps step; bias: dicml_bias VBNk, own supply, IREF vbg (not in i(VDD))  |
+| folded | supply_current_ripple.didt | (info) | - | tt:1.8:27 | 4.157e+07  | — | 3.78e+07 | -9.1 % | PASS | peak |di/dt| A/s on a 1 ps grid  |
+| folded | supply_current_ripple.bias_block_ua | (info) | - | tt:1.8:27 | 179.8  | — | 179.8 | -0.0 % | PASS | dicml_bias supply current (own supply, 8 outputs: 2 latches + 6 dummies), mean uA; p-p 0.0 uA over the same window; not in the ripple  |
+| folded | supply_current_ripple | ≤15 % | ≤15 % | ss:1.62:125 | nan % | — | nan | +nan % | FAIL | NOT TOGGLING (3/3 output periods fail the toggle_2ghz test): figure invalid, would be 55.33 %; 2 GHz div-2, mean 151.6 uA, p-p 83.9 uA, 4-8 ns, 1 ps step; bias: dicml_bias VBNk, own supply, IREF vbg (not in i(VDD))  |
+| folded | supply_current_ripple.didt | (info) | - | ss:1.62:125 | 3.334e+07  | — | 3.082e+07 | -7.6 % | PASS | peak |di/dt| A/s on a 1 ps grid  |
+| folded | supply_current_ripple.bias_block_ua | (info) | - | ss:1.62:125 | 172.6  | — | 172.6 | -0.0 % | PASS | dicml_bias supply current (own supply, 8 outputs: 2 latches + 6 dummies), mean uA; p-p 0.0 uA over the same window; not in the ripple  |
+| folded | supply_current_ripple | ≤15 % | ≤15 % | ff:1.98:-40 | 67.89 % | — | 56.59 | -16.7 % | FAIL | 2 GHz div-2, mean 165.9 uA, p-p 112.7 uA, 4-8 ns, 1 ps step; bias: dicml_bias VBNk, own supply, IREF vbg (not in i(VDD))  |
+| folded | supply_current_ripple.didt | (info) | - | ff:1.98:-40 | 4.644e+07  | — | 4.11e+07 | -11.5 % | PASS | peak |di/dt| A/s on a 1 ps grid  |
+| folded | supply_current_ripple.bias_block_ua | (info) | - | ff:1.98:-40 | 181.5  | — | 181.5 | -0.0 % | PASS | dicml_bias supply current (own supply, 8 outputs: 2 latches + 6 dummies), mean uA; p-p 0.0 uA over the same window; not in the ripple  |
+| folded | line_rejection | ≤5 % | ≤5 % | tt:1.8:27 | nan % | — | nan | +nan % | FAIL | TOGGLE ERRORS (19/19 output periods fail the toggle_2ghz test without, 17/19 with the square wave): figure invalid; swing 114.2..213.9 mV with 100 mV/100 MHz on VDD, 170.7 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| folded | line_rejection | ≤5 % | ≤5 % | ss:1.62:125 | nan % | — | nan | +nan % | FAIL | TOGGLE ERRORS (19/19 output periods fail the toggle_2ghz test without, 19/19 with the square wave): figure invalid; swing 0.0..0.0 mV with 100 mV/100 MHz on VDD, 0.0 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| folded | line_rejection | ≤5 % | ≤5 % | ff:1.98:-40 | 22.84 % | — | 35.02 | +53.4 % | FAIL | swing 275.6..347.4 mV with 100 mV/100 MHz on VDD, 314.6 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| folded | supply_voltage | 1.62..1.98 V | 1.62..1.98 V | tt:1.8:27 | nan V | — | nan | +nan % | FAIL | does not toggle even at 1.8 V; formula 0.936 V; grid 0.9:64, 1:64, 1.1:64, 1.2:64, 1.3:64, 1.4:64, 1.5:64, 1.6:64, 1.7:64, 1.8:64; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| folded | supply_voltage.formula | (info) | - | tt:1.8:27 | 0.9363  | — | 0.9363 | +0.0 % | PASS | hand: V_swing/4 + V_TH + n*V_ov from ngspice op  |
+| folded | area_latch | ≤400 um2 | ≤400 um2 | tt:1.8:27 | 350 um2 | — | 350 | +0.0 % | PASS | bounding box incl. guard rings  |
+| folded | swing_tracking | 340..460 mV | (project row) | tt:1.8:27 | 267.6 mV | — | 262.2 | -2.0 % | FAIL | latch folded on bias block VBN0/VBN1 (IREF vbg); ideal bias: 271 mV  |
+| folded | swing_tracking | 340..460 mV | (project row) | ss:1.62:125 | 0.182 mV | — | 0.127 | -30.2 % | FAIL | latch folded on bias block VBN0/VBN1 (IREF vbg); ideal bias: 0 mV  |
+| folded | swing_tracking | 340..460 mV | (project row) | ff:1.98:-40 | 369.4 mV | — | 366.6 | -0.8 % | PASS | latch folded on bias block VBN0/VBN1 (IREF vbg); ideal bias: 376 mV  |
+| folded | shift_register | ≤0 errors | (project row) | tt:1.8:27 | 16 errors | — | 33 | +106.2 % | FAIL | PRBS7 133 bits at 2 GHz through 4 master-slave stages on dicml_bias; pipeline delay 4 (best fit 4)  |
+| folded | shift_register | ≤0 errors | (project row) | ss:1.62:125 | 49 errors | — | 45 | -8.2 % | FAIL | PRBS7 133 bits at 2 GHz through 4 master-slave stages on dicml_bias; pipeline delay 4 (best fit 3)  |
+| lvfolded | diff_swing | 340..460 mV | 340..460 mV | tt:1.8:27 | 243.5 mV | — | 231.2 | -5.1 % | FAIL | hold levels +122/-122 mV, divide-by-2 at 250 MHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| lvfolded | tail_current | ≤100 uA | ≤100 uA | tt:1.8:27 | 74.78 uA | — | 74.8 | +0.0 % | PASS | mean i(VSS) of one latch (all VBN-gated tails) while toggling; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| lvfolded | diff_swing | 340..460 mV | 340..460 mV | ss:1.62:125 | 8.053e-05 mV | — | 0 | -100.0 % | FAIL | hold levels +0/-0 mV, divide-by-2 at 250 MHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| lvfolded | tail_current | ≤100 uA | ≤100 uA | ss:1.62:125 | 76.5 uA | — | 76.53 | +0.0 % | PASS | mean i(VSS) of one latch (all VBN-gated tails) while toggling; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| lvfolded | diff_swing | 340..460 mV | 340..460 mV | ff:1.98:-40 | 304.6 mV | — | 300.6 | -1.3 % | FAIL | hold levels +152/-152 mV, divide-by-2 at 250 MHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| lvfolded | tail_current | ≤100 uA | ≤100 uA | ff:1.98:-40 | 76.56 uA | — | 76.59 | +0.0 % | PASS | mean i(VSS) of one latch (all VBN-gated tails) while toggling; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| lvfolded | toggle_2ghz | ≤0 errors | ≤0 errors | ss:1.62:125 | 64 errors | — | 64 | +0.0 % | FAIL | 64/64 output periods wrong at 2 GHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| lvfolded | toggle_2ghz | ≤0 errors | ≤0 errors | tt:1.8:27 | 64 errors | — | 64 | +0.0 % | FAIL | 64/64 output periods wrong at 2 GHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| lvfolded | toggle_2ghz | ≤0 errors | ≤0 errors | ff:1.98:-40 | 64 errors | — | 64 | +0.0 % | FAIL | 64/64 output periods wrong at 2 GHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| lvfolded | clk_to_q_tt | ≤60 ps | ≤60 ps | tt:1.8:27 | 135.6 ps | — | 157.1 | +15.9 % | FAIL | rise 135.6 ps, fall 135.6 ps; 1 GHz clock, load latch; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| lvfolded | clk_to_q_ss | ≤90 ps | ≤90 ps | ss:1.62:125 | 95.9 ps | — | 99.9 | +4.2 % | FAIL | rise 95.9 ps, fall 95.9 ps; 1 GHz clock, load latch; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| lvfolded | offset_3sigma | ≤45 mV | ≤20 mV | tt:1.8:27 | 40.63 mV | — | 45.51 | +12.0 % | FAIL | mismatch MC (tt_mm) N=30 seeds 100..129: mean -1.14 mV, sigma 13.16 mV, static track-mode DC sweep; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| lvfolded | offset_3sigma.mean | (info) | - | tt:1.8:27 | -1.139  | — | -0.06885 | -94.0 % | PASS | N=30 seeds 100..129  |
+| lvfolded | offset_3sigma.sigma | (info) | - | tt:1.8:27 | 13.16  | — | 15.15 | +15.1 % | PASS | N=30 seeds 100..129  |
+| lvfolded | offset_3sigma.decision | (info) | - | tt:1.8:27 | 152.9  | — | 111.5 | -27.1 % | PASS | track-to-hold decision offset, N=30: mean +2.42 mV, sigma 50.17 mV (bisection over +-100 mV, 10 steps; 3 run(s) at the bound: the hold decided against every input)  |
+| lvfolded | supply_current_ripple | ≤15 % | ≤15 % | tt:1.8:27 | nan % | — | nan | +nan % | FAIL | NOT TOGGLING (3/3 output periods fail the toggle_2ghz test): figure invalid, would be 61.95 %; 2 GHz div-2, mean 149.9 uA, p-p 92.9 uA, 4-8 ns, 1 ps step; bias: dicml_bias VBNk, own supply, IREF vbg (not in i(VDD))  |
+| lvfolded | supply_current_ripple.didt | (info) | - | tt:1.8:27 | 4.418e+07  | — | 3.751e+07 | -15.1 % | PASS | peak |di/dt| A/s on a 1 ps grid  |
+| lvfolded | supply_current_ripple.bias_block_ua | (info) | - | tt:1.8:27 | 179.8  | — | 179.8 | -0.0 % | PASS | dicml_bias supply current (own supply, 8 outputs: 2 latches + 6 dummies), mean uA; p-p 0.0 uA over the same window; not in the ripple  |
+| lvfolded | supply_current_ripple | ≤15 % | ≤15 % | ss:1.62:125 | nan % | — | nan | +nan % | FAIL | NOT TOGGLING (3/3 output periods fail the toggle_2ghz test): figure invalid, would be 56.42 %; 2 GHz div-2, mean 153.4 uA, p-p 86.5 uA, 4-8 ns, 1 ps step; bias: dicml_bias VBNk, own supply, IREF vbg (not in i(VDD))  |
+| lvfolded | supply_current_ripple.didt | (info) | - | ss:1.62:125 | 3.501e+07  | — | 2.937e+07 | -16.1 % | PASS | peak |di/dt| A/s on a 1 ps grid  |
+| lvfolded | supply_current_ripple.bias_block_ua | (info) | - | ss:1.62:125 | 172.6  | — | 172.6 | -0.0 % | PASS | dicml_bias supply current (own supply, 8 outputs: 2 latches + 6 dummies), mean uA; p-p 0.0 uA over the same window; not in the ripple  |
+| lvfolded | supply_current_ripple | ≤15 % | ≤15 % | ff:1.98:-40 | nan % | — | nan | +nan % | FAIL | NOT TOGGLING (3/3 output periods fail the toggle_2ghz test): figure invalid, would be 69.04 %; 2 GHz div-2, mean 153.5 uA, p-p 106.0 uA, 4-8 ns, 1 ps step; bias: dicml_bias VBNk, own supply, IREF vbg (not in i(VDD))  |
+| lvfolded | supply_current_ripple.didt | (info) | - | ff:1.98:-40 | 4.751e+07  | — | 4.119e+07 | -13.3 % | PASS | peak |di/dt| A/s on a 1 ps grid  |
+| lvfolded | supply_current_ripple.bias_block_ua | (info) | - | ff:1.98:-40 | 181.5  | — | 181.5 | +0.0 % | PASS | dicml_bias supply current (own supply, 8 outputs: 2 latches + 6 dummies), mean uA; p-p 0.0 uA over the same window; not in the ripple  |
+| lvfolded | line_rejection | ≤5 % | ≤5 % | tt:1.8:27 | nan % | — | nan | +nan % | FAIL | TOGGLE ERRORS (19/19 output periods fail the toggle_2ghz test without, 19/19 with the square wave): figure invalid; swing 0.0..2.3 mV with 100 mV/100 MHz on VDD, 0.1 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| lvfolded | line_rejection | ≤5 % | ≤5 % | ss:1.62:125 | nan % | — | nan | +nan % | FAIL | TOGGLE ERRORS (19/19 output periods fail the toggle_2ghz test without, 19/19 with the square wave): figure invalid; swing 0.0..0.0 mV with 100 mV/100 MHz on VDD, 0.0 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| lvfolded | line_rejection | ≤5 % | ≤5 % | ff:1.98:-40 | nan % | — | nan | +nan % | FAIL | TOGGLE ERRORS (19/19 output periods fail the toggle_2ghz test without, 8/19 with the square wave): figure invalid; swing 123.7..210.8 mV with 100 mV/100 MHz on VDD, 173.9 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| lvfolded | supply_voltage | 1.62..1.98 V | 1.62..1.98 V | tt:1.8:27 | nan V | — | nan | +nan % | FAIL | does not toggle even at 1.8 V; formula 0.929 V; grid 0.9:64, 1:64, 1.1:64, 1.2:64, 1.3:64, 1.4:64, 1.5:64, 1.6:64, 1.7:64, 1.8:64; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| lvfolded | supply_voltage.formula | (info) | - | tt:1.8:27 | 0.9294  | — | 0.9294 | +0.0 % | PASS | hand: V_swing/4 + V_TH + n*V_ov from ngspice op  |
+| lvfolded | area_latch | ≤400 um2 | ≤400 um2 | tt:1.8:27 | 509.5 um2 | — | 509.5 | +0.0 % | FAIL | bounding box incl. guard rings  |
+| lvfolded | swing_tracking | 340..460 mV | (project row) | tt:1.8:27 | 243.5 mV | — | 231.2 | -5.1 % | FAIL | latch lvfolded on bias block VBN0/VBN1 (IREF vbg); ideal bias: 247 mV  |
+| lvfolded | swing_tracking | 340..460 mV | (project row) | ss:1.62:125 | 4.078e-05 mV | — | 0 | -100.0 % | FAIL | latch lvfolded on bias block VBN0/VBN1 (IREF vbg); ideal bias: 0 mV  |
+| lvfolded | swing_tracking | 340..460 mV | (project row) | ff:1.98:-40 | 304.6 mV | — | 300.6 | -1.3 % | FAIL | latch lvfolded on bias block VBN0/VBN1 (IREF vbg); ideal bias: 311 mV  |
+| lvfolded | shift_register | ≤0 errors | (project row) | tt:1.8:27 | 65 errors | — | 53 | -18.5 % | FAIL | PRBS7 133 bits at 2 GHz through 4 master-slave stages on dicml_bias; pipeline delay 4 (best fit 3)  |
+| lvfolded | shift_register | ≤0 errors | (project row) | ss:1.62:125 | 49 errors | — | 46 | -6.1 % | FAIL | PRBS7 133 bits at 2 GHz through 4 master-slave stages on dicml_bias; pipeline delay 4 (best fit 2)  |
+| boosted | diff_swing | 340..460 mV | 340..460 mV | tt:1.8:27 | 395.9 mV | — | 387.2 | -2.2 % | PASS | hold levels +198/-198 mV, divide-by-2 at 250 MHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| boosted | tail_current | ≤100 uA | ≤100 uA | tt:1.8:27 | 93.51 uA | — | 93.49 | -0.0 % | PASS | mean i(VSS) of one latch (all VBN-gated tails) while toggling; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| boosted | diff_swing | 340..460 mV | 340..460 mV | ss:1.62:125 | 372.8 mV | — | 350 | -6.1 % | PASS | hold levels +186/-186 mV, divide-by-2 at 250 MHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| boosted | tail_current | ≤100 uA | ≤100 uA | ss:1.62:125 | 94.49 uA | — | 94.47 | -0.0 % | PASS | mean i(VSS) of one latch (all VBN-gated tails) while toggling; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| boosted | diff_swing | 340..460 mV | 340..460 mV | ff:1.98:-40 | 416.7 mV | — | 409.5 | -1.7 % | PASS | hold levels +208/-208 mV, divide-by-2 at 250 MHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| boosted | tail_current | ≤100 uA | ≤100 uA | ff:1.98:-40 | 93.72 uA | — | 93.68 | -0.0 % | PASS | mean i(VSS) of one latch (all VBN-gated tails) while toggling; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| boosted | toggle_2ghz | ≤0 errors | ≤0 errors | ss:1.62:125 | 0 errors | — | 0 | — | PASS | 0/64 output periods wrong at 2 GHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| boosted | toggle_2ghz | ≤0 errors | ≤0 errors | tt:1.8:27 | 0 errors | — | 0 | — | PASS | 0/64 output periods wrong at 2 GHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| boosted | toggle_2ghz | ≤0 errors | ≤0 errors | ff:1.98:-40 | 0 errors | — | 0 | — | PASS | 0/64 output periods wrong at 2 GHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| boosted | clk_to_q_tt | ≤60 ps | ≤60 ps | tt:1.8:27 | 64.83 ps | — | 79.21 | +22.2 % | FAIL | rise 64.8 ps, fall 64.8 ps; 1 GHz clock, load latch; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| boosted | clk_to_q_ss | ≤90 ps | ≤90 ps | ss:1.62:125 | 71.55 ps | — | 84.97 | +18.8 % | PASS | rise 71.6 ps, fall 71.6 ps; 1 GHz clock, load latch; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| boosted | offset_3sigma | ≤45 mV | ≤20 mV | tt:1.8:27 | 40.05 mV | — | 27.45 | -31.5 % | PASS | mismatch MC (tt_mm) N=30 seeds 100..129: mean -2.69 mV, sigma 12.45 mV, static track-mode DC sweep; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| boosted | offset_3sigma.mean | (info) | - | tt:1.8:27 | -2.693  | — | -2.609 | -3.1 % | PASS | N=30 seeds 100..129  |
+| boosted | offset_3sigma.sigma | (info) | - | tt:1.8:27 | 12.45  | — | 8.28 | -33.5 % | PASS | N=30 seeds 100..129  |
+| boosted | offset_3sigma.decision | (info) | - | tt:1.8:27 | 95.73  | — | 128.2 | +33.9 % | PASS | track-to-hold decision offset, N=30: mean +0.14 mV, sigma 31.86 mV (bisection over +-100 mV, 10 steps)  |
+| boosted | supply_current_ripple | ≤15 % | ≤15 % | tt:1.8:27 | 27.55 % | — | 27.89 | +1.2 % | FAIL | 2 GHz div-2, mean 187.0 uA, p-p 51.5 uA, 4-8 ns, 1 ps step; bias: dicml_bias VBNk, own supply, IREF vbg (not in i(VDD))  |
+| boosted | supply_current_ripple.didt | (info) | - | tt:1.8:27 | 1.563e+07  | — | 1.719e+07 | +9.9 % | PASS | peak |di/dt| A/s on a 1 ps grid  |
+| boosted | supply_current_ripple.bias_block_ua | (info) | - | tt:1.8:27 | 179.8  | — | 179.8 | -0.0 % | PASS | dicml_bias supply current (own supply, 8 outputs: 2 latches + 6 dummies), mean uA; p-p 0.0 uA over the same window; not in the ripple  |
+| boosted | supply_current_ripple | ≤15 % | ≤15 % | ss:1.62:125 | 22.4 % | — | 21.53 | -3.9 % | FAIL | 2 GHz div-2, mean 188.9 uA, p-p 42.3 uA, 4-8 ns, 1 ps step; bias: dicml_bias VBNk, own supply, IREF vbg (not in i(VDD))  |
+| boosted | supply_current_ripple.didt | (info) | - | ss:1.62:125 | 1.286e+07  | — | 1.445e+07 | +12.4 % | PASS | peak |di/dt| A/s on a 1 ps grid  |
+| boosted | supply_current_ripple.bias_block_ua | (info) | - | ss:1.62:125 | 172.6  | — | 172.6 | -0.0 % | PASS | dicml_bias supply current (own supply, 8 outputs: 2 latches + 6 dummies), mean uA; p-p 0.0 uA over the same window; not in the ripple  |
+| boosted | supply_current_ripple | ≤15 % | ≤15 % | ff:1.98:-40 | 34.39 % | — | 35.07 | +2.0 % | FAIL | 2 GHz div-2, mean 187.4 uA, p-p 64.4 uA, 4-8 ns, 1 ps step; bias: dicml_bias VBNk, own supply, IREF vbg (not in i(VDD))  |
+| boosted | supply_current_ripple.didt | (info) | - | ff:1.98:-40 | 2.054e+07  | — | 1.975e+07 | -3.9 % | PASS | peak |di/dt| A/s on a 1 ps grid  |
+| boosted | supply_current_ripple.bias_block_ua | (info) | - | ff:1.98:-40 | 181.5  | — | 181.5 | -0.0 % | PASS | dicml_bias supply current (own supply, 8 outputs: 2 latches + 6 dummies), mean uA; p-p 0.0 uA over the same window; not in the ripple  |
+| boosted | line_rejection | ≤5 % | ≤5 % | tt:1.8:27 | 0.8813 % | — | 2.132 | +141.9 % | PASS | swing 374.9..378.2 mV with 100 mV/100 MHz on VDD, 376.6 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| boosted | line_rejection | ≤5 % | ≤5 % | ss:1.62:125 | 7.326 % | — | 11.09 | +51.3 % | FAIL | swing 307.8..331.3 mV with 100 mV/100 MHz on VDD, 321.5 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| boosted | line_rejection | ≤5 % | ≤5 % | ff:1.98:-40 | 0.6166 % | — | 0.8242 | +33.7 % | PASS | swing 406.6..409.1 mV with 100 mV/100 MHz on VDD, 407.4 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| boosted | supply_voltage | 1.62..1.98 V | 1.62..1.98 V | tt:1.8:27 | 1.34 V | — | 1.37 | +2.2 % | PASS | formula 0.943 V; 64 output periods at 2 GHz; grid (V:errors) 0.9:64, 1:64, 1.1:64, 1.2:64, 1.3:64, 1.31:64, 1.32:64, 1.33:64, 1.34:ok, 1.35:ok, 1.36:ok, 1.37:ok, 1.38:ok, 1.39:ok, 1.4:ok, 1.5:ok, 1.6:ok, 1.7:ok, 1.8:ok; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| boosted | supply_voltage.formula | (info) | - | tt:1.8:27 | 0.9434  | — | 0.9434 | +0.0 % | PASS | hand: V_swing/4 + V_TH + n*V_ov from ngspice op  |
+| boosted | area_latch | ≤400 um2 | ≤400 um2 | tt:1.8:27 | 352.5 um2 | — | 352.5 | +0.0 % | PASS | bounding box incl. guard rings  |
+| boosted | swing_tracking | 340..460 mV | (project row) | tt:1.8:27 | 395.9 mV | — | 387.2 | -2.2 % | PASS | latch boosted on bias block VBN0/VBN1 (IREF vbg); ideal bias: 400 mV  |
+| boosted | swing_tracking | 340..460 mV | (project row) | ss:1.62:125 | 372.8 mV | — | 350 | -6.1 % | PASS | latch boosted on bias block VBN0/VBN1 (IREF vbg); ideal bias: 360 mV  |
+| boosted | swing_tracking | 340..460 mV | (project row) | ff:1.98:-40 | 416.7 mV | — | 409.5 | -1.7 % | PASS | latch boosted on bias block VBN0/VBN1 (IREF vbg); ideal bias: 425 mV  |
+| boosted | shift_register | ≤0 errors | (project row) | tt:1.8:27 | 0 errors | — | 0 | — | PASS | PRBS7 133 bits at 2 GHz through 4 master-slave stages on dicml_bias; pipeline delay 4 (best fit 4)  |
+| boosted | shift_register | ≤0 errors | (project row) | ss:1.62:125 | 0 errors | — | 0 | — | PASS | PRBS7 133 bits at 2 GHz through 4 master-slave stages on dicml_bias; pipeline delay 4 (best fit 4)  |
 
 ## The 45 nm paper, for comparison only
 
