@@ -242,3 +242,8 @@
   schematic carries the shared-diffusion junction estimate of ST/SH (their kick at every clock edge)
   but none of the Q/QB wiring capacitance that evens it out; extracted 13.0-14.0 %. CI holds the
   extracted view, the sign-off view (docs/architecture.md).
+- **Runner benchmark on an idle machine (`make bench`, load 0.2 at start, 8 vCPUs, 2026-12-16 15:00):**
+  32 decks (9-stage inverter chain, 6 ns), 2 alternating rounds, min of each: bare `ngspice -b` under
+  `xargs -P8` 88.25 s, dicml runner 8 jobs 69.64 s (ratio 0.79, goal ≤1.05: met), 1 job 243.7 s
+  (speed-up 3.5×, goal ≥6.4×: not met). Bare ngspice under xargs gets 243.7/88.25 = 2.8× from the
+  same 8 vCPUs, so the limit is the machine (vCPUs that do not scale for ngspice), not the runner.
