@@ -226,10 +226,10 @@ MACRO dicml_bias
       RECT 8.040 1.170 9.730 1.490 ;
       RECT 13.895 1.170 14.715 1.490 ;
       RECT 19.615 1.170 30.525 1.490 ;
-      RECT 34.865 1.170 35.685 1.260 ;
-      RECT 36.930 1.170 37.940 1.490 ;
-      RECT 34.865 1.260 36.930 1.400 ;
-      RECT 34.865 1.400 35.685 1.490 ;
+      RECT 34.865 1.170 35.990 1.260 ;
+      RECT 36.670 1.170 37.940 1.490 ;
+      RECT 34.865 1.260 36.670 1.400 ;
+      RECT 34.865 1.400 35.990 1.490 ;
       RECT 12.115 2.670 12.935 2.990 ;
       RECT 14.490 2.670 15.310 2.990 ;
       RECT 15.675 2.670 16.495 2.760 ;
@@ -237,26 +237,26 @@ MACRO dicml_bias
       RECT 15.675 2.760 28.670 2.900 ;
       RECT 15.675 2.900 16.495 2.990 ;
       RECT 34.085 4.170 34.905 4.490 ;
-      RECT 35.645 4.170 36.465 4.260 ;
+      RECT 35.645 4.170 36.490 4.260 ;
       RECT 40.170 4.170 40.490 4.490 ;
       RECT 35.645 4.260 40.170 4.400 ;
-      RECT 35.645 4.400 36.465 4.490 ;
+      RECT 35.645 4.400 36.490 4.490 ;
       RECT 33.645 4.670 34.465 4.990 ;
       RECT 33.760 4.990 33.900 5.260 ;
       RECT 39.170 5.170 39.490 5.490 ;
       RECT 33.760 5.260 39.170 5.400 ;
       RECT 9.800 8.670 10.620 8.990 ;
-      RECT 10.985 8.670 11.805 8.760 ;
+      RECT 10.985 8.670 11.990 8.760 ;
       RECT 14.670 8.670 14.990 8.760 ;
-      RECT 16.805 8.670 17.625 8.990 ;
+      RECT 16.670 8.670 17.625 8.990 ;
       RECT 17.835 8.670 32.305 8.990 ;
-      RECT 32.515 8.670 33.335 8.760 ;
+      RECT 32.515 8.670 33.490 8.760 ;
       RECT 41.670 8.670 41.990 8.990 ;
-      RECT 10.985 8.760 16.805 8.900 ;
+      RECT 10.985 8.760 16.670 8.900 ;
       RECT 32.515 8.760 41.670 8.900 ;
-      RECT 10.985 8.900 11.805 8.990 ;
+      RECT 10.985 8.900 11.990 8.990 ;
       RECT 14.670 8.900 14.990 8.990 ;
-      RECT 32.515 8.900 33.335 8.990 ;
+      RECT 32.515 8.900 33.490 8.990 ;
       RECT 10.260 8.990 10.400 9.260 ;
       RECT 11.260 8.990 11.400 9.400 ;
       RECT 3.670 9.170 3.990 9.260 ;
@@ -274,23 +274,23 @@ MACRO dicml_bias
       RECT 34.170 10.260 38.170 10.400 ;
       RECT 12.170 10.400 12.490 10.490 ;
       RECT 34.170 10.400 34.490 10.490 ;
-      RECT 1.280 11.170 44.380 11.490 ;
-      RECT 0.170 11.260 1.280 11.400 ;
+      RECT 1.170 11.170 44.380 11.490 ;
+      RECT 0.170 11.260 1.170 11.400 ;
       RECT 0.170 11.400 0.490 12.260 ;
-      RECT 1.435 12.170 28.005 12.490 ;
+      RECT 1.170 12.170 28.005 12.490 ;
       RECT 28.910 12.170 29.990 12.490 ;
       RECT 31.260 12.170 32.080 12.490 ;
       RECT 33.170 12.170 33.490 12.260 ;
-      RECT 34.890 12.170 35.710 12.490 ;
+      RECT 34.670 12.170 35.710 12.490 ;
       RECT 37.740 12.170 38.560 12.490 ;
       RECT 40.150 12.170 40.970 12.490 ;
-      RECT 42.715 12.170 44.225 12.260 ;
-      RECT 0.170 12.260 1.435 12.400 ;
-      RECT 33.170 12.260 34.890 12.400 ;
+      RECT 42.715 12.170 44.490 12.260 ;
+      RECT 0.170 12.260 1.170 12.400 ;
+      RECT 33.170 12.260 34.670 12.400 ;
       RECT 42.715 12.260 46.670 12.400 ;
       RECT 0.170 12.400 0.490 46.670 ;
       RECT 33.170 12.400 33.490 12.490 ;
-      RECT 42.715 12.400 44.225 12.490 ;
+      RECT 42.715 12.400 44.490 12.490 ;
       RECT 33.610 16.670 34.490 16.990 ;
       RECT 35.670 16.670 35.990 16.760 ;
       RECT 36.170 16.670 36.990 16.990 ;
@@ -301,11 +301,11 @@ MACRO dicml_bias
       RECT 39.020 18.670 39.840 18.990 ;
       RECT 41.430 18.670 42.250 18.990 ;
       RECT 27.670 19.170 27.990 19.260 ;
-      RECT 38.380 19.170 39.200 19.260 ;
-      RECT 40.790 19.170 41.610 19.490 ;
-      RECT 27.670 19.260 40.790 19.400 ;
+      RECT 38.170 19.170 39.490 19.260 ;
+      RECT 40.670 19.170 41.610 19.490 ;
+      RECT 27.670 19.260 40.670 19.400 ;
       RECT 27.670 19.400 27.990 19.490 ;
-      RECT 38.380 19.400 39.200 19.490 ;
+      RECT 38.170 19.400 39.490 19.490 ;
       RECT 18.700 19.670 19.520 19.990 ;
       RECT 23.090 19.670 23.910 19.990 ;
       RECT 33.170 20.170 33.490 20.260 ;
@@ -317,12 +317,12 @@ MACRO dicml_bias
       RECT 28.790 20.670 29.290 20.990 ;
       RECT 29.690 20.670 30.510 20.990 ;
       RECT 30.820 20.670 31.640 20.990 ;
-      RECT 32.040 20.670 32.860 20.760 ;
+      RECT 32.040 20.670 32.990 20.760 ;
       RECT 33.170 20.670 33.490 20.990 ;
       RECT 17.170 20.760 27.670 20.900 ;
       RECT 32.040 20.760 33.170 20.900 ;
       RECT 17.170 20.900 17.490 20.990 ;
-      RECT 32.040 20.900 32.860 20.990 ;
+      RECT 32.040 20.900 32.990 20.990 ;
       RECT 30.260 20.990 30.400 21.260 ;
       RECT 36.670 21.170 36.990 21.490 ;
       RECT 30.260 21.260 36.670 21.400 ;
@@ -330,10 +330,10 @@ MACRO dicml_bias
       RECT 27.835 22.535 29.925 23.125 ;
       RECT 30.765 22.535 32.855 22.670 ;
       RECT 36.615 22.535 38.705 23.125 ;
-      RECT 31.085 22.670 32.855 22.760 ;
+      RECT 31.085 22.670 32.990 22.760 ;
       RECT 33.170 22.670 33.490 22.990 ;
       RECT 31.085 22.760 33.170 22.900 ;
-      RECT 31.085 22.900 32.855 22.990 ;
+      RECT 31.085 22.900 32.990 22.990 ;
       RECT 30.765 22.990 32.855 23.125 ;
       RECT 1.995 24.035 4.085 24.625 ;
       RECT 30.185 24.035 32.275 24.625 ;
@@ -423,28 +423,28 @@ MACRO dicml_bias
       RECT 24.140 43.670 24.960 43.990 ;
       RECT 25.405 43.670 26.225 43.990 ;
       RECT 26.895 43.670 27.715 43.990 ;
-      RECT 28.160 43.670 28.980 43.760 ;
+      RECT 28.160 43.670 28.990 43.760 ;
       RECT 29.170 43.670 29.490 43.990 ;
       RECT 23.670 43.760 24.140 43.900 ;
       RECT 28.160 43.760 29.170 43.900 ;
       RECT 23.670 43.900 23.990 43.990 ;
-      RECT 28.160 43.900 28.980 43.990 ;
+      RECT 28.160 43.900 28.990 43.990 ;
       RECT 27.260 43.990 27.400 44.900 ;
       RECT 17.110 44.670 17.930 44.990 ;
       RECT 19.880 44.670 20.700 44.990 ;
       RECT 21.170 44.670 21.490 44.760 ;
-      RECT 22.650 44.670 23.470 44.760 ;
+      RECT 22.650 44.670 23.490 44.760 ;
       RECT 23.670 44.670 23.990 44.760 ;
       RECT 21.170 44.760 27.260 44.900 ;
       RECT 21.170 44.900 21.490 44.990 ;
       RECT 22.260 44.900 22.400 45.170 ;
-      RECT 22.650 44.900 23.470 44.990 ;
+      RECT 22.650 44.900 23.490 44.990 ;
       RECT 23.670 44.900 23.990 44.990 ;
-      RECT 16.470 45.170 17.290 45.260 ;
-      RECT 19.240 45.170 20.060 45.490 ;
+      RECT 16.470 45.170 17.490 45.260 ;
+      RECT 19.170 45.170 20.060 45.490 ;
       RECT 22.010 45.170 22.830 45.490 ;
-      RECT 16.470 45.260 19.240 45.400 ;
-      RECT 16.470 45.400 17.290 45.490 ;
+      RECT 16.470 45.260 19.170 45.400 ;
+      RECT 16.470 45.400 17.490 45.490 ;
       RECT 13.670 45.670 31.670 45.990 ;
       RECT 0.170 46.670 46.670 46.990 ;
     LAYER met2 ;

@@ -152,10 +152,12 @@ MACRO dicml_latch_conventional
       RECT 0.165 27.165 13.495 27.495 ;
     LAYER met1 ;
       RECT 0.170 0.170 13.490 0.490 ;
-      RECT 0.170 0.490 0.490 10.260 ;
+      RECT 0.170 0.490 0.490 1.260 ;
       RECT 13.170 0.490 13.490 27.170 ;
+      RECT 1.170 1.170 1.375 1.490 ;
       RECT 1.695 1.170 12.285 1.490 ;
-      RECT 0.490 1.260 1.375 1.400 ;
+      RECT 0.170 1.260 1.170 1.400 ;
+      RECT 0.170 1.400 0.490 10.260 ;
       RECT 4.935 8.670 8.725 8.990 ;
       RECT 7.630 9.170 8.130 9.490 ;
       RECT 0.170 10.260 2.760 10.400 ;
@@ -170,17 +172,15 @@ MACRO dicml_latch_conventional
       RECT 10.760 11.490 10.900 11.760 ;
       RECT 10.760 11.760 13.170 11.900 ;
       RECT 4.670 12.170 5.490 12.490 ;
-      RECT 5.855 12.170 6.675 12.260 ;
-      RECT 6.985 12.170 7.805 12.260 ;
+      RECT 5.670 12.170 6.675 12.490 ;
+      RECT 6.985 12.170 7.990 12.490 ;
       RECT 8.170 12.170 8.990 12.490 ;
-      RECT 5.760 12.260 6.675 12.490 ;
-      RECT 6.985 12.260 7.900 12.490 ;
-      RECT 5.760 12.490 5.900 12.760 ;
+      RECT 5.760 12.490 5.900 12.900 ;
       RECT 7.760 12.490 7.900 12.760 ;
       RECT 4.670 12.670 4.990 12.760 ;
       RECT 8.170 12.670 8.490 12.990 ;
       RECT 4.670 12.760 4.990 12.990 ;
-      RECT 4.990 12.760 5.900 12.900 ;
+      RECT 4.990 12.760 5.760 12.900 ;
       RECT 7.760 12.760 8.170 12.900 ;
       RECT 0.170 13.260 3.760 13.400 ;
       RECT 3.760 13.260 3.900 13.670 ;
@@ -201,14 +201,14 @@ MACRO dicml_latch_conventional
       RECT 4.670 17.670 4.990 17.760 ;
       RECT 4.670 17.760 4.990 17.990 ;
       RECT 4.990 17.760 6.760 17.900 ;
-      RECT 1.755 18.670 2.575 18.990 ;
+      RECT 1.670 18.670 2.575 18.990 ;
       RECT 3.990 18.670 5.940 18.990 ;
-      RECT 0.170 18.760 1.755 18.900 ;
+      RECT 0.170 18.760 1.670 18.900 ;
       RECT 0.170 18.900 0.490 27.170 ;
       RECT 7.720 19.170 9.670 19.490 ;
-      RECT 11.085 19.170 11.905 19.260 ;
+      RECT 11.085 19.170 11.990 19.260 ;
       RECT 11.085 19.260 13.170 19.400 ;
-      RECT 11.085 19.400 11.905 19.490 ;
+      RECT 11.085 19.400 11.990 19.490 ;
       RECT 2.760 20.760 5.760 20.900 ;
       RECT 5.760 20.760 5.900 21.400 ;
       RECT 2.760 20.900 2.900 21.670 ;
@@ -236,7 +236,8 @@ MACRO dicml_latch_conventional
       RECT 4.265 25.535 6.355 26.125 ;
       RECT 10.115 25.535 12.205 26.125 ;
       RECT 2.670 25.670 2.990 25.760 ;
-      RECT 2.670 25.760 4.265 25.900 ;
+      RECT 4.170 25.670 4.265 25.990 ;
+      RECT 2.670 25.760 4.170 25.900 ;
       RECT 2.670 25.900 2.990 25.990 ;
       RECT 0.170 27.170 13.490 27.490 ;
     LAYER met2 ;
