@@ -369,7 +369,7 @@ class Router:
             self.occ[n] = -1
 
 
-def draw(cell: db.Cell, grid: Grid, routes: list[Routed], router: "Router | None" = None) -> None:
+def draw(cell: db.Cell, grid: Grid, routes: list[Routed], router: Router) -> None:
     """Draw routed nets: pads at every used node, wires between neighbours, via1 at layer changes.
 
     A node that a shape of the same net (a device pin, an obstacle) reaches within clearance also
@@ -386,8 +386,7 @@ def draw(cell: db.Cell, grid: Grid, routes: list[Routed], router: "Router | None
         # between nodes a wire of WIRE_W (less C to substrate and to the neighbouring tracks)
         wired = {n for a, b in r.edges if a[0] == b[0] for n in (a, b)}
         pads = {n for a, b in r.edges if a[0] != b[0] for n in (a, b)} | (set(r.nodes) - wired)
-        if router is not None:
-            pads |= {n for n in r.nodes if router.ok[r.net][n] > 0}
+        pads |= {n for n in r.nodes if router.ok[r.net][n] > 0}
         for (l, i, j) in pads:
             x, y = grid.xy(i, j)
             regs[l].insert(db.DBox(x - h, y - h, x + h, y + h).to_itype(ly.dbu))
