@@ -53,27 +53,34 @@ def main(argv=None) -> int:
         (bare / f"d{i:03d}" / "deck.sp").write_text(d.text)
     dirs = "\n".join(str(bare / f"d{i:03d}") for i in range(len(decks)))
 
-    def xargs():
-        subprocess.run(["xargs", "-P", str(args.jobs), "-I{}", "sh", "-c", "cd {} && ngspice -b deck.sp >out.txt 2>&1"],
-                       input=dirs, text=True, check=True)
+    def xargs(jobs: int, count: int = len(decks)):
+        listing = "\n".join(dirs.splitlines()[:count])
+        subprocess.run(["xargs", "-P", str(jobs), "-I{}", "sh", "-c", "cd {} && ngspice -b deck.sp >out.txt 2>&1"],
+                       input=listing, text=True, check=True)
 
     load = os.getloadavg()[0]
     print(f"{len(decks)} decks (9-stage inverter chain, 6 ns transient), {args.jobs} cores, "
           f"{args.rounds} alternating rounds; load average at start {load:.1f}"
           + ("  (the machine is busy: ratios are not representative)" if load > 0.5 else ""))
-    t_bare = t_runner = float("inf")
+    # The 1-core runs take a subset (scaled to the full set) to keep the benchmark short. Bare ngspice
+    # is run at 1 core too: its own speed-up is what the machine gives, the ceiling for any runner
+    # (on this kind of VM 8 vCPUs give ngspice about 4-5 cores' worth, docs/notes.md).
+    subset = max(2, len(decks) // args.jobs * 2)
+    t_bare = t_runner = t_bare_one = t_one = float("inf")
     for _ in range(args.rounds):
-        t_bare = min(t_bare, timed(xargs))
+        t_bare = min(t_bare, timed(lambda: xargs(args.jobs)))
         t_runner = min(t_runner, timed(lambda: runner.run(decks, jobs=args.jobs, use_cache=False, progress=False)))
-    t_one = timed(lambda: runner.run(decks[: max(2, len(decks) // args.jobs * 2)], jobs=1, use_cache=False, progress=False))
-    # scale the 1-core run to the full set (it ran a subset to keep the benchmark short)
-    t_one *= len(decks) / max(2, len(decks) // args.jobs * 2)
+        t_bare_one = min(t_bare_one, timed(lambda: xargs(1, subset)) * len(decks) / subset)
+        t_one = min(t_one, timed(lambda: runner.run(decks[:subset], jobs=1, use_cache=False, progress=False))
+                    * len(decks) / subset)
     ratio = t_runner / t_bare
     speedup = t_one / t_runner
+    ceiling = t_bare_one / t_bare
     print(f"bare ngspice -b under xargs -P{args.jobs}: {t_bare:6.2f} s")
     print(f"dicml runner, {args.jobs} jobs:          {t_runner:6.2f} s   ratio {ratio:.3f} (goal ≤ 1.05)")
+    print(f"bare ngspice -b, 1 job (scaled):     {t_bare_one:6.2f} s   machine's speed-up {ceiling:.2f}× on {args.jobs} cores")
     print(f"dicml runner, 1 job (scaled):        {t_one:6.2f} s   speed-up {speedup:.2f}× on {args.jobs} cores "
-          f"(goal ≥ {0.8 * args.jobs:.1f}×)")
+          f"(goal ≥ {0.8 * args.jobs:.1f}×; {speedup / ceiling:.0%} of the machine's)")
     return 0
 
 

@@ -247,3 +247,13 @@
   `xargs -P8` 88.25 s, dicml runner 8 jobs 69.64 s (ratio 0.79, goal ≤1.05: met), 1 job 243.7 s
   (speed-up 3.5×, goal ≥6.4×: not met). Bare ngspice under xargs gets 243.7/88.25 = 2.8× from the
   same 8 vCPUs, so the limit is the machine (vCPUs that do not scale for ngspice), not the runner.
+- **Runner benchmark, with the machine's own speed-up (`make bench`, 2026-12-16 16:12, load 1.1):** the
+  benchmark now also times bare `ngspice -b` at 1 job, alternating with the runner each round, so the
+  speed-up goal is read against what the machine gives. Bare xargs -P8 60.7 s, runner 8 jobs 63.2 s
+  (ratio 1.04, goal ≤1.05: met); 1 job bare 204.7 s, runner 197.6 s: bare speed-up 3.37×, runner
+  3.13× (93 % of the machine's; goal ≥6.4×: not met). Why: `lscpu` reports 8 cores, 1 thread each,
+  but one 6 ns inverter-chain deck takes 6.2 s alone, 6.1 s with 2, 6.3 s with 4, 7.6 s with 5 and
+  11.9 s with 8 running at once (xargs, no dicml): the host gives ngspice about 4-5 cores' worth
+  through 8 vCPUs. ngspice links libgomp, but one job uses one core (user time = wall time, and
+  OMP_NUM_THREADS=1 changes nothing), so threads are not the cause. Wall times on this host vary
+  ±30 % between runs (8-job bare: 40.0 to 60.7 s within 15 minutes), hence the alternating rounds.
