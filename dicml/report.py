@@ -15,6 +15,7 @@ from dicml import BUILD, ROOT
 from dicml.spec import load_spec
 
 OUT = ROOT / "reports" / "comparison.md"
+TITLE = "# CML latch comparison on SKY130"
 
 # lvf-mcml-dlatch-45nm-paper.txt, Table 2 (TT column) and Sec. 3: comparison only, never a limit.
 PAPER_45NM = {
@@ -72,6 +73,7 @@ def choose_winner(lines: list[dict], topologies: list[str]) -> tuple[str | None,
 
 def write(path: Path = OUT) -> Path:
     from dicml.circuits.registry import TOPOLOGIES
+    refuse_foreign(path)
     spec = load_spec()
     sch = load_lines("schematic")
     ext = load_lines("extracted")
@@ -90,7 +92,7 @@ def write(path: Path = OUT) -> Path:
     ext_index = {(l["block"], l["row"], l["corner"]): l for l in ext}
     ideal_index = {(l["block"], l["row"], l["corner"]): l for l in load_lines("schematic", "ideal")}
     out = [
-        "# CML latch comparison on SKY130",
+        TITLE,
         "",
         "Produced by `dicml check --topology T [--view extracted] [--full]` per topology and view, then",
         "`dicml report` (`make study` runs the full form for every topology and writes this file).",
@@ -128,6 +130,13 @@ def write(path: Path = OUT) -> Path:
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(out) + "\n")
     return path
+
+
+def refuse_foreign(path: Path) -> None:
+    """A report replaces only an earlier report (its first line is TITLE), never another file."""
+    if path.exists() and path.read_text(errors="replace").split("\n", 1)[0] != TITLE:
+        raise SystemExit(f"dicml report: {path} exists and is not a dicml comparison report (its first line "
+                         f"is not {TITLE!r}): refusing to overwrite it; name another --out")
 
 
 def main(args) -> int:

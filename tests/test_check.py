@@ -1,6 +1,8 @@
 """The checker judges measured lines against the spec rows; the report's winner rule."""
 import math
 
+import pytest
+
 from dicml import check, report
 from dicml.benches.common import Measurement
 from dicml.corners import CHECK_CORNERS
@@ -97,3 +99,16 @@ def test_check_refuses_an_unknown_bench_and_an_empty_run(capsys):
     # a bench whose rows have no corner among --corners measures nothing: that is a failure
     assert main(["check", "--bench", "bias_psrr", "--corners", "sf"]) == 1
     assert "CHECK FAIL: nothing was measured" in capsys.readouterr().out
+
+
+def test_report_never_overwrites_a_file_that_is_not_a_report(tmp_path, monkeypatch):
+    monkeypatch.setattr(report, "BUILD", tmp_path)
+    mine = tmp_path / "notes.md"
+    mine.write_text("# my own notes\n")
+    with pytest.raises(SystemExit, match=r"notes.md exists and is not a dicml comparison report"):
+        report.write(mine)
+    assert mine.read_text() == "# my own notes\n"
+    earlier = tmp_path / "comparison.md"
+    earlier.write_text(report.TITLE + "\nstale-report-body\n")
+    assert report.write(earlier) == earlier          # an earlier report is replaced
+    assert earlier.read_text().startswith(report.TITLE) and "stale-report-body" not in earlier.read_text()
