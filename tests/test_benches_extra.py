@@ -147,6 +147,35 @@ def test_lowest_passing_needs_every_point_above():
     assert vmin.lowest_passing(v, [True, True, True, False]) is None
 
 
+def _sweep(threshold):
+    """What a full sweep of the grid gives: the lowest supply from which every grid point up passes."""
+    return vmin.lowest_passing(np.array(vmin.GRID), [v >= threshold for v in vmin.GRID])
+
+
+@pytest.mark.parametrize("width", [2, 3, 8])
+@pytest.mark.parametrize("threshold", [0.9, 0.904, 1.0, 1.271, 1.35, 1.5, 1.62, 1.795, 1.8])
+def test_vmin_bisection_finds_what_the_full_sweep_finds(width, threshold):
+    rounds = []
+
+    def simulate(vdds):
+        assert len(vdds) <= width and len(set(vdds)) == len(vdds)
+        rounds.append(vdds)
+        return [0 if v >= threshold else 3 for v in vdds]
+
+    low, tried = vmin.search(None, simulate=simulate, width=width)
+    assert low == _sweep(threshold)
+    assert sum(map(len, rounds)) == len(tried)                     # no supply simulated twice
+    assert len(rounds) <= {2: 6, 3: 5, 8: 3}[width]               # the point of it: few rounds
+
+
+def test_vmin_bisection_top_failing_and_a_hole():
+    low, tried = vmin.search(None, simulate=lambda vs: [1] * len(vs), width=4)
+    assert low is None and len(tried) == 4                        # the top fails: one round, no vmin
+    # a failure above a pass: only the supplies above the highest failure tried count
+    low, _ = vmin.search(None, simulate=lambda vs: [0 if v >= 1.2 and v != 1.35 else 1 for v in vs], width=2)
+    assert low == pytest.approx(1.36)
+
+
 # ------------------------------------------------------------------ real simulations (short)
 
 @needs_ngspice

@@ -8,9 +8,13 @@ next N output periods (short 16, full 64) is two clock periods long, with V(Q)-V
 and reaching 70 % of the diff_swing minimum peak-to-peak. The stimulus common modes follow the
 supply under test (registry clock_cm(vdd), data_cm(vdd)).
 
-Search, parallel bisection: a coarse grid of supplies is simulated at once, then a fine grid
-inside the bracket [highest failing, lowest passing]; each round is one runner.run call. The result
-is the lowest passing supply at the fine resolution, provided every grid point above it passes too.
+Search, parallel bisection on a 10 mV grid from 0.90 to 1.80 V: each round is one runner.run call
+of as many supplies as the runner has cores (at least 2), spread evenly over the untried grid
+points inside the bracket (highest failing, lowest passing); the first round includes the top of the
+grid. The result is the lowest passing supply of the grid, provided every supply tried above it
+passes too. Per round the bracket shrinks by a factor cores + 1: on 2 cores about 5 rounds of 2
+decks, on 8 cores 3 rounds (a full 91-point sweep gives the same supply wherever passing is monotone
+in VDD; tests/test_benches_extra.py holds the two against each other).
 
 Hand value: dicml.hand (V_DD,min = V_swing/4 + V_TH + n·V_ov, with V_TH and V_ov from the sized
 latch's ngspice op at tt) through `formula_vdd_min`; the hook returns None if dicml.hand is absent.
@@ -29,8 +33,7 @@ ROW = "supply_voltage"
 CORNER = Corner("tt", 1.8, 27.0)
 N_SHORT, N_FULL = 16, 64
 MAX_STEP_S = 2e-12
-COARSE = tuple(np.round(np.arange(0.9, 1.81, 0.1), 3))
-FINE_STEP = 0.01
+GRID = tuple(np.round(np.arange(0.9, 1.8 + 1e-9, 0.01), 3))   # supplies the search may try (V)
 
 CONTROL = """set wr_singlescale
 tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}
@@ -73,30 +76,41 @@ def lowest_passing(vdds, passes) -> float | None:
     return low
 
 
-def search(entry, view: str = "schematic", n_periods: int = N_SHORT, f_clk: float = F_CLK,
-           coarse=COARSE, fine_step: float = FINE_STEP, corner: Corner = CORNER, bias=ideal_bias):
-    """(vmin, {vdd: errors}) by two parallel rounds; vmin None when even the top of the grid fails."""
-    tried: dict[float, int] = {}
-
-    def round_(vdds):
-        vdds = [v for v in vdds if v not in tried]
-        res = runner.run([toggle_deck(entry, v, n_periods, view, f_clk, corner, bias) for v in vdds])
-        for v, r in zip(vdds, res):
-            tried[v] = errors_of(r, n_periods, f_clk)
-
-    round_([float(v) for v in coarse])
+def next_round(grid, tried: dict, width: int) -> list[float]:
+    """The supplies of the next round: `width` untried grid points spread evenly inside the bracket
+    (highest tried failure below the lowest passing supply, lowest passing supply); the top of the
+    grid first. [] when the bracket holds no untried point, or the top fails."""
+    top = max(grid)
+    if top not in tried:
+        rest = [v for v in grid if v != top]
+        return [top] + [rest[int(k * len(rest) / width)] for k in range(1, width)]
     vs = np.array(sorted(tried))
     low = lowest_passing(vs, [tried[v] == 0 for v in vs])
     if low is None:
-        return None, tried
-    below = vs[vs < low]
-    if below.size:
-        fail = float(below.max())
-        fine = np.round(np.arange(fail + fine_step, low - fine_step / 2, fine_step), 4)
-        round_([float(v) for v in fine])
-        vs = np.array(sorted(tried))
-        low = lowest_passing(vs, [tried[v] == 0 for v in vs])
-    return low, tried
+        return []
+    failed_below = [v for v in tried if v < low]
+    fail = max(failed_below) if failed_below else -np.inf
+    inside = [v for v in grid if fail < v < low and v not in tried]
+    if len(inside) <= width:
+        return inside
+    return [inside[int((k + 1) * len(inside) / (width + 1))] for k in range(width)]
+
+
+def search(entry, view: str = "schematic", n_periods: int = N_SHORT, f_clk: float = F_CLK,
+           grid=GRID, corner: Corner = CORNER, bias=ideal_bias, width: int | None = None, simulate=None):
+    """(vmin, {vdd: errors}) by parallel bisection; vmin None when even the top of the grid fails.
+    `simulate(vdds) -> [errors]` runs one round (default: the toggle decks through the runner)."""
+    width = max(2, width or runner.default_jobs())
+    grid = sorted(float(v) for v in grid)
+    if simulate is None:
+        def simulate(vdds):
+            res = runner.run([toggle_deck(entry, v, n_periods, view, f_clk, corner, bias) for v in vdds])
+            return [errors_of(r, n_periods, f_clk) for r in res]
+    tried: dict[float, int] = {}
+    while vdds := next_round(grid, tried, width):
+        tried.update(zip(vdds, simulate(vdds)))
+    vs = np.array(sorted(tried))
+    return lowest_passing(vs, [tried[v] == 0 for v in vs]), tried
 
 
 def formula_vdd_min(topology_name: str, entry, corner: Corner = CORNER):
