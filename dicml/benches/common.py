@@ -30,6 +30,12 @@ def expand_multipliers(text: str) -> str:
 
 # Conservative transient options for CML: tight enough for ps-level delays, without gmin games.
 OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6"
+# One thread per ngspice. This ngspice is built with OpenMP and runs the device evaluation of each
+# deck on `num_threads` threads (default 2; OMP_NUM_THREADS is overridden by it), whose waiting
+# threads spin. With a deck per core that oversubscribes the machine: 8 inverter-chain decks at
+# once on 8 cores took 6.7 to 127 s against 2.9 s for one alone; with this line 3.3 to 4.0 s
+# (docs/notes.md). The runner gets its parallelism from running decks side by side instead.
+THREADS = "set num_threads=1"
 
 
 def deck(title: str, corner: Corner, subckts: str, body: str, control: str,
@@ -51,6 +57,7 @@ def deck(title: str, corner: Corner, subckts: str, body: str, control: str,
         subckts.strip(),
         body.strip(),
         ".control",
+        THREADS,
         control.strip(),
         ".endc",
         ".end",

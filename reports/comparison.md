@@ -39,6 +39,7 @@ where that run exists.
 | conventional | offset_3sigma | ≤45 mV | ≤20 mV | tt:1.8:27 | 41.6 mV | — | 26.21 | -37.0 % | PASS | mismatch MC (tt_mm) N=30 seeds 100..129: mean -2.77 mV, sigma 12.94 mV, static track-mode DC sweep; bias: dicml_bias VBNk, on VDD, IREF vbg  |
 | conventional | offset_3sigma.mean | (info) | - | tt:1.8:27 | -2.774  | — | 0.1603 | -105.8 % | PASS | N=30 seeds 100..129  |
 | conventional | offset_3sigma.sigma | (info) | - | tt:1.8:27 | 12.94  | — | 8.682 | -32.9 % | PASS | N=30 seeds 100..129  |
+| conventional | offset_3sigma.decision | (info) | - | tt:1.8:27 | 109.8  | — | 110.2 | +0.3 % | PASS | track-to-hold decision offset, N=30: mean -2.51 mV, sigma 35.76 mV (bisection over +-100 mV, 10 steps)  |
 | conventional | supply_current_ripple | ≤15 % | ≤15 % | tt:1.8:27 | 16.76 % | — | 13.99 | -16.5 % | FAIL | 2 GHz div-2, mean 195.9 uA, p-p 32.8 uA, 4-8 ns, 1 ps step; bias: dicml_bias VBNk, own supply, IREF vbg (not in i(VDD))  |
 | conventional | supply_current_ripple.didt | (info) | - | tt:1.8:27 | 2.762e+06  | — | 2.148e+06 | -22.2 % | PASS | peak |di/dt| A/s on a 1 ps grid  |
 | conventional | supply_current_ripple.bias_block_ua | (info) | - | tt:1.8:27 | 179.8  | — | 179.8 | -0.0 % | PASS | dicml_bias supply current (own supply, 8 outputs: 2 latches + 6 dummies), mean uA; p-p 0.0 uA over the same window; not in the ripple  |
@@ -63,17 +64,16 @@ where that run exists.
 | conventional | swing_tracking | 340..460 mV | (project row) | tt:1.8:27 | 394.7 mV | — | 394.9 | +0.0 % | PASS | latch conventional on bias block VBN0/VBN1 (IREF vbg); ideal bias: 399 mV  |
 | conventional | swing_tracking | 340..460 mV | (project row) | ss:1.62:125 | 348 mV | — | 348 | -0.0 % | PASS | latch conventional on bias block VBN0/VBN1 (IREF vbg); ideal bias: 332 mV  |
 | conventional | swing_tracking | 340..460 mV | (project row) | ff:1.98:-40 | 421.4 mV | — | 421.6 | +0.0 % | PASS | latch conventional on bias block VBN0/VBN1 (IREF vbg); ideal bias: 430 mV  |
+| conventional | shift_register | ≤0 errors | (project row) | tt:1.8:27 | 0 errors | — | 0 | — | PASS | PRBS7 133 bits at 2 GHz through 4 master-slave stages on dicml_bias; pipeline delay 4 (best fit 4)  |
+| conventional | shift_register | ≤0 errors | (project row) | ss:1.62:125 | 0 errors | — | 0 | — | PASS | PRBS7 133 bits at 2 GHz through 4 master-slave stages on dicml_bias; pipeline delay 4 (best fit 4)  |
 | dicml_bias | bias_psrr | ≥30 dB | ≥30 dB | tt:1.8:27 | 56.07 dB | — | 45.85 | -18.2 % | PASS | latch 0 tail (gate VBN0, 95.4 uA) vs VDD, .ac; v(VBN0)/v(VDD) -80.6 dB at 10 MHz  |
 | dicml_bias | bias_psrr | ≥30 dB | ≥30 dB | ss:1.62:125 | 55.74 dB | — | 47.11 | -15.5 % | PASS | latch 0 tail (gate VBN0, 97.2 uA) vs VDD, .ac; v(VBN0)/v(VDD) -77.6 dB at 10 MHz  |
 | dicml_bias | bias_psrr | ≥30 dB | ≥30 dB | ff:1.98:-40 | 55.76 dB | — | 44.33 | -20.5 % | PASS | latch 0 tail (gate VBN0, 95.7 uA) vs VDD, .ac; v(VBN0)/v(VDD) -82.5 dB at 10 MHz  |
+| dicml_bias | bias_psrr.mc_min | (info) | - | tt:1.8:27 | 52.47  | — | 45.04 | -14.2 % | PASS | 30-run tt_mm MC seeds 100..: mean 56.7 dB, sigma 2.76 dB  |
+| dicml_bias | bias_psrr.mc_mean | (info) | - | tt:1.8:27 | 56.71  | — | 45.75 | -19.3 % | PASS | 30-run tt_mm MC seeds 100..: mean 56.7 dB, sigma 2.76 dB  |
 | dicml_bias | bias_phase_margin | ≥45 deg | (project row) | tt:1.8:27 | 109.3 deg | — | 106.5 | -2.6 % | PASS | L/C break at OTA input; UGF 12.83 MHz, DC loop gain 61 dB  |
 | dicml_bias | bias_phase_margin | ≥45 deg | (project row) | ss:1.62:125 | 142.7 deg | — | 141.4 | -0.9 % | PASS | L/C break at OTA input; UGF 2.50 MHz, DC loop gain 55 dB  |
 | dicml_bias | bias_phase_margin | ≥45 deg | (project row) | ff:1.98:-40 | 95.75 deg | — | 91.33 | -4.6 % | PASS | L/C break at OTA input; UGF 23.26 MHz, DC loop gain 65 dB  |
-| conventional | shift_register | ≤0 errors | (project row) | tt:1.8:27 | 0 errors | — | 0 | — | PASS | PRBS7 133 bits at 2 GHz through 4 master-slave stages on dicml_bias; pipeline delay 4 (best fit 4)  |
-| conventional | shift_register | ≤0 errors | (project row) | ss:1.62:125 | 0 errors | — | 0 | — | PASS | PRBS7 133 bits at 2 GHz through 4 master-slave stages on dicml_bias; pipeline delay 4 (best fit 4)  |
-| conventional | offset_3sigma.decision | (info) | - | tt:1.8:27 | 109.8  | — | 110.2 | +0.3 % | PASS | track-to-hold decision offset, N=30: mean -2.51 mV, sigma 35.76 mV (bisection over +-100 mV, 10 steps)  |
-| dicml_bias | bias_psrr.mc_min | (info) | - | tt:1.8:27 | 52.47  | — | 45.04 | -14.2 % | PASS | 30-run tt_mm MC seeds 100..: mean 56.7 dB, sigma 2.76 dB  |
-| dicml_bias | bias_psrr.mc_mean | (info) | - | tt:1.8:27 | 56.71  | — | 45.75 | -19.3 % | PASS | 30-run tt_mm MC seeds 100..: mean 56.7 dB, sigma 2.76 dB  |
 | dicml_bias | bias_startup | ≤2 % | (project row) | tt:1.8:27 | 0.003144 % | — | 0.003521 | +12.0 % | PASS | VDD 0->1.8 V in 1 us; tail at 5 us vs op (95.4 uA), worst of 8  |
 | dicml_bias | bias_startup | ≤2 % | (project row) | ss:1.62:125 | 0.04471 % | — | 0.04871 | +8.9 % | PASS | VDD 0->1.62 V in 1 us; tail at 5 us vs op (97.2 uA), worst of 8  |
 | dicml_bias | bias_startup | ≤2 % | (project row) | ff:1.98:-40 | 0.0008259 % | — | 0.0009409 | +13.9 % | PASS | VDD 0->1.98 V in 1 us; tail at 5 us vs op (95.7 uA), worst of 8  |
