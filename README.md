@@ -45,7 +45,9 @@ wants whole waveforms.
 | `dicml datasheet --block T` | `docs/datasheet-<cell>.md` from the last checks |
 
 Progress: every ngspice job prints `[k/N] bench corner: time`. Jobs run in parallel over all cores
-(`DICML_JOBS=n` to limit). Results are cached under `build/sim/<hash of the deck>/`.
+(`DICML_JOBS=n` to limit), each ngspice on one thread (`set num_threads=1` in every deck: its
+spinning OpenMP threads made 8 decks at once 2-38x slower, `docs/notes.md`). Results are
+cached under `build/sim/<hash of the deck>/`.
 
 ## Layout of the repository
 

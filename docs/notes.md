@@ -257,3 +257,48 @@
   through 8 vCPUs. ngspice links libgomp, but one job uses one core (user time = wall time, and
   OMP_NUM_THREADS=1 changes nothing), so threads are not the cause. Wall times on this host vary
   ±30 % between runs (8-job bare: 40.0 to 60.7 s within 15 minutes), hence the alternating rounds.
+  **Wrong conclusion, corrected in the next section:** the threads were the cause; ngspice sets
+  its own thread count and ignores OMP_NUM_THREADS.
+
+## Session 2026-12-16 (evening): ngspice threads, the vmin search, the study from a clean clone
+
+- **ngspice's OpenMP threads, not the machine, limited the runner.** This ngspice is built with
+  OpenMP and evaluates devices on `num_threads` threads (its own variable, default 2, set with
+  `omp_set_num_threads` at circuit setup, so OMP_NUM_THREADS=1 is overridden); the waiting thread
+  spins. A deck per core then oversubscribes the machine. Measured on an idle 8-vCPU machine (xargs,
+  no dicml): a pure-Python loop, 8 at once 14.8 s against 11.4 s alone (6.1× throughput), so the
+  vCPUs are real; ngspice parsing sky130.lib.spice alone (op of one nfet), 8 at once 4.1 s against
+  3.2 s; the 6 ns inverter-chain deck (3.6 s of its ~4 s is the model parse) 2.8-3.8 s alone, 8 at
+  once 10.6, 15.3, 59.4, 126.9 and 6.7 s in five trials; with OMP_WAIT_POLICY=passive 3.0-3.9 s; with
+  OMP_NUM_THREADS=1 6.7-25 s; with `set num_threads=1` (in .spiceinit or first in .control) 3.3-4.0
+  s. Every deck from `benches.common.deck` now starts its .control with `set num_threads=1`
+  (same figures to the digit: conventional schematic swing 394.7/347.9/421.4 mV, clock-to-Q
+  46.85/50.97 ps). The single ngspice runs outside the runner (pex op check, the release test
+  bench) keep the default.
+- **Runner benchmark after the fix (`python -m dicml.benchmark --rounds 3`, load 0.8 at start):**
+  bare `ngspice -b` under `xargs -P8` 20.2 s (was 60-88 s), dicml runner 8 jobs 19.5 s (ratio 0.96,
+  goal ≤1.05: met); 1 job bare 145.9 s, runner 138.8 s (scaled from 8 decks): speed-up 7.13× (goal
+  ≥6.4×: met; bare 7.22×). `make bench` (2 rounds) right after heavy load: ratio 1.02, 8.85× (the
+  1-job subset is short and noisy).
+- **CI on 2 cores before the fix** (clean clone, `CI=true taskset -c 0,1 bash .ci/run`, while the
+  study ran on the other 6 cores): tests 871 s, the extracted check 4186 s, total 5057 s (84 min):
+  over the brief's 60 minutes, under the 120-minute CI limit. Where the check's time went (deck time
+  / 2): vmin 27.5 min (19 decks: a 10-point coarse grid and 9 fine points, failing supplies 200-470 s
+  a deck), line rejection 16.7, supply current 8.0, toggle 5.3, offset 3.5, every other bench under
+  2 min.
+- **CI on 2 cores after both changes** (clean clone at c9d9289, same command, the study again on the
+  other 6 cores): tests 463 s (225 passed), the extracted check 441 s (CHECK PASS 63/0), total 904 s
+  (15 min, of the 60). Every one of the check's 57 figure lines is the same as before to the printed
+  digit (vmin 1.27 V in 9 decks of 12 s; line-rejection decks 14 s, were 310-365 s).
+- **vmin search:** one round per `runner.run`, as many supplies as the runner has cores (at least 2),
+  spread evenly over the untried points of the 10 mV grid (0.90-1.80 V) inside the bracket (highest
+  failure, lowest pass); the first round includes 1.80 V. On 2 cores 5 rounds of at most 2 decks
+  (was 10 rounds, 19 decks), on 8 cores 2 rounds (was 4). It returns what the full 91-point sweep
+  returns wherever passing is monotone in VDD (tests/test_benches_extra.py holds it against the
+  sweep at widths 2, 3, 8 and nine thresholds); a failing supply above a passing one is still
+  honoured (only supplies above the highest tried failure count), but a hole between two tried
+  supplies is no longer looked for on a 0.1 V grid.
+- **`make study` from a clean clone at f7e0319** (before these changes; 8 cores, 2 of them taken
+  for 85 min by the CI run above): 7495 s (125 min), `rc=0`, winner
+  conventional, every figure of `reports/comparison.md` the same as committed (rows reordered).
+
