@@ -301,4 +301,16 @@
 - **`make study` from a clean clone at f7e0319** (before these changes; 8 cores, 2 of them taken
   for 85 min by the CI run above): 7495 s (125 min), `rc=0`, winner
   conventional, every figure of `reports/comparison.md` the same as committed (rows reordered).
+- **`make study` from a clean clone at c9d9289** (after the thread fix and the vmin search;
+  `taskset -c 2-7`, 6 cores, beside the 2-core CI run for its first 15 min): 2316 s (39 min, was
+  125), `rc=0`, winner conventional. Against the study at f7e0319 every figure of
+  `reports/comparison.md` is the same; only the supply_voltage notes differ (the supplies the
+  search tried: conventional 1.27 V extracted in 2 rounds, boosted 1.34/1.37 V; folded and lvfolded
+  fail at the top, 1.80 V, in the first round, as before).
+- **Decision offset (info row `offset_3sigma.decision`, noticed, left alone).** The winner's
+  track-to-hold decision offset is 110 mV 3σ+|mean| (σ 35.8 mV, schematic and extracted), 2.5-4x
+  the static figure the row holds (26.2 mV extracted, 41.6 mV schematic). Its bisection spans
+  ±100 mV: 5 runs of the rivals (folded 121, lvfolded 104 and 121 schematic; boosted 112 and 121
+  extracted) end on the -99.9 mV bound, so the rivals' decision figures are clipped low; none of the
+  winner's runs is.
 

@@ -58,7 +58,7 @@ where that run exists.
 | conventional | line_rejection | ≤5 % | ≤5 % | tt:1.8:27 | 1.047 % | — | 1.601 | +53.0 % | PASS | swing 374.4..378.3 mV with 100 mV/100 MHz on VDD, 376.2 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg  |
 | conventional | line_rejection | ≤5 % | ≤5 % | ss:1.62:125 | 4.548 % | — | 4.548 | +0.0 % | PASS | swing 297.0..310.9 mV with 100 mV/100 MHz on VDD, 304.3 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg  |
 | conventional | line_rejection | ≤5 % | ≤5 % | ff:1.98:-40 | 0.8075 % | — | 1.325 | +64.1 % | PASS | swing 411.3..414.7 mV with 100 mV/100 MHz on VDD, 412.9 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg  |
-| conventional | supply_voltage | 1.62..1.98 V | 1.62..1.98 V | tt:1.8:27 | 1.27 V | — | 1.27 | +0.0 % | PASS | formula 1.056 V; 64 output periods at 2 GHz; grid (V:errors) 0.9:64, 1:64, 1.1:64, 1.2:64, 1.21:64, 1.22:64, 1.23:64, 1.24:64, 1.25:64, 1.26:64, 1.27:ok, 1.28:ok, 1.29:ok, 1.3:ok, 1.4:ok, 1.5:ok, 1.6:ok, 1.7:ok, 1.8:ok; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| conventional | supply_voltage | 1.62..1.98 V | 1.62..1.98 V | tt:1.8:27 | 1.27 V | — | 1.27 | +0.0 % | PASS | formula 1.056 V; 64 output periods at 2 GHz; grid (V:errors) 1.05:64, 1.2:64, 1.23:64, 1.25:64, 1.26:64, 1.27:ok, 1.29:ok, 1.31:ok, 1.33:ok, 1.35:ok, 1.5:ok, 1.65:ok, 1.8:ok; bias: dicml_bias VBNk, on VDD, IREF vbg  |
 | conventional | supply_voltage.formula | (info) | - | tt:1.8:27 | 1.056  | — | 1.056 | +0.0 % | PASS | hand: V_swing/4 + V_TH + n*V_ov from ngspice op  |
 | conventional | area_latch | ≤400 um2 | ≤400 um2 | tt:1.8:27 | 377.8 um2 | — | 377.8 | +0.0 % | PASS | bounding box incl. guard rings  |
 | conventional | swing_tracking | 340..460 mV | (project row) | tt:1.8:27 | 394.7 mV | — | 394.9 | +0.0 % | PASS | latch conventional on bias block VBN0/VBN1 (IREF vbg); ideal bias: 399 mV  |
@@ -118,7 +118,7 @@ where that run exists.
 | folded | line_rejection | ≤5 % | ≤5 % | tt:1.8:27 | nan % | — | nan | +nan % | FAIL | TOGGLE ERRORS (19/19 output periods fail the toggle_2ghz test without, 17/19 with the square wave): figure invalid; swing 114.2..213.9 mV with 100 mV/100 MHz on VDD, 170.7 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg  |
 | folded | line_rejection | ≤5 % | ≤5 % | ss:1.62:125 | nan % | — | nan | +nan % | FAIL | TOGGLE ERRORS (19/19 output periods fail the toggle_2ghz test without, 19/19 with the square wave): figure invalid; swing 0.0..0.0 mV with 100 mV/100 MHz on VDD, 0.0 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg  |
 | folded | line_rejection | ≤5 % | ≤5 % | ff:1.98:-40 | 22.84 % | — | 35.02 | +53.4 % | FAIL | swing 275.6..347.4 mV with 100 mV/100 MHz on VDD, 314.6 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg  |
-| folded | supply_voltage | 1.62..1.98 V | 1.62..1.98 V | tt:1.8:27 | nan V | — | nan | +nan % | FAIL | does not toggle even at 1.8 V; formula 0.936 V; grid 0.9:64, 1:64, 1.1:64, 1.2:64, 1.3:64, 1.4:64, 1.5:64, 1.6:64, 1.7:64, 1.8:64; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| folded | supply_voltage | 1.62..1.98 V | 1.62..1.98 V | tt:1.8:27 | nan V | — | nan | +nan % | FAIL | does not toggle even at 1.8 V; formula 0.936 V; grid 1.05:64, 1.2:64, 1.35:64, 1.5:64, 1.65:64, 1.8:64; bias: dicml_bias VBNk, on VDD, IREF vbg  |
 | folded | supply_voltage.formula | (info) | - | tt:1.8:27 | 0.9363  | — | 0.9363 | +0.0 % | PASS | hand: V_swing/4 + V_TH + n*V_ov from ngspice op  |
 | folded | area_latch | ≤400 um2 | ≤400 um2 | tt:1.8:27 | 350 um2 | — | 350 | +0.0 % | PASS | bounding box incl. guard rings  |
 | folded | swing_tracking | 340..460 mV | (project row) | tt:1.8:27 | 267.6 mV | — | 262.2 | -2.0 % | FAIL | latch folded on bias block VBN0/VBN1 (IREF vbg); ideal bias: 271 mV  |
@@ -153,7 +153,7 @@ where that run exists.
 | lvfolded | line_rejection | ≤5 % | ≤5 % | tt:1.8:27 | nan % | — | nan | +nan % | FAIL | TOGGLE ERRORS (19/19 output periods fail the toggle_2ghz test without, 19/19 with the square wave): figure invalid; swing 0.0..2.3 mV with 100 mV/100 MHz on VDD, 0.1 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg  |
 | lvfolded | line_rejection | ≤5 % | ≤5 % | ss:1.62:125 | nan % | — | nan | +nan % | FAIL | TOGGLE ERRORS (19/19 output periods fail the toggle_2ghz test without, 19/19 with the square wave): figure invalid; swing 0.0..0.0 mV with 100 mV/100 MHz on VDD, 0.0 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg  |
 | lvfolded | line_rejection | ≤5 % | ≤5 % | ff:1.98:-40 | nan % | — | nan | +nan % | FAIL | TOGGLE ERRORS (19/19 output periods fail the toggle_2ghz test without, 8/19 with the square wave): figure invalid; swing 123.7..210.8 mV with 100 mV/100 MHz on VDD, 173.9 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg  |
-| lvfolded | supply_voltage | 1.62..1.98 V | 1.62..1.98 V | tt:1.8:27 | nan V | — | nan | +nan % | FAIL | does not toggle even at 1.8 V; formula 0.929 V; grid 0.9:64, 1:64, 1.1:64, 1.2:64, 1.3:64, 1.4:64, 1.5:64, 1.6:64, 1.7:64, 1.8:64; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| lvfolded | supply_voltage | 1.62..1.98 V | 1.62..1.98 V | tt:1.8:27 | nan V | — | nan | +nan % | FAIL | does not toggle even at 1.8 V; formula 0.929 V; grid 1.05:64, 1.2:64, 1.35:64, 1.5:64, 1.65:64, 1.8:64; bias: dicml_bias VBNk, on VDD, IREF vbg  |
 | lvfolded | supply_voltage.formula | (info) | - | tt:1.8:27 | 0.9294  | — | 0.9294 | +0.0 % | PASS | hand: V_swing/4 + V_TH + n*V_ov from ngspice op  |
 | lvfolded | area_latch | ≤400 um2 | ≤400 um2 | tt:1.8:27 | 509.5 um2 | — | 509.5 | +0.0 % | FAIL | bounding box incl. guard rings  |
 | lvfolded | swing_tracking | 340..460 mV | (project row) | tt:1.8:27 | 243.5 mV | — | 231.2 | -5.1 % | FAIL | latch lvfolded on bias block VBN0/VBN1 (IREF vbg); ideal bias: 247 mV  |
@@ -188,7 +188,7 @@ where that run exists.
 | boosted | line_rejection | ≤5 % | ≤5 % | tt:1.8:27 | 0.8813 % | — | 2.132 | +141.9 % | PASS | swing 374.9..378.2 mV with 100 mV/100 MHz on VDD, 376.6 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg  |
 | boosted | line_rejection | ≤5 % | ≤5 % | ss:1.62:125 | 7.326 % | — | 11.09 | +51.3 % | FAIL | swing 307.8..331.3 mV with 100 mV/100 MHz on VDD, 321.5 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg  |
 | boosted | line_rejection | ≤5 % | ≤5 % | ff:1.98:-40 | 0.6166 % | — | 0.8242 | +33.7 % | PASS | swing 406.6..409.1 mV with 100 mV/100 MHz on VDD, 407.4 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg  |
-| boosted | supply_voltage | 1.62..1.98 V | 1.62..1.98 V | tt:1.8:27 | 1.34 V | — | 1.37 | +2.2 % | PASS | formula 0.943 V; 64 output periods at 2 GHz; grid (V:errors) 0.9:64, 1:64, 1.1:64, 1.2:64, 1.3:64, 1.31:64, 1.32:64, 1.33:64, 1.34:ok, 1.35:ok, 1.36:ok, 1.37:ok, 1.38:ok, 1.39:ok, 1.4:ok, 1.5:ok, 1.6:ok, 1.7:ok, 1.8:ok; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| boosted | supply_voltage | 1.62..1.98 V | 1.62..1.98 V | tt:1.8:27 | 1.34 V | — | 1.37 | +2.2 % | PASS | formula 0.943 V; 64 output periods at 2 GHz; grid (V:errors) 1.05:64, 1.2:64, 1.23:64, 1.25:64, 1.27:64, 1.29:64, 1.31:64, 1.33:64, 1.34:ok, 1.35:ok, 1.5:ok, 1.65:ok, 1.8:ok; bias: dicml_bias VBNk, on VDD, IREF vbg  |
 | boosted | supply_voltage.formula | (info) | - | tt:1.8:27 | 0.9434  | — | 0.9434 | +0.0 % | PASS | hand: V_swing/4 + V_TH + n*V_ov from ngspice op  |
 | boosted | area_latch | ≤400 um2 | ≤400 um2 | tt:1.8:27 | 352.5 um2 | — | 352.5 | +0.0 % | PASS | bounding box incl. guard rings  |
 | boosted | swing_tracking | 340..460 mV | (project row) | tt:1.8:27 | 395.9 mV | — | 387.2 | -2.2 % | PASS | latch boosted on bias block VBN0/VBN1 (IREF vbg); ideal bias: 400 mV  |
