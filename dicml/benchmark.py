@@ -64,7 +64,8 @@ def main(argv=None) -> int:
           + ("  (the machine is busy: ratios are not representative)" if load > 0.5 else ""))
     # The 1-core runs take a subset (scaled to the full set) to keep the benchmark short. Bare ngspice
     # is run at 1 core too: its own speed-up is what the machine gives, the ceiling for any runner
-    # (on this kind of VM 8 vCPUs give ngspice about 4-5 cores' worth, docs/notes.md).
+    # (3.4x on 8 cores while ngspice ran its spinning OpenMP threads, 7.2x with one thread per deck:
+    # docs/notes.md).
     subset = max(2, len(decks) // args.jobs * 2)
     t_bare = t_runner = t_bare_one = t_one = float("inf")
     for _ in range(args.rounds):
