@@ -257,8 +257,8 @@
   through 8 vCPUs. ngspice links libgomp, but one job uses one core (user time = wall time, and
   OMP_NUM_THREADS=1 changes nothing), so threads are not the cause. Wall times on this host vary
   ±30 % between runs (8-job bare: 40.0 to 60.7 s within 15 minutes), hence the alternating rounds.
-  **Wrong conclusion, corrected in the next section:** the threads were the cause; ngspice sets
-  its own thread count and ignores OMP_NUM_THREADS.
+  **Wrong conclusion (this bullet and the one above), corrected in the next section:** the threads
+  were the cause; ngspice sets its own thread count and ignores OMP_NUM_THREADS.
 
 ## Session 2026-12-16 (evening): ngspice threads, the vmin search, the study from a clean clone
 
