@@ -13,7 +13,7 @@ of as many supplies as the runner has cores (at least 2), spread evenly over the
 points inside the bracket (highest failing, lowest passing); the first round includes the top of the
 grid. The result is the lowest passing supply of the grid, provided every supply tried above it
 passes too. Per round the bracket shrinks by a factor cores + 1: on 2 cores about 5 rounds of 2
-decks, on 8 cores 3 rounds (a full 91-point sweep gives the same supply wherever passing is monotone
+decks, on 8 cores at most 3 rounds (a full 91-point sweep gives the same supply wherever passing is monotone
 in VDD; tests/test_benches_extra.py holds the two against each other).
 
 Hand value: dicml.hand (V_DD,min = V_swing/4 + V_TH + n·V_ov, with V_TH and V_ov from the sized
@@ -76,6 +76,12 @@ def lowest_passing(vdds, passes) -> float | None:
     return low
 
 
+def lowest_tried(tried: dict) -> float | None:
+    """lowest_passing over the supplies tried so far ({vdd: errors}, 0 errors = pass)."""
+    vs = np.array(sorted(tried))
+    return lowest_passing(vs, [tried[v] == 0 for v in vs])
+
+
 def next_round(grid, tried: dict, width: int) -> list[float]:
     """The supplies of the next round: `width` untried grid points spread evenly inside the bracket
     (highest tried failure below the lowest passing supply, lowest passing supply); the top of the
@@ -84,8 +90,7 @@ def next_round(grid, tried: dict, width: int) -> list[float]:
     if top not in tried:
         rest = [v for v in grid if v != top]
         return [top] + [rest[int(k * len(rest) / width)] for k in range(1, width)]
-    vs = np.array(sorted(tried))
-    low = lowest_passing(vs, [tried[v] == 0 for v in vs])
+    low = lowest_tried(tried)
     if low is None:
         return []
     failed_below = [v for v in tried if v < low]
@@ -109,8 +114,7 @@ def search(entry, view: str = "schematic", n_periods: int = N_SHORT, f_clk: floa
     tried: dict[float, int] = {}
     while vdds := next_round(grid, tried, width):
         tried.update(zip(vdds, simulate(vdds)))
-    vs = np.array(sorted(tried))
-    return lowest_passing(vs, [tried[v] == 0 for v in vs]), tried
+    return lowest_tried(tried), tried
 
 
 def formula_vdd_min(topology_name: str, entry, corner: Corner = CORNER):
