@@ -13,7 +13,7 @@ from pathlib import Path
 
 from dicml import BUILD
 from dicml.benches.common import Measurement
-from dicml.corners import Corner
+from dicml.corners import Corner, parse_corner
 from dicml.spec import Spec
 
 # bench module -> the spec rows it measures. Latch benches take a topology; bias benches do not.
@@ -35,12 +35,11 @@ BIAS_BENCHES = {
     "area.run_bias": ("area_bias",),
     "bias_compliance": ("iref_compliance",),
 }
-# Cheap DC benches held at every corner of their row even when the check is restricted to its
-# default corners (the compliance must hold wherever a bench runs the block).
-EVERY_ROW_CORNER = {"bias_compliance"}
 BIASES = ("block", "ideal")
 # swing_tracking and shift_register run latches of a topology on the bias block
 TRACKING_BENCHES = {"swing_tracking": ("swing_tracking",), "shift_register": ("shift_register",)}
+BIAS_BLOCK = "dicml_bias"
+BEYOND = "beyond the spec's corners"
 
 
 def all_bench_names() -> set[str]:
@@ -48,13 +47,26 @@ def all_bench_names() -> set[str]:
 
 
 def bench_corners(spec: Spec, rows, only: list[Corner] | None) -> list[Corner]:
-    """Union of the rows' corners, in spec order; restricted to `only` when given."""
+    """The corners a bench runs at. Without `only`: the union of its rows' corners, in spec order
+    (every corner the spec lists for each row). With `only` (an explicit --corners): exactly those,
+    for every bench, including corners the spec lists for none of its rows (measured, and reported
+    as beyond the spec's corners)."""
+    if only is not None:
+        return list(dict.fromkeys(only))
     out: list[Corner] = []
     for r in rows:
         for c in spec.rows[r].corners:
-            if c not in out and (only is None or c in only):
+            if c not in out:
                 out.append(c)
     return out
+
+
+def left_out(spec: Spec, rows, only: list[Corner] | None) -> list[tuple[str, str]]:
+    """(row, corner) pairs the spec lists for these rows that a run restricted to `only` does not
+    measure (none without a restriction)."""
+    if only is None:
+        return []
+    return [(r, str(c)) for r in rows for c in spec.rows[r].corners if c not in only]
 
 
 def prepare_extracted(cells: list[str], rtol: float = 10) -> None:
@@ -71,37 +83,53 @@ def prepare_extracted(cells: list[str], rtol: float = 10) -> None:
             raise RuntimeError(f"R-C extraction of {cell} failed: {res.reason}")
 
 
-def run_benches(spec: Spec, topology: str, view: str, short: bool, only: list[Corner] | None,
-                benches: dict | None = None, bias: str = "block", default_corners: bool = False) -> list[Measurement]:
-    """Every bench (or those in `benches`) at the rows' corners restricted to `only`. The latch
-    benches take their tail gate bias VBN from `bias`: 'block' (one dicml_bias instance, schematic view,
-    IREF from the bench: the default) or 'ideal' (per VBN net, an ideal 25 µA into a bench diode of
-    1.04 tail units, for comparison). `default_corners`:
-    `only` is the checker's default set, so EVERY_ROW_CORNER benches run at all their row's corners."""
+def selected(benches: set | None, with_latch: bool = True, with_bias: bool = True) -> list[tuple[str, str, tuple]]:
+    """(bench, kind, rows) of a run, in the order the benches run."""
+    groups = [(LATCH_BENCHES, "latch", with_latch), (TRACKING_BENCHES, "tracking", with_latch),
+              (BIAS_BENCHES, "bias", with_bias)]
+    return [(name, kind, rows) for table, kind, on in groups if on for name, rows in table.items()
+            if benches is None or name in benches]
+
+
+def run_benches(spec: Spec, topology: str | None, view: str, short: bool, only: list[Corner] | None,
+                benches: dict | None = None, bias: str = "block", with_bias: bool = True,
+                extract: bool = True) -> list[Measurement]:
+    """Every bench (or those in `benches`) at every corner the spec lists for its rows, or at the
+    corners `only` when given (see bench_corners). `topology` None runs the bias block's benches
+    alone; `with_bias` False leaves them out (a multi-topology check runs them once). The latch
+    benches take their tail gate bias VBN from `bias`: 'block' (one dicml_bias instance, IREF from
+    the bench: the default) or 'ideal' (per VBN net, an ideal 25 µA into a bench diode of 1.04 tail
+    units, for comparison)."""
     from dicml.benches.divider import make_bias
     bias_fn = make_bias(bias)
     out: list[Measurement] = []
-    if view == "extracted":
-        wants_bias = benches is None or any(b in benches for b in (*BIAS_BENCHES, *TRACKING_BENCHES))
-        prepare_extracted([topology] + (["dicml_bias"] if wants_bias else []))
-    groups = [(LATCH_BENCHES, "latch"), (TRACKING_BENCHES, "tracking"), (BIAS_BENCHES, "bias")]
-    for table, kind in groups:
-        for name, rows in table.items():
-            if benches is not None and name not in benches:
-                continue
-            corners = bench_corners(spec, rows, None if (default_corners and name in EVERY_ROW_CORNER) else only)
-            if not corners:
-                continue
-            print(f"bench {name} ({kind}, {view}, {'short' if short else 'full'}) at {len(corners)} corner(s)", flush=True)
-            module, _, func = name.partition(".")
-            fn = getattr(importlib.import_module(f"dicml.benches.{module}"), func or "run")
-            if kind == "bias":
-                out += fn(corners, view=view, short=short)
-            elif kind == "latch" and "bias" in inspect.signature(fn).parameters:
-                out += fn(topology, corners, view=view, short=short, bias=bias_fn)
-            else:
-                out += fn(topology, corners, view=view, short=short)
+    plan = selected(benches, with_latch=topology is not None, with_bias=with_bias)
+    if view == "extracted" and extract:
+        wants_bias = any(kind != "latch" for _, kind, _ in plan)
+        prepare_extracted(([topology] if topology else []) + ([BIAS_BLOCK] if wants_bias else []))
+    for k, (name, kind, rows) in enumerate(plan, 1):
+        corners = bench_corners(spec, rows, only)
+        print(f"bench {k}/{len(plan)} {name} ({kind}{', ' + topology if topology and kind != 'bias' else ''}, "
+              f"{view}, {'short' if short else 'full'}) at {len(corners)} corner(s): "
+              f"{', '.join(map(str, corners))}", flush=True)
+        module, _, func = name.partition(".")
+        fn = getattr(importlib.import_module(f"dicml.benches.{module}"), func or "run")
+        if kind == "bias":
+            out += fn(corners, view=view, short=short)
+        elif kind == "latch" and "bias" in inspect.signature(fn).parameters:
+            out += fn(topology, corners, view=view, short=short, bias=bias_fn)
+        else:
+            out += fn(topology, corners, view=view, short=short)
     return out
+
+
+def _judged(spec: Spec, m: Measurement) -> tuple[bool, float, str]:
+    """(passed, margin, why) of a measurement against its row; a corner the row does not list is
+    still judged, and said to be beyond the spec's corners."""
+    row = spec.rows[m.row]
+    passed, margin = row.check(m.value)
+    why = "" if m.corner == "mc" or parse_corner(m.corner) in row.corners else BEYOND
+    return passed, margin, why
 
 
 def evaluate(spec: Spec, measurements: list[Measurement]) -> list[dict]:
@@ -125,23 +153,38 @@ def evaluate(spec: Spec, measurements: list[Measurement]) -> list[dict]:
                           "why": f"no spec row {m.row!r}"})
             continue
         row = spec.rows[m.row]
-        passed, margin = row.check(m.value)
+        passed, margin, why = _judged(spec, m)
         lines.append({**asdict(m), "unit": row.unit, "limit": row.limit_text(), "brief": row.brief_text(),
-                      "margin": margin, "passed": passed, "why": ""})
+                      "margin": margin, "passed": passed, "why": why})
     return lines
 
 
-def missing(spec: Spec, measurements: list[Measurement], rows, only: list[Corner] | None, block: str) -> list[dict]:
-    """Required (row, corner) pairs with no measurement: each is a failure line."""
+def is_judged(line: dict) -> bool:
+    """A line held against a limit (not an informational or reference figure)."""
+    return line.get("limit") not in ("(info)", "(reference)")
+
+
+def missing(spec: Spec, measurements: list[Measurement], rows, only: list[Corner] | None, block: str,
+            view: str = "") -> list[dict]:
+    """Required (row, corner) pairs of one bench (`rows`) with no measurement of `block`: each is a
+    failure line. Required: every corner the spec lists for each row, or with `only` those of them
+    in `only`; a corner of `only` that none of the rows lists needs a line of any of the rows. A
+    measurement counts only for its own corner."""
     have = {(m.row, m.corner) for m in measurements if m.block == block}
+    need = [(r, c, "") for r in rows for c in spec.rows[r].corners if only is None or c in only]
+    if only is not None:
+        listed = {c for r in rows for c in spec.rows[r].corners}
+        need += [(rows[0], c, BEYOND) for c in dict.fromkeys(only) if c not in listed
+                 and not any((r, str(c)) in have for r in rows)]
     out = []
-    for r in rows:
-        for c in spec.rows[r].corners:
-            if (only is None or c in only) and (r, str(c)) not in have and (r, "mc") not in have:
-                out.append({"row": r, "block": block, "corner": str(c), "value": float("nan"), "view": "",
-                            "note": "", "unit": spec.rows[r].unit, "limit": spec.rows[r].limit_text(),
-                            "brief": spec.rows[r].brief_text(), "margin": float("nan"), "passed": False,
-                            "why": "not measured"})
+    for r, c, beyond in need:
+        if (r, str(c)) in have:
+            continue
+        row = spec.rows[r]
+        out.append({"row": r, "block": block, "corner": str(c), "value": float("nan"), "view": view,
+                    "note": "", "unit": row.unit, "limit": row.limit_text(), "brief": row.brief_text(),
+                    "margin": float("nan"), "passed": False,
+                    "why": "not measured" + (f" ({beyond})" if beyond else "")})
     return out
 
 
@@ -151,7 +194,7 @@ def format_table(lines: list[dict]) -> str:
     for l in lines:
         rows.append([l["block"], l["view"], l["row"], l["limit"], l["brief"], l["corner"],
                      f"{l['value']:.4g} {l.get('unit', '')}".strip(), f"{l['margin']:.3g}",
-                     "PASS" if l["passed"] else f"FAIL {l['why']}".strip()])
+                     f"{'PASS' if l['passed'] else 'FAIL'} {l.get('why', '')}".strip()])
     widths = [max(len(str(r[i])) for r in rows) for i in range(len(head))]
     return "\n".join("  ".join(str(c).ljust(w) for c, w in zip(r, widths)) for r in rows)
 

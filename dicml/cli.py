@@ -4,8 +4,11 @@ from __future__ import annotations
 import argparse
 import sys
 
-from dicml.corners import CHECK_CORNERS, CornerError, parse_corners
+from pathlib import Path
+
+from dicml.corners import CornerError, parse_corners
 from dicml.spec import DEFAULT_SPEC, SpecError, load_spec
+from dicml.unmet import UNMET as UNMET_DEFAULT, UnmetError
 
 ALL = "all"
 
@@ -32,38 +35,76 @@ def cmd_hand(args) -> int:
 
 
 def cmd_check(args) -> int:
-    from dicml import check
+    from dicml import check, unmet
     spec = load_spec(args.spec)
-    only = parse_corners(args.corners) if args.corners else list(CHECK_CORNERS)
+    entries = unmet.load(args.unmet, spec)
+    only = parse_corners(args.corners, "--corners") if args.corners is not None else None
     benches = set(args.bench.split(",")) if args.bench else None
     known = check.all_bench_names()
     if benches is not None and benches - known:
         print(f"dicml check: unknown bench {', '.join(sorted(benches - known))}; expected some of "
               f"{', '.join(sorted(known))}", file=sys.stderr)
         return 2
-    all_lines = []
-    for name in _topologies(args.topology):
+    names = _topologies(args.topology)
+    # the bias block's benches run once per check, after the latches
+    runs = [(n, False) for n in names] + [(None, True)]
+    if args.view == "extracted":
+        wanted = check.selected(benches)
+        cells = names + ([check.BIAS_BLOCK] if any(kind != "latch" for _, kind, _ in wanted) else [])
+        check.prepare_extracted(cells)
+    all_lines, skipped_pairs = [], []
+    for name, bias_only in runs:
+        plan = check.selected(benches, with_latch=not bias_only, with_bias=bias_only)
+        if not plan:
+            continue
+        print(f"=== check {name or check.BIAS_BLOCK} ({args.view}) ===", flush=True)
         ms = check.run_benches(spec, name, args.view, not args.full, only, benches, bias=args.bias,
-                               default_corners=not args.corners)
+                               with_bias=bias_only, extract=False)
         lines = check.evaluate(spec, ms)
+        block = name or check.BIAS_BLOCK
+        for bench, _, rows in plan:
+            view = "layout" if bench.startswith("area") else args.view
+            lines += check.missing(spec, ms, rows, only, block, view)
+            skipped_pairs += [(block, r, c) for r, c in check.left_out(spec, rows, only)]
         for l in lines:
             l["bias"] = args.bias
-        if not args.bench:
-            rows = [r for tbl in (check.LATCH_BENCHES, check.TRACKING_BENCHES) for rs in tbl.values() for r in rs]
-            lines += check.missing(spec, ms, rows, only, name)
         all_lines += lines
     subset = f"-{args.bench.replace(',', '+')}" if args.bench else ""
     tag = "" if args.bias == "block" else f"-{args.bias}bias"
     path = check.save(all_lines, f"check-{args.view}-{args.topology}{subset}{tag}")
     print(check.format_table(all_lines))
-    failed = [l for l in all_lines if not l["passed"]]
     print(f"(measured lines kept in {path})")
+    if skipped_pairs:
+        print(f"--corners left out {len(skipped_pairs)} (row, corner) pair(s) the spec lists: " +
+              ", ".join(f"{b} {r}@{c}" for b, r, c in skipped_pairs))
+    beyond = [l for l in all_lines if check.BEYOND in l.get("why", "")]
+    if beyond:
+        print(f"{len(beyond)} line(s) measured {check.BEYOND}: " +
+              ", ".join(sorted({f"{l['row']}@{l['corner']}" for l in beyond})))
     if not all_lines:
         # nothing measured (e.g. no bench row has a corner among --corners) is not a pass
         print("CHECK FAIL: nothing was measured")
         return 1
-    print(f"CHECK {'FAIL' if failed else 'PASS'}: {len(all_lines) - len(failed)} passed, {len(failed)} failed")
-    return 1 if failed else 0
+    judged = [l for l in all_lines if check.is_judged(l)]
+    held = unmet.hold(entries, all_lines)
+    print(unmet.format_holding(held, Path(args.unmet)))
+    if held.unlisted:
+        d = check.BUILD / "check" / f"unmet-draft-{path.stem}.yaml"
+        d.write_text(unmet.draft(held.unlisted))
+        print(f"(draft entries for the unlisted lines, to complete by hand: {d})")
+    failed = [l for l in judged if not l["passed"]]
+    counts = f"{len(judged) - len(failed)} met, {len(failed)} unmet"
+    if held.held:
+        print(f"CHECK PASS: {counts}" + (f" (each listed in {unmet.shown(args.unmet)})" if failed else ""))
+        return 0
+    print(f"CHECK FAIL: {counts}; {len(held.unlisted)} unmet line(s) not listed in {unmet.shown(args.unmet)}, "
+          f"{len(held.stale)} stale entr{'y' if len(held.stale) == 1 else 'ies'}")
+    return 1
+
+
+def cmd_unmet(args) -> int:
+    from dicml import unmet
+    return unmet.main(["--file", args.file] + (["--require-empty"] if args.require_empty else []))
 
 
 def cmd_size(args) -> int:
@@ -119,9 +160,11 @@ def main(argv=None) -> int:
     p.set_defaults(fn=cmd_hand)
 
     p = sub.add_parser("check", help="hold measured figures against the spec; non-zero exit on any failure")
-    p.add_argument("--topology", default="conventional")
+    p.add_argument("--topology", default="conventional", help="a registered topology, or all (default conventional)")
     p.add_argument("--view", choices=("schematic", "extracted"), default="schematic")
-    p.add_argument("--corners", help="restrict to these corners (default: tt, ss:1.62:125, ff:1.98:-40)")
+    p.add_argument("--unmet", default=str(UNMET_DEFAULT), help="the list of unmet figures held against the run (default specs/unmet.yaml)")
+    p.add_argument("--corners", help="comma-separated corners (PROCESS[:VDD[:TEMP_C]]): every bench runs at exactly "
+                   "these, the (row, corner) pairs of the spec left out are printed; default: every corner the spec lists for each row")
     p.add_argument("--full", action="store_true", help="full form of every bench (default: short)")
     p.add_argument("--bench", help="comma-separated bench names (default: all)")
     p.add_argument("--bias", choices=("block", "ideal"), default="block",
@@ -151,6 +194,11 @@ def main(argv=None) -> int:
     p.add_argument("--short", action="store_true")
     p.set_defaults(fn=cmd_study)
 
+    p = sub.add_parser("unmet", help="print specs/unmet.yaml (count first); --require-empty exits 1 while it holds an entry")
+    p.add_argument("--file", default=str(UNMET_DEFAULT))
+    p.add_argument("--require-empty", action="store_true")
+    p.set_defaults(fn=cmd_unmet)
+
     p = sub.add_parser("mc", help="offset Monte Carlo with more runs")
     p.add_argument("--runs", type=int, default=200)
     p.add_argument("--topology", default=ALL)
@@ -159,6 +207,6 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     try:
         return args.fn(args)
-    except (SpecError, CornerError) as e:
+    except (SpecError, CornerError, UnmetError) as e:
         print(f"dicml: {e}", file=sys.stderr)
         return 2

@@ -667,7 +667,7 @@ def drc_verdict(gds: Path, top: str, report: Path) -> tuple[bool, str, dict]:
     from dicml.verify import drc
     r = drc.run_klayout_drc(gds, top, report=report, verbose=False)
     rules = ", ".join(f"{k} x{v}" for k, v in sorted(r.counts.items()))
-    line = f"DRC PASS {top}" if r.passed else f"DRC FAIL {top}: {r.total} violations ({rules})"
+    line = f"DRC PASS {top}" if r.passed else f"DRC FAIL {top}: {r.verdict()}" + (f" ({rules})" if rules else "")
     return r.passed, line, dict(r.counts)
 
 

@@ -7,13 +7,19 @@ class PdkError(RuntimeError):
     pass
 
 
+DEFAULT_ROOT = "/opt/pdk"     # where the kit is on this project's machines (the Makefile's default)
+FIX = (f"set PDK_ROOT to the folder holding sky130A (default {DEFAULT_ROOT}), "
+       f"e.g. `export PDK_ROOT={DEFAULT_ROOT}`")
+
+
 def pdk_root() -> Path:
+    """$PDK_ROOT/sky130A; PdkError says what is wrong and how to set it right."""
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise PdkError("PDK_ROOT is not set: expected the folder that holds sky130A (e.g. /opt/pdk)")
+        raise PdkError(f"PDK_ROOT is not set: {FIX}")
     path = Path(root) / "sky130A"
     if not path.is_dir():
-        raise PdkError(f"PDK_ROOT={root}: no sky130A folder in it")
+        raise PdkError(f"PDK_ROOT={root} has no sky130A folder: {FIX}")
     return path
 
 

@@ -23,7 +23,7 @@ PAPER_45NM = {
     "folded": "11.31 µW, 165.32 ps, -132.8 dB noise (Table 2, TT, 'existing' [29])",
 }
 # Rows whose figure is a cost: used for the winner's tie-break.
-WINNER_RULE = ("meets every row at every check corner after extraction (the sign-off view, "
+WINNER_RULE = ("meets every row at every corner the spec lists after extraction (the sign-off view, "
                "docs/architecture.md; schematic-only failures are listed, not disqualifying); then the lowest supply-current ripple "
                "(the customer's question: quiet next to sky130_fd_sc_hd logic); then the largest "
                "worst-case normalised margin")
@@ -71,6 +71,49 @@ def choose_winner(lines: list[dict], topologies: list[str]) -> tuple[str | None,
     return candidates[0][2], notes
 
 
+def coverage(spec, lines: list[dict], block: str, kind: str) -> list[tuple[str, int, int, list[str]]]:
+    """Per spec row of a block: (row, corners the spec lists, corners measured, the corners missed).
+    A corner counts as measured when a judged line of the row has a value there."""
+    from dicml import check
+    tables = (check.BIAS_BENCHES,) if kind == "bias" else (check.LATCH_BENCHES, check.TRACKING_BENCHES)
+    mine = {r for t in tables for rows in t.values() for r in rows}   # the rows measured under this block's name
+    out = []
+    for key, row in spec.rows.items():
+        if key not in mine:
+            continue
+        got = {l["corner"] for l in lines if l["block"] == block and l["row"] == key
+               and isinstance(l["value"], (int, float)) and not math.isnan(l["value"])}
+        listed = [str(c) for c in row.corners]
+        out.append((key, len(listed), sum(c in got for c in listed), [c for c in listed if c not in got]))
+    return out
+
+
+def coverage_table(spec, views: dict[str, list[dict]], blocks: list[tuple[str, str]]) -> list[str]:
+    """Markdown: how many of each row's spec corners every view measured, per block."""
+    names = list(views)
+    out = ["| block | figure | spec corners | " + " | ".join(f"measured, {v}" for v in names) + " |",
+           "|---|---|---|" + "---|" * len(names)]
+    for block, kind in blocks:
+        cov = {v: {r: (n, m, miss) for r, n, m, miss in coverage(spec, ls, block, kind)} for v, ls in views.items()}
+        for r, (n, _, _) in cov[names[0]].items():
+            cells = []
+            for v in names:
+                _, m, miss = cov[v][r]
+                cells.append(f"{m}/{n}" + (f" (not: {', '.join(miss)})" if 0 < m < n else ""))
+            out.append(f"| {block} | {r} | {n} | " + " | ".join(cells) + " |")
+    return out
+
+
+def unmet_section(spec, block: str | None = None) -> list[str]:
+    """Markdown list of specs/unmet.yaml (or of one block's entries)."""
+    from dicml import unmet
+    entries = [e for e in unmet.load(spec=spec) if block is None or e.block == block]
+    head = (f"{len(entries)} entr{'y' if len(entries) == 1 else 'ies'} in `specs/unmet.yaml`"
+            + ("" if block is None else f" for {block}") + " (figures not yet met; `dicml unmet` prints the list)"
+            + (":" if entries else "."))
+    return [head, ""] + [f"- {e.text(spec.rows[e.row].unit)}" for e in entries]
+
+
 def write(path: Path = OUT) -> Path:
     from dicml.circuits.registry import TOPOLOGIES
     refuse_foreign(path)
@@ -112,6 +155,13 @@ def write(path: Path = OUT) -> Path:
         "",
     ]
     out += [f"- {n}" for n in notes]
+    from dicml.check import BIAS_BLOCK
+    out += ["", "## Figures not yet met", ""] + unmet_section(spec)
+    out += ["", "## Corners measured", "",
+            "How many of the corners the spec lists for each row each view measured (a row not measured at a",
+            "corner is a failing line, and must be in the list above).", ""]
+    out += coverage_table(spec, {"schematic": sch, "extracted": ext},
+                          [(t, "latch") for t in topologies] + [(BIAS_BLOCK, "bias")])
     out += ["", "## Figures", "",
             "| topology | figure | our limit | brief's figure | corner | schematic | ideal bias | extracted | degradation | result | note |",
             "|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -146,17 +196,19 @@ def main(args) -> int:
 
 
 def study(args) -> int:
-    """The default study: the check of every topology in both views, schematic and extracted (full
-    form unless --short), then the report."""
-    from dicml.circuits.registry import TOPOLOGIES
+    """The default study: every topology and the bias block checked in both views, schematic and
+    extracted, at every corner the spec lists for each row (full form unless --short), the unmet
+    list held against each check; then the report. Exit 1 when a check does not hold the list
+    (a figure failing that is not listed, or a listed one that now passes)."""
     from dicml.cli import main as cli
+    views = ("schematic", "extracted")
     status = 0
-    names = list(TOPOLOGIES)
-    runs = [(name, view) for name in names for view in ("schematic", "extracted")]
-    for i, (name, view) in enumerate(runs, 1):
-        print(f"=== study {i}/{len(runs)}: {name}, {view} ===", flush=True)
-        rc = cli(["check", "--topology", name, "--view", view] + ([] if args.short else ["--full"]))
+    for i, view in enumerate(views, 1):
+        print(f"=== study {i}/{len(views)}: every topology and dicml_bias, {view} ===", flush=True)
+        rc = cli(["--spec", str(args.spec), "check", "--topology", "all", "--view", view]
+                 + ([] if args.short else ["--full"]))
         status = status or rc
     print(f"wrote {write()}")
-    # A rival failing rows is a finding of the study, not an error of the tool.
-    return 0
+    print(f"STUDY {'PASS' if status == 0 else 'FAIL'}: the unmet list {'held' if status == 0 else 'NOT held'} "
+          f"in both views (see the CHECK lines above)")
+    return status

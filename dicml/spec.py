@@ -44,6 +44,8 @@ OPTIONAL_KEYS = {"min", "max", "brief_min", "brief_max", "reason", "compare"}
 # 'lowest_working': the value is the lowest condition at which the block works, so it must lie
 # at or below `min` (the supply row: the measured minimum supply must be ≤ the range's bottom).
 COMPARE = ("within", "lowest_working")
+# A limit of the brief may be revised once, for a written reason, by this factor at most.
+MAX_REVISION = 2.0
 BLOCKS = {"latch", "bias"}
 
 
@@ -179,6 +181,17 @@ def _row(path: Path, key: str, raw, unit: str) -> Row:
         if revised and not (isinstance(reason, str) and reason.strip()):
             raise SpecError(f"{path}: rows.{key}: limit {_limit_text(vals['min'], vals['max'], unit)} differs from the brief's "
                             f"{_limit_text(vals['brief_min'], vals['brief_max'], unit)}: a 'reason' (hand analysis, with numbers) is required")
+        for side in ("min", "max"):
+            ours, theirs = vals[side], vals[f"brief_{side}"]
+            if ours == theirs:
+                continue
+            # a limit changes once, by a factor of 2 at most (either way), and never drops a side
+            if ours is None or theirs is None or theirs == 0 or not 0.5 <= ours / theirs <= MAX_REVISION:
+                raise SpecError(f"{path}: rows.{key}.{side}: {ours} against the brief's {theirs} {unit}: a limit may be "
+                                f"revised by a factor of {MAX_REVISION:g} at most (between {0.5 * theirs:g} and "
+                                f"{MAX_REVISION * theirs:g} {unit})" if theirs else
+                                f"{path}: rows.{key}.{side}: {ours} against the brief's {theirs} {unit}: a limit of the brief "
+                                f"may not be dropped or moved off zero")
     elif vals["brief_min"] is not None or vals["brief_max"] is not None:
         raise SpecError(f"{path}: rows.{key}: a project row has no brief_min/brief_max")
     compare = raw.get("compare", "within")

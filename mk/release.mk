@@ -6,6 +6,10 @@
 #     small views (.sym .lef .v) to $(RELEASE_COPY) (set RELEASE_COPY= to skip). Last line
 #     RELEASE PASS / RELEASE FAIL.
 #   make release-views   the same without rebuilding the GDS (needs build/gds/<cell>.gds)
+#   Both refuse (exit 1, naming the entries) while specs/unmet.yaml holds an entry: no release is cut
+#   while a figure is unmet.
+#   make review-views    builds the same views into build/release/ for review while the list is not
+#                        empty; copies nothing to release/ and says it is NOT A RELEASE
 PY ?= .venv/bin/python
 RELEASE_TOP  ?= conventional
 RELEASE_BIAS ?= dicml_bias
@@ -13,10 +17,17 @@ RELEASE_COPY ?= release
 RELEASE_ARGS ?=
 RELEASE_MAKE = $(MAKE) --no-print-directory -f $(firstword $(MAKEFILE_LIST))
 
-.PHONY: release release-gds release-views
+.PHONY: release release-gds release-views release-unmet review-views
 
-release: venv release-gds
+release: venv release-unmet release-gds
 	$(RELEASE_MAKE) release-views
+
+# fail fast, before any layout is built, while figures are unmet
+release-unmet: venv
+	$(PY) -m dicml unmet --require-empty
+
+review-views: venv release-gds
+	$(PY) -m dicml.release --topology $(RELEASE_TOP) --review $(RELEASE_ARGS)
 
 # The LEF is written from the layout: run the layout target when it exists, else name what is missing.
 release-gds:

@@ -3,16 +3,15 @@ waveforms, plus short real simulations on a small stand-in latch (built here fro
 these tests do not depend on any topology's committed sizes)."""
 from __future__ import annotations
 
-import shutil
-
 import numpy as np
 import pytest
+from conftest import needs
 
 from dicml.benches import line_rejection, offset, supply_current, vmin
 from dicml.circuits.netlist import Circuit, Device
 from dicml.corners import Corner
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+needs_ngspice = needs("ngspice")
 TT = Corner("tt", 1.8, 27)
 
 

@@ -41,13 +41,20 @@ def test_unknown_row_fails_and_informational_rows_are_not_judged():
 def test_a_required_corner_without_a_measurement_is_a_failure():
     measured = [Measurement("clk_to_q_tt", "t", "tt:1.8:27", 50.0)]
     lines = check.missing(SPEC, measured, ["clk_to_q_tt", "clk_to_q_ss"], list(CHECK_CORNERS), "t")
-    assert [(l["row"], l["corner"], l["why"]) for l in lines] == [("clk_to_q_ss", "ss:1.62:125", "not measured")]
+    # ff:1.98:-40 was asked for and neither row lists it: one of the rows must be measured there too
+    assert [(l["row"], l["corner"], l["why"]) for l in lines] == [
+        ("clk_to_q_ss", "ss:1.62:125", "not measured"),
+        ("clk_to_q_tt", "ff:1.98:-40", f"not measured ({check.BEYOND})")]
     assert not lines[0]["passed"] and math.isnan(lines[0]["value"])
 
 
-def test_bench_corners_are_the_union_of_the_rows_restricted_to_the_check_corners():
-    corners = check.bench_corners(SPEC, ("clk_to_q_tt", "clk_to_q_ss"), list(CHECK_CORNERS))
+def test_bench_corners_are_every_corner_of_the_rows_or_exactly_the_given_ones():
+    corners = check.bench_corners(SPEC, ("clk_to_q_tt", "clk_to_q_ss"), None)
     assert [str(c) for c in corners] == ["tt:1.8:27", "ss:1.62:125"]
+    corners = check.bench_corners(SPEC, ("clk_to_q_tt", "clk_to_q_ss"), list(CHECK_CORNERS))
+    assert [str(c) for c in corners] == ["tt:1.8:27", "ss:1.62:125", "ff:1.98:-40"]
+    assert check.left_out(SPEC, ("diff_swing",), list(CHECK_CORNERS)) == [
+        ("diff_swing", c) for c in ("tt:1.8:-40", "tt:1.8:125", "ss:1.8:-40", "ss:1.98:27", "ff:1.62:125", "ff:1.8:27")]
 
 
 def test_winner_rule_meets_every_row_then_lowest_ripple():
@@ -74,7 +81,6 @@ def test_every_latch_bench_but_area_takes_the_bias_and_block_bias_is_the_default
 
 def test_compliance_is_held_at_every_row_corner_by_default():
     rows = check.BIAS_BENCHES["bias_compliance"]
-    assert "bias_compliance" in check.EVERY_ROW_CORNER
     every = check.bench_corners(SPEC, rows, None)
     assert len(every) == len(SPEC.rows["iref_compliance"].corners) > 3
     assert {"hh:1.8:125", "ll:1.8:-40", "ss:1.62:-40"} <= {str(c) for c in every}
@@ -91,14 +97,11 @@ def test_report_keeps_ideal_bias_runs_apart(tmp_path, monkeypatch):
     assert [l["value"] for l in report.load_lines("schematic", "ideal")] == [2.0]
 
 
-def test_check_refuses_an_unknown_bench_and_an_empty_run(capsys):
+def test_check_refuses_an_unknown_bench(capsys):
     """A misspelt bench (area_bias for area.run_bias) once printed CHECK PASS: 0 passed, 0 failed."""
     from dicml.cli import main
     assert main(["check", "--bench", "area_bias"]) == 2
     assert "unknown bench area_bias" in capsys.readouterr().err
-    # a bench whose rows have no corner among --corners measures nothing: that is a failure
-    assert main(["check", "--bench", "bias_psrr", "--corners", "sf"]) == 1
-    assert "CHECK FAIL: nothing was measured" in capsys.readouterr().out
 
 
 def test_report_never_overwrites_a_file_that_is_not_a_report(tmp_path, monkeypatch):

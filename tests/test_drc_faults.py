@@ -1,16 +1,17 @@
 """Planted DRC fault: a poly-spacing cut (two poly shapes closer than poly.2) must be caught by the
-KLayout deck and by Magic, with the rule named and the one-line FAIL verdict / exit code."""
+KLayout deck and by Magic, with the rule named and the one-line FAIL verdict / exit code. A run that
+cannot be trusted fails whatever it counted: a top cell that is not in the GDS (Magic would check an
+empty new cell), KLayout exiting non-zero although it wrote a report."""
 from __future__ import annotations
 
-import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+from conftest import needs, require_module
 
-db = pytest.importorskip("klayout.db")
+db = require_module("klayout.db")
 
 from dicml.layout import layers as L  # noqa: E402
 from dicml.layout import primitives as P  # noqa: E402
@@ -21,9 +22,8 @@ from dicml.verify.drc import run_klayout_drc, run_magic_drc  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[1]
 OUT = REPO / "build" / "test" / "drc_faults"
-HAVE_PDK = bool(os.environ.get("PDK_ROOT")) and Path(os.environ.get("PDK_ROOT", "/x"), "sky130A").is_dir()
-needs_klayout = pytest.mark.skipif(not (shutil.which("klayout") and HAVE_PDK), reason="needs klayout + PDK")
-needs_magic = pytest.mark.skipif(not (shutil.which("magic") and HAVE_PDK), reason="needs magic + PDK")
+needs_klayout = needs("klayout")
+needs_magic = needs("magic")
 
 CUT = 0.15          # µm, below poly.2 (0.21)
 
@@ -82,3 +82,71 @@ def test_cli_exit_code_and_last_line():
     assert p.returncode == 1
     assert p.stdout.strip().splitlines()[-1].startswith("DRC FAIL cut_cli:")
     assert "poly.2" in p.stdout
+
+
+# ------------------------------------------------------------------ the run itself decides, not only its counts
+
+@needs_magic
+def test_magic_top_cell_not_in_gds_fails():
+    """Magic's `load` of a cell the GDS does not hold makes an empty cell whose DRC finds nothing:
+    the run must fail and name the missing cell."""
+    gds = write_cut("cut_none_m", None)
+    res = run_magic_drc(gds, "dicml_no_such_cell", verbose=False)
+    assert not res.passed, res.summary()
+    assert "top cell dicml_no_such_cell is not in cut_none_m.gds (Magic's gds read did not bring it in)" \
+        in res.errors, res.summary()
+    assert res.summary().splitlines()[-1].startswith("DRC FAIL dicml_no_such_cell: 0 violations; magic: top cell")
+    assert run_magic_drc(gds, "cut_none_m", verbose=False).passed        # the cell that is there
+
+
+def _fake_klayout(monkeypatch, rc: int):
+    """subprocess.run in dicml.verify.drc: write a valid report with no violations, exit with rc."""
+    import klayout.rdb as rdb
+
+    from dicml.verify import drc
+
+    def fake_run(cmd, **kw):
+        args = dict(a.split("=", 1) for a in cmd[cmd.index("-rd") + 1::2])
+        rep = rdb.ReportDatabase("fake sky130A_mr.drc")
+        rep.top_cell_name = args["top_cell"]
+        rep.save(args["report"])
+        return subprocess.CompletedProcess(cmd, rc, stdout="fake klayout\n",
+                                           stderr="ERROR: fake abort\n" if rc else "")
+    monkeypatch.setattr(drc.subprocess, "run", fake_run)
+
+
+@needs()     # the kit: the deck's path comes from it
+@pytest.mark.parametrize("rc", [1, 0])
+def test_klayout_return_code_decides_with_a_report(monkeypatch, rc):
+    """The same valid, empty report: rc 1 fails (naming the rc), rc 0 passes."""
+    gds = write_cut("cut_rc", None)
+    _fake_klayout(monkeypatch, rc)
+    res = run_klayout_drc(gds, "cut_rc", verbose=False)
+    assert res.report.is_file() and res.total == 0
+    if rc:
+        assert not res.passed
+        assert any("rc 1" in e for e in res.errors), res.summary()
+        assert "fake abort" in res.log
+        assert res.summary().splitlines()[-1].startswith("DRC FAIL cut_rc: 0 violations; klayout: KLayout exited with rc 1")
+    else:
+        assert res.passed, res.summary()
+
+
+@needs_klayout
+def test_klayout_top_cell_not_in_gds_fails():
+    gds = write_cut("cut_none_k", None)
+    res = run_klayout_drc(gds, "dicml_no_such_cell", verbose=False)
+    assert not res.passed, res.summary()
+    assert any("dicml_no_such_cell" in e for e in res.errors), res.summary()
+
+
+@needs("klayout", "magic")
+def test_cli_both_top_cell_not_in_gds():
+    gds = write_cut("cut_none_b", None)
+    p = subprocess.run([sys.executable, "-m", "dicml.verify.drc", "--gds", str(gds), "--top", "missing", "--both"],
+                       capture_output=True, text=True, cwd=REPO)
+    assert p.returncode == 1, p.stdout + p.stderr
+    last = p.stdout.strip().splitlines()[-1]
+    assert last.startswith("DRC FAIL missing: "), p.stdout
+    assert "klayout: top cell missing is not in" in last and "magic: top cell missing is not in" in last
+    assert sum(line.startswith("DRC ") for line in p.stdout.splitlines()) == 1

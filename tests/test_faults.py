@@ -12,15 +12,14 @@ from __future__ import annotations
 import hashlib
 import os
 import re
-import shutil
 from pathlib import Path
 
 import pytest
+from conftest import require_pdk, require_tool
 
 from dicml import faults
 
 REPO = Path(__file__).resolve().parents[1]
-HAVE_PDK = bool(os.environ.get("PDK_ROOT")) and Path(os.environ.get("PDK_ROOT", "/x"), "sky130A").is_dir()
 TOOLS = {
     "tail_half_width": ("ngspice",),
     "cross_coupled_open": ("magic", "netgen", "ngspice"),
@@ -50,9 +49,9 @@ def _sources_digest() -> str:
 
 
 def rows_of(name: str):
-    missing = [t for t in TOOLS[name] if not shutil.which(t)]
-    if not HAVE_PDK or missing:
-        pytest.skip(f"needs PDK_ROOT and {', '.join(TOOLS[name]) or 'klayout.db'}")
+    require_pdk()
+    for tool in TOOLS[name]:
+        require_tool(tool)
     if name not in _results:
         before = _sources_digest()
         p = faults.plant(name, TOP)

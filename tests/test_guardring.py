@@ -7,8 +7,9 @@ import sys
 from pathlib import Path
 
 import pytest
+from conftest import require_module
 
-db = pytest.importorskip("klayout.db")
+db = require_module("klayout.db")
 
 from dicml.layout import layers as L  # noqa: E402
 from dicml.layout import primitives as P  # noqa: E402

@@ -6,15 +6,14 @@ device kind) to keep the run short.
 """
 from __future__ import annotations
 
-import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import needs, require_module, require_tool
 
-db = pytest.importorskip("klayout.db")
+db = require_module("klayout.db")
 
 from dicml import pdk  # noqa: E402
 from dicml.circuits.netlist import Circuit, Device  # noqa: E402
@@ -28,9 +27,8 @@ from dicml.verify.guardring import check_guard_rings  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[1]
 OUT = REPO / "build" / "test" / "layout"
-HAVE_PDK = bool(os.environ.get("PDK_ROOT")) and Path(os.environ.get("PDK_ROOT", "/x"), "sky130A").is_dir()
-needs_klayout = pytest.mark.skipif(not (shutil.which("klayout") and HAVE_PDK), reason="needs klayout + PDK")
-needs_magic = pytest.mark.skipif(not (shutil.which("magic") and HAVE_PDK), reason="needs magic + PDK")
+needs_klayout = needs("klayout")
+needs_magic = needs("magic")
 
 # (kind, list of parameter tuples) -- one GDS per kind
 CASES = {
@@ -315,9 +313,8 @@ def test_routed_circuit_magic_drc_and_ports(routed_diffpair):
 
 @needs_magic
 def test_routed_circuit_lvs(routed_diffpair):
-    lvs = pytest.importorskip("dicml.verify.lvs")
-    if not shutil.which("netgen"):
-        pytest.skip("needs netgen")
+    from dicml.verify import lvs
+    require_tool("netgen")
     c, gds, top, pl = routed_diffpair
     sch = OUT / f"{top}.spice"
     sch.write_text(layout_netlist(c, pl).spice())

@@ -13,9 +13,9 @@ import time
 from pathlib import Path
 
 import pytest
+from conftest import needs, require_module
 
-klayout_db = pytest.importorskip("klayout.db")
-db = klayout_db
+db = require_module("klayout.db")
 
 from dicml.circuits.netlist import Circuit, Device  # noqa: E402
 from dicml.verify import lvs  # noqa: E402
@@ -23,10 +23,7 @@ from dicml.verify import lvs  # noqa: E402
 REPO = Path(__file__).resolve().parents[1]
 BUILD = REPO / "build" / "test"
 
-needs_tools = pytest.mark.skipif(
-    not (shutil.which("magic") and shutil.which("netgen") and os.environ.get("PDK_ROOT")
-         and Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A").is_dir()),
-    reason="needs magic, netgen and PDK_ROOT/sky130A")
+needs_tools = needs("magic", "netgen")
 
 # --------------------------------------------------------------------------- test-cell drawing
 # layer/datatype (TOOLCHAIN.md §3)
@@ -405,24 +402,21 @@ def test_multiplier_form_also_matches_fingers():
         assert r.passed is ok, r.line()
 
 
-# --------------------------------------------------------------------------- dicml.layout.primitives (optional)
+# --------------------------------------------------------------------------- dicml.layout.primitives
 
 def _primitive_case(name, make, circuit_pins, device):
     """Top cell = one primitive + a tap ring, pins labelled on met1 (68/20 + 68/16 + 68/5)."""
-    P = pytest.importorskip("dicml.layout.primitives")
-    try:
-        ly = P.new_layout()
-        top = ly.create_cell(name)
-        dev = make(P, ly)
-        top.insert(db.DCellInstArray(dev.cell_index(), db.DTrans(0, 0)))
-        bb = dev.dbbox()
-        ring = (P.ntap_ring if device.kind == "pfet" else P.ptap_ring)(ly, bb.width() + 3, bb.height() + 3)
-        off = db.DVector(bb.left - 1.5, bb.bottom - 1.5)
-        top.insert(db.DCellInstArray(ring.cell_index(), db.DTrans(off)))
-        labels = {k: v[0] for k, v in P.pins(dev).items()}
-        labels.update({k: v[0].moved(off) for k, v in P.pins(ring).items()})
-    except (AttributeError, TypeError, KeyError, ValueError) as e:  # API moved on: not this test's subject
-        pytest.skip(f"dicml.layout.primitives API differs: {e}")
+    from dicml.layout import primitives as P
+    ly = P.new_layout()
+    top = ly.create_cell(name)
+    dev = make(P, ly)
+    top.insert(db.DCellInstArray(dev.cell_index(), db.DTrans(0, 0)))
+    bb = dev.dbbox()
+    ring = (P.ntap_ring if device.kind == "pfet" else P.ptap_ring)(ly, bb.width() + 3, bb.height() + 3)
+    off = db.DVector(bb.left - 1.5, bb.bottom - 1.5)
+    top.insert(db.DCellInstArray(ring.cell_index(), db.DTrans(off)))
+    labels = {k: v[0] for k, v in P.pins(dev).items()}
+    labels.update({k: v[0].moved(off) for k, v in P.pins(ring).items()})
     for pin, b in labels.items():
         for lay in ((68, 20), (68, 16)):
             top.shapes(ly.layer(*lay)).insert(b)

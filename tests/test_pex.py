@@ -10,8 +10,9 @@ import sys
 from pathlib import Path
 
 import pytest
+from conftest import needs, require_module
 
-pytest.importorskip("klayout.db")
+require_module("klayout.db")
 
 from dicml.verify import pex  # noqa: E402
 from dicml.verify.lvs import VerifyError, subckt_pins  # noqa: E402
@@ -20,7 +21,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from test_lvs import (BUILD, REPO, draw_nfet, draw_pair, draw_res, needs_tools, nfet_circuit,  # noqa: E402
                       pair_circuit, res_circuit, write_gds, write_sch)
 
-needs_ngspice = pytest.mark.skipif(not shutil.which("ngspice"), reason="needs ngspice")
+needs_ngspice = needs("ngspice")
 
 
 def case_dir(name: str) -> Path:
@@ -103,7 +104,7 @@ X3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 ad=0.4 pd=3 as=-76.7 ps=-329.7 w=2 l=
 """
 
 
-@pytest.mark.skipif(not __import__("os").environ.get("PDK_ROOT"), reason="needs PDK_ROOT (model names)")
+@needs()     # the kit (model names)
 def test_postprocess_clamps_negative_junction_on_a_shorted_terminal():
     """A negative as/ps on a terminal that sits on the device's own body net (a tied dummy) is
     clamped to 0 and reported: that junction is shorted, its capacitance changes nothing."""
@@ -117,7 +118,7 @@ def test_postprocess_clamps_negative_junction_on_a_shorted_terminal():
     assert "as=0.6" in x0 and "ad=0.6" in x0
 
 
-@pytest.mark.skipif(not __import__("os").environ.get("PDK_ROOT"), reason="needs PDK_ROOT (model names)")
+@needs()     # the kit (model names)
 def test_postprocess_fails_on_negative_junction_of_a_signal_net():
     """The same on a signal terminal (drain on D, body VSS) cannot be repaired: the true share is
     unknown and a clamp would hide capacitance, so the extraction fails and names the device."""
@@ -156,7 +157,7 @@ C1 D B 0.1f $ **FLOATING
 """
 
 
-@pytest.mark.skipif(not __import__("os").environ.get("PDK_ROOT"), reason="needs PDK_ROOT (model names)")
+@needs()     # the kit (model names)
 def test_postprocess_si_units_and_order():
     text, st = pex.postprocess(RAW, "t", ["D", "G", "S", "B"])
     assert ".subckt t D G S B" in text
@@ -166,7 +167,7 @@ def test_postprocess_si_units_and_order():
     assert st["unit_fix"]
 
 
-@pytest.mark.skipif(not __import__("os").environ.get("PDK_ROOT"), reason="needs PDK_ROOT (model names)")
+@needs()     # the kit (model names)
 def test_postprocess_rejects_unknown_model_and_bad_ports():
     bad = RAW.replace("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__special_nfet_01v8")
     with pytest.raises(VerifyError, match="not defined"):

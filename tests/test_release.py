@@ -3,12 +3,12 @@ Verilog in iverilog. Runs in well under a minute (one ngspice transient of ~6 s)
 from __future__ import annotations
 
 import re
-import shutil
 from pathlib import Path
 
 import klayout.db as db
 import numpy as np
 import pytest
+from conftest import needs
 
 from dicml import BUILD
 from dicml import release as R
@@ -16,7 +16,7 @@ from dicml.release import lef, symbol, verilog
 from dicml.release.__main__ import build_xschem, latch_and_bias, main as release_main
 
 TOPOLOGY = "conventional"
-need = lambda tool: pytest.mark.skipif(shutil.which(tool) is None, reason=f"{tool} not installed")
+need = lambda tool: needs(tool, pdk=tool != "iverilog")     # xschem and ngspice read the kit
 
 
 @pytest.fixture(scope="module")
@@ -223,8 +223,9 @@ def test_verilog_tb_catches_broken_model(design, tmp_path, mutation):
 
 # ------------------------------------------------------------------ make release prerequisites
 def test_release_names_missing_gds(tmp_path, capsys):
+    # --review: past the unmet-list gate (tests/test_release_gate.py) whatever the list holds
     rc = release_main(["--topology", TOPOLOGY, "--gds-dir", str(tmp_path / "nogds"),
-                       "--out", str(tmp_path / "out"), "--no-sim"])
+                       "--out", str(tmp_path / "out"), "--no-sim", "--review"])
     assert rc == 2
     err = capsys.readouterr().err
     assert "missing prerequisite" in err and "make gds TOP=" in err

@@ -51,3 +51,40 @@ def test_check_margin_sign():
     assert row.check(400) == (True, 60)
     ok, margin = row.check(480)
     assert not ok and margin == -20
+
+
+def _spec_with(tmp_path, row, **limits):
+    """The default spec with one row's limits changed, written to tmp_path."""
+    import yaml
+    data = yaml.safe_load(DEFAULT_SPEC.read_text(encoding="utf-8"))
+    data["rows"][row].update(limits)
+    data["rows"][row].setdefault("reason", "a written engineering reason with numbers")
+    path = tmp_path / "spec.yaml"
+    path.write_text(yaml.safe_dump(data, allow_unicode=True, sort_keys=False), encoding="utf-8")
+    return path
+
+
+@pytest.mark.parametrize("row, limits, ok", [
+    ("offset_3sigma", {"max": 40.0}, True),          # 2 x the brief's 20 mV: the most a revision may move
+    ("offset_3sigma", {"max": 40.1}, False),         # just past a factor of 2, looser
+    ("offset_3sigma", {"max": 45.0}, False),         # the revision issue 13 withdrew (2.25x)
+    ("offset_3sigma", {"max": 10.0}, True),          # half: tighter by a factor of 2
+    ("offset_3sigma", {"max": 9.9}, False),          # just past a factor of 2, tighter
+    ("bias_psrr", {"min": 15.0}, True),              # half the brief's 30 dB
+    ("bias_psrr", {"min": 14.9}, False),             # just past, on a min limit
+    ("bias_psrr", {"min": 60.1}, False),             # just past, tighter on a min limit
+    ("toggle_2ghz", {"max": 1.0}, False),            # a zero limit cannot be moved by a factor
+])
+def test_a_limit_moves_by_a_factor_of_two_at_most(tmp_path, row, limits, ok):
+    path = _spec_with(tmp_path, row, **limits)
+    if ok:
+        assert load_spec(path).rows[row].revised
+    else:
+        with pytest.raises(SpecError, match=rf"{path}: rows\.{row}\.(min|max): .*(factor of 2 at most|moved off zero)"):
+            load_spec(path)
+
+
+def test_the_offset_limit_is_within_a_factor_of_two_of_the_brief_with_its_reason():
+    row = load_spec().rows["offset_3sigma"]
+    assert row.brief_max == 20 and row.max <= 40
+    assert "40 mV" in row.reason and "factor of 2" in row.reason

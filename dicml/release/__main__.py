@@ -59,8 +59,22 @@ def main(argv=None) -> int:
     ap.add_argument("--no-sim", action="store_true", help="skip the ngspice and iverilog runs")
     ap.add_argument("--clock-pp", type=float, default=CLOCK_DIFF_PP, help="CK-CKB differential p-p (V)")
     ap.add_argument("--f-clk", type=float, default=1e9)
+    ap.add_argument("--review", action="store_true",
+                    help="build the views for review only: NOT a release (allowed while specs/unmet.yaml holds "
+                         "entries; copies nothing)")
     a = ap.parse_args(argv)
     out = Path(a.out)
+    # No release is cut while the list of unmet figures holds an entry (issue 13).
+    from dicml import unmet
+    entries = unmet.load()
+    if a.review and a.copy_to:
+        print("RELEASE FAIL: --review builds views for review only and copies nothing; drop --copy-to", file=sys.stderr)
+        return 2
+    if entries and not a.review:
+        print(unmet.format_list(entries))
+        print(f"RELEASE FAIL: specs/unmet.yaml holds {len(entries)} entr{'y' if len(entries) == 1 else 'ies'} "
+              "(above): no release while a figure is unmet; `make review-views` builds the views for review")
+        return 1
     topo, latch, blk = latch_and_bias(a.topology)
     fails = []
 
@@ -113,6 +127,10 @@ def main(argv=None) -> int:
             shutil.copy2(f, dst / f.name)
         print(f"COPY small views -> {dst}")
 
+    if a.review:
+        print(f"REVIEW {'PASS' if not fails else 'FAIL: ' + ', '.join(fails)}: views built in {out} for review; "
+              f"NOT A RELEASE ({len(entries)} unmet entr{'y' if len(entries) == 1 else 'ies'} in specs/unmet.yaml)")
+        return 0 if not fails else 1
     print("RELEASE PASS" if not fails else f"RELEASE FAIL: {', '.join(fails)}")
     return 0 if not fails else 1
 

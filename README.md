@@ -31,17 +31,19 @@ wants whole waveforms.
 |---|---|
 | `dicml hand --topology conventional --corners tt,ss:1.62:125` | hand analysis: swing 2·Iss·RL, headroom, V_DD,min = V_swing/4 + V_TH + n·V_ov, gm·R, with V_TH, V_ov, gm read from ngspice op of the sized latch |
 | `dicml review` / `make review` | writes `docs/spec-review.md` (the first milestone) from the hand-analysis code |
-| `dicml check --topology T [--view extracted] [--full] [--bias ideal]` | runs the benches, holds every figure against the spec at tt, ss:1.62:125, ff:1.98:-40; exit 1 on any failure. Latches take their tail bias VBN from one dicml_bias block (default) or from an ideal 25 µA reference into a bench diode (`--bias ideal`) |
+| `dicml check --topology T\|all [--view extracted] [--full] [--bias ideal] [--corners C]` | runs the benches at every corner the spec lists for each row (`--corners` restricts explicitly, prints the (row, corner) pairs it leaves out, and measures a corner the spec does not list for every row, reported as beyond the spec's corners) and holds every figure against the spec; then holds `specs/unmet.yaml` both ways: exit 1 when a failing or unmeasured figure is not listed, or a listed one now passes. Latches take their tail bias VBN from one dicml_bias block (default) or from an ideal 25 µA reference into a bench diode (`--bias ideal`) |
+| `dicml unmet [--require-empty]` | prints `specs/unmet.yaml`, the one list of figures not yet met (count first, one line per entry); `--require-empty` exits 1 while it holds an entry |
 | `dicml size --topology T ...` | sizes a topology to the table; writes `build/size/T.yaml` (`--write` to replace `designs/T.yaml`) |
 | `dicml report` | writes `reports/comparison.md` from the last checks |
-| `dicml study` / `make study` | every topology checked in both views (schematic, extracted), then the report |
+| `dicml study` / `make study` | every topology and the bias block checked in both views (schematic, extracted), full form, every spec corner, the unmet list held in each; then the report |
 | `make mc N=200` | offset Monte Carlo with N runs |
 | `make bench` | runner benchmark: dicml's runner vs bare `ngspice -b` under `xargs -P` |
 | `make gds/drc TOP=<topology or cell>` | layout (own primitives, placer, router) and DRC: KLayout `sky130A_mr.drc` + Magic full DRC + dicml's guard-ring rule |
 | `make lvs/pex TOP=<cell>` | Magic extraction + netgen LVS; Magic R-C extraction into `build/pex/` |
 | `dicml check --view extracted` | every bench again on the R-C extracted netlists of the latch and the bias block |
 | `make faults` | plants the five faults into copies under `build/faults/` and shows each is caught |
-| `make release` | symbol, LEF (read back), behavioural Verilog (iverilog test), xschem test bench |
+| `make release` | symbol, LEF (read back), behavioural Verilog (iverilog test), xschem test bench; refuses (exit 1, naming the entries) while `specs/unmet.yaml` holds an entry |
+| `make review-views` | the same views built into `build/release/` for review while figures are unmet: says NOT A RELEASE, copies nothing to `release/` |
 | `dicml datasheet --block T` | `docs/datasheet-<cell>.md` from the last checks |
 
 Progress: every ngspice job prints `[k/N] bench corner: time`. Jobs run in parallel over all cores
@@ -58,8 +60,19 @@ which git ignores.
 ## Tests
 
 `tests/`: inputs the project writes itself in `tests/cases/`, files from elsewhere in `tests/fixtures/`.
-CI (`.ci/run`) runs `make test` on a clean clone, then `dicml check --topology conventional --view
-extracted`: every short bench of the winning latch and of the bias block on their Magic R-C extracted
-netlists (the layouts are built, and DRC/LVS-checked by the tests, on the way), the latches biased by
-one dicml_bias block, at tt / ss:1.62:125 / ff:1.98:-40 with a 30-run fixed-seed Monte Carlo. The
-share of each part of the 60-minute budget, measured on 2 cores, is in `docs/notes.md`.
+CI (`.ci/run`) checks that `$PDK_ROOT/sky130A` and the tools exist, runs `make test` on a clean clone,
+then `dicml check --topology all --view extracted`: every short bench of all four latch topologies and
+of the bias block on their Magic R-C extracted netlists (the layouts are built, and DRC/LVS-checked by
+the tests, on the way), the latches biased by one dicml_bias block, at every corner the spec lists for
+each row, with the 30-run fixed-seed Monte Carlos. The check holds `specs/unmet.yaml` both ways, and
+CI prints the list at the end of every run. Nothing is skipped: a missing tool, kit or module fails
+the test that needs it, naming what is missing (`tests/conftest.py`). The share of each part of the
+60-minute budget, measured on 2 cores, is in `docs/notes.md`.
+
+## Figures not yet met
+
+`specs/unmet.yaml` is the one list of figures not yet met: block, row, corners, view, measured
+values, limit, a one-line cause and the issue that is to fix it. `dicml check` fails on a failing
+figure that is not listed and on a listed one that now passes (stale); the report and the
+datasheets print the list and, per row, how many of its corners were measured. No release is cut
+while the list holds an entry.

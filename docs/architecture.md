@@ -18,7 +18,8 @@ dicml/layout/             rules.py (design rules with rule IDs), layers.py, prim
                           router.py, cells.py (Circuit -> klayout cell)
 dicml/verify/             drc.py, lvs.py, pex.py, guardring.py: each deletes its old report,
                           runs the tool, reads the new report, ends with one PASS/FAIL line
-dicml/check.py            holds measured figures against the spec
+dicml/check.py            holds measured figures against the spec, at every corner the spec lists
+dicml/unmet.py            specs/unmet.yaml, the list of figures not yet met, held both ways by the check
 dicml/report.py           writes reports/comparison.md
 dicml/cli.py              `dicml <verb>`
 ```
@@ -72,12 +73,16 @@ A block is signed off when all of these hold, each shown by a command that ends 
   (`make drc TOP=<cell>`);
 - LVS: netgen "Circuits match uniquely" against the schematic netlist dicml generated, pins matched
   by name, no property error, no black box of our own cells (`make lvs TOP=<cell>`);
-- every spec row that applies to it met on the Magic R-C extracted netlist (`make pex`), at tt,
-  ss:1.62:125 and ff:1.98:-40 and under the 30-run fixed-seed Monte Carlo, with the latches biased by
-  the bias block (`dicml check --topology <t> --view extracted`: CHECK PASS).
-CI holds all three for the winning latch and the bias block (tests/test_signoff.py for DRC/LVS of
-every registered cell; `.ci/run` for the extracted check). The schematic view is a design aid: its
-figures are reported beside the extracted ones but do not sign anything off.
+- every spec row that applies to it met on the Magic R-C extracted netlist (`make pex`), at every
+  corner the spec lists for the row and under the fixed-seed Monte Carlos, with the latches biased
+  by the bias block (`dicml check --topology <t> --view extracted`), and no entry of the block left
+  in `specs/unmet.yaml`.
+CI holds the check for all four topologies and the bias block (tests/test_signoff.py for DRC/LVS of
+every registered cell; `.ci/run` for the extracted check of every block at every spec corner). A
+figure that fails or is not measured must be listed in `specs/unmet.yaml` (the check fails
+otherwise, and fails on a listed figure that now passes); no release is cut while the list holds an
+entry. The schematic view is a design aid: its figures are reported beside the extracted ones and
+its failures are listed too, but they do not sign anything off.
 
 ## Units
 
