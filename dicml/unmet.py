@@ -45,7 +45,7 @@ class Entry:
         return [(self.block, self.view, self.row, c) for c in self.corners]
 
     def text(self, unit: str = "") -> str:
-        vals = ", ".join(f"{c} {NOT_MEASURED if v is None else format(v, '.4g') + (' ' + unit if unit else '')}"
+        vals = ", ".join(f"{c} {NOT_MEASURED if v is None else format(v, '.5g') + (' ' + unit if unit else '')}"
                          for c, v in zip(self.corners, self.measured))
         return f"{self.block} {self.row} ({self.view}): {vals}; limit {self.limit}; {self.why} [issue {self.issue}]"
 
