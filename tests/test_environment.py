@@ -81,7 +81,8 @@ def test_a_run_without_the_kit_fails_every_test_that_needs_it(tmp_path):
     out = p.stdout + p.stderr
     assert p.returncode == 1, out
     assert re.fullmatch(r"3 failed in [\d.]+s", out.strip().splitlines()[-1]), out
-    assert out.count("has no sky130A folder: set PDK_ROOT to the folder holding sky130A") == 2, out
+    # the message once per kit test at least (pytest repeats it in its summary, in full when CI is set)
+    assert out.count("has no sky130A folder: set PDK_ROOT to the folder holding sky130A") >= 2, out
     assert "FAILED test_tiny.py::test_calls_require_pdk" in out
     assert "FAILED test_tiny.py::test_marked_needs_klayout" in out
     assert "dicml-no-such-tool is not on PATH" in out
@@ -92,3 +93,11 @@ def test_require_module_names_the_module_and_the_fix():
     with pytest.raises(pytest.fail.Exception, match=r"Python module dicml_no_such_module cannot be imported .*make venv"):
         require_module("dicml_no_such_module")
     assert require_module("klayout.db").Layout
+
+
+def test_no_test_is_written_to_be_passed_over():
+    """No skip, skipif, importorskip or xfail anywhere in tests/ (a missing tool fails instead)."""
+    words = ["pytest." + w for w in ("skip(", "importorskip(", "xfail(")] + ["mark." + w for w in ("skip", "skipif", "xfail")]
+    found = [f"{p.name}:{i}" for p in sorted(TESTS.glob("*.py")) if p.name != Path(__file__).name
+             for i, text in enumerate(p.read_text().splitlines(), 1) if any(w in text for w in words)]
+    assert not found, f"tests written to be passed over: {found}"
