@@ -314,3 +314,44 @@
   extracted) end on the -99.9 mV bound, so the rivals' decision figures are clipped low; none of the
   winner's runs is.
 
+
+## Session 2026-12-16 (night): issue 13, one list of unmet figures, every spec corner measured
+
+- **Every corner the spec lists is measured.** `dicml check` used to run the three check corners
+  only (3 of diff_swing's 9, none of swing_tracking's hh/ll) and said nothing of the rest. Now each
+  bench runs at the union of its rows' corners; `--corners` runs exactly the corners given, prints
+  the (row, corner) pairs of the spec it leaves out, and a corner no row lists (sf, fs:1.62:125) is
+  measured for every row and marked "beyond the spec's corners". tail_current now lists the swing
+  bench's nine corners (the brief gives it no corner, and the bench measures it there anyway).
+- **What the skipped corners hid** (make study, full form, block bias):
+  - conventional tail_current at ss:1.98:27: 100.05 µA extracted, 100.07 µA schematic (limit 100).
+    It was 99.1 µA at ss:1.62:125: the tail rises about 1 % over the supply range at ss.
+  - boosted diff_swing at ff:1.62:125: 336.0 mV schematic (extracted 347.6 mV passes).
+  - folded and lvfolded: swing misses at all nine corners; lvfolded has 0 mV at tt:1.8:125 and at
+    hh:1.8:125 (11.6 mV schematic).
+- **specs/unmet.yaml** holds 53 entries: conventional 4, boosted 8, folded 20, lvfolded 21,
+  dicml_bias 0. Every failing or unmeasured (block, row, view, corner) of the study is listed, with
+  a cause and the issue that is to fix it. The short form (CI) and the full form (study) fail the
+  same 62 extracted lines, with different values (toggle errors 16 against 64).
+- **The offset limit** went from 45 mV (2.25× the brief) to 40 mV, the factor of 2 the rules
+  allow. The loader now refuses any revision past a factor of 2 either way. The conventional
+  latch's schematic figure (41.6 mV, σ 12.9 mV) is listed; the extracted 30-run figure (26.2 mV,
+  σ 8.7 mV) passes but is suspect (issue 16).
+- **Nothing is skipped.** 45 tests used to skip without the kit; now each fails, naming what is
+  missing (tests/conftest.py), and CI fails if pytest counts a skipped test. Under `CI=true` pytest
+  prints a failure's message again in full in its summary (a count-the-message test broke on that).
+- **DRC:** Magic's `load` of a cell that `gds read` did not bring in makes an empty cell, and its
+  DRC found nothing (PASS). ../shared/TOOLCHAIN.md §4's script (`gds read; load $cell`) has the same
+  hole for extraction: ask `cellname list exists` first. KLayout's exit code now counts even when a
+  report exists.
+- **CI on 2 cores** (clean clone of main, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`,
+  the study on the other 6 cores): venv + `make test` 274 s (287 passed, 0 skipped), `dicml check
+  --topology all --view extracted` 780 s (4 topologies + dicml_bias at every spec corner: CHECK
+  PASS, 117 met, 62 unmet, each listed), total 1054 s (18 of the 60 minutes). The same check at the
+  three check corners for the conventional latch alone took 441 s on 2 cores: the rivals and the
+  extra corners cost less than twice that, because the bias block's decks run once and the failing
+  rivals' vmin search stops at 1.80 V in its first round.
+- **`make study` from a clean clone** (6 cores, beside the CI run): 1339 s, STUDY PASS (the list held
+  in both views), Winner: none. Measured at every spec corner, the conventional latch misses
+  tail_current by 0.05 µA at ss:1.98:27 in the extracted view; that is its only extracted miss.
+  Issue 16 is to fix it.
