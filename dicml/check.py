@@ -6,6 +6,7 @@ without a row, or a required (row, corner) with no measurement, is a failure, ne
 from __future__ import annotations
 
 import importlib
+import math
 import inspect
 import json
 from dataclasses import asdict
@@ -13,6 +14,7 @@ from pathlib import Path
 
 from dicml import BUILD
 from dicml.benches.common import Measurement
+from dicml.circuits.bias import NAME as BIAS_NAME
 from dicml.corners import Corner, parse_corner
 from dicml.spec import Spec
 
@@ -38,7 +40,7 @@ BIAS_BENCHES = {
 BIASES = ("block", "ideal")
 # swing_tracking and shift_register run latches of a topology on the bias block
 TRACKING_BENCHES = {"swing_tracking": ("swing_tracking",), "shift_register": ("shift_register",)}
-BIAS_BLOCK = "dicml_bias"
+BIAS_BLOCK = BIAS_NAME     # the bias block's rows are measured under its cell name
 BEYOND = "beyond the spec's corners"
 
 
@@ -92,21 +94,16 @@ def selected(benches: set | None, with_latch: bool = True, with_bias: bool = Tru
 
 
 def run_benches(spec: Spec, topology: str | None, view: str, short: bool, only: list[Corner] | None,
-                benches: dict | None = None, bias: str = "block", with_bias: bool = True,
-                extract: bool = True) -> list[Measurement]:
-    """Every bench (or those in `benches`) at every corner the spec lists for its rows, or at the
-    corners `only` when given (see bench_corners). `topology` None runs the bias block's benches
-    alone; `with_bias` False leaves them out (a multi-topology check runs them once). The latch
-    benches take their tail gate bias VBN from `bias`: 'block' (one dicml_bias instance, IREF from
-    the bench: the default) or 'ideal' (per VBN net, an ideal 25 µA into a bench diode of 1.04 tail
-    units, for comparison)."""
+                plan: list[tuple[str, str, tuple]], bias: str = "block") -> list[Measurement]:
+    """The benches of `plan` (from `selected`) at every corner the spec lists for their rows, or at
+    the corners `only` when given (see bench_corners); `topology` is None for a plan of bias benches.
+    The extracted view reads the netlists `prepare_extracted` made. The latch benches take their
+    tail gate bias VBN from `bias`: 'block' (one dicml_bias instance, IREF from the bench: the
+    default) or 'ideal' (per VBN net, an ideal 25 µA into a bench diode of 1.04 tail units, for
+    comparison)."""
     from dicml.benches.divider import make_bias
     bias_fn = make_bias(bias)
     out: list[Measurement] = []
-    plan = selected(benches, with_latch=topology is not None, with_bias=with_bias)
-    if view == "extracted" and extract:
-        wants_bias = any(kind != "latch" for _, kind, _ in plan)
-        prepare_extracted(([topology] if topology else []) + ([BIAS_BLOCK] if wants_bias else []))
     for k, (name, kind, rows) in enumerate(plan, 1):
         corners = bench_corners(spec, rows, only)
         print(f"bench {k}/{len(plan)} {name} ({kind}{', ' + topology if topology and kind != 'bias' else ''}, "
@@ -162,6 +159,12 @@ def evaluate(spec: Spec, measurements: list[Measurement]) -> list[dict]:
 def is_judged(line: dict) -> bool:
     """A line held against a limit (not an informational or reference figure)."""
     return line.get("limit") not in ("(info)", "(reference)")
+
+
+def has_value(line: dict) -> bool:
+    """The line carries a measured number (a missing line's value is NaN)."""
+    v = line["value"]
+    return isinstance(v, (int, float)) and not math.isnan(v)
 
 
 def missing(spec: Spec, measurements: list[Measurement], rows, only: list[Corner] | None, block: str,

@@ -58,8 +58,7 @@ def cmd_check(args) -> int:
         if not plan:
             continue
         print(f"=== check {name or check.BIAS_BLOCK} ({args.view}) ===", flush=True)
-        ms = check.run_benches(spec, name, args.view, not args.full, only, benches, bias=args.bias,
-                               with_bias=bias_only, extract=False)
+        ms = check.run_benches(spec, name, args.view, not args.full, only, plan, bias=args.bias)
         lines = check.evaluate(spec, ms)
         block = name or check.BIAS_BLOCK
         for bench, _, rows in plan:

@@ -32,8 +32,8 @@ COMMAND = {
 def conditions(lines: list[dict]) -> str:
     """Processes, supply range and temperature range of the corners at which judged figures were
     measured (a value, not 'not measured')."""
-    cs = {parse_corner(l["corner"]) for l in lines if l.get("limit") not in ("(info)", "(reference)")
-          and l["corner"] != "mc" and isinstance(l["value"], (int, float)) and l["value"] == l["value"]}
+    from dicml.check import has_value, is_judged
+    cs = {parse_corner(l["corner"]) for l in lines if is_judged(l) and l["corner"] != "mc" and has_value(l)}
     if not cs:
         return "not measured"
     procs = ", ".join(sorted({c.process for c in cs}))

@@ -81,8 +81,7 @@ def coverage(spec, lines: list[dict], block: str, kind: str) -> list[tuple[str, 
     for key, row in spec.rows.items():
         if key not in mine:
             continue
-        got = {l["corner"] for l in lines if l["block"] == block and l["row"] == key
-               and isinstance(l["value"], (int, float)) and not math.isnan(l["value"])}
+        got = {l["corner"] for l in lines if l["block"] == block and l["row"] == key and check.has_value(l)}
         listed = [str(c) for c in row.corners]
         out.append((key, len(listed), sum(c in got for c in listed), [c for c in listed if c not in got]))
     return out

@@ -23,7 +23,6 @@ UNMET = ROOT / "specs" / "unmet.yaml"
 VIEWS = ("schematic", "extracted", "layout")
 KEYS = ("block", "row", "view", "corners", "measured", "limit", "why", "issue")
 NOT_MEASURED = "not measured"
-BIAS_BLOCK = "dicml_bias"
 
 
 class UnmetError(ValueError):
@@ -52,6 +51,7 @@ class Entry:
 
 def _blocks() -> dict[str, str]:
     """block name -> the spec's block kind ('latch' or 'bias')."""
+    from dicml.check import BIAS_BLOCK
     from dicml.circuits.registry import TOPOLOGIES
     return {**{t: "latch" for t in TOPOLOGIES}, BIAS_BLOCK: "bias"}
 
@@ -186,8 +186,8 @@ def hold(entries: list[Entry], lines: list[dict]) -> Holding:
 
 
 def _value(l: dict) -> str:
-    v = l["value"]
-    return NOT_MEASURED if isinstance(v, float) and math.isnan(v) else f"{v:.4g} {l.get('unit', '')}".strip()
+    from dicml.check import has_value
+    return f"{l['value']:.4g} {l.get('unit', '')}".strip() if has_value(l) else NOT_MEASURED
 
 
 def format_holding(h: Holding, path: Path | None = None) -> str:
@@ -205,12 +205,13 @@ def format_holding(h: Holding, path: Path | None = None) -> str:
 def draft(unlisted: list[dict]) -> str:
     """YAML entries for unlisted failures, grouped by (block, row, view), for a person to complete
     (why and issue are left invalid on purpose: the loader refuses them until they are written)."""
+    from dicml.check import has_value
     groups: dict[tuple, list[dict]] = {}
     for l in unlisted:
         groups.setdefault((l["block"], l["row"], l["view"]), []).append(l)
     out = ["unmet:"]
     for (block, row, view), ls in groups.items():
-        vals = [NOT_MEASURED if isinstance(l["value"], float) and math.isnan(l["value"]) else round(float(l["value"]), 4)
+        vals = [round(float(l["value"]), 4) if has_value(l) else NOT_MEASURED
                 for l in ls]
         out += [f"  - block: {block}", f"    row: {row}", f"    view: {view}",
                 f"    corners: [{', '.join(str(parse_corner(l['corner'])) for l in ls)}]",
