@@ -97,13 +97,14 @@ def cmd_check(args) -> int:
         print(f"CHECK PASS: {counts}" + (f" (each listed in {unmet.shown(args.unmet)})" if failed else ""))
         return 0
     print(f"CHECK FAIL: {counts}; {len(held.unlisted)} unmet line(s) not listed in {unmet.shown(args.unmet)}, "
-          f"{len(held.stale)} stale entr{'y' if len(held.stale) == 1 else 'ies'}")
+          f"{len(held.stale)} stale entr{'y' if len(held.stale) == 1 else 'ies'}, "
+          f"{len(held.built)} built part(s) listed as not built")
     return 1
 
 
 def cmd_unmet(args) -> int:
     from dicml import unmet
-    return unmet.main(["--file", args.file] + (["--require-empty"] if args.require_empty else []))
+    return unmet.main(["--file", args.file] + (["--release-gate"] if args.release_gate else []))
 
 
 def cmd_size(args) -> int:
@@ -193,9 +194,10 @@ def main(argv=None) -> int:
     p.add_argument("--short", action="store_true")
     p.set_defaults(fn=cmd_study)
 
-    p = sub.add_parser("unmet", help="print specs/unmet.yaml (count first); --require-empty exits 1 while it holds an entry")
+    p = sub.add_parser("unmet", help="print specs/unmet.yaml in three groups (not built, unmet, out of reach); "
+                       "--release-gate exits 1 while an entry is not built or has no bound")
     p.add_argument("--file", default=str(UNMET_DEFAULT))
-    p.add_argument("--require-empty", action="store_true")
+    p.add_argument("--release-gate", action="store_true")
     p.set_defaults(fn=cmd_unmet)
 
     p = sub.add_parser("mc", help="offset Monte Carlo with more runs")

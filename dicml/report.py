@@ -22,6 +22,10 @@ PAPER_45NM = {
     "lvfolded": "4.385 µW, 85.62 ps, -167.5 dB noise, 0.6 V (Table 2, TT)",
     "folded": "11.31 µW, 165.32 ps, -132.8 dB noise (Table 2, TT, 'existing' [29])",
 }
+# The columns of the report's figures table. A column the brief asks for and the report lacks is a
+# 'not built' entry of specs/unmet.yaml (part: column) until it is added here.
+COLUMNS = ("topology", "figure", "our limit", "brief's figure", "corner", "schematic", "ideal bias", "extracted",
+           "degradation", "result", "note")
 # Rows whose figure is a cost: used for the winner's tie-break.
 WINNER_RULE = ("meets every row at every corner the spec lists after extraction (the sign-off view, "
                "docs/architecture.md; schematic-only failures are listed, not disqualifying); then the lowest supply-current ripple "
@@ -104,13 +108,21 @@ def coverage_table(spec, views: dict[str, list[dict]], blocks: list[tuple[str, s
 
 
 def unmet_section(spec, block: str | None = None) -> list[str]:
-    """Markdown list of specs/unmet.yaml (or of one block's entries)."""
+    """Markdown of specs/unmet.yaml (or of one block's entries) in its three groups: not built,
+    unmet, out of reach (a bound stands)."""
     from dicml import unmet
     entries = [e for e in unmet.load(spec=spec) if block is None or e.block == block]
+    g = unmet.groups(entries)
     head = (f"{len(entries)} entr{'y' if len(entries) == 1 else 'ies'} in `specs/unmet.yaml`"
-            + ("" if block is None else f" for {block}") + " (figures not yet met; `dicml unmet` prints the list)"
-            + (":" if entries else "."))
-    return [head, ""] + [f"- {e.text(spec.rows[e.row].unit)}" for e in entries]
+            + ("" if block is None else f" for {block}") + ": "
+            + ", ".join(f"{len(es)} {name}" for name, es in g.items())
+            + " (`dicml unmet` prints the list)" + (":" if entries else "."))
+    out = [head]
+    for name, es in g.items():
+        if es:
+            out += ["", f"**{unmet.GROUP_TITLES[name].capitalize()}** ({len(es)}):", ""]
+            out += [f"- {e.line(spec)}" for e in es]
+    return out
 
 
 def write(path: Path = OUT) -> Path:
@@ -161,9 +173,7 @@ def write(path: Path = OUT) -> Path:
             "corner is a failing line, and must be in the list above).", ""]
     out += coverage_table(spec, {"schematic": sch, "extracted": ext},
                           [(t, "latch") for t in topologies] + [(BIAS_BLOCK, "bias")])
-    out += ["", "## Figures", "",
-            "| topology | figure | our limit | brief's figure | corner | schematic | ideal bias | extracted | degradation | result | note |",
-            "|---|---|---|---|---|---|---|---|---|---|---|"]
+    out += ["", "## Figures", "", "| " + " | ".join(COLUMNS) + " |", "|" + "---|" * len(COLUMNS)]
     for l in sch:
         e = ext_index.get((l["block"], l["row"], l["corner"]))
         ev = f"{e['value']:.4g}" if e else "—"

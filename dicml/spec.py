@@ -44,7 +44,8 @@ OPTIONAL_KEYS = {"min", "max", "brief_min", "brief_max", "reason", "compare"}
 # 'lowest_working': the value is the lowest condition at which the block works, so it must lie
 # at or below `min` (the supply row: the measured minimum supply must be ≤ the range's bottom).
 COMPARE = ("within", "lowest_working")
-# A limit of the brief may be revised once, for a written reason, by this factor at most.
+# A limit of the brief is never eased (issue 26): our limit may only be stricter than the brief's,
+# for a written reason (hand analysis, in numbers), and by this factor at most.
 MAX_REVISION = 2.0
 BLOCKS = {"latch", "bias"}
 
@@ -94,6 +95,25 @@ class Row:
             margins.append(self.max - value)
         margin = float(min(margins))
         return bool(margin >= 0), margin
+
+
+def looser(side: str, ours: float | None, theirs: float | None, compare: str = "within") -> bool:
+    """Our limit on one side ('min' or 'max') lets through a value the brief's refuses: a max above
+    the brief's, a min below it, or a side the brief sets and ours drops. Under 'lowest_working' the
+    measured value must lie at or below `min`, so there a higher min is the looser one."""
+    if theirs is None:
+        return False
+    if ours is None:
+        return True
+    if side == "max" or compare == "lowest_working":
+        return ours > theirs
+    return ours < theirs
+
+
+def _side_text(side: str, value: float | None, unit: str) -> str:
+    if value is None:
+        return f"no {side}"
+    return f"{side} {value:g} {unit}"
 
 
 def _limit_text(lo, hi, unit) -> str:
@@ -170,35 +190,39 @@ def _row(path: Path, key: str, raw, unit: str) -> Row:
         raise SpecError(f"{path}: rows.{key}: needs a limit: 'min' and/or 'max'")
     if vals["min"] is not None and vals["max"] is not None and vals["min"] > vals["max"]:
         raise SpecError(f"{path}: rows.{key}: min {vals['min']:g} is above max {vals['max']:g}")
+    compare = raw.get("compare", "within")
+    if compare not in COMPARE:
+        raise SpecError(f"{path}: rows.{key}.compare: expected one of {', '.join(COMPARE)}, got {compare!r}")
+    if compare == "lowest_working" and vals["min"] is None:
+        raise SpecError(f"{path}: rows.{key}: compare 'lowest_working' needs 'min'")
     brief = raw["brief"]
     if origin == "brief":
         if not isinstance(brief, str) or not brief.strip():
             raise SpecError(f"{path}: rows.{key}.brief: expected the brief's figure verbatim")
         if vals["brief_min"] is None and vals["brief_max"] is None:
             raise SpecError(f"{path}: rows.{key}: needs the brief's limit as 'brief_min' and/or 'brief_max'")
+        for side in ("min", "max"):
+            ours, theirs = vals[side], vals[f"brief_{side}"]
+            if ours == theirs:
+                continue
+            if looser(side, ours, theirs, compare):
+                raise SpecError(f"{path}: rows.{key}.{side}: {_side_text(side, ours, unit)} is looser than the brief's "
+                                f"{_side_text(side, theirs, unit)}: no limit of the brief's table is eased; keep the "
+                                f"brief's figure and list what misses it in specs/unmet.yaml")
+            # stricter, for a written reason: by a factor of 2 at most, and a zero limit stays zero
+            if theirs is None or theirs == 0 or not 1 / MAX_REVISION <= ours / theirs <= MAX_REVISION:
+                raise SpecError(f"{path}: rows.{key}.{side}: {ours} against the brief's {theirs} {unit}: a limit may be "
+                                f"made stricter by a factor of {MAX_REVISION:g} at most (between {theirs / MAX_REVISION:g} and "
+                                f"{MAX_REVISION * theirs:g} {unit})" if theirs else
+                                f"{path}: rows.{key}.{side}: {ours} against the brief's {theirs} {unit}: a limit of the brief "
+                                f"may not be added where the brief has none, nor moved off zero")
         revised = (vals["min"], vals["max"]) != (vals["brief_min"], vals["brief_max"])
         reason = raw.get("reason")
         if revised and not (isinstance(reason, str) and reason.strip()):
             raise SpecError(f"{path}: rows.{key}: limit {_limit_text(vals['min'], vals['max'], unit)} differs from the brief's "
                             f"{_limit_text(vals['brief_min'], vals['brief_max'], unit)}: a 'reason' (hand analysis, with numbers) is required")
-        for side in ("min", "max"):
-            ours, theirs = vals[side], vals[f"brief_{side}"]
-            if ours == theirs:
-                continue
-            # a limit changes once, by a factor of 2 at most (either way), and never drops a side
-            if ours is None or theirs is None or theirs == 0 or not 0.5 <= ours / theirs <= MAX_REVISION:
-                raise SpecError(f"{path}: rows.{key}.{side}: {ours} against the brief's {theirs} {unit}: a limit may be "
-                                f"revised by a factor of {MAX_REVISION:g} at most (between {0.5 * theirs:g} and "
-                                f"{MAX_REVISION * theirs:g} {unit})" if theirs else
-                                f"{path}: rows.{key}.{side}: {ours} against the brief's {theirs} {unit}: a limit of the brief "
-                                f"may not be dropped or moved off zero")
     elif vals["brief_min"] is not None or vals["brief_max"] is not None:
         raise SpecError(f"{path}: rows.{key}: a project row has no brief_min/brief_max")
-    compare = raw.get("compare", "within")
-    if compare not in COMPARE:
-        raise SpecError(f"{path}: rows.{key}.compare: expected one of {', '.join(COMPARE)}, got {compare!r}")
-    if compare == "lowest_working" and vals["min"] is None:
-        raise SpecError(f"{path}: rows.{key}: compare 'lowest_working' needs 'min'")
     corners_raw = raw["corners"]
     if not isinstance(corners_raw, list) or not corners_raw:
         raise SpecError(f"{path}: rows.{key}.corners: expected a non-empty list like [tt, ss:1.62:125]")

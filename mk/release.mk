@@ -6,10 +6,10 @@
 #     small views (.sym .lef .v) to $(RELEASE_COPY) (set RELEASE_COPY= to skip). Last line
 #     RELEASE PASS / RELEASE FAIL.
 #   make release-views   the same without rebuilding the GDS (needs build/gds/<cell>.gds)
-#   Both refuse (exit 1, naming the entries) while specs/unmet.yaml holds an entry: no release is cut
-#   while a figure is unmet.
-#   make review-views    builds the same views into build/release/ for review while the list is not
-#                        empty; copies nothing to release/ and says it is NOT A RELEASE
+#   Both refuse (exit 1, naming the entries) while specs/unmet.yaml holds an entry that is not built,
+#   or a figure without a bound on three attempts: only an entry out of reach may stand at a release.
+#   make review-views    builds the same views into build/release/ for review while an entry of the list
+#                        blocks a release; copies nothing to release/ and says it is NOT A RELEASE
 PY ?= .venv/bin/python
 RELEASE_TOP  ?= conventional
 RELEASE_BIAS ?= dicml_bias
@@ -22,9 +22,9 @@ RELEASE_MAKE = $(MAKE) --no-print-directory -f $(firstword $(MAKEFILE_LIST))
 release: venv release-unmet release-gds
 	$(RELEASE_MAKE) release-views
 
-# fail fast, before any layout is built, while figures are unmet
+# fail fast, before any layout is built, while an entry blocks the release
 release-unmet: venv
-	$(PY) -m dicml unmet --require-empty
+	$(PY) -m dicml unmet --release-gate
 
 review-views: venv release-gds
 	$(PY) -m dicml.release --topology $(RELEASE_TOP) --review $(RELEASE_ARGS)

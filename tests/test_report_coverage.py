@@ -38,8 +38,12 @@ def test_report_prints_the_unmet_list_and_the_corner_counts(tmp_path, monkeypatc
     entries = unmet.load()
     assert "## Figures not yet met" in out
     assert f"{len(entries)} entr" in out
+    g = unmet.groups(entries)
+    assert (f"{len(entries)} entries in `specs/unmet.yaml`: {len(g['not built'])} not built, {len(g['unmet'])} unmet, "
+            f"{len(g['out of reach'])} out of reach") in out
+    assert "**Not built** (" in out and "**Unmet** (" in out
     for e in entries:
-        assert e.text(SPEC.rows[e.row].unit) in out
+        assert f"- {e.line(SPEC)}" in out
     assert "| conventional | diff_swing | 9 | 1/9 (not: " in out and " | 2/9 (not: " in out
 
 

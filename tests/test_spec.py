@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from dicml.spec import BRIEF_ROWS, DEFAULT_SPEC, SpecError, load_spec
+from dicml.spec import BRIEF_ROWS, DEFAULT_SPEC, SpecError, load_spec, looser
 
 CASES = Path(__file__).parent / "cases"
 
@@ -23,7 +23,9 @@ def test_default_spec_has_every_brief_row_and_prints_the_brief_beside_ours():
     ("spec_unknown_key.yaml", "rows.clk_to_q_tt.typo_limit: unknown key"),
     ("spec_wrong_unit.yaml", "rows.clk_to_q_tt.unit: expected 'ps', got 'ns'"),
     ("spec_revised_no_reason.yaml",
-     "rows.supply_current_ripple: limit ≤25 % differs from the brief's ≤15 %: a 'reason' (hand analysis, with numbers) is required"),
+     "rows.supply_current_ripple: limit ≤10 % differs from the brief's ≤15 %: a 'reason' (hand analysis, with numbers) is required"),
+    ("spec_eased_limit.yaml",
+     "rows.supply_current_ripple.max: max 15.15 % is looser than the brief's max 15 %: no limit of the brief's table is eased"),
     ("spec_bad_corner.yaml", "rows.clk_to_q_tt.corners: unknown process 'xx' in 'xx:1.8:27'"),
     ("spec_unknown_row.yaml", "rows.jitter_rms: unknown row"),
 ])
@@ -35,9 +37,9 @@ def test_bad_spec_is_an_error_naming_file_key_and_expectation(case, message):
     assert message in str(err.value)
 
 
-def test_a_revised_limit_with_a_reason_is_accepted_and_keeps_the_brief_figure():
+def test_a_stricter_limit_with_a_reason_is_accepted_and_keeps_the_brief_figure():
     row = load_spec(CASES / "spec_revised_with_reason.yaml").rows["supply_current_ripple"]
-    assert row.revised and row.max == 25 and row.brief_max == 15
+    assert row.revised and row.max == 10 and row.brief_max == 15
     assert row.brief_text() == "≤15 %"
 
 
@@ -59,32 +61,60 @@ def _spec_with(tmp_path, row, **limits):
     data = yaml.safe_load(DEFAULT_SPEC.read_text(encoding="utf-8"))
     data["rows"][row].update(limits)
     data["rows"][row].setdefault("reason", "a written engineering reason with numbers")
+    if data["rows"][row]["reason"] is None:
+        del data["rows"][row]["reason"]
     path = tmp_path / "spec.yaml"
     path.write_text(yaml.safe_dump(data, allow_unicode=True, sort_keys=False), encoding="utf-8")
     return path
 
 
-@pytest.mark.parametrize("row, limits, ok", [
-    ("offset_3sigma", {"max": 40.0}, True),          # 2 x the brief's 20 mV: the most a revision may move
-    ("offset_3sigma", {"max": 40.1}, False),         # just past a factor of 2, looser
-    ("offset_3sigma", {"max": 45.0}, False),         # the revision issue 13 withdrew (2.25x)
-    ("offset_3sigma", {"max": 10.0}, True),          # half: tighter by a factor of 2
-    ("offset_3sigma", {"max": 9.9}, False),          # just past a factor of 2, tighter
-    ("bias_psrr", {"min": 15.0}, True),              # half the brief's 30 dB
-    ("bias_psrr", {"min": 14.9}, False),             # just past, on a min limit
-    ("bias_psrr", {"min": 60.1}, False),             # just past, tighter on a min limit
-    ("toggle_2ghz", {"max": 1.0}, False),            # a zero limit cannot be moved by a factor
+@pytest.mark.parametrize("row, limits", [
+    ("offset_3sigma", {"max": 20.2}),                # max raised by 1 %
+    ("offset_3sigma", {"max": 40.0}),                # the revision issue 26 withdrew
+    ("bias_psrr", {"min": 29.7}),                    # min lowered by 1 %
+    ("diff_swing", {"min": 336.6}),                  # the lower side of a window lowered by 1 %
+    ("diff_swing", {"max": 464.6}),                  # the upper side raised by 1 %
+    ("diff_swing", {"max": None}),                   # a side of the brief dropped
+    ("toggle_2ghz", {"max": 1.0}),                   # a zero limit eased
+    ("supply_voltage", {"min": 1.64}),               # lowest working supply: a higher bound is looser
 ])
-def test_a_limit_moves_by_a_factor_of_two_at_most(tmp_path, row, limits, ok):
+def test_a_limit_looser_than_the_brief_is_refused_naming_file_and_row(tmp_path, row, limits):
+    path = _spec_with(tmp_path, row, **limits)
+    with pytest.raises(SpecError, match=rf"^{path}: rows\.{row}\.(min|max): .* is looser than the brief's .*"
+                                         r"no limit of the brief's table is eased"):
+        load_spec(path)
+
+
+@pytest.mark.parametrize("row, limits, ok", [
+    ("offset_3sigma", {"max": 19.8}, True),          # 1 % stricter, with its reason
+    ("offset_3sigma", {"max": 10.0}, True),          # half: stricter by a factor of 2
+    ("offset_3sigma", {"max": 9.9}, False),          # just past a factor of 2, stricter
+    ("bias_psrr", {"min": 30.3}, True),              # 1 % stricter on a min limit
+    ("bias_psrr", {"min": 60.0}, True),
+    ("bias_psrr", {"min": 60.1}, False),             # just past, stricter on a min limit
+    ("diff_swing", {"min": 343.4, "max": 455.4}, True),
+    ("supply_voltage", {"min": 1.60}, True),         # lowest working supply: a lower bound is stricter
+])
+def test_a_stricter_limit_with_a_reason_moves_by_a_factor_of_two_at_most(tmp_path, row, limits, ok):
     path = _spec_with(tmp_path, row, **limits)
     if ok:
         assert load_spec(path).rows[row].revised
     else:
-        with pytest.raises(SpecError, match=rf"{path}: rows\.{row}\.(min|max): .*(factor of 2 at most|moved off zero)"):
+        with pytest.raises(SpecError, match=rf"{path}: rows\.{row}\.(min|max): .*factor of 2 at most"):
             load_spec(path)
 
 
-def test_the_offset_limit_is_within_a_factor_of_two_of_the_brief_with_its_reason():
-    row = load_spec().rows["offset_3sigma"]
-    assert row.brief_max == 20 and row.max <= 40
-    assert "40 mV" in row.reason and "factor of 2" in row.reason
+def test_a_stricter_limit_without_a_reason_is_refused(tmp_path):
+    path = _spec_with(tmp_path, "offset_3sigma", max=19.8, reason=None)
+    with pytest.raises(SpecError, match=rf"{path}: rows\.offset_3sigma: limit ≤19.8 mV differs from the brief's ≤20 mV: "
+                                        r"a 'reason'"):
+        load_spec(path)
+
+
+def test_every_brief_row_of_the_committed_spec_is_at_least_as_strict_as_the_brief():
+    spec = load_spec()
+    for key in BRIEF_ROWS:
+        row = spec.rows[key]
+        for side in ("min", "max"):
+            assert not looser(side, getattr(row, side), getattr(row, f"brief_{side}"), row.compare), (key, side)
+    assert spec.rows["offset_3sigma"].max == 20 and not spec.rows["offset_3sigma"].revised

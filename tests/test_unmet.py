@@ -90,9 +90,21 @@ def fake(monkeypatch, tmp_path):
     return make
 
 
-def entry(row, corners, measured, block=TOPOLOGY, view="schematic", why="a cause", issue=13):
-    return {"block": block, "row": row, "view": view, "corners": corners, "measured": measured,
-            "limit": SPEC.rows[row].limit_text(), "why": why, "issue": issue}
+def entry(row, corners, measured, block=TOPOLOGY, view="schematic", why="a cause", issue=13, **extra):
+    return {"status": "unmet", "block": block, "row": row, "view": view, "corners": corners, "measured": measured,
+            "limit": SPEC.rows[row].limit_text(), "why": why, "issue": issue, **extra}
+
+
+def not_built(block="dicml_nokit_cell", part="circuit", what="a cell the brief names", issue=28, **extra):
+    return {"status": "not built", "block": block, "part": part, "what": what, "issue": issue, **extra}
+
+
+def attempts(n, figure=61.0):
+    return [{"change": f"attempt {k}: a size changed", "figure": figure + k, "commit": "0123abc"} for k in range(n)]
+
+
+BOUND = {"analysis": "C_L = 14 fF at W·L 1.32 µm² puts clock-to-Q at 70 ps > 60 ps", "function": "offset_estimate",
+         "best": 61.0}
 
 
 def run_check(path, *extra):
@@ -169,7 +181,7 @@ def test_an_unlisted_failure_leaves_a_draft_the_loader_refuses_until_completed(f
     draft = next((tmp_path / "build" / "check").glob("unmet-draft-*.yaml"))
     with pytest.raises(unmet.UnmetError, match="why: expected a one-line engineering cause"):
         unmet.load(draft)
-    text = draft.read_text().replace('"TODO: the engineering cause, one line"', "slow corner").replace("issue: 0", "issue: 16")
+    text = draft.read_text().replace('"TODO: the engineering cause, one line"', "slow corner").replace("issue: 0", "issue: 27")
     draft.write_text(text)
     (e,) = unmet.load(draft)
     assert (e.row, e.corners, e.measured) == ("clk_to_q_ss", ("ss:1.62:125",), (95.0,))
@@ -227,25 +239,159 @@ def test_a_figure_beyond_its_rows_corners_is_judged_and_said_so():
 
 # --- the list itself ----------------------------------------------------------------------------
 
-def test_the_committed_list_is_valid_and_prints_its_count_first(capsys):
+def test_the_committed_list_is_valid_and_prints_three_groups_counts_first(capsys):
     entries = unmet.load()
+    g = unmet.groups(entries)
     assert unmet.main([]) == 0
     out = capsys.readouterr().out.splitlines()
-    assert out[0].startswith(f"UNMET: {len(entries)} entr")
-    assert len(out) == 1 + len(entries)
-    for e in entries:
+    assert out[0] == (f"UNMET LIST specs/unmet.yaml: {len(entries)} entries: {len(g['not built'])} not built, "
+                      f"{len(g['unmet'])} unmet, {len(g['out of reach'])} out of reach")
+    assert [l.split(":")[0] for l in out if not l.startswith("  ")][1:] == ["NOT BUILT", "UNMET", "OUT OF REACH (bound stands)"]
+    assert len(out) == 1 + 3 + len(entries)
+    for e in unmet.figures(entries):
         assert e.limit == SPEC.rows[e.row].limit_text()
 
 
-def test_require_empty_names_every_entry(tmp_path, capsys):
+def test_the_committed_list_names_every_unbuilt_part_of_the_brief_and_none_that_exists():
+    entries = unmet.load()
+    labels = {e.label(): e.issue for e in unmet.groups(entries)["not built"]}
+    # the phase-2 blocks, each part its own entry; the sweep; the paper's comparison column
+    for block, issue in (("dicml_cml2cmos", 28), ("dicml_quad_div", 29)):
+        assert labels[f"{block} circuit"] == issue
+    for part in ("layout", "extracted"):
+        assert labels[f"dicml_cml2cmos {part}"] == 28 and labels[f"dicml_quad_div {part}"] == 30
+    assert labels["conventional bench toggle_sweep"] == 23
+    assert labels["comparison_report column paper_45nm"] == 22
+    for e in unmet.groups(entries)["not built"]:
+        assert not unmet.built(e.part, e.block, e.name), f"{e.label()} exists: drop its not-built entry"
+
+
+def test_every_recorded_attempt_names_a_commit_of_this_repository():
+    import subprocess
+    for e in unmet.figures(unmet.load()):
+        for a in e.attempts:
+            r = subprocess.run(["git", "cat-file", "-e", f"{a.commit}^{{commit}}"], cwd=unmet.ROOT, capture_output=True)
+            assert r.returncode == 0, f"{e.block} {e.row} ({e.view}): attempt commit {a.commit} is not in this repository"
+
+
+def test_a_figure_line_gives_its_best_figure_attempts_and_bound(tmp_path, capsys):
     path = tmp_path / "unmet.yaml"
-    path.write_text(yaml.safe_dump({"unmet": [entry("clk_to_q_tt", ["tt:1.8:27"], [61.0], issue=16)]}, allow_unicode=True))
-    assert unmet.main(["--file", str(path), "--require-empty"]) == 1
+    path.write_text(yaml.safe_dump({"unmet": [
+        not_built(),
+        entry("clk_to_q_tt", ["tt:1.8:27"], [63.0], attempts=attempts(2)),                    # best: 61 (attempt 0)
+        entry("clk_to_q_ss", ["ss:1.62:125"], [95.0], attempts=attempts(3, 92.0), bound={**BOUND, "best": 91.5}),
+    ]}, allow_unicode=True))
+    assert unmet.main(["--file", str(path)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[0].endswith("3 entries: 1 not built, 1 unmet, 1 out of reach")
+    assert out[1] == "NOT BUILT: 1 (dicml_nokit_cell 1)"
+    assert out[2] == "  1. dicml_nokit_cell circuit: a cell the brief names [issue 28]"
+    assert out[3] == "UNMET: 1 (conventional 1)"
+    assert out[4].startswith("  2. conventional clk_to_q_tt (schematic): tt:1.8:27 63 ps") and out[4].endswith(
+        "best 61 ps; 2 attempts; no bound")
+    assert out[5] == "OUT OF REACH (bound stands): 1 (conventional 1)"
+    assert "; best 91.5 ps; 3 attempts; bound stands (offset_estimate: C_L = 14 fF" in out[6]
+
+
+# --- the release gate: only entries out of reach may stand ---------------------------------------
+
+@pytest.mark.parametrize("entries, passes", [
+    ([], True),
+    ([entry("clk_to_q_tt", ["tt:1.8:27"], [61.0], issue=16)], False),                          # no attempt, no bound
+    ([entry("clk_to_q_tt", ["tt:1.8:27"], [61.0], attempts=attempts(2))], False),              # two attempts, no bound
+    ([entry("clk_to_q_tt", ["tt:1.8:27"], [61.0], attempts=attempts(3))], False),              # three attempts, no bound
+    ([entry("clk_to_q_tt", ["tt:1.8:27"], [61.0], attempts=attempts(3), bound=BOUND)], True),  # out of reach
+    ([not_built()], False),                                                                     # not built
+    ([entry("clk_to_q_tt", ["tt:1.8:27"], [61.0], attempts=attempts(3), bound=BOUND), not_built()], False),
+])
+def test_the_release_gate_passes_only_entries_out_of_reach(tmp_path, capsys, entries, passes):
+    path = tmp_path / "unmet.yaml"
+    path.write_text(yaml.safe_dump({"unmet": entries}, allow_unicode=True))
+    assert unmet.main(["--file", str(path), "--release-gate"]) == (0 if passes else 1)
     out = capsys.readouterr().out
-    assert "conventional clk_to_q_tt (schematic): tt:1.8:27 61 ps" in out and "[issue 16]" in out
-    assert "UNMET LIST NOT EMPTY: 1 entry" in out
-    path.write_text("unmet: []\n")
-    assert unmet.main(["--file", str(path), "--require-empty"]) == 0
+    if passes:
+        assert "RELEASE GATE PASS" in out
+    else:
+        assert "RELEASE GATE FAIL" in out
+        assert ("dicml_nokit_cell circuit (not built)" in out) == any(e["status"] == "not built" for e in entries)
+        assert ("conventional clk_to_q_tt (schematic, no bound)" in out) == any("bound" not in e for e in entries
+                                                                               if e["status"] == "unmet")
+
+
+# --- attempts and bounds --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("change, message", [
+    ({"attempts": attempts(2), "bound": BOUND}, "bound: a bound stands only on 3 recorded attempts; the entry has 2"),
+    ({"bound": BOUND}, "bound: a bound stands only on 3 recorded attempts; the entry has 0"),
+    ({"attempts": attempts(3), "bound": {**BOUND, "function": "nokit_bound"}},
+     "bound: function: 'nokit_bound' is not a function of dicml/hand.py"),
+    ({"attempts": attempts(3), "bound": {**BOUND, "analysis": "too big to fit"}}, "analysis: expected the analysis in numbers"),
+    ({"attempts": attempts(3), "bound": {k: v for k, v in BOUND.items() if k != "best"}}, "bound: expected exactly the keys"),
+    ({"attempts": attempts(3), "bound": {**BOUND, "best": "good"}}, "'good' is neither a number"),
+    ({"attempts": [{"change": "wider", "figure": 60.5, "commit": "HEAD"}]}, "attempts[1]: commit: expected the commit's hash"),
+    ({"attempts": [{"change": "wider", "figure": 60.5}]}, "attempts[1]: expected exactly the keys change, figure, commit"),
+    ({"attempts": [{"change": "", "figure": 60.5, "commit": "0123abc"}]}, "attempts[1]: change: expected what was changed"),
+    ({"attempts": {"change": "wider"}}, "attempts: expected a list"),
+])
+def test_a_bad_attempt_or_bound_is_refused_naming_the_key(tmp_path, change, message):
+    assert message in refused(tmp_path, {**GOOD, **change})
+
+
+def test_three_attempts_and_a_bound_make_an_entry_out_of_reach(tmp_path):
+    path = tmp_path / "unmet.yaml"
+    path.write_text(yaml.safe_dump({"unmet": [{**GOOD, "attempts": attempts(3), "bound": BOUND}]}, allow_unicode=True))
+    (e,) = unmet.load(path)
+    assert e.out_of_reach and len(e.attempts) == 3 and e.bound.function == "offset_estimate"
+    assert unmet.blocking([e]) == []
+
+
+# --- not-built entries --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("change, message", [
+    ({"part": "schematic"}, "part 'schematic': expected one of circuit, layout, extracted, bench, column"),
+    ({"what": ""}, "what: expected what the part is"),
+    ({"block": "Bad Name"}, "block 'Bad Name': expected a cell or topology name"),
+    ({"part": "bench"}, "missing key 'name'"),
+    ({"part": "bench", "name": ""}, "name '': expected the bench's name"),
+    ({"name": "x"}, "unknown key 'name' for a 'not built' entry"),
+    ({"row": "diff_swing"}, "unknown key 'row' for a 'not built' entry"),
+    ({"issue": 0}, "issue: expected the number of the issue"),
+    ({"status": "later"}, "status 'later': expected one of 'unmet', 'not built'"),
+])
+def test_a_bad_not_built_entry_is_refused_naming_the_key(tmp_path, change, message):
+    assert message in refused(tmp_path, {**not_built(), **change})
+
+
+def test_a_part_listed_twice_is_refused(tmp_path):
+    path = tmp_path / "unmet.yaml"
+    path.write_text(yaml.safe_dump({"unmet": [not_built(), not_built(what="again")]}, allow_unicode=True))
+    with pytest.raises(unmet.UnmetError, match="unmet entry 2: dicml_nokit_cell circuit is listed already in entry 1"):
+        unmet.load(path)
+
+
+def test_a_not_built_entry_of_a_part_that_does_not_exist_holds(fake, capsys):
+    _, path = fake(entries=[not_built(), not_built(part="bench", name="nokit_sweep"),
+                            not_built(block="comparison_report", part="column", name="nokit_column")])
+    assert run_check(path) == 0
+    assert "0 stale (built, yet listed as not built)" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("part, block, name", [
+    ("circuit", "conventional", None),      # a registered topology
+    ("layout", "dicml_bias", None),         # a cell `make gds` draws
+    ("layout", "dicml_latch_conventional", None),
+    ("extracted", "folded", None),
+    ("bench", "conventional", "swing"),     # a bench dicml check has
+    ("column", "comparison_report", "extracted"),   # a column the report has
+])
+def test_a_not_built_entry_whose_part_now_exists_fails_the_check_as_stale(fake, capsys, part, block, name):
+    extra = {"name": name} if name else {}
+    _, path = fake(entries=[not_built(block=block, part=part, **extra)])
+    assert run_check(path) == 1
+    out = capsys.readouterr().out
+    label = f"{block} {part}" + (f" {name}" if name else "")
+    assert f"STALE: {label} exists, yet is listed as not built under issue 28" in out
+    assert "CHECK FAIL:" in out and "1 built part(s) listed as not built" in out
 
 
 GOOD = entry("clk_to_q_tt", ["tt:1.8:27"], [61.0])
@@ -253,7 +399,8 @@ DROP = object()
 
 
 @pytest.mark.parametrize("change, message", [
-    ({"colour": "red"}, "unknown key 'colour'"),
+    ({"colour": "red"}, "unknown key 'colour' for a 'unmet' entry"),
+    ({"status": DROP}, "status None: expected one of 'unmet', 'not built'"),
     ({"issue": DROP}, "missing key 'issue'"),
     ({"issue": 0}, "issue: expected the number of the issue"),
     ({"why": ""}, "why: expected a one-line engineering cause"),
@@ -265,17 +412,21 @@ DROP = object()
     ({"corners": []}, "corners: expected a non-empty list"),
     ({"corners": ["xx:1.8:27"]}, "unknown process 'xx'"),
     ({"measured": [61.0, 62.0]}, "measured: expected a list of 1 value(s)"),
-    ({"measured": ["fast"]}, "measured: 'fast' is neither a number nor 'not measured'"),
+    ({"measured": ["fast"]}, "measured: 'fast' is neither a number (in ps) nor 'not measured'"),
     ({"limit": "≤45 ps"}, "is not the spec's limit of clk_to_q_tt ('≤60 ps')"),
 ])
 def test_a_bad_entry_is_refused_naming_file_entry_and_key(tmp_path, change, message):
+    assert message in refused(tmp_path, {k: v for k, v in {**GOOD, **change}.items() if v is not DROP})
+
+
+def refused(tmp_path, raw: dict) -> str:
+    """The loader's error for a list holding the one entry `raw`; it must name the file and entry 1."""
     path = tmp_path / "unmet.yaml"
-    bad = {k: v for k, v in {**GOOD, **change}.items() if v is not DROP}
-    path.write_text(yaml.safe_dump({"unmet": [bad]}, allow_unicode=True))
+    path.write_text(yaml.safe_dump({"unmet": [raw]}, allow_unicode=True))
     with pytest.raises(unmet.UnmetError) as err:
         unmet.load(path)
     assert str(err.value).startswith(f"{path}: unmet entry 1: ")
-    assert message in str(err.value)
+    return str(err.value)
 
 
 def test_a_corner_listed_twice_is_refused(tmp_path):

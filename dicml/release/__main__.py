@@ -61,19 +61,21 @@ def main(argv=None) -> int:
     ap.add_argument("--f-clk", type=float, default=1e9)
     ap.add_argument("--review", action="store_true",
                     help="build the views for review only: NOT a release (allowed while specs/unmet.yaml holds "
-                         "entries; copies nothing)")
+                         "entries not built or without a bound; copies nothing)")
     a = ap.parse_args(argv)
     out = Path(a.out)
-    # No release is cut while the list of unmet figures holds an entry (issue 13).
+    # No release is cut while the list holds an entry not built or without a bound (issues 13, 26).
     from dicml import unmet
     entries = unmet.load()
     if a.review and a.copy_to:
         print("RELEASE FAIL: --review builds views for review only and copies nothing; drop --copy-to", file=sys.stderr)
         return 2
-    if entries and not a.review:
+    stop = unmet.blocking(entries)
+    if stop and not a.review:
         print(unmet.format_list(entries))
-        print(f"RELEASE FAIL: specs/unmet.yaml holds {len(entries)} entr{'y' if len(entries) == 1 else 'ies'} "
-              "(above): no release while a figure is unmet; `make review-views` builds the views for review")
+        print(f"RELEASE FAIL: specs/unmet.yaml holds {len(stop)} entr{'y' if len(stop) == 1 else 'ies'} not built or "
+              f"without a bound (above): only an entry out of reach (a bound on {unmet.MIN_ATTEMPTS} attempts) may "
+              "stand at a release; `make review-views` builds the views for review")
         return 1
     topo, latch, blk = latch_and_bias(a.topology)
     fails = []
@@ -129,7 +131,8 @@ def main(argv=None) -> int:
 
     if a.review:
         print(f"REVIEW {'PASS' if not fails else 'FAIL: ' + ', '.join(fails)}: views built in {out} for review; "
-              f"NOT A RELEASE ({len(entries)} unmet entr{'y' if len(entries) == 1 else 'ies'} in specs/unmet.yaml)")
+              f"NOT A RELEASE ({len(stop)} entr{'y' if len(stop) == 1 else 'ies'} of specs/unmet.yaml not built or "
+              "without a bound)")
         return 0 if not fails else 1
     print("RELEASE PASS" if not fails else f"RELEASE FAIL: {', '.join(fails)}")
     return 0 if not fails else 1

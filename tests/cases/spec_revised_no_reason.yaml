@@ -111,7 +111,7 @@ rows:
     applies_to: [latch]
     unit: "%"
     brief_max: 15
-    max: 25
+    max: 10
     corners: [tt:1.8:27, ss:1.62:125, ff:1.98:-40]
     definition: >-
       Peak-to-peak of the VDD pin current of one divide-by-2 (two latches and their bias mirrors;

@@ -111,8 +111,8 @@ rows:
     applies_to: [latch]
     unit: "%"
     brief_max: 15
-    max: 25
-    reason: "test case: hand analysis gives 22 % from the clock feed-through (2 x 8 fF x 1.8 V x 2 GHz / 100 uA)"
+    max: 10
+    reason: "test case: a stricter limit with its reason in numbers (10 % = 2/3 of the brief's 15 %)"
     corners: [tt:1.8:27, ss:1.62:125, ff:1.98:-40]
     definition: >-
       Peak-to-peak of the VDD pin current of one divide-by-2 (two latches and their bias mirrors;

@@ -32,7 +32,7 @@ wants whole waveforms.
 | `dicml hand --topology conventional --corners tt,ss:1.62:125` | hand analysis: swing 2·Iss·RL, headroom, V_DD,min = V_swing/4 + V_TH + n·V_ov, gm·R, with V_TH, V_ov, gm read from ngspice op of the sized latch |
 | `dicml review` / `make review` | writes `docs/spec-review.md` (the first milestone) from the hand-analysis code |
 | `dicml check --topology T\|all [--view extracted] [--full] [--bias ideal] [--corners C]` | runs the benches at every corner the spec lists for each row (`--corners` restricts explicitly, prints the (row, corner) pairs it leaves out, and measures a corner the spec does not list for every row, reported as beyond the spec's corners) and holds every figure against the spec; then holds `specs/unmet.yaml` both ways: exit 1 when a failing or unmeasured figure is not listed, or a listed one now passes. Latches take their tail bias VBN from one dicml_bias block (default) or from an ideal 25 µA reference into a bench diode (`--bias ideal`) |
-| `dicml unmet [--require-empty]` | prints `specs/unmet.yaml`, the one list of figures not yet met (count first, one line per entry); `--require-empty` exits 1 while it holds an entry |
+| `dicml unmet [--release-gate]` | prints `specs/unmet.yaml`, the one list of what is not yet built or not yet met, in three groups with their counts (not built; unmet; out of reach, where a bound stands), one line per entry with its best figure, attempts and bound; `--release-gate` exits 1 naming every entry not built or without a bound |
 | `dicml size --topology T ...` | sizes a topology to the table; writes `build/size/T.yaml` (`--write` to replace `designs/T.yaml`) |
 | `dicml report` | writes `reports/comparison.md` from the last checks |
 | `dicml study` / `make study` | every topology and the bias block checked in both views (schematic, extracted), full form, every spec corner, the unmet list held in each; then the report |
@@ -42,8 +42,8 @@ wants whole waveforms.
 | `make lvs/pex TOP=<cell>` | Magic extraction + netgen LVS; Magic R-C extraction into `build/pex/` |
 | `dicml check --view extracted` | every bench again on the R-C extracted netlists of the latch and the bias block |
 | `make faults` | plants the five faults into copies under `build/faults/` and shows each is caught |
-| `make release` | symbol, LEF (read back), behavioural Verilog (iverilog test), xschem test bench; refuses (exit 1, naming the entries) while `specs/unmet.yaml` holds an entry |
-| `make review-views` | the same views built into `build/release/` for review while figures are unmet: says NOT A RELEASE, copies nothing to `release/` |
+| `make release` | symbol, LEF (read back), behavioural Verilog (iverilog test), xschem test bench, copied to `release/`; refuses (exit 1, naming the entries) while `specs/unmet.yaml` holds an entry not built or without a bound (only an entry out of reach may stand at a release) |
+| `make review-views` | the same views built into `build/release/` for review while the release is refused: says NOT A RELEASE, copies nothing to `release/` |
 | `dicml datasheet --block T` | `docs/datasheet-<cell>.md` from the last checks |
 
 Progress: every ngspice job prints `[k/N] bench corner: time`. Jobs run in parallel over all cores
@@ -69,10 +69,21 @@ CI prints the list at the end of every run. Nothing is skipped: a missing tool, 
 the test that needs it, naming what is missing (`tests/conftest.py`). The share of each part of the
 60-minute budget, measured on 2 cores, is in `docs/notes.md`.
 
-## Figures not yet met
+## Figures not yet met, parts not yet built
 
-`specs/unmet.yaml` is the one list of figures not yet met: block, row, corners, view, measured
-values, limit, a one-line cause and the issue that is to fix it. `dicml check` fails on a failing
-figure that is not listed and on a listed one that now passes (stale); the report and the
-datasheets print the list and, per row, how many of its corners were measured. No release is cut
-while the list holds an entry.
+`specs/unmet.yaml` is the one list of what is not done, in two kinds of entry:
+- `status: unmet`: a figure of a built block that misses its row: block, row, corners, view,
+  measured values, limit, a one-line cause and the issue that is to fix it; optionally the
+  `attempts` made (what was changed, the figure it gave, the commit) and a `bound` (the analysis in
+  numbers, the `dicml/hand.py` function that computes it, the best figure reached), which the loader
+  accepts only on three attempts. An entry with a bound is *out of reach*.
+- `status: not built`: a part of the brief that does not exist yet (a block's circuit, layout or
+  extracted figures, a bench, a report column), what it is and the issue that is to build it.
+
+No limit of the brief's table is eased: the spec loader refuses a limit looser than the brief's
+(`specs/dicml.yaml`: `max` above `brief_max`, `min` below `brief_min`); a stricter one needs its
+reason. A figure that misses the brief's limit is listed instead. `dicml check` fails on a failing
+figure that is not listed, on a listed one that now passes (stale), and on a not-built entry whose
+part now exists; the report and the datasheets print the list and, per row, how many of its corners
+were measured. A release is cut only when every entry left is out of reach; `release/` holds only
+what a passing `make release` wrote (nothing yet).

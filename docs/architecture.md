@@ -19,7 +19,7 @@ dicml/layout/             rules.py (design rules with rule IDs), layers.py, prim
 dicml/verify/             drc.py, lvs.py, pex.py, guardring.py: each deletes its old report,
                           runs the tool, reads the new report, ends with one PASS/FAIL line
 dicml/check.py            holds measured figures against the spec, at every corner the spec lists
-dicml/unmet.py            specs/unmet.yaml, the list of figures not yet met, held both ways by the check
+dicml/unmet.py            specs/unmet.yaml, the list of figures not yet met and parts not yet built, held both ways by the check
 dicml/report.py           writes reports/comparison.md
 dicml/cli.py              `dicml <verb>`
 ```
@@ -80,8 +80,9 @@ A block is signed off when all of these hold, each shown by a command that ends 
 CI holds the check for all four topologies and the bias block (tests/test_signoff.py for DRC/LVS of
 every registered cell; `.ci/run` for the extracted check of every block at every spec corner). A
 figure that fails or is not measured must be listed in `specs/unmet.yaml` (the check fails
-otherwise, and fails on a listed figure that now passes); no release is cut while the list holds an
-entry. The schematic view is a design aid: its figures are reported beside the extracted ones and
+otherwise, and fails on a listed figure that now passes, or a part listed as not built that now
+exists); no release is cut while the list holds an entry that is not built or has no bound (three
+recorded attempts and the hand analysis that shows the limit out of reach). The schematic view is a design aid: its figures are reported beside the extracted ones and
 its failures are listed too, but they do not sign anything off.
 
 ## Units

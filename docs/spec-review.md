@@ -16,7 +16,7 @@ The swing is the peak-to-peak of the differential output V(Q) - V(QB): from -Iss
 | toggle_2ghz | Divide-by-2 toggle: correct at a 2 GHz clock, at ss, 1.62 V and 125 °C. | ≤0 errors | Each latch must settle within half a 2 GHz period (250 ps). Output pole 0.69·RL·C_out (device capacitances only: a lower bound), tt/ss/ff [ps]: conventional 11.8/12.7/11.4; folded 17.4/18.9/16.7; lvfolded 17.4/18.9/16.5; boosted 13.9/15.3/12.9; regeneration gm·RL of the hold pair, tt/ss/ff: conventional 1.47/1.21/1.76; folded 1.29/0.987/1.76; lvfolded 1.25/0.978/1.57; boosted 1.57/1.28/2.04. | kept | Two latches in a master-slave loop (slave output crossed back to master input), clocked by an ideal differential 2 GHz clock with 10 ps edges. After 4 ns of start-up, each of the next N (short 16, full 64) output periods must be exactly two clock periods long, with Q-QB crossing zero and reaching at least 70 % of the row diff_swing minimum; errors = number of output periods that do not. |
 | clk_to_q_tt | Clock-to-Q delay: ≤60 ps at tt, ≤90 ps at ss. | ≤60 ps | Lower bound 0.69·RL·C_out at tt [ps]: conventional 11.8; folded 17.4; lvfolded 17.4; boosted 13.9; the clock pair's commutation adds about as much again. | kept | Latch driven by a settled differential D (from an identical latch stage's levels: ideal sources at VDD-Iss·RL and VDD), loaded by one identical latch's D input; clock 1 GHz, 10 ps edges. Delay from the 50 % differential crossing of CK-CKB (the opening edge) to the 50 % differential crossing of Q-QB, for Q rising and falling; the larger of the two. |
 | clk_to_q_ss | Clock-to-Q delay: ≤60 ps at tt, ≤90 ps at ss. | ≤90 ps | Lower bound 0.69·RL·C_out at ss:1.62:125 [ps]: conventional 12.7; folded 18.9; lvfolded 18.9; boosted 15.3. | kept | Latch driven by a settled differential D (from an identical latch stage's levels: ideal sources at VDD-Iss·RL and VDD), loaded by one identical latch's D input; clock 1 GHz, 10 ps edges. Delay from the 50 % differential crossing of CK-CKB (the opening edge) to the 50 % differential crossing of Q-QB, for Q rising and falling; the larger of the two. |
-| offset_3sigma | Input-referred offset: ≤20 mV at 3σ. | ≤40 mV | 3σ of the data pair's ΔV_TH and the load mismatch (Iss/2)·ΔR/R over gm, from a 30-run tt_mm MC of one pair of each: conventional σ(ΔV_TH) 11.3 mV, σ(ΔR/R) 1.75 %, 3σ offset 34.2 mV; folded σ(ΔV_TH) 17.7 mV, σ(ΔR/R) 1.14 %, 3σ offset 53 mV; lvfolded σ(ΔV_TH) 17.7 mV, σ(ΔR/R) 1.14 %, 3σ offset 53 mV; boosted σ(ΔV_TH) 10.9 mV, σ(ΔR/R) 1.78 %, 3σ offset 32.8 mV. | revised: Revised once, by a factor of 2 (20 -> 40 mV), because offset and clock-to-Q trade through the data pair's gate area at a fixed load. At 100 µA and 400 mV, RL = 0.4 V / 200 µA ≈ 2.0-2.2 kΩ. Kit mismatch (30-run tt_mm MC of one pair): σ(ΔV_TH) = 7.7 mV·µm / sqrt(W·L). 3σ ≤ 20 mV needs σ ≤ 6.7 mV, so W·L ≥ 1.32 µm²: a data gate of 1.32 µm² × 8.4 fF/µm² + overlap ≈ 14 fF on each output of the driving latch (against 6 fF at 4/0.15). That moves clock-to-Q from 56 ps to about 70-75 ps at tt (measured 70 ps at 6/0.25): both rows cannot hold at once. 40 mV needs σ ≤ 13.3 mV, W·L ≥ 0.33 µm², which a 0.15 µm data pair of 2 × 3.75 µm gives (0.56 µm²; 10.3 mV from the pair alone). The divider and retimer inputs are full CML levels (≥340 mV p-p): 40 mV shifts the input crossing by 40 mV / (400 mV / 40 ps) = 4 ps, 1.6 % of the 250 ps half period at 2 GHz. We keep clock-to-Q at the brief's figure and revise the offset to 40 mV (3σ + |mean|, static, track mode); the track-to-hold decision offset is reported beside it. (An earlier revision to 45 mV went past the factor of 2 and is withdrawn.) | Static track-mode offset: clock held in track, the differential input DC voltage at which V(Q)-V(QB) = 0, found by a DC sweep of D-DB at the data common mode. Fixed-seed mismatch Monte Carlo (tt_mm, seeds 100..), 30 runs in CI (make mc N=200 for more): 3·σ + |mean|. The decision offset at the track-to-hold edge adds the hold pair's kick-back and is reported beside it. |
+| offset_3sigma | Input-referred offset: ≤20 mV at 3σ. | ≤20 mV | 3σ of the data pair's ΔV_TH and the load mismatch (Iss/2)·ΔR/R over gm, from a 30-run tt_mm MC of one pair of each: conventional σ(ΔV_TH) 11.3 mV, σ(ΔR/R) 1.75 %, 3σ offset 34.2 mV; folded σ(ΔV_TH) 17.7 mV, σ(ΔR/R) 1.14 %, 3σ offset 53 mV; lvfolded σ(ΔV_TH) 17.7 mV, σ(ΔR/R) 1.14 %, 3σ offset 53 mV; boosted σ(ΔV_TH) 10.9 mV, σ(ΔR/R) 1.78 %, 3σ offset 32.8 mV. | kept | Static track-mode offset: clock held in track, the differential input DC voltage at which V(Q)-V(QB) = 0, found by a DC sweep of D-DB at the data common mode. Fixed-seed mismatch Monte Carlo (tt_mm, seeds 100..), 30 runs in CI (make mc N=200 for more): 3·σ + |mean|. The decision offset at the track-to-hold edge adds the hold pair's kick-back and is reported beside it. |
 | supply_current_ripple | Supply-current ripple while toggling: ≤15% of the mean. | ≤15 % | Ideal CML draws a constant Iss from VDD: the sum of the two load currents is (2·V_DD - V_Q - V_QB)/RL, so ripple comes only from the output common-mode dip while the tail commutes. A 15 mV dip gives 2·15 mV/2 kΩ = 15 µA, 7.5 % of the 200 µA of a divide-by-2; a sky130_fd_sc_hd latch draws all of its current in spikes (ripple ≫ 100 %). | kept | Peak-to-peak of the VDD pin current of one divide-by-2 (two latches and their bias mirrors; bias source outside) over its mean, over 8 clock periods at 2 GHz after 4 ns settling, with no decoupling capacitance drawn inside the cell, simulated with a 1 ps maximum step and no filtering. The sky130_fd_sc_hd__dlxtp_1 pair doing the same division is reported beside it. |
 | line_rejection | Line rejection: swing changes by ≤5% under a 100 mV, 100 MHz square wave on VDD. | ≤5 % | Swing change for 100 mV on VDD through the tail's output conductance, gds·0.1 V/Iss, tt/ss/ff [%]: conventional 8.73/7.05/11.5; folded 5.4/4.19/6.24; lvfolded 5.84/4.37/6.9; boosted 8.74/6.3/12.1 (an upper bound: it puts the whole 100 mV on the drain of the device under the data pair; ideal bias). | kept | Divide-by-2 at 2 GHz; VDD = corner supply plus a 100 mV peak-to-peak, 100 MHz square wave (50 ps edges, centred on the corner's supply). Swing per output half-period measured as in diff_swing; figure = (max - min) of the settled swing over 20 ns, over the swing without the square wave, in %. |
 | bias_psrr | Tail-current PSRR of the bias block: ≥30 dB at 10 MHz. | ≥30 dB | A simple pfet mirror output has ΔI/I = ΔV·g_ds/I ≈ 0.1/V (λ at L = 1 µm): PSRR = -20·log10(1.8 V·0.1/V) = 15 dB; a cascode divides g_ds by g_m·r_o ≈ 20-30, giving 41-45 dB: 30 dB needs a cascoded (or regulated) distribution. | kept | .ac with a 1 V small-signal source on VDD; PSRR = -20·log10(|i_tail/I_tail| / |v_dd/V_DD|), the relative change of one latch's tail current over the relative change of the supply, at 10 MHz, with the bias block driving eight latch tails (each a latch's input mirror and tail held at its operating point). Plotted 1 kHz-1 GHz. |
