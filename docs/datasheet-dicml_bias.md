@@ -31,8 +31,7 @@ Outside these conditions nothing is claimed.
 
 ## Figures not yet met
 
-0 entries in `specs/unmet.yaml` for dicml_bias (figures not yet met; `dicml unmet` prints the list).
-
+0 entries in `specs/unmet.yaml` for dicml_bias: 0 not built, 0 unmet, 0 out of reach (`dicml unmet` prints the list).
 
 ## Corners measured
 

@@ -16,70 +16,88 @@ where that run exists.
 
 **Winner:** none: no topology meets every row (see below)
 
-- conventional: fails extracted 1 line(s): tail_current (-0.0545 uA at ss:1.98:27)
-- folded: fails extracted 26 line(s): clk_to_q_ss (-37.6 ps at ss:1.62:125), clk_to_q_tt (-82.9 ps at tt:1.8:27), diff_swing (-340 mV at ss:1.62:125), line_rejection (not measured at tt:1.8:27), offset_3sigma (-9.26 mV at tt:1.8:27), shift_register (-45 errors at ss:1.62:125), supply_current_ripple (not measured at tt:1.8:27), supply_voltage (not measured at tt:1.8:27), swing_tracking (-340 mV at ss:1.62:125), toggle_2ghz (-64 errors at ss:1.62:125)
-- lvfolded: fails extracted 30 line(s): area_latch (-109 um2 at tt:1.8:27), clk_to_q_ss (-9.9 ps at ss:1.62:125), clk_to_q_tt (-97.1 ps at tt:1.8:27), diff_swing (-340 mV at ss:1.62:125), line_rejection (not measured at tt:1.8:27), offset_3sigma (-5.51 mV at tt:1.8:27), shift_register (-53 errors at tt:1.8:27), supply_current_ripple (not measured at tt:1.8:27), supply_voltage (not measured at tt:1.8:27), swing_tracking (-340 mV at ss:1.62:125), toggle_2ghz (-64 errors at ss:1.62:125)
-- boosted: fails extracted 5 line(s): clk_to_q_tt (-19.2 ps at tt:1.8:27), line_rejection (-6.09 % at ss:1.62:125), supply_current_ripple (-20.1 % at ff:1.98:-40)
-- conventional: fails in the schematic view only: offset_3sigma@tt:1.8:27, supply_current_ripple@ff:1.98:-40, supply_current_ripple@ss:1.62:125, supply_current_ripple@tt:1.8:27
-- boosted: fails in the schematic view only: diff_swing@ff:1.62:125, offset_3sigma@tt:1.8:27
+- conventional: fails extracted 2 line(s): offset_3sigma (-6.21 mV at tt:1.8:27), tail_current (-0.0545 uA at ss:1.98:27)
+- folded: fails extracted 26 line(s): clk_to_q_ss (-37.6 ps at ss:1.62:125), clk_to_q_tt (-82.9 ps at tt:1.8:27), diff_swing (-340 mV at ss:1.62:125), line_rejection (not measured at tt:1.8:27), offset_3sigma (-29.3 mV at tt:1.8:27), shift_register (-45 errors at ss:1.62:125), supply_current_ripple (not measured at tt:1.8:27), supply_voltage (not measured at tt:1.8:27), swing_tracking (-340 mV at ss:1.62:125), toggle_2ghz (-64 errors at ss:1.62:125)
+- lvfolded: fails extracted 30 line(s): area_latch (-109 um2 at tt:1.8:27), clk_to_q_ss (-9.9 ps at ss:1.62:125), clk_to_q_tt (-97.1 ps at tt:1.8:27), diff_swing (-340 mV at ss:1.62:125), line_rejection (not measured at tt:1.8:27), offset_3sigma (-25.5 mV at tt:1.8:27), shift_register (-53 errors at tt:1.8:27), supply_current_ripple (not measured at tt:1.8:27), supply_voltage (not measured at tt:1.8:27), swing_tracking (-340 mV at ss:1.62:125), toggle_2ghz (-64 errors at ss:1.62:125)
+- boosted: fails extracted 6 line(s): clk_to_q_tt (-19.2 ps at tt:1.8:27), line_rejection (-6.09 % at ss:1.62:125), offset_3sigma (-7.45 mV at tt:1.8:27), supply_current_ripple (-20.1 % at ff:1.98:-40)
+- conventional: fails in the schematic view only: supply_current_ripple@ff:1.98:-40, supply_current_ripple@ss:1.62:125, supply_current_ripple@tt:1.8:27
+- boosted: fails in the schematic view only: diff_swing@ff:1.62:125
 
 ## Figures not yet met
 
-53 entries in `specs/unmet.yaml` (figures not yet met; `dicml unmet` prints the list):
+66 entries in `specs/unmet.yaml`: 11 not built, 55 unmet, 0 out of reach (`dicml unmet` prints the list):
 
-- conventional tail_current (extracted): ss:1.98:27 100.05 uA; limit ≤100 uA; the tail unit's current rises with VDD through its output conductance (99.1 µA at ss:1.62:125, 100.05 at ss:1.98:27) and the two keep-alive bleeds (~5.5 µA) leave no room under 100 µA [issue 16]
-- conventional tail_current (schematic): ss:1.98:27 100.07 uA; limit ≤100 uA; the tail unit's current rises with VDD through its output conductance (99.1 µA at ss:1.62:125, 100.05 at ss:1.98:27) and the two keep-alive bleeds (~5.5 µA) leave no room under 100 µA [issue 16]
-- conventional offset_3sigma (schematic): tt:1.8:27 41.6 mV; limit ≤40 mV; the 3.75/0.15 µm data pair gives σ ≈ 10.3 mV alone; hold pair and loads bring it to 12.9 mV (30 runs), 3σ+|mean| past 40 mV; the extracted 30-run σ of 8.7 mV is suspiciously low [issue 16]
-- conventional supply_current_ripple (schematic): tt:1.8:27 16.76 %, ss:1.62:125 16.15 %, ff:1.98:-40 15.67 %; limit ≤15 %; the schematic carries the ST/SH junction estimate (their kick at every clock edge) but none of the Q/QB wiring capacitance that evens it out (extracted 13.0-14.0 %) [issue 15]
-- boosted clk_to_q_tt (extracted): tt:1.8:27 79.21 ps; limit ≤60 ps; in track only the main tail's ~70 µA flows (the boost adds current in hold), so the track pair slews the output more slowly than the conventional latch's 100 µA [issue 20]
-- boosted supply_current_ripple (extracted): tt:1.8:27 27.89 %, ss:1.62:125 21.53 %, ff:1.98:-40 35.07 %; limit ≤15 %; the boost current switches on and off with the clock, so the VDD current steps at every edge by design (p-p 52 µA on a 187 µA mean at tt, extracted) [issue 20]
-- boosted line_rejection (extracted): ss:1.62:125 11.09 %; limit ≤5 %; beyond the tail's output-conductance bound (6.3 % by hand at ss): the clocked boost path adds supply sensitivity at 1.62 V (suspected) [issue 20]
-- boosted diff_swing (schematic): ff:1.62:125 335.98 mV; limit 340..460 mV; at 1.62 V, 125 °C the schematic hold swing is 4 mV short (extracted 347.6 mV passes): the stack's headroom at low supply and high temperature (suspected) [issue 20]
-- boosted clk_to_q_tt (schematic): tt:1.8:27 64.83 ps; limit ≤60 ps; in track only the main tail's ~70 µA flows (the boost adds current in hold), so the track pair slews the output more slowly than the conventional latch's 100 µA [issue 20]
-- boosted offset_3sigma (schematic): tt:1.8:27 40.05 mV; limit ≤40 mV; the 4.0/0.15 µm data pair (W·L 0.6 µm²) gives σ ≈ 9.9 mV alone; with the hold pair 12.5 mV (30 runs), 3σ+|mean| just past 40 mV [issue 20]
-- boosted supply_current_ripple (schematic): tt:1.8:27 27.55 %, ss:1.62:125 22.4 %, ff:1.98:-40 34.39 %; limit ≤15 %; the boost current switches on and off with the clock, so the VDD current steps at every edge by design (p-p 52 µA on a 187 µA mean at tt, extracted) [issue 20]
-- boosted line_rejection (schematic): ss:1.62:125 7.3261 %; limit ≤5 %; beyond the tail's output-conductance bound (6.3 % by hand at ss): the clocked boost path adds supply sensitivity at 1.62 V (suspected) [issue 20]
-- folded supply_voltage (extracted): tt:1.8:27 not measured; limit 1.62..1.98 V; no working supply: the divide-by-2 fails the 2 GHz toggle test already at 1.80 V at tt, so the search finds none [issue 21]
-- folded diff_swing (extracted): tt:1.8:27 262.24 mV, ss:1.62:125 0.1268 mV, tt:1.8:-40 252.07 mV, tt:1.8:125 210.68 mV, ss:1.8:-40 190.39 mV, ss:1.98:27 264.83 mV, ff:1.62:125 8.358 mV, ff:1.8:27 315.82 mV; limit 340..460 mV; the fold spends the budget outside the core (pfet tail and mirrors), so Iss through the loads is ~36 µA by hand and 2·Iss·RL falls short at 4.6 kΩ; at 1.62 V hot the hold pair's gm·R < 1 (0.99 by hand at ss): no regeneration, no swing [issue 21]
-- folded toggle_2ghz (extracted): ss:1.62:125 64 errors, tt:1.8:27 64 errors; limit ≤0 errors; the hold pair barely regenerates (gm·R 0.99 at ss, 1.29 at tt by hand) behind the mirror pole: the divide-by-2 loses its state at 2 GHz at tt and ss [issue 21]
-- folded clk_to_q_tt (extracted): tt:1.8:27 142.92 ps; limit ≤60 ps; RL 4.6 kΩ (twice the conventional's, for the swing at the folded Iss) and the mirror pole in the clock path: the output settles twice as slowly [issue 21]
-- folded clk_to_q_ss (extracted): ss:1.62:125 127.62 ps; limit ≤90 ps; RL 4.6 kΩ (twice the conventional's, for the swing at the folded Iss) and the mirror pole in the clock path: the output settles twice as slowly [issue 21]
-- folded offset_3sigma (extracted): tt:1.8:27 49.26 mV; limit ≤40 mV; the 2.0/0.15 µm data pair (W·L 0.3 µm²) gives σ(ΔV_TH) ≈ 7.7/√0.3 = 14 mV alone [issue 21]
-- folded supply_current_ripple (extracted): tt:1.8:27 not measured, ss:1.62:125 not measured, ff:1.98:-40 56.59 %; limit ≤15 %; not measured at tt/ss because the divider does not toggle (figure invalid: would be 55/46 %); at ff the clock steers current through mirrors, so the load current is handed over late at every edge (suspected) [issue 21]
-- folded line_rejection (extracted): tt:1.8:27 not measured, ss:1.62:125 not measured, ff:1.98:-40 35.02 %; limit ≤5 %; not measured at tt/ss because the divider does not toggle; at ff the swing follows VDD through the pfet tail and mirrors (suspected) [issue 21]
-- folded swing_tracking (extracted): tt:1.8:27 262.24 mV, ss:1.62:125 0.127 mV, hh:1.8:125 238.43 mV, ll:1.8:-40 240.31 mV; limit 340..460 mV; the fold spends the budget outside the core (pfet tail and mirrors), so Iss through the loads is ~36 µA by hand and 2·Iss·RL falls short at 4.6 kΩ; at 1.62 V hot the hold pair's gm·R < 1 (0.99 by hand at ss): no regeneration, no swing [issue 21]
-- folded shift_register (extracted): tt:1.8:27 33 errors, ss:1.62:125 45 errors; limit ≤0 errors; the latches do not hold their state at 2 GHz (toggle_2ghz fails at tt and ss) [issue 21]
-- folded supply_voltage (schematic): tt:1.8:27 not measured; limit 1.62..1.98 V; no working supply: the divide-by-2 fails the 2 GHz toggle test already at 1.80 V at tt, so the search finds none [issue 21]
-- folded diff_swing (schematic): tt:1.8:27 267.62 mV, ss:1.62:125 0.1819 mV, tt:1.8:-40 256.03 mV, tt:1.8:125 224.88 mV, ss:1.8:-40 198.28 mV, ss:1.98:27 270.77 mV, ff:1.62:125 85.36 mV, ff:1.8:27 319.5 mV; limit 340..460 mV; the fold spends the budget outside the core (pfet tail and mirrors), so Iss through the loads is ~36 µA by hand and 2·Iss·RL falls short at 4.6 kΩ; at 1.62 V hot the hold pair's gm·R < 1 (0.99 by hand at ss): no regeneration, no swing [issue 21]
-- folded toggle_2ghz (schematic): ss:1.62:125 64 errors, tt:1.8:27 64 errors; limit ≤0 errors; the hold pair barely regenerates (gm·R 0.99 at ss, 1.29 at tt by hand) behind the mirror pole: the divide-by-2 loses its state at 2 GHz at tt and ss [issue 21]
-- folded clk_to_q_tt (schematic): tt:1.8:27 104.68 ps; limit ≤60 ps; RL 4.6 kΩ (twice the conventional's, for the swing at the folded Iss) and the mirror pole in the clock path: the output settles twice as slowly [issue 21]
-- folded clk_to_q_ss (schematic): ss:1.62:125 97.91 ps; limit ≤90 ps; RL 4.6 kΩ (twice the conventional's, for the swing at the folded Iss) and the mirror pole in the clock path: the output settles twice as slowly [issue 21]
-- folded offset_3sigma (schematic): tt:1.8:27 40.72 mV; limit ≤40 mV; the 2.0/0.15 µm data pair (W·L 0.3 µm²) gives σ(ΔV_TH) ≈ 7.7/√0.3 = 14 mV alone [issue 21]
-- folded supply_current_ripple (schematic): tt:1.8:27 not measured, ss:1.62:125 not measured, ff:1.98:-40 67.89 %; limit ≤15 %; not measured at tt/ss because the divider does not toggle (figure invalid: would be 55/46 %); at ff the clock steers current through mirrors, so the load current is handed over late at every edge (suspected) [issue 21]
-- folded line_rejection (schematic): tt:1.8:27 not measured, ss:1.62:125 not measured, ff:1.98:-40 22.84 %; limit ≤5 %; not measured at tt/ss because the divider does not toggle; at ff the swing follows VDD through the pfet tail and mirrors (suspected) [issue 21]
-- folded swing_tracking (schematic): tt:1.8:27 267.62 mV, ss:1.62:125 0.182 mV, hh:1.8:125 251.68 mV, ll:1.8:-40 244.01 mV; limit 340..460 mV; the fold spends the budget outside the core (pfet tail and mirrors), so Iss through the loads is ~36 µA by hand and 2·Iss·RL falls short at 4.6 kΩ; at 1.62 V hot the hold pair's gm·R < 1 (0.99 by hand at ss): no regeneration, no swing [issue 21]
-- folded shift_register (schematic): tt:1.8:27 16 errors, ss:1.62:125 49 errors; limit ≤0 errors; the latches do not hold their state at 2 GHz (toggle_2ghz fails at tt and ss) [issue 21]
-- lvfolded supply_voltage (extracted): tt:1.8:27 not measured; limit 1.62..1.98 V; no working supply: the divide-by-2 fails the 2 GHz toggle test already at 1.80 V at tt, so the search finds none [issue 22]
-- lvfolded diff_swing (extracted): tt:1.8:27 231.21 mV, ss:1.62:125 0 mV, ff:1.98:-40 300.64 mV, tt:1.8:-40 240.08 mV, tt:1.8:125 0 mV, ss:1.8:-40 197.05 mV, ss:1.98:27 204.71 mV, ff:1.62:125 0 mV, ff:1.8:27 269.53 mV; limit 340..460 mV; the fold spends the budget outside the core (pfet tail and mirrors), so Iss through the loads is ~36 µA by hand and 2·Iss·RL falls short at 4.6 kΩ; at 1.62 V hot the hold pair's gm·R < 1 (0.99 by hand at ss): no regeneration, no swing; the equalisers take more headroom (0 mV at tt:1.8:125 too; suspected) [issue 22]
-- lvfolded toggle_2ghz (extracted): ss:1.62:125 64 errors, tt:1.8:27 64 errors, ff:1.98:-40 64 errors; limit ≤0 errors; the hold pair barely regenerates (gm·R 0.98 at ss, 1.25 at tt by hand) behind the stacked mirror's pole: the divide-by-2 loses its state at 2 GHz at every corner [issue 22]
-- lvfolded clk_to_q_tt (extracted): tt:1.8:27 157.09 ps; limit ≤60 ps; RL 4.6 kΩ and the stacked mirror's pole in the clock path: the output settles more than twice as slowly as the conventional latch's [issue 22]
-- lvfolded clk_to_q_ss (extracted): ss:1.62:125 99.9 ps; limit ≤90 ps; RL 4.6 kΩ and the stacked mirror's pole in the clock path: the output settles more than twice as slowly as the conventional latch's [issue 22]
-- lvfolded offset_3sigma (extracted): tt:1.8:27 45.51 mV; limit ≤40 mV; the 2.0/0.15 µm data pair (W·L 0.3 µm²) gives σ(ΔV_TH) ≈ 7.7/√0.3 = 14 mV alone [issue 22]
-- lvfolded supply_current_ripple (extracted): tt:1.8:27 not measured, ss:1.62:125 not measured, ff:1.98:-40 not measured; limit ≤15 %; not measured: the divider does not toggle at any check corner, so the figure is invalid [issue 22]
-- lvfolded line_rejection (extracted): tt:1.8:27 not measured, ss:1.62:125 not measured, ff:1.98:-40 not measured; limit ≤5 %; not measured: the divider does not toggle at any check corner, so the figure is invalid [issue 22]
-- lvfolded swing_tracking (extracted): tt:1.8:27 231.21 mV, ss:1.62:125 0 mV, ff:1.98:-40 300.64 mV, hh:1.8:125 0 mV, ll:1.8:-40 235.03 mV; limit 340..460 mV; the fold spends the budget outside the core (pfet tail and mirrors), so Iss through the loads is ~36 µA by hand and 2·Iss·RL falls short at 4.6 kΩ; at 1.62 V hot the hold pair's gm·R < 1 (0.99 by hand at ss): no regeneration, no swing; the equalisers take more headroom (0 mV at tt:1.8:125 too; suspected) [issue 22]
-- lvfolded shift_register (extracted): tt:1.8:27 53 errors, ss:1.62:125 46 errors; limit ≤0 errors; the latches do not hold their state at 2 GHz (toggle_2ghz fails at every corner) [issue 22]
-- lvfolded supply_voltage (schematic): tt:1.8:27 not measured; limit 1.62..1.98 V; no working supply: the divide-by-2 fails the 2 GHz toggle test already at 1.80 V at tt, so the search finds none [issue 22]
-- lvfolded diff_swing (schematic): tt:1.8:27 243.52 mV, ss:1.62:125 0.0001 mV, ff:1.98:-40 304.64 mV, tt:1.8:-40 245.93 mV, tt:1.8:125 0.0401 mV, ss:1.8:-40 208.67 mV, ss:1.98:27 229.95 mV, ff:1.62:125 0 mV, ff:1.8:27 276.43 mV; limit 340..460 mV; the fold spends the budget outside the core (pfet tail and mirrors), so Iss through the loads is ~36 µA by hand and 2·Iss·RL falls short at 4.6 kΩ; at 1.62 V hot the hold pair's gm·R < 1 (0.99 by hand at ss): no regeneration, no swing; the equalisers take more headroom (0 mV at tt:1.8:125 too; suspected) [issue 22]
-- lvfolded toggle_2ghz (schematic): ss:1.62:125 64 errors, tt:1.8:27 64 errors, ff:1.98:-40 64 errors; limit ≤0 errors; the hold pair barely regenerates (gm·R 0.98 at ss, 1.25 at tt by hand) behind the stacked mirror's pole: the divide-by-2 loses its state at 2 GHz at every corner [issue 22]
-- lvfolded clk_to_q_tt (schematic): tt:1.8:27 135.56 ps; limit ≤60 ps; RL 4.6 kΩ and the stacked mirror's pole in the clock path: the output settles more than twice as slowly as the conventional latch's [issue 22]
-- lvfolded clk_to_q_ss (schematic): ss:1.62:125 95.9 ps; limit ≤90 ps; RL 4.6 kΩ and the stacked mirror's pole in the clock path: the output settles more than twice as slowly as the conventional latch's [issue 22]
-- lvfolded offset_3sigma (schematic): tt:1.8:27 40.63 mV; limit ≤40 mV; the 2.0/0.15 µm data pair (W·L 0.3 µm²) gives σ(ΔV_TH) ≈ 7.7/√0.3 = 14 mV alone [issue 22]
-- lvfolded supply_current_ripple (schematic): tt:1.8:27 not measured, ss:1.62:125 not measured, ff:1.98:-40 not measured; limit ≤15 %; not measured: the divider does not toggle at any check corner, so the figure is invalid [issue 22]
-- lvfolded line_rejection (schematic): tt:1.8:27 not measured, ss:1.62:125 not measured, ff:1.98:-40 not measured; limit ≤5 %; not measured: the divider does not toggle at any check corner, so the figure is invalid [issue 22]
-- lvfolded area_latch (layout): tt:1.8:27 509.48 um2; limit ≤400 um2; 21 devices (equalisers, stacked mirror and tail devices) each in its own diffusion; stacks do not share diffusion yet [issue 22]
-- lvfolded swing_tracking (schematic): tt:1.8:27 243.52 mV, ss:1.62:125 0 mV, ff:1.98:-40 304.64 mV, hh:1.8:125 11.56 mV, ll:1.8:-40 240.36 mV; limit 340..460 mV; the fold spends the budget outside the core (pfet tail and mirrors), so Iss through the loads is ~36 µA by hand and 2·Iss·RL falls short at 4.6 kΩ; at 1.62 V hot the hold pair's gm·R < 1 (0.99 by hand at ss): no regeneration, no swing; the equalisers take more headroom (0 mV at tt:1.8:125 too; suspected) [issue 22]
-- lvfolded shift_register (schematic): tt:1.8:27 65 errors, ss:1.62:125 49 errors; limit ≤0 errors; the latches do not hold their state at 2 GHz (toggle_2ghz fails at every corner) [issue 22]
+**Not built** (11):
+
+- dicml_clkbuf circuit: the CML clock buffer that drives every latch bench as a chip does (a sine from the VCO through a resistor-loaded pair on the latches' VDD): netlist, benches of its swing and common mode [issue 14]
+- dicml_clkbuf layout: the clock buffer's layout, DRC and LVS clean [issue 14]
+- dicml_clkbuf extracted: every latch figure measured with the extracted clock buffer driving the clock [issue 14]
+- conventional bench toggle_sweep: the toggle-rate sweep of the winner's divide-by-2 (brief, phase 2): minimum clock amplitude against frequency per corner, f_max, f_min, self-oscillation, sine and pulse clock [issue 23]
+- comparison_report column paper_45nm: the paper's published 45 nm power, delay and noise beside every topology's SKY130 figures (brief: 'appear only as a comparison column') [issue 22]
+- dicml_cml2cmos circuit: the CML-to-CMOS converter (brief, phase 2): netlist, rows (duty cycle with mismatch, delay, current, load on the latch), the divider-to-logic bench [issue 28]
+- dicml_cml2cmos layout: the converter's layout, DRC and LVS clean [issue 28]
+- dicml_cml2cmos extracted: the converter's rows on its Magic R-C extracted netlist at every spec corner [issue 28]
+- dicml_quad_div circuit: the quadrature divide-by-2/4 chain (brief, phase 2): netlist from the registry, rows (divides by 2 and 4, I/Q phase error with mismatch, duty cycle, current, ripple, start-up order), benches [issue 29]
+- dicml_quad_div layout: the chain laid out whole as one macro, DRC and LVS clean [issue 30]
+- dicml_quad_div extracted: every chain row on the whole macro's Magic R-C extracted netlist, phase error Monte Carlo included [issue 30]
+
+**Unmet** (55):
+
+- conventional tail_current (extracted): ss:1.98:27 100.05 uA; limit ≤100 uA; the tail unit's current rises with VDD through its output conductance (99.1 µA at ss:1.62:125, 100.05 at ss:1.98:27) and the two keep-alive bleeds (~5.5 µA) leave no room under 100 µA [issue 27]; best 100.05 uA; 0 attempts; no bound
+- conventional offset_3sigma (extracted): tt:1.8:27 26.21 mV; limit ≤20 mV; σ 8.68 mV on 30 runs (schematic 12.9 mV): 20 mV at 3σ needs σ ≤ 6.7 mV, W·L ≥ 1.32 µm² against the data pair's 0.56 µm²; the low extracted σ itself is suspect (mismatch not drawn for every device of the R-C netlist) [issue 27]; best 26.21 mV; 0 attempts; no bound
+- conventional tail_current (schematic): ss:1.98:27 100.07 uA; limit ≤100 uA; the tail unit's current rises with VDD through its output conductance (99.1 µA at ss:1.62:125, 100.05 at ss:1.98:27) and the two keep-alive bleeds (~5.5 µA) leave no room under 100 µA [issue 27]; best 100.07 uA; 0 attempts; no bound
+- conventional offset_3sigma (schematic): tt:1.8:27 41.6 mV; limit ≤20 mV; the 3.75/0.15 µm data pair (W·L 0.56 µm²) gives σ(ΔV_TH) ≈ 7.7 mV·µm/√0.56 = 10.3 mV alone, with the hold pair and loads σ 12.9 mV (30 runs): 20 mV at 3σ needs σ ≤ 6.7 mV, W·L ≥ 1.32 µm², which loads the driving latch and costs clock-to-Q [issue 27]; best 41.6 mV; 0 attempts; no bound
+- conventional supply_current_ripple (schematic): tt:1.8:27 16.76 %, ss:1.62:125 16.15 %, ff:1.98:-40 15.67 %; limit ≤15 %; the schematic carries the ST/SH junction estimate (their kick at every clock edge) but none of the Q/QB wiring capacitance that evens it out (extracted 13.0-14.0 %) [issue 15]; best 15.67 %; 0 attempts; no bound
+- boosted clk_to_q_tt (extracted): tt:1.8:27 79.21 ps; limit ≤60 ps; in track only the main tail's ~70 µA flows (the boost adds current in hold), so the track pair slews the output more slowly than the conventional latch's 100 µA [issue 20]; best 79.21 ps; 0 attempts; no bound
+- boosted supply_current_ripple (extracted): tt:1.8:27 27.89 %, ss:1.62:125 21.53 %, ff:1.98:-40 35.07 %; limit ≤15 %; the boost current switches on and off with the clock, so the VDD current steps at every edge by design (p-p 52 µA on a 187 µA mean at tt, extracted) [issue 20]; best 21.53 %; 0 attempts; no bound
+- boosted line_rejection (extracted): ss:1.62:125 11.09 %; limit ≤5 %; beyond the tail's output-conductance bound (6.3 % by hand at ss): the clocked boost path adds supply sensitivity at 1.62 V (suspected) [issue 20]; best 11.09 %; 0 attempts; no bound
+- boosted offset_3sigma (extracted): tt:1.8:27 27.45 mV; limit ≤20 mV; σ 8.28 mV on 30 runs (schematic 12.5 mV): 20 mV at 3σ needs σ ≤ 6.7 mV, W·L ≥ 1.32 µm² against the data pair's 0.6 µm²; the low extracted σ is as suspect as the conventional latch's [issue 20]; best 27.45 mV; 0 attempts; no bound
+- boosted diff_swing (schematic): ff:1.62:125 335.98 mV; limit 340..460 mV; at 1.62 V, 125 °C the schematic hold swing is 4 mV short (extracted 347.6 mV passes): the stack's headroom at low supply and high temperature (suspected) [issue 20]; best 335.98 mV; 0 attempts; no bound
+- boosted clk_to_q_tt (schematic): tt:1.8:27 64.83 ps; limit ≤60 ps; in track only the main tail's ~70 µA flows (the boost adds current in hold), so the track pair slews the output more slowly than the conventional latch's 100 µA [issue 20]; best 64.83 ps; 0 attempts; no bound
+- boosted offset_3sigma (schematic): tt:1.8:27 40.05 mV; limit ≤20 mV; the 4.0/0.15 µm data pair (W·L 0.6 µm²) gives σ ≈ 9.9 mV alone, with the hold pair 12.5 mV (30 runs): 20 mV at 3σ needs σ ≤ 6.7 mV, W·L ≥ 1.32 µm² [issue 20]; best 40.05 mV; 0 attempts; no bound
+- boosted supply_current_ripple (schematic): tt:1.8:27 27.55 %, ss:1.62:125 22.4 %, ff:1.98:-40 34.39 %; limit ≤15 %; the boost current switches on and off with the clock, so the VDD current steps at every edge by design (p-p 52 µA on a 187 µA mean at tt, extracted) [issue 20]; best 22.4 %; 0 attempts; no bound
+- boosted line_rejection (schematic): ss:1.62:125 7.3261 %; limit ≤5 %; beyond the tail's output-conductance bound (6.3 % by hand at ss): the clocked boost path adds supply sensitivity at 1.62 V (suspected) [issue 20]; best 7.3261 %; 0 attempts; no bound
+- folded supply_voltage (extracted): tt:1.8:27 not measured; limit 1.62..1.98 V; no working supply: the divide-by-2 fails the 2 GHz toggle test already at 1.80 V at tt, so the search finds none [issue 21]; best not measured; 0 attempts; no bound
+- folded diff_swing (extracted): tt:1.8:27 262.24 mV, ss:1.62:125 0.1268 mV, tt:1.8:-40 252.07 mV, tt:1.8:125 210.68 mV, ss:1.8:-40 190.39 mV, ss:1.98:27 264.83 mV, ff:1.62:125 8.358 mV, ff:1.8:27 315.82 mV; limit 340..460 mV; the fold spends the budget outside the core (pfet tail and mirrors), so Iss through the loads is ~36 µA by hand and 2·Iss·RL falls short at 4.6 kΩ; at 1.62 V hot the hold pair's gm·R < 1 (0.99 by hand at ss): no regeneration, no swing [issue 21]; best 315.82 mV; 0 attempts; no bound
+- folded toggle_2ghz (extracted): ss:1.62:125 64 errors, tt:1.8:27 64 errors; limit ≤0 errors; the hold pair barely regenerates (gm·R 0.99 at ss, 1.29 at tt by hand) behind the mirror pole: the divide-by-2 loses its state at 2 GHz at tt and ss [issue 21]; best 64 errors; 0 attempts; no bound
+- folded clk_to_q_tt (extracted): tt:1.8:27 142.92 ps; limit ≤60 ps; RL 4.6 kΩ (twice the conventional's, for the swing at the folded Iss) and the mirror pole in the clock path: the output settles twice as slowly [issue 21]; best 142.92 ps; 0 attempts; no bound
+- folded clk_to_q_ss (extracted): ss:1.62:125 127.62 ps; limit ≤90 ps; RL 4.6 kΩ (twice the conventional's, for the swing at the folded Iss) and the mirror pole in the clock path: the output settles twice as slowly [issue 21]; best 127.62 ps; 0 attempts; no bound
+- folded offset_3sigma (extracted): tt:1.8:27 49.26 mV; limit ≤20 mV; the 2.0/0.15 µm data pair (W·L 0.3 µm²) gives σ(ΔV_TH) ≈ 7.7/√0.3 = 14 mV alone (σ 15.9 mV, 30 runs): 20 mV at 3σ needs σ ≤ 6.7 mV, W·L ≥ 1.32 µm² [issue 21]; best 49.26 mV; 0 attempts; no bound
+- folded supply_current_ripple (extracted): tt:1.8:27 not measured, ss:1.62:125 not measured, ff:1.98:-40 56.59 %; limit ≤15 %; not measured at tt/ss because the divider does not toggle (figure invalid: would be 55/46 %); at ff the clock steers current through mirrors, so the load current is handed over late at every edge (suspected) [issue 21]; best 56.59 %; 0 attempts; no bound
+- folded line_rejection (extracted): tt:1.8:27 not measured, ss:1.62:125 not measured, ff:1.98:-40 35.02 %; limit ≤5 %; not measured at tt/ss because the divider does not toggle; at ff the swing follows VDD through the pfet tail and mirrors (suspected) [issue 21]; best 35.02 %; 0 attempts; no bound
+- folded swing_tracking (extracted): tt:1.8:27 262.24 mV, ss:1.62:125 0.127 mV, hh:1.8:125 238.43 mV, ll:1.8:-40 240.31 mV; limit 340..460 mV; the fold spends the budget outside the core (pfet tail and mirrors), so Iss through the loads is ~36 µA by hand and 2·Iss·RL falls short at 4.6 kΩ; at 1.62 V hot the hold pair's gm·R < 1 (0.99 by hand at ss): no regeneration, no swing [issue 21]; best 262.24 mV; 0 attempts; no bound
+- folded shift_register (extracted): tt:1.8:27 33 errors, ss:1.62:125 45 errors; limit ≤0 errors; the latches do not hold their state at 2 GHz (toggle_2ghz fails at tt and ss) [issue 21]; best 33 errors; 0 attempts; no bound
+- folded supply_voltage (schematic): tt:1.8:27 not measured; limit 1.62..1.98 V; no working supply: the divide-by-2 fails the 2 GHz toggle test already at 1.80 V at tt, so the search finds none [issue 21]; best not measured; 0 attempts; no bound
+- folded diff_swing (schematic): tt:1.8:27 267.62 mV, ss:1.62:125 0.1819 mV, tt:1.8:-40 256.03 mV, tt:1.8:125 224.88 mV, ss:1.8:-40 198.28 mV, ss:1.98:27 270.77 mV, ff:1.62:125 85.36 mV, ff:1.8:27 319.5 mV; limit 340..460 mV; the fold spends the budget outside the core (pfet tail and mirrors), so Iss through the loads is ~36 µA by hand and 2·Iss·RL falls short at 4.6 kΩ; at 1.62 V hot the hold pair's gm·R < 1 (0.99 by hand at ss): no regeneration, no swing [issue 21]; best 319.5 mV; 0 attempts; no bound
+- folded toggle_2ghz (schematic): ss:1.62:125 64 errors, tt:1.8:27 64 errors; limit ≤0 errors; the hold pair barely regenerates (gm·R 0.99 at ss, 1.29 at tt by hand) behind the mirror pole: the divide-by-2 loses its state at 2 GHz at tt and ss [issue 21]; best 64 errors; 0 attempts; no bound
+- folded clk_to_q_tt (schematic): tt:1.8:27 104.68 ps; limit ≤60 ps; RL 4.6 kΩ (twice the conventional's, for the swing at the folded Iss) and the mirror pole in the clock path: the output settles twice as slowly [issue 21]; best 104.68 ps; 0 attempts; no bound
+- folded clk_to_q_ss (schematic): ss:1.62:125 97.91 ps; limit ≤90 ps; RL 4.6 kΩ (twice the conventional's, for the swing at the folded Iss) and the mirror pole in the clock path: the output settles twice as slowly [issue 21]; best 97.91 ps; 0 attempts; no bound
+- folded offset_3sigma (schematic): tt:1.8:27 40.72 mV; limit ≤20 mV; the 2.0/0.15 µm data pair (W·L 0.3 µm²) gives σ(ΔV_TH) ≈ 7.7/√0.3 = 14 mV alone (σ 13.2 mV, 30 runs): 20 mV at 3σ needs σ ≤ 6.7 mV, W·L ≥ 1.32 µm² [issue 21]; best 40.72 mV; 0 attempts; no bound
+- folded supply_current_ripple (schematic): tt:1.8:27 not measured, ss:1.62:125 not measured, ff:1.98:-40 67.89 %; limit ≤15 %; not measured at tt/ss because the divider does not toggle (figure invalid: would be 55/46 %); at ff the clock steers current through mirrors, so the load current is handed over late at every edge (suspected) [issue 21]; best 67.89 %; 0 attempts; no bound
+- folded line_rejection (schematic): tt:1.8:27 not measured, ss:1.62:125 not measured, ff:1.98:-40 22.84 %; limit ≤5 %; not measured at tt/ss because the divider does not toggle; at ff the swing follows VDD through the pfet tail and mirrors (suspected) [issue 21]; best 22.84 %; 0 attempts; no bound
+- folded swing_tracking (schematic): tt:1.8:27 267.62 mV, ss:1.62:125 0.182 mV, hh:1.8:125 251.68 mV, ll:1.8:-40 244.01 mV; limit 340..460 mV; the fold spends the budget outside the core (pfet tail and mirrors), so Iss through the loads is ~36 µA by hand and 2·Iss·RL falls short at 4.6 kΩ; at 1.62 V hot the hold pair's gm·R < 1 (0.99 by hand at ss): no regeneration, no swing [issue 21]; best 267.62 mV; 0 attempts; no bound
+- folded shift_register (schematic): tt:1.8:27 16 errors, ss:1.62:125 49 errors; limit ≤0 errors; the latches do not hold their state at 2 GHz (toggle_2ghz fails at tt and ss) [issue 21]; best 16 errors; 0 attempts; no bound
+- lvfolded supply_voltage (extracted): tt:1.8:27 not measured; limit 1.62..1.98 V; no working supply: the divide-by-2 fails the 2 GHz toggle test already at 1.80 V at tt, so the search finds none [issue 22]; best not measured; 0 attempts; no bound
+- lvfolded diff_swing (extracted): tt:1.8:27 231.21 mV, ss:1.62:125 0 mV, ff:1.98:-40 300.64 mV, tt:1.8:-40 240.08 mV, tt:1.8:125 0 mV, ss:1.8:-40 197.05 mV, ss:1.98:27 204.71 mV, ff:1.62:125 0 mV, ff:1.8:27 269.53 mV; limit 340..460 mV; the fold spends the budget outside the core (pfet tail and mirrors), so Iss through the loads is ~36 µA by hand and 2·Iss·RL falls short at 4.6 kΩ; at 1.62 V hot the hold pair's gm·R < 1 (0.99 by hand at ss): no regeneration, no swing; the equalisers take more headroom (0 mV at tt:1.8:125 too; suspected) [issue 22]; best 300.64 mV; 0 attempts; no bound
+- lvfolded toggle_2ghz (extracted): ss:1.62:125 64 errors, tt:1.8:27 64 errors, ff:1.98:-40 64 errors; limit ≤0 errors; the hold pair barely regenerates (gm·R 0.98 at ss, 1.25 at tt by hand) behind the stacked mirror's pole: the divide-by-2 loses its state at 2 GHz at every corner [issue 22]; best 64 errors; 0 attempts; no bound
+- lvfolded clk_to_q_tt (extracted): tt:1.8:27 157.09 ps; limit ≤60 ps; RL 4.6 kΩ and the stacked mirror's pole in the clock path: the output settles more than twice as slowly as the conventional latch's [issue 22]; best 157.09 ps; 0 attempts; no bound
+- lvfolded clk_to_q_ss (extracted): ss:1.62:125 99.9 ps; limit ≤90 ps; RL 4.6 kΩ and the stacked mirror's pole in the clock path: the output settles more than twice as slowly as the conventional latch's [issue 22]; best 99.9 ps; 0 attempts; no bound
+- lvfolded offset_3sigma (extracted): tt:1.8:27 45.51 mV; limit ≤20 mV; the 2.0/0.15 µm data pair (W·L 0.3 µm²) gives σ(ΔV_TH) ≈ 7.7/√0.3 = 14 mV alone (σ 15.2 mV, 30 runs): 20 mV at 3σ needs σ ≤ 6.7 mV, W·L ≥ 1.32 µm² [issue 22]; best 45.51 mV; 0 attempts; no bound
+- lvfolded supply_current_ripple (extracted): tt:1.8:27 not measured, ss:1.62:125 not measured, ff:1.98:-40 not measured; limit ≤15 %; not measured: the divider does not toggle at any check corner, so the figure is invalid [issue 22]; best not measured; 0 attempts; no bound
+- lvfolded line_rejection (extracted): tt:1.8:27 not measured, ss:1.62:125 not measured, ff:1.98:-40 not measured; limit ≤5 %; not measured: the divider does not toggle at any check corner, so the figure is invalid [issue 22]; best not measured; 0 attempts; no bound
+- lvfolded swing_tracking (extracted): tt:1.8:27 231.21 mV, ss:1.62:125 0 mV, ff:1.98:-40 300.64 mV, hh:1.8:125 0 mV, ll:1.8:-40 235.03 mV; limit 340..460 mV; the fold spends the budget outside the core (pfet tail and mirrors), so Iss through the loads is ~36 µA by hand and 2·Iss·RL falls short at 4.6 kΩ; at 1.62 V hot the hold pair's gm·R < 1 (0.99 by hand at ss): no regeneration, no swing; the equalisers take more headroom (0 mV at tt:1.8:125 too; suspected) [issue 22]; best 300.64 mV; 0 attempts; no bound
+- lvfolded shift_register (extracted): tt:1.8:27 53 errors, ss:1.62:125 46 errors; limit ≤0 errors; the latches do not hold their state at 2 GHz (toggle_2ghz fails at every corner) [issue 22]; best 46 errors; 0 attempts; no bound
+- lvfolded supply_voltage (schematic): tt:1.8:27 not measured; limit 1.62..1.98 V; no working supply: the divide-by-2 fails the 2 GHz toggle test already at 1.80 V at tt, so the search finds none [issue 22]; best not measured; 0 attempts; no bound
+- lvfolded diff_swing (schematic): tt:1.8:27 243.52 mV, ss:1.62:125 0.0001 mV, ff:1.98:-40 304.64 mV, tt:1.8:-40 245.93 mV, tt:1.8:125 0.0401 mV, ss:1.8:-40 208.67 mV, ss:1.98:27 229.95 mV, ff:1.62:125 0 mV, ff:1.8:27 276.43 mV; limit 340..460 mV; the fold spends the budget outside the core (pfet tail and mirrors), so Iss through the loads is ~36 µA by hand and 2·Iss·RL falls short at 4.6 kΩ; at 1.62 V hot the hold pair's gm·R < 1 (0.99 by hand at ss): no regeneration, no swing; the equalisers take more headroom (0 mV at tt:1.8:125 too; suspected) [issue 22]; best 304.64 mV; 0 attempts; no bound
+- lvfolded toggle_2ghz (schematic): ss:1.62:125 64 errors, tt:1.8:27 64 errors, ff:1.98:-40 64 errors; limit ≤0 errors; the hold pair barely regenerates (gm·R 0.98 at ss, 1.25 at tt by hand) behind the stacked mirror's pole: the divide-by-2 loses its state at 2 GHz at every corner [issue 22]; best 64 errors; 0 attempts; no bound
+- lvfolded clk_to_q_tt (schematic): tt:1.8:27 135.56 ps; limit ≤60 ps; RL 4.6 kΩ and the stacked mirror's pole in the clock path: the output settles more than twice as slowly as the conventional latch's [issue 22]; best 135.56 ps; 0 attempts; no bound
+- lvfolded clk_to_q_ss (schematic): ss:1.62:125 95.9 ps; limit ≤90 ps; RL 4.6 kΩ and the stacked mirror's pole in the clock path: the output settles more than twice as slowly as the conventional latch's [issue 22]; best 95.9 ps; 0 attempts; no bound
+- lvfolded offset_3sigma (schematic): tt:1.8:27 40.63 mV; limit ≤20 mV; the 2.0/0.15 µm data pair (W·L 0.3 µm²) gives σ(ΔV_TH) ≈ 7.7/√0.3 = 14 mV alone (σ 13.2 mV, 30 runs): 20 mV at 3σ needs σ ≤ 6.7 mV, W·L ≥ 1.32 µm² [issue 22]; best 40.63 mV; 0 attempts; no bound
+- lvfolded supply_current_ripple (schematic): tt:1.8:27 not measured, ss:1.62:125 not measured, ff:1.98:-40 not measured; limit ≤15 %; not measured: the divider does not toggle at any check corner, so the figure is invalid [issue 22]; best not measured; 0 attempts; no bound
+- lvfolded line_rejection (schematic): tt:1.8:27 not measured, ss:1.62:125 not measured, ff:1.98:-40 not measured; limit ≤5 %; not measured: the divider does not toggle at any check corner, so the figure is invalid [issue 22]; best not measured; 0 attempts; no bound
+- lvfolded area_latch (layout): tt:1.8:27 509.48 um2; limit ≤400 um2; 21 devices (equalisers, stacked mirror and tail devices) each in its own diffusion; stacks do not share diffusion yet [issue 22]; best 509.48 um2; 0 attempts; no bound
+- lvfolded swing_tracking (schematic): tt:1.8:27 243.52 mV, ss:1.62:125 0 mV, ff:1.98:-40 304.64 mV, hh:1.8:125 11.56 mV, ll:1.8:-40 240.36 mV; limit 340..460 mV; the fold spends the budget outside the core (pfet tail and mirrors), so Iss through the loads is ~36 µA by hand and 2·Iss·RL falls short at 4.6 kΩ; at 1.62 V hot the hold pair's gm·R < 1 (0.99 by hand at ss): no regeneration, no swing; the equalisers take more headroom (0 mV at tt:1.8:125 too; suspected) [issue 22]; best 304.64 mV; 0 attempts; no bound
+- lvfolded shift_register (schematic): tt:1.8:27 65 errors, ss:1.62:125 49 errors; limit ≤0 errors; the latches do not hold their state at 2 GHz (toggle_2ghz fails at every corner) [issue 22]; best 49 errors; 0 attempts; no bound
 
 ## Corners measured
 
@@ -147,6 +165,18 @@ corner is a failing line, and must be in the list above).
 
 | topology | figure | our limit | brief's figure | corner | schematic | ideal bias | extracted | degradation | result | note |
 |---|---|---|---|---|---|---|---|---|---|---|
+| conventional | offset_3sigma | ≤20 mV | ≤20 mV | tt:1.8:27 | 41.6 mV | — | 26.21 | -37.0 % | FAIL | mismatch MC (tt_mm) N=30 seeds 100..129: mean -2.77 mV, sigma 12.94 mV, static track-mode DC sweep; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| conventional | offset_3sigma.mean | (info) | - | tt:1.8:27 | -2.774  | — | 0.1603 | -105.8 % | PASS | N=30 seeds 100..129  |
+| conventional | offset_3sigma.sigma | (info) | - | tt:1.8:27 | 12.94  | — | 8.682 | -32.9 % | PASS | N=30 seeds 100..129  |
+| folded | offset_3sigma | ≤20 mV | ≤20 mV | tt:1.8:27 | 40.72 mV | — | 49.26 | +21.0 % | FAIL | mismatch MC (tt_mm) N=30 seeds 100..129: mean -1.18 mV, sigma 13.18 mV, static track-mode DC sweep; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| folded | offset_3sigma.mean | (info) | - | tt:1.8:27 | -1.18  | — | -1.592 | +34.9 % | PASS | N=30 seeds 100..129  |
+| folded | offset_3sigma.sigma | (info) | - | tt:1.8:27 | 13.18  | — | 15.89 | +20.6 % | PASS | N=30 seeds 100..129  |
+| lvfolded | offset_3sigma | ≤20 mV | ≤20 mV | tt:1.8:27 | 40.63 mV | — | 45.51 | +12.0 % | FAIL | mismatch MC (tt_mm) N=30 seeds 100..129: mean -1.14 mV, sigma 13.16 mV, static track-mode DC sweep; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| lvfolded | offset_3sigma.mean | (info) | - | tt:1.8:27 | -1.139  | — | -0.06885 | -94.0 % | PASS | N=30 seeds 100..129  |
+| lvfolded | offset_3sigma.sigma | (info) | - | tt:1.8:27 | 13.16  | — | 15.15 | +15.1 % | PASS | N=30 seeds 100..129  |
+| boosted | offset_3sigma | ≤20 mV | ≤20 mV | tt:1.8:27 | 40.05 mV | — | 27.45 | -31.5 % | FAIL | mismatch MC (tt_mm) N=30 seeds 100..129: mean -2.69 mV, sigma 12.45 mV, static track-mode DC sweep; bias: dicml_bias VBNk, on VDD, IREF vbg  |
+| boosted | offset_3sigma.mean | (info) | - | tt:1.8:27 | -2.693  | — | -2.609 | -3.1 % | PASS | N=30 seeds 100..129  |
+| boosted | offset_3sigma.sigma | (info) | - | tt:1.8:27 | 12.45  | — | 8.28 | -33.5 % | PASS | N=30 seeds 100..129  |
 | conventional | diff_swing | 340..460 mV | 340..460 mV | tt:1.8:27 | 394.7 mV | — | 394.9 | +0.0 % | PASS | hold levels +197/-197 mV, divide-by-2 at 250 MHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
 | conventional | tail_current | ≤100 uA | ≤100 uA | tt:1.8:27 | 98.07 uA | — | 98.05 | -0.0 % | PASS | mean i(VSS) of one latch (all VBN-gated tails) while toggling; bias: dicml_bias VBNk, on VDD, IREF vbg  |
 | conventional | diff_swing | 340..460 mV | 340..460 mV | ss:1.62:125 | 348 mV | — | 348 | -0.0 % | PASS | hold levels +174/-174 mV, divide-by-2 at 250 MHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
@@ -170,9 +200,6 @@ corner is a failing line, and must be in the list above).
 | conventional | toggle_2ghz | ≤0 errors | ≤0 errors | ff:1.98:-40 | 0 errors | — | 0 | — | PASS | 0/64 output periods wrong at 2 GHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
 | conventional | clk_to_q_tt | ≤60 ps | ≤60 ps | tt:1.8:27 | 46.85 ps | — | 59.24 | +26.4 % | PASS | rise 46.8 ps, fall 46.8 ps; 1 GHz clock, load latch; bias: dicml_bias VBNk, on VDD, IREF vbg  |
 | conventional | clk_to_q_ss | ≤90 ps | ≤90 ps | ss:1.62:125 | 50.97 ps | — | 63.85 | +25.3 % | PASS | rise 51.0 ps, fall 51.0 ps; 1 GHz clock, load latch; bias: dicml_bias VBNk, on VDD, IREF vbg  |
-| conventional | offset_3sigma | ≤40 mV | ≤20 mV | tt:1.8:27 | 41.6 mV | — | 26.21 | -37.0 % | FAIL | mismatch MC (tt_mm) N=30 seeds 100..129: mean -2.77 mV, sigma 12.94 mV, static track-mode DC sweep; bias: dicml_bias VBNk, on VDD, IREF vbg  |
-| conventional | offset_3sigma.mean | (info) | - | tt:1.8:27 | -2.774  | — | 0.1603 | -105.8 % | PASS | N=30 seeds 100..129  |
-| conventional | offset_3sigma.sigma | (info) | - | tt:1.8:27 | 12.94  | — | 8.682 | -32.9 % | PASS | N=30 seeds 100..129  |
 | conventional | offset_3sigma.decision | (info) | - | tt:1.8:27 | 109.8  | — | 110.2 | +0.3 % | PASS | track-to-hold decision offset, N=30: mean -2.51 mV, sigma 35.76 mV (bisection over +-100 mV, 10 steps)  |
 | conventional | supply_current_ripple | ≤15 % | ≤15 % | tt:1.8:27 | 16.76 % | — | 13.99 | -16.5 % | FAIL | 2 GHz div-2, mean 195.9 uA, p-p 32.8 uA, 4-8 ns, 1 ps step; bias: dicml_bias VBNk, own supply, IREF vbg (not in i(VDD))  |
 | conventional | supply_current_ripple.didt | (info) | - | tt:1.8:27 | 2.762e+06  | — | 2.148e+06 | -22.2 % | PASS | peak |di/dt| A/s on a 1 ps grid  |
@@ -225,9 +252,6 @@ corner is a failing line, and must be in the list above).
 | folded | toggle_2ghz | ≤0 errors | ≤0 errors | ff:1.98:-40 | 0 errors | — | 0 | — | PASS | 0/64 output periods wrong at 2 GHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
 | folded | clk_to_q_tt | ≤60 ps | ≤60 ps | tt:1.8:27 | 104.7 ps | — | 142.9 | +36.5 % | FAIL | rise 104.7 ps, fall 104.7 ps; 1 GHz clock, load latch; bias: dicml_bias VBNk, on VDD, IREF vbg  |
 | folded | clk_to_q_ss | ≤90 ps | ≤90 ps | ss:1.62:125 | 97.91 ps | — | 127.6 | +30.3 % | FAIL | rise 97.9 ps, fall 97.9 ps; 1 GHz clock, load latch; bias: dicml_bias VBNk, on VDD, IREF vbg  |
-| folded | offset_3sigma | ≤40 mV | ≤20 mV | tt:1.8:27 | 40.72 mV | — | 49.26 | +21.0 % | FAIL | mismatch MC (tt_mm) N=30 seeds 100..129: mean -1.18 mV, sigma 13.18 mV, static track-mode DC sweep; bias: dicml_bias VBNk, on VDD, IREF vbg  |
-| folded | offset_3sigma.mean | (info) | - | tt:1.8:27 | -1.18  | — | -1.592 | +34.9 % | PASS | N=30 seeds 100..129  |
-| folded | offset_3sigma.sigma | (info) | - | tt:1.8:27 | 13.18  | — | 15.89 | +20.6 % | PASS | N=30 seeds 100..129  |
 | folded | offset_3sigma.decision | (info) | - | tt:1.8:27 | 142.3  | — | 111.5 | -21.6 % | PASS | track-to-hold decision offset, N=30: mean +0.66 mV, sigma 47.20 mV (bisection over +-100 mV, 10 steps; 2 run(s) at the bound: the hold decided against every input)  |
 | folded | supply_current_ripple | ≤15 % | ≤15 % | tt:1.8:27 | nan % | — | nan | +nan % | FAIL | NOT TOGGLING (3/3 output periods fail the toggle_2ghz test): figure invalid, would be 64.70 %; 2 GHz div-2, mean 153.2 uA, p-p 99.1 uA, 4-8 ns, 1 ps step; bias: dicml_bias VBNk, own supply, IREF vbg (not in i(VDD))  |
 | folded | supply_current_ripple.didt | (info) | - | tt:1.8:27 | 4.157e+07  | — | 3.78e+07 | -9.1 % | PASS | peak |di/dt| A/s on a 1 ps grid  |
@@ -274,9 +298,6 @@ corner is a failing line, and must be in the list above).
 | lvfolded | toggle_2ghz | ≤0 errors | ≤0 errors | ff:1.98:-40 | 64 errors | — | 64 | +0.0 % | FAIL | 64/64 output periods wrong at 2 GHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
 | lvfolded | clk_to_q_tt | ≤60 ps | ≤60 ps | tt:1.8:27 | 135.6 ps | — | 157.1 | +15.9 % | FAIL | rise 135.6 ps, fall 135.6 ps; 1 GHz clock, load latch; bias: dicml_bias VBNk, on VDD, IREF vbg  |
 | lvfolded | clk_to_q_ss | ≤90 ps | ≤90 ps | ss:1.62:125 | 95.9 ps | — | 99.9 | +4.2 % | FAIL | rise 95.9 ps, fall 95.9 ps; 1 GHz clock, load latch; bias: dicml_bias VBNk, on VDD, IREF vbg  |
-| lvfolded | offset_3sigma | ≤40 mV | ≤20 mV | tt:1.8:27 | 40.63 mV | — | 45.51 | +12.0 % | FAIL | mismatch MC (tt_mm) N=30 seeds 100..129: mean -1.14 mV, sigma 13.16 mV, static track-mode DC sweep; bias: dicml_bias VBNk, on VDD, IREF vbg  |
-| lvfolded | offset_3sigma.mean | (info) | - | tt:1.8:27 | -1.139  | — | -0.06885 | -94.0 % | PASS | N=30 seeds 100..129  |
-| lvfolded | offset_3sigma.sigma | (info) | - | tt:1.8:27 | 13.16  | — | 15.15 | +15.1 % | PASS | N=30 seeds 100..129  |
 | lvfolded | offset_3sigma.decision | (info) | - | tt:1.8:27 | 152.9  | — | 111.5 | -27.1 % | PASS | track-to-hold decision offset, N=30: mean +2.42 mV, sigma 50.17 mV (bisection over +-100 mV, 10 steps; 3 run(s) at the bound: the hold decided against every input)  |
 | lvfolded | supply_current_ripple | ≤15 % | ≤15 % | tt:1.8:27 | nan % | — | nan | +nan % | FAIL | NOT TOGGLING (3/3 output periods fail the toggle_2ghz test): figure invalid, would be 61.95 %; 2 GHz div-2, mean 149.9 uA, p-p 92.9 uA, 4-8 ns, 1 ps step; bias: dicml_bias VBNk, own supply, IREF vbg (not in i(VDD))  |
 | lvfolded | supply_current_ripple.didt | (info) | - | tt:1.8:27 | 4.418e+07  | — | 3.751e+07 | -15.1 % | PASS | peak |di/dt| A/s on a 1 ps grid  |
@@ -323,9 +344,6 @@ corner is a failing line, and must be in the list above).
 | boosted | toggle_2ghz | ≤0 errors | ≤0 errors | ff:1.98:-40 | 0 errors | — | 0 | — | PASS | 0/64 output periods wrong at 2 GHz; bias: dicml_bias VBNk, on VDD, IREF vbg  |
 | boosted | clk_to_q_tt | ≤60 ps | ≤60 ps | tt:1.8:27 | 64.83 ps | — | 79.21 | +22.2 % | FAIL | rise 64.8 ps, fall 64.8 ps; 1 GHz clock, load latch; bias: dicml_bias VBNk, on VDD, IREF vbg  |
 | boosted | clk_to_q_ss | ≤90 ps | ≤90 ps | ss:1.62:125 | 71.55 ps | — | 84.97 | +18.8 % | PASS | rise 71.6 ps, fall 71.6 ps; 1 GHz clock, load latch; bias: dicml_bias VBNk, on VDD, IREF vbg  |
-| boosted | offset_3sigma | ≤40 mV | ≤20 mV | tt:1.8:27 | 40.05 mV | — | 27.45 | -31.5 % | FAIL | mismatch MC (tt_mm) N=30 seeds 100..129: mean -2.69 mV, sigma 12.45 mV, static track-mode DC sweep; bias: dicml_bias VBNk, on VDD, IREF vbg  |
-| boosted | offset_3sigma.mean | (info) | - | tt:1.8:27 | -2.693  | — | -2.609 | -3.1 % | PASS | N=30 seeds 100..129  |
-| boosted | offset_3sigma.sigma | (info) | - | tt:1.8:27 | 12.45  | — | 8.28 | -33.5 % | PASS | N=30 seeds 100..129  |
 | boosted | offset_3sigma.decision | (info) | - | tt:1.8:27 | 95.73  | — | 128.2 | +33.9 % | PASS | track-to-hold decision offset, N=30: mean +0.14 mV, sigma 31.86 mV (bisection over +-100 mV, 10 steps)  |
 | boosted | supply_current_ripple | ≤15 % | ≤15 % | tt:1.8:27 | 27.55 % | — | 27.89 | +1.2 % | FAIL | 2 GHz div-2, mean 187.0 uA, p-p 51.5 uA, 4-8 ns, 1 ps step; bias: dicml_bias VBNk, own supply, IREF vbg (not in i(VDD))  |
 | boosted | supply_current_ripple.didt | (info) | - | tt:1.8:27 | 1.563e+07  | — | 1.719e+07 | +9.9 % | PASS | peak |di/dt| A/s on a 1 ps grid  |
