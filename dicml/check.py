@@ -38,6 +38,7 @@ BIAS_BENCHES = {
     "bias_compliance": ("iref_compliance",),
 }
 BIASES = ("block", "ideal")
+CLOCKS = ("real", "ideal")
 # swing_tracking and shift_register run latches of a topology on the bias block
 TRACKING_BENCHES = {"swing_tracking": ("swing_tracking",), "shift_register": ("shift_register",)}
 BIAS_BLOCK = BIAS_NAME     # the bias block's rows are measured under its cell name
@@ -71,6 +72,13 @@ def left_out(spec: Spec, rows, only: list[Corner] | None) -> list[tuple[str, str
     return [(r, str(c)) for r in rows for c in spec.rows[r].corners if c not in only]
 
 
+def extracted_cells() -> list[str]:
+    """Every cell the extracted check extracts and measures with: each registered latch topology,
+    the bias block, and the clock buffers the topologies' benches are driven by."""
+    from dicml.circuits.registry import TOPOLOGIES
+    return list(TOPOLOGIES) + [BIAS_BLOCK] + list(dict.fromkeys(t.clock_buffer for t in TOPOLOGIES.values()))
+
+
 def prepare_extracted(cells: list[str], rtol: float = 10) -> None:
     """Lay out and R-C extract each cell (latch topology or 'dicml_bias') into build/pex/<cell>/,
     the netlist the benches' extracted view reads. Rebuilt every time: the designs may have moved."""
@@ -94,13 +102,15 @@ def selected(benches: set | None, with_latch: bool = True, with_bias: bool = Tru
 
 
 def run_benches(spec: Spec, topology: str | None, view: str, short: bool, only: list[Corner] | None,
-                plan: list[tuple[str, str, tuple]], bias: str = "block") -> list[Measurement]:
+                plan: list[tuple[str, str, tuple]], bias: str = "block", clock: str = "real") -> list[Measurement]:
     """The benches of `plan` (from `selected`) at every corner the spec lists for their rows, or at
     the corners `only` when given (see bench_corners); `topology` is None for a plan of bias benches.
     The extracted view reads the netlists `prepare_extracted` made. The latch benches take their
     tail gate bias VBN from `bias`: 'block' (one dicml_bias instance, IREF from the bench: the
     default) or 'ideal' (per VBN net, an ideal 25 µA into a bench diode of 1.04 tail units, for
-    comparison)."""
+    comparison). Every latch bench takes its clock from `clock`: 'real' (the default: a sine, the
+    VCO, into the topology's clock buffer on the latches' VDD, in `view`) or 'ideal' (the project's
+    10 ps pulse clock straight onto the clock pins)."""
     from dicml.benches.divider import make_bias
     bias_fn = make_bias(bias)
     out: list[Measurement] = []
@@ -111,12 +121,14 @@ def run_benches(spec: Spec, topology: str | None, view: str, short: bool, only: 
               f"{', '.join(map(str, corners))}", flush=True)
         module, _, func = name.partition(".")
         fn = getattr(importlib.import_module(f"dicml.benches.{module}"), func or "run")
+        params = inspect.signature(fn).parameters
+        kw = {"clock": clock} if "clock" in params else {}
         if kind == "bias":
             out += fn(corners, view=view, short=short)
-        elif kind == "latch" and "bias" in inspect.signature(fn).parameters:
-            out += fn(topology, corners, view=view, short=short, bias=bias_fn)
+        elif kind == "latch" and "bias" in params:
+            out += fn(topology, corners, view=view, short=short, bias=bias_fn, **kw)
         else:
-            out += fn(topology, corners, view=view, short=short)
+            out += fn(topology, corners, view=view, short=short, **kw)
     return out
 
 

@@ -51,6 +51,9 @@ def cmd_check(args) -> int:
     if args.view == "extracted":
         wanted = check.selected(benches)
         cells = names + ([check.BIAS_BLOCK] if any(kind != "latch" for _, kind, _ in wanted) else [])
+        if args.clock == "real" and any(kind != "bias" for _, kind, _ in wanted):
+            from dicml.circuits.registry import TOPOLOGIES
+            cells += list(dict.fromkeys(TOPOLOGIES[n].clock_buffer for n in names))
         check.prepare_extracted(cells)
     all_lines, skipped_pairs = [], []
     for name, bias_only in runs:
@@ -58,7 +61,7 @@ def cmd_check(args) -> int:
         if not plan:
             continue
         print(f"=== check {name or check.BIAS_BLOCK} ({args.view}) ===", flush=True)
-        ms = check.run_benches(spec, name, args.view, not args.full, only, plan, bias=args.bias)
+        ms = check.run_benches(spec, name, args.view, not args.full, only, plan, bias=args.bias, clock=args.clock)
         lines = check.evaluate(spec, ms)
         block = name or check.BIAS_BLOCK
         for bench, _, rows in plan:
@@ -67,9 +70,10 @@ def cmd_check(args) -> int:
             skipped_pairs += [(block, r, c) for r, c in check.left_out(spec, rows, only)]
         for l in lines:
             l["bias"] = args.bias
+            l["clock"] = args.clock
         all_lines += lines
     subset = f"-{args.bench.replace(',', '+')}" if args.bench else ""
-    tag = "" if args.bias == "block" else f"-{args.bias}bias"
+    tag = ("" if args.bias == "block" else f"-{args.bias}bias") + ("" if args.clock == "real" else f"-{args.clock}clock")
     path = check.save(all_lines, f"check-{args.view}-{args.topology}{subset}{tag}")
     print(check.format_table(all_lines))
     print(f"(measured lines kept in {path})")
@@ -85,6 +89,13 @@ def cmd_check(args) -> int:
         print("CHECK FAIL: nothing was measured")
         return 1
     judged = [l for l in all_lines if check.is_judged(l)]
+    if args.clock == "ideal":
+        # a comparison run: the list holds the real drive's figures, so it is not held here
+        failed = [l for l in judged if not l["passed"]]
+        print(f"COMPARISON (ideal clock): {len(judged) - len(failed)} met, {len(failed)} unmet under the ideal "
+              f"10 ps pulse clock; reported beside the real drive's figures, not held against "
+              f"{unmet.shown(args.unmet)} (the real drive's run holds it)")
+        return 0
     held = unmet.hold(entries, all_lines)
     print(unmet.format_holding(held, Path(args.unmet)))
     if held.unlisted:
@@ -169,6 +180,9 @@ def main(argv=None) -> int:
     p.add_argument("--bench", help="comma-separated bench names (default: all)")
     p.add_argument("--bias", choices=("block", "ideal"), default="block",
                    help="VBN of the latch benches: one dicml_bias block (default) or ideal (25 µA into a bench diode of 1.04 tail units)")
+    p.add_argument("--clock", choices=("real", "ideal"), default="real",
+                   help="clock of the latch benches: real (default: a sine, the VCO, into the topology's clock buffer "
+                        "on the latches' VDD) or ideal (10 ps pulse edges straight onto the clock pins, for comparison)")
     p.set_defaults(fn=cmd_check)
 
     p = sub.add_parser("size", help="size a topology to the table (see dicml.size)")

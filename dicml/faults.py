@@ -260,7 +260,7 @@ def fault_topology(p: Planted):
     if name not in registry.TOPOLOGIES:
         registry.TOPOLOGIES[name] = registry.Topology(
             name, lambda sz, _b=base: half_tail(_b.build(sz)), base.clock_cm, base.data_cm,
-            f"{base.description} [fault {p.name}]", vbn_check=False)   # a half-width tail breaks the unit rule on purpose
+            f"{base.description} [fault {p.name}]", vbn_check=False, clock_buffer=base.clock_buffer)   # a half-width tail breaks the unit rule on purpose
     return registry.TOPOLOGIES[name]
 
 
@@ -533,7 +533,10 @@ def _extracted(netlist: Path | None):
             def block_netlist(circuit, view="schematic"):
                 text = getattr(_tls, "text", None)
                 if view == "extracted" and text is not None:
-                    return text
+                    # the latch under test is the fault's (or clean) extraction; the bench's other
+                    # cells (the clock buffer) stay schematic, the same for the clean and the
+                    # faulty run, so the comparison sees the latch alone
+                    return text if _defines(text, circuit.name) else orig(circuit, "schematic")
                 return orig(circuit, view)
 
             divider.block_netlist = common.block_netlist = block_netlist
@@ -549,6 +552,11 @@ def _extracted(netlist: Path | None):
 
 
 _tls_orig: list = [None]
+
+
+def _defines(text: str, name: str) -> bool:
+    """Does the netlist text define subcircuit `name`?"""
+    return re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s", text, re.M | re.I) is not None
 
 
 def _pair(clean_key: tuple, clean_fn, fault_fn):

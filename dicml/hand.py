@@ -36,6 +36,17 @@ def vdd_min(v_swing: float, vth: float, vov: float, saturated_stack: int = 2) ->
     return v_swing / 4.0 + vth + saturated_stack * vov
 
 
+def clock_buffer_levels(i_tail: float, rl: float, vdd: float, rc: float = 0.0, low: bool = False) -> tuple[float, float]:
+    """(differential peak-to-peak, output common mode) in V of a resistor-loaded CML clock buffer
+    whose tail current i_tail (A) is steered fully (dicml.circuits.clkbuf): each output swings
+    i_tail·RL, so the differential peak-to-peak is 2·i_tail·RL; the common mode is
+    VDD - i_tail·RC - i_tail·RL/2 with loads to VDD through a level-shift resistor RC, or
+    i_tail·RL/2 above VSS with loads to VSS (`low`)."""
+    pp = 2.0 * i_tail * rl
+    cm = i_tail * rl / 2 if low else vdd - i_tail * rc - i_tail * rl / 2
+    return pp, cm
+
+
 def regenerates(gm: float, rl: float) -> tuple[bool, float]:
     """Cross-coupled pair regenerates when its loop gain gm·R exceeds 1."""
     loop_gain = gm * rl

@@ -24,8 +24,8 @@ PAPER_45NM = {
 }
 # The columns of the report's figures table. A column the brief asks for and the report lacks is a
 # 'not built' entry of specs/unmet.yaml (part: column) until it is added here.
-COLUMNS = ("topology", "figure", "our limit", "brief's figure", "corner", "schematic", "ideal bias", "extracted",
-           "degradation", "result", "note")
+COLUMNS = ("topology", "figure", "our limit", "brief's figure", "corner", "schematic", "ideal bias", "ideal clock",
+           "extracted", "ideal clock, extracted", "degradation", "result", "note")
 # Rows whose figure is a cost: used for the winner's tie-break.
 WINNER_RULE = ("meets every row at every corner the spec lists after extraction (the sign-off view, "
                "docs/architecture.md; schematic-only failures are listed, not disqualifying); then the lowest supply-current ripple "
@@ -33,13 +33,15 @@ WINNER_RULE = ("meets every row at every corner the spec lists after extraction 
                "worst-case normalised margin")
 
 
-def load_lines(view: str, bias: str = "block") -> list[dict]:
-    """Every line the checks kept for this view and latch bias ('block': the default `dicml check`,
-    latches biased by dicml_bias; 'ideal': `dicml check --bias ideal`, kept in *-idealbias.json);
-    where several runs measured the same (block, row, corner), the newest run wins."""
+def load_lines(view: str, bias: str = "block", clock: str = "real") -> list[dict]:
+    """Every line the checks kept for this view, latch bias and clock ('block' and 'real': the
+    default `dicml check`, latches biased by dicml_bias and clocked through their clock buffer;
+    bias 'ideal': `dicml check --bias ideal`, kept in *-idealbias*.json; clock 'ideal':
+    `dicml check --clock ideal`, kept in *-idealclock.json); where several runs measured the same
+    (block, row, corner), the newest run wins."""
     latest: dict[tuple, dict] = {}
     for path in sorted((BUILD / "check").glob(f"check-{view}-*.json"), key=lambda p: p.stat().st_mtime):
-        if path.stem.endswith("-idealbias") != (bias == "ideal"):
+        if ("-idealbias" in path.stem) != (bias == "ideal") or path.stem.endswith("-idealclock") != (clock == "ideal"):
             continue
         for line in json.loads(path.read_text()):
             latest[(line["block"], line["row"], line["corner"])] = line
@@ -145,6 +147,8 @@ def write(path: Path = OUT) -> Path:
             notes.append(f"{t}: fails in the schematic view only: {', '.join(sch_only)}")
     ext_index = {(l["block"], l["row"], l["corner"]): l for l in ext}
     ideal_index = {(l["block"], l["row"], l["corner"]): l for l in load_lines("schematic", "ideal")}
+    iclock = {v: {(l["block"], l["row"], l["corner"]): l for l in load_lines(v, clock="ideal")}
+              for v in ("schematic", "extracted")}
     out = [
         TITLE,
         "",
@@ -152,6 +156,12 @@ def write(path: Path = OUT) -> Path:
         "`dicml report` (`make study` runs the full form for every topology and writes this file).",
         "Every number below was measured by the benches in `dicml/benches/`; the limits and the brief's",
         "figures come from `specs/dicml.yaml`.",
+        "",
+        "**Clock:** every latch figure is measured under the real drive: an ideal differential sine (the VCO)",
+        "into the topology's own CML clock buffer (`dicml_clkbuf`, or `dicml_clkbuf_low` for the folded",
+        "latches) on the latches' VDD, extracted with them in the extracted view. The columns *ideal clock*",
+        "repeat the figure with the project's ideal 10 ps pulse clock (`dicml check --clock ideal`): for",
+        "comparison only, never held against the limits.",
         "",
         "**Bias:** the latch figures are measured with the latches biased by one `dicml_bias` block (IREF",
         "from the bench's bandgap model; the block on the latches' VDD, except for the supply-current",
@@ -179,10 +189,13 @@ def write(path: Path = OUT) -> Path:
         ev = f"{e['value']:.4g}" if e else "—"
         i = ideal_index.get((l["block"], l["row"], l["corner"]))
         iv = f"{i['value']:.4g}" if i and i.get("bias") == "ideal" else "—"
+        ic = [iclock[v].get((l["block"], l["row"], l["corner"])) for v in ("schematic", "extracted")]
+        ics, ice = (f"{x['value']:.4g}" if x else "—" for x in ic)
         deg = (f"{100 * (e['value'] - l['value']) / l['value']:+.1f} %" if e and l["value"] else "—")
         res = "PASS" if l["passed"] and (e is None or e["passed"]) else "FAIL"
         out.append(f"| {l['block']} | {l['row']} | {l['limit']} | {l['brief']} | {l['corner']} | "
-                   f"{l['value']:.4g} {l.get('unit', '')} | {iv} | {ev} | {deg} | {res} | {l.get('note', '')} {l.get('why', '')} |")
+                   f"{l['value']:.4g} {l.get('unit', '')} | {iv} | {ics} | {ev} | {ice} | {deg} | {res} | "
+                   f"{l.get('note', '')} {l.get('why', '')} |")
     out += ["", "## The 45 nm paper, for comparison only", ""]
     out += [f"- {t}: {v}" for t, v in PAPER_45NM.items()]
     out += ["", "Hand values beside measured ones: `docs/spec-review.md` (regenerate with `dicml review`).", ""]
@@ -207,16 +220,19 @@ def main(args) -> int:
 def study(args) -> int:
     """The default study: every topology and the bias block checked in both views, schematic and
     extracted, at every corner the spec lists for each row (full form unless --short), the unmet
-    list held against each check; then the report. Exit 1 when a check does not hold the list
-    (a figure failing that is not listed, or a listed one that now passes)."""
+    list held against each check; then the same with the ideal clock, for the report's comparison
+    columns; then the report. Exit 1 when a real-drive check does not hold the list (a figure
+    failing that is not listed, or a listed one that now passes)."""
     from dicml.cli import main as cli
-    views = ("schematic", "extracted")
+    runs = [(view, clock) for clock in ("real", "ideal") for view in ("schematic", "extracted")]
     status = 0
-    for i, view in enumerate(views, 1):
-        print(f"=== study {i}/{len(views)}: every topology and dicml_bias, {view} ===", flush=True)
-        rc = cli(["--spec", str(args.spec), "check", "--topology", "all", "--view", view]
+    for i, (view, clock) in enumerate(runs, 1):
+        print(f"=== study {i}/{len(runs)}: every topology and dicml_bias, {view}, {clock} clock ===", flush=True)
+        rc = cli(["--spec", str(args.spec), "check", "--topology", "all", "--view", view, "--clock", clock]
                  + ([] if args.short else ["--full"]))
-        status = status or rc
+        # the ideal clock is a comparison: its figures are reported, and the unmet list holds the
+        # real drive's (a figure that only the ideal clock fails or meets does not move the list)
+        status = status or (rc if clock == "real" else 0)
     print(f"wrote {write()}")
     print(f"STUDY {'PASS' if status == 0 else 'FAIL'}: the unmet list {'held' if status == 0 else 'NOT held'} "
           f"in both views (see the CHECK lines above)")

@@ -88,8 +88,8 @@ def evaluate(topology: str, sizes: dict, swing_corners, spec) -> dict:
     n = len(swing_corners)
     sw, tail = [], []
     for r in res[:n]:
-        t, (v, i) = read_wrdata(r.file("swing.txt"), 2)
-        hi, lo = swing.swing_levels(t, v)
+        t, v, i, vck = swing.read(r)
+        hi, lo = swing.swing_levels(t, v, vck)
         sw.append(1e3 * (hi - lo))
         m = t >= swing.SETTLE_PERIODS / swing.F_CLK
         tail.append(1e6 * (float(np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0])) - 25e-6))

@@ -140,25 +140,25 @@ def _blocks() -> dict[str, str]:
 
 
 def built(part: str, block: str, name: str = "") -> bool:
-    """Does the tree now hold this part? circuit: dicml builds the block's netlist and checks its
-    rows; layout: `make gds` draws it; extracted: both (the check's extracted view then measures
-    it); bench: `dicml check` has a bench of that name; column: the report has that column."""
+    """Does the tree now hold this part? circuit: dicml builds the block's netlist (a checked block,
+    or a cell `make gds` draws); layout: `make gds` draws it; extracted: the extracted check
+    extracts it and measures with it (check.extracted_cells); bench: `dicml check` has a bench of
+    that name; column: the report has that column."""
+    from dicml import check
     if part == "bench":
-        from dicml.check import all_bench_names
-        return name in all_bench_names()
+        return name in check.all_bench_names()
     if part == "column":
         from dicml.report import COLUMNS
         return name in COLUMNS
     from dicml.layout.cells import known_circuits
     makers = known_circuits()
     drawn = block in makers or block in {m().name for m in makers.values()}
-    checked = block in _blocks()
     if part == "circuit":
-        return checked
+        return drawn or block in _blocks()
     if part == "layout":
         return drawn
     if part == "extracted":
-        return checked and drawn
+        return drawn and block in check.extracted_cells()
     raise ValueError(f"unknown part {part!r}; expected one of {', '.join(PARTS)}")
 
 

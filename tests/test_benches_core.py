@@ -1,5 +1,6 @@
 """Core benches: measure functions on synthetic waveforms, and a planted fault caught by a row."""
 import numpy as np
+import pytest
 
 from dicml.benches import clk_to_q, swing, toggle
 from dicml.circuits import registry
@@ -34,11 +35,22 @@ def test_toggle_errors_synthetic():
     assert toggle.toggle_errors(t, np.full_like(t, 0.2), f, 4e-9, 16) == 16                  # stuck
 
 
-def test_swing_levels_synthetic():
+@pytest.mark.parametrize("clock", ["sine", "pulse"])
+def test_swing_levels_synthetic(clock):
     t = np.arange(0, 24e-9, 5e-12)
-    v = np.where(((t - 2e-9) % 8e-9) < 4e-9, 0.2, -0.19)      # changes at CK falling edges (2, 6, ... ns)
-    hi, lo = swing.swing_levels(t, v)
+    ck = np.sin(2 * np.pi * 250e6 * t)                         # CK-CKB falls through zero at 2, 6, 10 ... ns
+    vck = ck if clock == "sine" else 0.4 * np.sign(ck)
+    # settles after each slave opening (CK falling) and is still moving for the first 0.5 ns
+    since = (t - 2e-9) % 4e-9
+    settled = np.where(((t - 2e-9) % 8e-9) < 4e-9, 0.2, -0.19)
+    v = np.where(since < 0.5e-9, 0.0, settled)
+    hi, lo = swing.swing_levels(t, v, vck)
     assert abs(hi - 0.2) < 1e-9 and abs(lo + 0.19) < 1e-9
+    # sampled at the clock's rising crossings instead, the levels would be read mid-transition
+    hi2, lo2 = swing.swing_levels(t, v, -vck)
+    assert abs(hi2 - 0.2) < 1e-9 and abs(lo2 + 0.19) < 1e-9   # a quarter period before: settled either way
+    bad_hi, bad_lo = swing.swing_levels(t, np.where(since > 2.5e-9, 0.0, settled), vck)  # gone by the sample
+    assert bad_hi - bad_lo == 0
 
 
 def test_planted_fault_tail_half_width_fails_swing():

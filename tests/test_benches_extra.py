@@ -20,6 +20,7 @@ class StandIn:
     tail units (the bias block's unit) gated by VBN, clock pair, track and hold pairs, res_high_po loads.
     Toggles a 2 GHz divide-by-2 at tt with about 370 mV differential peak-to-peak."""
     name = "standin"
+    clock_buffer = "dicml_clkbuf"     # a stacked latch: its clock rides VDD
 
     def circuit(self, sizes=None):
         from dicml.circuits.bias import tail_unit

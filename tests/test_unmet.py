@@ -40,6 +40,7 @@ class FakeBenches:
         self.values = values or {}
         self.drop = set(drop)
         self.calls: dict[str, list[str]] = {}
+        self.clocks: dict[str, str] = {}
 
     def _rows(self, bench):
         for table in (check.LATCH_BENCHES, check.TRACKING_BENCHES, check.BIAS_BENCHES):
@@ -64,7 +65,8 @@ class FakeBenches:
         module = modname.rsplit(".", 1)[1]
         fake = self
 
-        def latch(topology, corners, view="schematic", short=True, bias=None):
+        def latch(topology, corners, view="schematic", short=True, bias=None, clock="real"):
+            fake.clocks[module] = clock
             return fake._measure(module, topology, corners, view)
 
         def bias_bench(bench):
@@ -185,6 +187,27 @@ def test_an_unlisted_failure_leaves_a_draft_the_loader_refuses_until_completed(f
     draft.write_text(text)
     (e,) = unmet.load(draft)
     assert (e.row, e.corners, e.measured) == ("clk_to_q_ss", ("ss:1.62:125",), (95.0,))
+
+
+# --- the clock drive ------------------------------------------------------------------------------
+
+def test_every_latch_bench_gets_the_real_clock_by_default_and_the_ideal_one_on_request(fake, capsys):
+    f, path = fake()
+    assert run_check(path) == 0
+    assert set(f.clocks) == set(check.LATCH_BENCHES) | set(check.TRACKING_BENCHES)
+    assert set(f.clocks.values()) == {"real"}
+    f, path = fake()
+    assert run_check(path, "--clock", "ideal") == 0
+    assert set(f.clocks.values()) == {"ideal"}
+
+
+def test_an_ideal_clock_run_is_a_comparison_that_does_not_hold_the_list(fake, capsys):
+    _, path = fake(values={("clk_to_q_tt", "tt:1.8:27"): 60.5})
+    assert run_check(path, "--clock", "ideal") == 0
+    out = capsys.readouterr().out
+    assert "COMPARISON (ideal clock):" in out and "1 unmet under the ideal 10 ps pulse clock" in out
+    assert "NOT LISTED" not in out
+    assert run_check(path) == 1                    # the same figure under the real drive is held
 
 
 # --- every corner measured -----------------------------------------------------------------------
@@ -381,6 +404,8 @@ def test_a_not_built_entry_of_a_part_that_does_not_exist_holds(fake, capsys):
     ("layout", "dicml_bias", None),         # a cell `make gds` draws
     ("layout", "dicml_latch_conventional", None),
     ("extracted", "folded", None),
+    ("circuit", "dicml_clkbuf", None),      # the clock buffers (issue 14): drawn, and extracted by the check
+    ("extracted", "dicml_clkbuf_low", None),
     ("bench", "conventional", "swing"),     # a bench dicml check has
     ("column", "comparison_report", "extracted"),   # a column the report has
 ])

@@ -12,7 +12,8 @@ import numpy as np
 
 from dicml import runner
 from dicml.benches.common import Measurement
-from dicml.benches.divider import bias_note, crossings, ideal_bias, latch_with_load_deck, read_wrdata
+from dicml.benches.divider import (bias_note, clock_note, crossings, ideal_bias, latch_with_load_deck, make_clock,
+                                   read_wrdata)
 from dicml.corners import Corner, parse_corners
 
 ROWS = {"tt": "clk_to_q_tt", "ss": "clk_to_q_ss"}
@@ -52,33 +53,34 @@ def clk_to_q_delays(t, vck, vq, t_start: float = SETTLE_S, f_clk: float = F_CLK)
 
 
 def make_deck(topology: str, corner: Corner, view: str = "schematic", short: bool = True, bias=ideal_bias,
-              sizes: dict | None = None) -> str:
+              sizes: dict | None = None, clock="real") -> str:
     per = 1 / F_CLK
     n_data = 2 if short else 4            # data periods (each 2 clock periods = one rise + one fall)
     tstop = SETTLE_S + n_data * 2 * per + 0.6 * per
     control = CONTROL.format(tstep=0.5e-12, tstop=tstop, tmax=1e-12)
     # D changes at 0.75 T + k·T... (mid-hold), toggling every 2 T
     return latch_with_load_deck(topology, corner, F_CLK, 4 * per, 0.75 * per, control, view, bias=bias,
-                                sizes=sizes, title="clk_to_q")
+                                sizes=sizes, title="clk_to_q", clock=clock)
 
 
 def run(topology: str, corners=None, view: str = "schematic", short: bool = True, bias=ideal_bias,
-        sizes: dict | None = None) -> list[Measurement]:
+        sizes: dict | None = None, clock="real") -> list[Measurement]:
     if corners is None:
         from dicml.benches.divider import row_corners
         corners = row_corners("clk_to_q_tt") + row_corners("clk_to_q_ss")
     else:
         corners = parse_corners(corners)
-    decks = [runner.Deck(f"clk_to_q {topology} {c} {view}", make_deck(topology, c, view, short, bias, sizes))
+    decks = [runner.Deck(f"clk_to_q {topology} {c} {view}", make_deck(topology, c, view, short, bias, sizes, clock))
              for c in corners]
+    how = f"{bias_note(bias)}; {clock_note(make_clock(clock, topology, view))}"
     out = []
     for c, r in zip(corners, runner.run(decks)):
         t, (vck, vq) = read_wrdata(r.file("c2q.txt"), 2)
         rise, fall = clk_to_q_delays(t, vck, vq)
         if rise.size == 0 or fall.size == 0:
-            val, note = float("inf"), f"Q did not follow D (rising {rise.size}, falling {fall.size} edges); {bias_note(bias)}"
+            val, note = float("inf"), f"Q did not follow D (rising {rise.size}, falling {fall.size} edges); {how}"
         else:
             val = 1e12 * max(rise.max(), fall.max())
-            note = f"rise {1e12*rise.max():.1f} ps, fall {1e12*fall.max():.1f} ps; 1 GHz clock, load latch; {bias_note(bias)}"
+            note = f"rise {1e12*rise.max():.1f} ps, fall {1e12*fall.max():.1f} ps; 1 GHz clock, load latch; {how}"
         out.append(Measurement(row_for(c), topology, str(c), val, view, note))
     return out

@@ -130,6 +130,125 @@ def clock_sources(cm: float, f_hz: float, delay_s: float = 0.0, diff_pp: float =
             f"VCKB {ckb} 0 PULSE({cm + a:.6g} {cm - a:.6g} {delay_s:.6g} {edge_s:g} {edge_s:g} {pw:.6g} {per:.6g})")
 
 
+# ---------------------------------------------------------------------------------------------
+# The clock drive. Every latch bench takes a ClockFn: by default the real drive (BufferClock: an
+# ideal differential sine, the VCO, into the topology's own clock buffer on the latches' VDD), or
+# the project's ideal pulse clock (IdealClock, `--clock ideal`) for comparison. A ClockFn writes the
+# clock sources onto nets ck/ckb in one of three shapes: running at f_hz (CK-CKB rising through zero
+# at t = delay_s, so CK > CKB, track, for the first half period), static (level +1: track, -1:
+# hold) or a step (track until step_at, then hold, 10 ps edges at the source). `vbn_nets` are the
+# VBN nets it needs from the bench's bias (the buffer's tail), `defs()` its subcircuit text.
+CLOCKS = ("real", "ideal")
+
+
+class IdealClock:
+    """Ideal sources straight onto the latch's clock pins: CK/CKB = clock_cm ± CLOCK_DIFF_PP/4,
+    10 ps pulse edges, common mode fixed to ground."""
+
+    kind = "ideal"
+    note = "ideal clock: 10 ps pulse edges onto the latch"
+    vbn_nets: tuple[str, ...] = ()
+
+    def __init__(self, clock_cm: Callable[[float], float]):
+        self.clock_cm = clock_cm
+
+    def defs(self) -> str:
+        return ""
+
+    def sources(self, corner: Corner, *, f_hz: float | None = None, delay_s: float = 0.0, level: int | None = None,
+                step_at: float | None = None, ck: str = "ck", ckb: str = "ckb", tag: str = "") -> str:
+        cm = self.clock_cm(corner.vdd)
+        return _clock_wave(f"VCK{tag}", f"VCKB{tag}", ck, ckb, cm, corner, f_hz, delay_s, level, step_at, pulse=True)
+
+
+class BufferClock:
+    """The real drive: an ideal differential sine (the VCO; CLOCK_DIFF_PP differential
+    peak-to-peak around the buffer's input common mode) into the topology's clock buffer
+    (dicml.circuits.clkbuf), whose outputs drive ck/ckb. The buffer hangs on the latches' `vdd`, so
+    its output common mode follows VDD, or with own_supply=True on its own ideal source VCKSUP at
+    the corner supply (the ripple row: its current is then outside i(VDD), reported beside). Its
+    tail takes VBN net `vbn` from the bench's bias. Netlisted in `view` (the extracted view reads
+    build/pex/<cell>/, as for the latches)."""
+
+    kind = "real"
+    SUPPLY_SOURCE = "VCKSUP"
+
+    def __init__(self, buffer: str, view: str = "schematic", own_supply: bool = False, vbn: str = "vbnck"):
+        from dicml.circuits import clkbuf
+        self.buffer = clkbuf.get(buffer)
+        self.view, self.own_supply = view, own_supply
+        self.vbn_nets = (vbn,)
+        self._circuit = self.buffer.circuit()
+
+    def separate(self) -> "BufferClock":
+        return BufferClock(self.buffer.name, self.view, own_supply=True, vbn=self.vbn_nets[0])
+
+    @property
+    def note(self) -> str:
+        v = "" if self.view == "schematic" else f" ({self.view})"
+        return (f"real clock: sine into {self.buffer.name}{v}, "
+                f"{'own supply' if self.own_supply else 'on VDD'}")
+
+    def input_cm(self, vdd: float) -> float:
+        return self.buffer.input_cm(vdd)
+
+    def defs(self) -> str:
+        return block_netlist(self._circuit, self.view)
+
+    @property
+    def defs_name(self) -> str:
+        """The buffer's subcircuit name (for further instances)."""
+        return self._circuit.name
+
+    def sources(self, corner: Corner, *, f_hz: float | None = None, delay_s: float = 0.0, level: int | None = None,
+                step_at: float | None = None, ck: str = "ck", ckb: str = "ckb", tag: str = "",
+                vbn: str | None = None) -> str:
+        cm = self.buffer.input_cm(corner.vdd)
+        sup = "ck_vdd" if self.own_supply else "vdd"
+        lines = [_clock_wave(f"VCKIN{tag}", f"VCKINB{tag}", f"ckin{tag}", f"ckinb{tag}", cm, corner, f_hz, delay_s,
+                             level, step_at, pulse=False)]
+        if self.own_supply and not tag:
+            lines.append(f"{self.SUPPLY_SOURCE} ck_vdd 0 {corner.vdd:g}")
+        lines.append(f"XCKBUF{tag} ckin{tag} ckinb{tag} {ck} {ckb} {vbn or self.vbn_nets[0]} {sup} 0 {self._circuit.name}")
+        return "\n".join(lines)
+
+
+def _clock_wave(name: str, nameb: str, p: str, n: str, cm: float, corner: Corner, f_hz, delay_s, level, step_at,
+                pulse: bool) -> str:
+    """Differential sources p/n around cm, ±CLOCK_DIFF_PP/4 each: running (pulse, or sine when not
+    `pulse`), static (level ±1) or a step (track until step_at, then hold)."""
+    a = CLOCK_DIFF_PP / 4
+    if level is not None:
+        return f"{name} {p} 0 {cm + level * a:.6g}\n{nameb} {n} 0 {cm - level * a:.6g}"
+    if step_at is not None:
+        return (f"{name} {p} 0 PULSE({cm + a:.6g} {cm - a:.6g} {step_at:.6g} {EDGE_S:g} {EDGE_S:g} 10n 20n)\n"
+                f"{nameb} {n} 0 PULSE({cm - a:.6g} {cm + a:.6g} {step_at:.6g} {EDGE_S:g} {EDGE_S:g} 10n 20n)")
+    if f_hz is None:
+        raise ValueError("a clock needs f_hz (running), level (static) or step_at (step)")
+    if pulse:
+        return clock_sources(cm, f_hz, delay_s, ck=p, ckb=n).replace("VCK ", f"{name} ", 1).replace("VCKB ", f"{nameb} ", 1)
+    return (f"{name} {p} 0 SIN({cm:.6g} {a:.6g} {f_hz:.6g} {delay_s:.6g} 0 0)\n"
+            f"{nameb} {n} 0 SIN({cm:.6g} {a:.6g} {f_hz:.6g} {delay_s:.6g} 0 180)")
+
+
+def make_clock(kind, topology, view: str = "schematic"):
+    """'real' (default of every latch bench): a BufferClock with the topology's clock buffer;
+    'ideal': an IdealClock at the topology's clock_cm. A ClockFn passes through. `topology` is a
+    registry name or a registry-like entry (clock_cm, clock_buffer)."""
+    if not isinstance(kind, str):
+        return kind
+    entry = registry.get(topology) if isinstance(topology, str) else topology
+    if kind == "real":
+        return BufferClock(entry.clock_buffer, view)
+    if kind == "ideal":
+        return IdealClock(entry.clock_cm)
+    raise ValueError(f"clock {kind!r}: expected one of {', '.join(CLOCKS)}")
+
+
+def clock_note(clock) -> str:
+    return getattr(clock, "note", "clock: " + str(clock))
+
+
 def _circuit_text(topology: str, view: str, sizes: dict | None = None):
     topo = registry.get(topology)
     c = topo.circuit(sizes)
@@ -137,81 +256,110 @@ def _circuit_text(topology: str, view: str, sizes: dict | None = None):
 
 
 def divider_body(subckt: str, corner: Corner, clock_cm: float, f_clk: float, bias: BiasFn = ideal_bias,
-                 vdd_source: str | None = None, clock_delay_s: float = 0.0, data_cm: float | None = None) -> str:
+                 vdd_source: str | None = None, clock_delay_s: float = 0.0, data_cm: float | None = None,
+                 clock=None) -> str:
     """Instances and stimulus of a divide-by-2 (see module doc for nets). `vdd_source` replaces the
-    plain `VDD vdd 0 <corner.vdd>` line (e.g. a supply square wave)."""
+    plain `VDD vdd 0 <corner.vdd>` line (e.g. a supply square wave). `clock` is a ClockFn (default:
+    an IdealClock at clock_cm; the benches pass the real drive)."""
     vdd = corner.vdd
     dcm = data_cm if data_cm is not None else registry.data_cm_default(vdd)
+    clock = clock or IdealClock(lambda _v: clock_cm)
     lines = [
         vdd_source or f"VDD vdd 0 {vdd:g}",
         "VSS0 vss0 0 0",
         "VSS1 vss1 0 0",
-        bias(["vbn0", "vbn1"], corner),
-        clock_sources(clock_cm, f_clk, clock_delay_s),
+        bias(["vbn0", "vbn1", *clock.vbn_nets], corner),
+        clock.defs(),
+        clock.sources(corner, f_hz=f_clk, delay_s=clock_delay_s),
         f"XM qb q ck ckb mq mqb vbn0 vdd vss0 {subckt}",
         f"XS mq mqb ckb ck q qb vbn1 vdd vss1 {subckt}",
         # break the symmetric start-up: slave outputs begin in one state
         f".ic v(q)={dcm - 0.1:.4g} v(qb)={dcm + 0.1:.4g} v(mq)={dcm - 0.1:.4g} v(mqb)={dcm + 0.1:.4g}",
     ]
-    return "\n".join(lines)
+    return "\n".join(l for l in lines if l)
 
 
 def divider_deck(topology: str, corner: Corner, f_clk: float, control: str, view: str = "schematic",
                  bias: BiasFn = ideal_bias, vdd_source: str | None = None, sizes: dict | None = None,
-                 title: str = "divide-by-2") -> str:
+                 title: str = "divide-by-2", clock="real") -> str:
     """A whole deck: the topology's latch (through block_netlist, so `view` selects schematic or
-    extracted) in a divide-by-2 at f_clk, with the given .control script (no .control/.endc)."""
+    extracted) in a divide-by-2 at f_clk, with the given .control script (no .control/.endc).
+    `clock`: 'real' (the topology's clock buffer, in `view`), 'ideal', or a ClockFn."""
     topo, c, text = _circuit_text(topology, view, sizes)
     body = divider_body(c.name, corner, topo.clock_cm(corner.vdd), f_clk, bias, vdd_source,
-                        data_cm=topo.data_cm(corner.vdd))
+                        data_cm=topo.data_cm(corner.vdd), clock=make_clock(clock, topo, view))
     return deck(f"{title} {topology} {view}", corner, text, body, control)
+
+
+def data_driver(subckt: str, corner: Corner, clock, data_cm: float, data_period_s: float, data_delay_s: float,
+                swing_se: float = registry.SWING_SE, vbn: str = "vbnd") -> str:
+    """Data for a latch under test: with the real drive, from a CML stage on VDD, an identical latch
+    XDRV held transparent (its clock static in track, through its own buffer) and driven by an ideal
+    pulse, so D/DB carry the latch's own levels and edges and ride VDD; with the ideal clock, ideal
+    ground-referenced pulses at data_cm ± swing/2 as before. Writes nets d/db."""
+    pw = data_period_s / 2 - EDGE_S
+    if clock.kind == "ideal":
+        hi, lo = data_cm + swing_se / 2, data_cm - swing_se / 2
+        return "\n".join([
+            f"VD d 0 PULSE({lo:.6g} {hi:.6g} {data_delay_s:.6g} {EDGE_S:g} {EDGE_S:g} {pw:.6g} {data_period_s:.6g})",
+            f"VDB db 0 PULSE({hi:.6g} {lo:.6g} {data_delay_s:.6g} {EDGE_S:g} {EDGE_S:g} {pw:.6g} {data_period_s:.6g})"])
+    # the driver's own input swings a full CML step (±0.2 V around the data common mode), so it settles
+    a = 0.2
+    return "\n".join([
+        f"VDIN din 0 PULSE({data_cm - a:.6g} {data_cm + a:.6g} {data_delay_s:.6g} {EDGE_S:g} {EDGE_S:g} {pw:.6g} {data_period_s:.6g})",
+        f"VDINB dinb 0 PULSE({data_cm + a:.6g} {data_cm - a:.6g} {data_delay_s:.6g} {EDGE_S:g} {EDGE_S:g} {pw:.6g} {data_period_s:.6g})",
+        clock.sources(corner, level=+1, ck="dck", ckb="dckb", tag="D", vbn="vbndck"),
+        f"XDRV din dinb dck dckb d db {vbn} vdd vssd {subckt}",
+        "VSSD vssd 0 0"])
 
 
 def latch_with_load_body(subckt: str, corner: Corner, clock_cm: float, data_cm: float, f_clk: float,
                          data_period_s: float, data_delay_s: float, swing_se: float = registry.SWING_SE,
-                         bias: BiasFn = ideal_bias) -> str:
-    """DUT latch with ideal settled differential data (levels VDD-Iss·RL and VDD, i.e. data_cm ± swing/2)
-    toggling every data_period_s/2 from data_delay_s, loaded by an identical latch's D input."""
+                         bias: BiasFn = ideal_bias, clock=None) -> str:
+    """DUT latch with settled differential data (data_driver: levels VDD-Iss·RL and VDD, i.e.
+    data_cm ± swing/2) toggling every data_period_s/2 from data_delay_s, loaded by an identical
+    latch's D input."""
     vdd = corner.vdd
-    hi, lo = data_cm + swing_se / 2, data_cm - swing_se / 2
-    pw = data_period_s / 2 - EDGE_S
-    return "\n".join([
+    clock = clock or IdealClock(lambda _v: clock_cm)
+    nets = ["vbn0", "vbn1", *clock.vbn_nets] + ([] if clock.kind == "ideal" else ["vbnd", "vbndck"])
+    return "\n".join(l for l in [
         f"VDD vdd 0 {vdd:g}",
         "VSS0 vss0 0 0",
         "VSS1 vss1 0 0",
-        bias(["vbn0", "vbn1"], corner),
-        clock_sources(clock_cm, f_clk),
-        f"VD d 0 PULSE({lo:.6g} {hi:.6g} {data_delay_s:.6g} {EDGE_S:g} {EDGE_S:g} {pw:.6g} {data_period_s:.6g})",
-        f"VDB db 0 PULSE({hi:.6g} {lo:.6g} {data_delay_s:.6g} {EDGE_S:g} {EDGE_S:g} {pw:.6g} {data_period_s:.6g})",
+        bias(nets, corner),
+        clock.defs(),
+        clock.sources(corner, f_hz=f_clk),
+        data_driver(subckt, corner, clock, data_cm, data_period_s, data_delay_s, swing_se),
         f"XD d db ck ckb q qb vbn0 vdd vss0 {subckt}",
         f"XL q qb ck ckb lq lqb vbn1 vdd vss1 {subckt}",
-    ])
+    ] if l)
 
 
 def latch_with_load_deck(topology: str, corner: Corner, f_clk: float, data_period_s: float,
                          data_delay_s: float, control: str, view: str = "schematic",
-                         bias: BiasFn = ideal_bias, sizes: dict | None = None, title: str = "latch+load") -> str:
+                         bias: BiasFn = ideal_bias, sizes: dict | None = None, title: str = "latch+load",
+                         clock="real") -> str:
     topo, c, text = _circuit_text(topology, view, sizes)
     body = latch_with_load_body(c.name, corner, topo.clock_cm(corner.vdd), topo.data_cm(corner.vdd),
-                                f_clk, data_period_s, data_delay_s, bias=bias)
+                                f_clk, data_period_s, data_delay_s, bias=bias, clock=make_clock(clock, topo, view))
     return deck(f"{title} {topology} {view}", corner, text, body, control)
 
 
 def op_deck(topology: str, corner: Corner, view: str = "schematic", sizes: dict | None = None,
-            track: bool = True, extra_print: str = "", bias: BiasFn = ideal_bias) -> str:
+            track: bool = True, extra_print: str = "", bias: BiasFn = ideal_bias, clock="real") -> str:
     """Single latch at its DC operating point: clock static (track if `track`), D high, loaded by a
     load latch (the fixture above with a static clock). Prints every node voltage."""
     topo, c, text = _circuit_text(topology, view, sizes)
     vdd = corner.vdd
-    cm, dcm = topo.clock_cm(vdd), topo.data_cm(vdd)
-    a = CLOCK_DIFF_PP / 4 * (1 if track else -1)
-    body = "\n".join([
-        f"VDD vdd 0 {vdd:g}", "VSS0 vss0 0 0", "VSS1 vss1 0 0", bias(["vbn0", "vbn1"], corner),
-        f"VCK ck 0 {cm + a:.6g}", f"VCKB ckb 0 {cm - a:.6g}",
+    dcm = topo.data_cm(vdd)
+    clk = make_clock(clock, topo, view)
+    body = "\n".join(l for l in [
+        f"VDD vdd 0 {vdd:g}", "VSS0 vss0 0 0", "VSS1 vss1 0 0", bias(["vbn0", "vbn1", *clk.vbn_nets], corner),
+        clk.defs(), clk.sources(corner, level=1 if track else -1),
         f"VD d 0 {dcm + 0.1:.6g}", f"VDB db 0 {dcm - 0.1:.6g}",
         f"XD d db ck ckb q qb vbn0 vdd vss0 {c.name}",
         f"XL q qb ck ckb lq lqb vbn1 vdd vss1 {c.name}",
-    ])
+    ] if l)
     control = "op\nprint all\nlet ivss0 = i(VSS0)\nlet ivdd = -i(VDD)\nprint ivss0 ivdd\n" + extra_print
     return deck(f"op {topology} {view}", corner, text, body, control)
 

@@ -5,7 +5,10 @@ cannot hold) and on the schematic as its reference. Not a row of the spec table:
 whose threshold comes from the diff_swing row.
 
 Stimulus (DUT latch loaded by an identical latch's D input, ideal bias on VBN, clock on the
-topology's clock common mode, data levels data_cm ± Iss·RL/2 as in every bench), two phases:
+topology's clock common mode, data levels data_cm ± Iss·RL/2 as in every bench), two phases. It
+keeps the ideal step clock (10 ps edges straight onto the clock pins) on purpose, unlike the spec
+benches: it is the planted-fault test of the layout's cross-coupling, and a clean step isolates the
+hold pair's work from the clock's shape:
 
   phase +: track with D > DB (Q-QB > 0), close the latch (CK < CKB), 0.2 ns later flip D to D < DB,
            hold for HOLD_S = 5 ns;

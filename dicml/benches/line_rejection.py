@@ -17,9 +17,9 @@ import numpy as np
 
 from dicml import runner
 from dicml.benches.common import Measurement, block_netlist, deck
-from dicml.benches.supply_current import (EDGE_S, F_CLK, SETTLE_S, corners_of, divider_body,
-                                          falling_edges, min_pp, resolve, toggle_errors)
-from dicml.benches.divider import bias_note, ideal_bias
+from dicml.benches.supply_current import (EDGE_S, F_CLK, SETTLE_S, corners_of, divider_body, min_pp, resolve,
+                                          toggle_errors)
+from dicml.benches.divider import bias_note, clock_note, crossings, ideal_bias, make_clock
 from dicml.corners import Corner
 
 ROW = "line_rejection"
@@ -33,7 +33,8 @@ CONTROL = """set wr_singlescale
 tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}
 let vout = v(q) - v(qb)
 let vsup = v(vdd)
-wrdata line.txt vout vsup
+let vck = v(ck) - v(ckb)
+wrdata line.txt vout vsup vck
 """
 
 
@@ -62,38 +63,45 @@ def line_rejection_pct(swings_wave, swings_ref) -> float:
 
 
 def decks(entry, corner: Corner, view: str = "schematic", f_clk: float = F_CLK, window_s: float = WINDOW_S,
-          bias=ideal_bias):
+          bias=ideal_bias, clock="real"):
     circuit = entry.circuit()
     sub = block_netlist(circuit, view)
     ctrl = CONTROL.format(tmax=MAX_STEP_S, tstop=SETTLE_S + window_s + 2 * EDGE_S)
     out = []
     for wave in (True, False):
         src = square_vdd(corner) if wave else None
-        # the square wave is centred on the corner supply: the latch's stimulus common modes follow
-        # the nominal supply (they come from ideal sources, as in every bench)
+        # the square wave is centred on the corner supply; with the real drive the clock buffer and
+        # the bias block hang on the same VDD, so the clock's common mode follows the square wave
+        # (with --clock ideal it stays at the nominal supply's, from ideal sources)
         body = divider_body(circuit.name, corner, entry.clock_cm(corner.vdd), f_clk, vdd_source=src,
-                            data_cm=entry.data_cm(corner.vdd), bias=bias)
+                            data_cm=entry.data_cm(corner.vdd), bias=bias, clock=make_clock(clock, entry, view))
         tag = "square wave" if wave else "reference"
         text = deck(f"line rejection ({tag}) {circuit.name} ({view})", corner, sub, body, ctrl)
         out.append(runner.Deck(f"line_rejection {circuit.name} {view} {corner} {tag}", text))
     return out
 
 
+def sample_times(t, vck, t0: float, t1: float) -> np.ndarray:
+    """2 ps before each falling zero crossing of CK-CKB at the latch pins (the slave-opening edge) in
+    [t0, t1]: the end of each output half-period, whatever the clock's shape and delay."""
+    edges = crossings(t, vck, 0.0, -1)
+    return edges[(edges >= t0) & (edges <= t1)] - 2e-12
+
+
 def measure(result, f_clk: float = F_CLK, window_s: float = WINDOW_S):
     data = np.loadtxt(result.file("line.txt"))
-    t, v = data[:, 0], data[:, 1]
-    edges = falling_edges(f_clk, SETTLE_S, SETTLE_S + window_s)
-    # sample 2 ps before the 50 % point of the slave-opening edge
-    return half_period_swings(t, v, edges - 2e-12), t, v
+    t, v, vck = data[:, 0], data[:, 1], data[:, 3]
+    return half_period_swings(t, v, sample_times(t, vck, SETTLE_S, SETTLE_S + window_s)), t, v
 
 
 def run(topology, corners=None, view: str = "schematic", short: bool = True, f_clk: float = F_CLK,
-        bias=ideal_bias) -> list[Measurement]:
+        bias=ideal_bias, clock="real") -> list[Measurement]:
     """line_rejection per corner (default: the row's corners). `short` keeps the definition's 20 ns
     window (two square-wave periods); there is nothing shorter that is still the figure."""
     name, entry = resolve(topology)
     cs = corners_of(corners, ROW)
-    results = runner.run([d for c in cs for d in decks(entry, c, view, f_clk, bias=bias)])
+    results = runner.run([d for c in cs for d in decks(entry, c, view, f_clk, bias=bias, clock=clock)])
+    how = f"{bias_note(bias)}; {clock_note(make_clock(clock, entry, view))}"
     out = []
     for k, c in enumerate(cs):
         sw, t, v = measure(results[2 * k], f_clk)
@@ -102,7 +110,7 @@ def run(topology, corners=None, view: str = "schematic", short: bool = True, f_c
         errs = toggle_errors(t, v, f_clk, SETTLE_S, n_out, min_pp())
         errs_ref = toggle_errors(tr, vr, f_clk, SETTLE_S, n_out, min_pp())
         note = (f"swing {np.min(sw)*1e3:.1f}..{np.max(sw)*1e3:.1f} mV with 100 mV/100 MHz on VDD, "
-                f"{np.mean(ref)*1e3:.1f} mV without; {len(sw)} half-periods; {bias_note(bias)}")
+                f"{np.mean(ref)*1e3:.1f} mV without; {len(sw)} half-periods; {how}")
         if errs or errs_ref:
             # swing change of a divider that does not toggle is not the figure
             fig = float("nan")

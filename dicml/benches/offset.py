@@ -45,8 +45,7 @@ PLOTS = BUILD / "plots"
 
 BODY = """{bias}
 VDD vdd 0 {vdd:.6g}
-VCK ck 0 {ck:.6g}
-VCKB ckb 0 {ckb:.6g}
+{clock}
 VCM cm 0 {dcm:.6g}
 VID vid 0 0
 ED d cm vid 0 0.5
@@ -77,8 +76,7 @@ DECISION_CHUNK = 2       # runs per decision deck (each run is BISECT transients
 DECISION_TIMEOUT_S = 1800.0
 DECISION_BODY = """{bias}
 VDD vdd 0 {vdd:.6g}
-VCK ck 0 PULSE({ck:.6g} {ckb:.6g} {tedge:.6g} 10p 10p 10n 20n)
-VCKB ckb 0 PULSE({ckb:.6g} {ck:.6g} {tedge:.6g} 10p 10p 10n 20n)
+{clock}
 VCM cm 0 {dcm:.6g}
 VID vid 0 0
 ED d cm vid 0 0.5
@@ -139,16 +137,19 @@ def seed_chunks(n: int, chunk: int = CHUNK) -> list[tuple[int, int]]:
     return [(SEED0 + a, SEED0 + min(a + chunk, n)) for a in range(0, n, chunk)]
 
 
-def _stimulus(entry, corner: Corner) -> dict:
-    a = divider.CLOCK_DIFF_PP / 4
-    cm = entry.clock_cm(corner.vdd)
-    return dict(vdd=corner.vdd, ck=cm + a, ckb=cm - a, dcm=entry.data_cm(corner.vdd))
+def _stimulus(entry, corner: Corner, clock, bias, nets: list[str], **shape) -> dict:
+    """The bench's bias, supply, data common mode and clock (the ClockFn `clock`, static in track or
+    stepping to hold: `shape` is ClockFn.sources' level= or step_at=)."""
+    clock_text = "\n".join(l for l in (clock.defs().strip(), clock.sources(corner, **shape)) if l)
+    return dict(bias=bias(nets + list(clock.vbn_nets), corner), vdd=corner.vdd, clock=clock_text,
+                dcm=entry.data_cm(corner.vdd))
 
 
 def static_decks(entry, corner: Corner, n: int, view: str = "schematic", chunk: int = CHUNK,
-                 bias=divider.ideal_bias) -> list[runner.Deck]:
+                 bias=divider.ideal_bias, clock="real") -> list[runner.Deck]:
     circuit = entry.circuit()
-    body = BODY.format(bias=bias(["vbn0"], corner), subckt=circuit.name, **_stimulus(entry, corner))
+    body = BODY.format(subckt=circuit.name, **_stimulus(entry, corner, divider.make_clock(clock, entry, view), bias,
+                                                        ["vbn0"], level=+1))
     decks = []
     for first, stop in seed_chunks(n, chunk):
         ctrl = CONTROL.format(first=first, stop=stop, lo=-SPAN, hi=SPAN, step=STEP)
@@ -159,10 +160,10 @@ def static_decks(entry, corner: Corner, n: int, view: str = "schematic", chunk: 
 
 
 def decision_decks(entry, corner: Corner, n: int, view: str = "schematic", chunk: int = DECISION_CHUNK,
-                   bias=divider.ideal_bias) -> list[runner.Deck]:
+                   bias=divider.ideal_bias, clock="real") -> list[runner.Deck]:
     circuit = entry.circuit()
-    body = DECISION_BODY.format(bias=bias(["vbn0", "vbn1"], corner), subckt=circuit.name,
-                                tedge=T_EDGE, **_stimulus(entry, corner))
+    body = DECISION_BODY.format(subckt=circuit.name, **_stimulus(entry, corner, divider.make_clock(clock, entry, view),
+                                                                 bias, ["vbn0", "vbn1"], step_at=T_EDGE))
     decks = []
     for first, stop in seed_chunks(n, chunk):
         ctrl = DECISION_CONTROL.format(first=first, stop=stop, lo=-SPAN, hi=SPAN, bisect=BISECT, tend=T_END)
@@ -227,7 +228,7 @@ def histogram(offsets_mv, title: str, path: Path, extra=None) -> Path:
 
 def run(topology, corners=None, view: str = "schematic", short: bool = True, n: int | None = None,
         decision: bool | None = None, plot: bool = True, chunk: int = CHUNK, runs: int | None = None,
-        extras: bool = True, bias=divider.ideal_bias) -> list[Measurement]:
+        extras: bool = True, bias=divider.ideal_bias, clock="real") -> list[Measurement]:
     """offset_3sigma per corner (default: the row's corners) from an N-run fixed-seed mismatch MC
     (N = `n` or `runs`, 30 unless given; `short` does not change N: the definition's CI form is 30 runs).
     With `extras`, informational rows beside it (not spec rows): 'offset_3sigma.sigma',
@@ -242,9 +243,9 @@ def run(topology, corners=None, view: str = "schematic", short: bool = True, n: 
     cs = corners_of(corners, ROW)
     jobs = []
     for c in cs:
-        jobs.append(("static", c, static_decks(entry, c, n, view, chunk, bias)))
+        jobs.append(("static", c, static_decks(entry, c, n, view, chunk, bias, clock)))
         if decision:
-            jobs.append(("decision", c, decision_decks(entry, c, n, view, bias=bias)))
+            jobs.append(("decision", c, decision_decks(entry, c, n, view, bias=bias, clock=clock)))
     results = runner.run([d for _, _, ds in jobs for d in ds])
     out, k = [], 0
     per_corner: dict[str, dict] = {}
@@ -260,7 +261,8 @@ def run(topology, corners=None, view: str = "schematic", short: bool = True, n: 
         s = summarize(list(st.values()))
         seeds = f"seeds {SEED0}..{SEED0 + n - 1}"
         note = (f"mismatch MC ({c.process}_mm) N={n} {seeds}: mean {s['mean_mV']:+.2f} mV, "
-                f"sigma {s['sigma_mV']:.2f} mV, static track-mode DC sweep; {divider.bias_note(bias)}")
+                f"sigma {s['sigma_mV']:.2f} mV, static track-mode DC sweep; {divider.bias_note(bias)}; "
+                f"{divider.clock_note(divider.make_clock(clock, entry, view))}")
         out.append(Measurement(ROW, name, str(c), s["figure_mV"], view, note))
         if extras:
             out.append(Measurement(ROW + ".mean", name, str(c), s["mean_mV"], view, f"N={n} {seeds}"))

@@ -19,7 +19,7 @@ import numpy as np
 from dicml import runner
 from dicml.benches.bias_psrr import iref_lines
 from dicml.benches.common import Measurement, block_netlist, deck
-from dicml.benches.divider import clock_sources, read_wrdata
+from dicml.benches.divider import clock_note, make_clock, read_wrdata
 from dicml.circuits import bias, registry
 from dicml.corners import parse_corners
 
@@ -53,10 +53,14 @@ def data_pwl(bits, hi, lo, per, edge=EDGE):
     return f"PWL({f(pd)})", f"PWL({f(pn)})"
 
 
-def make_deck(topology, corner, sizes, n_bits, view="schematic", iref="vbg"):
+def make_deck(topology, corner, sizes, n_bits, view="schematic", iref="vbg", clock="real"):
+    """With the real drive, each master-slave stage has its own clock buffer (as a clock tree gives
+    each pair of latches), all fed by one VCO, their tails on a second dicml_bias (the eight outputs
+    of the first carry the eight latches); with the ideal clock, one ideal pulse clock on all."""
     topo = registry.get(topology)
     lat = topo.circuit()
     blk = bias.bias_block(sizes)
+    clk = make_clock(clock, topo, view)
     per = 1 / F_CLK
     v = corner.vdd
     dcm = topo.data_cm(v)
@@ -66,11 +70,22 @@ def make_deck(topology, corner, sizes, n_bits, view="schematic", iref="vbg"):
     ib = [f"vbn{k}" for k in range(bias.N_OUT)]
     body = [f"VDD vdd 0 {v:g}", iref_lines(sizes, iref),
             f"XBIAS iref {' '.join(ib)} vdd 0 {blk.name}",
-            clock_sources(topo.clock_cm(v), F_CLK),
             f"VDIN d1 0 {pd}", f"VDINB db1 0 {pn}"]
+    if clk.kind == "ideal":
+        body.append(clk.sources(corner, f_hz=F_CLK))
+    else:
+        body += [clk.defs(), iref_lines(sizes, iref, node="ck_iref", prefix="CKB"),
+                 f"XCKBIAS ck_iref {' '.join(f'vbnck{k}' for k in range(bias.N_OUT))} vdd 0 {blk.name}",
+                 bias.vbn_dummy(sizes).spice()]
+        body += [f"XCKD{k} vbnck{k} 0 {bias.vbn_dummy(sizes).name}" for k in range(STAGES, bias.N_OUT)]
+        # one VCO into every stage's buffer: stage s's buffer input is the VCO's (ideal) sine
+        body.append(clk.sources(corner, f_hz=F_CLK, ck="ck1", ckb="ckb1", tag="1", vbn="vbnck0"))
+        for s_ in range(2, STAGES + 1):
+            body.append(f"XCKBUF{s_} ckin1 ckinb1 ck{s_} ckb{s_} vbnck{s_ - 1} vdd 0 {clk.defs_name}")
     for s in range(1, STAGES + 1):
-        body.append(f"XM{s} d{s} db{s} ck ckb m{s} mb{s} vbn{2*s-2} vdd 0 {lat.name}")
-        body.append(f"XS{s} m{s} mb{s} ckb ck d{s+1} db{s+1} vbn{2*s-1} vdd 0 {lat.name}")
+        ck, ckb = ("ck", "ckb") if clk.kind == "ideal" else (f"ck{s}", f"ckb{s}")
+        body.append(f"XM{s} d{s} db{s} {ck} {ckb} m{s} mb{s} vbn{2*s-2} vdd 0 {lat.name}")
+        body.append(f"XS{s} m{s} mb{s} {ckb} {ck} d{s+1} db{s+1} vbn{2*s-1} vdd 0 {lat.name}")
     tstop = n_bits * per
     ctl = f"""
 tran 2p {tstop:g} 0 5p
@@ -92,11 +107,11 @@ def errors(read, bits, delay=DELAY_BITS, skip=SKIP):
 
 
 def run(topology: str = "conventional", corners=None, view: str = "schematic", short: bool = True,
-        sizes: dict | None = None) -> list[Measurement]:
+        sizes: dict | None = None, clock="real") -> list[Measurement]:
     corners = parse_corners(corners or DEFAULT_CORNERS)
     sizes = sizes or bias.load_sizes()
     n_bits = 48 if short else 127 + 16
-    made = [make_deck(topology, c, sizes, n_bits, view) for c in corners]
+    made = [make_deck(topology, c, sizes, n_bits, view, clock=clock) for c in corners]
     res = runner.run([runner.Deck(f"shift_register {topology} {c}", d) for c, (d, _) in zip(corners, made)])
     out = []
     for c, r, (_, bits) in zip(corners, res, made):
@@ -106,5 +121,6 @@ def run(topology: str = "conventional", corners=None, view: str = "schematic", s
         best = min(range(0, 9), key=lambda d: errors(rd, bits, d)[0])
         out.append(Measurement("shift_register", topology, str(c), err, view,
                                f"PRBS7 {n} bits at 2 GHz through 4 master-slave stages on dicml_bias; "
-                               f"pipeline delay {DELAY_BITS} (best fit {best})"))
+                               f"pipeline delay {DELAY_BITS} (best fit {best}); "
+                               f"{clock_note(make_clock(clock, topology, view))}"))
     return out

@@ -64,8 +64,10 @@ def corners_of(corners, row_key: str):
 
 
 def divider_body(subckt: str, corner: Corner, clock_cm: float, f_clk: float = F_CLK,
-                 vdd_source: str | None = None, data_cm: float | None = None, bias=divider.ideal_bias) -> str:
-    return divider.divider_body(subckt, corner, clock_cm, f_clk, bias=bias, vdd_source=vdd_source, data_cm=data_cm)
+                 vdd_source: str | None = None, data_cm: float | None = None, bias=divider.ideal_bias,
+                 clock=None) -> str:
+    return divider.divider_body(subckt, corner, clock_cm, f_clk, bias=bias, vdd_source=vdd_source, data_cm=data_cm,
+                                clock=clock)
 
 
 def falling_edges(f_clk: float, t0: float, t1: float) -> np.ndarray:
@@ -152,41 +154,58 @@ def _tstop(f_clk, settle_s=SETTLE_S, n_window=N_WINDOW):
     return settle_s + n_window / f_clk + 20e-12
 
 
-def cml_deck(entry, corner: Corner, view: str = "schematic", f_clk: float = F_CLK, bias=divider.ideal_bias) -> runner.Deck:
+def cml_deck(entry, corner: Corner, view: str = "schematic", f_clk: float = F_CLK, bias=divider.ideal_bias,
+             clock=None) -> runner.Deck:
     """The CML divider; a bias source on its own supply (ideal_bias's vbsup, or a BlockBias made
-    `separate()`), so i(VDD) holds the two latches only (their VBN pins take no current). A block's own supply
-    current is written beside it (ibias_sup)."""
+    `separate()`), so i(VDD) holds the two latches only (their VBN pins take no current); a clock
+    buffer (BufferClock made `separate()`) likewise. A block's and a buffer's own supply currents are
+    written beside it (biassup.txt, clocksup.txt)."""
     circuit = entry.circuit()
+    clock = divider.make_clock(clock if clock is not None else "ideal", entry, view)
     body = divider_body(circuit.name, corner, entry.clock_cm(corner.vdd), f_clk, data_cm=entry.data_cm(corner.vdd),
-                        bias=bias)
+                        bias=bias, clock=clock)
     ctrl = CONTROL.format(tstep=MAX_STEP_S, tstop=_tstop(f_clk), tmax=MAX_STEP_S)
     sup = getattr(bias, "SUPPLY_SOURCE", None)
     if sup:
         ctrl += f"let ibsup = -i({sup})\nwrdata biassup.txt ibsup\n"
+    csup = getattr(clock, "SUPPLY_SOURCE", None) if getattr(clock, "own_supply", False) else None
+    if csup:
+        ctrl += f"let icsup = -i({csup})\nwrdata clocksup.txt icsup\n"
     text = deck(f"supply current, divide-by-2 of {circuit.name} ({view})", corner,
                 block_netlist(circuit, view), body, ctrl)
     return runner.Deck(f"supply_current {circuit.name} {view} {corner}", text)
 
 
 def stdcell_deck(corner: Corner, f_clk: float = F_CLK, settle_s: float = SETTLE_S,
-                 n_window: int = N_WINDOW) -> runner.Deck:
-    """Two dlxtp_1 on complementary rail-to-rail gates + inv_1 in the loop; same clock period,
-    edges and window as the CML divider."""
+                 n_window: int = N_WINDOW, clock: str = "real") -> runner.Deck:
+    """Two dlxtp_1 on complementary rail-to-rail gates + inv_1 in the loop; same clock period and
+    window as the CML divider. clock 'real': the VCO's sine (rail to rail) through two
+    sky130_fd_sc_hd__clkinv_1 in a row (CKB, then CK), as logic clocks it, the inverters on their own
+    supply VCKS (outside the measured i(VDD), as the CML divider's clock buffer is); 'ideal': ideal
+    pulses with EDGE_S edges straight onto the gates."""
     per = 1.0 / f_clk
     v = corner.vdd
     pw = per / 2 - EDGE_S
+    if clock == "ideal":
+        clk = (f"Vck ck 0 PULSE(0 {v:.6g} 0 {EDGE_S:.6g} {EDGE_S:.6g} {pw:.6g} {per:.6g})\n"
+               f"Vckb ckb 0 PULSE({v:.6g} 0 0 {EDGE_S:.6g} {EDGE_S:.6g} {pw:.6g} {per:.6g})")
+    elif clock == "real":
+        clk = (f"VCKS vcks 0 {v:.6g}\nVCKIN ckin 0 SIN({v / 2:.6g} {v / 2:.6g} {f_clk:.6g} 0 0 180)\n"
+               f"XCI1 ckin 0 0 vcks vcks ckb sky130_fd_sc_hd__clkinv_1\n"
+               f"XCI2 ckb 0 0 vcks vcks ck sky130_fd_sc_hd__clkinv_1")
+    else:
+        raise ValueError(f"clock {clock!r}: expected 'real' or 'ideal'")
     body = f"""VDD vdd 0 {v:.6g}
 XM nq ck 0 0 vdd vdd qm {STDCELL}
 XS qm ckb 0 0 vdd vdd q {STDCELL}
 XI q 0 0 vdd vdd nq sky130_fd_sc_hd__inv_1
-Vck ck 0 PULSE(0 {v:.6g} 0 {EDGE_S:.6g} {EDGE_S:.6g} {pw:.6g} {per:.6g})
-Vckb ckb 0 PULSE({v:.6g} 0 0 {EDGE_S:.6g} {EDGE_S:.6g} {pw:.6g} {per:.6g})
+{clk}
 .ic v(qm)=0 v(q)=0
 Vqb qb 0 {v / 2:.6g}"""
     ctrl = CONTROL.format(tstep=MAX_STEP_S, tstop=_tstop(f_clk, settle_s, n_window), tmax=MAX_STEP_S)
-    text = deck(f"supply current, {STDCELL} divide-by-2 (reference)", corner,
+    text = deck(f"supply current, {STDCELL} divide-by-2 (reference, {clock} clock)", corner,
                 f".include {pdk.stdcell_spice()}", body, ctrl)
-    return runner.Deck(f"supply_current {STDCELL} {corner}", text)
+    return runner.Deck(f"supply_current {STDCELL} {corner} {clock}", text)
 
 
 def measure(result, f_clk: float = F_CLK, settle_s: float = SETTLE_S, n_window: int = N_WINDOW) -> dict:
@@ -199,9 +218,11 @@ def measure(result, f_clk: float = F_CLK, settle_s: float = SETTLE_S, n_window: 
                 pp=float(np.ptp(i[(t >= t0) & (t <= t1)])), t=t, i=i, vout=vout)
 
 
-def bias_supply(result, f_clk: float = F_CLK, settle_s: float = SETTLE_S, n_window: int = N_WINDOW) -> dict:
-    """Mean and peak-to-peak of the bias block's own supply current over the ripple window (A)."""
-    data = np.loadtxt(result.file("biassup.txt"))
+def bias_supply(result, f_clk: float = F_CLK, settle_s: float = SETTLE_S, n_window: int = N_WINDOW,
+                name: str = "biassup.txt") -> dict:
+    """Mean and peak-to-peak of the bias block's (or, name 'clocksup.txt', the clock buffer's) own
+    supply current over the ripple window (A)."""
+    data = np.loadtxt(result.file(name))
     t, i = data[:, 0], data[:, 1]
     t0, t1 = settle_s, settle_s + n_window / f_clk
     m = (t >= t0) & (t <= t1)
@@ -209,7 +230,7 @@ def bias_supply(result, f_clk: float = F_CLK, settle_s: float = SETTLE_S, n_wind
 
 
 def run(topology, corners=None, view: str = "schematic", short: bool = True, f_clk: float = F_CLK,
-        stdcell: bool = True, extras: bool = True, bias=divider.ideal_bias) -> list[Measurement]:
+        stdcell: bool = True, extras: bool = True, bias=divider.ideal_bias, clock="real") -> list[Measurement]:
     """Ripple (%) of the CML divider per corner; with `extras`, its peak di/dt (A/s, informational
     row 'supply_current_ripple.didt') and, with `stdcell` too, the dlxtp_1 divider's ripple and di/dt
     beside it (block 'sky130_fd_sc_hd__dlxtp_1': a comparison reference, not held to the limit).
@@ -219,9 +240,12 @@ def run(topology, corners=None, view: str = "schematic", short: bool = True, f_c
     cs = corners_of(corners, ROW)
     if hasattr(bias, "separate"):
         bias = bias.separate()       # the bias source is outside the measured supply (row definition)
-    decks = [cml_deck(entry, c, view, f_clk, bias) for c in cs]
+    clock = divider.make_clock(clock, entry, view)
+    if hasattr(clock, "separate"):
+        clock = clock.separate()     # so is the clock buffer: the divider's VDD pin only (row definition)
+    decks = [cml_deck(entry, c, view, f_clk, bias, clock) for c in cs]
     if stdcell:
-        decks += [stdcell_deck(c, f_clk) for c in cs]
+        decks += [stdcell_deck(c, f_clk, clock=clock.kind) for c in cs]
     results = runner.run(decks)
     out = []
     for k, c in enumerate(cs):
@@ -229,7 +253,7 @@ def run(topology, corners=None, view: str = "schematic", short: bool = True, f_c
         n_out = N_WINDOW // 2 - 1
         errs = toggle_errors(m["t"], m["vout"], f_clk, SETTLE_S, n_out, min_pp())
         note = (f"2 GHz div-2, mean {m['mean']*1e6:.1f} uA, p-p {m['pp']*1e6:.1f} uA, 4-8 ns, 1 ps step; "
-                f"{divider.bias_note(bias)} (not in i(VDD))")
+                f"{divider.bias_note(bias)} (not in i(VDD)); {divider.clock_note(clock)}")
         value = m["ripple"]
         if errs:
             # the row is defined while toggling: a divider that does not toggle has no valid figure
@@ -245,10 +269,18 @@ def run(topology, corners=None, view: str = "schematic", short: bool = True, f_c
                 out.append(Measurement(ROW + ".bias_block_ua", name, str(c), b["mean"] * 1e6, view,
                                        f"dicml_bias supply current (own supply, 8 outputs: 2 latches + 6 dummies), "
                                        f"mean uA; p-p {b['pp']*1e6:.1f} uA over the same window; not in the ripple"))
+            if getattr(clock, "own_supply", False):
+                b = bias_supply(results[k], f_clk, name="clocksup.txt")
+                out.append(Measurement(ROW + ".clock_buffer_ua", name, str(c), b["mean"] * 1e6, view,
+                                       f"{clock.buffer.name} supply current (own supply), mean uA; p-p "
+                                       f"{b['pp']*1e6:.1f} uA ({100 * b['pp'] / b['mean']:.1f} %) over the same "
+                                       f"window; not in the ripple"))
         if stdcell:
             s = measure(results[len(cs) + k], f_clk)
             toggles = toggle_errors(s["t"], s["vout"], f_clk, SETTLE_S, 3, 0.5 * c.vdd) == 0
-            snote = (f"reference: 2x dlxtp_1 + inv_1, rail-to-rail clock, mean {s['mean']*1e6:.1f} uA, "
+            how = ("VCO sine through two clkinv_1 on their own supply" if clock.kind == "real"
+                   else "ideal rail-to-rail pulse clock")
+            snote = (f"reference: 2x dlxtp_1 + inv_1, {how}, mean {s['mean']*1e6:.1f} uA, "
                      f"p-p {s['pp']*1e6:.1f} uA, {'toggles' if toggles else 'DOES NOT toggle'}")
             out.append(Measurement(ROW, STDCELL, str(c), s["ripple"], "schematic", snote))
             out.append(Measurement(ROW + ".didt", STDCELL, str(c), s["didt"], "schematic",

@@ -16,19 +16,20 @@ import numpy as np
 
 from dicml import runner
 from dicml.benches.common import Measurement
-from dicml.benches.divider import (EDGE_S, bias_note, divider_deck, ideal_bias, read_wrdata,
+from dicml.benches.divider import (bias_note, clock_note, crossings, divider_deck, ideal_bias, make_clock, read_wrdata,
                                    row_corners)
 from dicml.corners import Corner, parse_corners
 
 F_CLK = 250e6
 SETTLE_PERIODS = 2
-SAMPLE_BEFORE_S = 0.1e-9
+SAMPLE_BEFORE_PERIODS = 0.25    # sample a quarter period before the slave-opening clock crossing
 
 CONTROL = """
 tran {tstep:g} {tstop:g} 0 {tmax:g}
 let vout = v(q) - v(qb)
 let ivss = i(VSS1)
-wrdata swing.txt vout ivss
+let vck = v(ck) - v(ckb)
+wrdata swing.txt vout ivss vck
 """
 
 
@@ -36,13 +37,12 @@ def full_grid() -> list[Corner]:
     return [Corner(p, v, t) for p, t, v in itertools.product(("tt", "ss", "ff"), (-40, 27, 125), (1.62, 1.8, 1.98))]
 
 
-def swing_levels(t, v, f_clk: float = F_CLK, t_start: float = SETTLE_PERIODS / F_CLK):
-    """(high, low) mean settled differential levels (V), sampled SAMPLE_BEFORE_S before each CK
-    falling edge (slave opening) after t_start."""
-    per = 1 / f_clk
-    first = per / 2 + EDGE_S / 2
-    k0 = max(0, int(np.ceil((t_start - first) / per)))
-    ts = first + np.arange(k0, int((t[-1] - first) / per) + 1) * per - SAMPLE_BEFORE_S
+def swing_levels(t, v, vck, f_clk: float = F_CLK, t_start: float = SETTLE_PERIODS / F_CLK):
+    """(high, low) mean settled differential levels (V), sampled a quarter clock period before
+    each falling zero crossing of CK-CKB at the latch pins (the slave opening), i.e. in the middle
+    of the slave's hold half-period, where a pulse clock is flat and a sine clock at its peak:
+    the clock pair is fully steered there whatever the clock's edges."""
+    ts = crossings(t, vck, 0.0, -1) - SAMPLE_BEFORE_PERIODS / f_clk
     ts = ts[(ts > t_start) & (ts <= t[-1])]
     s = np.interp(ts, t, v)
     hi, lo = s[s > 0], s[s < 0]
@@ -52,31 +52,44 @@ def swing_levels(t, v, f_clk: float = F_CLK, t_start: float = SETTLE_PERIODS / F
 
 
 def make_deck(topology: str, corner: Corner, view: str = "schematic", short: bool = True, bias=ideal_bias,
-              sizes: dict | None = None) -> str:
+              sizes: dict | None = None, clock="real") -> str:
     n = 4 if short else 8
     tstop = (SETTLE_PERIODS + n) / F_CLK
     control = CONTROL.format(tstep=5e-12, tstop=tstop, tmax=20e-12)
-    return divider_deck(topology, corner, F_CLK, control, view, bias=bias, sizes=sizes, title="swing")
+    return divider_deck(topology, corner, F_CLK, control, view, bias=bias, sizes=sizes, title="swing", clock=clock)
+
+
+def read(result):
+    """(t, V(Q)-V(QB), i(VSS1), CK-CKB) of a swing deck's run."""
+    t, (v, i, vck) = read_wrdata(result.file("swing.txt"), 3)
+    return t, v, i, vck
+
+
+def levels(result) -> tuple[float, float]:
+    """swing_levels of a swing deck's run."""
+    t, v, _, vck = read(result)
+    return swing_levels(t, v, vck)
 
 
 def run(topology: str, corners=None, view: str = "schematic", short: bool = True, bias=ideal_bias,
-        sizes: dict | None = None) -> list[Measurement]:
+        sizes: dict | None = None, clock="real") -> list[Measurement]:
     if corners is None:
         corners = row_corners("diff_swing") if short else full_grid()
     else:
         corners = parse_corners(corners)
-    decks = [runner.Deck(f"swing {topology} {c} {view}", make_deck(topology, c, view, short, bias, sizes))
+    decks = [runner.Deck(f"swing {topology} {c} {view}", make_deck(topology, c, view, short, bias, sizes, clock))
              for c in corners]
     out = []
     t0 = SETTLE_PERIODS / F_CLK
+    how = f"{bias_note(bias)}; {clock_note(make_clock(clock, topology, view))}"
     for c, r in zip(corners, runner.run(decks)):
-        t, (v, i) = read_wrdata(r.file("swing.txt"), 2)
-        hi, lo = swing_levels(t, v)
+        t, v, i, vck = read(r)
+        hi, lo = swing_levels(t, v, vck)
         out.append(Measurement("diff_swing", topology, str(c), 1e3 * (hi - lo), view,
-                               f"hold levels {1e3*hi:+.0f}/{1e3*lo:+.0f} mV, divide-by-2 at 250 MHz; {bias_note(bias)}"))
+                               f"hold levels {1e3*hi:+.0f}/{1e3*lo:+.0f} mV, divide-by-2 at 250 MHz; {how}"))
         m = t >= t0
         span = t[m][-1] - t[m][0]
         itail = float(np.trapezoid(i[m], t[m]) / span)
         out.append(Measurement("tail_current", topology, str(c), 1e6 * itail, view,
-                               f"mean i(VSS) of one latch (all VBN-gated tails) while toggling; {bias_note(bias)}"))
+                               f"mean i(VSS) of one latch (all VBN-gated tails) while toggling; {how}"))
     return out

@@ -13,7 +13,7 @@ from dicml import runner
 from dicml.benches import swing
 from dicml.benches.bias_psrr import iref_lines
 from dicml.benches.common import Measurement, block_netlist
-from dicml.benches.divider import ideal_bias, read_wrdata
+from dicml.benches.divider import clock_note, ideal_bias, make_clock
 from dicml.circuits import bias
 from dicml.corners import parse_corners
 
@@ -38,24 +38,23 @@ def block_bias(sizes: dict, view: str = "schematic", iref: str = "vbg"):
 
 
 def run(topology: str = "conventional", corners=None, view: str = "schematic", short: bool = True,
-        sizes: dict | None = None, iref: str = "vbg", with_ideal: bool = True) -> list[Measurement]:
+        sizes: dict | None = None, iref: str = "vbg", with_ideal: bool = True, clock="real") -> list[Measurement]:
     corners = parse_corners(corners or DEFAULT_CORNERS)
     sizes = sizes or bias.load_sizes()
     fn = block_bias(sizes, view, iref)
-    decks = [runner.Deck(f"swing_tracking {topology} {c} block", swing.make_deck(topology, c, view, short, fn))
-             for c in corners]
+    decks = [runner.Deck(f"swing_tracking {topology} {c} block",
+                         swing.make_deck(topology, c, view, short, fn, clock=clock)) for c in corners]
     if with_ideal:
-        decks += [runner.Deck(f"swing_tracking {topology} {c} ideal", swing.make_deck(topology, c, view, short, ideal_bias))
-                  for c in corners]
+        decks += [runner.Deck(f"swing_tracking {topology} {c} ideal",
+                              swing.make_deck(topology, c, view, short, ideal_bias, clock=clock)) for c in corners]
     res = runner.run(decks)
     out = []
     for i, c in enumerate(corners):
-        t, (v, _) = read_wrdata(res[i].file("swing.txt"), 2)
-        hi, lo = swing.swing_levels(t, v)
-        note = f"latch {topology} on bias block VBN0/VBN1 (IREF {iref})"
+        hi, lo = swing.levels(res[i])
+        note = (f"latch {topology} on bias block VBN0/VBN1 (IREF {iref}); "
+                f"{clock_note(make_clock(clock, topology, view))}")
         if with_ideal:
-            t2, (v2, _) = read_wrdata(res[len(corners) + i].file("swing.txt"), 2)
-            h2, l2 = swing.swing_levels(t2, v2)
+            h2, l2 = swing.levels(res[len(corners) + i])
             note += f"; ideal bias: {1e3*(h2-l2):.0f} mV"
         out.append(Measurement("swing_tracking", topology, str(c), 1e3 * (hi - lo), view, note))
     return out

@@ -13,7 +13,8 @@ import numpy as np
 
 from dicml import runner
 from dicml.benches.common import Measurement
-from dicml.benches.divider import (bias_note, crossings, divider_deck, ideal_bias, read_wrdata, row_corners,
+from dicml.benches.divider import (bias_note, clock_note, crossings, divider_deck, ideal_bias, make_clock,
+                                   read_wrdata, row_corners,
                                    spec_row)
 from dicml.corners import Corner, parse_corners
 
@@ -62,23 +63,24 @@ def toggle_errors(t, v, f_clk: float = F_CLK, t_start: float = SETTLE_S, n: int 
 
 
 def make_deck(topology: str, corner: Corner, view: str = "schematic", short: bool = True, bias=ideal_bias,
-              f_clk: float = F_CLK, sizes: dict | None = None) -> str:
+              f_clk: float = F_CLK, sizes: dict | None = None, clock="real") -> str:
     n = 16 if short else 64
     tstop = SETTLE_S + (n + 1.5) * 2 / f_clk
     control = CONTROL.format(tstep=1e-12, tstop=tstop, tmax=2e-12)
-    return divider_deck(topology, corner, f_clk, control, view, bias=bias, sizes=sizes, title="toggle")
+    return divider_deck(topology, corner, f_clk, control, view, bias=bias, sizes=sizes, title="toggle", clock=clock)
 
 
 def run(topology: str, corners=None, view: str = "schematic", short: bool = True, bias=ideal_bias,
-        sizes: dict | None = None, f_clk: float = F_CLK) -> list[Measurement]:
+        sizes: dict | None = None, f_clk: float = F_CLK, clock="real") -> list[Measurement]:
     corners = parse_corners(corners) if corners else row_corners(ROW)
     n = 16 if short else 64
-    decks = [runner.Deck(f"toggle {topology} {c} {view}", make_deck(topology, c, view, short, bias, f_clk, sizes))
+    decks = [runner.Deck(f"toggle {topology} {c} {view}", make_deck(topology, c, view, short, bias, f_clk, sizes, clock))
              for c in corners]
+    how = f"{bias_note(bias)}; {clock_note(make_clock(clock, topology, view))}"
     out = []
     for c, r in zip(corners, runner.run(decks)):
         t, (v,) = read_wrdata(r.file("toggle.txt"), 1)
         e = toggle_errors(t, v, f_clk, SETTLE_S, n)
         out.append(Measurement(ROW, topology, str(c), float(e), view,
-                               f"{e}/{n} output periods wrong at {f_clk/1e9:g} GHz; {bias_note(bias)}"))
+                               f"{e}/{n} output periods wrong at {f_clk/1e9:g} GHz; {how}"))
     return out

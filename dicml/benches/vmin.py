@@ -26,7 +26,7 @@ import numpy as np
 from dicml import runner
 from dicml.benches.common import Measurement, block_netlist, deck
 from dicml.benches.supply_current import F_CLK, SETTLE_S, divider_body, min_pp, resolve, toggle_errors
-from dicml.benches.divider import bias_note, ideal_bias
+from dicml.benches.divider import bias_note, clock_note, ideal_bias, make_clock
 from dicml.corners import Corner
 
 ROW = "supply_voltage"
@@ -50,10 +50,11 @@ def passes(vmin_v: float) -> bool:
 
 
 def toggle_deck(entry, vdd: float, n_periods: int, view: str = "schematic", f_clk: float = F_CLK,
-                corner: Corner = CORNER, bias=ideal_bias) -> runner.Deck:
+                corner: Corner = CORNER, bias=ideal_bias, clock="real") -> runner.Deck:
     c = corner.with_vdd(round(float(vdd), 4))
     circuit = entry.circuit()
-    body = divider_body(circuit.name, c, entry.clock_cm(c.vdd), f_clk, data_cm=entry.data_cm(c.vdd), bias=bias)
+    body = divider_body(circuit.name, c, entry.clock_cm(c.vdd), f_clk, data_cm=entry.data_cm(c.vdd), bias=bias,
+                        clock=make_clock(clock, entry, view))
     tstop = SETTLE_S + (2 * n_periods + 2) / f_clk
     ctrl = CONTROL.format(tmax=MAX_STEP_S, tstop=tstop)
     text = deck(f"vmin toggle {circuit.name} ({view})", c, block_netlist(circuit, view), body, ctrl)
@@ -102,14 +103,15 @@ def next_round(grid, tried: dict, width: int) -> list[float]:
 
 
 def search(entry, view: str = "schematic", n_periods: int = N_SHORT, f_clk: float = F_CLK,
-           grid=GRID, corner: Corner = CORNER, bias=ideal_bias, width: int | None = None, simulate=None):
+           grid=GRID, corner: Corner = CORNER, bias=ideal_bias, width: int | None = None, simulate=None,
+           clock="real"):
     """(vmin, {vdd: errors}) by parallel bisection; vmin None when even the top of the grid fails.
     `simulate(vdds) -> [errors]` runs one round (default: the toggle decks through the runner)."""
     width = max(2, width or runner.default_jobs())
     grid = sorted(float(v) for v in grid)
     if simulate is None:
         def simulate(vdds):
-            res = runner.run([toggle_deck(entry, v, n_periods, view, f_clk, corner, bias) for v in vdds])
+            res = runner.run([toggle_deck(entry, v, n_periods, view, f_clk, corner, bias, clock) for v in vdds])
             return [errors_of(r, n_periods, f_clk) for r in res]
     tried: dict[float, int] = {}
     while vdds := next_round(grid, tried, width):
@@ -129,7 +131,7 @@ def formula_vdd_min(topology_name: str, entry, corner: Corner = CORNER):
 
 
 def run(topology, corners=None, view: str = "schematic", short: bool = True, f_clk: float = F_CLK,
-        extras: bool = True, bias=ideal_bias) -> list[Measurement]:
+        extras: bool = True, bias=ideal_bias, clock="real") -> list[Measurement]:
     """supply_voltage: measured V_DD,min (tt, 27 °C, 2 GHz), one Measurement at corner 'tt:1.8:27',
     with the formula value in its note and (with `extras`) as informational row
     'supply_voltage.formula'. Held by Row.check with the row's `compare: lowest_working` (value <= row.min), as `passes()`. `corners`:
@@ -141,14 +143,15 @@ def run(topology, corners=None, view: str = "schematic", short: bool = True, f_c
         c0 = corners_of(corners, ROW)[0]
         corner = Corner(c0.process, CORNER.vdd, c0.temp_c)
     n = N_SHORT if short else N_FULL
-    vmin, tried = search(entry, view, n, f_clk, corner=corner, bias=bias)
+    vmin, tried = search(entry, view, n, f_clk, corner=corner, bias=bias, clock=clock)
+    how = f"{bias_note(bias)}; {clock_note(make_clock(clock, entry, view))}"
     formula = formula_vdd_min(name, entry, corner)
     grid = ", ".join(f"{v:g}:{'ok' if e == 0 else e}" for v, e in sorted(tried.items()))
     ftxt = f"formula {formula:.3f} V" if formula is not None else "formula: dicml.hand not available"
     if vmin is None:
-        value, note = float("nan"), f"does not toggle even at {max(tried):g} V; {ftxt}; grid {grid}; {bias_note(bias)}"
+        value, note = float("nan"), f"does not toggle even at {max(tried):g} V; {ftxt}; grid {grid}; {how}"
     else:
-        value, note = vmin, f"{ftxt}; {n} output periods at 2 GHz; grid (V:errors) {grid}; {bias_note(bias)}"
+        value, note = vmin, f"{ftxt}; {n} output periods at 2 GHz; grid (V:errors) {grid}; {how}"
     out = [Measurement(ROW, name, str(corner), value, view, note)]
     if formula is not None and extras:
         out.append(Measurement(ROW + ".formula", name, str(corner), formula, view,

@@ -37,6 +37,9 @@ class Topology:
     data_cm: Callable[[float], float] = data_cm_default
     description: str = ""
     vbn_check: bool = True      # hold circuit() to the VBN contract (off only for planted faults)
+    # the clock buffer (dicml.circuits.clkbuf) that drives its clock pins in every bench by default:
+    # its output common mode is the one clock_cm names (clock_cm drives the ideal clock, --clock ideal)
+    clock_buffer: str = "dicml_clkbuf"
 
     @property
     def sizes_path(self) -> Path:
@@ -84,14 +87,18 @@ TOPOLOGIES: dict[str, Topology] = {
     "folded": Topology(
         "folded", latches.folded,
         clock_cm=lambda vdd: 0.2,          # paper eq. 6 wants Vswing/4 = 0.1 V; 0.2 keeps the ±0.2 V clock above VSS
-        description="pfet clock pair steering the tail into nfet mirrors (paper Fig. 2)"),
+        description="pfet clock pair steering the tail into nfet mirrors (paper Fig. 2)",
+        clock_buffer="dicml_clkbuf_low"),
     "lvfolded": Topology(
         "lvfolded", latches.lvfolded,
         clock_cm=lambda vdd: 0.2,
-        description="folded + Vds-equalising M14/M15 and stacked mirror outputs (paper Fig. 3)"),
+        description="folded + Vds-equalising M14/M15 and stacked mirror outputs (paper Fig. 3)",
+        clock_buffer="dicml_clkbuf_low"),
     "boosted": Topology(
         "boosted", latches.boosted,
-        clock_cm=lambda vdd: vdd - 0.55,
+        # the stacked latches share one clock buffer (dicml_clkbuf), whose level-shift resistor puts
+        # the clock at VDD - 0.45 (issue 14; was VDD - 0.55 under the ideal clock)
+        clock_cm=lambda vdd: vdd - 0.45,
         description="conventional buffer + clocked boost of the regenerating pair's tail (sky130 note)"),
 }
 

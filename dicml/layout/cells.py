@@ -304,7 +304,8 @@ def write_gds(circuit: Circuit, path) -> Path:
 
 # ---------------------------------------------------------------- CLI: make gds
 def known_circuits() -> dict[str, "callable"]:
-    """Buildable cells: registered latch topologies (by topology and by cell name) and the bias block."""
+    """Buildable cells: registered latch topologies (by topology and by cell name), the bias block and
+    the clock buffers."""
     out = {}
     try:
         from dicml.circuits.registry import TOPOLOGIES
@@ -319,6 +320,10 @@ def known_circuits() -> dict[str, "callable"]:
             out[bias.NAME] = bias.bias_block
     except ImportError:
         pass
+    from dicml.circuits import clkbuf
+    for name, buf in clkbuf.BUFFERS.items():
+        if buf.sizes_path.exists():
+            out[name] = buf.circuit
     return out
 
 

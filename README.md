@@ -31,7 +31,7 @@ wants whole waveforms.
 |---|---|
 | `dicml hand --topology conventional --corners tt,ss:1.62:125` | hand analysis: swing 2·Iss·RL, headroom, V_DD,min = V_swing/4 + V_TH + n·V_ov, gm·R, with V_TH, V_ov, gm read from ngspice op of the sized latch |
 | `dicml review` / `make review` | writes `docs/spec-review.md` (the first milestone) from the hand-analysis code |
-| `dicml check --topology T\|all [--view extracted] [--full] [--bias ideal] [--corners C]` | runs the benches at every corner the spec lists for each row (`--corners` restricts explicitly, prints the (row, corner) pairs it leaves out, and measures a corner the spec does not list for every row, reported as beyond the spec's corners) and holds every figure against the spec; then holds `specs/unmet.yaml` both ways: exit 1 when a failing or unmeasured figure is not listed, or a listed one now passes. Latches take their tail bias VBN from one dicml_bias block (default) or from an ideal 25 µA reference into a bench diode (`--bias ideal`) |
+| `dicml check --topology T\|all [--view extracted] [--full] [--bias ideal] [--clock ideal] [--corners C]` | runs the benches at every corner the spec lists for each row (`--corners` restricts explicitly, prints the (row, corner) pairs it leaves out, and measures a corner the spec does not list for every row, reported as beyond the spec's corners) and holds every figure against the spec; then holds `specs/unmet.yaml` both ways: exit 1 when a failing or unmeasured figure is not listed, or a listed one now passes. Latches take their tail bias VBN from one dicml_bias block (default) or from an ideal 25 µA reference into a bench diode (`--bias ideal`); their clock from the real drive (default: a sine, the VCO, into the topology's own CML clock buffer `dicml_clkbuf`/`dicml_clkbuf_low` on the latches' VDD) or from the ideal 10 ps pulse clock (`--clock ideal`, a comparison run that does not hold the list) |
 | `dicml unmet [--release-gate]` | prints `specs/unmet.yaml`, the one list of what is not yet built or not yet met, in three groups with their counts (not built; unmet; out of reach, where a bound stands), one line per entry with its best figure, attempts and bound; `--release-gate` exits 1 naming every entry not built or without a bound |
 | `dicml size --topology T ...` | sizes a topology to the table; writes `build/size/T.yaml` (`--write` to replace `designs/T.yaml`) |
 | `dicml report` | writes `reports/comparison.md` from the last checks |

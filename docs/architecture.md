@@ -13,6 +13,7 @@ dicml/hand.py             hand analysis (swing, headroom, V_DD,min, regeneration
 dicml/circuits/netlist.py Device / Circuit: the one circuit model (sizes in µm)
 dicml/circuits/latches.py the four latch topologies: (sizes) -> Circuit, registered by name
 dicml/circuits/bias.py    the replica-bias block -> Circuit
+dicml/circuits/clkbuf.py  the CML clock buffers that drive the latches' clock pins in every bench
 dicml/benches/            one module per bench: an ngspice control template + a measure function
 dicml/layout/             rules.py (design rules with rule IDs), layers.py, primitives.py, placement,
                           router.py, cells.py (Circuit -> klayout cell)
@@ -65,6 +66,25 @@ series, nfet MOS capacitor to VSS at the pin). The outputs carry no DC current.
   selects the ideal bias instead (per VBN net an ideal 25 µA from its own supply into a bench-side
   diode-connected nfet of 1.04 tail units: the former in-latch diode, so about 24 µA per unit as on
   main; `divider.IDEAL_DIODE_UNITS`), for comparison. Every latch figure's note says which.
+
+## Clock buffer contract
+
+`IN INB OUT OUTB VBN VDD VSS` — a resistor-loaded CML buffer (res_high_po loads, tail of whole tail
+units gated by a bias-block VBN output, all of its current ≤ 100 µA); OUT follows IN. Every latch
+bench drives its latches through one by default (`dicml.benches.divider.BufferClock`): an ideal
+differential sine (the VCO, 0.8 V differential peak-to-peak) at the bench's clock frequency into
+the buffer, on the latches' VDD, so the clock's edges are RC-limited and its common mode follows
+VDD, as on a chip. Each topology names its buffer (`Topology.clock_buffer`):
+- `dicml_clkbuf` (conventional, boosted): nfet pair, loads from VDD through a level-shift resistor
+  RC: common mode VDD - I·RC - I·RL/2 = VDD - 0.45 V, differential peak-to-peak 2·I·RL = 0.8 V;
+- `dicml_clkbuf_low` (folded, lvfolded: pfet clock pairs on a low common mode): pfet pair on a
+  mirrored pfet tail, loads to VSS: common mode I·RL/2 = 0.2 V.
+The clock-to-Q bench's data comes from a CML stage on VDD too (an identical latch held
+transparent). `dicml check --clock ideal` runs every latch bench with the former ideal 10 ps pulse
+clock straight onto the clock pins, for the report's comparison columns; it does not hold the
+unmet list. The buffers are laid out, DRC/LVS-checked and R-C extracted like the latches
+(`make gds/drc/lvs/pex TOP=dicml_clkbuf`), and the extracted check drives the extracted latches with
+the extracted buffer.
 
 ## What counts as a signed-off block
 
