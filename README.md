@@ -35,7 +35,7 @@ wants whole waveforms.
 | `dicml unmet [--release-gate]` | prints `specs/unmet.yaml`, the one list of what is not yet built or not yet met, in three groups with their counts (not built; unmet; out of reach, where a bound stands), one line per entry with its best figure, attempts and bound; `--release-gate` exits 1 naming every entry not built or without a bound |
 | `dicml size --topology T ...` | sizes a topology to the table; writes `build/size/T.yaml` (`--write` to replace `designs/T.yaml`) |
 | `dicml report` | writes `reports/comparison.md` from the last checks |
-| `dicml study` / `make study` | every topology and the bias block checked in both views (schematic, extracted), full form, every spec corner, the unmet list held in each; then the report |
+| `dicml study` / `make study` | every topology and the bias block checked in both views (schematic, extracted), full form, every spec corner, under the real drive with the unmet list held in each; then both views again with the ideal clock (comparison columns); then the report |
 | `make mc N=200` | offset Monte Carlo with N runs |
 | `make bench` | runner benchmark: dicml's runner vs bare `ngspice -b` under `xargs -P` |
 | `make gds/drc TOP=<topology or cell>` | layout (own primitives, placer, router) and DRC: KLayout `sky130A_mr.drc` + Magic full DRC + dicml's guard-ring rule |
