@@ -355,3 +355,56 @@
   in both views), Winner: none. Measured at every spec corner, the conventional latch misses
   tail_current by 0.05 µA at ss:1.98:27 in the extracted view; that is its only extracted miss.
   Issue 16 is to fix it.
+
+## Session 2026-12-17: issue 26 (the brief's limits as written) and issue 14 (benches driven as a chip drives them)
+
+### Issue 26
+- `offset_3sigma` is back at the brief's 20 mV; the spec loader refuses any limit looser than the
+  brief's (a max above `brief_max`, a min below `brief_min`, a dropped side; for the
+  `lowest_working` supply row a higher bound is the looser one). A stricter limit still needs its
+  reason and moves by a factor of 2 at most.
+- At 20 mV every topology fails the offset row in both views (30 runs, tt:1.8:27, ideal clock):
+  conventional 41.6 / 26.2 mV (schematic / extracted), folded 40.7 / 49.3, lvfolded 40.6 / 45.5,
+  boosted 40.1 / 27.5.
+- `specs/unmet.yaml` has two kinds of entry (`status: unmet`, `status: not built`), attempts and
+  bounds (a bound only on three attempts, naming its `dicml/hand.py` function); `dicml unmet`
+  prints three groups; `make release` passes only entries out of reach. `release/` was emptied:
+  its views were written before the list existed.
+
+### Issue 14: the real clock
+- Two buffers, because the latches want two clock common modes: `dicml_clkbuf` (nfet pair, RL from a
+  shared node VL, level-shift RC from VDD: CM = VDD - I·RC - I·RL/2 = VDD - 0.45 V, 2·I·RL = 0.78 V
+  p-p at tt) for the stacked latches, `dicml_clkbuf_low` (pfet pair on a 14:1 mirrored pfet tail,
+  loads to VSS: CM = I·RL/2 = 0.20 V, 0.78 V p-p) for the folded ones. Both laid out by the
+  placer/router DRC and LVS clean at the first try (310 and 489 µm²). At ss:1.62:125 the low
+  buffer's off pfet (|Vgs| ≈ 0.6 V) still leaks about 2.5 % of its tail: its swing is 5-6 % under
+  2·I·RL there.
+- The boosted latch's ideal clock CM moved from VDD - 0.55 to VDD - 0.45, the one buffer's.
+- Under a sine clock at 250 MHz (the swing bench) the two latches of a divider are both partly
+  transparent through each slow crossing: the loop races through master and slave, the slave
+  closes near balance (|Q-QB| ≈ 25 mV 0.5 ns after the crossing at ss:1.62:125) and regenerates
+  slowly (hold pair gm·R ≈ 1.2 hot). The conventional latch's swing at 125 °C falls to 311 mV
+  (schematic) and 33-86 mV (extracted); at 27 °C and below it holds 400-430 mV. This is the
+  low-frequency state loss issue 23 names; the swing entries are under issue 23.
+- The swing bench now samples a quarter clock period before each measured slave-opening crossing of
+  CK-CKB at the latch pins (mid hold), the line-rejection bench 2 ps before it: with a sine clock
+  the crossings are not where an ideal pulse puts them, and 100 ps before a 250 MHz sine's crossing
+  the clock is not steered.
+- Supply-current ripple of the conventional divider under the real drive: 39-48 % extracted
+  (77-95 µA p-p on 198 µA), against 13-14 % with the 10 ps clock: the slow commutation of the clock
+  pair dips ST/SH and the output common mode at every crossing. The buffer draws 95 µA of its own
+  (own supply in that bench). The sc_hd dlxtp_1 divider clocked through two clkinv_1 from the same
+  sine: 335-394 % (it draws everything in spikes).
+- Line rejection under the real drive: the buffer on the same VDD moves the clock's common mode
+  with the square wave, and the tail's V_DS with it: 13 / 36 / 9 % at tt / ss:1.62:125 / ff
+  (extracted), against 1.6 / 4.6 / 1.3 % with the ground-referenced ideal clock.
+- Clock-to-Q from the sine-driven clock's 50 % crossing is shorter than from a 10 ps edge (57.4 ps
+  against 59.2 ps extracted at tt): part of the clock pair's commutation happens before the
+  crossing.
+- The extracted 30-run offset σ of the conventional latch went from 8.7 mV to 14.1 mV when the clock
+  buffer joined the deck (same seeds, same latch): the extracted Monte Carlo's σ moves with the
+  deck's contents, which supports issue 27's suspicion that the extracted MC draws mismatch
+  systematically wrong. Left for issue 27.
+- The hold test (`dicml.benches.hold`, the planted cross-coupled-open fault's check) keeps its ideal
+  step clock on purpose; in the fault flow the clock buffer stays schematic for both the clean and
+  the faulty extracted latch.

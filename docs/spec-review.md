@@ -10,15 +10,15 @@ The swing is the peak-to-peak of the differential output V(Q) - V(QB): from -Iss
 
 | row | brief's figure | our limit | hand estimate (SKY130, 100 µA) | decision | how it is measured |
 |---|---|---|---|---|---|
-| supply_voltage | Supply: 1.8 V ±10%. | 1.62..1.98 V | V_DD,min = V_swing/4 + V_TH + n·V_ov (n = 3 stacked, 2 folded), tt/ss/ff [V]: conventional 1.06/1.13/0.994; folded 0.936/0.94/0.938; lvfolded 0.929/0.943/0.911; boosted 0.943/0.999/0.89. | kept | Every other row is checked with VDD at its corner's supply, and the check corners span 1.62-1.98 V (toggle_2ghz at ss:1.62:125 and ff:1.98:-40). The figure here is the measured minimum supply: the lowest VDD at which the divide-by-2 still toggles correctly at 2 GHz (toggle_2ghz's test) at tt, 27 °C, found by bisection; it must lie at or below 1.62 V. It is printed beside the hand formula V_swing/4 + V_TH + n·V_ov. |
-| tail_current | Tail current: ≤100 µA per latch. | ≤100 uA | Iss from the 1:4 mirror of the 25 µA bias, tt/ss/ff [µA]: conventional 98.2/96.1/99.6; folded 36.5/33.9/42.3; lvfolded 35.1/34.9/36.8; boosted 70.3/68.6/71. | kept | Held at every corner of diff_swing (the swing bench measures both; the brief sets no corner for this row, so it holds wherever the latch runs). Mean of the current through all tail devices of one latch (the sum of every branch to VSS, clocked boost included) over 8 clock periods while toggling in a divide-by-2, bias from the bench's source at its nominal value. |
-| diff_swing | Differential swing: 400 mV ±15%, at tt, ss and ff, from -40 to 125 °C. | 340..460 mV | 2·Iss·RL, tt/ss/ff [mV]: conventional 459/465/462; folded 334/323/383; lvfolded 321/332/333; boosted 322/325/323 (ideal 25 µA bias; RL from op). | kept | Peak-to-peak differential swing: V(Q)-V(QB) settled high minus V(Q)-V(QB) settled low, so 2·Iss·RL; each output moves Iss·RL = 200 mV single-ended. Measured in hold (static), in a divide-by-2 at 250 MHz clock so both states settle: mean of the settled differential levels at the end of each half-period, high minus low. |
-| toggle_2ghz | Divide-by-2 toggle: correct at a 2 GHz clock, at ss, 1.62 V and 125 °C. | ≤0 errors | Each latch must settle within half a 2 GHz period (250 ps). Output pole 0.69·RL·C_out (device capacitances only: a lower bound), tt/ss/ff [ps]: conventional 11.8/12.7/11.4; folded 17.4/18.9/16.7; lvfolded 17.4/18.9/16.5; boosted 13.9/15.3/12.9; regeneration gm·RL of the hold pair, tt/ss/ff: conventional 1.47/1.21/1.76; folded 1.29/0.987/1.76; lvfolded 1.25/0.978/1.57; boosted 1.57/1.28/2.04. | kept | Two latches in a master-slave loop (slave output crossed back to master input), clocked by an ideal differential 2 GHz clock with 10 ps edges. After 4 ns of start-up, each of the next N (short 16, full 64) output periods must be exactly two clock periods long, with Q-QB crossing zero and reaching at least 70 % of the row diff_swing minimum; errors = number of output periods that do not. |
-| clk_to_q_tt | Clock-to-Q delay: ≤60 ps at tt, ≤90 ps at ss. | ≤60 ps | Lower bound 0.69·RL·C_out at tt [ps]: conventional 11.8; folded 17.4; lvfolded 17.4; boosted 13.9; the clock pair's commutation adds about as much again. | kept | Latch driven by a settled differential D (from an identical latch stage's levels: ideal sources at VDD-Iss·RL and VDD), loaded by one identical latch's D input; clock 1 GHz, 10 ps edges. Delay from the 50 % differential crossing of CK-CKB (the opening edge) to the 50 % differential crossing of Q-QB, for Q rising and falling; the larger of the two. |
-| clk_to_q_ss | Clock-to-Q delay: ≤60 ps at tt, ≤90 ps at ss. | ≤90 ps | Lower bound 0.69·RL·C_out at ss:1.62:125 [ps]: conventional 12.7; folded 18.9; lvfolded 18.9; boosted 15.3. | kept | Latch driven by a settled differential D (from an identical latch stage's levels: ideal sources at VDD-Iss·RL and VDD), loaded by one identical latch's D input; clock 1 GHz, 10 ps edges. Delay from the 50 % differential crossing of CK-CKB (the opening edge) to the 50 % differential crossing of Q-QB, for Q rising and falling; the larger of the two. |
-| offset_3sigma | Input-referred offset: ≤20 mV at 3σ. | ≤20 mV | 3σ of the data pair's ΔV_TH and the load mismatch (Iss/2)·ΔR/R over gm, from a 30-run tt_mm MC of one pair of each: conventional σ(ΔV_TH) 11.3 mV, σ(ΔR/R) 1.75 %, 3σ offset 34.2 mV; folded σ(ΔV_TH) 17.7 mV, σ(ΔR/R) 1.14 %, 3σ offset 53 mV; lvfolded σ(ΔV_TH) 17.7 mV, σ(ΔR/R) 1.14 %, 3σ offset 53 mV; boosted σ(ΔV_TH) 10.9 mV, σ(ΔR/R) 1.78 %, 3σ offset 32.8 mV. | kept | Static track-mode offset: clock held in track, the differential input DC voltage at which V(Q)-V(QB) = 0, found by a DC sweep of D-DB at the data common mode. Fixed-seed mismatch Monte Carlo (tt_mm, seeds 100..), 30 runs in CI (make mc N=200 for more): 3·σ + |mean|. The decision offset at the track-to-hold edge adds the hold pair's kick-back and is reported beside it. |
-| supply_current_ripple | Supply-current ripple while toggling: ≤15% of the mean. | ≤15 % | Ideal CML draws a constant Iss from VDD: the sum of the two load currents is (2·V_DD - V_Q - V_QB)/RL, so ripple comes only from the output common-mode dip while the tail commutes. A 15 mV dip gives 2·15 mV/2 kΩ = 15 µA, 7.5 % of the 200 µA of a divide-by-2; a sky130_fd_sc_hd latch draws all of its current in spikes (ripple ≫ 100 %). | kept | Peak-to-peak of the VDD pin current of one divide-by-2 (two latches and their bias mirrors; bias source outside) over its mean, over 8 clock periods at 2 GHz after 4 ns settling, with no decoupling capacitance drawn inside the cell, simulated with a 1 ps maximum step and no filtering. The sky130_fd_sc_hd__dlxtp_1 pair doing the same division is reported beside it. |
-| line_rejection | Line rejection: swing changes by ≤5% under a 100 mV, 100 MHz square wave on VDD. | ≤5 % | Swing change for 100 mV on VDD through the tail's output conductance, gds·0.1 V/Iss, tt/ss/ff [%]: conventional 8.73/7.05/11.5; folded 5.4/4.19/6.24; lvfolded 5.84/4.37/6.9; boosted 8.74/6.3/12.1 (an upper bound: it puts the whole 100 mV on the drain of the device under the data pair; ideal bias). | kept | Divide-by-2 at 2 GHz; VDD = corner supply plus a 100 mV peak-to-peak, 100 MHz square wave (50 ps edges, centred on the corner's supply). Swing per output half-period measured as in diff_swing; figure = (max - min) of the settled swing over 20 ns, over the swing without the square wave, in %. |
+| supply_voltage | Supply: 1.8 V ±10%. | 1.62..1.98 V | V_DD,min = V_swing/4 + V_TH + n·V_ov (n = 3 stacked, 2 folded), tt/ss/ff [V]: conventional 1.06/1.13/0.994; folded 0.936/0.94/0.938; lvfolded 0.929/0.943/0.911; boosted 0.945/1.01/0.892. | kept | Every other row is checked with VDD at its corner's supply, and the check corners span 1.62-1.98 V (toggle_2ghz at ss:1.62:125 and ff:1.98:-40). The figure here is the measured minimum supply: the lowest VDD at which the divide-by-2 still toggles correctly at 2 GHz (toggle_2ghz's test) at tt, 27 °C, found by bisection; it must lie at or below 1.62 V. It is printed beside the hand formula V_swing/4 + V_TH + n·V_ov. |
+| tail_current | Tail current: ≤100 µA per latch. | ≤100 uA | Iss from the 1:4 mirror of the 25 µA bias, tt/ss/ff [µA]: conventional 98.2/96.1/99.6; folded 36.5/33.9/42.3; lvfolded 35.1/34.9/36.8; boosted 70.8/70/71.4. | kept | Held at every corner of diff_swing (the swing bench measures both; the brief sets no corner for this row, so it holds wherever the latch runs). Mean of the current through all tail devices of one latch (the sum of every branch to VSS, clocked boost included) over 8 clock periods while toggling in a divide-by-2, bias from the bench's source at its nominal value. |
+| diff_swing | Differential swing: 400 mV ±15%, at tt, ss and ff, from -40 to 125 °C. | 340..460 mV | 2·Iss·RL, tt/ss/ff [mV]: conventional 459/465/462; folded 334/323/383; lvfolded 321/332/333; boosted 324/332/325 (ideal 25 µA bias; RL from op). | kept | Peak-to-peak differential swing: V(Q)-V(QB) settled high minus V(Q)-V(QB) settled low, so 2·Iss·RL; each output moves Iss·RL = 200 mV single-ended. Measured in hold (static), in a divide-by-2 at a 250 MHz clock (real drive) so both states settle: mean of the differential levels sampled a quarter clock period before each slave-opening crossing of CK-CKB at the latch pins (mid hold, where the clock pair is fully steered), high minus low. |
+| toggle_2ghz | Divide-by-2 toggle: correct at a 2 GHz clock, at ss, 1.62 V and 125 °C. | ≤0 errors | Each latch must settle within half a 2 GHz period (250 ps). Output pole 0.69·RL·C_out (device capacitances only: a lower bound), tt/ss/ff [ps]: conventional 11.8/12.7/11.4; folded 17.4/18.9/16.7; lvfolded 17.4/18.9/16.5; boosted 13.9/15.3/12.9; regeneration gm·RL of the hold pair, tt/ss/ff: conventional 1.47/1.21/1.76; folded 1.29/0.987/1.76; lvfolded 1.25/0.978/1.57; boosted 1.57/1.3/2.04. | kept | Two latches in a master-slave loop (slave output crossed back to master input), clocked by the real drive at 2 GHz (a sine into the clock buffer). After 4 ns of start-up, each of the next N (short 16, full 64) output periods must be exactly two clock periods long, with Q-QB crossing zero and reaching at least 70 % of the row diff_swing minimum; errors = number of output periods that do not. |
+| clk_to_q_tt | Clock-to-Q delay: ≤60 ps at tt, ≤90 ps at ss. | ≤60 ps | Lower bound 0.69·RL·C_out at tt [ps]: conventional 11.8; folded 17.4; lvfolded 17.4; boosted 13.9; the clock pair's commutation adds about as much again. | kept | Latch driven by a settled differential D from a CML stage on VDD (an identical latch held transparent, driven by an ideal pulse: levels VDD-Iss·RL and VDD, its own edges), loaded by one identical latch's D input; clock 1 GHz, real drive (a sine into the clock buffer). Delay from the 50 % differential crossing of CK-CKB (the opening edge) to the 50 % differential crossing of Q-QB, for Q rising and falling; the larger of the two. |
+| clk_to_q_ss | Clock-to-Q delay: ≤60 ps at tt, ≤90 ps at ss. | ≤90 ps | Lower bound 0.69·RL·C_out at ss:1.62:125 [ps]: conventional 12.7; folded 18.9; lvfolded 18.9; boosted 15.3. | kept | Latch driven by a settled differential D from a CML stage on VDD (an identical latch held transparent, driven by an ideal pulse: levels VDD-Iss·RL and VDD, its own edges), loaded by one identical latch's D input; clock 1 GHz, real drive (a sine into the clock buffer). Delay from the 50 % differential crossing of CK-CKB (the opening edge) to the 50 % differential crossing of Q-QB, for Q rising and falling; the larger of the two. |
+| offset_3sigma | Input-referred offset: ≤20 mV at 3σ. | ≤20 mV | 3σ of the data pair's ΔV_TH and the load mismatch (Iss/2)·ΔR/R over gm, from a 30-run tt_mm MC of one pair of each: conventional σ(ΔV_TH) 11.3 mV, σ(ΔR/R) 1.75 %, 3σ offset 34.2 mV; folded σ(ΔV_TH) 17.7 mV, σ(ΔR/R) 1.14 %, 3σ offset 53 mV; lvfolded σ(ΔV_TH) 17.7 mV, σ(ΔR/R) 1.14 %, 3σ offset 53 mV; boosted σ(ΔV_TH) 10.9 mV, σ(ΔR/R) 1.78 %, 3σ offset 32.8 mV. | kept | Static track-mode offset: clock held in track (the clock buffer's input held at +0.4 V differential, so its DC output levels are the clock), the differential input DC voltage at which V(Q)-V(QB) = 0, found by a DC sweep of D-DB at the data common mode. Fixed-seed mismatch Monte Carlo (tt_mm, seeds 100..), 30 runs in CI (make mc N=200 for more): 3·σ + |mean|. The decision offset at the track-to-hold edge adds the hold pair's kick-back and is reported beside it. |
+| supply_current_ripple | Supply-current ripple while toggling: ≤15% of the mean. | ≤15 % | Ideal CML draws a constant Iss from VDD: the sum of the two load currents is (2·V_DD - V_Q - V_QB)/RL, so ripple comes only from the output common-mode dip while the tail commutes. A 15 mV dip gives 2·15 mV/2 kΩ = 15 µA, 7.5 % of the 200 µA of a divide-by-2; a sky130_fd_sc_hd latch draws all of its current in spikes (ripple ≫ 100 %). | kept | Peak-to-peak of the VDD pin current of one divide-by-2 (two latches and their bias mirrors; bias source outside) over its mean, over 8 clock periods at 2 GHz after 4 ns settling, with no decoupling capacitance drawn inside the cell, simulated with a 1 ps maximum step and no filtering. Real drive: the clock buffer hangs on its own supply, as the bias block does, so the VDD pin is the divider's only; the buffer's mean current and its own ripple are reported beside the row. The sky130_fd_sc_hd__dlxtp_1 pair doing the same division is reported beside it. |
+| line_rejection | Line rejection: swing changes by ≤5% under a 100 mV, 100 MHz square wave on VDD. | ≤5 % | Swing change for 100 mV on VDD through the tail's output conductance, gds·0.1 V/Iss, tt/ss/ff [%]: conventional 8.73/7.05/11.5; folded 5.4/4.19/6.24; lvfolded 5.84/4.37/6.9; boosted 9.84/7.52/13.3 (an upper bound: it puts the whole 100 mV on the drain of the device under the data pair; ideal bias). | kept | Divide-by-2 at 2 GHz; VDD = corner supply plus a 100 mV peak-to-peak, 100 MHz square wave (50 ps edges, centred on the corner's supply), and the clock buffer, the bias block and both latches all hang on that one VDD (real drive: the clock's common mode moves with the square wave). Swing per output half-period: V(Q)-V(QB) 2 ps before each slave-opening crossing of CK-CKB at the latch pins, level minus the level before; figure = (max - min) of the settled swing over 20 ns, over the swing without the square wave, in %. |
 | bias_psrr | Tail-current PSRR of the bias block: ≥30 dB at 10 MHz. | ≥30 dB | A simple pfet mirror output has ΔI/I = ΔV·g_ds/I ≈ 0.1/V (λ at L = 1 µm): PSRR = -20·log10(1.8 V·0.1/V) = 15 dB; a cascode divides g_ds by g_m·r_o ≈ 20-30, giving 41-45 dB: 30 dB needs a cascoded (or regulated) distribution. | kept | .ac with a 1 V small-signal source on VDD; PSRR = -20·log10(|i_tail/I_tail| / |v_dd/V_DD|), the relative change of one latch's tail current over the relative change of the supply, at 10 MHz, with the bias block driving eight latch tails (each a latch's input mirror and tail held at its operating point). Plotted 1 kHz-1 GHz. |
 | area_latch | Area: ≤400 µm² per latch, ≤2500 µm² for the bias block. | ≤400 um2 | Drawn device area × 8 (contacts, spacing, routing, guard ring) [µm²]: conventional 444 (11 devices); folded 256 (15 devices); lvfolded 271 (21 devices); boosted 434 (12 devices). | kept | Bounding box of the latch's layout including its guard rings (prBoundary if drawn). |
 | area_bias | Area: ≤400 µm² per latch, ≤2500 µm² for the bias block. | ≤2500 um2 | Eight cascoded output mirrors at L ≥ 1 µm, the OTA, the replica and the reference resistor: about 150 µm² of devices, × 8 for a guarded analog block ≈ 1200 µm². | kept | Bounding box of the whole bias block (eight outputs) including its guard rings. |
@@ -27,7 +27,7 @@ The swing is the peak-to-peak of the differential output V(Q) - V(QB): from -Iss
 | tail_matching | — | ≤2 % | measured only (loop and start-up behaviour; no hand figure) | project row (bias issue) | Standard deviation over the mean of the eight tail currents, pooled over a 30-run fixed-seed mismatch Monte Carlo (tt_mm); the worst single deviation is reported beside it. |
 | swing_tracking | — | 340..460 mV | measured only (loop and start-up behaviour; no hand figure) | project row (bias issue) | diff_swing measured with the latch biased by the bias block (one of its eight outputs) instead of an ideal current; the hh/ll corners move RL by its process spread, which the replica must track. |
 | iref_compliance | — | ≥0.25 V | measured only (loop and start-up behaviour; no hand figure) | project row (bias issue) | Headroom the bias block leaves to its reference: VDD - V(IREF) at the DC operating point, with IREF (the bandgap-model reference current, bias_psrr) sourced into the IREF pin from VDD and the block driving its eight latch loads. The pin expects a pfet-type source on VDD (mirror output or cascoded pfet), which needs about 250 mV below VDD to stay in saturation. Checked at every corner where a bench runs the block (the supply range, both temperature ends, hh/ll), with ss:1.62:-40 the worst case. |
-| shift_register | — | ≤0 errors | measured only (loop and start-up behaviour; no hand figure) | project row (bias issue) | Pattern test (write and read): eight latches of the topology on one bias block (VBN0..VBN7), wired as a 4-bit master-slave shift register, clocked by an ideal differential 2 GHz clock with 10 ps edges; D carries PRBS7 (x^7+x^6+1, seed all ones) at CML levels, one bit per clock period. V(Q4)-V(QB4) is sampled 20 ps before each falling clock edge; errors = read bits (after 6 bits of pipeline fill) that differ from the written bit four periods earlier (short 48 bits, full 143). |
+| shift_register | — | ≤0 errors | measured only (loop and start-up behaviour; no hand figure) | project row (bias issue) | Pattern test (write and read): eight latches of the topology on one bias block (VBN0..VBN7), wired as a 4-bit master-slave shift register, clocked by the real drive at 2 GHz: one VCO sine into one clock buffer per master-slave stage, the buffers' tails on a second dicml_bias (the first one's eight outputs carry the eight latches); D carries PRBS7 (x^7+x^6+1, seed all ones) at CML levels, one bit per clock period. V(Q4)-V(QB4) is sampled 20 ps before each falling clock edge; errors = read bits (after 6 bits of pipeline fill) that differ from the written bit four periods earlier (short 48 bits, full 143). |
 
 ## Hand-analysis tables
 
@@ -59,7 +59,7 @@ The swing is the peak-to-peak of the differential output V(Q) - V(QB): from -Iss
 
 | corner | Iss_uA | RL_kohm | swing_mV | VTH_V | Vov_V | VDSsat_tail_V | VDD_min_V | headroom_data_V | headroom_tail_V | gmR_hold | C_out_fF | t_out_ps | line_pct | regenerates |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt:1.8:27 | 70.28 | 2.292 | 322.2 | 0.8521 | 0.003596 | 0.1089 | 0.9434 | 0.7019 | 0.2848 | 1.567 | 8.816 | 13.94 | 8.738 | True |
-| ss:1.62:125 | 68.57 | 2.371 | 325.2 | 0.7998 | 0.03923 | 0.1437 | 0.9987 | 0.6555 | 0.2425 | 1.285 | 9.334 | 15.27 | 6.302 | True |
-| ff:1.98:-40 | 71 | 2.273 | 322.8 | 0.8694 | -0.01989 | 0.08075 | 0.8904 | 0.7169 | 0.3215 | 2.04 | 8.23 | 12.91 | 12.1 | True |
+| tt:1.8:27 | 70.79 | 2.292 | 324.5 | 0.8521 | 0.00399 | 0.1124 | 0.9452 | 0.7015 | 0.1984 | 1.572 | 8.819 | 13.95 | 9.838 | True |
+| ss:1.62:125 | 70.03 | 2.371 | 332.1 | 0.7996 | 0.04084 | 0.1484 | 1.005 | 0.6545 | 0.1567 | 1.302 | 9.344 | 15.29 | 7.523 | True |
+| ff:1.98:-40 | 71.43 | 2.273 | 324.8 | 0.8694 | -0.01964 | 0.0839 | 0.8917 | 0.7166 | 0.2341 | 2.045 | 8.232 | 12.91 | 13.31 | True |
 
