@@ -189,9 +189,6 @@ class BufferClock:
         return (f"real clock: sine into {self.buffer.name}{v}, "
                 f"{'own supply' if self.own_supply else 'on VDD'}")
 
-    def input_cm(self, vdd: float) -> float:
-        return self.buffer.input_cm(vdd)
-
     def defs(self) -> str:
         return block_netlist(self._circuit, self.view)
 
@@ -298,16 +295,18 @@ def data_driver(subckt: str, corner: Corner, clock, data_cm: float, data_period_
     pulse, so D/DB carry the latch's own levels and edges and ride VDD; with the ideal clock, ideal
     ground-referenced pulses at data_cm ± swing/2 as before. Writes nets d/db."""
     pw = data_period_s / 2 - EDGE_S
+
+    def pulses(name: str, p: str, n: str, a: float) -> list[str]:
+        """Differential pulses p/n at data_cm ∓ a, rising p at data_delay_s, every data_period_s/2."""
+        lo, hi = data_cm - a, data_cm + a
+        timing = f"{data_delay_s:.6g} {EDGE_S:g} {EDGE_S:g} {pw:.6g} {data_period_s:.6g}"
+        return [f"V{name} {p} 0 PULSE({lo:.6g} {hi:.6g} {timing})", f"V{name}B {n} 0 PULSE({hi:.6g} {lo:.6g} {timing})"]
+
     if clock.kind == "ideal":
-        hi, lo = data_cm + swing_se / 2, data_cm - swing_se / 2
-        return "\n".join([
-            f"VD d 0 PULSE({lo:.6g} {hi:.6g} {data_delay_s:.6g} {EDGE_S:g} {EDGE_S:g} {pw:.6g} {data_period_s:.6g})",
-            f"VDB db 0 PULSE({hi:.6g} {lo:.6g} {data_delay_s:.6g} {EDGE_S:g} {EDGE_S:g} {pw:.6g} {data_period_s:.6g})"])
+        return "\n".join(pulses("D", "d", "db", swing_se / 2))
     # the driver's own input swings a full CML step (±0.2 V around the data common mode), so it settles
-    a = 0.2
     return "\n".join([
-        f"VDIN din 0 PULSE({data_cm - a:.6g} {data_cm + a:.6g} {data_delay_s:.6g} {EDGE_S:g} {EDGE_S:g} {pw:.6g} {data_period_s:.6g})",
-        f"VDINB dinb 0 PULSE({data_cm + a:.6g} {data_cm - a:.6g} {data_delay_s:.6g} {EDGE_S:g} {EDGE_S:g} {pw:.6g} {data_period_s:.6g})",
+        *pulses("DIN", "din", "dinb", 0.2),
         clock.sources(corner, level=+1, ck="dck", ckb="dckb", tag="D", vbn="vbndck"),
         f"XDRV din dinb dck dckb d db {vbn} vdd vssd {subckt}",
         "VSSD vssd 0 0"])
