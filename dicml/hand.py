@@ -75,9 +75,9 @@ class OpPoint:
     c_out: float        # F, capacitance on one output: next stage's data gate, own hold gate, drains
 
 
-def _dev_vec(inst: str, dev: str, kind: str, what: str) -> str:
-    model = "sky130_fd_pr__nfet_01v8" if kind == "nfet" else "sky130_fd_pr__pfet_01v8"
-    return f"@m.{inst}.x{dev.lower()}.m{model}[{what}]"
+def _dev_vec(inst: str, dev, what: str) -> str:
+    """ngspice vector of an op quantity of Device `dev` (its model: nfet_01v8, _lvt or pfet_01v8)."""
+    return f"@m.{inst}.x{dev.name.lower()}.m{dev.model}[{what}]"
 
 
 def _first(circuit: Circuit, role: str):
@@ -103,21 +103,21 @@ Vdb db 0 {data_cm}
 Vck ck 0 {clock_cm + ck * clock_swing / 4}
 Vckb ckb 0 {clock_cm - ck * clock_swing / 4}"""
         vecs = {
-            "vth": _dev_vec("x1", data.name, data.kind, "vth"),
-            "vgs": _dev_vec("x1", data.name, data.kind, "vgs"),
-            "vds_data": _dev_vec("x1", data.name, data.kind, "vds"),
-            "vdsat_data": _dev_vec("x1", data.name, data.kind, "vdsat"),
-            "vdsat_tail": _dev_vec("x1", tail.name, tail.kind, "vdsat"),
-            "vds_tail": _dev_vec("x1", tail.name, tail.kind, "vds"),
-            "id_data": _dev_vec("x1", data.name, data.kind, "id"),
-            "id_hold": _dev_vec("x1", hold.name, hold.kind, "id"),
-            "gm_hold": _dev_vec("x1", hold.name, hold.kind, "gm"),
-            "gm_data": _dev_vec("x1", data.name, data.kind, "gm"),
-            "gds_tail": _dev_vec("x1", tail.name, tail.kind, "gds"),
-            "cgg_data": _dev_vec("x1", data.name, data.kind, "cgg"),
-            "cgg_hold": _dev_vec("x1", hold.name, hold.kind, "cgg"),
-            "cbd_data": _dev_vec("x1", data.name, data.kind, "capbd"),
-            "cbd_hold": _dev_vec("x1", hold.name, hold.kind, "capbd"),
+            "vth": _dev_vec("x1", data, "vth"),
+            "vgs": _dev_vec("x1", data, "vgs"),
+            "vds_data": _dev_vec("x1", data, "vds"),
+            "vdsat_data": _dev_vec("x1", data, "vdsat"),
+            "vdsat_tail": _dev_vec("x1", tail, "vdsat"),
+            "vds_tail": _dev_vec("x1", tail, "vds"),
+            "id_data": _dev_vec("x1", data, "id"),
+            "id_hold": _dev_vec("x1", hold, "id"),
+            "gm_hold": _dev_vec("x1", hold, "gm"),
+            "gm_data": _dev_vec("x1", data, "gm"),
+            "gds_tail": _dev_vec("x1", tail, "gds"),
+            "cgg_data": _dev_vec("x1", data, "cgg"),
+            "cgg_hold": _dev_vec("x1", hold, "cgg"),
+            "cbd_data": _dev_vec("x1", data, "capbd"),
+            "cbd_hold": _dev_vec("x1", hold, "capbd"),
         }
         lets = "\n".join(f"let {k} = {v}" for k, v in vecs.items())
         control = f"""op
@@ -226,3 +226,114 @@ def offset_estimate(p: OpPoint, sigma_dvth: float, sigma_dr: float) -> float:
     (Iss/2)·ΔR divided by the stage gain gm·RL, in quadrature."""
     sigma = (sigma_dvth ** 2 + ((p.iss / 2) * sigma_dr / p.gm_data) ** 2) ** 0.5
     return 3 * sigma
+
+
+# ---------------------------------------------------------------------------------------------
+# Supply-current ripple and line rejection under the real clock drive (issue 15)
+#
+# Where the VDD pin current goes (KCL over one latch): i_VDD = (2·V_DD - V_Q - V_QB)/RL, the load
+# currents, and every electron they carry ends in VSS, either through the tail device's channel (its
+# DC current I) or as displacement current into a node capacitance to ground. So the pin current
+# moves only when an internal node moves:
+#     i_VDD(t) = I + Σ_k C_k·dV_k/dt          (nodes TAIL, ST, SH, Q, QB; caps to VSS)
+# A sine-like clock commutes the clock pair slowly. The tail node follows the higher clock gate less
+# a V_GS: steered, V_high - V_GS(I); at a crossing both devices carry I/2 at the common mode,
+# V_cm - V_GS(I/2). It dips by about the clock's single-ended amplitude a less
+# V_GS(I) - V_GS(I/2) twice a clock period, and both latches of a divider dip together. Its
+# capacitance is mostly the tail device's drain (junction capbd + overlap cgdo: 26 µm of width at
+# L = 1.5 µm). As |sin|, the dip's slope jumps from -ΔV_T·ω to +ΔV_T·ω at each crossing, so the
+# tail's displacement current swings 2·C_T·ΔV_T·ω peak to peak per latch, and the divider's VDD pin
+# twice that (`tail_displacement_pp`). The source nodes ST/SH float up by ΔV_S while their pair is
+# off and give the charge C_S·ΔV_S back, fast, when it turns on; between master and slave these
+# move in opposite directions and cancel to first order, leaving their rise/fall asymmetry.
+# Line rejection with the clock common mode following VDD: the tail node follows VDD 1:1, so the
+# tail current changes by g_ds·ΔV (the tail's V_DS headroom at 1.62 V sets g_ds); the swing is
+# I·RL once settled, so its static change is the tail current's. At 2 GHz the swing is not settled
+# at ss:1.62:125, and the settling's speed moves with VDD: the rest of the measured figure.
+
+def tail_dip(a_se: float, vgs_full: float, vgs_half: float) -> float:
+    """Tail-node dip at a clock crossing without a clamp (V): a - (V_GS(I) - V_GS(I/2)), ≥ 0."""
+    return max(0.0, a_se - (vgs_full - vgs_half))
+
+
+def tail_displacement_pp(c_tail: float, dv_tail: float, f_clk: float, n_latches: int = 1) -> float:
+    """Peak-to-peak displacement current (A) of n tail nodes dipping by dv_tail as |sin| at each
+    crossing of an f_clk clock: 2·C_T·ΔV_T·ω each, all in phase."""
+    import math
+    return n_latches * 2.0 * c_tail * dv_tail * 2.0 * math.pi * f_clk
+
+
+def line_static_pct(i_tail_lo: float, i_tail_hi: float) -> float:
+    """Static swing change (%) for the 100 mV supply step: the tail current's relative change
+    between VDD - 50 mV and VDD + 50 mV (swing = I·RL once settled)."""
+    return 100.0 * abs(i_tail_hi - i_tail_lo) / (0.5 * (i_tail_hi + i_tail_lo))
+
+
+@dataclass
+class CommutationPoint:
+    corner: Corner
+    v_tail_steered: float     # V, tail node with the clock steered (buffer input held)
+    v_tail_cross: float       # V, tail node with the clock at its crossing (buffer input balanced)
+    v_st_on: float            # V, track source with its pair on (steered into track)
+    v_st_off: float           # V, track source with its pair off (steered into hold)
+    c_tail: float             # F, tail device drain: capbd + cgdo
+    clock_se_amp: float       # V, clock single-ended amplitude a (steered: (V_CK - V_CKB)/2)
+    i_tail: float             # A, tail device current (steered)
+    i_tail_lo: float          # A, at VDD - 50 mV (clock buffer and bias block on the same VDD)
+    i_tail_hi: float          # A, at VDD + 50 mV
+    gds_tail: float           # S
+
+    @property
+    def dv_tail(self) -> float:
+        return self.v_tail_steered - self.v_tail_cross
+
+    @property
+    def dv_source(self) -> float:
+        return self.v_st_off - self.v_st_on
+
+
+def commutation_decks(topology: str, corner: Corner, view: str = "schematic") -> list[runner.Deck]:
+    """Op decks of one latch on the bias block, clocked by its own buffer with the buffer's input
+    held: steered into track (+1), at the crossing (0), steered into hold (-1), and steered into track
+    at VDD ∓ 50 mV (buffer, block and latch on that VDD). D high, DB low at the data levels."""
+    from dicml.benches.common import block_netlist
+    from dicml.benches.divider import BlockBias, BufferClock
+    from dicml.circuits import registry
+    from dicml.corners import Corner as _C
+    topo = registry.get(topology)
+    circuit = topo.circuit()
+    tail = _first(circuit, "tail")
+    out = []
+    for tag, level, dv in (("track", 1, 0.0), ("cross", 0, 0.0), ("hold", -1, 0.0), ("track_lo", 1, -0.05),
+                           ("track_hi", 1, 0.05)):
+        c = _C(corner.process, round(corner.vdd + dv, 4), corner.temp_c)
+        clock = BufferClock(topo.clock_buffer, view)
+        dcm = topo.data_cm(c.vdd)
+        body = "\n".join([
+            f"VDD vdd 0 {c.vdd:g}", "VSS0 vss0 0 0",
+            BlockBias()(["vbn0", *clock.vbn_nets], c),
+            clock.defs(), clock.sources(c, level=level),
+            f"Vd d 0 {dcm + 0.1:.6g}", f"Vdb db 0 {dcm - 0.1:.6g}",
+            f"X1 d db ck ckb q qb vbn0 vdd vss0 {circuit.name}"])
+        vec = {"vt": "v(x1.tail)", "vst": "v(x1.st)", "vck": "v(ck) - v(ckb)",
+               "capbd": _dev_vec("x1", tail, "capbd"), "cgdo": _dev_vec("x1", tail, "cgdo"),
+               "id_tail": _dev_vec("x1", tail, "id"), "gds_tail": _dev_vec("x1", tail, "gds")}
+        lets = "\n".join(f"let {k} = {v}" for k, v in vec.items())
+        control = f"op\n{lets}\nprint {' '.join(vec)}"
+        out.append(runner.Deck(f"hand commutation {circuit.name} {tag} {c} {view}",
+                               deck(f"hand commutation op ({tag})", c, block_netlist(circuit, view), body, control)))
+    return out
+
+
+def commutation_points(topology: str, corners: list[Corner], view: str = "schematic") -> list[CommutationPoint]:
+    decks = [d for c in corners for d in commutation_decks(topology, c, view)]
+    res = runner.run(decks)
+    out = []
+    for i, c in enumerate(corners):
+        tr, cr, ho, lo, hi = (r.values for r in res[5 * i:5 * i + 5])
+        # the tail unit is m copies: the op quantities are per instance of the first copy when
+        # expanded; capbd/cgdo of an m= instance are of the whole device
+        out.append(CommutationPoint(
+            c, tr["vt"], cr["vt"], tr["vst"], ho["vst"], abs(tr["capbd"]) + abs(tr["cgdo"]),
+            abs(tr["vck"]) / 2, abs(tr["id_tail"]), abs(lo["id_tail"]), abs(hi["id_tail"]), abs(tr["gds_tail"])))
+    return out

@@ -46,6 +46,7 @@ def klayout_drc_deck() -> Path:
 
 # Kit device names, one place.
 NFET = "sky130_fd_pr__nfet_01v8"
+NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"   # under LVTN; threshold about 0.2 V below NFET
 PFET = "sky130_fd_pr__pfet_01v8"
 RES_HIGH_PO = "sky130_fd_pr__res_high_po"
 # Smallest drawn finger width and length the kit's nfet_01v8/pfet_01v8 model bins cover (µm): a

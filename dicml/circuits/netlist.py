@@ -25,6 +25,8 @@ class Device:
     nf: fingers (MOS only); w is the total width over all fingers.
     role: a placement hint used by layout ('tail', 'clock', 'data', 'hold', 'load', 'mirror', ...);
           devices that share a role and size form matched groups (pairs, common centroid).
+    vt: threshold flavour of an nfet: '' (nfet_01v8) or 'lvt' (nfet_01v8_lvt: drawn under the LVTN
+        implant layer, threshold about 0.2 V lower; only for nfets).
     """
 
     name: str
@@ -34,6 +36,7 @@ class Device:
     l: float
     nf: int = 1
     role: str = ""
+    vt: str = ""
 
     def __post_init__(self):
         if self.kind not in ("nfet", "pfet", "res"):
@@ -41,6 +44,9 @@ class Device:
         want = 3 if self.kind == "res" else 4
         if len(self.nets) != want:
             raise ValueError(f"device {self.name}: {self.kind} needs {want} nets, got {self.nets}")
+        if self.vt not in ("", "lvt") or (self.vt and self.kind != "nfet"):
+            raise ValueError(f"device {self.name}: threshold flavour {self.vt!r} for a {self.kind}: expected '' "
+                             f"or 'lvt' (nfet only)")
         if self.kind != "res" and (self.w / self.nf < pdk.MOS_MIN_W_UM - 1e-9 or self.l < pdk.MOS_MIN_L_UM - 1e-9):
             raise ValueError(f"device {self.name}: finger {self.w / self.nf:g}/{self.l:g} µm is below the kit's "
                              f"smallest {pdk.MOS_MIN_W_UM}/{pdk.MOS_MIN_L_UM} µm (no model bin)")
@@ -48,7 +54,7 @@ class Device:
     @property
     def model(self) -> str:
         if self.kind == "nfet":
-            return pdk.NFET
+            return pdk.NFET_LVT if self.vt == "lvt" else pdk.NFET
         if self.kind == "pfet":
             return pdk.PFET
         return pdk.res_model_name(self.w)

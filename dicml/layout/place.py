@@ -137,6 +137,24 @@ class _Cells:
                 self.cache[key] = None
         return self.cache[key]
 
+    def lvt(self, cell):
+        """A copy of a MOS cell with LVTN over its diffusion (grown by lvtn.4b across the fingers and
+        to the implant's edge along them): its gates extract as nfet_01v8_lvt. Magic reads the
+        threshold implant per cell, so the LVTN must lie in the device's own cell (a box in the
+        parent cell leaves the gates standard); a copy, since cells are shared by size."""
+        key = ("lvt", cell.name)
+        if key not in self.cache:
+            c = self.ly.create_cell(P._unique(self.ly, cell.name + "_lvt"))
+            c.copy_shapes(cell)
+            for inst in cell.each_inst():
+                c.insert(inst.cell_inst)
+            c.set_property("dicml", cell.property("dicml"))
+            d = c.dbbox_per_layer(self.ly.find_layer(*L.DIFF))
+            e = R.LVTN_ENC_GATE
+            P.box(c, L.LVTN, d.left - R.SDM_ENC_DIFF, d.bottom - e, d.right + R.SDM_ENC_DIFF, d.top + e)
+            self.cache[key] = c
+        return self.cache[key]
+
     def fingers(self, kind, wf, l, cols, gates, bottom, side):
         key = ("fingers", kind, round(wf, 4), round(l, 4), tuple(cols), tuple(gates),
                tuple(sorted(bottom)), tuple(sorted(side.items())))
@@ -149,7 +167,7 @@ class _Cells:
 def _groups(devs: list[Device]) -> list[list[Device]]:
     order, groups = [], {}
     for d in devs:
-        key = (d.kind, d.role, round(d.w, 4), round(d.l, 4), d.nf)
+        key = (d.kind, d.vt, d.role, round(d.w, 4), round(d.l, 4), d.nf)
         if key not in groups:
             groups[key] = []
             order.append(key)
@@ -589,6 +607,10 @@ def _absorb_ends(cells, inner: list[_Unit], rail: str) -> set[str]:
     ends = [("left", inner[0]), ("right", inner[-1])]
     out: set[str] = set()
     for u in {id(x): x for _, x in ends}.values():
+        if u.device is not None and u.device.vt:
+            # a tied dummy finger in a low-threshold device's diffusion would be a standard-threshold
+            # gate within lvtn.3b (0.415 µm) of it: such an end gets a separate dummy cell
+            continue
         sides = {_cell_end(u, s): s for s, x in ends if x is u}
         rail_labels = {k for k, n in u.nets.items() if n == rail}
         want = (0 in sides, 1 in sides)
@@ -602,6 +624,29 @@ def _absorb_ends(cells, inner: list[_Unit], rail: str) -> set[str]:
                 out |= {sides[e] for e, on in ((0, a), (1, b)) if on}
                 break
     return out
+
+
+def _lvtn_boxes(ly, row_items) -> list[db.DBox]:
+    """LVTN (low-threshold implant) over each run of neighbouring low-threshold cells of a row: their
+    diffusion's extent, grown by lvtn.4b across the fingers and to the implant's edge along the row:
+    it joins the LVTN each such cell carries (_Cells.lvt) into one shape across the gaps between
+    them (lvtn.2). A standard device's gate stays at least DEV_GAP plus two end columns away
+    (lvtn.3a, 0.36 µm)."""
+    li = ly.find_layer(*L.DIFF)
+    out, cur = [], None
+    for it in row_items:
+        lvt = isinstance(it, Placed) and it.device is not None and bool(it.device.vt)
+        if not lvt:
+            if cur is not None:
+                out.append(cur)
+            cur = None
+            continue
+        b = it.trans * it.cell.dbbox_per_layer(li)
+        cur = b if cur is None else cur + b
+    if cur is not None:
+        out.append(cur)
+    e, x = R.LVTN_ENC_GATE, R.SDM_ENC_DIFF
+    return [db.DBox(snap(b.left - x), snap(b.bottom - e), snap(b.right + x), snap(b.top + e)) for b in out]
 
 
 def _mos_rows(ly, cells, devs, kind, rail, y0, dummies, placed_out, channel=CHANNEL, row_max_w=ROW_MAX_W,
@@ -657,6 +702,9 @@ def _mos_rows(ly, cells, devs, kind, rail, y0, dummies, placed_out, channel=CHAN
             du[-1].width = du[-1].cell.dbbox().width()
             du[-1].mirror = side == "right"          # the dummies' tie strips face outwards
         items = ([du[0]] if "left" not in absorbed else []) + inner + ([du[-1]] if "right" not in absorbed else [])
+        for u in items:
+            if u.device is not None and u.device.vt:
+                u.cell = cells.lvt(u.cell)
         total = sum(u.width for u in items) + (len(items) - 1) * DEV_GAP
         x = snap(x_center - total / 2)
         start = len(placed_out)
@@ -678,6 +726,8 @@ def _mos_rows(ly, cells, devs, kind, rail, y0, dummies, placed_out, channel=CHAN
             imp_bb += t * u.cell.dbbox_per_layer(li)
             x = snap(x + bb.width() + DEV_GAP)
         placed_out.append(("implant", imp, imp_bb))
+        for b in _lvtn_boxes(ly, placed_out[start:]):
+            placed_out.append(("implant", L.LVTN, b))
         all_bb += row_bb
         if row_boxes is not None:
             row_boxes.append((row_bb + imp_bb, start, len(placed_out)))
