@@ -48,6 +48,12 @@ def write(path: Path = OUT, spec_path=DEFAULT_SPEC, topologies=None) -> Path:
     spec = load_spec(spec_path)
     names = topologies or list(TOPOLOGIES)
     est = estimates(names)
+    # issue 15: the commutation of the stacked latches (tail node on the clock pair) under their buffer
+    stacked = [n for n in names if n in ("conventional", "boosted")]
+    comm = {n: hand.commutation_points(n, [TYPICAL, SLOW, FAST]) for n in stacked}
+
+    def per_comm(fn, digits=3):
+        return "; ".join(f"{n} " + "/".join(_fmt(fn(p), digits) for p in comm[n]) for n in stacked)
 
     def per_topo(key, digits=3, corner=0):
         return "; ".join(f"{n} {_fmt(est[n]['rows'][corner][key], digits)}" for n in names)
@@ -64,8 +70,8 @@ def write(path: Path = OUT, spec_path=DEFAULT_SPEC, topologies=None) -> Path:
         "clk_to_q_ss": f"Lower bound 0.69·RL·C_out at ss:1.62:125 [ps]: {per_topo('t_out_ps', corner=1)}.",
         "offset_3sigma": "3σ of the data pair's ΔV_TH and the load mismatch (Iss/2)·ΔR/R over gm, from a 30-run tt_mm MC of one pair of each: " + "; ".join(
             f"{n} σ(ΔV_TH) {_fmt(est[n]['sigma_dvth_mV'])} mV, σ(ΔR/R) {_fmt(est[n]['sigma_dr_pct'])} %, 3σ offset {_fmt(est[n]['offset_mV'])} mV" for n in names) + ".",
-        "supply_current_ripple": "Ideal CML draws a constant Iss from VDD: the sum of the two load currents is (2·V_DD - V_Q - V_QB)/RL, so ripple comes only from the output common-mode dip while the tail commutes. A 15 mV dip gives 2·15 mV/2 kΩ = 15 µA, 7.5 % of the 200 µA of a divide-by-2; a sky130_fd_sc_hd latch draws all of its current in spikes (ripple ≫ 100 %).",
-        "line_rejection": f"Swing change for 100 mV on VDD through the tail's output conductance, gds·0.1 V/Iss, tt/ss/ff [%]: {per_topo_all('line_pct')} (an upper bound: it puts the whole 100 mV on the drain of the device under the data pair; ideal bias).",
+        "supply_current_ripple": "The VDD pin current is (2·V_DD - V_Q - V_QB)/RL, and every electron of it ends in VSS through the tail's channel (a constant I) or as displacement current into a node capacitance: i_VDD = I + Σ C_k·dV_k/dt. Under the real clock (RC-limited, near a sine) the stacked latches' tail node follows the higher clock gate less a V_GS and dips at every crossing, both latches at once; as |sin| its slope flips from -ΔV_T·ω to +ΔV_T·ω, so each tail swings 2·C_T·ΔV_T·ω peak to peak (dicml.hand.tail_displacement_pp; checked against the divider's transient in tests/test_hand_ripple.py). From ngspice op points with the clock buffer's input held steered and balanced, tt/ss/ff: tail dip ΔV_T [mV] " + per_comm(lambda p: p.dv_tail * 1e3) + "; C_T = capbd + cgdo of the tail device [fF] " + per_comm(lambda p: p.c_tail * 1e15) + "; the divider's two tails alone, 2·2·C_T·ΔV_T·ω over 2·I [%] " + per_comm(lambda p: 100 * hand.tail_displacement_pp(p.c_tail, p.dv_tail, 2e9, 2) / (2 * p.i_tail)) + " (limit 15). The track source floats up by ΔV_S [mV] " + per_comm(lambda p: p.dv_source * 1e3) + " in hold and gives C_S·ΔV_S back at the next opening; master and slave move opposite, so it adds only its rise/fall asymmetry. A sky130_fd_sc_hd latch draws all of its current in spikes (ripple ≫ 100 %).",
+        "line_rejection": f"Swing change for 100 mV on VDD through the tail's output conductance, gds·0.1 V/Iss, tt/ss/ff [%]: {per_topo_all('line_pct')} (an upper bound: it puts the whole 100 mV on the drain of the device under the data pair; ideal bias). Under the real drive the clock's common mode follows VDD and so does the tail node: the tail current's change between VDD ∓ 50 mV (op, buffer and bias block on that VDD), tt/ss/ff [%]: " + per_comm(lambda p: hand.line_static_pct(p.i_tail_lo, p.i_tail_hi)) + "; the settled swing I·RL moves by that much. The rest of the measured figure is the 2 GHz swing's settling, whose speed moves with VDD (docs/notes.md, issue 15).",
         "bias_psrr": "A simple pfet mirror output has ΔI/I = ΔV·g_ds/I ≈ 0.1/V (λ at L = 1 µm): PSRR = -20·log10(1.8 V·0.1/V) = 15 dB; a cascode divides g_ds by g_m·r_o ≈ 20-30, giving 41-45 dB: 30 dB needs a cascoded (or regulated) distribution.",
         "area_latch": "Drawn device area × 8 (contacts, spacing, routing, guard ring) [µm²]: " + "; ".join(f"{n} {_fmt(est[n]['area_um2'])} ({est[n]['devices']} devices)" for n in names) + ".",
         "area_bias": "Eight cascoded output mirrors at L ≥ 1 µm, the OTA, the replica and the reference resistor: about 150 µm² of devices, × 8 for a guarded analog block ≈ 1200 µm².",

@@ -83,3 +83,22 @@ def test_vbn_contract_refuses_a_foreign_length():
     s["mirror"] = dict(s["mirror"], l=1.0)
     with pytest.raises(ValueError, match="VBN-gated device M1"):
         topo.circuit(s)
+
+
+def test_threshold_flavour_only_for_nfets_and_named_in_the_model():
+    from dicml.circuits.netlist import Device
+    assert Device("M2", "nfet", ("d", "g", "s", "VSS"), 2.0, 0.15, 1, "clock", "lvt").model == "sky130_fd_pr__nfet_01v8_lvt"
+    assert Device("M2", "nfet", ("d", "g", "s", "VSS"), 2.0, 0.15).model == "sky130_fd_pr__nfet_01v8"
+    with pytest.raises(ValueError, match="threshold flavour 'lvt' for a pfet"):
+        Device("MP", "pfet", ("d", "g", "s", "VDD"), 2.0, 0.15, 1, "x", "lvt")
+    with pytest.raises(ValueError, match="threshold flavour 'hvt'"):
+        Device("M2", "nfet", ("d", "g", "s", "VSS"), 2.0, 0.15, 1, "clock", "hvt")
+
+
+def test_tail_clamp_option_adds_m8_from_the_tail_into_the_hold_source():
+    topo = registry.get("conventional")
+    s = dict(topo.load_sizes())
+    assert "M8" not in {d.name for d in topo.circuit().devices}      # the committed sizes do not use it
+    s["tail_clamp"] = {"w": 1.0, "l": 0.15, "nf": 1}
+    m8 = {d.name: d for d in topo.circuit(s).devices}["M8"]
+    assert (m8.nets, m8.w, m8.l, m8.vt) == (("SH", "VDD", "TAIL", "VSS"), 1.0, 0.15, "")

@@ -77,3 +77,53 @@ def test_conventional_latch_signs_off_at_other_sizes():
     assert lvs.passed, lvs.line()
     bb = rd.cell(c.name).dbbox()
     assert bb.width() * bb.height() <= AREA_LIMIT_UM2["conventional"], bb
+
+
+# Issue 15's attempts: a low-threshold clock pair (nfet_01v8_lvt, LVTN drawn in the device's own
+# cell: Magic reads the implant per cell) and the tail clamp M8. Signed off as the layout draws them,
+# and the LVTN is shown to matter: without it in the device's cell the gates extract as nfet_01v8
+# and LVS fails.
+LVT_SIZES = {"clock": {"w": 5.0, "l": 0.15, "nf": 2, "vt": "lvt"}, "tail_clamp": {"w": 1.0, "l": 0.15, "nf": 1},
+             "track_bleed": {"w": 0.42, "l": 1.5, "nf": 1}}
+
+
+def _lvt_layout(out, monkeypatch=None):
+    from dicml.circuits.registry import TOPOLOGIES
+    from dicml.layout.cells import layout_circuit, layout_netlist
+    topo = TOPOLOGIES["conventional"]
+    sizes = {k: (dict(v) if isinstance(v, dict) else v) for k, v in topo.load_sizes().items()}
+    sizes.pop("hold_bleed", None)
+    sizes.update(LVT_SIZES)
+    c = topo.circuit(sizes)
+    assert {d.name: d.model for d in c.devices}["M2"] == "sky130_fd_pr__nfet_01v8_lvt"
+    assert [d.nets[:3] for d in c.devices if d.name == "M8"] == [("SH", "VDD", "TAIL")]
+    out.mkdir(parents=True, exist_ok=True)
+    ly, top = layout_circuit(c, verbose=False)
+    gds = out / f"{c.name}.gds"
+    ly.write(str(gds))
+    sch = out / f"{c.name}.spice"
+    sch.write_text(layout_netlist(c, layout_circuit.last_placement).spice())
+    return c, gds, sch
+
+
+def test_low_threshold_clock_pair_and_tail_clamp_sign_off():
+    out = BUILD / "test" / "signoff" / "lvt"
+    c, gds, sch = _lvt_layout(out)
+    k = run_klayout_drc(gds, c.name, verbose=False)
+    m = run_magic_drc(gds, c.name, verbose=False)
+    assert k.passed, k.summary()
+    assert m.passed, m.summary()
+    lvs = run_lvs(gds, c.name, sch, workdir=out / "lvs")
+    assert lvs.passed, lvs.line()
+
+
+def test_lvtn_in_the_parent_cell_only_fails_lvs(monkeypatch):
+    """Planted fault: the device cells without their own LVTN (the row's LVTN box in the parent cell
+    only): Magic extracts standard gates and LVS names the low-threshold class."""
+    from dicml.layout import place
+    monkeypatch.setattr(place._Cells, "lvt", lambda self, cell: cell)
+    out = BUILD / "test" / "signoff" / "lvt_fault"
+    c, gds, sch = _lvt_layout(out)
+    lvs = run_lvs(gds, c.name, sch, workdir=out / "lvs")
+    assert not lvs.passed
+    assert "nfet_01v8_lvt" in lvs.line(), lvs.line()

@@ -5,24 +5,19 @@ on resistor loads: its edges are RC-limited, and its output common mode is set b
 follows the supply the loads hang on. Each latch topology names the buffer that makes the clock
 common mode its clock pair wants (`Topology.clock_buffer`):
 
-* `dicml_clkbuf` (the boosted latch; clock common mode near VDD): an nfet pair
+* `dicml_clkbuf` (stacked latches: conventional, boosted; clock common mode near VDD): an nfet pair
   M1/M2 on an nfet tail M0 of `tail_ratio` tail units gated by VBN (a bias-block output, the same unit
   the latches use), res_high_po loads RL1/RL2 from a shared node VL, and a level-shift res_high_po RC
   from VDD to VL. With the tail current I steered fully:
       output single-ended swing      I·RL            (differential peak-to-peak 2·I·RL)
       output common mode             VDD - I·RC - I·RL/2
   so the clock rides VDD like every CML stage on the same supply.
-* `dicml_clkbuf_rail` (the conventional latch): the same nfet buffer without RC, its loads straight
-  from VDD: the clock's high level is VDD (less the off side's leakage through RL), its common mode
-  VDD - I·RL/2. The conventional latch's tail clamp M8 has its gate at VDD, the clock's high level,
-  so it takes its width's share of the tail current while the clock is steered and the whole tail
-  current at the crossings (issue 15; dicml.circuits.latches.conventional).
 * `dicml_clkbuf_low` (folded latches, pfet clock pair on a low common mode): a pfet pair M1/M2 on a
   pfet tail MPT (`ptail_ratio` copies of the pfet diode MPB, fed by MN0: `feed` gated by VBN), with
   res_high_po loads RL1/RL2 from the outputs to VSS:
       output single-ended swing      I·RL,   common mode  I·RL/2 above VSS.
 
-All track the bias block: I·RL is held by the block's replica against the latch loads (same
+Both track the bias block: I·RL is held by the block's replica against the latch loads (same
 res_high_po, same tail unit), so the clock swing follows the latch swing over the resistor spread.
 
 Pins: IN INB OUT OUTB VBN VDD VSS. OUT follows IN (OUT - OUTB has the sign of IN - INB). The sizes
@@ -39,7 +34,7 @@ from dicml import ROOT
 from dicml.circuits.netlist import Circuit, Device
 
 PINS = ["IN", "INB", "OUT", "OUTB", "VBN", "VDD", "VSS"]
-HIGH, LOW, RAIL = "dicml_clkbuf", "dicml_clkbuf_low", "dicml_clkbuf_rail"
+HIGH, LOW = "dicml_clkbuf", "dicml_clkbuf_low"
 
 
 def _g(sizes: dict, key: str, where: str) -> tuple[float, float, int]:
@@ -63,17 +58,13 @@ def _mos(name, kind, d, g, s, grp, role, ratio=1):
     return Device(name, kind, (d, g, s, body), round(w * ratio, 4), l, nf * ratio, role)
 
 
-def high(sizes: dict, where: str = HIGH, name: str = HIGH) -> Circuit:
-    """The nfet-input buffer: loads from VL, and VL from VDD through the level-shift resistor RC, or
-    with no `rc` in the sizes the loads straight from VDD (module doc)."""
-    c = Circuit(name, list(PINS))
+def high(sizes: dict, where: str = HIGH) -> Circuit:
+    """The nfet-input buffer with the level-shift resistor (module doc)."""
+    c = Circuit(HIGH, list(PINS))
     rw = float(sizes["rl"]["w"])
-    top = "VDD"
-    if "rc" in sizes:
-        top = "VL"
-        c.add(Device("RC", "res", ("VDD", "VL", "VSS"), float(sizes["rc"]["w"]), float(sizes["rc"]["l"]), role="load"))
-    c.add(Device("RL1", "res", (top, "OUTB", "VSS"), rw, float(sizes["rl"]["l"]), role="load"),
-          Device("RL2", "res", (top, "OUT", "VSS"), rw, float(sizes["rl"]["l"]), role="load"))
+    c.add(Device("RC", "res", ("VDD", "VL", "VSS"), float(sizes["rc"]["w"]), float(sizes["rc"]["l"]), role="load"),
+          Device("RL1", "res", ("VL", "OUTB", "VSS"), rw, float(sizes["rl"]["l"]), role="load"),
+          Device("RL2", "res", ("VL", "OUT", "VSS"), rw, float(sizes["rl"]["l"]), role="load"))
     pair = _g(sizes, "pair", where)
     c.add(_mos("M1", "nfet", "OUTB", "IN", "TAIL", pair, "clock"),
           _mos("M2", "nfet", "OUT", "INB", "TAIL", pair, "clock"))
@@ -134,10 +125,6 @@ class Buffer:
 BUFFERS: dict[str, Buffer] = {
     HIGH: Buffer(HIGH, high, "nfet pair, res_high_po loads with a level-shift resistor to VDD: clock common mode "
                              "VDD - I·RC - I·RL/2 (stacked latches)",
-                 input_cm=lambda vdd: vdd - 0.45),
-    RAIL: Buffer(RAIL, lambda sizes, where=RAIL: high(sizes, where, RAIL),
-                 "nfet pair, res_high_po loads straight from VDD: clock high level at VDD, common mode "
-                 "VDD - I·RL/2 (conventional latch, whose tail clamp M8 has its gate at VDD)",
                  input_cm=lambda vdd: vdd - 0.45),
     LOW: Buffer(LOW, low, "pfet pair on a mirrored pfet tail, res_high_po loads to VSS: clock common mode "
                           "I·RL/2 (folded latches)",

@@ -108,7 +108,7 @@ def _track_hold(c: Circuit, sizes: dict, src_track: str, src_hold: str) -> None:
 def conventional(sizes: dict) -> Circuit:
     """Fig. 1: clock pair M2/M3 on the nfet tail M1, track pair M4/M5 and hold pair M6/M7 above; with
     sizes key `tail_clamp`, the tail clamp M8 (TAIL -> SH, gate VDD) that holds the tail node up at the
-    clock crossings (issue 15)."""
+    clock crossings, and `vt: lvt` on the clock group for a low-threshold clock pair (issue 15)."""
     c = Circuit("dicml_latch_conventional", list(PINS))
     _loads(c, sizes)
     _track_hold(c, sizes, "ST", "SH")
@@ -117,20 +117,20 @@ def conventional(sizes: dict) -> Circuit:
           _n("M3", "SH", "CKB", "TAIL", ck, "clock", vt=ckvt))
     _vbn_tails(c, sizes, [("M1", "TAIL", int(sizes.get("tail_ratio", 4)))])
     if "tail_clamp" in sizes:
-        # Tail clamp (issue 15): M8 from TAIL into SH, gate at VDD. The clock that drives the latch is
-        # near a sine (a CML buffer's RC-limited edges); at every crossing both clock gates sit at the
-        # clock's common mode, so without M8 the tail node, which follows the higher clock gate less a
-        # V_GS, dips by most of the clock's single-ended amplitude, and the tail device's drain gives
-        # up its charge C_tail·dV_tail instead of the loads: the VDD pin current dips twice a clock
-        # period (hand.tail_dip, docs/spec-review.md). The clock's high level is VDD (the buffer's
-        # loads hang on VDD) and the clock pair is low-threshold (nfet_01v8_lvt, V_TH about 0.2 V
-        # below M8's): while the clock is steered, M8's V_GS is short of the on clock device's by
-        # that threshold difference and it takes a few per cent (into the hold pair, which steers it
-        # with the held state); at a crossing, with both clock gates the clock's amplitude below its
-        # high level, M8 takes most of the tail current and holds the tail node up.
+        # Tail clamp (issue 15; an option the committed sizes do not use: specs/unmet.yaml, attempts 1
+        # and 2 of supply_current_ripple). M8 from TAIL into SH, gate at VDD. Under a sine-like clock
+        # the tail node follows the higher clock gate less a V_GS and dips at every crossing
+        # (hand.tail_dip); M8, its gate above both clock gates there, takes the tail current over and
+        # holds the node up, so the tail device's drain no longer trades C_T·ΔV_T with the loads. It
+        # also takes a share while the clock is steered (into the hold pair, against the data pair),
+        # unless the clock pair's threshold is lower (`vt: lvt` on the clock group).
         c.add(_n("M8", "SH", "VDD", "TAIL", _g(sizes, "tail_clamp"), "clamp"))
     if "hold_bleed" in sizes:
         # Keep-alive of the regenerating pair: a few µA from a VBN-gated device into SH in both phases.
+        # In track the hold pair no longer floats off, so a supply step at 2 GHz (line rejection at
+        # ss:1.62:125) leaves it regenerating from where it was; measured with ideal sources on the
+        # schematic with the layout's parasitics: 3 µA took line rejection 6.2 -> 5.0 % for +1.5 ps
+        # of clock-to-Q. It counts in tail_current (every branch to VSS).
         c.add(_n("MKH", "SH", "VBN", "VSS", _g(sizes, "hold_bleed"), "bleed"))
     if "track_bleed" in sizes:
         # The same for the track pair's source ST: in hold ST no longer floats up toward the data

@@ -79,12 +79,11 @@ class Topology:
 TOPOLOGIES: dict[str, Topology] = {
     "conventional": Topology(
         "conventional", latches.conventional,
-        # its own buffer (dicml_clkbuf_rail, loads straight from VDD): the clock's high level is VDD,
-        # where the tail clamp M8 has its gate, and its common mode VDD - I·RL/2, about VDD - 0.3
-        # (issue 15; was VDD - 0.45 through the level-shifted dicml_clkbuf)
-        clock_cm=lambda vdd: vdd - 0.3,
-        description="clock pair under track and hold pairs, nfet tail, tail clamp M8 (paper Fig. 1)",
-        clock_buffer="dicml_clkbuf_rail"),
+        # clock pair sources must leave the mirror tail its Vdsat, its drains their own Vdsat under the
+        # data/hold pairs' sources. VDD - 0.45 (was - 0.55): with the wider 6.5/1.5 mirror unit the
+        # tail needs less, and the extracted swing at ss:1.62:125 is 10-20 mV higher than at - 0.55.
+        clock_cm=lambda vdd: vdd - 0.45,
+        description="clock pair under track and hold pairs, nfet tail (paper Fig. 1)"),
     "folded": Topology(
         "folded", latches.folded,
         clock_cm=lambda vdd: 0.2,          # paper eq. 6 wants Vswing/4 = 0.1 V; 0.2 keeps the ±0.2 V clock above VSS

@@ -408,3 +408,60 @@
 - The hold test (`dicml.benches.hold`, the planted cross-coupled-open fault's check) keeps its ideal
   step clock on purpose; in the fault flow the clock buffer stays schematic for both the clean and
   the faulty extracted latch.
+
+## Session 2026-12-17 (second): issue 15, the conventional latch's ripple and line rejection under the real clock (blocked)
+
+All figures below: schematic, short form, divide-by-2 at 2 GHz on the bias block, clock a VCO sine
+through the topology's buffer unless said otherwise (the ripple bench: buffer and block on their own
+supplies). Where a figure is one of `dicml check`'s, the attempt commit named in `specs/unmet.yaml`
+reproduces it (`git checkout <commit> && dicml check --topology conventional --bench ...`); the grids
+were run by editing the decks by hand around those commits and are recorded here only.
+
+**Where the ripple comes from** (dicml/hand.py, `tail_dip`, `tail_displacement_pp`,
+`commutation_points`; tests/test_hand_ripple.py holds them against the transient):
+- KCL: i_VDD = I + Σ C_k·dV_k/dt. The tail device's drain current in the toggling divider fits
+  I0 + g·V_T + C·dV_T/dt with C = 21 / 13 / 11 fF at ss / tt / ff (op: capbd + cgdo = 16.5 / 14.5 /
+  12.8 fF); it swings 37-41 µA p-p per latch, both latches in phase, the largest single part of the
+  86 µA p-p at ss.
+- The tail node follows max(CK, CKB) less a V_GS: op with the buffer's input held steered and
+  balanced gives a 93-110 mV dip (the transient's is 0.73-0.9 of it: the node lags the clock).
+- With the tail device replaced by an ideal current source (no drain capacitance) the ripple is
+  still 29 % (ss) / 31 % (tt, rail buffer): the track sources float up 190-240 mV in hold and dump
+  that charge at the next opening, fast, while the other source's rise is slow.
+- Against the clock's edge (ideal pulses, main's latch, ss): 10 / 30 / 50 / 80 ps edges give
+  16 / 26 / 39 / 49 %; a sine 56 %.
+
+**What was tried** (ripple tt/ss/ff %, clock-to-Q tt ps, line rejection tt/ss/ff %):
+
+| change | ripple | clk-to-Q | line | other rows |
+|---|---|---|---|---|
+| main (level-shifted buffer, VBN bleeds) | 52/43/58 | 44.7 | 10/36/7 | — |
+| attempt 3: buffer loads straight to VDD (clock high = VDD) | 45/29/59 | 45.8 | 8.7/22.5/6.3 | as main |
+| attempt 1: + tail clamp M8 2.5/0.15 (gate VDD → SH) | 6.1/5.3/5.7 | 123.7 | 6.2/14.5/5.4 | swing passes everywhere |
+| clamp 0.5 / 1.0 / 1.5 / 2.5 (rail buffer) | 39/26/48 … 6/5/6 | 60 / 77 / — / 124 | | |
+| attempt 2: LVT clock pair 5/0.15, clamp 1.0, track bleed 0.42 | 6.2/3.1/12.3 | 52.1 | 10/29/6.4 | swing 191-321 mV hot, 11 shift-register errors |
+| LVT clock 4-6, clamp 0.75-1.5 (no bleed) | 10/6/17 … 5/4/9 | 52 … 60 | | ss toggling lost at clock 6/clamp 1.0 |
+| cascode on the tail (ideal gate 0.9-1.1 V, rail buffer) | 33-43 | | | tail squeezed at ss |
+| VSS bleeds ×3 / ×6 (ideal tail, 30 ps edges) | 15.6 / — | | | track bleed ≥ 1 µm breaks the division |
+| buffer 8 / 16 units, level-shifted | 46-64 | | | the clock's common mode drops |
+| two-stage buffer (LVT, clamp 1.0) | 10/6/17 | 56 | | |
+| hold pair 5 / 6 / 8 µm (with attempt 2) | 7/4/13 … 9/6/14 | 58 / 65 / 75 | 7/16/5 … 5/9.5/5 | |
+
+- A clamp with its gate at the clock's high level takes the tail at the crossings, which is what
+  removes the ripple, and a share of it while the clock is steered, which is what costs clock-to-Q:
+  the latch opens only when CK nears its top (an RC approach). Measured from the clock crossing,
+  no placement of it gave both rows: the trade is monotonic over every knob above.
+- The low-threshold pair (V_TH 0.2 V below nfet_01v8 at V_SB = 0.7 V, all corners) moves the
+  clamp's takeover toward the crossing, but at the 250 MHz swing bench's slow crossings both clock
+  halves then conduct at once: the race of issue 23 gets worse (191 mV at ff:1.62:125).
+- Line rejection is not the tail's output conductance under this drive: between VDD ∓ 50 mV the tail
+  current moves 0.6-1.1 % (op). The swing at 2 GHz is not settled at ss:1.62:125 (277-284 mV at
+  1.57 V, 320-330 at 1.67 V, static 365 mV) and the settling speed moves with VDD; a dip at each
+  supply edge adds to it. A stronger hold pair settles it, at clock-to-Q's expense.
+- Kept from the attempts, with tests: `vt: lvt` on a device group (nfet_01v8_lvt, LVTN drawn in the
+  device's own cell: Magic reads the implant per cell, so a box in the parent cell left the gates
+  standard and LVS failed; tests/test_signoff.py plants that), the `tail_clamp` option of the
+  conventional latch, and the hand analysis. The committed latch and its buffer are main's.
+- Attempt 3 (the rail buffer alone) lowers ripple and line rejection at tt and ss (52/43 → 45/29 %,
+  10/36 → 8.7/22.5 %) at the same clock-to-Q (44.7 → 45.8 ps); far from the limits either way, so
+  the committed buffer stays until a design meets the rows.
