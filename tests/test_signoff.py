@@ -53,19 +53,13 @@ RESIZED = {"hold": 5.5, "clock": 4.0, "data": 3.0, "mirror": 6.5}
 
 def test_conventional_latch_signs_off_at_other_sizes():
     from dicml.circuits.registry import TOPOLOGIES
-    from dicml.layout.cells import layout_circuit, layout_netlist
     topo = TOPOLOGIES["conventional"]
     sizes = {k: (dict(v) if isinstance(v, dict) else v) for k, v in topo.load_sizes().items()}
     for k, w in RESIZED.items():
         sizes[k]["w"] = w
     c = topo.circuit(sizes)
     out = BUILD / "test" / "signoff" / "resized"
-    out.mkdir(parents=True, exist_ok=True)
-    ly, top = layout_circuit(c, verbose=False)
-    gds = out / f"{c.name}.gds"
-    ly.write(str(gds))
-    sch = out / f"{c.name}.spice"
-    sch.write_text(layout_netlist(c, layout_circuit.last_placement).spice())
+    gds, sch = _layout_files(c, out)
     k = run_klayout_drc(gds, c.name, verbose=False)
     m = run_magic_drc(gds, c.name, verbose=False)
     assert k.passed, k.summary()
@@ -87,9 +81,20 @@ LVT_SIZES = {"clock": {"w": 5.0, "l": 0.15, "nf": 2, "vt": "lvt"}, "tail_clamp":
              "track_bleed": {"w": 0.42, "l": 1.5, "nf": 1}}
 
 
-def _lvt_layout(out, monkeypatch=None):
-    from dicml.circuits.registry import TOPOLOGIES
+def _layout_files(c, out):
+    """GDS of circuit c as the generator lays it out, and its schematic with the placer's dummies."""
     from dicml.layout.cells import layout_circuit, layout_netlist
+    out.mkdir(parents=True, exist_ok=True)
+    ly, _ = layout_circuit(c, verbose=False)
+    gds = out / f"{c.name}.gds"
+    ly.write(str(gds))
+    sch = out / f"{c.name}.spice"
+    sch.write_text(layout_netlist(c, layout_circuit.last_placement).spice())
+    return gds, sch
+
+
+def _lvt_layout(out):
+    from dicml.circuits.registry import TOPOLOGIES
     topo = TOPOLOGIES["conventional"]
     sizes = {k: (dict(v) if isinstance(v, dict) else v) for k, v in topo.load_sizes().items()}
     sizes.pop("hold_bleed", None)
@@ -97,13 +102,7 @@ def _lvt_layout(out, monkeypatch=None):
     c = topo.circuit(sizes)
     assert {d.name: d.model for d in c.devices}["M2"] == "sky130_fd_pr__nfet_01v8_lvt"
     assert [d.nets[:3] for d in c.devices if d.name == "M8"] == [("SH", "VDD", "TAIL")]
-    out.mkdir(parents=True, exist_ok=True)
-    ly, top = layout_circuit(c, verbose=False)
-    gds = out / f"{c.name}.gds"
-    ly.write(str(gds))
-    sch = out / f"{c.name}.spice"
-    sch.write_text(layout_netlist(c, layout_circuit.last_placement).spice())
-    return c, gds, sch
+    return (c, *_layout_files(c, out))
 
 
 def test_low_threshold_clock_pair_and_tail_clamp_sign_off():
