@@ -43,6 +43,35 @@ def conditions(lines: list[dict]) -> str:
             f"({len(cs)} corner{'s' if len(cs) != 1 else ''}: {', '.join(sorted(map(str, cs)))})")
 
 
+def iref_section(latch: str = "conventional") -> list[str]:
+    """What IREF must be, with the swing_tracking rows of `latch` on the block: its swing and tail
+    current with the bandgap-model IREF (V_BG over a poly resistor) and with a constant IREF."""
+    out = ["", "## What IREF must be", "",
+           "The replica sets the latches' swing to 8·IREF·RL: IREF through the reference resistor RREF0 (a copy "
+           "of RL) against the replica tail (four units) through RRL0 (another copy). So IREF must be a current "
+           "that tracks V_BG over a poly resistor of the same kind (res_high_po, as the bench's model draws it: "
+           "`dicml.benches.bias_psrr.iref_lines`): then 8·IREF·RL = 8·V_BG·RL/R_BG does not move with the sheet "
+           "resistance and the block holds the swing at the hh/ll corners, while the tail current, swing/(2·RL), "
+           "moves against the sheet. From a constant IREF the tail current stays put and the swing follows RL.",
+           ""]
+    rows = ("swing_tracking", "swing_tracking.tail", "swing_tracking.const_iref", "swing_tracking.const_iref_tail")
+    for view in ("extracted", "schematic"):
+        got = {(l["row"], l["corner"]): l for l in load_lines(view) if l["block"] == latch and l["row"] in rows}
+        corners = sorted({c for _, c in got}, key=lambda c: (c[:2], c))
+        if not corners:
+            continue
+        out += [f"The {latch} latch's divide-by-2 on the block ({view} latch; `dicml check --topology {latch} "
+                f"--bench swing_tracking`):", "",
+                "| corner | swing, IREF = V_BG/R (mV) | tail (µA) | swing, constant IREF (mV) | tail (µA) |",
+                "|---|---|---|---|---|"]
+        for c in corners:
+            cells = [f"{got[(r, c)]['value']:.4g}" if (r, c) in got else "—" for r in rows]
+            out.append(f"| {c} | " + " | ".join(cells) + " |")
+        out.append("")
+        break
+    return out
+
+
 def write(block: str, cell: str, circuit, rows_for: str) -> Path:
     spec = load_spec()
     sch = [l for l in load_lines("schematic") if l["block"] in (block, cell)]
@@ -94,6 +123,8 @@ def write(block: str, cell: str, circuit, rows_for: str) -> Path:
                   circuit.name + "` (held for every cell by tests/test_signoff.py in CI)." +
                   (" The schematic view (a design aid) misses " + ", ".join(sch_note) + "." if sch_note else ""))
     out[out.index("STATUS")] = status
+    if block == "dicml_bias":
+        out += iref_section()
     plots = sorted((BUILD / "plots").glob(f"*{block}*.png")) if (BUILD / "plots").exists() else []
     out += ["", "## Plots", "", "Built, not committed (under `build/plots/`, made by the benches above):", ""]
     out += [f"- `{p.relative_to(ROOT)}`" for p in plots] or ["- (none built yet: run the check)"]

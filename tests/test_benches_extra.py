@@ -83,10 +83,42 @@ def test_zero_crossing_linear_and_nearest():
 
 
 def test_summarize_three_sigma_plus_mean():
-    s = offset.summarize([0.001, 0.003, -0.001, 0.001])
+    s = offset.summarize([0.001, 0.003, -0.001, 0.001], n_full=4)
     assert s["mean_mV"] == pytest.approx(1.0)
     assert s["sigma_mV"] == pytest.approx(np.std([1, 3, -1, 1], ddof=1))
-    assert s["figure_mV"] == pytest.approx(3 * s["sigma_mV"] + 1.0)
+    assert s["figure_mV"] == s["point_mV"] == pytest.approx(3 * s["sigma_mV"] + 1.0)
+
+
+def test_sigma_upper_bound_known_answers():
+    """One-sided 90 % chi-square bound on σ: s·sqrt((n-1)/χ²_0.10,n-1). Tabulated χ²_0.10: 19.768 for
+    29 degrees of freedom, 173.90 for 199; a 30-run sample's σ is raised by 21 %, a 200-run one's
+    by 7 %."""
+    assert offset.sigma_upper(10.0, 30) == pytest.approx(10.0 * (29 / 19.768) ** 0.5, rel=1e-3)
+    assert offset.sigma_upper(10.0, 200) == pytest.approx(10.0 * (199 / 173.90) ** 0.5, rel=1e-3)
+    assert offset.sigma_upper(10.0, 30, confidence=0.5) == pytest.approx(10.0 * (29 / 28.336) ** 0.5, rel=1e-3)
+    with pytest.raises(ValueError, match="at least 2 runs"):
+        offset.sigma_upper(10.0, 1)
+
+
+def test_below_the_full_form_the_figure_is_the_upper_bound():
+    """30 runs: the figure is 3·σ_upper + |mean|, above the sample's own 3σ + |mean|; from 200 runs on
+    it is the sample's. A latch whose 30-run sample just passes 20 mV on its point estimate
+    fails the row on the bound."""
+    from dicml.spec import load_spec
+    row = load_spec().rows["offset_3sigma"]
+    rng = np.random.default_rng(7)
+    x = rng.standard_normal(30)
+    x = (x - x.mean()) / x.std(ddof=1)          # sample mean 0, sample σ 1
+    s = offset.summarize(list(x * 6.5e-3))      # σ 6.5 mV: 3σ = 19.5 mV
+    assert s["point_mV"] == pytest.approx(19.5)
+    assert s["figure_mV"] == s["bound_mV"] == pytest.approx(3 * 6.5 * (29 / 19.768) ** 0.5, rel=1e-3)
+    assert row.check(s["point_mV"])[0] and not row.check(s["figure_mV"])[0]
+    big = offset.summarize(list(np.resize(x, 200) * 6.5e-3))
+    assert big["figure_mV"] == big["point_mV"]
+    # just inside and just past the limit on the bound
+    for sigma_mv, ok in ((20.0 / 3 / 1.2113 * 0.995, True), (20.0 / 3 / 1.2113 * 1.005, False)):
+        f = offset.summarize(list(x * sigma_mv * 1e-3))["figure_mV"]
+        assert row.check(f)[0] is ok, (sigma_mv, f)
 
 
 def test_expand_multipliers_gives_one_instance_per_unit():
@@ -197,9 +229,13 @@ def test_offset_run_reports_rows_and_plot(tmp_path, monkeypatch):
     monkeypatch.setattr(offset, "PLOTS", tmp_path)
     ms = offset.run(StandIn(), ["tt"], n=6, chunk=3, decision=False)
     rows = {m.row: m for m in ms}
-    assert set(rows) == {"offset_3sigma", "offset_3sigma.mean", "offset_3sigma.sigma"}
-    assert rows["offset_3sigma"].value == pytest.approx(3 * rows["offset_3sigma.sigma"].value
+    assert set(rows) == {"offset_3sigma", "offset_3sigma.mean", "offset_3sigma.sigma", "offset_3sigma.sigma_upper",
+                         "offset_3sigma.point"}
+    assert rows["offset_3sigma"].value > rows["offset_3sigma.point"].value     # 6 runs: the 90 % bound
+    assert rows["offset_3sigma"].value == pytest.approx(3 * rows["offset_3sigma.sigma_upper"].value
                                                         + abs(rows["offset_3sigma.mean"].value))
+    assert rows["offset_3sigma.point"].value == pytest.approx(3 * rows["offset_3sigma.sigma"].value
+                                                              + abs(rows["offset_3sigma.mean"].value))
     assert list(tmp_path.glob("offset_standin_*N6.png"))
     # the checker's form: spec rows only, same decks (cached), same figure; `runs=` as cli.py passes it
     only = offset.run(StandIn(), ["tt"], runs=6, chunk=3, extras=False, plot=False)

@@ -83,4 +83,9 @@ def run(topology: str, corners=None, view: str = "schematic", short: bool = True
             val = 1e12 * max(rise.max(), fall.max())
             note = f"rise {1e12*rise.max():.1f} ps, fall {1e12*fall.max():.1f} ps; 1 GHz clock, load latch; {how}"
         out.append(Measurement(row_for(c), topology, str(c), val, view, note))
+        # the two edges beside the row (informational), so the report shows each view's own
+        for edge, d in (("rise", rise), ("fall", fall)):
+            if d.size:
+                out.append(Measurement(f"{row_for(c)}.{edge}", topology, str(c), 1e12 * d.max(), view,
+                                       f"Q {'rising' if edge == 'rise' else 'falling'}: worst of {d.size} edges, ps"))
     return out

@@ -2,8 +2,11 @@
 
 Definition (specs/dicml.yaml, offset_3sigma): static track-mode offset: clock held in track, the
 differential input DC voltage at which V(Q)-V(QB) = 0, found by a DC sweep of D-DB at the data
-common mode. Fixed-seed mismatch Monte Carlo (`<process>_mm` model section, seeds 100..), 30 runs in
-CI (`make mc N=200` for more); figure = 3·σ + |mean| in mV.
+common mode. Fixed-seed mismatch Monte Carlo (`<process>_mm` model section, seeds 100..): N_FULL =
+200 runs in the full form, figure = 3·σ + |mean| in mV; below that (CI's 30 runs, N_DEFAULT) the
+figure is the one-sided 90 % upper confidence bound of 3·σ + |mean|, σ bounded by chi-square with
+N-1 degrees of freedom (`sigma_upper`): 30 runs raise σ by 21 %, so a small sample cannot pass a
+latch that a large one fails.
 
 Monte Carlo (verified in shared/TOOLCHAIN.md): for run i the deck does `setseed 100+i` then
 `mc_source` (re-parse: fresh AGAUSS draws), so run i's sample depends only on its seed. The N runs are
@@ -37,7 +40,9 @@ from dicml.corners import Corner
 
 ROW = "offset_3sigma"
 SEED0 = 100
-N_DEFAULT = 30
+N_DEFAULT = 30            # runs of the short form (CI)
+N_FULL = 200              # runs of the full form (the study): from here on the figure is 3σ + |mean| itself
+CONFIDENCE = 0.90         # below N_FULL the figure is this one-sided upper confidence bound of 3σ + |mean|
 CHUNK = 5                 # runs per deck (fixed, so decks and cache keys do not depend on the core count)
 SPAN = 0.1                # V, DC sweep of vid from -SPAN to +SPAN
 STEP = 0.5e-3             # V
@@ -125,12 +130,29 @@ def zero_crossing(x, y) -> float:
     return float(min(cands, key=abs))
 
 
-def summarize(offsets_v) -> dict:
-    """mean, σ (sample, ddof=1) and 3σ+|mean|, all in mV."""
+def sigma_upper(sigma: float, n: int, confidence: float = CONFIDENCE) -> float:
+    """One-sided upper confidence bound of a normal population's σ from the sample σ of n runs:
+    σ·sqrt((n-1)/χ²_{1-confidence, n-1}) (the population's σ lies below it with probability
+    `confidence`)."""
+    from scipy.stats import chi2
+    if n < 2:
+        raise ValueError("a confidence bound on σ needs at least 2 runs")
+    return sigma * math.sqrt((n - 1) / chi2.ppf(1.0 - confidence, n - 1))
+
+
+def summarize(offsets_v, n_full: int = N_FULL) -> dict:
+    """mean, σ (sample, ddof=1), 3σ+|mean| ('point_mV'), the one-sided 90 % upper bound of σ
+    ('sigma_upper_mV', chi-square) and of 3σ+|mean| ('bound_mV'), all in mV. 'figure_mV' is the
+    row's figure: the bound below n_full runs (a small sample cannot pass a latch a large one
+    fails), 3σ+|mean| itself from n_full runs on."""
     o = np.asarray(offsets_v, float) * 1e3
     sigma = float(np.std(o, ddof=1)) if o.size > 1 else 0.0
     mean = float(np.mean(o))
-    return {"n": int(o.size), "mean_mV": mean, "sigma_mV": sigma, "figure_mV": 3 * sigma + abs(mean)}
+    point = 3 * sigma + abs(mean)
+    su = sigma_upper(sigma, int(o.size)) if o.size > 1 else float("inf")
+    bound = 3 * su + abs(mean)
+    return {"n": int(o.size), "mean_mV": mean, "sigma_mV": sigma, "point_mV": point, "sigma_upper_mV": su,
+            "bound_mV": bound, "figure_mV": bound if o.size < n_full else point}
 
 
 def seed_chunks(n: int, chunk: int = CHUNK) -> list[tuple[int, int]]:
@@ -230,11 +252,13 @@ def run(topology, corners=None, view: str = "schematic", short: bool = True, n: 
         decision: bool | None = None, plot: bool = True, chunk: int = CHUNK, runs: int | None = None,
         extras: bool = True, bias=divider.ideal_bias, clock="real") -> list[Measurement]:
     """offset_3sigma per corner (default: the row's corners) from an N-run fixed-seed mismatch MC
-    (N = `n` or `runs`, 30 unless given; `short` does not change N: the definition's CI form is 30 runs).
-    With `extras`, informational rows beside it (not spec rows): 'offset_3sigma.sigma',
-    'offset_3sigma.mean' (mV) and, with `decision`, 'offset_3sigma.decision' (3σ+|mean| of the
-    track-to-hold decision offset, mV)."""
-    n = int(n or runs or N_DEFAULT)
+    (N = `n` or `runs`, else N_DEFAULT = 30 in the short form and N_FULL = 200 in the full form). The
+    figure is 3σ+|mean| from N_FULL runs on, and below that its one-sided 90 % upper confidence
+    bound (σ by chi-square). With `extras`, informational rows beside it (not spec rows):
+    'offset_3sigma.sigma', '.sigma_upper' (the bound on σ), '.mean', '.point' (3σ+|mean| of the
+    sample) (mV) and, with `decision`, 'offset_3sigma.decision' (3σ+|mean| of the track-to-hold
+    decision offset, mV)."""
+    n = int(n or runs or (N_DEFAULT if short else N_FULL))
     # the decision offset (informational, bisection transients) runs in the full form unless asked for
     decision = (not short if decision is None else decision) and extras
     if n < 2:
@@ -245,7 +269,8 @@ def run(topology, corners=None, view: str = "schematic", short: bool = True, n: 
     for c in cs:
         jobs.append(("static", c, static_decks(entry, c, n, view, chunk, bias, clock)))
         if decision:
-            jobs.append(("decision", c, decision_decks(entry, c, n, view, bias=bias, clock=clock)))
+            # informational: its bisection transients cost ~20x a static run, so N_DEFAULT runs at most
+            jobs.append(("decision", c, decision_decks(entry, c, min(n, N_DEFAULT), view, bias=bias, clock=clock)))
     results = runner.run([d for _, _, ds in jobs for d in ds])
     out, k = [], 0
     per_corner: dict[str, dict] = {}
@@ -260,13 +285,20 @@ def run(topology, corners=None, view: str = "schematic", short: bool = True, n: 
             raise RuntimeError(f"offset MC {name} {c}: {len(st)} of {n} runs returned a sweep")
         s = summarize(list(st.values()))
         seeds = f"seeds {SEED0}..{SEED0 + n - 1}"
+        how = ("3sigma+|mean|" if n >= N_FULL else
+               f"{CONFIDENCE:.0%} upper bound of 3sigma+|mean| (sigma <= {s['sigma_upper_mV']:.2f} mV by chi-square; "
+               f"the sample's 3sigma+|mean| {s['point_mV']:.2f} mV)")
         note = (f"mismatch MC ({c.process}_mm) N={n} {seeds}: mean {s['mean_mV']:+.2f} mV, "
-                f"sigma {s['sigma_mV']:.2f} mV, static track-mode DC sweep; {divider.bias_note(bias)}; "
+                f"sigma {s['sigma_mV']:.2f} mV; figure: {how}; static track-mode DC sweep; {divider.bias_note(bias)}; "
                 f"{divider.clock_note(divider.make_clock(clock, entry, view))}")
         out.append(Measurement(ROW, name, str(c), s["figure_mV"], view, note))
         if extras:
             out.append(Measurement(ROW + ".mean", name, str(c), s["mean_mV"], view, f"N={n} {seeds}"))
             out.append(Measurement(ROW + ".sigma", name, str(c), s["sigma_mV"], view, f"N={n} {seeds}"))
+            out.append(Measurement(ROW + ".sigma_upper", name, str(c), s["sigma_upper_mV"], view,
+                                   f"one-sided {CONFIDENCE:.0%} upper bound of sigma, chi-square, N={n}"))
+            out.append(Measurement(ROW + ".point", name, str(c), s["point_mV"], view,
+                                   f"3sigma+|mean| of the N={n} sample"))
         dec_mv = None
         if "decision" in got:
             dec = got["decision"]
@@ -283,7 +315,8 @@ def run(topology, corners=None, view: str = "schematic", short: bool = True, n: 
             p = PLOTS / f"offset_{name}_{view}_{c.name}_N{n}.png"
             histogram(np.array(list(st.values())) * 1e3,
                       f"{name} {view} {c}: N={n} seeds {SEED0}..{SEED0 + n - 1}\nstatic: mean {s['mean_mV']:+.2f} mV, "
-                      f"sigma {s['sigma_mV']:.2f} mV, 3sigma+|mean| {s['figure_mV']:.2f} mV", p, dec_mv)
+                      f"sigma {s['sigma_mV']:.2f} mV, 3sigma+|mean| {s['point_mV']:.2f} mV, "
+                      f"{CONFIDENCE:.0%} bound {s['bound_mV']:.2f} mV", p, dec_mv)
             print(f"  offset histogram: {p}")
     return out
 
@@ -293,7 +326,8 @@ def main(argv=None) -> int:
     import argparse
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--topology", default="conventional")
-    ap.add_argument("-n", "--runs", type=int, default=N_DEFAULT)
+    ap.add_argument("-n", "--runs", type=int, default=N_DEFAULT,
+                    help=f"Monte Carlo runs (below {N_FULL} the figure is the {CONFIDENCE:.0%} upper bound)")
     ap.add_argument("--view", default="schematic")
     ap.add_argument("--corners", default=None)
     ap.add_argument("--no-decision", action="store_true")

@@ -9,6 +9,8 @@ while RL's sheet resistance moves; iref='const' shows the fixed-current case.
 """
 from __future__ import annotations
 
+import numpy as np
+
 from dicml import runner
 from dicml.benches import swing
 from dicml.benches.bias_psrr import iref_lines
@@ -38,7 +40,12 @@ def block_bias(sizes: dict, view: str = "schematic", iref: str = "vbg"):
 
 
 def run(topology: str = "conventional", corners=None, view: str = "schematic", short: bool = True,
-        sizes: dict | None = None, iref: str = "vbg", with_ideal: bool = True, clock="real") -> list[Measurement]:
+        sizes: dict | None = None, iref: str = "vbg", with_ideal: bool = True, with_const: bool = True,
+        clock="real") -> list[Measurement]:
+    """swing_tracking per corner; with `with_const` (and IREF the bandgap model), the same decks with a
+    constant IREF of the same nominal value beside it, as informational rows
+    'swing_tracking.const_iref' (mV) and 'swing_tracking.const_iref_tail' (one latch's mean tail
+    current, µA): what the block would do fed from a reference that does not track the poly sheet."""
     corners = parse_corners(corners or DEFAULT_CORNERS)
     sizes = sizes or bias.load_sizes()
     fn = block_bias(sizes, view, iref)
@@ -47,9 +54,29 @@ def run(topology: str = "conventional", corners=None, view: str = "schematic", s
     if with_ideal:
         decks += [runner.Deck(f"swing_tracking {topology} {c} ideal",
                               swing.make_deck(topology, c, view, short, ideal_bias, clock=clock)) for c in corners]
+    const = with_const and iref != "const"
+    if const:
+        fc = block_bias(sizes, view, "const")
+        decks += [runner.Deck(f"swing_tracking {topology} {c} const IREF",
+                              swing.make_deck(topology, c, view, short, fc, clock=clock)) for c in corners]
     res = runner.run(decks)
     out = []
+    k_const = len(corners) * (2 if with_ideal else 1)
+
+    def tail_ua(result) -> float:
+        t, _, itail, _ = swing.read(result)
+        m = t >= swing.SETTLE_PERIODS / swing.F_CLK
+        return 1e6 * float(np.trapezoid(itail[m], t[m]) / (t[m][-1] - t[m][0]))
+
     for i, c in enumerate(corners):
+        out.append(Measurement("swing_tracking.tail", topology, str(c), tail_ua(res[i]), view,
+                               f"one latch's mean tail current (uA) on the block, IREF {iref}"))
+        if const:
+            h3, l3 = swing.levels(res[k_const + i])
+            out.append(Measurement("swing_tracking.const_iref", topology, str(c), 1e3 * (h3 - l3), view,
+                                   "the same latch and block with a constant IREF (not tracking the poly sheet)"))
+            out.append(Measurement("swing_tracking.const_iref_tail", topology, str(c), tail_ua(res[k_const + i]), view,
+                                   "one latch's mean tail current (uA) with the constant IREF"))
         hi, lo = swing.levels(res[i])
         note = (f"latch {topology} on bias block VBN0/VBN1 (IREF {iref}); "
                 f"{clock_note(make_clock(clock, topology, view))}")

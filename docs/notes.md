@@ -465,3 +465,36 @@ were run by editing the decks by hand around those commits and are recorded here
 - Attempt 3 (the rail buffer alone) lowers ripple and line rejection at tt and ss (52/43 → 45/29 %,
   10/36 → 8.7/22.5 %) at the same clock-to-Q (44.7 → 45.8 ps); far from the limits either way, so
   the committed buffer stays until a design meets the rows.
+
+## Session 2026-12-17 (second, later): issue 27, first part (offset from enough samples; IREF)
+
+- **The extracted Monte Carlo is not systematically low.** Every transistor of the extracted
+  conventional latch draws its own V_TH sample, with the schematic's spread per geometry
+  (tests/test_mismatch_draws.py: 40 seeds, data fingers ~11-13 mV, tail units ~1 mV, no two devices
+  together, |r| ≤ 0.47; a planted still device or shared draw fails the check). On 200 seeds with
+  the block bias and the real clock: conventional σ 12.27 mV schematic / 11.33 extracted, boosted
+  11.61 / 11.28, folded 14.84 / 14.68, lvfolded 14.84 / 14.85. The earlier 8.7 mV (conventional) and
+  8.28 mV (boosted) extracted figures were 30-run samples: with fixed seeds a deck's random stream
+  gives the same 30 draws, and adding the clock buffer to the deck reshuffled them (14.1 mV). The
+  first 30 of the 200 seeds give 9.76 mV extracted (ideal bias): below its population's 11.6 mV by
+  about the sampling spread of 30 runs.
+- **The figure no longer trusts a small sample.** `offset_3sigma` is 3σ + |mean| from 200 runs (the
+  full form, `make study`), and below 200 runs (CI's 30) the one-sided 90 % upper confidence bound of
+  it, σ bounded by chi-square (`dicml.benches.offset.sigma_upper`; 30 runs raise σ by 21 %, 200 by
+  7 %). CI's 30-run figures: 49.97 mV schematic, 51.67 mV extracted (conventional; points 41.4 and
+  42.8). σ, the bound on σ, the mean and the sample's 3σ + |mean| are reported beside the row; the
+  decision offset stays a 30-run figure (its bisection transients cost 20× a static run): 135 / 106
+  mV 3σ + |mean| (schematic / extracted), the hold pair's kick-back at the track-to-hold edge.
+- **Clock-to-Q per edge.** The bench reports `clk_to_q_tt.rise` / `.fall` (and `_ss`) beside the row
+  in each view, so the report shows the extracted run's own edges.
+- **What IREF must be.** `swing_tracking` now runs a constant-IREF copy beside the bandgap-model one
+  and reports each latch's tail current: conventional at tt/hh:1.8:125/ll:1.8:-40/hh:1.8:-40/ll:1.8:125
+  (schematic) swing 402/335/412/423/290 mV with IREF = V_BG/R and 402/281/323/475/50 mV with a
+  constant IREF; tail 98.7/86.2/115.6/87.1/118.4 µA against 98.7/99.5/98.5/96.1/110.4 µA. The bias
+  datasheet states it from the check's lines (`dicml datasheet --block dicml_bias`);
+  tests/test_iref_tracking.py holds the directions and sizes against a lone resistor's value at
+  each corner. The hot hh/ll swings are issue 23's race.
+- Not done in this part: the offset/clock-to-Q trade curve over the data pair's geometry (item 2),
+  the hh/ll corners in the rows and the nominal current that keeps ll under 100 µA (item 3), the
+  5 % margins (item 4). The committed report and datasheets are the last study's; the next
+  `make study` writes the 200-run offsets, the per-edge clock-to-Q rows and the IREF table.

@@ -16,7 +16,7 @@ The swing is the peak-to-peak of the differential output V(Q) - V(QB): from -Iss
 | toggle_2ghz | Divide-by-2 toggle: correct at a 2 GHz clock, at ss, 1.62 V and 125 °C. | ≤0 errors | Each latch must settle within half a 2 GHz period (250 ps). Output pole 0.69·RL·C_out (device capacitances only: a lower bound), tt/ss/ff [ps]: conventional 11.8/12.7/11.4; folded 17.4/18.9/16.7; lvfolded 17.4/18.9/16.5; boosted 13.9/15.3/12.9; regeneration gm·RL of the hold pair, tt/ss/ff: conventional 1.47/1.21/1.76; folded 1.29/0.987/1.76; lvfolded 1.25/0.978/1.57; boosted 1.57/1.3/2.04. | kept | Two latches in a master-slave loop (slave output crossed back to master input), clocked by the real drive at 2 GHz (a sine into the clock buffer). After 4 ns of start-up, each of the next N (short 16, full 64) output periods must be exactly two clock periods long, with Q-QB crossing zero and reaching at least 70 % of the row diff_swing minimum; errors = number of output periods that do not. |
 | clk_to_q_tt | Clock-to-Q delay: ≤60 ps at tt, ≤90 ps at ss. | ≤60 ps | Lower bound 0.69·RL·C_out at tt [ps]: conventional 11.8; folded 17.4; lvfolded 17.4; boosted 13.9; the clock pair's commutation adds about as much again. | kept | Latch driven by a settled differential D from a CML stage on VDD (an identical latch held transparent, driven by an ideal pulse: levels VDD-Iss·RL and VDD, its own edges), loaded by one identical latch's D input; clock 1 GHz, real drive (a sine into the clock buffer). Delay from the 50 % differential crossing of CK-CKB (the opening edge) to the 50 % differential crossing of Q-QB, for Q rising and falling; the larger of the two. |
 | clk_to_q_ss | Clock-to-Q delay: ≤60 ps at tt, ≤90 ps at ss. | ≤90 ps | Lower bound 0.69·RL·C_out at ss:1.62:125 [ps]: conventional 12.7; folded 18.9; lvfolded 18.9; boosted 15.3. | kept | Latch driven by a settled differential D from a CML stage on VDD (an identical latch held transparent, driven by an ideal pulse: levels VDD-Iss·RL and VDD, its own edges), loaded by one identical latch's D input; clock 1 GHz, real drive (a sine into the clock buffer). Delay from the 50 % differential crossing of CK-CKB (the opening edge) to the 50 % differential crossing of Q-QB, for Q rising and falling; the larger of the two. |
-| offset_3sigma | Input-referred offset: ≤20 mV at 3σ. | ≤20 mV | 3σ of the data pair's ΔV_TH and the load mismatch (Iss/2)·ΔR/R over gm, from a 30-run tt_mm MC of one pair of each: conventional σ(ΔV_TH) 11.3 mV, σ(ΔR/R) 1.75 %, 3σ offset 34.2 mV; folded σ(ΔV_TH) 17.7 mV, σ(ΔR/R) 1.14 %, 3σ offset 53 mV; lvfolded σ(ΔV_TH) 17.7 mV, σ(ΔR/R) 1.14 %, 3σ offset 53 mV; boosted σ(ΔV_TH) 10.9 mV, σ(ΔR/R) 1.78 %, 3σ offset 32.8 mV. | kept | Static track-mode offset: clock held in track (the clock buffer's input held at +0.4 V differential, so its DC output levels are the clock), the differential input DC voltage at which V(Q)-V(QB) = 0, found by a DC sweep of D-DB at the data common mode. Fixed-seed mismatch Monte Carlo (tt_mm, seeds 100..), 30 runs in CI (make mc N=200 for more): 3·σ + |mean|. The decision offset at the track-to-hold edge adds the hold pair's kick-back and is reported beside it. |
+| offset_3sigma | Input-referred offset: ≤20 mV at 3σ. | ≤20 mV | 3σ of the data pair's ΔV_TH and the load mismatch (Iss/2)·ΔR/R over gm, from a 30-run tt_mm MC of one pair of each: conventional σ(ΔV_TH) 11.3 mV, σ(ΔR/R) 1.75 %, 3σ offset 34.2 mV; folded σ(ΔV_TH) 17.7 mV, σ(ΔR/R) 1.14 %, 3σ offset 53 mV; lvfolded σ(ΔV_TH) 17.7 mV, σ(ΔR/R) 1.14 %, 3σ offset 53 mV; boosted σ(ΔV_TH) 10.9 mV, σ(ΔR/R) 1.78 %, 3σ offset 32.8 mV. | kept | Static track-mode offset: clock held in track (the clock buffer's input held at +0.4 V differential, so its DC output levels are the clock), the differential input DC voltage at which V(Q)-V(QB) = 0, found by a DC sweep of D-DB at the data common mode. Fixed-seed mismatch Monte Carlo (tt_mm, seeds 100..): 200 runs in the full form (the study), figure 3·σ + |mean|; 30 runs in CI, figure the one-sided 90 % upper confidence bound of 3·σ + |mean| (σ bounded by chi-square with N-1 degrees of freedom, so a small sample cannot pass a latch that a large one fails). σ, mean, both figures and the histogram are reported. The decision offset at the track-to-hold edge (30 runs) adds the hold pair's kick-back and is reported beside it. |
 | supply_current_ripple | Supply-current ripple while toggling: ≤15% of the mean. | ≤15 % | The VDD pin current is (2·V_DD - V_Q - V_QB)/RL, and every electron of it ends in VSS through the tail's channel (a constant I) or as displacement current into a node capacitance: i_VDD = I + Σ C_k·dV_k/dt. Under the real clock (RC-limited, near a sine) the stacked latches' tail node follows the higher clock gate less a V_GS and dips at every crossing, both latches at once; as |sin| its slope flips from -ΔV_T·ω to +ΔV_T·ω, so each tail swings 2·C_T·ΔV_T·ω peak to peak (dicml.hand.tail_displacement_pp; checked against the divider's transient in tests/test_hand_ripple.py). From ngspice op points with the clock buffer's input held steered and balanced, tt/ss/ff: tail dip ΔV_T [mV] conventional 102/92.9/110; boosted 109/102/115; C_T = capbd + cgdo of the tail device [fF] conventional 14.5/16.5/12.8; boosted 12/13.7/10.5; the divider's two tails alone, 2·2·C_T·ΔV_T·ω over 2·I [%] conventional 39.6/40.5/37.8; boosted 46.3/49/42.8 (limit 15). The track source floats up by ΔV_S [mV] conventional 207/240/187; boosted 305/312/311 in hold and gives C_S·ΔV_S back at the next opening; master and slave move opposite, so it adds only its rise/fall asymmetry. A sky130_fd_sc_hd latch draws all of its current in spikes (ripple ≫ 100 %). | kept | Peak-to-peak of the VDD pin current of one divide-by-2 (two latches and their bias mirrors; bias source outside) over its mean, over 8 clock periods at 2 GHz after 4 ns settling, with no decoupling capacitance drawn inside the cell, simulated with a 1 ps maximum step and no filtering. Real drive: the clock buffer hangs on its own supply, as the bias block does, so the VDD pin is the divider's only; the buffer's mean current and its own ripple are reported beside the row. The sky130_fd_sc_hd__dlxtp_1 pair doing the same division is reported beside it. |
 | line_rejection | Line rejection: swing changes by ≤5% under a 100 mV, 100 MHz square wave on VDD. | ≤5 % | Swing change for 100 mV on VDD through the tail's output conductance, gds·0.1 V/Iss, tt/ss/ff [%]: conventional 8.73/7.05/11.5; folded 5.4/4.19/6.24; lvfolded 5.84/4.37/6.9; boosted 9.84/7.52/13.3 (an upper bound: it puts the whole 100 mV on the drain of the device under the data pair; ideal bias). Under the real drive the clock's common mode follows VDD and so does the tail node: the tail current's change between VDD ∓ 50 mV (op, buffer and bias block on that VDD), tt/ss/ff [%]: conventional 0.609/1.14/0.596; boosted 0.586/0.934/0.588; the settled swing I·RL moves by that much. The rest of the measured figure is the 2 GHz swing's settling, whose speed moves with VDD (docs/notes.md, issue 15). | kept | Divide-by-2 at 2 GHz; VDD = corner supply plus a 100 mV peak-to-peak, 100 MHz square wave (50 ps edges, centred on the corner's supply), and the clock buffer, the bias block and both latches all hang on that one VDD (real drive: the clock's common mode moves with the square wave). Swing per output half-period: V(Q)-V(QB) 2 ps before each slave-opening crossing of CK-CKB at the latch pins, level minus the level before; figure = (max - min) of the settled swing over 20 ns, over the swing without the square wave, in %. |
 | bias_psrr | Tail-current PSRR of the bias block: ≥30 dB at 10 MHz. | ≥30 dB | A simple pfet mirror output has ΔI/I = ΔV·g_ds/I ≈ 0.1/V (λ at L = 1 µm): PSRR = -20·log10(1.8 V·0.1/V) = 15 dB; a cascode divides g_ds by g_m·r_o ≈ 20-30, giving 41-45 dB: 30 dB needs a cascoded (or regulated) distribution. | kept | .ac with a 1 V small-signal source on VDD; PSRR = -20·log10(|i_tail/I_tail| / |v_dd/V_DD|), the relative change of one latch's tail current over the relative change of the supply, at 10 MHz, with the bias block driving eight latch tails (each a latch's input mirror and tail held at its operating point). Plotted 1 kHz-1 GHz. |
