@@ -7,7 +7,7 @@ N       ?= 200
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: venv study test check report review hand mc bench sim clean
+.PHONY: venv study test check report review hand mc tradeoff bench sim clean
 .DEFAULT_GOAL := study
 
 venv: $(VENV)/.installed
@@ -39,6 +39,11 @@ hand: venv
 
 mc: venv
 	$(PY) -m dicml mc --runs $(N) $(if $(TOP),--topology $(TOP),)
+
+## The conventional latch's offset (200 runs) against clock-to-Q over the data pair's W and L, extracted:
+## reports/offset_tradeoff.csv and .png (dicml/tradeoff.py; needs make pex TOP=dicml_clkbuf).
+tradeoff: venv
+	$(PY) -m dicml.tradeoff
 
 ## Runner benchmark: dicml's runner against bare `ngspice -b` under xargs -P, same decks, same cores.
 bench: venv

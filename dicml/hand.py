@@ -337,3 +337,26 @@ def commutation_points(topology: str, corners: list[Corner], view: str = "schema
             c, tr["vt"], cr["vt"], tr["vst"], ho["vst"], abs(tr["capbd"]) + abs(tr["cgdo"]),
             abs(tr["vck"]) / 2, abs(tr["id_tail"]), abs(lo["id_tail"]), abs(hi["id_tail"]), abs(tr["gds_tail"])))
     return out
+
+
+# ---------------------------------------------------------------------------------------------
+# Resistor corners (issue 27): the replica holds the swing I·RL (IREF = V_BG/R_poly, so
+# 8·IREF·RL does not move with the sheet); the tail current then moves as 1/RL.
+
+def resistor_corner_current(i_nom: float, rl_nom: float, rl_corner: float) -> float:
+    """Tail current (A) at a resistor corner with the swing held: I·RL constant."""
+    return i_nom * rl_nom / rl_corner
+
+
+def nominal_current_for(i_limit: float, rl_nom: float, rl_low: float) -> float:
+    """The largest nominal tail current (A) that keeps the low-RL corner at or under i_limit."""
+    return i_limit * rl_low / rl_nom
+
+
+def rl_values(rl_w: float, rl_l: float, corners: list[Corner]) -> dict[str, float]:
+    """RL (Ω) of a lone res_high_po of the latch's load size at each corner (ngspice op, 1 V)."""
+    from dicml.circuits.netlist import Device
+    r = Device("RX", "res", ("a", "0", "0"), rl_w, rl_l)
+    decks = [runner.Deck(f"hand RL {c}", deck("lone RL", c, "", r.spice() + "\nVA a 0 1",
+                                             "op\nlet r = -1 / i(VA)\nprint r")) for c in corners]
+    return {str(c): res.value("r") for c, res in zip(corners, runner.run(decks, progress=False))}

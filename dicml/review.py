@@ -52,6 +52,23 @@ def write(path: Path = OUT, spec_path=DEFAULT_SPEC, topologies=None) -> Path:
     stacked = [n for n in names if n in ("conventional", "boosted")]
     comm = {n: hand.commutation_points(n, [TYPICAL, SLOW, FAST]) for n in stacked}
 
+    # issue 27: the resistor corners (RL's sheet spread) and the current the replica then draws
+    from dicml.circuits.registry import TOPOLOGIES as _T
+    from dicml.corners import parse_corners
+    _rl = _T["conventional"].load_sizes()["rl"]
+    rc = parse_corners("tt:1.8:27,hh:1.8:-40,hh:1.8:125,ll:1.8:-40,ll:1.8:125")
+    rlv = hand.rl_values(float(_rl["w"]), float(_rl["l"]), rc)
+    r_tt = rlv["tt:1.8:27"]
+    i_tt = est["conventional"]["rows"][0]["Iss_uA"] if "conventional" in est else 100.0
+    r_low = min(rlv["ll:1.8:-40"], rlv["ll:1.8:125"])
+    corner_text = ("; ".join(f"{c} RL {rlv[c]/1e3:.3g} kΩ ({100*(rlv[c]/r_tt-1):+.0f} %), I {hand.resistor_corner_current(i_tt, r_tt, rlv[c]):.3g} µA"
+                             for c in rlv if c != "tt:1.8:27"))
+    corner_trade = (f"With IREF = V_BG/R the replica holds the swing I·RL at the resistor corners and the tail moves as 1/RL "
+                    f"(hand.resistor_corner_current), conventional from {i_tt:.3g} µA at tt: {corner_text}. Under 100 µA at "
+                    f"ll (95 µA, 5 % margin) the nominal current must be at most "
+                    f"{hand.nominal_current_for(95e-6, r_tt, r_low)*1e6:.3g} µA, and RL {100*(i_tt/(hand.nominal_current_for(95e-6, r_tt, r_low)*1e6)-1):.0f} % "
+                    f"longer to keep the swing: the output time constant RL·C grows as much.")
+
     def per_comm(fn, digits=3):
         return "; ".join(f"{n} " + "/".join(_fmt(fn(p), digits) for p in comm[n]) for n in stacked)
 
@@ -63,7 +80,7 @@ def write(path: Path = OUT, spec_path=DEFAULT_SPEC, topologies=None) -> Path:
 
     hand_text = {
         "supply_voltage": f"V_DD,min = V_swing/4 + V_TH + n·V_ov (n = 3 stacked, 2 folded), tt/ss/ff [V]: {per_topo_all('VDD_min_V')}.",
-        "tail_current": f"Iss from the 1:4 mirror of the 25 µA bias, tt/ss/ff [µA]: {per_topo_all('Iss_uA')}.",
+        "tail_current": f"Iss from the 1:4 mirror of the 25 µA bias, tt/ss/ff [µA]: {per_topo_all('Iss_uA')}. " + corner_trade,
         "diff_swing": f"2·Iss·RL, tt/ss/ff [mV]: {per_topo_all('swing_mV')} (ideal 25 µA bias; RL from op).",
         "toggle_2ghz": f"Each latch must settle within half a 2 GHz period (250 ps). Output pole 0.69·RL·C_out (device capacitances only: a lower bound), tt/ss/ff [ps]: {per_topo_all('t_out_ps')}; regeneration gm·RL of the hold pair, tt/ss/ff: {per_topo_all('gmR_hold')}.",
         "clk_to_q_tt": f"Lower bound 0.69·RL·C_out at tt [ps]: {per_topo('t_out_ps')}; the clock pair's commutation adds about as much again.",

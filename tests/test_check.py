@@ -54,7 +54,8 @@ def test_bench_corners_are_every_corner_of_the_rows_or_exactly_the_given_ones():
     corners = check.bench_corners(SPEC, ("clk_to_q_tt", "clk_to_q_ss"), list(CHECK_CORNERS))
     assert [str(c) for c in corners] == ["tt:1.8:27", "ss:1.62:125", "ff:1.98:-40"]
     assert check.left_out(SPEC, ("diff_swing",), list(CHECK_CORNERS)) == [
-        ("diff_swing", c) for c in ("tt:1.8:-40", "tt:1.8:125", "ss:1.8:-40", "ss:1.98:27", "ff:1.62:125", "ff:1.8:27")]
+        ("diff_swing", c) for c in ("tt:1.8:-40", "tt:1.8:125", "ss:1.8:-40", "ss:1.98:27", "ff:1.62:125", "ff:1.8:27",
+                                    "hh:1.8:-40", "hh:1.8:125", "ll:1.8:-40", "ll:1.8:125")]
 
 
 def test_winner_rule_meets_every_row_then_lowest_ripple():

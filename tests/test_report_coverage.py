@@ -20,7 +20,7 @@ def test_coverage_counts_only_spec_corners_with_a_value():
              line("folded", "diff_swing", "ff:1.98:-40", 300.0)]                              # another block
     cov = {r: (n, m, miss) for r, n, m, miss in report.coverage(SPEC, lines, "conventional", "latch")}
     n, m, miss = cov["diff_swing"]
-    assert (n, m) == (9, 1) and "ss:1.62:125" in miss and "tt:1.8:27" not in miss
+    assert (n, m) == (13, 1) and "ss:1.62:125" in miss and "tt:1.8:27" not in miss
     assert cov["clk_to_q_tt"][:2] == (1, 0)
     assert "bias_psrr" not in cov and "swing_tracking" in cov
     bias = {r for r, *_ in report.coverage(SPEC, lines, "dicml_bias", "bias")}
@@ -44,7 +44,7 @@ def test_report_prints_the_unmet_list_and_the_corner_counts(tmp_path, monkeypatc
     assert "**Not built** (" in out and "**Unmet** (" in out
     for e in entries:
         assert f"- {e.line(SPEC)}" in out
-    assert "| conventional | diff_swing | 9 | 1/9 (not: " in out and " | 2/9 (not: " in out
+    assert "| conventional | diff_swing | 13 | 1/13 (not: " in out and " | 2/13 (not: " in out
 
 
 def test_datasheet_conditions_are_the_measured_corners():

@@ -498,3 +498,21 @@ were run by editing the decks by hand around those commits and are recorded here
   the hh/ll corners in the rows and the nominal current that keeps ll under 100 µA (item 3), the
   5 % margins (item 4). The committed report and datasheets are the last study's; the next
   `make study` writes the 200-run offsets, the per-edge clock-to-Q rows and the IREF table.
+- **Resistor corners in the rows (issue 27, item 3, measured; not yet met).** tail_current and
+  diff_swing list hh and ll at -40 and 125 °C, swing_tracking too (limits unchanged). RL (lone
+  res_high_po 0.69×3.85, ngspice): 2.34 kΩ at tt, +11/+19 % at hh:-40/hh:125, -16/-10 % at
+  ll:-40/ll:125. With IREF = V_BG/R the replica holds I·RL, so the conventional tail goes to
+  115.6/118.4 µA at ll (schematic; hand I·RL-held 117/109 µA), the boosted latch's to 111/113 µA;
+  the folded latches lose their swing at hh/ll (0-253 mV), the conventional latch at ll:1.8:125
+  (254-290 mV, issue 23's race). Holding ll under 95 µA needs at most 79 µA nominal and RL 24 %
+  longer: +24 % on the output time constant, against clock-to-Q's 2.6 ps margin at tt. The new
+  failing corners are in specs/unmet.yaml.
+- **Offset against clock-to-Q (item 2, data pair only; `make tradeoff`, reports/offset_tradeoff.csv
+  and .png).** Extracted, bias block, real clock, 200 runs, tt:1.8:27 — data pair W/L (µm):
+  3.75/0.15 (committed) 34.0 mV at 57.4 ps; 6/0.15 27.4 mV at 65.3 ps; 9/0.15 22.5 mV at 79.4 ps;
+  3.75/0.3 20.2 mV at 77.2 ps; 6/0.3 15.8 mV at 82.7 ps; 9/0.3 11.9 mV at 102.7 ps. σ falls as
+  1/sqrt(W·L) within 10 % (11.33 → 3.90 mV for W·L 0.56 → 2.7 µm²); clock-to-Q grows 23-35 ps per
+  µm² of data gate (the driving latch's output carries it). Reading the curve, 60 ps leaves W·L ≤
+  about 0.68 µm², σ ≥ 10.3 mV, 3σ ≈ 31 mV; 20 mV needs W·L ≈ 1.6 µm² and about 80 ps. The hold
+  pair, the load geometry, the swing, the clock amplitude and the keep-alives are not yet mapped, so
+  no bound is claimed; the points stand as attempts in the offset entries.

@@ -11,7 +11,7 @@ The swing is the peak-to-peak of the differential output V(Q) - V(QB): from -Iss
 | row | brief's figure | our limit | hand estimate (SKY130, 100 µA) | decision | how it is measured |
 |---|---|---|---|---|---|
 | supply_voltage | Supply: 1.8 V ±10%. | 1.62..1.98 V | V_DD,min = V_swing/4 + V_TH + n·V_ov (n = 3 stacked, 2 folded), tt/ss/ff [V]: conventional 1.06/1.13/0.994; folded 0.936/0.94/0.938; lvfolded 0.929/0.943/0.911; boosted 0.945/1.01/0.892. | kept | Every other row is checked with VDD at its corner's supply, and the check corners span 1.62-1.98 V (toggle_2ghz at ss:1.62:125 and ff:1.98:-40). The figure here is the measured minimum supply: the lowest VDD at which the divide-by-2 still toggles correctly at 2 GHz (toggle_2ghz's test) at tt, 27 °C, found by bisection; it must lie at or below 1.62 V. It is printed beside the hand formula V_swing/4 + V_TH + n·V_ov. |
-| tail_current | Tail current: ≤100 µA per latch. | ≤100 uA | Iss from the 1:4 mirror of the 25 µA bias, tt/ss/ff [µA]: conventional 98.2/96.1/99.6; folded 36.5/33.9/42.3; lvfolded 35.1/34.9/36.8; boosted 70.8/70/71.4. | kept | Held at every corner of diff_swing (the swing bench measures both; the brief sets no corner for this row, so it holds wherever the latch runs). Mean of the current through all tail devices of one latch (the sum of every branch to VSS, clocked boost included) over 8 clock periods while toggling in a divide-by-2, bias from the bench's source at its nominal value. |
+| tail_current | Tail current: ≤100 µA per latch. | ≤100 uA | Iss from the 1:4 mirror of the 25 µA bias, tt/ss/ff [µA]: conventional 98.2/96.1/99.6; folded 36.5/33.9/42.3; lvfolded 35.1/34.9/36.8; boosted 70.8/70/71.4. With IREF = V_BG/R the replica holds the swing I·RL at the resistor corners and the tail moves as 1/RL (hand.resistor_corner_current), conventional from 98.2 µA at tt: hh:1.8:-40 RL 2.59 kΩ (+11 %), I 88.5 µA; hh:1.8:125 RL 2.79 kΩ (+19 %), I 82.2 µA; ll:1.8:-40 RL 1.96 kΩ (-16 %), I 117 µA; ll:1.8:125 RL 2.1 kΩ (-10 %), I 109 µA. Under 100 µA at ll (95 µA, 5 % margin) the nominal current must be at most 79.4 µA, and RL 24 % longer to keep the swing: the output time constant RL·C grows as much. | kept | Held at every corner of diff_swing (the swing bench measures both; the brief sets no corner for this row, so it holds wherever the latch runs). Mean of the current through all tail devices of one latch (the sum of every branch to VSS, clocked boost included) over 8 clock periods while toggling in a divide-by-2, bias from the bench's source at its nominal value. |
 | diff_swing | Differential swing: 400 mV ±15%, at tt, ss and ff, from -40 to 125 °C. | 340..460 mV | 2·Iss·RL, tt/ss/ff [mV]: conventional 459/465/462; folded 334/323/383; lvfolded 321/332/333; boosted 324/332/325 (ideal 25 µA bias; RL from op). | kept | Peak-to-peak differential swing: V(Q)-V(QB) settled high minus V(Q)-V(QB) settled low, so 2·Iss·RL; each output moves Iss·RL = 200 mV single-ended. Measured in hold (static), in a divide-by-2 at a 250 MHz clock (real drive) so both states settle: mean of the differential levels sampled a quarter clock period before each slave-opening crossing of CK-CKB at the latch pins (mid hold, where the clock pair is fully steered), high minus low. |
 | toggle_2ghz | Divide-by-2 toggle: correct at a 2 GHz clock, at ss, 1.62 V and 125 °C. | ≤0 errors | Each latch must settle within half a 2 GHz period (250 ps). Output pole 0.69·RL·C_out (device capacitances only: a lower bound), tt/ss/ff [ps]: conventional 11.8/12.7/11.4; folded 17.4/18.9/16.7; lvfolded 17.4/18.9/16.5; boosted 13.9/15.3/12.9; regeneration gm·RL of the hold pair, tt/ss/ff: conventional 1.47/1.21/1.76; folded 1.29/0.987/1.76; lvfolded 1.25/0.978/1.57; boosted 1.57/1.3/2.04. | kept | Two latches in a master-slave loop (slave output crossed back to master input), clocked by the real drive at 2 GHz (a sine into the clock buffer). After 4 ns of start-up, each of the next N (short 16, full 64) output periods must be exactly two clock periods long, with Q-QB crossing zero and reaching at least 70 % of the row diff_swing minimum; errors = number of output periods that do not. |
 | clk_to_q_tt | Clock-to-Q delay: ≤60 ps at tt, ≤90 ps at ss. | ≤60 ps | Lower bound 0.69·RL·C_out at tt [ps]: conventional 11.8; folded 17.4; lvfolded 17.4; boosted 13.9; the clock pair's commutation adds about as much again. | kept | Latch driven by a settled differential D from a CML stage on VDD (an identical latch held transparent, driven by an ideal pulse: levels VDD-Iss·RL and VDD, its own edges), loaded by one identical latch's D input; clock 1 GHz, real drive (a sine into the clock buffer). Delay from the 50 % differential crossing of CK-CKB (the opening edge) to the 50 % differential crossing of Q-QB, for Q rising and falling; the larger of the two. |
