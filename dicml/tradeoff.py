@@ -30,12 +30,20 @@ GRID = [
     ("L0.3", {"data": {"w": 3.75, "l": 0.3, "nf": 2}}),
     ("W6 L0.3", {"data": {"w": 6.0, "l": 0.3, "nf": 2}}),
     ("W9 L0.3", {"data": {"w": 9.0, "l": 0.3, "nf": 4}}),
+    # the hold pair loads Q/QB too: a smaller one buys clock-to-Q to spend on the data pair
+    ("hold3", {"hold": {"w": 3.0, "l": 0.15, "nf": 2}}),
+    ("hold3 W4.5", {"hold": {"w": 3.0, "l": 0.15, "nf": 2}, "data": {"w": 4.5, "l": 0.15, "nf": 2}}),
+    ("hold3 L0.25", {"hold": {"w": 3.0, "l": 0.15, "nf": 2}, "data": {"w": 3.75, "l": 0.25, "nf": 2}}),
+    ("hold3 W4.5 L0.3", {"hold": {"w": 3.0, "l": 0.15, "nf": 2}, "data": {"w": 4.5, "l": 0.3, "nf": 2}}),
+    ("hold5.5", {"hold": {"w": 5.5, "l": 0.15, "nf": 2}}),
+    # a shorter load: less swing (the block's replica keeps its own RL copy), faster output
+    ("RL3.3", {"rl": {"w": 0.69, "l": 3.3}}),
 ]
 RUNS = 200
 OUT_CSV = ROOT / "reports" / "offset_tradeoff.csv"
 OUT_PNG = ROOT / "reports" / "offset_tradeoff.png"
-FIELDS = ["point", "data_w_um", "data_l_um", "data_nf", "data_wl_um2", "offset_3sigma_mV", "sigma_mV", "mean_mV",
-          "clk_to_q_tt_ps", "area_um2"]
+FIELDS = ["point", "data_w_um", "data_l_um", "data_nf", "data_wl_um2", "hold_w_um", "rl_l_um", "offset_3sigma_mV",
+          "sigma_mV", "mean_mV", "clk_to_q_tt_ps", "area_um2"]
 
 
 def variant(k: int, overrides: dict):
@@ -89,7 +97,8 @@ def measure(k: int, label: str, overrides: dict, runs: int = RUNS) -> dict:
            if m.row == "clk_to_q_tt"][0]
     d = sizes["data"]
     return {"point": label, "data_w_um": d["w"], "data_l_um": d["l"], "data_nf": d.get("nf", 1),
-            "data_wl_um2": round(float(d["w"]) * float(d["l"]), 4),
+            "data_wl_um2": round(float(d["w"]) * float(d["l"]), 4), "hold_w_um": sizes["hold"]["w"],
+            "rl_l_um": sizes["rl"]["l"],
             "offset_3sigma_mV": round(off["offset_3sigma"], 2), "sigma_mV": round(off["offset_3sigma.sigma"], 2),
             "mean_mV": round(off["offset_3sigma.mean"], 2), "clk_to_q_tt_ps": round(c2q, 2), "area_um2": round(area, 1)}
 

@@ -36,7 +36,8 @@ wants whole waveforms.
 | `dicml size --topology T ...` | sizes a topology to the table; writes `build/size/T.yaml` (`--write` to replace `designs/T.yaml`) |
 | `dicml report` | writes `reports/comparison.md` from the last checks |
 | `dicml study` / `make study` | every topology and the bias block checked in both views (schematic, extracted), full form, every spec corner, under the real drive with the unmet list held in each; then both views again with the ideal clock (comparison columns); then the report |
-| `make mc N=200` | offset Monte Carlo with N runs |
+| `make mc N=200` | offset Monte Carlo with N runs (below 200 runs the figure is the one-sided 90 % upper bound of 3σ + |mean|) |
+| `make tradeoff` | the conventional latch's offset (200 runs) against clock-to-Q on the extracted view over the data pair's W and L, the hold pair and the load: `reports/offset_tradeoff.csv` and `.png` |
 | `make bench` | runner benchmark: dicml's runner vs bare `ngspice -b` under `xargs -P` |
 | `make gds/drc TOP=<topology or cell>` | layout (own primitives, placer, router) and DRC: KLayout `sky130A_mr.drc` + Magic full DRC + dicml's guard-ring rule |
 | `make lvs/pex TOP=<cell>` | Magic extraction + netgen LVS; Magic R-C extraction into `build/pex/` |

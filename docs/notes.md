@@ -507,12 +507,16 @@ were run by editing the decks by hand around those commits and are recorded here
   (254-290 mV, issue 23's race). Holding ll under 95 µA needs at most 79 µA nominal and RL 24 %
   longer: +24 % on the output time constant, against clock-to-Q's 2.6 ps margin at tt. The new
   failing corners are in specs/unmet.yaml.
-- **Offset against clock-to-Q (item 2, data pair only; `make tradeoff`, reports/offset_tradeoff.csv
-  and .png).** Extracted, bias block, real clock, 200 runs, tt:1.8:27 — data pair W/L (µm):
-  3.75/0.15 (committed) 34.0 mV at 57.4 ps; 6/0.15 27.4 mV at 65.3 ps; 9/0.15 22.5 mV at 79.4 ps;
-  3.75/0.3 20.2 mV at 77.2 ps; 6/0.3 15.8 mV at 82.7 ps; 9/0.3 11.9 mV at 102.7 ps. σ falls as
-  1/sqrt(W·L) within 10 % (11.33 → 3.90 mV for W·L 0.56 → 2.7 µm²); clock-to-Q grows 23-35 ps per
-  µm² of data gate (the driving latch's output carries it). Reading the curve, 60 ps leaves W·L ≤
-  about 0.68 µm², σ ≥ 10.3 mV, 3σ ≈ 31 mV; 20 mV needs W·L ≈ 1.6 µm² and about 80 ps. The hold
-  pair, the load geometry, the swing, the clock amplitude and the keep-alives are not yet mapped, so
-  no bound is claimed; the points stand as attempts in the offset entries.
+- **Offset against clock-to-Q (item 2; `make tradeoff`, reports/offset_tradeoff.csv and .png).**
+  Extracted, bias block, real clock, 200 runs, tt:1.8:27 (offset 3σ+|mean|, clock-to-Q):
+  committed (data 3.75/0.15, hold 4.25, RL 3.85) 34.0 mV, 57.4 ps; data 6/0.15 27.4 mV, 65.3 ps;
+  9/0.15 22.5, 79.4; 3.75/0.3 20.2, 77.2; 6/0.3 15.8, 82.7; 9/0.3 11.9, 102.7. The hold pair loads
+  Q/QB too and is free for offset: hold 3.0 µm 34.7 mV at 49.2 ps, hold 5.5 µm 34.8 mV at 63.6 ps;
+  with hold 3.0 the data pair can grow: 4.5/0.15 32.1 mV at 52.4 ps, 3.75/0.25 25.5 at 64.2,
+  4.5/0.3 18.6 at 72.3. A shorter load (RL 3.3, less swing) 34.9 mV at 51.4 ps. σ falls as
+  1/sqrt(W·L) within 10 %; clock-to-Q grows 23-35 ps per µm² of data gate. No point holds 20 mV at
+  60 ps: the best under 60 ps is near 30 mV (hold 3.0, data 4.5/0.15 to 0.2), 20 mV costs about
+  70 ps. The hold pair 3.0 point buys 8 ps of clock-to-Q at no offset cost, but its swing,
+  line-rejection and race rows are not measured yet (the hold pair held the swing at ss:1.62:125),
+  so the committed latch is unchanged; the swing target, clock amplitude and keep-alives are not
+  mapped, and no bound is claimed: the points stand as attempts in the offset entry.
