@@ -68,21 +68,14 @@ def variant(k: int, overrides: dict):
 def extract(key: str) -> float:
     """Lay out and extract the variant; returns its area (µm²)."""
     from dicml.circuits import registry
-    from dicml.layout.cells import layout_circuit, layout_netlist
+    from dicml.layout.cells import write_circuit
     from dicml.verify import pex
     c = registry.get(key).circuit()
-    out = BUILD / "tradeoff" / c.name
-    out.mkdir(parents=True, exist_ok=True)
-    ly, top = layout_circuit(c, verbose=False)
-    gds = out / f"{c.name}.gds"
-    ly.write(str(gds))
-    sch = out / f"{c.name}.spice"
-    sch.write_text(layout_netlist(c, layout_circuit.last_placement).spice())
+    gds, sch, area = write_circuit(c, BUILD / "tradeoff" / c.name, verbose=False)
     r = pex.run_pex(gds, c.name, sch, outdir=BUILD / "pex" / c.name, simulate=False)
     if not r.passed:
         raise RuntimeError(f"{c.name}: {r.line()}")
-    bb = top.dbbox()
-    return bb.width() * bb.height()
+    return area
 
 
 def measure(k: int, label: str, overrides: dict, runs: int = RUNS) -> dict:

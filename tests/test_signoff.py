@@ -83,13 +83,8 @@ LVT_SIZES = {"clock": {"w": 5.0, "l": 0.15, "nf": 2, "vt": "lvt"}, "tail_clamp":
 
 def _layout_files(c, out):
     """GDS of circuit c as the generator lays it out, and its schematic with the placer's dummies."""
-    from dicml.layout.cells import layout_circuit, layout_netlist
-    out.mkdir(parents=True, exist_ok=True)
-    ly, _ = layout_circuit(c, verbose=False)
-    gds = out / f"{c.name}.gds"
-    ly.write(str(gds))
-    sch = out / f"{c.name}.spice"
-    sch.write_text(layout_netlist(c, layout_circuit.last_placement).spice())
+    from dicml.layout.cells import write_circuit
+    gds, sch, _ = write_circuit(c, out, verbose=False)
     return gds, sch
 
 

@@ -341,14 +341,23 @@ def build(name: str, outdir: Path) -> tuple[Path, str]:
                 break
     if circ is None:
         raise KeyError(f"unknown cell {name!r}; known: {', '.join(makers)}")
-    ly, top = layout_circuit(circ)
+    gds, _, _ = write_circuit(circ, outdir)
+    print(f"GDS {gds} (top {circ.name})")
+    return gds, circ.name
+
+
+def write_circuit(circ: Circuit, outdir: Path, verbose: bool = True):
+    """Lay out `circ` into <outdir>/<cell>.gds and write <outdir>/<cell>.spice (the schematic as laid
+    out, the placer's dummies included); returns (gds path, spice path, area in µm² of the top cell's
+    bounding box)."""
+    outdir = Path(outdir)
+    ly, top = layout_circuit(circ, verbose=verbose)
     outdir.mkdir(parents=True, exist_ok=True)
     gds = outdir / f"{circ.name}.gds"
     ly.write(str(gds))
-    full = layout_netlist(circ, layout_circuit.last_placement)
-    (outdir / f"{circ.name}.spice").write_text(full.spice())
-    print(f"GDS {gds} (top {circ.name})")
-    return gds, circ.name
+    sch = outdir / f"{circ.name}.spice"
+    sch.write_text(layout_netlist(circ, layout_circuit.last_placement).spice())
+    return gds, sch, area_um2(top)
 
 
 def main(argv=None) -> int:
