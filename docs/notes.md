@@ -424,7 +424,8 @@ were run by editing the decks by hand around those commits and are recorded here
   12.8 fF); it swings 37-41 µA p-p per latch, both latches in phase, the largest single part of the
   86 µA p-p at ss.
 - The tail node follows max(CK, CKB) less a V_GS: op with the buffer's input held steered and
-  balanced gives a 93-110 mV dip (the transient's is 0.73-0.9 of it: the node lags the clock).
+  balanced gives a 93-110 mV dip (the transient's is 0.73-1.19 of it: the node lags the clock at
+  ss:1.62:125 and overshoots at ff:1.98:-40).
 - With the tail device replaced by an ideal current source (no drain capacitance) the ripple is
   still 29 % (ss) / 31 % (tt, rail buffer): the track sources float up 190-240 mV in hold and dump
   that charge at the next opening, fast, while the other source's rise is slow.
