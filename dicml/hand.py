@@ -16,6 +16,7 @@ point) for the hold pair's gm.
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 from dicml import runner
@@ -259,7 +260,6 @@ def tail_dip(a_se: float, vgs_full: float, vgs_half: float) -> float:
 def tail_displacement_pp(c_tail: float, dv_tail: float, f_clk: float, n_latches: int = 1) -> float:
     """Peak-to-peak displacement current (A) of n tail nodes dipping by dv_tail as |sin| at each
     crossing of an f_clk clock: 2·C_T·ΔV_T·ω each, all in phase."""
-    import math
     return n_latches * 2.0 * c_tail * dv_tail * 2.0 * math.pi * f_clk
 
 
@@ -303,11 +303,11 @@ def commutation_decks(topology: str, corner: Corner, view: str = "schematic") ->
     topo = registry.get(topology)
     circuit = topo.circuit()
     tail = _first(circuit, "tail")
+    clock = BufferClock(topo.clock_buffer, view)
     out = []
     for tag, level, dv in (("track", 1, 0.0), ("cross", 0, 0.0), ("hold", -1, 0.0), ("track_lo", 1, -0.05),
                            ("track_hi", 1, 0.05)):
         c = _C(corner.process, round(corner.vdd + dv, 4), corner.temp_c)
-        clock = BufferClock(topo.clock_buffer, view)
         dcm = topo.data_cm(c.vdd)
         body = "\n".join([
             f"VDD vdd 0 {c.vdd:g}", "VSS0 vss0 0 0",

@@ -39,6 +39,24 @@ def estimates(topologies, corners=(TYPICAL, SLOW, FAST)) -> dict:
     return out
 
 
+def _resistor_corner_text(i_tt_ua: float) -> str:
+    """Issue 27: RL's sheet spread at the hh/ll corners (ngspice, the conventional latch's load) and
+    the tail current the replica then draws from i_tt_ua at tt, with the nominal current that keeps
+    ll at 95 µA."""
+    from dicml.circuits.registry import TOPOLOGIES
+    from dicml.corners import parse_corners
+    rl = TOPOLOGIES["conventional"].load_sizes()["rl"]
+    rlv = hand.rl_values(float(rl["w"]), float(rl["l"]), parse_corners("tt:1.8:27,hh:1.8:-40,hh:1.8:125,ll:1.8:-40,ll:1.8:125"))
+    r_tt = rlv["tt:1.8:27"]
+    i_max_ua = hand.nominal_current_for(95e-6, r_tt, min(rlv["ll:1.8:-40"], rlv["ll:1.8:125"])) * 1e6
+    corners = "; ".join(f"{c} RL {rlv[c]/1e3:.3g} kΩ ({100*(rlv[c]/r_tt-1):+.0f} %), "
+                        f"I {hand.resistor_corner_current(i_tt_ua, r_tt, rlv[c]):.3g} µA" for c in rlv if c != "tt:1.8:27")
+    return (f"With IREF = V_BG/R the replica holds the swing I·RL at the resistor corners and the tail moves as 1/RL "
+            f"(hand.resistor_corner_current), conventional from {i_tt_ua:.3g} µA at tt: {corners}. Under 100 µA at "
+            f"ll (95 µA, 5 % margin) the nominal current must be at most {i_max_ua:.3g} µA, and RL "
+            f"{100*(i_tt_ua/i_max_ua-1):.0f} % longer to keep the swing: the output time constant RL·C grows as much.")
+
+
 def _fmt(v, digits=3):
     return f"{v:.{digits}g}"
 
@@ -52,22 +70,7 @@ def write(path: Path = OUT, spec_path=DEFAULT_SPEC, topologies=None) -> Path:
     stacked = [n for n in names if n in ("conventional", "boosted")]
     comm = {n: hand.commutation_points(n, [TYPICAL, SLOW, FAST]) for n in stacked}
 
-    # issue 27: the resistor corners (RL's sheet spread) and the current the replica then draws
-    from dicml.circuits.registry import TOPOLOGIES as _T
-    from dicml.corners import parse_corners
-    _rl = _T["conventional"].load_sizes()["rl"]
-    rc = parse_corners("tt:1.8:27,hh:1.8:-40,hh:1.8:125,ll:1.8:-40,ll:1.8:125")
-    rlv = hand.rl_values(float(_rl["w"]), float(_rl["l"]), rc)
-    r_tt = rlv["tt:1.8:27"]
-    i_tt = est["conventional"]["rows"][0]["Iss_uA"] if "conventional" in est else 100.0
-    r_low = min(rlv["ll:1.8:-40"], rlv["ll:1.8:125"])
-    corner_text = ("; ".join(f"{c} RL {rlv[c]/1e3:.3g} kΩ ({100*(rlv[c]/r_tt-1):+.0f} %), I {hand.resistor_corner_current(i_tt, r_tt, rlv[c]):.3g} µA"
-                             for c in rlv if c != "tt:1.8:27"))
-    corner_trade = (f"With IREF = V_BG/R the replica holds the swing I·RL at the resistor corners and the tail moves as 1/RL "
-                    f"(hand.resistor_corner_current), conventional from {i_tt:.3g} µA at tt: {corner_text}. Under 100 µA at "
-                    f"ll (95 µA, 5 % margin) the nominal current must be at most "
-                    f"{hand.nominal_current_for(95e-6, r_tt, r_low)*1e6:.3g} µA, and RL {100*(i_tt/(hand.nominal_current_for(95e-6, r_tt, r_low)*1e6)-1):.0f} % "
-                    f"longer to keep the swing: the output time constant RL·C grows as much.")
+    corner_trade = _resistor_corner_text(est["conventional"]["rows"][0]["Iss_uA"]) if "conventional" in est else ""
 
     def per_comm(fn, digits=3):
         return "; ".join(f"{n} " + "/".join(_fmt(fn(p), digits) for p in comm[n]) for n in stacked)

@@ -65,6 +65,12 @@ def read(result):
     return t, v, i, vck
 
 
+def tail_current(t, i) -> float:
+    """Mean of one latch's ground current i(VSS1) (A) over the settled part of a swing deck's run."""
+    m = t >= SETTLE_PERIODS / F_CLK
+    return float(np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0]))
+
+
 def levels(result) -> tuple[float, float]:
     """swing_levels of a swing deck's run."""
     t, v, _, vck = read(result)
@@ -80,16 +86,12 @@ def run(topology: str, corners=None, view: str = "schematic", short: bool = True
     decks = [runner.Deck(f"swing {topology} {c} {view}", make_deck(topology, c, view, short, bias, sizes, clock))
              for c in corners]
     out = []
-    t0 = SETTLE_PERIODS / F_CLK
     how = f"{bias_note(bias)}; {clock_note(make_clock(clock, topology, view))}"
     for c, r in zip(corners, runner.run(decks)):
         t, v, i, vck = read(r)
         hi, lo = swing_levels(t, v, vck)
         out.append(Measurement("diff_swing", topology, str(c), 1e3 * (hi - lo), view,
                                f"hold levels {1e3*hi:+.0f}/{1e3*lo:+.0f} mV, divide-by-2 at 250 MHz; {how}"))
-        m = t >= t0
-        span = t[m][-1] - t[m][0]
-        itail = float(np.trapezoid(i[m], t[m]) / span)
-        out.append(Measurement("tail_current", topology, str(c), 1e6 * itail, view,
+        out.append(Measurement("tail_current", topology, str(c), 1e6 * tail_current(t, i), view,
                                f"mean i(VSS) of one latch (all VBN-gated tails) while toggling; {how}"))
     return out

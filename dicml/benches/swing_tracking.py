@@ -9,8 +9,6 @@ while RL's sheet resistance moves; iref='const' shows the fixed-current case.
 """
 from __future__ import annotations
 
-import numpy as np
-
 from dicml import runner
 from dicml.benches import swing
 from dicml.benches.bias_psrr import iref_lines
@@ -65,8 +63,7 @@ def run(topology: str = "conventional", corners=None, view: str = "schematic", s
 
     def tail_ua(result) -> float:
         t, _, itail, _ = swing.read(result)
-        m = t >= swing.SETTLE_PERIODS / swing.F_CLK
-        return 1e6 * float(np.trapezoid(itail[m], t[m]) / (t[m][-1] - t[m][0]))
+        return 1e6 * swing.tail_current(t, itail)
 
     for i, c in enumerate(corners):
         out.append(Measurement("swing_tracking.tail", topology, str(c), tail_ua(res[i]), view,
