@@ -707,16 +707,23 @@ def _row(fault, check, expected, clean, faulty, pattern) -> CheckRow:
     return cr
 
 
+def _limit(row: str) -> str:
+    """The spec row's limit as the checker prints it (the one table, specs/dicml.yaml)."""
+    from dicml.spec import load_spec
+    return load_spec().rows[row].limit_text()
+
+
 # The expected failure reasons (regular expressions on the one-line verdicts); tests assert these.
+# The limits come from the spec: a verdict against any other limit does not match.
 EXPECTED = {
-    ("tail_half_width", "spec diff_swing"): r"^diff_swing [-\d.e+]+ mV outside 340\.\.460 mV",
-    ("tail_half_width", "spec clk_to_q_tt"): r"^clk_to_q_tt ([-\d.e+]+|inf) ps outside ≤60 ps",
-    ("tail_half_width", "spec toggle_2ghz"): r"^toggle_2ghz [1-9]\d* errors outside ≤0 errors",
+    ("tail_half_width", "spec diff_swing"): r"^diff_swing [-\d.e+]+ mV outside " + re.escape(_limit("diff_swing")),
+    ("tail_half_width", "spec clk_to_q_tt"): r"^clk_to_q_tt ([-\d.e+]+|inf) ps outside " + re.escape(_limit("clk_to_q_tt")),
+    ("tail_half_width", "spec toggle_2ghz"): r"^toggle_2ghz [1-9]\d* errors outside " + re.escape(_limit("toggle_2ghz")),
     ("cross_coupled_open", "LVS"): r"^LVS FAIL \S+: .*(nets layout \d+ vs schematic \d+|[Nn]etlists do not match|"
                                    r"[Gg]raphs do not match|unmatched)",
     ("cross_coupled_open", "hold test (PEX)"): r"^HOLD FAIL \S+ .*state [+-] lost",
     ("output_short_vdd", "LVS"): r"^LVS FAIL \S+: .*pin mismatch: schematic pins not ports in layout.*\b(Q|VDD)\b",
-    ("output_short_vdd", "spec diff_swing (PEX)"): r"^diff_swing [-\d.e+]+ mV outside 340\.\.460 mV",
+    ("output_short_vdd", "spec diff_swing (PEX)"): r"^diff_swing [-\d.e+]+ mV outside " + re.escape(_limit("diff_swing")),
     ("poly_spacing", "KLayout DRC"): r"^DRC FAIL \S+: \d+ violations \(.*\bpoly\.2 x\d+",
     ("guard_ring_deleted", "guard-ring rule"): r"^GUARDRING FAIL (\S+): \1: GR\.1 substrate ring: left side open at x<",
 }
@@ -727,8 +734,8 @@ EXPECTED = {
 # the divide-by-2 at 2 GHz (toggle_2ghz) fails. Remove the entry to make clk_to_q_tt required again.
 INFORMATIONAL = {("tail_half_width", "spec clk_to_q_tt")}
 EXPECTED_TEXT = {
-    ("tail_half_width", "spec diff_swing"): "FAIL: swing outside 340..460 mV",
-    ("tail_half_width", "spec clk_to_q_tt"): "FAIL: delay > 60 ps",
+    ("tail_half_width", "spec diff_swing"): f"FAIL: swing outside {_limit('diff_swing')}",
+    ("tail_half_width", "spec clk_to_q_tt"): f"FAIL: delay outside {_limit('clk_to_q_tt')}",
     ("tail_half_width", "spec toggle_2ghz"): "FAIL: no divide-by-2 at 2 GHz",
     ("cross_coupled_open", "LVS"): "FAIL: netlists differ",
     ("cross_coupled_open", "hold test (PEX)"): "FAIL: state lost in hold",

@@ -360,3 +360,47 @@ def rl_values(rl_w: float, rl_l: float, corners: list[Corner]) -> dict[str, floa
     decks = [runner.Deck(f"hand RL {c}", deck("lone RL", c, "", r.spice() + "\nVA a 0 1",
                                              "op\nlet r = -1 / i(VA)\nprint r")) for c in corners]
     return {str(c): res.value("r") for c, res in zip(corners, runner.run(decks, progress=False))}
+
+
+# ---------------------------------------------------------------------------------------------
+# Offset against clock-to-Q (issue 27): what 3σ + |mean| ≤ limit costs in clock-to-Q.
+#
+# The kit draws σ(ΔV_TH) per device as slope/sqrt(W·L) with a slope of its own for each W/L bin
+# (`sky130_fd_pr__nfet_01v8.pm3.spice`: vth0, voff, nfactor, toxe), so the input offset of the data
+# pair goes as A(L)/sqrt(W·L) with an effective A(L) that falls as L grows. `make tradeoff`
+# measures, on the extracted view with 200 runs each, σ and clock-to-Q over the data pair's W at
+# each L; A(L) = σ·sqrt(W·L) comes out flat in W at each L (the data pair sets the offset; the hold
+# pair, loads and tail add little), and clock-to-Q grows about linearly with W at each L (the data
+# pair's gate hangs on the driving latch's output). Needed: σ ≤ (limit - |mean|)/3, so
+# W·L ≥ (3·A(L)/(limit - |mean|))². The bound takes at each measured L the most favourable A(L)
+# (the smallest measured) and clock-to-Q line (through the measured points, extended to the W
+# needed with the smallest slope measured at that L), and |mean| = 0: no design of that family
+# reaches the limit faster.
+
+def offset_speed_bound(rows: list[dict], offset_limit_mv: float, hold_w_um: float, rl_l_um: float) -> dict:
+    """The fastest clock-to-Q (ps) at which the data pair holds 3σ ≤ offset_limit_mv, per measured
+    data length, from `make tradeoff`'s rows (reports/offset_tradeoff.csv) at this hold width and
+    load length. Returns {"per_length": {L: {...}}, "clk_to_q_ps": the smallest, "length_um": its L}."""
+    by_l: dict[float, list[dict]] = {}
+    for r in rows:
+        if float(r["hold_w_um"]) == hold_w_um and float(r["rl_l_um"]) == rl_l_um:
+            by_l.setdefault(float(r["data_l_um"]), []).append(r)
+    per_length = {}
+    for length, pts in sorted(by_l.items()):
+        if len(pts) < 2:
+            continue            # one point gives no clock-to-Q slope in W
+        pts = sorted(pts, key=lambda r: float(r["data_w_um"]))
+        a_eff = min(float(r["sigma_mV"]) * math.sqrt(float(r["data_w_um"]) * length) for r in pts)
+        w_needed = (3 * a_eff / offset_limit_mv) ** 2 / length
+        slopes = [(float(b["clk_to_q_tt_ps"]) - float(a["clk_to_q_tt_ps"])) / (float(b["data_w_um"]) - float(a["data_w_um"]))
+                  for a, b in zip(pts, pts[1:])]
+        slope = min(slopes)
+        # from the measured point nearest in W, along the smallest slope
+        near = min(pts, key=lambda r: abs(float(r["data_w_um"]) - w_needed))
+        c2q = float(near["clk_to_q_tt_ps"]) + slope * (w_needed - float(near["data_w_um"]))
+        per_length[length] = {"a_eff_mv_um": a_eff, "w_needed_um": w_needed, "slope_ps_per_um": slope,
+                              "clk_to_q_ps": c2q}
+    if not per_length:
+        raise ValueError(f"offset_speed_bound: no data length with two points at hold {hold_w_um} µm, RL {rl_l_um} µm")
+    best = min(per_length, key=lambda k: per_length[k]["clk_to_q_ps"])
+    return {"per_length": per_length, "clk_to_q_ps": per_length[best]["clk_to_q_ps"], "length_um": best}

@@ -30,13 +30,16 @@ GRID = [
     ("L0.3", {"data": {"w": 3.75, "l": 0.3, "nf": 2}}),
     ("W6 L0.3", {"data": {"w": 6.0, "l": 0.3, "nf": 2}}),
     ("W9 L0.3", {"data": {"w": 9.0, "l": 0.3, "nf": 4}}),
-    # the hold pair loads Q/QB too: a smaller one buys clock-to-Q to spend on the data pair
+    # the hold pair loads Q/QB too: a smaller one buys clock-to-Q to spend on the data pair, but
+    # at 3.0 µm it no longer holds the divider's swing through the sine clock's slow crossings
+    # (schematic: 0 mV at ss:1.62:125 and ll:1.8:125), so these points map the trade only
     ("hold3", {"hold": {"w": 3.0, "l": 0.15, "nf": 2}}),
     ("hold3 W4.5", {"hold": {"w": 3.0, "l": 0.15, "nf": 2}, "data": {"w": 4.5, "l": 0.15, "nf": 2}}),
     ("hold3 L0.25", {"hold": {"w": 3.0, "l": 0.15, "nf": 2}, "data": {"w": 3.75, "l": 0.25, "nf": 2}}),
     ("hold3 W4.5 L0.3", {"hold": {"w": 3.0, "l": 0.15, "nf": 2}, "data": {"w": 4.5, "l": 0.3, "nf": 2}}),
     ("hold5.5", {"hold": {"w": 5.5, "l": 0.15, "nf": 2}}),
-    # a shorter load: less swing (the block's replica keeps its own RL copy), faster output
+    # a shorter load under the committed block (its replica keeps the committed RL): faster, but
+    # the swing falls as RL, about 14 % (under 357 mV)
     ("RL3.3", {"rl": {"w": 0.69, "l": 3.3}}),
 ]
 RUNS = 200
@@ -103,14 +106,23 @@ def plot(rows: list[dict], path: Path) -> Path:
     from dicml.spec import load_spec
     spec = load_spec()
     fig, ax = plt.subplots(figsize=(6.5, 4.5))
-    x = [r["clk_to_q_tt_ps"] for r in rows]
-    y = [r["offset_3sigma_mV"] for r in rows]
-    ax.plot(x, y, "o")
+    from dicml.circuits import registry
+    sizes = registry.get("conventional").load_sizes()
+    # the committed hold pair and load keep the swing; a smaller hold pair or a shorter load do not
+    keeps = [float(r["hold_w_um"]) >= float(sizes["hold"]["w"]) and float(r["rl_l_um"]) == float(sizes["rl"]["l"])
+             for r in rows]
+    for ok, style, label in ((True, "o", "keeps the swing"), (False, "o", "loses the swing (hold 3.0 µm, RL 3.3 µm)")):
+        pts = [r for r, k in zip(rows, keeps) if k == ok]
+        ax.plot([r["clk_to_q_tt_ps"] for r in pts], [r["offset_3sigma_mV"] for r in pts], style,
+                mfc=None if ok else "none", color="C0", label=label)
     for r in rows:
         ax.annotate(r["point"], (r["clk_to_q_tt_ps"], r["offset_3sigma_mV"]), fontsize=8, xytext=(4, 3),
                     textcoords="offset points")
-    ax.axvline(spec.rows["clk_to_q_tt"].max, color="r", ls="--", lw=1, label="clk_to_q_tt limit")
-    ax.axhline(spec.rows["offset_3sigma"].max, color="m", ls="--", lw=1, label="offset_3sigma limit")
+    c2q, off = spec.rows["clk_to_q_tt"], spec.rows["offset_3sigma"]
+    ax.axvline(c2q.max, color="r", ls="--", lw=1, label=f"clk_to_q_tt, ours {c2q.max:g} ps")
+    if c2q.brief_max != c2q.max:
+        ax.axvline(c2q.brief_max, color="r", ls=":", lw=1, label=f"clk_to_q_tt, brief {c2q.brief_max:g} ps")
+    ax.axhline(off.max, color="m", ls="--", lw=1, label=f"offset_3sigma {off.max:g} mV")
     ax.set_xlabel("clock-to-Q at tt:1.8:27, extracted (ps)")
     ax.set_ylabel("offset 3σ + |mean|, 200 runs, extracted (mV)")
     ax.set_title("conventional latch: data pair W, L against offset and clock-to-Q")

@@ -73,3 +73,13 @@ def test_swing_on_the_bias_block_measures_its_tail_current():
     assert load_spec().rows["diff_swing"].check(sw.value)[0], sw
     assert "dicml_bias" in sw.note and "dicml_bias" in tail.note
     assert 70 < tail.value < 100
+
+
+def test_swing_deck_is_the_same_in_both_forms():
+    """CI's short check and the study's full one hold the same unmet list: at a corner both forms run
+    the same swing deck (8 measured periods), so a figure at its limit cannot land on two sides."""
+    from dicml.benches import swing
+    from dicml.corners import parse_corner
+    c = parse_corner("ff:1.62:125")
+    assert swing.make_deck("conventional", c, short=True) == swing.make_deck("conventional", c, short=False)
+    assert f"tran 5e-12 {(swing.SETTLE_PERIODS + 8) / swing.F_CLK:g} 0" in swing.make_deck("conventional", c)

@@ -14,11 +14,12 @@ SPEC = load_spec()
 def test_pass_fail_and_margin_from_the_row():
     lines = check.evaluate(SPEC, [
         Measurement("clk_to_q_tt", "t", "tt:1.8:27", 55.0),
-        Measurement("clk_to_q_tt", "t", "tt:1.8:27", 61.0),
+        Measurement("clk_to_q_tt", "t", "tt:1.8:27", 58.0),
     ])
+    # our limit 57 ps (the brief's 60 ps less the 5 % design margin): 58 ps fails it by 1 ps
     assert [l["passed"] for l in lines] == [True, False]
-    assert lines[1]["margin"] == -1.0
-    assert lines[0]["brief"] == "≤60 ps" and lines[0]["limit"] == "≤60 ps"
+    assert lines[1]["margin"] == -1.0 and lines[0]["margin"] == 2.0
+    assert lines[0]["brief"] == "≤60 ps" and lines[0]["limit"] == "≤57 ps"
 
 
 def test_minimum_supply_is_held_at_or_below_the_bottom_of_the_range():

@@ -97,8 +97,14 @@ def test_expected_reasons_named():
                      "mismatch: schematic pins not ports in layout (unlabelled, or shorted to another pin): VDD")
     assert re.search(E[("cross_coupled_open", "hold test (PEX)")],
                      "HOLD FAIL c tt:1.8:27 (extracted): state + lost: Q-QB changed sign")
-    assert re.search(E[("tail_half_width", "spec diff_swing")], "diff_swing 165.2 mV outside 340..460 mV (tt)")
-    assert re.search(E[("tail_half_width", "spec clk_to_q_tt")], "clk_to_q_tt 178.5 ps outside ≤60 ps (tt)")
+    from dicml.spec import load_spec
+    rows = load_spec().rows
+    swing, c2q = rows["diff_swing"].limit_text(), rows["clk_to_q_tt"].limit_text()
+    assert re.search(E[("tail_half_width", "spec diff_swing")], f"diff_swing 165.2 mV outside {swing} (tt)")
+    assert re.search(E[("tail_half_width", "spec clk_to_q_tt")], f"clk_to_q_tt 178.5 ps outside {c2q} (tt)")
+    # a verdict against another limit (the brief's, before the 5 % margin) is not the expected reason
+    assert not re.search(E[("tail_half_width", "spec diff_swing")], "diff_swing 165.2 mV outside 340..460 mV (tt)")
+    assert not re.search(E[("tail_half_width", "spec clk_to_q_tt")], "clk_to_q_tt 178.5 ps outside ≤60 ps (tt)")
     assert re.search(E[("tail_half_width", "spec toggle_2ghz")], "toggle_2ghz 16 errors outside ≤0 errors (tt)")
     assert not re.search(E[("tail_half_width", "spec toggle_2ghz")], "toggle_2ghz 0 errors within ≤0 errors")
     # every required check has an expected reason; only the documented ones are informational

@@ -9,15 +9,19 @@ import pytest
 
 from dicml import BUILD
 from dicml.layout.cells import build, known_circuits
+from dicml.spec import load_spec
 from dicml.verify.drc import run_klayout_drc, run_magic_drc
 from dicml.verify.guardring import check_guard_rings
 from dicml.verify.lvs import run_lvs
 
 CELLS = list(known_circuits())
 
-# Area limits (spec: a latch <= 400 um2, the bias block <= 2500 um2), held for the cells that meet
-# them; lvfolded does not yet (530 um2 at its committed sizes) and is only reported.
-AREA_LIMIT_UM2 = {"conventional": 400.0, "folded": 400.0, "boosted": 400.0, "dicml_bias": 2500.0}
+# Area limits from the spec (rows area_latch and area_bias: ours, with the 5 % design margin), held
+# for the cells that meet them; lvfolded does not yet (510 um2 at its committed sizes) and is only
+# reported.
+_ROWS = load_spec().rows
+AREA_LIMIT_UM2 = {"conventional": _ROWS["area_latch"].max, "folded": _ROWS["area_latch"].max,
+                  "boosted": _ROWS["area_latch"].max, "dicml_bias": _ROWS["area_bias"].max}
 
 
 def test_every_topology_and_the_bias_block_are_signed_off():
@@ -70,7 +74,9 @@ def test_conventional_latch_signs_off_at_other_sizes():
     lvs = run_lvs(gds, c.name, sch, workdir=out / "lvs")
     assert lvs.passed, lvs.line()
     bb = rd.cell(c.name).dbbox()
-    assert bb.width() * bb.height() <= AREA_LIMIT_UM2["conventional"], bb
+    # sizes the design does not use: held to the brief's 400 µm² (384.7 µm² here; one 26 µm mirror
+    # row made 444), not to the committed latch's 5 %-margin limit
+    assert bb.width() * bb.height() <= _ROWS["area_latch"].brief_max, bb
 
 
 # Issue 15's attempts: a low-threshold clock pair (nfet_01v8_lvt, LVTN drawn in the device's own

@@ -49,10 +49,13 @@ def test_missing_file_is_named():
 
 
 def test_check_margin_sign():
-    row = load_spec(DEFAULT_SPEC).rows["diff_swing"]
-    assert row.check(400) == (True, 60)
+    row = load_spec(DEFAULT_SPEC).rows["diff_swing"]         # 357..437 mV: the brief's 340..460 less 5 %
+    assert row.check(400) == (True, 37)
+    assert row.check(370) == (True, 13)                     # the nearer limit is the lower one
     ok, margin = row.check(480)
-    assert not ok and margin == -20
+    assert not ok and margin == -43
+    ok, margin = row.check(350)                             # inside the brief's window, outside ours
+    assert not ok and margin == -7
 
 
 def _spec_with(tmp_path, row, **limits):
@@ -118,3 +121,25 @@ def test_every_brief_row_of_the_committed_spec_is_at_least_as_strict_as_the_brie
         for side in ("min", "max"):
             assert not looser(side, getattr(row, side), getattr(row, f"brief_{side}"), row.compare), (key, side)
     assert spec.rows["offset_3sigma"].max == 20 and not spec.rows["offset_3sigma"].revised
+
+
+def test_design_margin_rows_are_the_briefs_limit_less_five_percent():
+    """Issue 27: every brief row with a limit off zero holds 5 % of it to spare (supply: the lowest
+    working VDD 5 % under the range's bottom), except offset_3sigma, held at the brief's 20 mV (its
+    trade is mapped and bounded instead). Neither a factor of 2 nor a swapped side gets through."""
+    spec = load_spec(DEFAULT_SPEC)
+    seen = 0
+    for key, row in spec.rows.items():
+        if row.origin != "brief" or key == "offset_3sigma":
+            continue
+        for side, factor in (("min", 1.05), ("max", 0.95)):
+            theirs, ours = getattr(row, f"brief_{side}"), getattr(row, side)
+            if theirs in (None, 0) or (key == "supply_voltage" and side == "max"):
+                assert ours == theirs, (key, side)
+                continue
+            want = theirs * (0.95 if key == "supply_voltage" else factor)
+            assert ours == pytest.approx(want, rel=1e-9), (key, side, ours, want)
+            assert "5 % design margin" in row.reason
+            seen += 1
+    assert seen == 11
+    assert spec.rows["offset_3sigma"].max == spec.rows["offset_3sigma"].brief_max == 20

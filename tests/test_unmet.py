@@ -123,16 +123,19 @@ def test_everything_met_and_an_empty_list_passes(fake, capsys):
 
 
 def test_a_failing_figure_that_is_not_listed_fails_the_check(fake, capsys):
-    _, path = fake(values={("clk_to_q_tt", "tt:1.8:27"): 60.5})     # just past ≤60 ps
+    past = SPEC.rows["clk_to_q_tt"].max + 0.5                        # just past the row's limit
+    _, path = fake(values={("clk_to_q_tt", "tt:1.8:27"): past})
     assert run_check(path) == 1
     out = capsys.readouterr().out
-    assert "NOT LISTED: conventional clk_to_q_tt (schematic) at tt:1.8:27: 60.5 ps, limit ≤60 ps" in out
+    assert (f"NOT LISTED: conventional clk_to_q_tt (schematic) at tt:1.8:27: {past:g} ps, "
+            f"limit {SPEC.rows['clk_to_q_tt'].limit_text()}") in out
     assert "CHECK FAIL:" in out and "1 unmet line(s) not listed" in out
 
 
 def test_a_failing_figure_that_is_listed_passes_and_is_counted_unmet(fake, capsys):
-    _, path = fake(values={("clk_to_q_tt", "tt:1.8:27"): 60.5},
-                   entries=[entry("clk_to_q_tt", ["tt:1.8:27"], [60.5])])
+    past = SPEC.rows["clk_to_q_tt"].max + 0.5
+    _, path = fake(values={("clk_to_q_tt", "tt:1.8:27"): past},
+                   entries=[entry("clk_to_q_tt", ["tt:1.8:27"], [past])])
     assert run_check(path) == 0
     out = capsys.readouterr().out
     assert "1 unmet and listed, 0 unmet and NOT listed, 0 stale" in out
@@ -140,19 +143,22 @@ def test_a_failing_figure_that_is_listed_passes_and_is_counted_unmet(fake, capsy
 
 
 def test_a_listed_entry_that_now_passes_fails_as_stale(fake, capsys):
-    _, path = fake(values={("clk_to_q_tt", "tt:1.8:27"): 59.5},      # just inside: met
-                   entries=[entry("clk_to_q_tt", ["tt:1.8:27"], [60.5])])
+    limit = SPEC.rows["clk_to_q_tt"].max
+    _, path = fake(values={("clk_to_q_tt", "tt:1.8:27"): limit - 0.5},      # just inside: met
+                   entries=[entry("clk_to_q_tt", ["tt:1.8:27"], [limit + 0.5])])
     assert run_check(path) == 1
     out = capsys.readouterr().out
-    assert "STALE: conventional clk_to_q_tt (schematic) at tt:1.8:27: 59.5 ps meets ≤60 ps" in out
+    assert (f"STALE: conventional clk_to_q_tt (schematic) at tt:1.8:27: {limit - 0.5:g} ps meets "
+            f"{SPEC.rows['clk_to_q_tt'].limit_text()}") in out
     assert "1 stale entry" in out
 
 
 def test_a_min_limit_just_past_fails_and_just_inside_passes(fake, capsys):
-    _, path = fake(values={("bias_psrr", "ss:1.62:125"): 29.9})
+    low = SPEC.rows["bias_psrr"].min
+    _, path = fake(values={("bias_psrr", "ss:1.62:125"): low - 0.1})
     assert run_check(path) == 1
-    assert "NOT LISTED: dicml_bias bias_psrr (schematic) at ss:1.62:125: 29.9 dB" in capsys.readouterr().out
-    _, path = fake(values={("bias_psrr", "ss:1.62:125"): 30.1})
+    assert f"NOT LISTED: dicml_bias bias_psrr (schematic) at ss:1.62:125: {low - 0.1:g} dB" in capsys.readouterr().out
+    _, path = fake(values={("bias_psrr", "ss:1.62:125"): low + 0.1})
     assert run_check(path) == 0
 
 
@@ -438,7 +444,7 @@ DROP = object()
     ({"corners": ["xx:1.8:27"]}, "unknown process 'xx'"),
     ({"measured": [61.0, 62.0]}, "measured: expected a list of 1 value(s)"),
     ({"measured": ["fast"]}, "measured: 'fast' is neither a number (in ps) nor 'not measured'"),
-    ({"limit": "≤45 ps"}, "is not the spec's limit of clk_to_q_tt ('≤60 ps')"),
+    ({"limit": "≤45 ps"}, f"is not the spec's limit of clk_to_q_tt ('{SPEC.rows['clk_to_q_tt'].limit_text()}')"),
 ])
 def test_a_bad_entry_is_refused_naming_file_entry_and_key(tmp_path, change, message):
     assert message in refused(tmp_path, {k: v for k, v in {**GOOD, **change}.items() if v is not DROP})

@@ -3,10 +3,13 @@
 Divide-by-2 at a 250 MHz clock so both states settle. Swing: V(Q)-V(QB) of the slave sampled at the
 end of each output half-period (just before each slave-opening edge, CK falling), mean of the positive
 samples minus mean of the negative samples, in mV (peak-to-peak differential, 2·Iss·RL).
-Tail current: mean over 8 clock periods (short: 4) of the slave latch's ground current i(VSS1), in µA:
+Tail current: mean over 8 clock periods of the slave latch's ground current i(VSS1), in µA:
 every VBN-gated tail (boost and keep-alive included). The VBN pin is a gate, so nothing of the bias
 reaches VSS1 (the ideal bias's bench diode and the block's devices return to ground elsewhere).
 Corners: short = the diff_swing row's corners; full = tt/ss/ff × -40/27/125 °C × 1.62/1.8/1.98 V.
+Both forms run the same deck at a corner (8 measured periods): the hot swings drift from period to
+period under the sine clock, and with 4 periods in the short form a figure at its limit came out on
+the other side of it in CI's check than in the study's (boosted, ff:1.62:125: 357.1 against 355.3 mV).
 """
 from __future__ import annotations
 
@@ -22,6 +25,7 @@ from dicml.corners import Corner, parse_corners
 
 F_CLK = 250e6
 SETTLE_PERIODS = 2
+MEASURED_PERIODS = 8
 SAMPLE_BEFORE_PERIODS = 0.25    # sample a quarter period before the slave-opening clock crossing
 
 CONTROL = """
@@ -53,7 +57,7 @@ def swing_levels(t, v, vck, f_clk: float = F_CLK, t_start: float = SETTLE_PERIOD
 
 def make_deck(topology: str, corner: Corner, view: str = "schematic", short: bool = True, bias=ideal_bias,
               sizes: dict | None = None, clock="real") -> str:
-    n = 4 if short else 8
+    n = MEASURED_PERIODS           # the same in both forms (module docstring)
     tstop = (SETTLE_PERIODS + n) / F_CLK
     control = CONTROL.format(tstep=5e-12, tstop=tstop, tmax=20e-12)
     return divider_deck(topology, corner, F_CLK, control, view, bias=bias, sizes=sizes, title="swing", clock=clock)

@@ -107,7 +107,13 @@ def op_summary(result) -> dict:
             "vbn_mv": [1e3 * x for x in vbn], "tail_ua": [1e6 * x for x in tails]}
 
 
-def static_tracking_ok(summary: dict, lo_mv: float = 340.0, hi_mv: float = 460.0) -> bool:
-    """The replica holds 2*Iss*RL inside the swing limits and equal to the reference."""
+def static_tracking_ok(summary: dict, lo_mv: float | None = None, hi_mv: float | None = None) -> bool:
+    """The replica holds 2*Iss*RL inside the swing limits (default: the swing_tracking row's) and
+    equal to the reference."""
+    if lo_mv is None or hi_mv is None:
+        from dicml.spec import load_spec
+        row = load_spec().rows["swing_tracking"]
+        lo_mv = row.min if lo_mv is None else lo_mv
+        hi_mv = row.max if hi_mv is None else hi_mv
     s = summary["swing_rep_mv"]
     return lo_mv <= s <= hi_mv and abs(s - summary["swing_ref_mv"]) < 5.0

@@ -50,9 +50,9 @@ How many of the corners the spec lists for each row each view measured.
 
 | figure | brief's figure | our limit | corner | schematic | extracted | result | reproduce |
 |---|---|---|---|---|---|---|---|
-| bias_psrr | ≥30 dB | ≥30 dB | tt:1.8:27 | 56.07 dB | 45.85 | PASS | `dicml check --topology all --full` |
-| bias_psrr | ≥30 dB | ≥30 dB | ss:1.62:125 | 55.74 dB | 47.11 | PASS | `dicml check --topology all --full` |
-| bias_psrr | ≥30 dB | ≥30 dB | ff:1.98:-40 | 55.76 dB | 44.33 | PASS | `dicml check --topology all --full` |
+| bias_psrr | ≥30 dB | ≥31.5 dB | tt:1.8:27 | 56.07 dB | 45.85 | PASS | `dicml check --topology all --full` |
+| bias_psrr | ≥30 dB | ≥31.5 dB | ss:1.62:125 | 55.74 dB | 47.11 | PASS | `dicml check --topology all --full` |
+| bias_psrr | ≥30 dB | ≥31.5 dB | ff:1.98:-40 | 55.76 dB | 44.33 | PASS | `dicml check --topology all --full` |
 | bias_psrr.mc_min | - | (info) | tt:1.8:27 | 52.47  | 45.04 | PASS | `dicml check --topology all --full` |
 | bias_psrr.mc_mean | - | (info) | tt:1.8:27 | 56.71  | 45.75 | PASS | `dicml check --topology all --full` |
 | bias_phase_margin | (project row) | ≥45 deg | tt:1.8:27 | 109.3 deg | 106.5 | PASS | `dicml check --topology all --full` |
@@ -62,7 +62,7 @@ How many of the corners the spec lists for each row each view measured.
 | bias_startup | (project row) | ≤2 % | ss:1.62:125 | 0.04471 % | 0.04871 | PASS | `dicml check --topology all --full` |
 | bias_startup | (project row) | ≤2 % | ff:1.98:-40 | 0.0008259 % | 0.0009409 | PASS | `dicml check --topology all --full` |
 | tail_matching | (project row) | ≤2 % | tt:1.8:27 | 0.5021 % | 0.4849 | PASS | `dicml check --topology all --full` |
-| area_bias | ≤2500 um2 | ≤2500 um2 | tt:1.8:27 | 2224 um2 | 2224 | PASS | `make gds TOP=dicml_bias` |
+| area_bias | ≤2500 um2 | ≤2375 um2 | tt:1.8:27 | 2224 um2 | 2224 | PASS | `make gds TOP=dicml_bias` |
 | iref_compliance | (project row) | ≥0.25 V | tt:1.8:27 | 0.6144 V | 0.6144 | PASS | `dicml check --topology all --full` |
 | iref_compliance | (project row) | ≥0.25 V | ss:1.62:125 | 0.4465 V | 0.4465 | PASS | `dicml check --topology all --full` |
 | iref_compliance | (project row) | ≥0.25 V | ff:1.98:-40 | 0.7884 V | 0.7884 | PASS | `dicml check --topology all --full` |
@@ -75,6 +75,23 @@ How many of the corners the spec lists for each row each view measured.
 | iref_compliance | (project row) | ≥0.25 V | tt:1.8:125 | 0.6454 V | 0.6454 | PASS | `dicml check --topology all --full` |
 | iref_compliance | (project row) | ≥0.25 V | ss:1.98:27 | 0.776 V | 0.776 | PASS | `dicml check --topology all --full` |
 | iref_compliance | (project row) | ≥0.25 V | ff:1.8:27 | 0.6327 V | 0.6327 | PASS | `dicml check --topology all --full` |
+
+## What IREF must be
+
+The replica sets the latches' swing to 8·IREF·RL: IREF through the reference resistor RREF0 (a copy of RL) against the replica tail (four units) through RRL0 (another copy). So IREF must be a current that tracks V_BG over a poly resistor of the same kind (res_high_po, as the bench's model draws it: `dicml.benches.bias_psrr.iref_lines`): then 8·IREF·RL = 8·V_BG·RL/R_BG does not move with the sheet resistance and the block holds the swing at the hh/ll corners, while the tail current, swing/(2·RL), moves against the sheet. From a constant IREF the tail current stays put and the swing follows RL.
+
+The conventional latch's divide-by-2 on the block (extracted latch; `dicml check --topology conventional --bench swing_tracking`):
+
+| corner | swing, IREF = V_BG/R (mV) | tail (µA) | swing, constant IREF (mV) | tail (µA) |
+|---|---|---|---|---|
+| ff:1.98:-40 | 430.3 | 99.41 | 426.4 | 98.67 |
+| hh:1.8:-40 | 422.2 | 87.09 | 474.9 | 96.12 |
+| hh:1.8:125 | 353.4 | 86.23 | 484.1 | 99.48 |
+| ll:1.8:-40 | 412.4 | 115.6 | 320.1 | 98.53 |
+| ll:1.8:125 | 251.1 | 118.4 | 68.05 | 110.4 |
+| ss:1.62:125 | 83.19 | 99.46 | 55.28 | 101.8 |
+| tt:1.8:27 | 401.2 | 98.67 | 401.3 | 98.69 |
+
 
 ## Plots
 

@@ -521,3 +521,53 @@ were run by editing the decks by hand around those commits and are recorded here
   line-rejection and race rows are not measured yet (the hold pair held the swing at ss:1.62:125),
   so the committed latch is unchanged; the swing target, clock amplitude and keep-alives are not
   mapped, and no bound is claimed: the points stand as attempts in the offset entry.
+
+## Session 2026-12-17 (third): issue 27, second part (the trade chosen, 5 % margins, the study)
+
+- **The hold pair 3.0 point is out.** The committed latch with the hold pair at 3.0 µm (schematic,
+  block bias, real clock): clock-to-Q 36.7 ps at tt (44.7 committed) but the divider's swing falls
+  to 329.6 mV at tt and 0 mV at ss:1.62:125 and ll:1.8:125 (197.9 at ss:1.98:27): the hold pair no
+  longer regenerates through the sine clock's slow crossings. The design is chosen from the curve
+  among the points that keep the swing (hold 4.25 µm, RL 3.85 µm): the committed one, the only one
+  under 60 ps. The offset entry now carries a bound (`hand.offset_speed_bound`, tested on a known
+  answer and against the committed CSV): 20 mV needs W·L ≥ (3·A(L)/20 mV)² with A(L) = σ·sqrt(W·L)
+  ≥ 8.35 mV·µm at L 0.15 and ≥ 6.41 at L 0.3, i.e. W ≥ 10.5 or 3.08 µm, and along the measured
+  clock-to-Q lines (≥ 3.5 and ≥ 2.4 ps per µm) that is ≥ 84.5 or ≥ 75.5 ps.
+- **The tail current at ll against clock-to-Q (item 3), measured, extracted, block bias, real clock.**
+  The block's VBN is one contract for every VBN-gated device (one tail unit at IREF = swing/(4·RL)),
+  so a lower latch current through a longer RL lowers the unit current of both clock buffers and the
+  other latches too. Attempts (their commits are in main's history, merged without their changes
+  by `git merge -s ours`, and recorded in specs/unmet.yaml):
+  RL 0.69×4.9 µm, clock pair 2.8, data pair 3.0: tail 80.9 µA at tt, 95.3 at ll:1.8:-40, clock-to-Q
+  61.9 ps (7d22fb2); the same with RL 0.35×1.9 µm: 93.8 µA, 61.5 ps (3a16f89); with hold 4.5: 93.9 µA,
+  63.0 ps (ed61e76); with the clock buffer at 5 units to keep its amplitude: 95.2 µA, 63.9 ps
+  (163618b: the stronger clock is slower). Schematic screening (same corners): RL 4.8 alone 52.4 ps
+  (44.7 committed), RL 4.8 and hold 5.0 56.6 ps (its hot swing held: 375-382 mV at ll/hh:125), RL 4.8,
+  clock 3.2, data 3.2 48.1 ps. Every design that holds ll under 95-100 µA costs 4-7 ps of clock-to-Q on
+  the extracted view, past the brief's 60 ps: the committed latch keeps 57.4 ps at tt and stays listed
+  at ll.
+- **5 % margins (item 4) are the project's limits.** Every brief row with a limit off zero is held
+  5 % inside the brief's figure (tail ≤ 95 µA, swing 357..437 mV, clock-to-Q ≤ 57/85.5 ps, ripple
+  ≤ 14.25 %, line ≤ 4.75 %, PSRR ≥ 31.5 dB, areas ≤ 380/2375 µm², lowest working VDD ≤ 1.539 V;
+  swing_tracking as diff_swing), each with its `reason`; offset stays at the brief's 20 mV (bounded).
+  The checker, the report and the unmet list then say which rows lack the margin; the brief's figure
+  is printed beside each.
+- **The study (`make study`, 108 min on 6 workers; both views, real and ideal clock).** Against the
+  5 % limits the conventional latch on the extracted view holds diff_swing at 8 of 13 corners (the
+  hot ones are issue 23's race; hh:1.8:125 353.3 mV is the new miss, inside the brief's 340),
+  clock-to-Q 57.37 ps at tt (0.37 ps past 57, inside the brief's 60), clk_to_q_ss 61.6 ps (85.5),
+  toggle and the shift register with 0 errors, the lowest working supply 1.31 V (1.539), area
+  377.8 µm² (380: the smallest margin that holds, 2.2 µm²), tail current at hh only (86-87 µA; 96.8-
+  100.6 µA at the others, 115.6/118.4 at ll). The bias block holds every row with ≥ 6 % to spare
+  (PSRR ≥ 44.3 dB against 31.5, phase margin ≥ 91°, start-up ≤ 0.05 %, matching 0.48 %, area 2224
+  µm² against 2375, IREF compliance ≥ 0.39 V against 0.25). New misses, listed: the folded and
+  low-voltage folded tails at ll:1.8:125 (98.2/96.0 µA), boosted tail at six corners (95.0-97.0 µA),
+  boosted swing at ff:1.62:125 (355.3 mV), folded clk_to_q_ss on the schematic (86.9 ps).
+- **Short and full form now run the same swing deck.** CI's short check measured the boosted swing at
+  ff:1.62:125 over 4 periods (357.1 mV, met) and the study over 8 (355.3 mV, not met): one list
+  cannot hold both. The swing deck measures 8 periods in both forms, as the spec's definition says
+  (tests/test_benches_core.py).
+- **The report read stale check files.** `dicml report` merges every build/check/check-<view>-*.json,
+  newest per (block, row, corner): a short-form subset run after the study replaced the study's
+  lines, and a candidate's lines at corners the study does not run survived. Moved aside here; the
+  report's inputs are issue 18's.

@@ -10,22 +10,22 @@ The swing is the peak-to-peak of the differential output V(Q) - V(QB): from -Iss
 
 | row | brief's figure | our limit | hand estimate (SKY130, 100 µA) | decision | how it is measured |
 |---|---|---|---|---|---|
-| supply_voltage | Supply: 1.8 V ±10%. | 1.62..1.98 V | V_DD,min = V_swing/4 + V_TH + n·V_ov (n = 3 stacked, 2 folded), tt/ss/ff [V]: conventional 1.06/1.13/0.994; folded 0.936/0.94/0.938; lvfolded 0.929/0.943/0.911; boosted 0.945/1.01/0.892. | kept | Every other row is checked with VDD at its corner's supply, and the check corners span 1.62-1.98 V (toggle_2ghz at ss:1.62:125 and ff:1.98:-40). The figure here is the measured minimum supply: the lowest VDD at which the divide-by-2 still toggles correctly at 2 GHz (toggle_2ghz's test) at tt, 27 °C, found by bisection; it must lie at or below 1.62 V. It is printed beside the hand formula V_swing/4 + V_TH + n·V_ov. |
-| tail_current | Tail current: ≤100 µA per latch. | ≤100 uA | Iss from the 1:4 mirror of the 25 µA bias, tt/ss/ff [µA]: conventional 98.2/96.1/99.6; folded 36.5/33.9/42.3; lvfolded 35.1/34.9/36.8; boosted 70.8/70/71.4. With IREF = V_BG/R the replica holds the swing I·RL at the resistor corners and the tail moves as 1/RL (hand.resistor_corner_current), conventional from 98.2 µA at tt: hh:1.8:-40 RL 2.59 kΩ (+11 %), I 88.5 µA; hh:1.8:125 RL 2.79 kΩ (+19 %), I 82.2 µA; ll:1.8:-40 RL 1.96 kΩ (-16 %), I 117 µA; ll:1.8:125 RL 2.1 kΩ (-10 %), I 109 µA. Under 100 µA at ll (95 µA, 5 % margin) the nominal current must be at most 79.4 µA, and RL 24 % longer to keep the swing: the output time constant RL·C grows as much. | kept | Held at every corner of diff_swing (the swing bench measures both; the brief sets no corner for this row, so it holds wherever the latch runs). Mean of the current through all tail devices of one latch (the sum of every branch to VSS, clocked boost included) over 8 clock periods while toggling in a divide-by-2, bias from the bench's source at its nominal value. |
-| diff_swing | Differential swing: 400 mV ±15%, at tt, ss and ff, from -40 to 125 °C. | 340..460 mV | 2·Iss·RL, tt/ss/ff [mV]: conventional 459/465/462; folded 334/323/383; lvfolded 321/332/333; boosted 324/332/325 (ideal 25 µA bias; RL from op). | kept | Peak-to-peak differential swing: V(Q)-V(QB) settled high minus V(Q)-V(QB) settled low, so 2·Iss·RL; each output moves Iss·RL = 200 mV single-ended. Measured in hold (static), in a divide-by-2 at a 250 MHz clock (real drive) so both states settle: mean of the differential levels sampled a quarter clock period before each slave-opening crossing of CK-CKB at the latch pins (mid hold, where the clock pair is fully steered), high minus low. |
+| supply_voltage | Supply: 1.8 V ±10%. | 1.539..1.98 V | V_DD,min = V_swing/4 + V_TH + n·V_ov (n = 3 stacked, 2 folded), tt/ss/ff [V]: conventional 1.06/1.13/0.994; folded 0.936/0.94/0.938; lvfolded 0.929/0.943/0.911; boosted 0.945/1.01/0.892. | revised: 5 % design margin (issue 27): the brief's limit less 5 % of it; a figure within 5 % of the brief's limit is one model or layout revision from failing it (the extracted view moved the conventional latch's clock-to-Q by +12.7 ps, +28 %, over the schematic, and RL's sheet corners move its tail current by +17 %). Here the lowest working supply at most 0.95 × 1.62 V = 1.539 V. | Every other row is checked with VDD at its corner's supply, and the check corners span 1.62-1.98 V (toggle_2ghz at ss:1.62:125 and ff:1.98:-40). The figure here is the measured minimum supply: the lowest VDD at which the divide-by-2 still toggles correctly at 2 GHz (toggle_2ghz's test) at tt, 27 °C, found by bisection; it must lie at or below 1.62 V. It is printed beside the hand formula V_swing/4 + V_TH + n·V_ov. |
+| tail_current | Tail current: ≤100 µA per latch. | ≤95 uA | Iss from the 1:4 mirror of the 25 µA bias, tt/ss/ff [µA]: conventional 98.2/96.1/99.6; folded 36.5/33.9/42.3; lvfolded 35.1/34.9/36.8; boosted 70.8/70/71.4. With IREF = V_BG/R the replica holds the swing I·RL at the resistor corners and the tail moves as 1/RL (hand.resistor_corner_current), conventional from 98.2 µA at tt: hh:1.8:-40 RL 2.59 kΩ (+11 %), I 88.5 µA; hh:1.8:125 RL 2.79 kΩ (+19 %), I 82.2 µA; ll:1.8:-40 RL 1.96 kΩ (-16 %), I 117 µA; ll:1.8:125 RL 2.1 kΩ (-10 %), I 109 µA. Under 100 µA at ll (95 µA, 5 % margin) the nominal current must be at most 79.4 µA, and RL 24 % longer to keep the swing: the output time constant RL·C grows as much. | revised: 5 % design margin (issue 27): the brief's limit less 5 % of it; a figure within 5 % of the brief's limit is one model or layout revision from failing it (the extracted view moved the conventional latch's clock-to-Q by +12.7 ps, +28 %, over the schematic, and RL's sheet corners move its tail current by +17 %). Here 0.95 × 100 µA = 95 µA. | Held at every corner of diff_swing (the swing bench measures both; the brief sets no corner for this row, so it holds wherever the latch runs). Mean of the current through all tail devices of one latch (the sum of every branch to VSS, clocked boost included) over 8 clock periods while toggling in a divide-by-2, bias from the bench's source at its nominal value. |
+| diff_swing | Differential swing: 400 mV ±15%, at tt, ss and ff, from -40 to 125 °C. | 357..437 mV | 2·Iss·RL, tt/ss/ff [mV]: conventional 459/465/462; folded 334/323/383; lvfolded 321/332/333; boosted 324/332/325 (ideal 25 µA bias; RL from op). | revised: 5 % design margin (issue 27): the brief's limit less 5 % of it; a figure within 5 % of the brief's limit is one model or layout revision from failing it (the extracted view moved the conventional latch's clock-to-Q by +12.7 ps, +28 %, over the schematic, and RL's sheet corners move its tail current by +17 %). Here 1.05 × 340 mV = 357 mV and 0.95 × 460 mV = 437 mV. | Peak-to-peak differential swing: V(Q)-V(QB) settled high minus V(Q)-V(QB) settled low, so 2·Iss·RL; each output moves Iss·RL = 200 mV single-ended. Measured in hold (static), in a divide-by-2 at a 250 MHz clock (real drive) so both states settle: mean of the differential levels sampled a quarter clock period before each slave-opening crossing of CK-CKB at the latch pins (mid hold, where the clock pair is fully steered), high minus low. |
 | toggle_2ghz | Divide-by-2 toggle: correct at a 2 GHz clock, at ss, 1.62 V and 125 °C. | ≤0 errors | Each latch must settle within half a 2 GHz period (250 ps). Output pole 0.69·RL·C_out (device capacitances only: a lower bound), tt/ss/ff [ps]: conventional 11.8/12.7/11.4; folded 17.4/18.9/16.7; lvfolded 17.4/18.9/16.5; boosted 13.9/15.3/12.9; regeneration gm·RL of the hold pair, tt/ss/ff: conventional 1.47/1.21/1.76; folded 1.29/0.987/1.76; lvfolded 1.25/0.978/1.57; boosted 1.57/1.3/2.04. | kept | Two latches in a master-slave loop (slave output crossed back to master input), clocked by the real drive at 2 GHz (a sine into the clock buffer). After 4 ns of start-up, each of the next N (short 16, full 64) output periods must be exactly two clock periods long, with Q-QB crossing zero and reaching at least 70 % of the row diff_swing minimum; errors = number of output periods that do not. |
-| clk_to_q_tt | Clock-to-Q delay: ≤60 ps at tt, ≤90 ps at ss. | ≤60 ps | Lower bound 0.69·RL·C_out at tt [ps]: conventional 11.8; folded 17.4; lvfolded 17.4; boosted 13.9; the clock pair's commutation adds about as much again. | kept | Latch driven by a settled differential D from a CML stage on VDD (an identical latch held transparent, driven by an ideal pulse: levels VDD-Iss·RL and VDD, its own edges), loaded by one identical latch's D input; clock 1 GHz, real drive (a sine into the clock buffer). Delay from the 50 % differential crossing of CK-CKB (the opening edge) to the 50 % differential crossing of Q-QB, for Q rising and falling; the larger of the two. |
-| clk_to_q_ss | Clock-to-Q delay: ≤60 ps at tt, ≤90 ps at ss. | ≤90 ps | Lower bound 0.69·RL·C_out at ss:1.62:125 [ps]: conventional 12.7; folded 18.9; lvfolded 18.9; boosted 15.3. | kept | Latch driven by a settled differential D from a CML stage on VDD (an identical latch held transparent, driven by an ideal pulse: levels VDD-Iss·RL and VDD, its own edges), loaded by one identical latch's D input; clock 1 GHz, real drive (a sine into the clock buffer). Delay from the 50 % differential crossing of CK-CKB (the opening edge) to the 50 % differential crossing of Q-QB, for Q rising and falling; the larger of the two. |
+| clk_to_q_tt | Clock-to-Q delay: ≤60 ps at tt, ≤90 ps at ss. | ≤57 ps | Lower bound 0.69·RL·C_out at tt [ps]: conventional 11.8; folded 17.4; lvfolded 17.4; boosted 13.9; the clock pair's commutation adds about as much again. | revised: 5 % design margin (issue 27): the brief's limit less 5 % of it; a figure within 5 % of the brief's limit is one model or layout revision from failing it (the extracted view moved the conventional latch's clock-to-Q by +12.7 ps, +28 %, over the schematic, and RL's sheet corners move its tail current by +17 %). Here 0.95 × 60 ps = 57 ps. | Latch driven by a settled differential D from a CML stage on VDD (an identical latch held transparent, driven by an ideal pulse: levels VDD-Iss·RL and VDD, its own edges), loaded by one identical latch's D input; clock 1 GHz, real drive (a sine into the clock buffer). Delay from the 50 % differential crossing of CK-CKB (the opening edge) to the 50 % differential crossing of Q-QB, for Q rising and falling; the larger of the two. |
+| clk_to_q_ss | Clock-to-Q delay: ≤60 ps at tt, ≤90 ps at ss. | ≤85.5 ps | Lower bound 0.69·RL·C_out at ss:1.62:125 [ps]: conventional 12.7; folded 18.9; lvfolded 18.9; boosted 15.3. | revised: 5 % design margin (issue 27): the brief's limit less 5 % of it; a figure within 5 % of the brief's limit is one model or layout revision from failing it (the extracted view moved the conventional latch's clock-to-Q by +12.7 ps, +28 %, over the schematic, and RL's sheet corners move its tail current by +17 %). Here 0.95 × 90 ps = 85.5 ps. | Latch driven by a settled differential D from a CML stage on VDD (an identical latch held transparent, driven by an ideal pulse: levels VDD-Iss·RL and VDD, its own edges), loaded by one identical latch's D input; clock 1 GHz, real drive (a sine into the clock buffer). Delay from the 50 % differential crossing of CK-CKB (the opening edge) to the 50 % differential crossing of Q-QB, for Q rising and falling; the larger of the two. |
 | offset_3sigma | Input-referred offset: ≤20 mV at 3σ. | ≤20 mV | 3σ of the data pair's ΔV_TH and the load mismatch (Iss/2)·ΔR/R over gm, from a 30-run tt_mm MC of one pair of each: conventional σ(ΔV_TH) 11.3 mV, σ(ΔR/R) 1.75 %, 3σ offset 34.2 mV; folded σ(ΔV_TH) 17.7 mV, σ(ΔR/R) 1.14 %, 3σ offset 53 mV; lvfolded σ(ΔV_TH) 17.7 mV, σ(ΔR/R) 1.14 %, 3σ offset 53 mV; boosted σ(ΔV_TH) 10.9 mV, σ(ΔR/R) 1.78 %, 3σ offset 32.8 mV. | kept | Static track-mode offset: clock held in track (the clock buffer's input held at +0.4 V differential, so its DC output levels are the clock), the differential input DC voltage at which V(Q)-V(QB) = 0, found by a DC sweep of D-DB at the data common mode. Fixed-seed mismatch Monte Carlo (tt_mm, seeds 100..): 200 runs in the full form (the study), figure 3·σ + |mean|; 30 runs in CI, figure the one-sided 90 % upper confidence bound of 3·σ + |mean| (σ bounded by chi-square with N-1 degrees of freedom, so a small sample cannot pass a latch that a large one fails). σ, mean, both figures and the histogram are reported. The decision offset at the track-to-hold edge (30 runs) adds the hold pair's kick-back and is reported beside it. |
-| supply_current_ripple | Supply-current ripple while toggling: ≤15% of the mean. | ≤15 % | The VDD pin current is (2·V_DD - V_Q - V_QB)/RL, and every electron of it ends in VSS through the tail's channel (a constant I) or as displacement current into a node capacitance: i_VDD = I + Σ C_k·dV_k/dt. Under the real clock (RC-limited, near a sine) the stacked latches' tail node follows the higher clock gate less a V_GS and dips at every crossing, both latches at once; as |sin| its slope flips from -ΔV_T·ω to +ΔV_T·ω, so each tail swings 2·C_T·ΔV_T·ω peak to peak (dicml.hand.tail_displacement_pp; checked against the divider's transient in tests/test_hand_ripple.py). From ngspice op points with the clock buffer's input held steered and balanced, tt/ss/ff: tail dip ΔV_T [mV] conventional 102/92.9/110; boosted 109/102/115; C_T = capbd + cgdo of the tail device [fF] conventional 14.5/16.5/12.8; boosted 12/13.7/10.5; the divider's two tails alone, 2·2·C_T·ΔV_T·ω over 2·I [%] conventional 39.6/40.5/37.8; boosted 46.3/49/42.8 (limit 15). The track source floats up by ΔV_S [mV] conventional 207/240/187; boosted 305/312/311 in hold and gives C_S·ΔV_S back at the next opening; master and slave move opposite, so it adds only its rise/fall asymmetry. A sky130_fd_sc_hd latch draws all of its current in spikes (ripple ≫ 100 %). | kept | Peak-to-peak of the VDD pin current of one divide-by-2 (two latches and their bias mirrors; bias source outside) over its mean, over 8 clock periods at 2 GHz after 4 ns settling, with no decoupling capacitance drawn inside the cell, simulated with a 1 ps maximum step and no filtering. Real drive: the clock buffer hangs on its own supply, as the bias block does, so the VDD pin is the divider's only; the buffer's mean current and its own ripple are reported beside the row. The sky130_fd_sc_hd__dlxtp_1 pair doing the same division is reported beside it. |
-| line_rejection | Line rejection: swing changes by ≤5% under a 100 mV, 100 MHz square wave on VDD. | ≤5 % | Swing change for 100 mV on VDD through the tail's output conductance, gds·0.1 V/Iss, tt/ss/ff [%]: conventional 8.73/7.05/11.5; folded 5.4/4.19/6.24; lvfolded 5.84/4.37/6.9; boosted 9.84/7.52/13.3 (an upper bound: it puts the whole 100 mV on the drain of the device under the data pair; ideal bias). Under the real drive the clock's common mode follows VDD and so does the tail node: the tail current's change between VDD ∓ 50 mV (op, buffer and bias block on that VDD), tt/ss/ff [%]: conventional 0.609/1.14/0.596; boosted 0.586/0.934/0.588; the settled swing I·RL moves by that much. The rest of the measured figure is the 2 GHz swing's settling, whose speed moves with VDD (docs/notes.md, issue 15). | kept | Divide-by-2 at 2 GHz; VDD = corner supply plus a 100 mV peak-to-peak, 100 MHz square wave (50 ps edges, centred on the corner's supply), and the clock buffer, the bias block and both latches all hang on that one VDD (real drive: the clock's common mode moves with the square wave). Swing per output half-period: V(Q)-V(QB) 2 ps before each slave-opening crossing of CK-CKB at the latch pins, level minus the level before; figure = (max - min) of the settled swing over 20 ns, over the swing without the square wave, in %. |
-| bias_psrr | Tail-current PSRR of the bias block: ≥30 dB at 10 MHz. | ≥30 dB | A simple pfet mirror output has ΔI/I = ΔV·g_ds/I ≈ 0.1/V (λ at L = 1 µm): PSRR = -20·log10(1.8 V·0.1/V) = 15 dB; a cascode divides g_ds by g_m·r_o ≈ 20-30, giving 41-45 dB: 30 dB needs a cascoded (or regulated) distribution. | kept | .ac with a 1 V small-signal source on VDD; PSRR = -20·log10(|i_tail/I_tail| / |v_dd/V_DD|), the relative change of one latch's tail current over the relative change of the supply, at 10 MHz, with the bias block driving eight latch tails (each a latch's input mirror and tail held at its operating point). Plotted 1 kHz-1 GHz. |
-| area_latch | Area: ≤400 µm² per latch, ≤2500 µm² for the bias block. | ≤400 um2 | Drawn device area × 8 (contacts, spacing, routing, guard ring) [µm²]: conventional 444 (11 devices); folded 256 (15 devices); lvfolded 271 (21 devices); boosted 434 (12 devices). | kept | Bounding box of the latch's layout including its guard rings (prBoundary if drawn). |
-| area_bias | Area: ≤400 µm² per latch, ≤2500 µm² for the bias block. | ≤2500 um2 | Eight cascoded output mirrors at L ≥ 1 µm, the OTA, the replica and the reference resistor: about 150 µm² of devices, × 8 for a guarded analog block ≈ 1200 µm². | kept | Bounding box of the whole bias block (eight outputs) including its guard rings. |
+| supply_current_ripple | Supply-current ripple while toggling: ≤15% of the mean. | ≤14.25 % | The VDD pin current is (2·V_DD - V_Q - V_QB)/RL, and every electron of it ends in VSS through the tail's channel (a constant I) or as displacement current into a node capacitance: i_VDD = I + Σ C_k·dV_k/dt. Under the real clock (RC-limited, near a sine) the stacked latches' tail node follows the higher clock gate less a V_GS and dips at every crossing, both latches at once; as |sin| its slope flips from -ΔV_T·ω to +ΔV_T·ω, so each tail swings 2·C_T·ΔV_T·ω peak to peak (dicml.hand.tail_displacement_pp; checked against the divider's transient in tests/test_hand_ripple.py). From ngspice op points with the clock buffer's input held steered and balanced, tt/ss/ff: tail dip ΔV_T [mV] conventional 102/92.9/110; boosted 109/102/115; C_T = capbd + cgdo of the tail device [fF] conventional 14.5/16.5/12.8; boosted 12/13.7/10.5; the divider's two tails alone, 2·2·C_T·ΔV_T·ω over 2·I [%] conventional 39.6/40.5/37.8; boosted 46.3/49/42.8 (limit 15). The track source floats up by ΔV_S [mV] conventional 207/240/187; boosted 305/312/311 in hold and gives C_S·ΔV_S back at the next opening; master and slave move opposite, so it adds only its rise/fall asymmetry. A sky130_fd_sc_hd latch draws all of its current in spikes (ripple ≫ 100 %). | revised: 5 % design margin (issue 27): the brief's limit less 5 % of it; a figure within 5 % of the brief's limit is one model or layout revision from failing it (the extracted view moved the conventional latch's clock-to-Q by +12.7 ps, +28 %, over the schematic, and RL's sheet corners move its tail current by +17 %). Here 0.95 × 15 % = 14.25 %. | Peak-to-peak of the VDD pin current of one divide-by-2 (two latches and their bias mirrors; bias source outside) over its mean, over 8 clock periods at 2 GHz after 4 ns settling, with no decoupling capacitance drawn inside the cell, simulated with a 1 ps maximum step and no filtering. Real drive: the clock buffer hangs on its own supply, as the bias block does, so the VDD pin is the divider's only; the buffer's mean current and its own ripple are reported beside the row. The sky130_fd_sc_hd__dlxtp_1 pair doing the same division is reported beside it. |
+| line_rejection | Line rejection: swing changes by ≤5% under a 100 mV, 100 MHz square wave on VDD. | ≤4.75 % | Swing change for 100 mV on VDD through the tail's output conductance, gds·0.1 V/Iss, tt/ss/ff [%]: conventional 8.73/7.05/11.5; folded 5.4/4.19/6.24; lvfolded 5.84/4.37/6.9; boosted 9.84/7.52/13.3 (an upper bound: it puts the whole 100 mV on the drain of the device under the data pair; ideal bias). Under the real drive the clock's common mode follows VDD and so does the tail node: the tail current's change between VDD ∓ 50 mV (op, buffer and bias block on that VDD), tt/ss/ff [%]: conventional 0.609/1.14/0.596; boosted 0.586/0.934/0.588; the settled swing I·RL moves by that much. The rest of the measured figure is the 2 GHz swing's settling, whose speed moves with VDD (docs/notes.md, issue 15). | revised: 5 % design margin (issue 27): the brief's limit less 5 % of it; a figure within 5 % of the brief's limit is one model or layout revision from failing it (the extracted view moved the conventional latch's clock-to-Q by +12.7 ps, +28 %, over the schematic, and RL's sheet corners move its tail current by +17 %). Here 0.95 × 5 % = 4.75 %. | Divide-by-2 at 2 GHz; VDD = corner supply plus a 100 mV peak-to-peak, 100 MHz square wave (50 ps edges, centred on the corner's supply), and the clock buffer, the bias block and both latches all hang on that one VDD (real drive: the clock's common mode moves with the square wave). Swing per output half-period: V(Q)-V(QB) 2 ps before each slave-opening crossing of CK-CKB at the latch pins, level minus the level before; figure = (max - min) of the settled swing over 20 ns, over the swing without the square wave, in %. |
+| bias_psrr | Tail-current PSRR of the bias block: ≥30 dB at 10 MHz. | ≥31.5 dB | A simple pfet mirror output has ΔI/I = ΔV·g_ds/I ≈ 0.1/V (λ at L = 1 µm): PSRR = -20·log10(1.8 V·0.1/V) = 15 dB; a cascode divides g_ds by g_m·r_o ≈ 20-30, giving 41-45 dB: 30 dB needs a cascoded (or regulated) distribution. | revised: 5 % design margin (issue 27): the brief's limit less 5 % of it; a figure within 5 % of the brief's limit is one model or layout revision from failing it (the extracted view moved the conventional latch's clock-to-Q by +12.7 ps, +28 %, over the schematic, and RL's sheet corners move its tail current by +17 %). Here 1.05 × 30 dB = 31.5 dB. | .ac with a 1 V small-signal source on VDD; PSRR = -20·log10(|i_tail/I_tail| / |v_dd/V_DD|), the relative change of one latch's tail current over the relative change of the supply, at 10 MHz, with the bias block driving eight latch tails (each a latch's input mirror and tail held at its operating point). Plotted 1 kHz-1 GHz. |
+| area_latch | Area: ≤400 µm² per latch, ≤2500 µm² for the bias block. | ≤380 um2 | Drawn device area × 8 (contacts, spacing, routing, guard ring) [µm²]: conventional 444 (11 devices); folded 256 (15 devices); lvfolded 271 (21 devices); boosted 434 (12 devices). | revised: 5 % design margin (issue 27): the brief's limit less 5 % of it; a figure within 5 % of the brief's limit is one model or layout revision from failing it (the extracted view moved the conventional latch's clock-to-Q by +12.7 ps, +28 %, over the schematic, and RL's sheet corners move its tail current by +17 %). Here 0.95 × 400 µm² = 380 µm². | Bounding box of the latch's layout including its guard rings (prBoundary if drawn). |
+| area_bias | Area: ≤400 µm² per latch, ≤2500 µm² for the bias block. | ≤2375 um2 | Eight cascoded output mirrors at L ≥ 1 µm, the OTA, the replica and the reference resistor: about 150 µm² of devices, × 8 for a guarded analog block ≈ 1200 µm². | revised: 5 % design margin (issue 27): the brief's limit less 5 % of it; a figure within 5 % of the brief's limit is one model or layout revision from failing it (the extracted view moved the conventional latch's clock-to-Q by +12.7 ps, +28 %, over the schematic, and RL's sheet corners move its tail current by +17 %). Here 0.95 × 2500 µm² = 2375 µm². | Bounding box of the whole bias block (eight outputs) including its guard rings. |
 | bias_phase_margin | — | ≥45 deg | measured only (loop and start-up behaviour; no hand figure) | project row (bias issue) | Phase margin of the replica loop, loop broken at the amplifier output with a large L / large C (DC closed, AC open), unity-gain frequency of the loop gain. |
 | bias_startup | — | ≤2 % | measured only (loop and start-up behaviour; no hand figure) | project row (bias issue) | VDD ramped from 0 V to the corner supply in 1 µs; |I_tail/I_tail(op) - 1| at 5 µs, worst of the eight outputs. |
 | tail_matching | — | ≤2 % | measured only (loop and start-up behaviour; no hand figure) | project row (bias issue) | Standard deviation over the mean of the eight tail currents, pooled over a 30-run fixed-seed mismatch Monte Carlo (tt_mm); the worst single deviation is reported beside it. |
-| swing_tracking | — | 340..460 mV | measured only (loop and start-up behaviour; no hand figure) | project row (bias issue) | diff_swing measured with the latch biased by the bias block (one of its eight outputs) instead of an ideal current; the hh/ll corners move RL by its process spread, which the replica must track. |
+| swing_tracking | — | 357..437 mV | measured only (loop and start-up behaviour; no hand figure) | project row (bias issue) | diff_swing measured with the latch biased by the bias block (one of its eight outputs) instead of an ideal current; the hh/ll corners move RL by its process spread, which the replica must track. |
 | iref_compliance | — | ≥0.25 V | measured only (loop and start-up behaviour; no hand figure) | project row (bias issue) | Headroom the bias block leaves to its reference: VDD - V(IREF) at the DC operating point, with IREF (the bandgap-model reference current, bias_psrr) sourced into the IREF pin from VDD and the block driving its eight latch loads. The pin expects a pfet-type source on VDD (mirror output or cascoded pfet), which needs about 250 mV below VDD to stay in saturation. Checked at every corner where a bench runs the block (the supply range, both temperature ends, hh/ll), with ss:1.62:-40 the worst case. |
 | shift_register | — | ≤0 errors | measured only (loop and start-up behaviour; no hand figure) | project row (bias issue) | Pattern test (write and read): eight latches of the topology on one bias block (VBN0..VBN7), wired as a 4-bit master-slave shift register, clocked by the real drive at 2 GHz: one VCO sine into one clock buffer per master-slave stage, the buffers' tails on a second dicml_bias (the first one's eight outputs carry the eight latches); D carries PRBS7 (x^7+x^6+1, seed all ones) at CML levels, one bit per clock period. V(Q4)-V(QB4) is sampled 20 ps before each falling clock edge; errors = read bits (after 6 bits of pipeline fill) that differ from the written bit four periods earlier (short 48 bits, full 143). |
 
