@@ -13,6 +13,7 @@ import time
 from dicml import BUILD, runner
 from dicml.benches.common import deck
 from dicml.corners import TYPICAL
+from dicml.tools import ngspice_cmd, tool_env
 
 CHAIN = """.subckt inv a y vdd
 XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
@@ -55,8 +56,10 @@ def main(argv=None) -> int:
 
     def xargs(jobs: int, count: int = len(decks)):
         listing = "\n".join(dirs.splitlines()[:count])
-        subprocess.run(["xargs", "-P", str(jobs), "-I{}", "sh", "-c", "cd {} && ngspice -b deck.sp >out.txt 2>&1"],
-                       input=listing, text=True, check=True)
+        # the runner's command line and environment (dicml.tools), so only the runner's overhead differs
+        cmd = " ".join(ngspice_cmd("deck.sp"))
+        subprocess.run(["xargs", "-P", str(jobs), "-I{}", "sh", "-c", f"cd {{}} && {cmd} >out.txt 2>&1"],
+                       input=listing, text=True, check=True, env=tool_env(bare))
 
     load = os.getloadavg()[0]
     print(f"{len(decks)} decks (9-stage inverter chain, 6 ns transient), {args.jobs} cores, "

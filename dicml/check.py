@@ -215,8 +215,13 @@ def format_table(lines: list[dict]) -> str:
 
 
 def save(lines: list[dict], name: str) -> Path:
-    """Keep the measured lines under build/ for the report (never in git)."""
+    """Keep the measured lines under build/ for the report (never in git). Each save takes the next
+    number of a counter kept beside the files (build/check/run_seq) and stamps it on its lines as
+    `run_seq`: the report orders runs by it, not by a file's time (issue 17)."""
     path = BUILD / "check" / f"{name}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(lines, indent=1, default=str))
+    counter = path.parent / "run_seq"
+    seq = (int(counter.read_text()) if counter.exists() else 0) + 1
+    counter.write_text(f"{seq}\n")
+    path.write_text(json.dumps([{**l, "run_seq": seq} for l in lines], indent=1, default=str))
     return path

@@ -460,6 +460,13 @@ PLANTERS = {
 
 
 def plant(name: str, top: str = "conventional") -> Planted:
+    """Plant fault `name` into build/faults/<name>/ (one run per fault at a time: dicml.tools.cell_lock)."""
+    from dicml.tools import cell_lock
+    with cell_lock("fault", name):
+        return _plant(name, top)
+
+
+def _plant(name: str, top: str) -> Planted:
     if name not in PLANTERS:
         raise FaultError(f"unknown fault {name!r}; expected one of {', '.join(FAULTS)}")
     topology, cell = resolve_top(top)
@@ -494,15 +501,10 @@ def _bench(mod: str, row: str, topology: str, sizes=None, netlist: Path | None =
     kw = {"short": True}
     if sizes is not None:
         kw["sizes"] = sizes
-    for attempt in range(2):     # the shared sim cache can lose a file to a concurrent identical run
-        try:
-            with _extracted(netlist):
-                ms = bench.run(topology, [BENCH_CORNER], view="extracted" if netlist else "schematic", **kw)
-            break
-        except FileNotFoundError:
-            if attempt:
-                raise
-            time.sleep(2)
+    # the sim cache publishes each run by one rename (dicml.runner.publish): a concurrent identical
+    # run never deletes a finished folder, so no retry is needed
+    with _extracted(netlist):
+        ms = bench.run(topology, [BENCH_CORNER], view="extracted" if netlist else "schematic", **kw)
     for m in ms:
         if m.row == row:
             return m
@@ -747,6 +749,13 @@ EXPECTED_TEXT = {
 
 
 def check_fault(name: str, top: str = "conventional", p: Planted | None = None) -> list[CheckRow]:
+    """Plant (unless given) and check fault `name`, holding its folder's lock throughout."""
+    from dicml.tools import cell_lock
+    with cell_lock("fault", name):
+        return _check_fault(name, top, p)
+
+
+def _check_fault(name: str, top: str = "conventional", p: Planted | None = None) -> list[CheckRow]:
     p = p or plant(name, top)
     t, cell = p.topology, p.top
     rows = []

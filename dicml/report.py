@@ -38,12 +38,16 @@ def load_lines(view: str, bias: str = "block", clock: str = "real") -> list[dict
     default `dicml check`, latches biased by dicml_bias and clocked through their clock buffer;
     bias 'ideal': `dicml check --bias ideal`, kept in *-idealbias*.json; clock 'ideal':
     `dicml check --clock ideal`, kept in *-idealclock.json); where several runs measured the same
-    (block, row, corner), the newest run wins."""
+    (block, row, corner), the latest run wins (by the run number check.save stamps, not by file time)."""
     latest: dict[tuple, dict] = {}
-    for path in sorted((BUILD / "check").glob(f"check-{view}-*.json"), key=lambda p: p.stat().st_mtime):
+    runs = []
+    for path in sorted((BUILD / "check").glob(f"check-{view}-*.json")):
         if ("-idealbias" in path.stem) != (bias == "ideal") or path.stem.endswith("-idealclock") != (clock == "ideal"):
             continue
-        for line in json.loads(path.read_text()):
+        lines = json.loads(path.read_text())
+        runs.append((max((l.get("run_seq", 0) for l in lines), default=0), path.name, lines))
+    for _, _, lines in sorted(runs, key=lambda r: r[:2]):     # in the order the checks ran (check.save)
+        for line in lines:
             latest[(line["block"], line["row"], line["corner"])] = line
     return list(latest.values())
 

@@ -3,7 +3,15 @@
 A deck is plain text (netlist + .control script). Each job runs `ngspice -b deck.sp` in its own
 folder build/sim/<sha256 of deck>/, so files a deck writes (wrdata) land beside it. A job whose
 folder already holds an `ok` marker is not run again. A failed run (non-zero exit, ngspice error
-text, a failed `meas`, a timeout) raises SimError naming the deck's path and quoting ngspice.
+text, a failed `meas`) raises SimError naming the deck's path and quoting ngspice.
+
+Each run happens in a private folder of its own (`tempfile.mkdtemp` under build/sim) with the
+project's environment (dicml.tools.tool_env: its own HOME, no .spiceinit) and is published into the
+cache by one atomic rename of the finished folder. A rename onto a folder that exists fails, so of
+two workers that ran the same deck the first to publish wins and the other uses the winner's
+folder and deletes its own copy: nobody deletes a finished folder, and no one waits or retries.
+No run is bounded by seconds (issue 17): ngspice ends a transient itself, or aborts it when the
+step falls under its minimum.
 
 We call the ngspice binary directly rather than through spicelib's SimRunner: we need a per-job
 working folder, our own cache key and ngspice's error text verbatim; spicelib is used to read
@@ -11,6 +19,7 @@ binary raw files where a bench wants whole waveforms (dicml.runner.read_raw).
 """
 from __future__ import annotations
 
+import errno
 import hashlib
 import os
 import re
@@ -24,9 +33,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from dicml import BUILD
+from dicml.tools import check_deck, ngspice_cmd, tool_env
 
 SIM_DIR = BUILD / "sim"
-DEFAULT_TIMEOUT_S = 1800.0   # the 2 GHz supply-current decks (1 ps steps) take ~200 s on one core
+PUBLISH_TRIES = 3          # a leftover moved aside, then ours in: never more than a couple
 # ngspice prints these when an analysis did not complete or a measurement could not be made.
 ERROR_PATTERNS = (
     r"^Error[: ].*",
@@ -53,7 +63,6 @@ class SimError(RuntimeError):
 class Deck:
     name: str           # for progress lines: "toggle conventional ss:1.62:125"
     text: str
-    timeout_s: float = DEFAULT_TIMEOUT_S
     allow_errors: bool = False   # a bench that expects ngspice to complain may inspect errors itself
 
     @property
@@ -110,17 +119,13 @@ def _run_one(deck: Deck, use_cache: bool) -> Result:
     if use_cache and (folder / "ok").exists():
         out = (folder / "stdout.txt").read_text()
         return Result(deck, folder, out, 0.0, True)
-    # Run in a private folder and move it into place when done, so two processes (or threads)
-    # running the same deck never delete each other's files.
+    # Run in a private folder and publish it with one rename when done (module docstring).
     SIM_DIR.mkdir(parents=True, exist_ok=True)
     work = Path(tempfile.mkdtemp(prefix=f"{deck.key}.", dir=SIM_DIR))
     (work / "deck.sp").write_text(deck.text)
-    start = time.monotonic()
-    try:
-        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True,
-                              text=True, timeout=deck.timeout_s)
-    except subprocess.TimeoutExpired:
-        raise SimError(f"{work/'deck.sp'}: ngspice did not finish within {deck.timeout_s:g} s ({deck.name})") from None
+    check_deck(deck.text, f"{work / 'deck.sp'} ({deck.name})")
+    start = time.monotonic()        # for the progress line only
+    proc = subprocess.run(ngspice_cmd("deck.sp"), cwd=work, env=tool_env(work), capture_output=True, text=True)
     elapsed = time.monotonic() - start
     out = proc.stdout + "\n" + proc.stderr
     (work / "stdout.txt").write_text(out)
@@ -131,16 +136,30 @@ def _run_one(deck: Deck, use_cache: bool) -> Result:
         raise SimError(f"{work/'deck.sp'} ({deck.name}): ngspice reported:\n  " + "\n  ".join(errors[:8])
                        + f"\n--- last lines ---\n{tail(out)}")
     (work / "ok").write_text("")
-    if (folder / "ok").exists():
-        # another process finished the same deck first: leave its folder alone, use ours
-        folder = work
-    else:
-        shutil.rmtree(folder, ignore_errors=True)   # a stale, unfinished run
+    return Result(deck, publish(work, folder), out, elapsed, False, errors)
+
+
+def publish(work: Path, folder: Path) -> Path:
+    """Move a finished run folder `work` to its cache place `folder` with one rename and return
+    where the result now is. If another worker published the same deck first, its folder stays,
+    ours is deleted and its folder is returned. A folder without `ok` (a run killed before it
+    finished, under an older layout) is not a result: it is moved aside, never deleted in place."""
+    for _ in range(PUBLISH_TRIES):
         try:
-            work.rename(folder)
-        except OSError:
-            folder = work
-    return Result(deck, folder, out, elapsed, False, errors)
+            work.rename(folder)         # atomic; fails if folder exists and is not empty
+            return folder
+        except OSError as e:
+            if e.errno not in (errno.ENOTEMPTY, errno.EEXIST):
+                raise
+        if (folder / "ok").exists():
+            shutil.rmtree(work, ignore_errors=True)
+            return folder
+        # an unfinished leftover: rename it out of the way (atomic too), then try again
+        try:
+            folder.rename(Path(tempfile.mkdtemp(prefix=f"{folder.name}.stale.", dir=folder.parent)) / "old")
+        except FileNotFoundError:
+            pass                        # someone else moved it: try again
+    raise SimError(f"{work}: could not publish to {folder} in {PUBLISH_TRIES} tries")
 
 
 def run(decks: list[Deck], jobs: int | None = None, use_cache: bool = True, progress: bool = True) -> list[Result]:

@@ -7,8 +7,9 @@ Free parameters (few, on purpose): the load length RL (res_high_po 0.69 µm wide
 hold-pair and clock-pair widths. Everything else (mirror unit, ratios, lengths) comes from the
 committed designs/<topology>.yaml (or the hand defaults below when there is none).
 
-Each evaluation runs, in parallel: the swing bench at the given corners, clock-to-Q at tt and
-ss:1.62:125 and the 2 GHz toggle at ss:1.62:125 (short forms). The cost is the sum of normalised
+Each evaluation runs, in parallel: the swing bench at the given corners, clock-to-Q and the 2 GHz
+toggle at the first corner of rows clk_to_q_tt, clk_to_q_ss and toggle_2ghz in the spec (tt,
+ss:1.62:125 and ss:1.62:125 in specs/dicml.yaml; short forms). The cost is the sum of normalised
 violations of the rows (with a small margin) plus a small width penalty; scipy's Nelder-Mead walks
 the widths, and RL is re-centred from the measured swings after every step (swing ∝ RL to first
 order), so RL is solved rather than searched.
@@ -60,6 +61,11 @@ def _load_spec(path):
     return load_spec(path) if path else load_spec()
 
 
+def _corner(spec, key: str):
+    """The corner a sized row is evaluated at: the first of its corners in the spec table."""
+    return spec.rows[key].corners[0]
+
+
 def _snap_w(w: float, nf: int) -> float:
     # per-finger width on a 0.25 µm grid, at least 0.5 µm
     wf = max(0.5, round(w / nf / 0.25) * 0.25)
@@ -79,11 +85,10 @@ def evaluate(topology: str, sizes: dict, swing_corners, spec) -> dict:
     from dicml import runner
     from dicml.benches import clk_to_q, swing, toggle
     from dicml.benches.divider import read_wrdata
-    from dicml.corners import Corner
-    tt, ss = Corner("tt", 1.8, 27), Corner("ss", 1.62, 125)
+    tt, ss, tog = (_corner(spec, k) for k in ("clk_to_q_tt", "clk_to_q_ss", "toggle_2ghz"))
     decks = [runner.Deck(f"size swing {c}", swing.make_deck(topology, c, sizes=sizes)) for c in swing_corners]
     decks += [runner.Deck(f"size c2q {c}", clk_to_q.make_deck(topology, c, sizes=sizes)) for c in (tt, ss)]
-    decks.append(runner.Deck(f"size toggle {ss}", toggle.make_deck(topology, ss, sizes=sizes)))
+    decks.append(runner.Deck(f"size toggle {tog}", toggle.make_deck(topology, tog, sizes=sizes)))
     res = runner.run(decks, progress=False)
     n = len(swing_corners)
     sw, tail = [], []
@@ -99,7 +104,8 @@ def evaluate(topology: str, sizes: dict, swing_corners, spec) -> dict:
         rise, fall = clk_to_q.clk_to_q_delays(t, vck, vq)
         c2q.append(1e12 * max(rise.max(), fall.max()) if rise.size and fall.size else 1e3)
     t, (v,) = read_wrdata(res[-1].file("toggle.txt"), 1)
-    errs = toggle.toggle_errors(t, v)
+    # row toggle_2ghz's test, its amplitude limit from the spec being sized against (--spec)
+    errs = toggle.toggle_errors(t, v, toggle.F_CLK, toggle.SETTLE_S, 16, toggle.min_pp(spec))
     return {"swing": sw, "c2q_tt": c2q[0], "c2q_ss": c2q[1], "toggle_errors": errs, "tail": tail}
 
 
@@ -185,8 +191,10 @@ def _simplex(x0):
 def report(topology: str, m: dict, spec) -> list[str]:
     r = spec.rows
     rows = [("diff_swing", min(m["swing"]), "min over corners"), ("diff_swing", max(m["swing"]), "max over corners"),
-            ("tail_current", max(m["tail"]), "max over corners"), ("clk_to_q_tt", m["c2q_tt"], "tt:1.8:27"),
-            ("clk_to_q_ss", m["c2q_ss"], "ss:1.62:125"), ("toggle_2ghz", m["toggle_errors"], "ss:1.62:125")]
+            ("tail_current", max(m["tail"]), "max over corners"),
+            ("clk_to_q_tt", m["c2q_tt"], str(_corner(spec, "clk_to_q_tt"))),
+            ("clk_to_q_ss", m["c2q_ss"], str(_corner(spec, "clk_to_q_ss"))),
+            ("toggle_2ghz", m["toggle_errors"], str(_corner(spec, "toggle_2ghz")))]
     lines, unmet = [], []
     for key, val, where in rows:
         ok, margin = r[key].check(val)

@@ -35,6 +35,33 @@ def test_toggle_errors_synthetic():
     assert toggle.toggle_errors(t, np.full_like(t, 0.2), f, 4e-9, 16) == 16                  # stuck
 
 
+def _from_edges(t, rises, falls, amp=0.2):
+    """±amp square wave, low before the first edge, flipping at the given rising/falling times."""
+    edges = np.sort(np.concatenate([rises, falls]))
+    n = np.searchsorted(edges, t, side="right")
+    return np.where(n % 2 == 1, amp, -amp)
+
+
+def test_toggle_errors_is_the_union_of_window_and_period_tests():
+    """The one toggle test holds both the fixed 2T windows and each period's length: a single
+    period 0.4 T short (the next one 0.4 T long, so the edges stay on the 2T grid) passes the windows
+    but not the period test; a divide-by-2.15 passes every period (within 0.2 T) but drifts off the
+    windows. Either way the periods are errors."""
+    f, per = 2e9, 0.5e-9
+    t = np.arange(0, 30e-9, 1e-12)
+    k = np.arange(24)
+    r0 = 4.3e-9
+    rises = r0 + 2 * per * k
+    falls = rises + per
+    assert toggle.toggle_errors(t, _from_edges(t, rises, falls), f, 4e-9, 16) == 0
+    short = rises.copy()
+    short[5] -= 0.4 * per                               # periods 4 and 5: 1.6 T and 2.4 T
+    assert toggle.toggle_errors(t, _from_edges(t, short, falls), f, 4e-9, 16) == 2
+    slow = r0 + 2.15 * per * k                          # every period 2.15 T: within 0.2 T of 2 T
+    errs = toggle.toggle_errors(t, _from_edges(t, slow, slow + 1.075 * per), f, 4e-9, 16)
+    assert 0 < errs < 16                                # the first periods sit in their windows, later ones not
+
+
 @pytest.mark.parametrize("clock", ["sine", "pulse"])
 def test_swing_levels_synthetic(clock):
     t = np.arange(0, 24e-9, 5e-12)

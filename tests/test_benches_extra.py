@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from conftest import needs
 
-from dicml.benches import line_rejection, offset, supply_current, vmin
+from dicml.benches import line_rejection, offset, supply_current, toggle, vmin
 from dicml.circuits.netlist import Circuit, Device
 from dicml.corners import Corner
 
@@ -149,14 +149,18 @@ def _divider_wave(f_clk=2e9, t_end=24e-9, amp=lambda t: 0.2):
 
 
 def test_toggle_errors_on_ideal_and_broken_outputs():
+    """The one toggle test (toggle.toggle_errors, as vmin, line_rejection and supply_current call it:
+    every argument given, the amplitude limit toggle.min_pp() from the spec table)."""
+    lim = toggle.min_pp()
+    assert 0.2 < lim < 0.4         # 70 % of diff_swing's min: between the 0.2 V and 0.4 V p-p waves below
     t, v = _divider_wave()
-    assert supply_current.toggle_errors(t, v, 2e9, 4e-9, 16, 0.238) == 0
+    assert toggle.toggle_errors(t, v, 2e9, 4e-9, 16, lim) == 0
     # too small a swing: every period fails the 70 % amplitude test
-    assert supply_current.toggle_errors(t, 0.5 * v, 2e9, 4e-9, 16, 0.238) == 16
+    assert toggle.toggle_errors(t, 0.5 * v, 2e9, 4e-9, 16, lim) == 16
     # divide-by-1 (output at the clock rate) and a stuck output
     t1 = np.arange(0, 24e-9, 1e-12)
-    assert supply_current.toggle_errors(t1, 0.2 * np.sign(np.sin(2 * np.pi * 2e9 * t1)), 2e9, 4e-9, 16, 0.238) == 16
-    assert supply_current.toggle_errors(t1, 0.2 + 0 * t1, 2e9, 4e-9, 16, 0.238) == 16
+    assert toggle.toggle_errors(t1, 0.2 * np.sign(np.sin(2 * np.pi * 2e9 * t1)), 2e9, 4e-9, 16, lim) == 16
+    assert toggle.toggle_errors(t1, 0.2 + 0 * t1, 2e9, 4e-9, 16, lim) == 16
 
 
 def test_half_period_swings_and_line_rejection():
@@ -248,7 +252,7 @@ def test_stdcell_divider_simulates_and_toggles():
     from dicml import runner
     r = runner.run([supply_current.stdcell_deck(TT, settle_s=1e-9, n_window=4)])[0]
     m = supply_current.measure(r, settle_s=1e-9, n_window=4)
-    assert supply_current.toggle_errors(m["t"], m["vout"], 2e9, 1e-9, 1, 0.9) == 0
+    assert toggle.toggle_errors(m["t"], m["vout"], 2e9, 1e-9, 1, 0.9) == 0     # rail to rail: 0.5·VDD p-p
     assert m["mean"] > 0 and m["ripple"] > 15 and m["didt"] > 0
 
 

@@ -12,6 +12,7 @@ from dicml.benches.divider import CLOCK_DIFF_PP, BlockBias, make_clock
 from dicml.circuits import clkbuf, registry
 from dicml.circuits.netlist import Device
 from dicml.corners import parse_corner
+from dicml.spec import load_spec
 
 CHECK_CORNERS = ["tt:1.8:27", "ss:1.62:125", "ff:1.98:-40"]
 
@@ -53,7 +54,8 @@ def test_buffer_swing_and_common_mode_are_the_hand_values(name):
         i = v["itail"] - sum(x for k, x in v.items() if k.startswith("ifeed"))
         pp_hand, cm_hand = hand.clock_buffer_levels(i, v["r_rl1"], c.vdd, rc=v.get("r_rc", 0.0), low=name == clkbuf.LOW)
         pp, cm = 2 * (v["vout"] - v["voutb"]), (v["vout"] + v["voutb"]) / 2
-        assert 60e-6 <= v["itail"] <= 100e-6, f"{name} at {c}: {v['itail']*1e6:.1f} uA (all of it ≤ 100 uA)"
+        i_max = load_spec().rows["tail_current"].brief_max * 1e-6      # the brief's per-latch 100 µA
+        assert 60e-6 <= v["itail"] <= i_max, f"{name} at {c}: {v['itail']*1e6:.1f} uA (all of it ≤ {i_max*1e6:g} uA)"
         # 2·I·RL assumes the tail fully steered; at ss:1.62:125 the low buffer's off pfet (|Vgs| ~0.6 V)
         # still leaks ~2.5 % of the tail, which takes 5-6 % off the swing: 7 % holds that and still
         # catches a factor of 2, a swapped output or the common mode of the other buffer

@@ -48,7 +48,7 @@ def write_cut(name: str, cut: float | None) -> Path:
 @needs_klayout
 def test_clean_reference_passes_and_old_report_is_deleted(capsys):
     gds = write_cut("cut_none", None)
-    report = OUT / "drc" / "cut_none.klayout.lyrdb"
+    report = OUT / "drc" / "cut_none" / "cut_none.klayout.lyrdb"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text("stale")
     assert drc_main(["--gds", str(gds), "--top", "cut_none"]) == 0

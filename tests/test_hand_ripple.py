@@ -13,6 +13,7 @@ from dicml import hand, runner
 from dicml.benches import divider, supply_current
 from dicml.circuits import registry
 from dicml.corners import parse_corner
+from dicml.spec import load_spec
 
 CORNERS = ["tt:1.8:27", "ss:1.62:125", "ff:1.98:-40"]
 
@@ -78,8 +79,10 @@ def test_tail_displacement_is_the_hand_charge_times_omega(measured):
         ipp_hand = hand.tail_displacement_pp(p.c_tail, p.dv_tail, supply_current.F_CLK)
         assert ipp_hand == pytest.approx(ipp_sim, rel=0.35), \
             f"{c}: hand {ipp_hand*1e6:.1f} uA p-p, simulated {ipp_sim*1e6:.1f} uA"
-        # and it is a large part of the limit: the divider's two tails alone exceed 15 % of 200 uA
-        assert 2 * ipp_hand > 0.15 * 2 * p.i_tail
+        # and it is a large part of the limit: the divider's two tails alone exceed the row's limit
+        # (the brief's 15 %) of their 2·I
+        limit = load_spec().rows["supply_current_ripple"].brief_max / 100
+        assert 2 * ipp_hand > limit * 2 * p.i_tail
 
 
 def test_static_line_sensitivity_is_small(measured):

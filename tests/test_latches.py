@@ -9,6 +9,7 @@ from dicml.benches import divider, toggle
 from dicml.circuits import registry
 from dicml.circuits.latches import PINS
 from dicml.corners import Corner
+from dicml.spec import load_spec
 
 TOPOS = sorted(registry.TOPOLOGIES)
 ALLOWED = {pdk.NFET, pdk.PFET} | {pdk.res_model_name(w) for w in pdk.RES_HIGH_PO_WIDTHS_UM}
@@ -44,7 +45,13 @@ def test_builds_with_contract(name):
 def test_op_at_tt(name):
     res = runner.run([runner.Deck(f"test op {name}", divider.op_deck(name, TT))], progress=False)[0]
     ivss = res.value("ivss0")           # all tails (the ideal bias's bench diode returns to ground, not VSS0)
-    assert 60e-6 < ivss <= 101e-6, f"{name}: tail current {1e6*ivss:.1f} µA"
+    # A sanity bound on the static op point, not the row's figure: tail_current is the mean over 8
+    # clock periods while toggling, held to the row's `max` (95 µA, the brief's less the 5 % margin)
+    # by the swing bench. Here the op at tt is held to the brief's own figure (brief_max, 100 µA): the
+    # conventional latch's op draws 98.8 µA, within the brief but above the margin limit.
+    tail = load_spec().rows["tail_current"]
+    assert 60e-6 < ivss <= tail.brief_max * 1e-6, \
+        f"{name}: tail current {1e6*ivss:.1f} µA, above row tail_current's brief {tail.brief_text()}"
     vq, vqb = res.value("q"), res.value("qb")
     assert vq > vqb + 0.1, f"{name}: track with D high must give Q high (q={vq:.3f}, qb={vqb:.3f})"
 

@@ -16,6 +16,7 @@ from conftest import needs, require_module, require_tool
 db = require_module("klayout.db")
 
 from dicml import pdk  # noqa: E402
+from dicml.tools import tool_env  # noqa: E402
 from dicml.circuits.netlist import Circuit, Device  # noqa: E402
 from dicml.layout import primitives as P  # noqa: E402
 from dicml.layout import rules as R  # noqa: E402
@@ -128,7 +129,7 @@ def _magic_extract(gds: Path, top: str) -> str:
     script.write_text(f"gds read {gds}\nload {top}\nselect top cell\nextract path {d}\nextract all\n"
                       f"ext2spice lvs\next2spice -p {d} -o {d}/{top}.spice\nquit -noprompt\n")
     subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(pdk.magicrc()), str(script)],
-                   cwd=d, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
+                   cwd=d, capture_output=True, text=True, stdin=subprocess.DEVNULL, env=tool_env(d))
     return (d / f"{top}.spice").read_text()
 
 

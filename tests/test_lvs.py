@@ -5,11 +5,9 @@ build/test/lvs/. The schematics come from dicml.circuits.netlist, the form the p
 """
 from __future__ import annotations
 
-import os
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import pytest
@@ -335,16 +333,9 @@ def test_stale_report_is_not_trusted(tmp_path_factory):
     r = lvs.run_lvs(gds, "tstale", sch, workdir=run, netgen=_fake_netgen(d, "exit 0\n"))
     assert not r.passed and "no report" in r.reason, r.line()
     assert not report.exists()
-    # 2. a netgen that puts back an old PASS report (mtime in the past): judged stale
-    saved = d / "old.report"
-    saved.write_text(PASS_REPORT)
-    old = time.time() - 3600
-    os.utime(saved, (old, old))
-    body = f'eval last=\\${{$#}}\ncp -p "{saved}" "$last"\nexit 0\n'
-    r = lvs.run_lvs(gds, "tstale", sch, workdir=run, netgen=_fake_netgen(d, body))
-    assert report.exists()
-    assert not r.passed and "stale" in r.reason, r.line()
-    # 3. the real netgen on the same inputs: a fresh report, and the W error is found
+    # (no file time is consulted: a report that exists after the run was written by it, because
+    # the old one was deleted before the run; issue 17)
+    # 2. the real netgen on the same inputs: a fresh report, and the W error is found
     r = lvs.run_lvs(gds, "tstale", sch, workdir=run)
     assert not r.passed and "property errors" in r.reason, r.line()
 

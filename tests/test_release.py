@@ -142,7 +142,7 @@ def test_lef_drawn_reads_back(tmp_path, boundary):
 
 def test_lef_reads_with_tech_lef(tmp_path):
     """The layer names are the kit's tech LEF names: reading with the tech LEF maps them, no new layers."""
-    tlef = (R.pdk_root() + "/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
+    tlef = R.pdk_root() / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
     tech_layers = set(re.findall(r"^LAYER (\S+)", open(tlef).read(), re.M))
     gds = tmp_path / "t.gds"
     _draw_gds(gds)

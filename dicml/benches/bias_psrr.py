@@ -214,7 +214,9 @@ def write_plot(curves, path):
     fig, ax = plt.subplots(figsize=(7, 4))
     for name, f, p in curves:
         ax.semilogx(f, p, label=name)
-    ax.axhline(30, color="k", ls="--", lw=0.8, label="limit 30 dB")
+    from dicml.spec import load_spec  # noqa: PLC0415
+    row = load_spec().rows["bias_psrr"]
+    ax.axhline(row.min, color="k", ls="--", lw=0.8, label=f"limit {row.min:g} dB (brief {row.brief_min:g} dB)")
     ax.axvline(10e6, color="gray", ls=":", lw=0.8)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("tail-current PSRR (dB)")

@@ -32,7 +32,7 @@ UNIT_CURRENT_A = 25e-6    # the ideal bias's reference current (docs/architectur
 IDEAL_DIODE_UNITS = 1.04
 CLOCK_DIFF_PP = 0.8      # V, CK-CKB peak-to-peak differential (each side ±0.2 V around the clock CM).
 # 0.4 V p-p (each side ±0.1 V) does not steer the tail fully at 125 °C: the conventional latch's hold
-# swing fell to 272 mV at ss:1.62:125 (row min 340) with 0.4 V and is 369 mV with 0.8 V.
+# swing fell to 272 mV at ss:1.62:125 (the brief's minimum 340) with 0.4 V and is 369 mV with 0.8 V.
 EDGE_S = 10e-12
 BIAS_NOTE = "ideal bias: 25 µA into a bench diode (1.04 tail units) per VBN"
 

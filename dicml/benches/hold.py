@@ -17,8 +17,9 @@ hold pair's work from the clock's shape:
 Both phases are needed: an opened hold gate fails only for the state that gate has to keep.
 The test passes if, over the whole HOLD_S window after the data flip, Q-QB keeps the sign it had
 when the latch closed and |Q-QB| stays >= 70 % of the held level of a latch swinging at the
-diff_swing row's minimum, i.e. 0.7 · diff_swing.min / 2 (the row's swing is peak-to-peak
-differential, high minus low, so one held state is half of it: 0.7 · 340 / 2 = 119 mV).
+diff_swing row's minimum: half the toggle test's amplitude limit, toggle.min_pp() / 2 =
+KEEP_FRACTION · diff_swing.min / 2 (the row's swing is peak-to-peak differential, high minus low, so
+one held state is half of it), read from the spec table: an unreadable spec raises its SpecError.
 The static swing (held level + minus held level -, at the end of each window) is reported too: it
 is the diff_swing figure measured in hold, which is how a short on an output shows up.
 
@@ -42,6 +43,7 @@ import numpy as np
 from dicml import runner
 from dicml.benches.common import OPTIONS, block_netlist, deck
 from dicml.benches.divider import CLOCK_DIFF_PP, ideal_bias, read_wrdata
+from dicml.benches.toggle import KEEP_FRACTION, min_pp
 from dicml.circuits import registry
 from dicml.corners import Corner, TYPICAL, CHECK_CORNERS, parse_corners
 
@@ -49,9 +51,7 @@ HOLD_S = 5e-9          # hold window after the data flip
 TRACK_S = 1.0e-9       # track time before each close
 FLIP_AFTER_S = 0.2e-9  # data flips this long after the latch closes
 EDGE_S = 10e-12
-KEEP_FRACTION = 0.7
 RSHUNT = 1e12          # ohm, every node to ground (only matters for nodes with no DC path)
-TIMEOUT_S = 300.0      # per deck (an extracted netlist that ngspice cannot step through fails, not hangs)
 
 
 @dataclass
@@ -73,14 +73,10 @@ class HoldResult:
                        f": kept >= {min(self.min_kept_mv.values()):.0f} mV (threshold {self.threshold_mv:.0f} mV)")
 
 
-def threshold_v() -> float:
-    """0.7 · diff_swing.min / 2, in V (the row is in mV)."""
-    try:
-        from dicml.spec import load_spec
-        smin = load_spec().rows["diff_swing"].min
-    except Exception:   # spec unreadable: the brief's 340 mV
-        smin = 340.0
-    return KEEP_FRACTION * smin / 2 * 1e-3
+def threshold_v(spec=None) -> float:
+    """The held level |Q-QB| must keep, in V: one held state of a latch at the toggle test's amplitude
+    limit, toggle.min_pp() / 2 (KEEP_FRACTION · diff_swing.min / 2). No fallback figure."""
+    return min_pp(spec) / 2
 
 
 def _pwl(points) -> str:
@@ -160,18 +156,18 @@ def measure(t, vq, thr: float) -> tuple[dict, dict, list[str]]:
             why.append(f"state {ph} lost: Q-QB changed sign {when} (held {level[ph]:+.0f} mV at the end)")
         elif s.min() < thr:
             why.append(f"state {ph} weak: |Q-QB| fell to {1e3 * s.min():.0f} mV < {1e3 * thr:.0f} mV "
-                       f"(70 % of diff_swing min / 2)")
+                       f"({100 * KEEP_FRACTION:.0f} % of diff_swing min / 2)")
     return kept, level, why
 
 
 def hold_test(subckt_text: str, corner: Corner, clock_cm: float, data_cm: float, block: str,
               view: str) -> HoldResult:
     title = f"hold {block} {view}"
+    thr = threshold_v()     # before the simulation: a spec that cannot be read stops here
     text = make_deck(subckt_text, corner, clock_cm, data_cm, title)
-    d = runner.Deck(f"hold {block} {corner} {view}", text, timeout_s=TIMEOUT_S)
+    d = runner.Deck(f"hold {block} {corner} {view}", text)
     r = runner.run([d], progress=False)[0]
     t, (vq,) = read_wrdata(r.file("hold.txt"), 1)
-    thr = threshold_v()
     kept, level, why = measure(t, vq, thr)
     res = HoldResult(block, str(corner), view, not why, 1e3 * thr, kept, level,
                      level["+"] - level["-"], "; ".join(why), r.path)

@@ -17,8 +17,8 @@ import numpy as np
 
 from dicml import runner
 from dicml.benches.common import Measurement, block_netlist, deck
-from dicml.benches.supply_current import (EDGE_S, F_CLK, SETTLE_S, corners_of, divider_body, min_pp, resolve,
-                                          toggle_errors)
+from dicml.benches.supply_current import EDGE_S, F_CLK, SETTLE_S, corners_of, divider_body, resolve
+from dicml.benches.toggle import min_pp, toggle_errors
 from dicml.benches.divider import bias_note, clock_note, crossings, ideal_bias, make_clock
 from dicml.corners import Corner
 

@@ -78,7 +78,6 @@ T_EDGE = 0.3e-9
 T_END = 0.8e-9
 BISECT = 10
 DECISION_CHUNK = 2       # runs per decision deck (each run is BISECT transients)
-DECISION_TIMEOUT_S = 1800.0
 DECISION_BODY = """{bias}
 VDD vdd 0 {vdd:.6g}
 {clock}
@@ -191,8 +190,7 @@ def decision_decks(entry, corner: Corner, n: int, view: str = "schematic", chunk
         ctrl = DECISION_CONTROL.format(first=first, stop=stop, lo=-SPAN, hi=SPAN, bisect=BISECT, tend=T_END)
         text = deck(f"decision offset MC seeds {first}..{stop - 1} {circuit.name} ({view})", corner,
                     expand_multipliers(block_netlist(circuit, view)), body, ctrl, mismatch=True)
-        decks.append(runner.Deck(f"decision offset MC {circuit.name} {view} {corner} seeds {first}-{stop - 1}", text,
-                                 timeout_s=DECISION_TIMEOUT_S))
+        decks.append(runner.Deck(f"decision offset MC {circuit.name} {view} {corner} seeds {first}-{stop - 1}", text))
     return decks
 
 

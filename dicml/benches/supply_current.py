@@ -13,8 +13,9 @@ sky130_fd_sc_hd__inv_1 in the loop (slave Q -> inv -> master D). It is simulated
 comparison reference, and is never placed inside our blocks. Its VDD current includes VPWR and VPB
 of all three cells.
 
-The divide-by-2 frame is dicml.benches.divider's; `toggle_errors`, `falling_edges` and `resolve`
-here are shared with line_rejection.py and vmin.py.
+The divide-by-2 frame is dicml.benches.divider's; `falling_edges`, `corners_of` and `resolve` here are
+shared with line_rejection.py and vmin.py. "Toggling" is row toggle_2ghz's test,
+dicml.benches.toggle.toggle_errors with its amplitude limit toggle.min_pp() (from the spec table).
 """
 from __future__ import annotations
 
@@ -23,6 +24,7 @@ import numpy as np
 from dicml import pdk, runner
 from dicml.benches import divider
 from dicml.benches.common import Measurement, block_netlist, deck
+from dicml.benches.toggle import min_pp, toggle_errors
 from dicml.corners import Corner, parse_corners
 
 ROW = "supply_current_ripple"
@@ -77,33 +79,6 @@ def falling_edges(f_clk: float, t0: float, t1: float) -> np.ndarray:
     first = per / 2 + EDGE_S / 2
     k = np.arange(np.ceil((t0 - first) / per), np.floor((t1 - first) / per) + 1)
     return first + k * per
-
-
-def toggle_errors(t, vdiff, f_clk: float, t_start: float, n_periods: int, min_pp: float) -> int:
-    """Errors per row toggle_2ghz: of the n_periods output periods after t_start (bounded by
-    successive rising zero crossings of vdiff), those not exactly two clock periods long
-    (±20 % of a clock period) or with a peak-to-peak below min_pp; missing periods count as errors."""
-    t, v = np.asarray(t, float), np.asarray(vdiff, float)
-    m = t >= t_start
-    t, v = t[m], v[m]
-    idx = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
-    tc = t[idx] - v[idx] * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
-    per = 1.0 / f_clk
-    good = 0
-    for a, b in list(zip(tc[:-1], tc[1:]))[:n_periods]:
-        seg = v[(t >= a) & (t <= b)]
-        if abs((b - a) - 2 * per) <= 0.2 * per and seg.size and seg.max() - seg.min() >= min_pp:
-            good += 1
-    return n_periods - good
-
-
-def min_pp() -> float:
-    """Toggle amplitude test of row toggle_2ghz: 70 % of the diff_swing row minimum, in V."""
-    try:
-        from dicml.spec import load_spec
-        return 0.7 * load_spec().rows["diff_swing"].min * 1e-3
-    except Exception:  # spec absent or unreadable: the brief's 340 mV
-        return 0.7 * 0.340
 
 
 # ---------------------------------------------------------------------------------------------

@@ -1,12 +1,14 @@
 """Minimum supply of the divide-by-2 (row supply_voltage), printed beside the hand formula.
 
 Definition (specs/dicml.yaml, supply_voltage): the lowest supply at which the divide-by-2 still
-toggles correctly at the row's clock (tt, 27 °C, 2 GHz); it must lie at or below 1.62 V.
+toggles correctly at the row's clock (tt, 27 °C, 2 GHz); it must lie at or below the row's `min`
+(compare: lowest_working).
 
-"Toggles correctly" is row toggle_2ghz's test (supply_current.toggle_errors): after 4 ns, each of the
-next N output periods (short 16, full 64) is two clock periods long, with V(Q)-V(QB) crossing zero
-and reaching 70 % of the diff_swing minimum peak-to-peak. The stimulus common modes follow the
-supply under test (registry clock_cm(vdd), data_cm(vdd)).
+"Toggles correctly" is row toggle_2ghz's test, the one dicml.benches.toggle.toggle_errors: after
+4 ns, each of the next N output periods (short 16, full 64) is two clock periods long, with
+V(Q)-V(QB) crossing zero and reaching toggle.min_pp() peak-to-peak (70 % of the diff_swing row
+minimum). The stimulus common modes follow the supply under test (registry clock_cm(vdd),
+data_cm(vdd)).
 
 Search, parallel bisection on a 10 mV grid from 0.90 to 1.80 V: each round is one runner.run call
 of as many supplies as the runner has cores (at least 2), spread evenly over the untried grid
@@ -25,7 +27,8 @@ import numpy as np
 
 from dicml import runner
 from dicml.benches.common import Measurement, block_netlist, deck
-from dicml.benches.supply_current import F_CLK, SETTLE_S, divider_body, min_pp, resolve, toggle_errors
+from dicml.benches.supply_current import F_CLK, SETTLE_S, divider_body, resolve
+from dicml.benches.toggle import min_pp, toggle_errors
 from dicml.benches.divider import bias_note, clock_note, ideal_bias, make_clock
 from dicml.corners import Corner
 
@@ -44,7 +47,7 @@ wrdata vout.txt vout
 
 def passes(vmin_v: float) -> bool:
     """Row supply_voltage holds the *measured V_DD,min* against its lower supply limit (spec
-    `compare: lowest_working`: value <= row.min = 1.62 V); NaN (never toggles) fails."""
+    `compare: lowest_working`: value <= row.min); NaN (never toggles) fails."""
     from dicml.spec import load_spec
     return vmin_v == vmin_v and load_spec().rows[ROW].check(vmin_v)[0]
 

@@ -341,7 +341,9 @@ def build(name: str, outdir: Path) -> tuple[Path, str]:
                 break
     if circ is None:
         raise KeyError(f"unknown cell {name!r}; known: {', '.join(makers)}")
-    gds, _, _ = write_circuit(circ, outdir)
+    from dicml.tools import cell_lock
+    with cell_lock("gds", circ.name):      # two runs on one cell: the second waits (dicml.tools)
+        gds, _, _ = write_circuit(circ, outdir)
     print(f"GDS {gds} (top {circ.name})")
     return gds, circ.name
 

@@ -22,7 +22,9 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from dicml import BUILD, ROOT
+from dicml import BUILD, ROOT, tools
+from dicml.tools import tool_env
+from dicml.pdk import pdk_root     # $PDK_ROOT/sky130A; PdkError names PDK_ROOT when the kit is missing
 
 OUT = BUILD / "release"
 VERILOG_TB = ROOT / "verilog" / "tb_divider.v"
@@ -30,13 +32,6 @@ VERILOG_TB = ROOT / "verilog" / "tb_divider.v"
 
 class ReleaseError(RuntimeError):
     pass
-
-
-def pdk_root() -> str:
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    if not Path(root, "sky130A").is_dir():
-        raise ReleaseError(f"PDK_ROOT={root}: no sky130A in it")
-    return root
 
 
 def _need(tool: str) -> str:
@@ -49,15 +44,15 @@ def _need(tool: str) -> str:
 # ------------------------------------------------------------------ xschem + ngspice
 def xschem_netlist(sch: Path, outdir: Path) -> Path:
     """Netlist a schematic headless (TOOLCHAIN.md §7). Returns <outdir>/<stem>.spice."""
-    xschemrc = Path(pdk_root()) / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
+    xschemrc = pdk_root() / "libs.tech" / "xschem" / "xschemrc"
     outdir = Path(outdir).resolve()
     outdir.mkdir(parents=True, exist_ok=True)
     out = outdir / f"{Path(sch).stem}.spice"
     if out.exists():
         out.unlink()
     r = subprocess.run([_need("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(xschemrc), "-o", str(outdir),
-                        str(Path(sch).resolve())], capture_output=True, text=True, timeout=60,
-                       cwd=Path(sch).resolve().parent)
+                        str(Path(sch).resolve())], capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                       cwd=Path(sch).resolve().parent, env=tool_env(outdir))
     # xschem's exit code is not a netlist status (3.4.7 returns 10 for some clean netlists, with no
     # message): judge by the fresh netlist and the absence of error messages.
     if not out.exists() or re.search(r"error", r.stdout + r.stderr, re.I):
@@ -65,13 +60,16 @@ def xschem_netlist(sch: Path, outdir: Path) -> Path:
     return out
 
 
-def run_ngspice(deck: Path, timeout: int = 120) -> str:
-    """ngspice -b in the deck's folder (the deck writes its wave file there)."""
+def run_ngspice(deck: Path) -> str:
+    """Run ngspice -n -b in the deck's folder (the deck writes its wave file there), through
+    dicml.tools.run_ngspice: the project's environment, a deck with one thread."""
     deck = Path(deck).resolve()
-    env = dict(os.environ, PDK_ROOT=pdk_root())
-    r = subprocess.run([_need("ngspice"), "-b", deck.name], capture_output=True, text=True,
-                       timeout=timeout, cwd=deck.parent, env=env)
-    log = r.stdout + r.stderr
+    _need("ngspice")
+    try:
+        r = tools.run_ngspice(deck)
+    except tools.ToolError as e:
+        raise ReleaseError(str(e)) from e
+    log = r.stdout
     (deck.parent / f"{deck.stem}.log").write_text(log)
     if r.returncode != 0:
         raise ReleaseError(f"ngspice failed on {deck} (rc {r.returncode}); see {deck.stem}.log:\n{log[-2000:]}")
@@ -120,10 +118,11 @@ def run_verilog_tb(models: list[Path], outdir: Path, tb: Path = VERILOG_TB) -> d
     outdir.mkdir(parents=True, exist_ok=True)
     vvp_file = outdir / "tb_divider.vvp"
     r = subprocess.run([_need("iverilog"), "-g2012", "-o", str(vvp_file), str(tb), *map(str, models)],
-                       capture_output=True, text=True, timeout=60)
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL, env=tool_env(outdir))
     if r.returncode != 0:
         return {"ok": False, "pass": 0, "fail": 0, "log": "iverilog:\n" + r.stdout + r.stderr}
-    r = subprocess.run([_need("vvp"), "-n", str(vvp_file)], capture_output=True, text=True, timeout=60)
+    r = subprocess.run([_need("vvp"), "-n", str(vvp_file)], capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                       env=tool_env(outdir))
     log = r.stdout + r.stderr
     (outdir / "tb_divider.log").write_text(log)
     n_ok = len(re.findall(r"^ok ", log, re.M))

@@ -11,6 +11,8 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
+from dicml.benches.common import THREADS
+
 XSCHEM_HEADER = "v {xschem version=3.4.7 file_version=1.2}"
 GRID = 20           # pin pitch
 STUB = 20           # pin line length outside the body
@@ -198,6 +200,7 @@ def divider_schematic(cell: str, pins: list[str], include: str, *, vdd: float, c
         ".option method=gear reltol=1e-4",
         ic,
         ".control",
+        THREADS,
         f"tran 2p {t_stop_s:g}",
         f"wrdata {wave_file} v(ck)-v(ckb) v(q)-v(qb)",
         ".endc",

@@ -10,7 +10,6 @@ the report is missing or names another cell; such a run never passes, whatever i
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -19,6 +18,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from dicml import pdk
+from dicml.tools import locked, tool_env
 
 
 @dataclass
@@ -54,11 +54,11 @@ class DrcResult:
         return "\n".join(lines)
 
 
-def _report_dir(gds: Path) -> Path:
-    """build/drc next to build/gds (or a drc folder beside the GDS)."""
+def _report_dir(gds: Path, top: str) -> Path:
+    """build/drc/<top>/ next to build/gds (or drc/<top>/ beside the GDS): a folder per cell."""
     gds = gds.resolve()
     base = gds.parent.parent if gds.parent.name == "gds" else gds.parent
-    d = base / "drc"
+    d = base / "drc" / top
     d.mkdir(parents=True, exist_ok=True)
     return d
 
@@ -79,6 +79,7 @@ def top_cell_problem(gds: Path, top: str) -> str:
     return ""
 
 
+@locked("drc-klayout")
 def run_klayout_drc(gds, top: str, report: Path | None = None, verbose: bool = True) -> DrcResult:
     """Full FEOL+BEOL KLayout DRC (offgrid, floating metal) of `top` in `gds`."""
     import klayout.rdb as rdb
@@ -86,7 +87,7 @@ def run_klayout_drc(gds, top: str, report: Path | None = None, verbose: bool = T
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise FileNotFoundError(gds)
-    report = Path(report).resolve() if report else _report_dir(gds) / f"{top}.klayout.lyrdb"
+    report = Path(report).resolve() if report else _report_dir(gds, top) / f"{top}.klayout.lyrdb"
     if report.exists():
         report.unlink()
     problem = top_cell_problem(gds, top)
@@ -98,7 +99,7 @@ def run_klayout_drc(gds, top: str, report: Path | None = None, verbose: bool = T
     cmd = ["klayout", "-b", "-r", str(pdk.klayout_drc_deck()),
            "-rd", f"input={gds}", "-rd", f"report={report}", "-rd", f"top_cell={top}",
            "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "floating_met=1"]
-    proc = subprocess.run(cmd, capture_output=True, text=True)
+    proc = subprocess.run(cmd, capture_output=True, text=True, env=tool_env(report.parent), stdin=subprocess.DEVNULL)
     res = DrcResult("klayout", top, report=report, log=proc.stdout + proc.stderr)
     tail = _log_tail(res.log)
     if proc.returncode != 0:    # an aborted run: whatever report it left is not the whole check
@@ -147,12 +148,13 @@ quit -noprompt
 """
 
 
+@locked("drc-magic")
 def run_magic_drc(gds, top: str, report: Path | None = None, verbose: bool = True) -> DrcResult:
     """Magic full DRC (drc(full) style) of `top`; counts per rule message (rule ID in brackets)."""
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise FileNotFoundError(gds)
-    rdir = _report_dir(gds)
+    rdir = _report_dir(gds, top)
     report = Path(report).resolve() if report else rdir / f"{top}.magic.drc.txt"
     if report.exists():
         report.unlink()
@@ -160,10 +162,9 @@ def run_magic_drc(gds, top: str, report: Path | None = None, verbose: bool = Tru
     work.mkdir(exist_ok=True)
     script = work / "drc.tcl"
     script.write_text(_MAGIC_TCL.format(gds=gds, top=top))
-    env = dict(os.environ)
     cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(pdk.magicrc()), str(script)]
-    proc = subprocess.run(cmd, capture_output=True, text=True, cwd=work, env=env,
-                          stdin=subprocess.DEVNULL, timeout=600)
+    proc = subprocess.run(cmd, capture_output=True, text=True, cwd=work, env=tool_env(work),
+                          stdin=subprocess.DEVNULL)
     out = proc.stdout + proc.stderr
     report.write_text(out)
     res = DrcResult("magic", top, report=report, log=out)

@@ -22,7 +22,6 @@ Ends with one line: `LVS PASS <cell>` or `LVS FAIL <cell>: <reason>`; exit code 
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -31,6 +30,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from dicml import pdk
+from dicml.tools import locked, tool_env
 
 TCL_DIR = Path(__file__).resolve().parent / "tcl"
 REPO = Path(__file__).resolve().parents[2]
@@ -63,13 +63,6 @@ class LvsResult:
 
 # ---------------------------------------------------------------- helpers shared with pex.py
 
-def tool_env() -> dict[str, str]:
-    env = dict(os.environ)
-    env["PDK_ROOT"] = str(pdk.pdk_root().parent)
-    env.setdefault("PDK", "sky130A")
-    return env
-
-
 def spice_lines(text: str) -> list[str]:
     """Logical SPICE lines: '+' continuations joined, comments and blank lines dropped."""
     out: list[str] = []
@@ -93,14 +86,6 @@ def subckt_pins(spice_text: str, name: str) -> list[str] | None:
     return None
 
 
-def fresh(path: Path, t0: float) -> bool:
-    """True if path exists and was written at or after t0 (a run's start)."""
-    try:
-        return path.stat().st_mtime >= t0 - 1.0
-    except FileNotFoundError:
-        return False
-
-
 def unlink(*paths: Path) -> None:
     for p in paths:
         try:
@@ -110,32 +95,27 @@ def unlink(*paths: Path) -> None:
 
 
 def run_magic(script: str, gds: Path, top: str, out: Path, extdir: Path, log: Path,
-              magic: str = "magic", extra_env: dict[str, str] | None = None, timeout: float = 1800) -> None:
-    """Run one of tcl/<script> in Magic; raise VerifyError unless a fresh `out` was written."""
+              magic: str = "magic", extra_env: dict[str, str] | None = None) -> None:
+    """Run one of tcl/<script> in Magic; raise VerifyError unless it wrote `out` (deleted first)."""
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise VerifyError(f"no GDS at {gds}")
     out.parent.mkdir(parents=True, exist_ok=True)
     extdir.mkdir(parents=True, exist_ok=True)
     unlink(out, log)
-    env = tool_env()
-    env.update(DICML_GDS=str(gds), DICML_CELL=top, DICML_OUT=str(out.resolve()),
-               DICML_EXTDIR=str(extdir.resolve()))
-    env.update(extra_env or {})
-    t0 = time.time()
+    env = tool_env(extdir, dict(DICML_GDS=str(gds), DICML_CELL=top, DICML_OUT=str(out.resolve()),
+                                DICML_EXTDIR=str(extdir.resolve()), **(extra_env or {})))
     cmd = [magic, "-dnull", "-noconsole", "-rcfile", str(pdk.magicrc()), str(TCL_DIR / script)]
     try:
         p = subprocess.run(cmd, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                           env=env, cwd=str(extdir), timeout=timeout, text=True, errors="replace")
+                           env=env, cwd=str(extdir), text=True, errors="replace")
     except FileNotFoundError as e:
         raise VerifyError(f"magic not found: {e}") from e
-    except subprocess.TimeoutExpired as e:
-        raise VerifyError(f"magic timed out after {timeout} s") from e
     log.write_text(p.stdout)
     m = re.search(r"DICML_ERROR: (.*)", p.stdout)
     if m:
         raise VerifyError(m.group(1).strip())
-    if "DICML_EXT_DONE" not in p.stdout or not fresh(out, t0):
+    if "DICML_EXT_DONE" not in p.stdout or not out.exists():
         raise VerifyError(f"magic wrote no new netlist {out} (rc {p.returncode}, see {log})")
 
 
@@ -226,27 +206,23 @@ def undefined_subckts(path: Path, _seen=None) -> set[str]:
 
 
 def run_netgen(layout_spice: Path, schematic_spice: Path, top: str, report: Path, log: Path,
-               netgen: str = "netgen", timeout: float = 1800) -> float:
-    """Run netgen; returns the run's start time (the report must be newer). Deletes the old report."""
+               netgen: str = "netgen") -> None:
+    """Run netgen after deleting the old report: a report that exists afterwards is this run's."""
     unlink(report, log, report.with_suffix(".json"))
-    env = tool_env()
-    env["DICML_NETGEN_SETUP"] = str(pdk.netgen_setup())
-    t0 = time.time()
+    env = tool_env(report.parent, {"DICML_NETGEN_SETUP": str(pdk.netgen_setup())})
     cmd = [netgen, "-batch", "lvs", f"{Path(layout_spice).resolve()} {top}",
            f"{Path(schematic_spice).resolve()} {top}", str(TCL_DIR / "lvs.tcl"), str(report.resolve())]
     try:
         p = subprocess.run(cmd, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                           env=env, cwd=str(report.parent), timeout=timeout, text=True, errors="replace")
+                           env=env, cwd=str(report.parent), text=True, errors="replace")
     except FileNotFoundError as e:
         raise VerifyError(f"netgen not found: {e}") from e
-    except subprocess.TimeoutExpired as e:
-        raise VerifyError(f"netgen timed out after {timeout} s") from e
     log.write_text(p.stdout)
-    return t0
 
 
 # ---------------------------------------------------------------- entry point
 
+@locked("lvs")
 def run_lvs(gds, top: str, schematic_spice, workdir=None, *, magic: str = "magic",
             netgen: str = "netgen") -> LvsResult:
     """Extract `top` from `gds` with Magic and compare with `.subckt top` in `schematic_spice`.
@@ -305,13 +281,11 @@ def run_lvs(gds, top: str, schematic_spice, workdir=None, *, magic: str = "magic
             bits.append(f"layout ports not in schematic: {' '.join(extra)}")
         pin_msg = "pin mismatch: " + "; ".join(bits)
     try:
-        t0 = run_netgen(res.layout_netlist, schematic_spice, top, res.report, work / "netgen.log", netgen=netgen)
+        run_netgen(res.layout_netlist, schematic_spice, top, res.report, work / "netgen.log", netgen=netgen)
     except VerifyError as e:
         return fail(f"netgen: {e}")
-    if not res.report.exists():
+    if not res.report.exists():         # deleted before the run: one that exists is this run's
         return fail(f"netgen wrote no report {res.report}")
-    if not fresh(res.report, t0):
-        return fail(f"stale report {res.report} (older than this run): not trusted")
     ok, reason, res.property_errors, res.black_boxes = parse_report(res.report.read_text(errors="replace"), top)
     if not ok:
         return fail(reason + (f"; {pin_msg}" if pin_msg else ""))

@@ -29,15 +29,15 @@ from __future__ import annotations
 
 import argparse
 import re
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from dicml import pdk
-from dicml.verify.lvs import (REPO, VerifyError, fresh, run_magic, spice_lines, subckt_pins, tool_env,
-                              unlink)
+from dicml.benches.common import THREADS
+from dicml.tools import ToolError, locked, run_ngspice
+from dicml.verify.lvs import REPO, VerifyError, run_magic, spice_lines, subckt_pins, unlink
 
 GROUND_PINS = {"vss", "gnd", "vgnd", "vnb", "sub", "0", "vsubs", "avss", "dvss"}
 SUPPLY_PINS = {"vdd", "vpwr", "vpb", "vcc", "avdd", "dvdd"}
@@ -293,25 +293,18 @@ def op_deck(top: str, ports: list[str], include: Path, vdd: float = VDD_NOMINAL,
             lines.append(f"Rp{i} {n} m_{i} 10k")
             lines.append(f"Vp{i} m_{i} 0 {vdd / 2}")
     lines.append(f"Xdut {' '.join(nodes)} {top}")
-    lines += [".control", "op"] + [f"print i(vp{i})" for i in range(len(ports))] + [".endc", ".end"]
+    lines += [".control", THREADS, "op"] + [f"print i(vp{i})" for i in range(len(ports))] + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run_op(deck: Path, ports: list[str], timeout: float = 600) -> dict[str, float]:
-    t0 = time.time()
+def run_op(deck: Path, ports: list[str]) -> dict[str, float]:
     log = deck.with_suffix(".log")
     unlink(log)
     try:
-        p = subprocess.run(["ngspice", "-b", deck.name], cwd=str(deck.parent), env=tool_env(),
-                           stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                           text=True, errors="replace", timeout=timeout)
-    except FileNotFoundError as e:
-        raise VerifyError(f"ngspice not found: {e}") from e
-    except subprocess.TimeoutExpired as e:
-        raise VerifyError(f"ngspice timed out after {timeout} s") from e
+        p = run_ngspice(deck)
+    except ToolError as e:
+        raise VerifyError(str(e)) from e
     log.write_text(p.stdout)
-    if not fresh(log, t0):
-        raise VerifyError("ngspice log not written")
     cur = {}
     for i, port in enumerate(ports):
         m = re.search(rf"^i\(vp{i}\)\s*=\s*(\S+)", p.stdout, re.M | re.I)
@@ -327,6 +320,7 @@ def run_op(deck: Path, ports: list[str], timeout: float = 600) -> dict[str, floa
 
 # ---------------------------------------------------------------- entry point
 
+@locked("pex")
 def run_pex(gds, top: str, schematic_spice=None, outdir=None, *, simulate: bool = True,
             rtol: float = 10, magic: str = "magic", bias: dict[str, float] | None = None,
             tie_substrate: bool = True, supply_r: bool = False) -> PexResult:

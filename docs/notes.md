@@ -571,3 +571,36 @@ were run by editing the decks by hand around those commits and are recorded here
   newest per (block, row, corner): a short-form subset run after the study replaced the study's
   lines, and a candidate's lines at corners the study does not run survived. Moved aside here; the
   report's inputs are issue 18's.
+
+## Session 2026-12-17 (third, later): issue 17, runs that cannot disturb each other
+
+- **The project's environment for every tool** (`dicml/tools.py`): ngspice, Magic, netgen,
+  KLayout, xschem, iverilog and vvp run with `tool_env(run_folder)`: HOME, XDG_CONFIG/CACHE/DATA
+  and MPLCONFIGDIR inside that run's own folder, PDK_ROOT and PDK named explicitly, OMP_NUM_THREADS
+  1, the ngspice start-up variables removed; ngspice runs with `-n` (no .spiceinit, not even beside
+  the deck). matplotlib, in our own process, keeps its config under build/tools/. A planted
+  `~/.spiceinit` with `option temp=150` moves a diode's forward voltage by more than 0.1 V when
+  ngspice is run bare, and not at all through the runner or `tools.run_ngspice`
+  (tests/test_run_isolation.py; it fails with the runner of main).
+- **One thread per deck, enforced where ngspice starts.** The runner and `tools.run_ngspice` (PEX
+  operating point, release test bench) refuse a deck without `set num_threads=1`; the PEX op deck
+  and the release schematic's control block now carry it; no other module starts ngspice (a test
+  reads every module for a command line that does).
+- **One run folder per worker, published by one rename.** `runner.publish`: a finished private
+  folder is renamed onto the cache key; a rename onto an existing folder fails, so the first
+  publisher wins and a second worker uses its folder and deletes its own copy; an unfinished
+  leftover is renamed aside, never deleted in place (at most 3 tries). Two processes running the
+  same deck both get the figure from the one published folder. `faults._bench` no longer retries
+  with a sleep. make targets: DRC reports go to build/drc/<cell>/ (was one build/drc/ for all);
+  `tools.cell_lock` (flock on build/locks/<kind>-<cell>.lock) makes a second run on the same cell
+  wait for the first: layout (`cells.build`), both DRCs, LVS, PEX and each planted fault.
+- **No limit by seconds.** The runner's 1800 s, hold's 300 s, the decision offset's 1800 s, the
+  release's 60/120 s, DRC's 600 s, LVS's 1800 s and PEX's 600 s timeouts are gone: ngspice ends a
+  transient itself or aborts it when its step falls under the minimum (its own count limits), and
+  the layout tools end by themselves. LVS and PEX delete the old report before they run and take the
+  report that exists afterwards (no mtime comparison). The report orders check runs by a run number
+  that `check.save` stamps on every line (build/check/run_seq), not by file time.
+  `grep -rnE 'timeout|sleep|st_mtime' dicml tests` is empty; what remains of time are the elapsed
+  seconds printed on progress lines and stored as `seconds` in the LVS/PEX results (reported, never
+  judged).
+- `.gitignore` also hides `*.ext`.
