@@ -20,9 +20,9 @@ On PATH: ngspice, magic, netgen, klayout, xschem, iverilog; the kit at `$PDK_ROO
 (default `/opt/pdk`). Python 3.11; `make` creates `.venv/` and installs the package with numpy,
 scipy, klayout, spicelib, pytest, PyYAML and matplotlib from PyPI. All are served; none was replaced.
 
-spicelib: decks are run by dicml's own runner (`dicml/runner.py`), which calls `ngspice -b`
-directly, because it needs a working folder per job keyed by the deck's content (the cache), a timeout
-per run and ngspice's error text verbatim; spicelib's `RawRead` reads binary raw files where a bench
+spicelib: decks are run by dicml's own runner (`dicml/runner.py`), which calls `ngspice -n -b`
+directly, because it needs a working folder per job keyed by the deck's content (the cache), the
+project's own environment for each run and ngspice's error text verbatim; spicelib's `RawRead` reads binary raw files where a bench
 wants whole waveforms.
 
 ## Commands
@@ -49,8 +49,12 @@ wants whole waveforms.
 
 Progress: every ngspice job prints `[k/N] bench corner: time`. Jobs run in parallel over all cores
 (`DICML_JOBS=n` to limit), each ngspice on one thread (`set num_threads=1` in every deck: its
-spinning OpenMP threads made 8 decks at once 2-38x slower, `docs/notes.md`). Results are
-cached under `build/sim/<hash of the deck>/`.
+spinning OpenMP threads made 8 decks at once 2-38x slower, `docs/notes.md`; a deck without the
+line is refused). Results are cached under `build/sim/<hash of the deck>/`, each run published
+there by one rename. Every external tool runs with the project's environment (`dicml/tools.py`):
+its own HOME and config folders inside its run folder, so nothing in your HOME (a `.spiceinit`,
+`~/.xschem`, `~/.config`) changes a figure; no run is bounded by seconds; a second run on the
+same cell waits for the first (`build/locks/`).
 
 ## Layout of the repository
 
