@@ -9,6 +9,8 @@ import importlib
 import math
 import inspect
 import json
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
 
@@ -79,18 +81,29 @@ def extracted_cells() -> list[str]:
     return list(TOPOLOGIES) + [BIAS_BLOCK] + list(dict.fromkeys(t.clock_buffer for t in TOPOLOGIES.values()))
 
 
-def prepare_extracted(cells: list[str], rtol: float = 10) -> None:
-    """Lay out and R-C extract each cell (latch topology or 'dicml_bias') into build/pex/<cell>/,
-    the netlist the benches' extracted view reads. Rebuilt every time: the designs may have moved."""
+_LAYOUT_LOCK = threading.Lock()    # the layout generator keeps its last placement in a function attribute
+
+
+def extract_one(name: str, k: int = 1, n: int = 1, rtol: float = 10) -> None:
+    """Lay out and R-C extract one cell (latch topology, clock buffer or 'dicml_bias') into
+    build/pex/<cell>/, the netlist the benches' extracted view reads. Rebuilt every time: the designs
+    may have moved. The layout (Python) runs one cell at a time; Magic's extraction runs beside the
+    benches."""
     from dicml.layout import cells as layout
     from dicml.verify.pex import run_pex
-    for i, name in enumerate(cells, 1):
-        print(f"extract {i}/{len(cells)}: {name}", flush=True)
+    print(f"extract {k}/{n}: {name}", flush=True)
+    with _LAYOUT_LOCK:
         gds, cell = layout.build(name, BUILD / "gds")
-        res = run_pex(gds, cell, gds.with_suffix(".spice"), simulate=False, rtol=rtol)
-        print(res.line(), flush=True)
-        if not res.passed:
-            raise RuntimeError(f"R-C extraction of {cell} failed: {res.reason}")
+    res = run_pex(gds, cell, gds.with_suffix(".spice"), simulate=False, rtol=rtol)
+    print(res.line(), flush=True)
+    if not res.passed:
+        raise RuntimeError(f"R-C extraction of {cell} failed: {res.reason}")
+
+
+def prepare_extracted(cells: list[str], rtol: float = 10) -> None:
+    """extract_one for each cell, one after another."""
+    for i, name in enumerate(cells, 1):
+        extract_one(name, i, len(cells), rtol)
 
 
 def selected(benches: set | None, with_latch: bool = True, with_bias: bool = True) -> list[tuple[str, str, tuple]]:
@@ -111,24 +124,65 @@ def run_benches(spec: Spec, topology: str | None, view: str, short: bool, only: 
     comparison). Every latch bench takes its clock from `clock`: 'real' (the default: a sine, the
     VCO, into the topology's clock buffer on the latches' VDD, in `view`) or 'ideal' (the project's
     10 ps pulse clock straight onto the clock pins)."""
+    return run_all(spec, [(topology, plan)], view, short, only, bias, clock)[0]
+
+
+def run_all(spec: Spec, jobs: list[tuple[str | None, list]], view: str, short: bool, only: list[Corner] | None,
+            bias: str = "block", clock: str = "real", extract: dict | None = None,
+            side_by_side: bool = True) -> list[list[Measurement]]:
+    """Every bench of every (topology, plan) of `jobs` side by side (issue 31): each bench runs in a
+    thread of its own and hands its decks to the runner's one pool, so the workers stay busy while
+    a bench waits on its slowest deck or its next search round. `extract` maps a cell to the future
+    of its extraction: a bench waits only for the cells it measures with (its topology, its clock
+    buffer under the real clock, the bias block), so extraction overlaps the other benches. Returns
+    each job's measurements in the order of `jobs` and of its plan, as the benches ran one after
+    another before (side_by_side=False still runs them so, for comparison)."""
     from dicml.benches.divider import make_bias
+    from dicml.circuits.registry import TOPOLOGIES
     bias_fn = make_bias(bias)
-    out: list[Measurement] = []
-    for k, (name, kind, rows) in enumerate(plan, 1):
-        corners = bench_corners(spec, rows, only)
-        print(f"bench {k}/{len(plan)} {name} ({kind}{', ' + topology if topology and kind != 'bias' else ''}, "
-              f"{view}, {'short' if short else 'full'}) at {len(corners)} corner(s): "
-              f"{', '.join(map(str, corners))}", flush=True)
+    extract = extract or {}
+    tasks = []
+    for topology, plan in jobs:
+        for k, (name, kind, rows) in enumerate(plan, 1):
+            corners = bench_corners(spec, rows, only)
+            print(f"bench {k}/{len(plan)} {name} ({kind}{', ' + topology if topology and kind != 'bias' else ''}, "
+                  f"{view}, {'short' if short else 'full'}) at {len(corners)} corner(s): "
+                  f"{', '.join(map(str, corners))}", flush=True)
+            needs = [BIAS_BLOCK] if kind != "latch" or bias == "block" else []
+            if kind != "bias":
+                needs.append(topology)
+                if clock == "real":
+                    needs.append(TOPOLOGIES[topology].clock_buffer)
+            tasks.append((topology, name, kind, corners, [extract[c] for c in needs if c in extract]))
+
+    def one(task) -> list[Measurement]:
+        topology, name, kind, corners, waits = task
+        for w in waits:
+            w.result()                  # its cells are extracted (an extraction error is raised here)
         module, _, func = name.partition(".")
         fn = getattr(importlib.import_module(f"dicml.benches.{module}"), func or "run")
         params = inspect.signature(fn).parameters
         kw = {"clock": clock} if "clock" in params else {}
         if kind == "bias":
-            out += fn(corners, view=view, short=short)
-        elif kind == "latch" and "bias" in params:
-            out += fn(topology, corners, view=view, short=short, bias=bias_fn, **kw)
-        else:
-            out += fn(topology, corners, view=view, short=short, **kw)
+            return fn(corners, view=view, short=short)
+        if kind == "latch" and "bias" in params:
+            return fn(topology, corners, view=view, short=short, bias=bias_fn, **kw)
+        return fn(topology, corners, view=view, short=short, **kw)
+
+    if side_by_side:
+        # the bench threads mostly wait on the pool: one each, so none waits for another to finish
+        with ThreadPoolExecutor(max_workers=max(1, len(tasks)), thread_name_prefix="bench") as benches:
+            futures = [benches.submit(one, task) for task in tasks]
+            results = [f.result() for f in futures]
+    else:
+        results = [one(task) for task in tasks]
+    out, i = [], 0
+    for _, plan in jobs:
+        ms: list[Measurement] = []
+        for _ in plan:
+            ms += results[i]
+            i += 1
+        out.append(ms)
     return out
 
 

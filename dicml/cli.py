@@ -4,6 +4,7 @@ from __future__ import annotations
 import argparse
 import sys
 
+from dataclasses import dataclass
 from pathlib import Path
 
 from dicml.corners import CornerError, parse_corners
@@ -34,7 +35,19 @@ def cmd_hand(args) -> int:
     return 0
 
 
-def cmd_check(args) -> int:
+@dataclass
+class CheckPlan:
+    """What one `dicml check` measures: its spec and unmet list, corners, topologies and benches
+    (jobs: (topology or None for the bias block, plan)), and the cells its extracted view needs."""
+    spec: object
+    entries: list
+    only: list | None
+    jobs: list
+    cells: list
+
+
+def check_plan(args) -> CheckPlan | int:
+    """Read and validate a check's arguments; an int is the exit code of a refused run."""
     from dicml import check, unmet
     spec = load_spec(args.spec)
     entries = unmet.load(args.unmet, spec)
@@ -46,22 +59,63 @@ def cmd_check(args) -> int:
               f"{', '.join(sorted(known))}", file=sys.stderr)
         return 2
     names = _topologies(args.topology)
-    # the bias block's benches run once per check, after the latches
+    # the bias block's benches run once per check; its lines come after the latches'
     runs = [(n, False) for n in names] + [(None, True)]
+    jobs = [(name, plan) for name, bias_only in runs
+            if (plan := check.selected(benches, with_latch=not bias_only, with_bias=bias_only))]
+    cells = []
     if args.view == "extracted":
         wanted = check.selected(benches)
         cells = names + ([check.BIAS_BLOCK] if any(kind != "latch" for _, kind, _ in wanted) else [])
         if args.clock == "real" and any(kind != "bias" for _, kind, _ in wanted):
             from dicml.circuits.registry import TOPOLOGIES
             cells += list(dict.fromkeys(TOPOLOGIES[n].clock_buffer for n in names))
-        check.prepare_extracted(cells)
+    return CheckPlan(spec, entries, only, jobs, cells)
+
+
+def check_measure(args, plan: CheckPlan, extract: dict) -> list:
+    """Run every bench of the plan side by side on the runner's one pool (dicml.check.run_all);
+    `extract` maps each cell the extracted view needs to the future of its extraction."""
+    from dicml import check, runner
+    print(f"=== check {', '.join(n or check.BIAS_BLOCK for n, _ in plan.jobs)} ({args.view}, {args.clock} clock): "
+          f"every bench side by side, {runner.pool().jobs} ngspice workers ===", flush=True)
+    return check.run_all(plan.spec, plan.jobs, args.view, not args.full, plan.only, bias=args.bias,
+                         clock=args.clock, extract=extract if args.view == "extracted" else {})
+
+
+def extraction(cells: list[str], extractor) -> dict:
+    """Submit each cell's layout and R-C extraction (dicml.check.extract_one) to `extractor`."""
+    from dicml import check
+    return {c: extractor.submit(check.extract_one, c, k, len(cells)) for k, c in enumerate(cells, 1)}
+
+
+def efficiency_line() -> str:
+    from dicml import runner
+    busy, wall, eff = runner.pool().efficiency()
+    return (f"ngspice {busy:.0f} s over {wall:.0f} s wall on {runner.pool().jobs} workers: parallel efficiency "
+            f"{100 * eff:.0f} % (summed ngspice time / (wall time x workers), this process)")
+
+
+def cmd_check(args) -> int:
+    from concurrent.futures import ThreadPoolExecutor
+    plan = check_plan(args)
+    if isinstance(plan, int):
+        return plan
+    with ThreadPoolExecutor(max_workers=4, thread_name_prefix="extract") as extractor:
+        extract = extraction(plan.cells, extractor)
+        results = check_measure(args, plan, extract)
+        for f in extract.values():
+            f.result()                  # an extraction no bench waited for still fails the check
+    print(efficiency_line(), flush=True)
+    return check_finish(args, plan, results)
+
+
+def check_finish(args, plan: CheckPlan, results: list) -> int:
+    """Judge, save and print one check's lines, and hold the unmet list against them."""
+    from dicml import check, unmet
+    spec, entries, only, jobs = plan.spec, plan.entries, plan.only, plan.jobs
     all_lines, skipped_pairs = [], []
-    for name, bias_only in runs:
-        plan = check.selected(benches, with_latch=not bias_only, with_bias=bias_only)
-        if not plan:
-            continue
-        print(f"=== check {name or check.BIAS_BLOCK} ({args.view}) ===", flush=True)
-        ms = check.run_benches(spec, name, args.view, not args.full, only, plan, bias=args.bias, clock=args.clock)
+    for (name, plan), ms in zip(jobs, results):
         lines = check.evaluate(spec, ms)
         block = name or check.BIAS_BLOCK
         for bench, _, rows in plan:
@@ -161,6 +215,15 @@ def cmd_mc(args) -> int:
 
 
 def main(argv=None) -> int:
+    args = parser().parse_args(argv)
+    try:
+        return args.fn(args)
+    except (SpecError, CornerError, UnmetError) as e:
+        print(f"dicml: {e}", file=sys.stderr)
+        return 2
+
+
+def parser() -> argparse.ArgumentParser:
     ap = argparse.ArgumentParser(prog="dicml", description="CML latches and their replica bias on SKY130")
     ap.add_argument("--spec", default=str(DEFAULT_SPEC), help="spec YAML (default: specs/dicml.yaml)")
     sub = ap.add_subparsers(dest="verb", required=True)
@@ -219,9 +282,4 @@ def main(argv=None) -> int:
     p.add_argument("--topology", default=ALL)
     p.set_defaults(fn=cmd_mc)
 
-    args = ap.parse_args(argv)
-    try:
-        return args.fn(args)
-    except (SpecError, CornerError, UnmetError) as e:
-        print(f"dicml: {e}", file=sys.stderr)
-        return 2
+    return ap

@@ -226,14 +226,37 @@ def study(args) -> int:
     extracted, at every corner the spec lists for each row (full form unless --short), the unmet
     list held against each check; then the same with the ideal clock, for the report's comparison
     columns; then the report. Exit 1 when a real-drive check does not hold the list (a figure
-    failing that is not listed, or a listed one that now passes)."""
-    from dicml.cli import main as cli
+    failing that is not listed, or a listed one that now passes).
+
+    One job queue (issue 31): the four checks' benches all run side by side on the runner's one
+    pool, the cells are extracted once for the study (beside the schematic benches), and the four
+    checks are then judged and printed one after another in the order above."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from dicml import cli
     runs = [(view, clock) for clock in ("real", "ideal") for view in ("schematic", "extracted")]
+    argsets = [cli.parser().parse_args(["--spec", str(args.spec), "check", "--topology", "all", "--view", view,
+                                        "--clock", clock] + ([] if args.short else ["--full"]))
+               for view, clock in runs]
+    plans = [cli.check_plan(a) for a in argsets]
+    bad = [p for p in plans if isinstance(p, int)]
+    if bad:
+        return bad[0]
+    cells = list(dict.fromkeys(c for p in plans for c in p.cells))
+    print(f"=== study: {len(runs)} checks ({', '.join(f'{v}/{c} clock' for v, c in runs)}) side by side; "
+          f"{len(cells)} cells extracted once ===", flush=True)
+    with ThreadPoolExecutor(max_workers=4, thread_name_prefix="extract") as extractor:
+        extract = cli.extraction(cells, extractor)
+        with ThreadPoolExecutor(max_workers=len(runs), thread_name_prefix="check") as checks:
+            futures = [checks.submit(cli.check_measure, a, p, extract) for a, p in zip(argsets, plans)]
+            results = [f.result() for f in futures]
+        for f in extract.values():
+            f.result()
+    print(cli.efficiency_line(), flush=True)
     status = 0
-    for i, (view, clock) in enumerate(runs, 1):
+    for i, ((view, clock), a, p, r) in enumerate(zip(runs, argsets, plans, results), 1):
         print(f"=== study {i}/{len(runs)}: every topology and dicml_bias, {view}, {clock} clock ===", flush=True)
-        rc = cli(["--spec", str(args.spec), "check", "--topology", "all", "--view", view, "--clock", clock]
-                 + ([] if args.short else ["--full"]))
+        rc = cli.check_finish(a, p, r)
         # the ideal clock is a comparison: its figures are reported, and the unmet list holds the
         # real drive's (a figure that only the ideal clock fails or meets does not move the list)
         status = status or (rc if clock == "real" else 0)

@@ -27,6 +27,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -162,25 +163,81 @@ def publish(work: Path, folder: Path) -> Path:
     raise SimError(f"{work}: could not publish to {folder} in {PUBLISH_TRIES} tries")
 
 
-def run(decks: list[Deck], jobs: int | None = None, use_cache: bool = True, progress: bool = True) -> list[Result]:
-    """Run decks in parallel; results in the order of `decks`. Raises SimError on the first failure."""
-    jobs = jobs or default_jobs()
-    total = len(decks)
-    done = 0
+class Pool:
+    """The one pool of ngspice workers of this process (issue 31). Every `run` call, from any thread
+    (the benches of a check run side by side), submits its decks here, so DICML_JOBS workers stay
+    busy across benches, topologies and views instead of idling at the end of each bench. It also
+    keeps the run-wide progress: decks submitted and finished, ngspice seconds summed (the
+    parallel efficiency is that sum over wall time × workers); times are shown, never judged."""
 
-    def job(deck: Deck) -> Result:
-        nonlocal done
+    def __init__(self, jobs: int):
+        self.jobs = jobs
+        self._executor = ThreadPoolExecutor(max_workers=jobs, thread_name_prefix="ngspice")
+        self._lock = threading.Lock()
+        self.submitted = self.finished = self.ran = 0
+        self.busy_s = 0.0
+        self.started = time.monotonic()
+
+    def submit(self, deck: Deck, use_cache: bool, progress: bool):
+        with self._lock:
+            self.submitted += 1
+        return self._executor.submit(self._job, deck, use_cache, progress)
+
+    def _job(self, deck: Deck, use_cache: bool, progress: bool) -> Result:
         res = _run_one(deck, use_cache)
-        done += 1
+        with self._lock:
+            self.finished += 1
+            if not res.cached:
+                self.ran += 1
+                self.busy_s += res.elapsed_s
+            k, n = self.finished, self.submitted
+            left = self._estimate_left()
         if progress:
             how = "cached" if res.cached else f"{res.elapsed_s:.1f} s"
-            print(f"  [{done}/{total}] {deck.name}: {how}", file=sys.stderr, flush=True)
+            print(f"  [{k}/{n}] {deck.name}: {how}{left}", file=sys.stderr, flush=True)
         return res
 
-    if jobs == 1 or total == 1:
-        return [job(d) for d in decks]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(job, decks))
+    def _estimate_left(self) -> str:
+        """What remains of the decks submitted so far: mean ngspice time of a deck run so far ×
+        decks left ÷ workers (a search that submits more raises N and the estimate)."""
+        if not self.ran:
+            return ""
+        secs = self.busy_s / self.ran * (self.submitted - self.finished) / self.jobs
+        return f"  (run: ~{secs / 60:.0f} min left)" if secs >= 60 else f"  (run: ~{secs:.0f} s left)"
+
+    def efficiency(self) -> tuple[float, float, float]:
+        """(summed ngspice seconds, wall seconds since the pool started, busy ÷ (wall × workers))."""
+        with self._lock:
+            wall = time.monotonic() - self.started
+            return self.busy_s, wall, (self.busy_s / (wall * self.jobs) if wall > 0 else 0.0)
+
+
+_pool: Pool | None = None
+_pool_lock = threading.Lock()
+
+
+def pool() -> Pool:
+    """This process's shared pool, with default_jobs() workers (created on first use)."""
+    global _pool
+    with _pool_lock:
+        if _pool is None:
+            _pool = Pool(default_jobs())
+        return _pool
+
+
+def run(decks: list[Deck], jobs: int | None = None, use_cache: bool = True, progress: bool = True) -> list[Result]:
+    """Run decks in parallel; results in the order of `decks`. Raises SimError on the first failure
+    (in the order of `decks`). Without `jobs` the decks go to the process's shared pool (`pool()`);
+    with `jobs` (the benchmark's 1-core runs) to a private pool of that many workers."""
+    if jobs is not None and jobs != default_jobs():
+        private = Pool(jobs)
+        try:
+            futures = [private.submit(d, use_cache, progress) for d in decks]
+            return [f.result() for f in futures]
+        finally:
+            private._executor.shutdown(wait=True)
+    futures = [pool().submit(d, use_cache, progress) for d in decks]
+    return [f.result() for f in futures]
 
 
 def read_raw(path: Path):

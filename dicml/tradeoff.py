@@ -20,7 +20,7 @@ import csv
 import dataclasses
 from pathlib import Path
 
-from dicml import BUILD, ROOT
+from dicml import BUILD, ROOT, one_plot_at_a_time
 
 # (label, overrides of designs/conventional.yaml): the data pair's width, length and fingers
 GRID = [
@@ -99,6 +99,7 @@ def measure(k: int, label: str, overrides: dict, runs: int = RUNS) -> dict:
             "mean_mV": round(off["offset_3sigma.mean"], 2), "clk_to_q_tt_ps": round(c2q, 2), "area_um2": round(area, 1)}
 
 
+@one_plot_at_a_time
 def plot(rows: list[dict], path: Path) -> Path:
     import matplotlib
     matplotlib.use("Agg")

@@ -22,7 +22,7 @@ import math
 
 import numpy as np
 
-from dicml import BUILD, runner
+from dicml import BUILD, one_plot_at_a_time, runner
 from dicml.benches.common import Measurement, block_netlist, deck
 from dicml.circuits import bias
 from dicml.corners import CHECK_CORNERS, Corner, parse_corners
@@ -206,6 +206,7 @@ def run(corners=None, view: str = "schematic", short: bool = True, topology: str
     return out
 
 
+@one_plot_at_a_time
 def write_plot(curves, path):
     import matplotlib  # noqa: PLC0415
     matplotlib.use("Agg")

@@ -32,7 +32,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dicml import BUILD, runner
+from dicml import BUILD, one_plot_at_a_time, runner
 from dicml.benches import divider
 from dicml.benches.common import expand_multipliers, Measurement, block_netlist, deck
 from dicml.benches.supply_current import corners_of, resolve
@@ -225,6 +225,7 @@ def decision_offsets(results) -> dict[int, float]:
     return dict(sorted(offs.items()))
 
 
+@one_plot_at_a_time
 def histogram(offsets_mv, title: str, path: Path, extra=None) -> Path:
     import matplotlib
     matplotlib.use("Agg")

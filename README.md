@@ -47,7 +47,11 @@ wants whole waveforms.
 | `make review-views` | the same views built into `build/release/` for review while the release is refused: says NOT A RELEASE, copies nothing to `release/` |
 | `dicml datasheet --block T` | `docs/datasheet-<cell>.md` from the last checks |
 
-Progress: every ngspice job prints `[k/N] bench corner: time`. Jobs run in parallel over all cores
+Progress: every ngspice job prints `[k/N] bench corner: time  (run: ~m min left)`, k and N counted
+over the whole run (N grows when a search submits its next round). One pool of ngspice workers serves
+the whole process: `dicml check` runs every bench of every topology side by side and `dicml study`
+its four checks side by side, so the workers stay busy; each check and the study end with the
+parallel efficiency (summed ngspice time over wall time × workers). Jobs run over all cores
 (`DICML_JOBS=n` to limit), each ngspice on one thread (`set num_threads=1` in every deck: its
 spinning OpenMP threads made 8 decks at once 2-38x slower, `docs/notes.md`; a deck without the
 line is refused). Results are cached under `build/sim/<hash of the deck>/`, each run published
