@@ -51,7 +51,9 @@ Progress: every ngspice job prints `[k/N] bench corner: time  (run: ~m min left)
 over the whole run (N grows when a search submits its next round). One pool of ngspice workers serves
 the whole process: `dicml check` runs every bench of every topology side by side and `dicml study`
 its four checks side by side, so the workers stay busy; each check and the study end with the
-parallel efficiency (summed ngspice time over wall time × workers). Jobs run over all cores
+parallel efficiency (summed ngspice time over wall time × workers): the schematic check of every
+topology and the bias block (short form, empty cache, 6 workers) went from 764 s wall and 59 % to
+404 s and 96 % with identical figures (docs/notes.md, issue 31). Jobs run over all cores
 (`DICML_JOBS=n` to limit), each ngspice on one thread (`set num_threads=1` in every deck: its
 spinning OpenMP threads made 8 decks at once 2-38x slower, `docs/notes.md`; a deck without the
 line is refused). Results are cached under `build/sim/<hash of the deck>/`, each run published

@@ -604,3 +604,24 @@ were run by editing the decks by hand around those commits and are recorded here
   seconds printed on progress lines and stored as `seconds` in the LVS/PEX results (reported, never
   judged).
 - `.gitignore` also hides `*.ext`.
+
+## Session 2026-12-17 (third, last): issue 31, the check and the study as one job queue
+
+- **One pool per process** (`dicml.runner.Pool`): every `runner.run` call, from any thread, submits
+  to the same DICML_JOBS ngspice workers; the progress line counts over the whole run
+  (`[k/N] deck: t s  (run: ~m min left)`, N grows as benches and search rounds submit; the estimate is
+  the mean ngspice time of the decks run so far × decks left ÷ workers). `dicml check` runs every
+  bench of every topology and of the bias block in a thread of its own (they mostly wait on the
+  pool), each bench waiting only for the extraction of the cells it measures with; `dicml study`
+  runs its four checks side by side with the seven cells extracted once, then judges and prints
+  them in the old order. pyplot draws one figure at a time; the layout generator (it keeps the last
+  placement in a function attribute) lays out one cell at a time, Magic extracts beside the benches.
+- **Measured on this machine, this session** (cores 2-7, DICML_JOBS=6, empty sim cache, CI running
+  on cores 0-1 both times): `dicml check --topology all --view schematic` (short form, 296-297
+  decks) took 764 s wall with 2686 s of ngspice (59 %) on main, and 404 s wall with 2330 s (96 %)
+  side by side; its 381 figures are identical in value and order (and tests/test_one_pool.py holds
+  the same on a small plan, fresh caches both ways). The full study before (issue 27's, 6 workers,
+  other runs on the remaining cores): 6511 s wall, 1915 decks, 25909 s of ngspice, 66 %.
+- What still bounds it: the longest single decks (the 200-run offset Monte Carlo chunks and the
+  2 GHz supply-current decks, 60-200 s each) at the end of a run, and the vmin bisection's serial
+  rounds (one deck per round per topology).
