@@ -100,12 +100,15 @@ class Row:
 def looser(side: str, ours: float | None, theirs: float | None, compare: str = "within") -> bool:
     """Our limit on one side ('min' or 'max') lets through a value the brief's refuses: a max above
     the brief's, a min below it, or a side the brief sets and ours drops. Under 'lowest_working' the
-    measured value must lie at or below `min`, so there a higher min is the looser one."""
+    row is the brief's supply range itself: a higher min lets a latch that stops above the range's
+    bottom through, a lower one claims a wider range than the brief's, so any other bound is looser."""
     if theirs is None:
         return False
     if ours is None:
         return True
-    if side == "max" or compare == "lowest_working":
+    if compare == "lowest_working":
+        return ours != theirs
+    if side == "max":
         return ours > theirs
     return ours < theirs
 

@@ -80,6 +80,8 @@ def _spec_with(tmp_path, row, **limits):
     ("diff_swing", {"max": None}),                   # a side of the brief dropped
     ("toggle_2ghz", {"max": 1.0}),                   # a zero limit eased
     ("supply_voltage", {"min": 1.64}),               # lowest working supply: a higher bound is looser
+    ("supply_voltage", {"min": 1.539}),              # and a lower one claims a wider range than the brief's
+    ("supply_voltage", {"max": 2.0}),
 ])
 def test_a_limit_looser_than_the_brief_is_refused_naming_file_and_row(tmp_path, row, limits):
     path = _spec_with(tmp_path, row, **limits)
@@ -96,7 +98,6 @@ def test_a_limit_looser_than_the_brief_is_refused_naming_file_and_row(tmp_path, 
     ("bias_psrr", {"min": 60.0}, True),
     ("bias_psrr", {"min": 60.1}, False),             # just past, stricter on a min limit
     ("diff_swing", {"min": 343.4, "max": 455.4}, True),
-    ("supply_voltage", {"min": 1.60}, True),         # lowest working supply: a lower bound is stricter
 ])
 def test_a_stricter_limit_with_a_reason_moves_by_a_factor_of_two_at_most(tmp_path, row, limits, ok):
     path = _spec_with(tmp_path, row, **limits)
@@ -124,22 +125,25 @@ def test_every_brief_row_of_the_committed_spec_is_at_least_as_strict_as_the_brie
 
 
 def test_design_margin_rows_are_the_briefs_limit_less_five_percent():
-    """Issue 27: every brief row with a limit off zero holds 5 % of it to spare (supply: the lowest
-    working VDD 5 % under the range's bottom), except offset_3sigma, held at the brief's 20 mV (its
-    trade is mapped and bounded instead). Neither a factor of 2 nor a swapped side gets through."""
+    """Issue 27: every brief row with a limit off zero holds 5 % of it to spare, except offset_3sigma,
+    held at the brief's 20 mV (its trade is mapped and bounded instead), and supply_voltage, the
+    brief's supply range as written (no bound of it may move). Neither a factor of 2 nor a swapped
+    side gets through."""
     spec = load_spec(DEFAULT_SPEC)
     seen = 0
     for key, row in spec.rows.items():
-        if row.origin != "brief" or key == "offset_3sigma":
+        if row.origin != "brief" or key in ("offset_3sigma", "supply_voltage"):
             continue
         for side, factor in (("min", 1.05), ("max", 0.95)):
             theirs, ours = getattr(row, f"brief_{side}"), getattr(row, side)
-            if theirs in (None, 0) or (key == "supply_voltage" and side == "max"):
+            if theirs in (None, 0):
                 assert ours == theirs, (key, side)
                 continue
-            want = theirs * (0.95 if key == "supply_voltage" else factor)
+            want = theirs * factor
             assert ours == pytest.approx(want, rel=1e-9), (key, side, ours, want)
             assert "5 % design margin" in row.reason
             seen += 1
-    assert seen == 11
+    assert seen == 10
     assert spec.rows["offset_3sigma"].max == spec.rows["offset_3sigma"].brief_max == 20
+    supply = spec.rows["supply_voltage"]
+    assert (supply.min, supply.max) == (supply.brief_min, supply.brief_max) == (1.62, 1.98) and not supply.revised

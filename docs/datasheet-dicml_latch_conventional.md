@@ -133,7 +133,7 @@ How many of the corners the spec lists for each row each view measured.
 | line_rejection | ≤5 % | ≤4.75 % | tt:1.8:27 | 10.09 % | 12.99 | FAIL | `dicml check --topology conventional --full` |
 | line_rejection | ≤5 % | ≤4.75 % | ss:1.62:125 | 35.67 % | 35.76 | FAIL | `dicml check --topology conventional --full` |
 | line_rejection | ≤5 % | ≤4.75 % | ff:1.98:-40 | 6.87 % | 9.03 | FAIL | `dicml check --topology conventional --full` |
-| supply_voltage | 1.62..1.98 V | 1.539..1.98 V | tt:1.8:27 | 1.29 V | 1.31 | PASS | `dicml check --topology conventional --full` |
+| supply_voltage | 1.62..1.98 V | 1.62..1.98 V | tt:1.8:27 | 1.29 V | 1.31 | PASS | `dicml check --topology conventional --full` |
 | supply_voltage.formula | - | (info) | tt:1.8:27 | 1.056  | 1.056 | PASS | `dicml check --topology conventional --full` |
 | area_latch | ≤400 um2 | ≤380 um2 | tt:1.8:27 | 377.8 um2 | 377.8 | PASS | `make gds TOP=conventional` |
 | swing_tracking.tail | - | (info) | tt:1.8:27 | 98.53  | 98.67 | PASS | `dicml check --topology conventional --full` |

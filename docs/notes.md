@@ -548,7 +548,7 @@ were run by editing the decks by hand around those commits and are recorded here
   at ll.
 - **5 % margins (item 4) are the project's limits.** Every brief row with a limit off zero is held
   5 % inside the brief's figure (tail ≤ 95 µA, swing 357..437 mV, clock-to-Q ≤ 57/85.5 ps, ripple
-  ≤ 14.25 %, line ≤ 4.75 %, PSRR ≥ 31.5 dB, areas ≤ 380/2375 µm², lowest working VDD ≤ 1.539 V;
+  ≤ 14.25 %, line ≤ 4.75 %, PSRR ≥ 31.5 dB, areas ≤ 380/2375 µm²;
   swing_tracking as diff_swing), each with its `reason`; offset stays at the brief's 20 mV (bounded).
   The checker, the report and the unmet list then say which rows lack the margin; the brief's figure
   is printed beside each.
@@ -625,3 +625,11 @@ were run by editing the decks by hand around those commits and are recorded here
 - What still bounds it: the longest single decks (the 200-run offset Monte Carlo chunks and the
   2 GHz supply-current decks, 60-200 s each) at the end of a run, and the vmin bisection's serial
   rounds (one deck per round per topology).
+
+- **Correction (review): the supply range stays the brief's 1.62..1.98 V.** The 5 % margin had also
+  been put on supply_voltage as a lowest working VDD ≤ 1.539 V; printed as "1.539..1.98 V" that row
+  claims a wider range than the brief's, which is an easing. `spec.looser` now refuses any bound of a
+  `lowest_working` row other than the brief's (tests/test_spec.py, both directions). No figure changes
+  verdict at 1.62 V (conventional 1.29/1.31 V, boosted 1.26 V; folded and low-voltage folded still
+  find no working supply and stay listed); the study's lines were re-judged against the restored row
+  and the report and datasheets rewritten from them.

@@ -65,7 +65,7 @@ where that run exists.
 - boosted offset_3sigma (schematic): tt:1.8:27 35.174 mV; limit ≤20 mV; σ 11.61 mV, mean +0.34 mV on 200 runs (the full form; CI's 30 runs hold the 90 % upper bound, about 21 % higher in σ); the other view 11.28 mV on the same 200 seeds: the extracted Monte Carlo draws every device's own sample (tests/test_mismatch_draws.py), the earlier low 30-run extracted σ was that sample's. 20 mV at 3σ needs σ ≤ 6.7 mV: the 4.0/0.15 µm data pair (W·L 0.6 µm²) and the hold pair and loads give 11.6 mV (issue 27 maps the offset/clock-to-Q trade of the conventional latch only: reports/offset_tradeoff.csv) [issue 20]; best 35.174 mV; 0 attempts; no bound
 - boosted supply_current_ripple (schematic): tt:1.8:27 55.32 %, ss:1.62:125 47.675 %, ff:1.98:-40 61.746 %; limit ≤14.25 %; the boost current switches on and off with the clock, so the VDD current steps at every edge by design (p-p 52 µA on a 187 µA mean at tt, extracted) [issue 20]; best 47.675 %; 0 attempts; no bound
 - boosted line_rejection (schematic): tt:1.8:27 10.692 %, ss:1.62:125 33.7 %, ff:1.98:-40 5.8094 %; limit ≤4.75 %; the clock buffer on the same VDD moves the clock's common mode with the square wave; the stacked clock pair and clocked boost tail pass it into the current: 5.8-33.7 % (ideal ground-referenced clock: 7.3 % at ss:1.62:125) [issue 20]; best 5.8094 %; 0 attempts; no bound
-- folded supply_voltage (extracted): tt:1.8:27 not measured; limit 1.539..1.98 V; no working supply: the divide-by-2 fails the 2 GHz toggle test already at 1.80 V at tt, so the search finds none [issue 21]; best not measured; 0 attempts; no bound
+- folded supply_voltage (extracted): tt:1.8:27 not measured; limit 1.62..1.98 V; no working supply: the divide-by-2 fails the 2 GHz toggle test already at 1.80 V at tt, so the search finds none [issue 21]; best not measured; 0 attempts; no bound
 - folded diff_swing (extracted): tt:1.8:27 120.4 mV, ss:1.62:125 0 mV, tt:1.8:-40 218.91 mV, tt:1.8:125 0 mV, ss:1.8:-40 91.46 mV, ss:1.98:27 130.83 mV, ff:1.62:125 0 mV, ff:1.8:27 190.51 mV, hh:1.8:-40 235.78 mV, hh:1.8:125 0 mV, ll:1.8:-40 161.02 mV, ll:1.8:125 0 mV; limit 357..437 mV; the fold spends the budget outside the core (pfet tail and mirrors), so Iss through the loads is ~36 µA by hand and 2·Iss·RL falls short at 4.6 kΩ; at 1.62 V hot the hold pair's gm·R < 1 (0.99 by hand at ss): no regeneration, no swing [issue 21]; best 235.78 mV; 0 attempts; no bound
 - folded toggle_2ghz (extracted): ss:1.62:125 64 errors, tt:1.8:27 64 errors; limit ≤0 errors; the hold pair barely regenerates (gm·R 0.99 at ss, 1.29 at tt by hand) behind the mirror pole: the divide-by-2 loses its state at 2 GHz at tt and ss [issue 21]; best 64 errors; 0 attempts; no bound
 - folded clk_to_q_tt (extracted): tt:1.8:27 136.18 ps; limit ≤57 ps; RL 4.6 kΩ (twice the conventional's, for the swing at the folded Iss) and the mirror pole in the clock path: the output settles twice as slowly [issue 21]; best 136.18 ps; 0 attempts; no bound
@@ -75,7 +75,7 @@ where that run exists.
 - folded line_rejection (extracted): tt:1.8:27 not measured, ss:1.62:125 not measured, ff:1.98:-40 35.639 %; limit ≤4.75 %; not measured at tt/ss because the divider does not toggle; at ff the swing follows VDD through the pfet tail and mirrors (suspected) [issue 21]; best 35.639 %; 0 attempts; no bound
 - folded swing_tracking (extracted): tt:1.8:27 120.4 mV, ss:1.62:125 0 mV, hh:1.8:-40 235.78 mV, hh:1.8:125 0 mV, ll:1.8:-40 161.02 mV, ll:1.8:125 0 mV; limit 357..437 mV; the fold spends the budget outside the core (pfet tail and mirrors), so Iss through the loads is ~36 µA by hand and 2·Iss·RL falls short at 4.6 kΩ; at 1.62 V hot the hold pair's gm·R < 1 (0.99 by hand at ss): no regeneration, no swing [issue 21]; best 235.78 mV; 0 attempts; no bound
 - folded shift_register (extracted): tt:1.8:27 45 errors, ss:1.62:125 46 errors; limit ≤0 errors; the latches do not hold their state at 2 GHz (toggle_2ghz fails at tt and ss) [issue 21]; best 45 errors; 0 attempts; no bound
-- folded supply_voltage (schematic): tt:1.8:27 not measured; limit 1.539..1.98 V; no working supply: the divide-by-2 fails the 2 GHz toggle test already at 1.80 V at tt, so the search finds none [issue 21]; best not measured; 0 attempts; no bound
+- folded supply_voltage (schematic): tt:1.8:27 not measured; limit 1.62..1.98 V; no working supply: the divide-by-2 fails the 2 GHz toggle test already at 1.80 V at tt, so the search finds none [issue 21]; best not measured; 0 attempts; no bound
 - folded diff_swing (schematic): tt:1.8:27 58.838 mV, ss:1.62:125 0 mV, tt:1.8:-40 236.92 mV, tt:1.8:125 0.2154 mV, ss:1.8:-40 100.58 mV, ss:1.98:27 10.458 mV, ff:1.62:125 0 mV, ff:1.8:27 291.34 mV, hh:1.8:-40 253.04 mV, hh:1.8:125 16.473 mV, ll:1.8:-40 84.616 mV, ll:1.8:125 0 mV; limit 357..437 mV; the fold spends the budget outside the core (pfet tail and mirrors), so Iss through the loads is ~36 µA by hand and 2·Iss·RL falls short at 4.6 kΩ; at 1.62 V hot the hold pair's gm·R < 1 (0.99 by hand at ss): no regeneration, no swing [issue 21]; best 291.34 mV; 0 attempts; no bound
 - folded toggle_2ghz (schematic): ss:1.62:125 64 errors, tt:1.8:27 64 errors; limit ≤0 errors; the hold pair barely regenerates (gm·R 0.99 at ss, 1.29 at tt by hand) behind the mirror pole: the divide-by-2 loses its state at 2 GHz at tt and ss [issue 21]; best 64 errors; 0 attempts; no bound
 - folded clk_to_q_tt (schematic): tt:1.8:27 96.631 ps; limit ≤57 ps; RL 4.6 kΩ (twice the conventional's, for the swing at the folded Iss) and the mirror pole in the clock path: the output settles twice as slowly [issue 21]; best 96.631 ps; 0 attempts; no bound
@@ -84,7 +84,7 @@ where that run exists.
 - folded line_rejection (schematic): tt:1.8:27 not measured, ss:1.62:125 not measured, ff:1.98:-40 23.25 %; limit ≤4.75 %; not measured at tt/ss because the divider does not toggle; at ff the swing follows VDD through the pfet tail and mirrors (suspected) [issue 21]; best 23.25 %; 0 attempts; no bound
 - folded swing_tracking (schematic): tt:1.8:27 58.838 mV, ss:1.62:125 0 mV, hh:1.8:-40 253.04 mV, hh:1.8:125 16.473 mV, ll:1.8:-40 84.616 mV, ll:1.8:125 0 mV; limit 357..437 mV; the fold spends the budget outside the core (pfet tail and mirrors), so Iss through the loads is ~36 µA by hand and 2·Iss·RL falls short at 4.6 kΩ; at 1.62 V hot the hold pair's gm·R < 1 (0.99 by hand at ss): no regeneration, no swing [issue 21]; best 253.04 mV; 0 attempts; no bound
 - folded shift_register (schematic): tt:1.8:27 33 errors, ss:1.62:125 41 errors; limit ≤0 errors; the latches do not hold their state at 2 GHz (toggle_2ghz fails at tt and ss) [issue 21]; best 33 errors; 0 attempts; no bound
-- lvfolded supply_voltage (extracted): tt:1.8:27 not measured; limit 1.539..1.98 V; no working supply: the divide-by-2 fails the 2 GHz toggle test already at 1.80 V at tt, so the search finds none [issue 22]; best not measured; 0 attempts; no bound
+- lvfolded supply_voltage (extracted): tt:1.8:27 not measured; limit 1.62..1.98 V; no working supply: the divide-by-2 fails the 2 GHz toggle test already at 1.80 V at tt, so the search finds none [issue 22]; best not measured; 0 attempts; no bound
 - lvfolded diff_swing (extracted): tt:1.8:27 22.814 mV, ss:1.62:125 0 mV, ff:1.98:-40 282.8 mV, tt:1.8:-40 155.33 mV, tt:1.8:125 0 mV, ss:1.8:-40 66.175 mV, ss:1.98:27 1.4615 mV, ff:1.62:125 0 mV, ff:1.8:27 43.228 mV, hh:1.8:-40 175.88 mV, hh:1.8:125 0 mV, ll:1.8:-40 97.43 mV, ll:1.8:125 0 mV; limit 357..437 mV; the fold spends the budget outside the core (pfet tail and mirrors), so Iss through the loads is ~36 µA by hand and 2·Iss·RL falls short at 4.6 kΩ; at 1.62 V hot the hold pair's gm·R < 1 (0.99 by hand at ss): no regeneration, no swing; the equalisers take more headroom (0 mV at tt:1.8:125 too; suspected) [issue 22]; best 282.8 mV; 0 attempts; no bound
 - lvfolded toggle_2ghz (extracted): ss:1.62:125 64 errors, tt:1.8:27 64 errors, ff:1.98:-40 64 errors; limit ≤0 errors; the hold pair barely regenerates (gm·R 0.98 at ss, 1.25 at tt by hand) behind the stacked mirror's pole: the divide-by-2 loses its state at 2 GHz at every corner [issue 22]; best 64 errors; 0 attempts; no bound
 - lvfolded clk_to_q_tt (extracted): tt:1.8:27 150.68 ps; limit ≤57 ps; RL 4.6 kΩ and the stacked mirror's pole in the clock path: the output settles more than twice as slowly as the conventional latch's [issue 22]; best 150.68 ps; 0 attempts; no bound
@@ -93,7 +93,7 @@ where that run exists.
 - lvfolded line_rejection (extracted): tt:1.8:27 not measured, ss:1.62:125 not measured, ff:1.98:-40 not measured; limit ≤4.75 %; not measured: the divider does not toggle at any check corner, so the figure is invalid [issue 22]; best not measured; 0 attempts; no bound
 - lvfolded swing_tracking (extracted): tt:1.8:27 22.816 mV, ss:1.62:125 0 mV, ff:1.98:-40 282.8 mV, hh:1.8:-40 175.88 mV, hh:1.8:125 0 mV, ll:1.8:-40 97.433 mV, ll:1.8:125 0 mV; limit 357..437 mV; the fold spends the budget outside the core (pfet tail and mirrors), so Iss through the loads is ~36 µA by hand and 2·Iss·RL falls short at 4.6 kΩ; at 1.62 V hot the hold pair's gm·R < 1 (0.99 by hand at ss): no regeneration, no swing; the equalisers take more headroom (0 mV at tt:1.8:125 too; suspected) [issue 22]; best 282.8 mV; 0 attempts; no bound
 - lvfolded shift_register (extracted): tt:1.8:27 57 errors, ss:1.62:125 45 errors; limit ≤0 errors; the latches do not hold their state at 2 GHz (toggle_2ghz fails at every corner) [issue 22]; best 45 errors; 0 attempts; no bound
-- lvfolded supply_voltage (schematic): tt:1.8:27 not measured; limit 1.539..1.98 V; no working supply: the divide-by-2 fails the 2 GHz toggle test already at 1.80 V at tt, so the search finds none [issue 22]; best not measured; 0 attempts; no bound
+- lvfolded supply_voltage (schematic): tt:1.8:27 not measured; limit 1.62..1.98 V; no working supply: the divide-by-2 fails the 2 GHz toggle test already at 1.80 V at tt, so the search finds none [issue 22]; best not measured; 0 attempts; no bound
 - lvfolded diff_swing (schematic): tt:1.8:27 0.0002 mV, ss:1.62:125 0 mV, ff:1.98:-40 295.18 mV, tt:1.8:-40 199.72 mV, tt:1.8:125 0 mV, ss:1.8:-40 89.736 mV, ss:1.98:27 0.2853 mV, ff:1.62:125 0 mV, ff:1.8:27 70.988 mV, hh:1.8:-40 220.09 mV, hh:1.8:125 0 mV, ll:1.8:-40 64.576 mV, ll:1.8:125 0 mV; limit 357..437 mV; the fold spends the budget outside the core (pfet tail and mirrors), so Iss through the loads is ~36 µA by hand and 2·Iss·RL falls short at 4.6 kΩ; at 1.62 V hot the hold pair's gm·R < 1 (0.99 by hand at ss): no regeneration, no swing; the equalisers take more headroom (0 mV at tt:1.8:125 too; suspected) [issue 22]; best 295.18 mV; 0 attempts; no bound
 - lvfolded toggle_2ghz (schematic): ss:1.62:125 64 errors, tt:1.8:27 64 errors, ff:1.98:-40 64 errors; limit ≤0 errors; the hold pair barely regenerates (gm·R 0.98 at ss, 1.25 at tt by hand) behind the stacked mirror's pole: the divide-by-2 loses its state at 2 GHz at every corner [issue 22]; best 64 errors; 0 attempts; no bound
 - lvfolded clk_to_q_tt (schematic): tt:1.8:27 126.31 ps; limit ≤57 ps; RL 4.6 kΩ and the stacked mirror's pole in the clock path: the output settles more than twice as slowly as the conventional latch's [issue 22]; best 126.31 ps; 0 attempts; no bound
@@ -246,7 +246,7 @@ corner is a failing line, and must be in the list above).
 | conventional | line_rejection | ≤4.75 % | ≤5 % | tt:1.8:27 | 10.09 % | — | 1.047 | 12.99 | 1.601 | +28.7 % | FAIL | swing 340.2..376.1 mV with 100 mV/100 MHz on VDD, 356.2 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg; real clock: sine into dicml_clkbuf, on VDD  |
 | conventional | line_rejection | ≤4.75 % | ≤5 % | ss:1.62:125 | 35.67 % | — | 4.548 | 35.76 | 4.548 | +0.3 % | FAIL | swing 249.5..354.5 mV with 100 mV/100 MHz on VDD, 294.4 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg; real clock: sine into dicml_clkbuf, on VDD  |
 | conventional | line_rejection | ≤4.75 % | ≤5 % | ff:1.98:-40 | 6.87 % | — | 0.8075 | 9.03 | 1.325 | +31.4 % | FAIL | swing 366.0..391.9 mV with 100 mV/100 MHz on VDD, 375.9 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg; real clock: sine into dicml_clkbuf, on VDD  |
-| conventional | supply_voltage | 1.539..1.98 V | 1.62..1.98 V | tt:1.8:27 | 1.29 V | — | 1.27 | 1.31 | 1.28 | +1.6 % | PASS | formula 1.056 V; 64 output periods at 2 GHz; grid (V:errors) 1.05:64, 1.2:64, 1.23:64, 1.25:64, 1.27:10, 1.28:3, 1.29:ok, 1.31:ok, 1.33:ok, 1.35:ok, 1.5:ok, 1.65:ok, 1.8:ok; bias: dicml_bias VBNk, on VDD, IREF vbg; real clock: sine into dicml_clkbuf, on VDD  |
+| conventional | supply_voltage | 1.62..1.98 V | 1.62..1.98 V | tt:1.8:27 | 1.29 V | — | 1.27 | 1.31 | 1.28 | +1.6 % | PASS | formula 1.056 V; 64 output periods at 2 GHz; grid (V:errors) 1.05:64, 1.2:64, 1.23:64, 1.25:64, 1.27:10, 1.28:3, 1.29:ok, 1.31:ok, 1.33:ok, 1.35:ok, 1.5:ok, 1.65:ok, 1.8:ok; bias: dicml_bias VBNk, on VDD, IREF vbg; real clock: sine into dicml_clkbuf, on VDD  |
 | conventional | supply_voltage.formula | (info) | - | tt:1.8:27 | 1.056  | — | 1.056 | 1.056 | 1.056 | +0.0 % | PASS | hand: V_swing/4 + V_TH + n*V_ov from ngspice op  |
 | conventional | area_latch | ≤380 um2 | ≤400 um2 | tt:1.8:27 | 377.8 um2 | — | 377.8 | 377.8 | 377.8 | +0.0 % | PASS | bounding box incl. guard rings  |
 | conventional | swing_tracking.tail | (info) | - | tt:1.8:27 | 98.53  | — | 98.07 | 98.67 | 98.05 | +0.2 % | PASS | one latch's mean tail current (uA) on the block, IREF vbg  |
@@ -335,7 +335,7 @@ corner is a failing line, and must be in the list above).
 | folded | line_rejection | ≤4.75 % | ≤5 % | tt:1.8:27 | nan % | — | nan | nan | nan | +nan % | FAIL | TOGGLE ERRORS (19/19 output periods fail the toggle_2ghz test without, 19/19 with the square wave): figure invalid; swing 100.0..210.3 mV with 100 mV/100 MHz on VDD, 160.5 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg; real clock: sine into dicml_clkbuf_low, on VDD  |
 | folded | line_rejection | ≤4.75 % | ≤5 % | ss:1.62:125 | nan % | — | nan | nan | nan | +nan % | FAIL | TOGGLE ERRORS (19/19 output periods fail the toggle_2ghz test without, 19/19 with the square wave): figure invalid; swing 0.0..0.0 mV with 100 mV/100 MHz on VDD, 0.0 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg; real clock: sine into dicml_clkbuf_low, on VDD  |
 | folded | line_rejection | ≤4.75 % | ≤5 % | ff:1.98:-40 | 23.25 % | — | 22.84 | 35.64 | 35.02 | +53.3 % | FAIL | swing 269.4..341.3 mV with 100 mV/100 MHz on VDD, 309.6 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg; real clock: sine into dicml_clkbuf_low, on VDD  |
-| folded | supply_voltage | 1.539..1.98 V | 1.62..1.98 V | tt:1.8:27 | nan V | — | nan | nan | nan | +nan % | FAIL | does not toggle even at 1.8 V; formula 0.936 V; grid 1.05:64, 1.2:64, 1.35:64, 1.5:64, 1.65:64, 1.8:64; bias: dicml_bias VBNk, on VDD, IREF vbg; real clock: sine into dicml_clkbuf_low, on VDD  |
+| folded | supply_voltage | 1.62..1.98 V | 1.62..1.98 V | tt:1.8:27 | nan V | — | nan | nan | nan | +nan % | FAIL | does not toggle even at 1.8 V; formula 0.936 V; grid 1.05:64, 1.2:64, 1.35:64, 1.5:64, 1.65:64, 1.8:64; bias: dicml_bias VBNk, on VDD, IREF vbg; real clock: sine into dicml_clkbuf_low, on VDD  |
 | folded | supply_voltage.formula | (info) | - | tt:1.8:27 | 0.9363  | — | 0.9363 | 0.9363 | 0.9363 | +0.0 % | PASS | hand: V_swing/4 + V_TH + n*V_ov from ngspice op  |
 | folded | area_latch | ≤380 um2 | ≤400 um2 | tt:1.8:27 | 350 um2 | — | 350 | 350 | 350 | +0.0 % | PASS | bounding box incl. guard rings  |
 | folded | swing_tracking.tail | (info) | - | tt:1.8:27 | 76.02  | — | 76.02 | 76.12 | 76.14 | +0.1 % | PASS | one latch's mean tail current (uA) on the block, IREF vbg  |
@@ -424,7 +424,7 @@ corner is a failing line, and must be in the list above).
 | lvfolded | line_rejection | ≤4.75 % | ≤5 % | tt:1.8:27 | nan % | — | nan | nan | nan | +nan % | FAIL | TOGGLE ERRORS (19/19 output periods fail the toggle_2ghz test without, 19/19 with the square wave): figure invalid; swing 0.0..1.3 mV with 100 mV/100 MHz on VDD, 0.0 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg; real clock: sine into dicml_clkbuf_low, on VDD  |
 | lvfolded | line_rejection | ≤4.75 % | ≤5 % | ss:1.62:125 | nan % | — | nan | nan | nan | +nan % | FAIL | TOGGLE ERRORS (19/19 output periods fail the toggle_2ghz test without, 19/19 with the square wave): figure invalid; swing 0.0..0.0 mV with 100 mV/100 MHz on VDD, 0.0 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg; real clock: sine into dicml_clkbuf_low, on VDD  |
 | lvfolded | line_rejection | ≤4.75 % | ≤5 % | ff:1.98:-40 | nan % | — | nan | nan | nan | +nan % | FAIL | TOGGLE ERRORS (19/19 output periods fail the toggle_2ghz test without, 11/19 with the square wave): figure invalid; swing 132.9..233.6 mV with 100 mV/100 MHz on VDD, 190.4 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg; real clock: sine into dicml_clkbuf_low, on VDD  |
-| lvfolded | supply_voltage | 1.539..1.98 V | 1.62..1.98 V | tt:1.8:27 | nan V | — | nan | nan | nan | +nan % | FAIL | does not toggle even at 1.8 V; formula 0.929 V; grid 1.05:64, 1.2:64, 1.35:64, 1.5:64, 1.65:64, 1.8:64; bias: dicml_bias VBNk, on VDD, IREF vbg; real clock: sine into dicml_clkbuf_low, on VDD  |
+| lvfolded | supply_voltage | 1.62..1.98 V | 1.62..1.98 V | tt:1.8:27 | nan V | — | nan | nan | nan | +nan % | FAIL | does not toggle even at 1.8 V; formula 0.929 V; grid 1.05:64, 1.2:64, 1.35:64, 1.5:64, 1.65:64, 1.8:64; bias: dicml_bias VBNk, on VDD, IREF vbg; real clock: sine into dicml_clkbuf_low, on VDD  |
 | lvfolded | supply_voltage.formula | (info) | - | tt:1.8:27 | 0.9294  | — | 0.9294 | 0.9294 | 0.9294 | +0.0 % | PASS | hand: V_swing/4 + V_TH + n*V_ov from ngspice op  |
 | lvfolded | area_latch | ≤380 um2 | ≤400 um2 | tt:1.8:27 | 509.5 um2 | — | 509.5 | 509.5 | 509.5 | +0.0 % | FAIL | bounding box incl. guard rings  |
 | lvfolded | swing_tracking.tail | (info) | - | tt:1.8:27 | 74.58  | — | 74.78 | 74.6 | 74.8 | +0.0 % | PASS | one latch's mean tail current (uA) on the block, IREF vbg  |
@@ -513,7 +513,7 @@ corner is a failing line, and must be in the list above).
 | boosted | line_rejection | ≤4.75 % | ≤5 % | tt:1.8:27 | 10.69 % | — | 0.9411 | 17.04 | 2.423 | +59.4 % | FAIL | swing 341.0..379.6 mV with 100 mV/100 MHz on VDD, 361.4 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg; real clock: sine into dicml_clkbuf, on VDD  |
 | boosted | line_rejection | ≤4.75 % | ≤5 % | ss:1.62:125 | 33.7 % | — | 7.818 | nan | 12.05 | +nan % | FAIL | swing 268.2..377.4 mV with 100 mV/100 MHz on VDD, 324.2 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg; real clock: sine into dicml_clkbuf, on VDD  |
 | boosted | line_rejection | ≤4.75 % | ≤5 % | ff:1.98:-40 | 5.809 % | — | 0.6307 | 9.237 | 0.8447 | +59.0 % | FAIL | swing 358.1..379.3 mV with 100 mV/100 MHz on VDD, 365.9 mV without; 39 half-periods; bias: dicml_bias VBNk, on VDD, IREF vbg; real clock: sine into dicml_clkbuf, on VDD  |
-| boosted | supply_voltage | 1.539..1.98 V | 1.62..1.98 V | tt:1.8:27 | 1.26 V | — | 1.25 | 1.35 | 1.28 | +7.1 % | PASS | formula 0.945 V; 64 output periods at 2 GHz; grid (V:errors) 1.05:64, 1.2:64, 1.23:23, 1.25:4, 1.26:ok, 1.27:ok, 1.29:ok, 1.31:ok, 1.33:ok, 1.35:ok, 1.5:ok, 1.65:ok, 1.8:ok; bias: dicml_bias VBNk, on VDD, IREF vbg; real clock: sine into dicml_clkbuf, on VDD  |
+| boosted | supply_voltage | 1.62..1.98 V | 1.62..1.98 V | tt:1.8:27 | 1.26 V | — | 1.25 | 1.35 | 1.28 | +7.1 % | PASS | formula 0.945 V; 64 output periods at 2 GHz; grid (V:errors) 1.05:64, 1.2:64, 1.23:23, 1.25:4, 1.26:ok, 1.27:ok, 1.29:ok, 1.31:ok, 1.33:ok, 1.35:ok, 1.5:ok, 1.65:ok, 1.8:ok; bias: dicml_bias VBNk, on VDD, IREF vbg; real clock: sine into dicml_clkbuf, on VDD  |
 | boosted | supply_voltage.formula | (info) | - | tt:1.8:27 | 0.9452  | — | 0.9452 | 0.9452 | 0.9452 | +0.0 % | PASS | hand: V_swing/4 + V_TH + n*V_ov from ngspice op  |
 | boosted | area_latch | ≤380 um2 | ≤400 um2 | tt:1.8:27 | 352.5 um2 | — | 352.5 | 352.5 | 352.5 | +0.0 % | PASS | bounding box incl. guard rings  |
 | boosted | swing_tracking.tail | (info) | - | tt:1.8:27 | 94.59  | — | 94.09 | 94.71 | 94.07 | +0.1 % | PASS | one latch's mean tail current (uA) on the block, IREF vbg  |
