@@ -100,12 +100,6 @@ def extract_one(name: str, k: int = 1, n: int = 1, rtol: float = 10) -> None:
         raise RuntimeError(f"R-C extraction of {cell} failed: {res.reason}")
 
 
-def prepare_extracted(cells: list[str], rtol: float = 10) -> None:
-    """extract_one for each cell, one after another."""
-    for i, name in enumerate(cells, 1):
-        extract_one(name, i, len(cells), rtol)
-
-
 def selected(benches: set | None, with_latch: bool = True, with_bias: bool = True) -> list[tuple[str, str, tuple]]:
     """(bench, kind, rows) of a run, in the order the benches run."""
     groups = [(LATCH_BENCHES, "latch", with_latch), (TRACKING_BENCHES, "tracking", with_latch),
@@ -114,25 +108,20 @@ def selected(benches: set | None, with_latch: bool = True, with_bias: bool = Tru
             if benches is None or name in benches]
 
 
-def run_benches(spec: Spec, topology: str | None, view: str, short: bool, only: list[Corner] | None,
-                plan: list[tuple[str, str, tuple]], bias: str = "block", clock: str = "real") -> list[Measurement]:
-    """The benches of `plan` (from `selected`) at every corner the spec lists for their rows, or at
-    the corners `only` when given (see bench_corners); `topology` is None for a plan of bias benches.
-    The extracted view reads the netlists `prepare_extracted` made. The latch benches take their
-    tail gate bias VBN from `bias`: 'block' (one dicml_bias instance, IREF from the bench: the
-    default) or 'ideal' (per VBN net, an ideal 25 µA into a bench diode of 1.04 tail units, for
-    comparison). Every latch bench takes its clock from `clock`: 'real' (the default: a sine, the
-    VCO, into the topology's clock buffer on the latches' VDD, in `view`) or 'ideal' (the project's
-    10 ps pulse clock straight onto the clock pins)."""
-    return run_all(spec, [(topology, plan)], view, short, only, bias, clock)[0]
-
-
 def run_all(spec: Spec, jobs: list[tuple[str | None, list]], view: str, short: bool, only: list[Corner] | None,
             bias: str = "block", clock: str = "real", extract: dict | None = None,
             side_by_side: bool = True) -> list[list[Measurement]]:
-    """Every bench of every (topology, plan) of `jobs` side by side (issue 31): each bench runs in a
-    thread of its own and hands its decks to the runner's one pool, so the workers stay busy while
-    a bench waits on its slowest deck or its next search round. `extract` maps a cell to the future
+    """Every bench of every (topology, plan) of `jobs` (plan from `selected`; topology None for a plan
+    of bias benches) at every corner the spec lists for its rows, or at the corners `only` when given
+    (see bench_corners). The latch benches take their tail gate bias VBN from `bias`: 'block' (one
+    dicml_bias instance, IREF from the bench: the default) or 'ideal' (per VBN net, an ideal 25 µA
+    into a bench diode of 1.04 tail units, for comparison), and their clock from `clock`: 'real' (the
+    default: a sine, the VCO, into the topology's clock buffer on the latches' VDD, in `view`) or
+    'ideal' (the project's 10 ps pulse clock straight onto the clock pins).
+
+    The benches run side by side (issue 31): each in a thread of its own, handing its decks to the
+    runner's one pool, so the workers stay busy while a bench waits on its slowest deck or its next
+    search round. `extract` maps a cell to the future
     of its extraction: a bench waits only for the cells it measures with (its topology, its clock
     buffer under the real clock, the bias block), so extraction overlaps the other benches. Returns
     each job's measurements in the order of `jobs` and of its plan, as the benches ran one after

@@ -73,7 +73,7 @@ def check_plan(args) -> CheckPlan | int:
     return CheckPlan(spec, entries, only, jobs, cells)
 
 
-def check_measure(args, plan: CheckPlan, extract: dict) -> list:
+def _check_measure(args, plan: CheckPlan, extract: dict) -> list:
     """Run every bench of the plan side by side on the runner's one pool (dicml.check.run_all);
     `extract` maps each cell the extracted view needs to the future of its extraction."""
     from dicml import check, runner
@@ -83,31 +83,33 @@ def check_measure(args, plan: CheckPlan, extract: dict) -> list:
                          clock=args.clock, extract=extract if args.view == "extracted" else {})
 
 
-def extraction(cells: list[str], extractor) -> dict:
-    """Submit each cell's layout and R-C extraction (dicml.check.extract_one) to `extractor`."""
-    from dicml import check
-    return {c: extractor.submit(check.extract_one, c, k, len(cells)) for k, c in enumerate(cells, 1)}
+def measure(checks: list[tuple]) -> list[list]:
+    """Measure the (args, plan) of each check, all side by side on the runner's one pool (issue 31):
+    the cells their extracted views need are laid out and extracted once, beside the benches that
+    do not need them; each check's measurements in the order of `checks`. Ends with the run's
+    parallel efficiency (summed ngspice time over wall time × workers)."""
+    from concurrent.futures import ThreadPoolExecutor
 
-
-def efficiency_line() -> str:
-    from dicml import runner
+    from dicml import check, runner
+    cells = list(dict.fromkeys(c for _, plan in checks for c in plan.cells))
+    with ThreadPoolExecutor(max_workers=4, thread_name_prefix="extract") as extractor:
+        extract = {c: extractor.submit(check.extract_one, c, k, len(cells)) for k, c in enumerate(cells, 1)}
+        with ThreadPoolExecutor(max_workers=len(checks), thread_name_prefix="check") as pool:
+            futures = [pool.submit(_check_measure, a, p, extract) for a, p in checks]
+            results = [f.result() for f in futures]
+        for f in extract.values():
+            f.result()                  # an extraction no bench waited for still fails the run
     busy, wall, eff = runner.pool().efficiency()
-    return (f"ngspice {busy:.0f} s over {wall:.0f} s wall on {runner.pool().jobs} workers: parallel efficiency "
-            f"{100 * eff:.0f} % (summed ngspice time / (wall time x workers), this process)")
+    print(f"ngspice {busy:.0f} s over {wall:.0f} s wall on {runner.pool().jobs} workers: parallel efficiency "
+          f"{100 * eff:.0f} % (summed ngspice time / (wall time x workers), this process)", flush=True)
+    return results
 
 
 def cmd_check(args) -> int:
-    from concurrent.futures import ThreadPoolExecutor
     plan = check_plan(args)
     if isinstance(plan, int):
         return plan
-    with ThreadPoolExecutor(max_workers=4, thread_name_prefix="extract") as extractor:
-        extract = extraction(plan.cells, extractor)
-        results = check_measure(args, plan, extract)
-        for f in extract.values():
-            f.result()                  # an extraction no bench waited for still fails the check
-    print(efficiency_line(), flush=True)
-    return check_finish(args, plan, results)
+    return check_finish(args, plan, measure([(args, plan)])[0])
 
 
 def check_finish(args, plan: CheckPlan, results: list) -> int:

@@ -231,8 +231,6 @@ def study(args) -> int:
     One job queue (issue 31): the four checks' benches all run side by side on the runner's one
     pool, the cells are extracted once for the study (beside the schematic benches), and the four
     checks are then judged and printed one after another in the order above."""
-    from concurrent.futures import ThreadPoolExecutor
-
     from dicml import cli
     runs = [(view, clock) for clock in ("real", "ideal") for view in ("schematic", "extracted")]
     argsets = [cli.parser().parse_args(["--spec", str(args.spec), "check", "--topology", "all", "--view", view,
@@ -242,17 +240,9 @@ def study(args) -> int:
     bad = [p for p in plans if isinstance(p, int)]
     if bad:
         return bad[0]
-    cells = list(dict.fromkeys(c for p in plans for c in p.cells))
-    print(f"=== study: {len(runs)} checks ({', '.join(f'{v}/{c} clock' for v, c in runs)}) side by side; "
-          f"{len(cells)} cells extracted once ===", flush=True)
-    with ThreadPoolExecutor(max_workers=4, thread_name_prefix="extract") as extractor:
-        extract = cli.extraction(cells, extractor)
-        with ThreadPoolExecutor(max_workers=len(runs), thread_name_prefix="check") as checks:
-            futures = [checks.submit(cli.check_measure, a, p, extract) for a, p in zip(argsets, plans)]
-            results = [f.result() for f in futures]
-        for f in extract.values():
-            f.result()
-    print(cli.efficiency_line(), flush=True)
+    print(f"=== study: {len(runs)} checks ({', '.join(f'{v}/{c} clock' for v, c in runs)}) side by side, "
+          f"the cells extracted once ===", flush=True)
+    results = cli.measure(list(zip(argsets, plans)))
     status = 0
     for i, ((view, clock), a, p, r) in enumerate(zip(runs, argsets, plans, results), 1):
         print(f"=== study {i}/{len(runs)}: every topology and dicml_bias, {view}, {clock} clock ===", flush=True)

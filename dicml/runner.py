@@ -205,6 +205,10 @@ class Pool:
         secs = self.busy_s / self.ran * (self.submitted - self.finished) / self.jobs
         return f"  (run: ~{secs / 60:.0f} min left)" if secs >= 60 else f"  (run: ~{secs:.0f} s left)"
 
+    def close(self) -> None:
+        """Wait for the submitted decks and stop the workers (a private pool, after its run)."""
+        self._executor.shutdown(wait=True)
+
     def efficiency(self) -> tuple[float, float, float]:
         """(summed ngspice seconds, wall seconds since the pool started, busy ÷ (wall × workers))."""
         with self._lock:
@@ -229,15 +233,14 @@ def run(decks: list[Deck], jobs: int | None = None, use_cache: bool = True, prog
     """Run decks in parallel; results in the order of `decks`. Raises SimError on the first failure
     (in the order of `decks`). Without `jobs` the decks go to the process's shared pool (`pool()`);
     with `jobs` (the benchmark's 1-core runs) to a private pool of that many workers."""
-    if jobs is not None and jobs != default_jobs():
-        private = Pool(jobs)
-        try:
-            futures = [private.submit(d, use_cache, progress) for d in decks]
-            return [f.result() for f in futures]
-        finally:
-            private._executor.shutdown(wait=True)
-    futures = [pool().submit(d, use_cache, progress) for d in decks]
-    return [f.result() for f in futures]
+    private = jobs is not None and jobs != default_jobs()
+    p = Pool(jobs) if private else pool()
+    try:
+        futures = [p.submit(d, use_cache, progress) for d in decks]
+        return [f.result() for f in futures]
+    finally:
+        if private:
+            p.close()
 
 
 def read_raw(path: Path):

@@ -105,7 +105,7 @@ def evaluate(topology: str, sizes: dict, swing_corners, spec) -> dict:
         c2q.append(1e12 * max(rise.max(), fall.max()) if rise.size and fall.size else 1e3)
     t, (v,) = read_wrdata(res[-1].file("toggle.txt"), 1)
     # row toggle_2ghz's test, its amplitude limit from the spec being sized against (--spec)
-    errs = toggle.toggle_errors(t, v, toggle.F_CLK, toggle.SETTLE_S, 16, toggle.min_pp(spec))
+    errs = toggle.toggle_errors(t, v, min_pp_v=toggle.min_pp(spec))
     return {"swing": sw, "c2q_tt": c2q[0], "c2q_ss": c2q[1], "toggle_errors": errs, "tail": tail}
 
 

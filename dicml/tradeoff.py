@@ -112,9 +112,9 @@ def plot(rows: list[dict], path: Path) -> Path:
     # the committed hold pair and load keep the swing; a smaller hold pair or a shorter load do not
     keeps = [float(r["hold_w_um"]) >= float(sizes["hold"]["w"]) and float(r["rl_l_um"]) == float(sizes["rl"]["l"])
              for r in rows]
-    for ok, style, label in ((True, "o", "keeps the swing"), (False, "o", "loses the swing (hold 3.0 µm, RL 3.3 µm)")):
+    for ok, label in ((True, "keeps the swing"), (False, "loses the swing (hold 3.0 µm, RL 3.3 µm)")):
         pts = [r for r, k in zip(rows, keeps) if k == ok]
-        ax.plot([r["clk_to_q_tt_ps"] for r in pts], [r["offset_3sigma_mV"] for r in pts], style,
+        ax.plot([r["clk_to_q_tt_ps"] for r in pts], [r["offset_3sigma_mV"] for r in pts], "o",
                 mfc=None if ok else "none", color="C0", label=label)
     for r in rows:
         ax.annotate(r["point"], (r["clk_to_q_tt_ps"], r["offset_3sigma_mV"]), fontsize=8, xytext=(4, 3),

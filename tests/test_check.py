@@ -77,7 +77,7 @@ def test_every_latch_bench_but_area_takes_the_bias_and_block_bias_is_the_default
         fn = getattr(importlib.import_module(f"dicml.benches.{module}"), func or "run")
         takes = "bias" in inspect.signature(fn).parameters
         assert takes == (name != "area"), name
-    assert inspect.signature(check.run_benches).parameters["bias"].default == "block"
+    assert inspect.signature(check.run_all).parameters["bias"].default == "block"
     assert check.BIASES == ("block", "ideal")
 
 

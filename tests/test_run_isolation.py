@@ -31,11 +31,16 @@ print va
 PLANT = "option temp=150\n"
 
 
+def _va(text: str) -> float:
+    """The probe's printed figure."""
+    return float(re.search(r"^va\s*=\s*(\S+)", text, re.M).group(1))
+
+
 def _bare_ngspice(deck: Path, home: Path) -> float:
     """ngspice as a user would call it, with `home` as HOME: the control that the plant works."""
     p = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
                        env={**os.environ, "HOME": str(home)})
-    return float(re.search(r"^va\s*=\s*(\S+)", p.stdout, re.M).group(1))
+    return _va(p.stdout)
 
 
 def test_a_planted_spiceinit_in_home_changes_no_figure(tmp_path, monkeypatch):
@@ -59,11 +64,11 @@ def test_a_planted_spiceinit_in_home_changes_no_figure(tmp_path, monkeypatch):
     own = tmp_path / "own" / "probe.sp"
     own.write_text(text)
     out = tools.run_ngspice(own).stdout
-    assert float(re.search(r"^va\s*=\s*(\S+)", out, re.M).group(1)) == pytest.approx(v_clean, abs=1e-6)
+    assert _va(out) == pytest.approx(v_clean, abs=1e-6)
     # a .spiceinit beside the deck is not read either (ngspice -n)
     (tmp_path / "own" / ".spiceinit").write_text(PLANT)
     out = tools.run_ngspice(own).stdout
-    assert float(re.search(r"^va\s*=\s*(\S+)", out, re.M).group(1)) == pytest.approx(v_clean, abs=1e-6)
+    assert _va(out) == pytest.approx(v_clean, abs=1e-6)
 
 
 def test_tool_env_points_home_and_config_into_the_run_folder(tmp_path, monkeypatch):

@@ -16,14 +16,12 @@ divide-by-2 checks on their outputs.
 """
 from __future__ import annotations
 
-import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
 from dicml import BUILD, ROOT, tools
-from dicml.tools import tool_env
 from dicml.pdk import pdk_root     # $PDK_ROOT/sky130A; PdkError names PDK_ROOT when the kit is missing
 
 OUT = BUILD / "release"
@@ -52,7 +50,7 @@ def xschem_netlist(sch: Path, outdir: Path) -> Path:
         out.unlink()
     r = subprocess.run([_need("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(xschemrc), "-o", str(outdir),
                         str(Path(sch).resolve())], capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                       cwd=Path(sch).resolve().parent, env=tool_env(outdir))
+                       cwd=Path(sch).resolve().parent, env=tools.tool_env(outdir))
     # xschem's exit code is not a netlist status (3.4.7 returns 10 for some clean netlists, with no
     # message): judge by the fresh netlist and the absence of error messages.
     if not out.exists() or re.search(r"error", r.stdout + r.stderr, re.I):
@@ -118,11 +116,11 @@ def run_verilog_tb(models: list[Path], outdir: Path, tb: Path = VERILOG_TB) -> d
     outdir.mkdir(parents=True, exist_ok=True)
     vvp_file = outdir / "tb_divider.vvp"
     r = subprocess.run([_need("iverilog"), "-g2012", "-o", str(vvp_file), str(tb), *map(str, models)],
-                       capture_output=True, text=True, stdin=subprocess.DEVNULL, env=tool_env(outdir))
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL, env=tools.tool_env(outdir))
     if r.returncode != 0:
         return {"ok": False, "pass": 0, "fail": 0, "log": "iverilog:\n" + r.stdout + r.stderr}
     r = subprocess.run([_need("vvp"), "-n", str(vvp_file)], capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                       env=tool_env(outdir))
+                       env=tools.tool_env(outdir))
     log = r.stdout + r.stderr
     (outdir / "tb_divider.log").write_text(log)
     n_ok = len(re.findall(r"^ok ", log, re.M))
